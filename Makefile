@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := sky130A
+export TMPDIR := /tmp
+
+BUILD := build
+CELLS := lift_delay lift_nand lift_predriver lift_core lift_clamp
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+SEQUENCER := $(BUILD)/sequencer/lift_sequencer.spice
+XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
+
+.PHONY: all netlists synth test signoff clean
+
+all: netlists synth
+
+netlists: $(NETLISTS)
+
+# xschem wants a .xschem folder in HOME, and an empty HOME in CI has none
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	    -o $(abspath $(@D)) --netlist_filename $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+synth: $(SEQUENCER)
+
+$(BUILD)/sequencer/lift_sequencer.v: rtl/lift_sequencer.sv syn/lift_sequencer.ys
+	@mkdir -p $(@D)
+	yosys -q -l $(BUILD)/sequencer/yosys.log -s syn/lift_sequencer.ys
+
+$(SEQUENCER): $(BUILD)/sequencer/lift_sequencer.v scripts/verilog_to_spice.tcl
+	tclsh scripts/verilog_to_spice.tcl $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@.tmp
+	mv $@.tmp $@
