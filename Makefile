@@ -4,12 +4,12 @@ export PDK := sky130A
 export TMPDIR := /tmp
 
 BUILD := build
-CELLS := lift_delay lift_nand lift_predriver lift_core lift_clamp
+CELLS := lift_inv lift_nand lift_nor lift_delay lift_predriver lift_core lift_clamp
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/sequencer/lift_sequencer.spice
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlists synth test signoff clean
+.PHONY: all netlists synth test signoff check review-runs clean
 
 all: netlists synth
 
@@ -21,6 +21,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	    -o $(abspath $(@D)) --netlist_filename $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/makara_lift.toml
+
+# the test command that CI runs
+check: all test signoff
+
+# runs of the design review's mode-change cases, at the fast corner; too long for CI
+REVIEW_RUNS := stress_clk_stopped_high stress_clk_stopped_low stress_reset_in_ready stress_clk_paused
+review-runs: all
+	signoff sim signoff/makara_lift.toml $(REVIEW_RUNS) --corner fast --at vdd=1.89
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,25 @@
+* makara_lift input power with no load current in steady state
+.include ../spice/lift_phases.spice
+.include ../spice/makara_lift.spice
+.include ../build/sequencer/lift_sequencer.spice
+.param vdd=1.8
+
+* supply and load
+vvdd vdd 0 {vdd}
+xdut vdd 0 clk en reset_n ready vout makara_lift
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1
+cready ready 0 20f
+
+* pads through 1 kOhm
+vreset reset_src 0 PWL(0 0 0.5u 0 0.505u {vdd})
+rreset reset_src reset_n 1k
+ven en_src 0 PWL(0 0 0.5u 0 0.505u {vdd})
+ren en_src en 1k
+vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 245n 500n)
+rclk clk_src clk 1k
+
+.tran 1n 24.5u
+.meas tran vout_unloaded avg v(vout) from=20.5u to=24.5u
+.meas tran input_power avg par('-v(vdd) * i(vvdd)') from=20.5u to=24.5u
+.meas tran input_power_uw param='input_power * 1e6'
+.end

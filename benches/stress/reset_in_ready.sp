@@ -1,0 +1,15 @@
+* makara_lift reset_n pulsed low in READY with the output boosted, unloaded
+vvdd vdd 0 {vdd}
+xdut vdd 0 clk en reset_n ready vout makara_lift
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1
+cready ready 0 20f
+
+* reset_n low from 22.1 us to 22.3 us while en stays high and the clock runs
+vreset reset_src 0 PWL(0 0 1u 0 1.005u {vdd} 22.1u {vdd} 22.105u 0 22.3u 0 22.305u {vdd})
+rreset reset_src reset_n 1k
+ven en_src 0 PWL(0 0 2u 0 2.005u {vdd})
+ren en_src en 1k
+vclk clk_src 0 PULSE(0 {vdd} 2u 5n 5n 245n 500n 70)
+rclk clk_src clk 1k
+
+.tran 1n 32u

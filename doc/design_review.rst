@@ -1,0 +1,101 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who had only the specification and the plan, and who worked by reading and hand calculation. A second review of the plan added three cases on the sequencer and the clamp. Each finding below names the fix taken and the test or run that covers it. Figures quoted here come from the runs named in the README's results table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - At the fast corner the latch fed back from P1d, so CK2 rose one NAND delay after CK1 fell and V2 began to rise before V1 had fallen. MN1 and MN2 then conducted backwards at each crossover.
+     - The latch takes its feedback from P1dd and P2dd, so six of the eight gaps are one delay cell long.
+     - gaps bench, row drive_gap (fast corner, -20 and 85 C, 20 mismatch samples each)
+   * - R2
+     - serious
+     - On the first strokes after wake-up at 1.89 V the packet handed to the output is over 1 V, so the rise of the opposite plate puts 2.3 to 3.2 V across MN1.
+     - Soft start for the first 8 cycles. The C1 and C2 bottom plates rise through a weak pull-up and CKA and CKB wait for that edge.
+     - stress bench (wake-up part), row terminal_stress
+   * - R3
+     - serious
+     - With vout at 3.74 V the lower node of the GH pull-down cascode charged only to VDD - Vt, so the cascode saw about 2.1 to 2.4 V.
+     - The lower node is the output of a VDD inverter and the cascode's p-well is tied to its source.
+     - stress bench (steady state), row terminal_stress
+   * - R4
+     - serious
+     - After DISCHARGE, GP1 stays near VDD + Vtp, so the refresh PMOS sees 2.2 to 2.4 V when GH is pulled to 0 V.
+     - SETTLE gives one CKA and one CKB pulse with CK1 and CK2 low before OFF.
+     - stress bench (disable part), row terminal_stress
+   * - R5
+     - serious
+     - DISCHARGE turned MD on while the phases ran on to the period end, and the next plate rise put 2.0 to 2.8 V across MN1.
+     - STOP waits until the phases are stopped before DISCHARGE.
+     - stress bench (disable part), row terminal_stress
+   * - R6
+     - serious
+     - A clock that stops or en that falls mid-period left a plate high and sagging, ready stayed high, and reset_n while boosted pulled GH to 0 V with vout at 3.74 V.
+     - en low and reset_n low stop the phases through the latch at once, en low clears ready, and reset_n forces STOP, which goes on through DISCHARGE.
+     - make review-runs: benches stress_clk_stopped_high, stress_clk_stopped_low, stress_reset_in_ready and stress_clk_paused, each printing terminal_max_v
+   * - R7
+     - minor
+     - A plain NMOS precharge leaves MD's gate at VDD - Vt, so its Vgd exceeds 1.98 V with vout at 3.75 V.
+     - MD's gate is restored to VDD by a cross-coupled deep n-well pair.
+     - stress bench (steady state)
+   * - R8
+     - minor
+     - The final buffers were sized for 40 pF although the floating top plate leaves about 0.4 pF, which wasted leakage and power.
+     - Pull-ups of about 25 um, sized against MP1 in series.
+     - powerdown and steady benches
+   * - R9
+     - minor
+     - One standard-Vt PMOS of a few microns that is off while powered down would use the leakage margin.
+     - Every PMOS that is off while powered down is hvt or long, and the powerdown bench runs on the sequencer's cell netlist.
+     - powerdown bench, row powerdown_current
+   * - R10
+     - minor
+     - The overhead budget was flat across corners and missed several terms, so efficiency at tt is near 62%, under the stretch row.
+     - The budget is per corner.
+     - steady bench, rows efficiency and efficiency_stretch
+   * - R11
+     - minor
+     - A 5-bit counter never reaches 32.
+     - Terminal count 31 from 0.
+     - wake bench, row ready_time
+   * - R12
+     - minor
+     - At 40 uA each packet is 0.25 V, so MN1 and MN2 see VDD + 0.25 V at 1.89 V and the limit holds only to about 14 uA.
+     - A slow rising edge in steady state, or a load range stated in the datasheet.
+     - not yet run: the recorded run at 1.89 V with 20 and 40 uA stands in signoff/pending
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - en falling during SOFT left the sequencer going on to RUN with the clamp off, and the next wake skipped soft start.
+     - RELEASE, SOFT and RUN go to STOP when the synchronised en is low, and the counter restarts on each entry to SOFT.
+     - to be filled
+   * - 2
+     - After power-up, or a reset without clk, the state is STOP, so GH is not pulled low and the rail is held only by stored charge.
+     - to be filled
+     - to be filled
+   * - 3
+     - After a reset with the clock stopped, the way to SOFT passes DISCHARGE and SETTLE, so ready comes about 22 us after en.
+     - DISCHARGE lasts 2 cycles and SETTLE goes straight to RELEASE when en is high. The wake bench starts the clock with en after reset.
+     - wake bench, row ready_time

@@ -1,0 +1,87 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -160 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 -130 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 -60 0 0 {name=p3 lab=a}
+C {ipin.sym} -200 -30 0 0 {name=p4 lab=b}
+C {opin.sym} 260 -30 0 0 {name=p5 lab=y}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -180 0 0 {name=MPA
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -80 0 0 {name=MPB
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MNA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 140 40 0 0 {name=MNB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -180 0 0 {name=l1 lab=a}
+C {lab_pin.sym} 20 -210 2 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -180 2 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -150 2 0 {name=l4 lab=stack}
+C {lab_pin.sym} -20 -80 0 0 {name=l5 lab=b}
+C {lab_pin.sym} 20 -110 2 0 {name=l6 lab=stack}
+C {lab_pin.sym} 20 -80 2 0 {name=l7 lab=VDD}
+C {lab_pin.sym} 20 -50 2 0 {name=l8 lab=y}
+C {lab_pin.sym} -20 40 0 0 {name=l9 lab=a}
+C {lab_pin.sym} 20 10 2 0 {name=l10 lab=y}
+C {lab_pin.sym} 20 40 2 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 70 2 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 120 40 0 0 {name=l13 lab=b}
+C {lab_pin.sym} 160 10 2 0 {name=l14 lab=y}
+C {lab_pin.sym} 160 40 2 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 160 70 2 0 {name=l16 lab=VSS}
+T {hvt, off at rest; series pair, so
+wide enough for a 1 ns rise into one gate} 40 -200 0 0 0.2 0.2 {}
+T {minimum, drives one inverter input} 180 30 0 0 0.2 0.2 {}
