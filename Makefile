@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/sequencer/lift_sequencer.spice
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlists synth test signoff check review-runs clean
+.PHONY: all netlists schematics synth test signoff check review-runs clean
 
 all: netlists synth
 
@@ -38,6 +38,11 @@ review-runs: all
 
 clean:
 	rm -rf $(BUILD)
+
+# lift_core and lift_predriver are typed out from their device lists
+schematics:
+	tclsh xschem/generate_schematic.tcl xschem/lift_core.devices.tcl xschem
+	tclsh xschem/generate_schematic.tcl xschem/lift_predriver.devices.tcl xschem
 
 synth: $(SEQUENCER)
 
