@@ -1,7 +1,10 @@
 .subckt makara_lift VDD VSS clk en reset_n ready vout
-
-* sequencer, sky130_fd_sc_hd cells
 xseq clkbuf en reset_n ready run soft hold release discharge settle VDD VSS lift_sequencer
+xanalog VDD VSS clk en reset_n vout run soft hold release discharge settle clkbuf lift_analog
+.ends makara_lift
+
+* every analog block, apart so that a bench can drive the sequencer's outputs
+.subckt lift_analog VDD VSS clk en reset_n vout run soft hold release discharge settle clkbuf
 
 * four phases
 xphases VDD VSS clk en reset_n run settle ck1 ck2 cka ckb clkbuf lift_phases
@@ -43,4 +46,4 @@ cwire_gp1 gp1 VSS 30f
 cwire_gp2 gp2 VSS 30f
 cwire_vout vout VSS 100f
 
-.ends makara_lift
+.ends lift_analog

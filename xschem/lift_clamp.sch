@@ -13,6 +13,53 @@ C {ipin.sym} -400 -440 0 0 {name=p5 lab=hold}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=release}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=discharge}
 
+T {hold latch, set by hold, cleared by release, powers up set} -20 -920 0 0 0.3 0.3 {}
+T {reset_n never reaches it, so a reset in OFF or a power-up with the clock stopped leaves gh pulled low} -20 -890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MLP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -830 0 1 {name=l81 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -770 0 1 {name=l82 sig_type=std_logic lab=latched}
+C {lab_pin.sym} -20 -800 0 0 {name=l83 sig_type=std_logic lab=latched_n}
+C {lab_pin.sym} 20 -800 0 1 {name=l84 sig_type=std_logic lab=VDD}
+T {standard Vt and short, so latched wins the power-up race over MLP2; it is on whenever the macro is off} 40 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=MLN1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -830 0 1 {name=l85 sig_type=std_logic lab=latched}
+C {lab_pin.sym} 280 -800 0 0 {name=l86 sig_type=std_logic lab=latched_n}
+C {lab_pin.sym} 320 -770 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 -800 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {weak and long, loses the power-up race and leaks little in OFF} 340 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -800 0 0 {name=MLP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 620 -830 0 1 {name=l89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -770 0 1 {name=l90 sig_type=std_logic lab=latched_n}
+C {lab_pin.sym} 580 -800 0 0 {name=l91 sig_type=std_logic lab=latched}
+C {lab_pin.sym} 620 -800 0 1 {name=l92 sig_type=std_logic lab=VDD}
+T {weak, long hvt; off in OFF and at power-up} 640 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -800 0 0 {name=MLN2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -830 0 1 {name=l93 sig_type=std_logic lab=latched_n}
+C {lab_pin.sym} 880 -800 0 0 {name=l94 sig_type=std_logic lab=latched}
+C {lab_pin.sym} 920 -770 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 -800 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {wide, holds latched_n low from the first few hundred mV of VDD} 940 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -800 0 0 {name=MSET W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -830 0 1 {name=l97 sig_type=std_logic lab=latched_n}
+C {lab_pin.sym} 1180 -800 0 0 {name=l98 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1220 -770 0 1 {name=l99 sig_type=std_logic lab=release}
+C {lab_pin.sym} 1220 -800 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {minimum, only has to beat MLP2. Its source is release, so release wins if both are ever high without a series device whose floating node coupling drove below ground} 1240 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -800 0 0 {name=MCLR W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -830 0 1 {name=l105 sig_type=std_logic lab=latched}
+C {lab_pin.sym} 1480 -800 0 0 {name=l106 sig_type=std_logic lab=release}
+C {lab_pin.sym} 1520 -770 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 -800 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {clears the latch against MLP1 at ss, 1.71 V; L 0.5 for leakage while off} 1540 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -800 0 0 {name=CLH W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 -830 0 1 {name=l109 sig_type=std_logic lab=latched}
+C {lab_pin.sym} 1800 -770 0 1 {name=l110 sig_type=std_logic lab=VDD}
+T {about 60 fF, lifts latched with a fast VDD ramp} 1820 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -800 0 0 {name=CLL W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2100 -830 0 1 {name=l111 sig_type=std_logic lab=latched_n}
+C {lab_pin.sym} 2100 -770 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {keeps latched_n low with a fast VDD ramp} 2120 -760 0 0 0.15 0.15 {}
+
 T {hold}  -20 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=MH W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -35,12 +82,12 @@ T {cascode, small; only gh to move} 640 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -450 0 0 {name=MPH W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 920 -480 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -420 0 1 {name=l14 sig_type=std_logic lab=hold_n}
-C {lab_pin.sym} 880 -450 0 0 {name=l15 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 880 -450 0 0 {name=l15 sig_type=std_logic lab=latched}
 C {lab_pin.sym} 920 -450 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {minimum, hvt because it is off in OFF} 940 -460 0 0 0.15 0.15 {}
+T {minimum, hvt because it is off in OFF; driven by the latch, not by hold} 940 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -350 0 0 {name=MNH W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -380 0 1 {name=l17 sig_type=std_logic lab=hold_n}
-C {lab_pin.sym} 880 -350 0 0 {name=l18 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 880 -350 0 0 {name=l18 sig_type=std_logic lab=latched}
 C {lab_pin.sym} 920 -320 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -350 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {long, so gh follows hold_n down through MC when gh starts above VDD} 940 -340 0 0 0.15 0.15 {}

@@ -47,6 +47,7 @@ rdischarge dischargedrive discharge 1k
 .save v(vdd) v(vout) v(gp1) v(hold) v(release) v(discharge) i(vdd)
 + v(xclamp.gh) v(xclamp.gs) v(xclamp.gd) v(xclamp.gdb) v(xclamp.kick)
 + v(xclamp.hold_n) v(xclamp.release_n) v(xclamp.discharge_n)
++ v(xclamp.latched) v(xclamp.latched_n)
 
 .control
 set num_threads=1
@@ -67,6 +68,9 @@ meas tran gd_running_low min v(xclamp.gd) from=3u to=14u
 meas tran gd_running_high max v(xclamp.gd) from=3u to=14u
 meas tran gd_boot max v(xclamp.gd) from=14.5u to=15.5u
 meas tran gd_rest find v(xclamp.gd) at=30u
+meas tran latch_before find v(xclamp.latched) at=1.9u
+meas tran latch_running_max max v(xclamp.latched) from=2.6u to=16u
+meas tran latch_after find v(xclamp.latched) at=30u
 
 * figures
 let supply_v = v(vdd)[0]
@@ -90,6 +94,9 @@ echo "clamp_idd_na = $&clamp_idd_na"
 echo "gd_running_offset_mv = $&gd_running_offset_mv"
 echo "gd_boost_v = $&gd_boost_v"
 echo "gd_rest_offset_mv = $&gd_rest_offset_mv"
+echo "latch_off_v = $&latch_before"
+echo "latch_running_max_v = $&latch_running_max"
+echo "latch_off_after_disable_v = $&latch_after"
 
 * largest difference between any two terminals of each device, over the whole run
 let worst = 0
@@ -112,15 +119,15 @@ let dev = (dev + vecmax(abs(v(vdd)-v(xclamp.hold_n))) + abs(dev - vecmax(abs(v(v
 echo "clamp_terminal_max_v_mc = $&dev"
 let worst = (worst + dev + abs(worst - dev))/2
 let dev = 0
-let dev = (dev + vecmax(abs(v(xclamp.hold_n)-v(hold))) + abs(dev - vecmax(abs(v(xclamp.hold_n)-v(hold)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.hold_n)-v(xclamp.latched))) + abs(dev - vecmax(abs(v(xclamp.hold_n)-v(xclamp.latched)))))/2
 let dev = (dev + vecmax(abs(v(xclamp.hold_n)-v(vdd))) + abs(dev - vecmax(abs(v(xclamp.hold_n)-v(vdd)))))/2
-let dev = (dev + vecmax(abs(v(hold)-v(vdd))) + abs(dev - vecmax(abs(v(hold)-v(vdd)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched)-v(vdd))) + abs(dev - vecmax(abs(v(xclamp.latched)-v(vdd)))))/2
 echo "clamp_terminal_max_v_mph = $&dev"
 let worst = (worst + dev + abs(worst - dev))/2
 let dev = 0
-let dev = (dev + vecmax(abs(v(xclamp.hold_n)-v(hold))) + abs(dev - vecmax(abs(v(xclamp.hold_n)-v(hold)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.hold_n)-v(xclamp.latched))) + abs(dev - vecmax(abs(v(xclamp.hold_n)-v(xclamp.latched)))))/2
 let dev = (dev + vecmax(abs(v(xclamp.hold_n))) + abs(dev - vecmax(abs(v(xclamp.hold_n)))))/2
-let dev = (dev + vecmax(abs(v(hold))) + abs(dev - vecmax(abs(v(hold)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched))) + abs(dev - vecmax(abs(v(xclamp.latched)))))/2
 echo "clamp_terminal_max_v_mnh = $&dev"
 let worst = (worst + dev + abs(worst - dev))/2
 let dev = 0
@@ -212,6 +219,44 @@ let dev = (dev + vecmax(abs(v(vout)-v(xclamp.gd))) + abs(dev - vecmax(abs(v(vout
 let dev = (dev + vecmax(abs(v(vout)-v(vdd))) + abs(dev - vecmax(abs(v(vout)-v(vdd)))))/2
 let dev = (dev + vecmax(abs(v(xclamp.gd)-v(vdd))) + abs(dev - vecmax(abs(v(xclamp.gd)-v(vdd)))))/2
 echo "clamp_terminal_max_v_md = $&dev"
+let worst = (worst + dev + abs(worst - dev))/2
+let dev = 0
+let dev = (dev + vecmax(abs(v(xclamp.latched)-v(xclamp.latched_n))) + abs(dev - vecmax(abs(v(xclamp.latched)-v(xclamp.latched_n)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched)-v(vdd))) + abs(dev - vecmax(abs(v(xclamp.latched)-v(vdd)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched_n)-v(vdd))) + abs(dev - vecmax(abs(v(xclamp.latched_n)-v(vdd)))))/2
+echo "clamp_terminal_max_v_mlp1 = $&dev"
+let worst = (worst + dev + abs(worst - dev))/2
+let dev = 0
+let dev = (dev + vecmax(abs(v(xclamp.latched)-v(xclamp.latched_n))) + abs(dev - vecmax(abs(v(xclamp.latched)-v(xclamp.latched_n)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched))) + abs(dev - vecmax(abs(v(xclamp.latched)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched_n))) + abs(dev - vecmax(abs(v(xclamp.latched_n)))))/2
+echo "clamp_terminal_max_v_mln1 = $&dev"
+let worst = (worst + dev + abs(worst - dev))/2
+let dev = 0
+let dev = (dev + vecmax(abs(v(xclamp.latched_n)-v(xclamp.latched))) + abs(dev - vecmax(abs(v(xclamp.latched_n)-v(xclamp.latched)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched_n)-v(vdd))) + abs(dev - vecmax(abs(v(xclamp.latched_n)-v(vdd)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched)-v(vdd))) + abs(dev - vecmax(abs(v(xclamp.latched)-v(vdd)))))/2
+echo "clamp_terminal_max_v_mlp2 = $&dev"
+let worst = (worst + dev + abs(worst - dev))/2
+let dev = 0
+let dev = (dev + vecmax(abs(v(xclamp.latched_n)-v(xclamp.latched))) + abs(dev - vecmax(abs(v(xclamp.latched_n)-v(xclamp.latched)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched_n))) + abs(dev - vecmax(abs(v(xclamp.latched_n)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched))) + abs(dev - vecmax(abs(v(xclamp.latched)))))/2
+echo "clamp_terminal_max_v_mln2 = $&dev"
+let worst = (worst + dev + abs(worst - dev))/2
+let dev = 0
+let dev = (dev + vecmax(abs(v(xclamp.latched_n)-v(hold))) + abs(dev - vecmax(abs(v(xclamp.latched_n)-v(hold)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched_n)-v(release))) + abs(dev - vecmax(abs(v(xclamp.latched_n)-v(release)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched_n))) + abs(dev - vecmax(abs(v(xclamp.latched_n)))))/2
+let dev = (dev + vecmax(abs(v(hold)-v(release))) + abs(dev - vecmax(abs(v(hold)-v(release)))))/2
+let dev = (dev + vecmax(abs(v(release))) + abs(dev - vecmax(abs(v(release)))))/2
+echo "clamp_terminal_max_v_mset = $&dev"
+let worst = (worst + dev + abs(worst - dev))/2
+let dev = 0
+let dev = (dev + vecmax(abs(v(xclamp.latched)-v(release))) + abs(dev - vecmax(abs(v(xclamp.latched)-v(release)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.latched))) + abs(dev - vecmax(abs(v(xclamp.latched)))))/2
+let dev = (dev + vecmax(abs(v(release))) + abs(dev - vecmax(abs(v(release)))))/2
+echo "clamp_terminal_max_v_mclr = $&dev"
 let worst = (worst + dev + abs(worst - dev))/2
 echo "clamp_terminal_max_v = $&worst"
 .endc

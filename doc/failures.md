@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix taken. Figures are from the schematic.
+
+## Clock generator
+
+**Delay too long in place.** The delay cell gave 11.1 ns at tt once loaded by its neighbours, against about 10 ns alone. The gate loads of the next cells add about 1 ns. The always-on devices of the first inverter were shortened (NMOS 7 to 6.3 um, PMOS 1.8 to 1.6 um), giving 9.95 ns.
+
+**Glitches from the settle path.** Masking CK1 and CK2 with the inverse of settle left a CK2 pulse one delay long after settle ended, because P2d was still high. Masking with run cut CK1 together with CKA at a stop, which broke the edge order. Gating settle with en removed the settle pulses, which arrive with en low. CK1 and CK2 now pass through a self-holding gate that keeps them high after a stop until P1d or P2d falls and low while running is low, and settle bypasses the stop.
+
+**Symbols not found.** The first netlists had no ports, because the schematics named `devices/ipin.sym` while the xschem set-up already puts the devices folder on the search path. The symbols are named without the folder.
+
+## Predrivers and power stage
+
+**Soft start overstressed MN2.** The strong pull-up came on about 40 ns after the weak one, before the low plate had refilled, and MN2 saw 1.957 V at 1.8 V. A level sense of the bottom plate alone cannot end the weak phase, because the weak edge stalls once V1 passes vout plus a PMOS threshold while MP1's gate still floats near VDD. The strong pull-up now waits for either the bottom-plate level or a ramp timeout, which gives 1.833 V at tt and 1.933 V at ff.
+
+**Model range.** A 0.42/32 um pfet_01v8_hvt stopped ngspice with a model error, because the kit's models end at L = 8 um. The timeout ramp uses a stack of four 0.42/8 um devices.
+
+**Parasitic diode spoils the supply current.** The kit's p-well to deep n-well diode (diode_pw2dn) gets a series resistance near 1e-11 Ohm at these areas, and the round-off showed up to 47 uA flowing into VDD. The junction is reverse biased by vout - VDD and is left out of the schematic, which says so.
+
+**False terminal stress at ff.** Trapezoidal integration rang on the 0.3 ns edges of the auxiliary bottom plates and va, and read as 2.03 to 2.10 V. Every run uses gear integration, which gives 1.93 V.
+
+## Output clamp
+
+**Discharge device too strong.** MD at W = 4 um discharged 140 pF in 10 ns, and its gate-drain capacitance dragged gd and the kick node down, putting 2.22 V on MD. MD is now 0.42 um wide.
+
+**Second bootstrap capacitor overstressed the restore pair.** With a kick capacitor on gdb as well, gdb fell to about 0.2 V while gd rose, putting 2.05 to 2.11 V on MG1 and MG2. That capacitor was removed. MGR holds gdb at vout and MG2 pulls it to VDD.
+
+**RELEASE overshoot.** hold falling and release rising on the same edge took gh to 2.07 V and gs below ground, putting 2.11 to 2.13 V on MS and MSB. MS has L = 0.5 um, MNR L = 2 um and MRC 0.42/0.5 um, so gs falls over several ns.
+
+**Full bootstrap too high.** gd peaked at 3.84 V, leaving 1.95 to 1.96 V on MD and MG1. A capacitive divider (CDL) holds the boost to 0.87 to 0.91 VDD.
+
+**gd low after DISCHARGE.** gd landed 117 mV under VDD because MG1 bled part of the boost before MG2 turned it off. MG1 with L = 1 um brings this to 27 to 89 mV.
+
+**Kick inverter overstress at ff.** discharge_n overshot through MND2's gate, putting 1.981 V on MND1 and MND2. MPD1 is 1 um wide.
+
+**Leaky hvt PMOS in the ss models.** In the ss section only, pfet_01v8_hvt at W = 0.42 um and L = 0.5 um leaks 0.1 to 1.3 uA at zero Vgs, while tt, ff and W = 0.5 um leak pA. Clamp current was 94 nA at ss until MS and MSB were made 0.5 um wide.
+
+## Sequencer
+
+**Keywords as port names.** release and soft are keywords of Verilog and SystemVerilog, so both ports carry escaped names, and the SPICE converter writes them plain.
+
+**Power-gating cells in the netlist.** abc chose an lpflow_isobufsrc cell, which is a power-gating cell. The lpflow cells are excluded.
