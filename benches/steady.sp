@@ -20,7 +20,7 @@ vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 245n 500n)
 rclk clk_src clk 1k
 
 * the sequencer is in RUN or READY from about 10 us, so the last 8 whole cycles are steady
-.tran 1n 24.5u
+.tran 1n 24.5u 0 0.1n
 .meas tran vout_mean avg v(vout) from=20.5u to=24.5u
 .meas tran output_power avg par('v(vout) * 10u') from=20.5u to=24.5u
 .meas tran input_power avg par('-v(vdd) * i(vvdd)') from=20.5u to=24.5u

@@ -11,6 +11,7 @@
 namespace eval stress {
     variable mos_pattern {^sky130_fd_pr__(special_)?[np]fet_}
     variable kit_pattern {^sky130_fd_pr__}
+    variable cell_pattern {^sky130_fd_sc_}
     variable pairs {gs {g s} gd {g d} ds {d s}}
 }
 
@@ -145,24 +146,29 @@ proc stress::read_circuits {text {circuits {}}} {
     return $circuits
 }
 
-# every MOS device under the top level, as {path drain gate source}
+# every MOS device under the top level, as {path drain gate source in_cell}
+# in_cell is 1 for the transistors of the kit's standard cells
 proc stress::devices {circuits} {
     set found {}
     foreach element [dict get $circuits "" elements] {
         lassign $element name nodes model
-        set found [concat $found [stress::expand $circuits $name $nodes $model {}]]
+        set found [concat $found [stress::expand $circuits $name $nodes $model {} 0]]
     }
     return $found
 }
 
-proc stress::expand {circuits path nodes model above} {
+proc stress::expand {circuits path nodes model above in_cell} {
     variable mos_pattern
     variable kit_pattern
+    variable cell_pattern
     if {[regexp $mos_pattern $model]} {
         if {[llength $nodes] != 4} {
             error "$path: a $model needs 4 nodes, not [llength $nodes]"
         }
-        return [list [list $path [lindex $nodes 0] [lindex $nodes 1] [lindex $nodes 2]]]
+        return [list [list $path [lindex $nodes 0] [lindex $nodes 1] [lindex $nodes 2] $in_cell]]
+    }
+    if {[regexp $cell_pattern $model]} {
+        set in_cell 1
     }
     if {[regexp $kit_pattern $model]} {
         return {}
@@ -194,7 +200,7 @@ proc stress::expand {circuits path nodes model above} {
                 lappend outer $path.$node
             }
         }
-        set found [concat $found [stress::expand $circuits $path.$name $outer $child [linsert $above end $model]]]
+        set found [concat $found [stress::expand $circuits $path.$name $outer $child [linsert $above end $model] $in_cell]]
     }
     return $found
 }
@@ -301,7 +307,18 @@ proc stress::main {arguments} {
     foreach path [list $cells {*}$files $stimulus] {
         append text [stress::read_file $path] "\n"
     }
-    set devices [stress::devices [stress::read_circuits $text]]
+    # The kit's standard-cell netlists carry no junction areas, so their stacked
+    # inner nodes float in ngspice and reach levels no junction would allow
+    # (-0.96 V at tt). Those transistors are counted and left out.
+    set devices {}
+    set left_out 0
+    foreach device [stress::devices [stress::read_circuits $text]] {
+        if {[lindex $device 4]} {
+            incr left_out
+        } else {
+            lappend devices $device
+        }
+    }
 
     # the stimulus's first line is the title ngspice skips
     set deck [list "* terminal stress" ".include \"$header\""]
@@ -326,6 +343,7 @@ proc stress::main {arguments} {
     }
     lassign [stress::worst $log $devices] value path pair
     puts "worst terminal pair: $path $pair of [llength $devices] devices"
+    puts "left out: $left_out transistors of the kit's standard cells"
     puts [format "terminal_max_v = %.4f" $value]
 }
 

@@ -32,7 +32,13 @@ proc replaced {log old new} {
 
 test netlist-devices {hierarchy gives every MOS device with its nodes} -body {
     set devices
-} -result {{xdut.xa.xm1 xdut.mid in 0} {xdut.xa.xm2 xdut.mid in vdd} {xdut.xb.xm1 out xdut.mid 0} {xdut.xb.xm2 out xdut.mid vdd}}
+} -result {{xdut.xa.xm1 xdut.mid in 0 0} {xdut.xa.xm2 xdut.mid in vdd 0} {xdut.xb.xm1 out xdut.mid 0 0} {xdut.xb.xm2 out xdut.mid vdd 0}}
+
+test netlist-standard-cell {transistors under a kit standard cell are marked} -body {
+    set text ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n"
+    append text ".subckt wrap a y\nx1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1\nXM1 y a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends\nxdut in out wrap\n"
+    stress::devices [stress::read_circuits $text]
+} -result {{xdut.x1.x0 out in 0 1} {xdut.xm1 out in 0 0}}
 
 test netlist-unknown {an unknown subcircuit fails} -body {
     stress::devices [stress::read_circuits "xdut a b nowhere\n"]

@@ -1,0 +1,65 @@
+# Makara-Lift
+
+Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a rail of at least 3.10 V at 10 uA for the transfer-gate and reset lines of a low-power image sensor. It is a cross-coupled voltage doubler whose NMOS and PMOS transfer devices are driven by four nonoverlapping clocks, with the PMOS gates lifted between VDD and 2VDD by two small auxiliary capacitors. This removes the reversion-loss paths and keeps every device terminal pair within VDD using only 1.8 V devices and deep n-well NMOS ("A Fully Integrated Multistage Cross-Coupled Voltage Multiplier With No Reversion Power Loss in a Standard CMOS Process", Section II.A). A sequencer built from sky130_fd_sc_hd cells wakes the doubler through a soft start and raises ready, and an output clamp holds the rail at VDD while the macro is powered down.
+
+```
+            clk ──► lift_phases ──ck1 ck2 cka ckb──► lift_predriver ──gate drives──► lift_core ──► vout
+             │       (latch, 4 delay cells)            (tapered, soft start)         C1 C2 CA CB      │
+             │ clkbuf                                                                MN1 MN2 MP1 MP2  │
+  en ───────►├──► lift_sequencer ──run soft──────────────────────────────────────────────────────────│
+  reset_n ──►│     (sky130_fd_sc_hd)  ──hold release discharge──► lift_clamp (MH, MD, hold latch) ◄──┘
+             │                      ──settle──► lift_phases
+  ready ◄────┘
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.71 to 1.89 V | input of the doubler and supply of every block |
+| VSS | ground | 0 V | |
+| clk | input | VDD | 2 MHz clock, 50% duty; must run while en is high, for 16 cycles after en falls and for 16 cycles after reset_n rises |
+| en | input | VDD | high runs the doubler, low powers it down |
+| reset_n | input | VDD | asynchronous reset from the chip's power-on reset |
+| ready | output | VDD | high once vout has settled after en rose |
+| vout | output | VDD to 2VDD | boosted rail, 100 pF and 1 to 40 uA load |
+
+## Results
+
+The table holds the figures of the `signoff run signoff/makara_lift.toml` run named under it. Every figure comes from the schematic netlists (no block is drawn yet), with the sequencer as its sky130_fd_sc_hd transistor netlist.
+
+RESULTS_TABLE
+
+## Sign-off
+
+`signoff` is the project's sign-off command, installed on the chip machine image and not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
+
+## Building and testing
+
+The test command is `make check`. It netlists the xschem leaf cells, synthesises the sequencer with Yosys and converts it to SPICE, runs the tcltest cases (`make test`), and runs `signoff run signoff/makara_lift.toml` whole. `.ci/run` installs the Debian packages it uses and calls `make check`.
+
+| Target | What it does |
+|---|---|
+| `make netlists` | xschem leaf cells to `build/xschem/*.spice` |
+| `make synth` | sequencer to `build/sequencer/lift_sequencer.spice` |
+| `make schematics` | types out `lift_core.sch` and `lift_predriver.sch` from their device lists |
+| `make test` | tcltest cases of the Tcl scripts |
+| `make signoff` | `signoff run signoff/makara_lift.toml` |
+| `make review-runs` | the design review's mode-change runs at the fast corner (too long for CI) |
+
+While designing, one bench runs at one corner with `signoff sim signoff/makara_lift.toml BENCH --corner tt`. The block benches under `benches/blocks/` are plain ngspice decks that run from the project root.
+
+Tools used: ngspice 45, xschem, Yosys, tclsh 8.6 with tcltest, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells (lift_inv, lift_nand, lift_nor, lift_delay, lift_predriver, lift_core, lift_clamp) and the schematic generator |
+| `spice/` | hand-written levels above the leaf cells: lift_phases, lift_analog and makara_lift |
+| `rtl/`, `syn/` | sequencer and its Yosys script |
+| `scripts/` | Tcl: gate-level netlist to SPICE, terminal stress measurement |
+| `benches/` | sign-off benches, block benches and stress stimuli |
+| `signoff/` | configuration, locked limits and the list of open items |
+| `doc/` | design review, design failures |
+| `tests/` | tcltest cases; inputs the project wrote are in `tests/cases/` |
