@@ -32,7 +32,7 @@ signoff: all
 check: all test signoff
 
 # runs of the design review's mode-change cases, at the fast corner; too long for CI
-REVIEW_RUNS := stress_clk_stopped_high stress_clk_stopped_low stress_reset_in_ready stress_clk_paused
+REVIEW_RUNS := stress_clk_stopped_high stress_clk_stopped_low stress_reset_in_ready stress_clk_paused stress_en_falls_in_soft
 review-runs: all
 	signoff sim signoff/makara_lift.toml $(REVIEW_RUNS) --corner fast --at vdd=1.89
 

@@ -18,8 +18,8 @@ ren en_src en 1k
 vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 245n 500n 8)
 rclk clk_src clk 1k
 
-.tran 2n 14u 0 0.1n
-.meas tran supply_current avg i(vvdd) from=12u to=14u
+.tran 2n 10u 0 0.2n
+.meas tran supply_current avg i(vvdd) from=8u to=10u
 .meas tran idd_na param='-supply_current * 1e9'
-.meas tran vout_offset_mv avg par('abs(v(vout) - v(vdd)) * 1000') from=12u to=14u
+.meas tran vout_offset_mv avg par('abs(v(vout) - v(vdd)) * 1000') from=8u to=10u
 .end

@@ -19,11 +19,11 @@ ren en_src en 1k
 vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 245n 500n)
 rclk clk_src clk 1k
 
-* the sequencer is in RUN or READY from about 10 us, so the last 8 whole cycles are steady
-.tran 1n 24.5u 0 0.1n
-.meas tran vout_mean avg v(vout) from=20.5u to=24.5u
-.meas tran output_power avg par('v(vout) * 10u') from=20.5u to=24.5u
-.meas tran input_power avg par('-v(vdd) * i(vvdd)') from=20.5u to=24.5u
+* the sequencer is in RUN from about 6.5 us, so the last 8 whole cycles are steady
+.tran 1n 16u 0 0.2n
+.meas tran vout_mean avg v(vout) from=12u to=16u
+.meas tran output_power avg par('v(vout) * 10u') from=12u to=16u
+.meas tran input_power avg par('-v(vdd) * i(vvdd)') from=12u to=16u
 .meas tran efficiency_pct param='100 * output_power / input_power'
 .meas tran input_power_uw param='input_power * 1e6'
 .end

@@ -19,7 +19,7 @@ ren en_src en 1k
 vclk clk_src 0 PULSE(0 {vdd} 2u 5n 5n 245n 500n)
 rclk clk_src clk 1k
 
-.tran 1n 28u 0 0.1n
+.tran 1n 24.5u 0 0.2n
 .control
 save v(vout) v(ready) v(vdd)
 run
@@ -30,7 +30,7 @@ let ready_us = (tready - 2.0025e-6) * 1e6
 echo "ready_us = $&ready_us"
 let cycle_start = tready - 500n
 meas tran vout_at_ready avg v(vout) from=$&cycle_start to=$&tready
-meas tran vout_mean avg v(vout) from=24u to=28u
+meas tran vout_mean avg v(vout) from=20.5u to=24.5u
 let ready_error_mv = abs(vout_at_ready - vout_mean) * 1000
 echo "ready_error_mv = $&ready_error_mv"
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by reviewers who had only the specification and the plan, and who worked by reading and hand calculation. A second review of the plan added three cases on the sequencer and the clamp. Each finding below names the fix taken and the test or run that covers it. Figures quoted here come from the runs named in the README's results table.
+The architecture was reviewed before design work, by reading and hand calculation, with only the specification and the plan at hand. A second review added three cases on the sequencer and the clamp. Each finding below names the fix taken and the test or run that covers it. Figures quoted here come from the runs named in the README's results table.
 
 First review
 ------------
@@ -90,11 +90,11 @@ Second review
    * - 1
      - en falling during SOFT left the sequencer going on to RUN with the clamp off, and the next wake skipped soft start.
      - RELEASE, SOFT and RUN go to STOP when the synchronised en is low, and the counter restarts on each entry to SOFT.
-     - to be filled
+     - make review-runs: bench stress_en_falls_in_soft (en falls in SOFT and rises again, printing terminal_max_v). The sequencer's self-checking bench, which is to cover every state, is not built yet and stands in signoff/pending.
    * - 2
      - After power-up, or a reset without clk, the state is STOP, so GH is not pulled low and the rail is held only by stored charge.
-     - to be filled
-     - to be filled
+     - The GH pull-down is driven by a hold latch in the clamp that powers up set, is set by hold and cleared by release, and that reset_n does not touch. clk must run for 16 cycles after reset_n rises, so that a reset while boosted still reaches OFF.
+     - powerup bench, row powerup_hold; block bench clamp_powerup_tb (1 us and 100 us ramps, held 200 us after the ramp, and a reset in OFF)
    * - 3
      - After a reset with the clock stopped, the way to SOFT passes DISCHARGE and SETTLE, so ready comes about 22 us after en.
      - DISCHARGE lasts 2 cycles and SETTLE goes straight to RELEASE when en is high. The wake bench starts the clock with en after reset.

@@ -1,0 +1,15 @@
+* makara_lift en falls during soft start and rises again, unloaded
+vvdd vdd 0 {vdd}
+xdut vdd 0 clk en reset_n ready vout makara_lift
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1
+cready ready 0 20f
+
+* en high at 2 us, low at 5.1 us inside SOFT, high again at 14 us; the clock runs throughout
+vreset reset_src 0 PWL(0 0 1u 0 1.005u {vdd})
+rreset reset_src reset_n 1k
+ven en_src 0 PWL(0 0 2u 0 2.005u {vdd} 5.1u {vdd} 5.105u 0 14u 0 14.005u {vdd})
+ren en_src en 1k
+vclk clk_src 0 PULSE(0 {vdd} 2u 5n 5n 245n 500n)
+rclk clk_src clk 1k
+
+.tran 1n 24u 0 0.2n

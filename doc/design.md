@@ -1,0 +1,53 @@
+# Makara-Lift design
+
+## Power stage (lift_core)
+
+Each branch holds a 40 pF flying capacitor (C1, C2: 22 cap_mim_m3_1 units of 30 x 30 um) whose top plate (v1, v2) moves between VDD and 2VDD while its bottom plate (b1, b2) is driven between VSS and VDD. MN1 and MN2 (deep n-well nfet_01v8, 8/0.15 um, p-well at VDD) refill the low plate from VDD, each gated by the opposite top plate. MP1 and MP2 (pfet_01v8, 10/0.15 um, n-well at vout) hand the charge of the high plate to vout. Their gates gp1 and gp2 come from inverters between vout and VDD whose inputs are the top plates va and vb of the 1 pF auxiliary capacitors CA and CB. The deep n-well pair MN3/MN4 precharges va and vb to VDD. The transfer scheme follows "A Fully Integrated Multistage Cross-Coupled Voltage Multiplier With No Reversion Power Loss in a Standard CMOS Process", Section II.A.
+
+The bottom plates of C1 and C2 are driven by a 25 um pfet_01v8_hvt pull-up, a 10 um NMOS pull-down and a 0.42/2 um hvt weak pull-up used during soft start. The p-well to deep n-well junction is left out of the schematic because the kit's diode model gets a series resistance near 1e-11 Ohm at these areas, which spoils the supply current. The junction is reverse biased by vout - VDD.
+
+## Predrivers (lift_predriver)
+
+One path a phase turns ck1, ck2, cka and ckb into the gate drives of the final buffers. For C1 and C2 the pull-up and pull-down gates are driven apart, and a NOR pair with feedback from the final gate nets turns the pull-up on only after the pull-down is off and the other way round, so the final buffers carry no crowbar current. While soft is high the bottom plate starts its rise through the weak pull-up. The strong pull-up waits until b1 is above about 0.6 VDD or a timeout ramp (four 0.42/8 um hvt PMOS charging a 55 fF MIM) has ended. CKA and CKB are always gated by the level of the bottom plate of their branch.
+
+## Clock generator (lift_phases)
+
+The bench clock passes two inverters (clkbuf). A cross-coupled NAND latch gives p1_n and p2_n, and two delay cells a branch give the copies P1d, P1dd, P2d and P2dd. Each side of the latch waits until the other side's second copy is low, so CK2 rises one delay after CK1 has fallen. Four delay cells are enough for the four delayed copies. CK1 = P1 or P1d and CKA = P1 and P1d, and likewise for the second branch.
+
+The delay cell (lift_delay) is an inverter pair. The first inverter has minimum switches at the rails and long always-on devices on its output, loaded by a 4 x 4 um cap_mim_m3_1, which gives about 10 ns at tt and 8.3 ns at ff.
+
+en low or reset_n low stops the latch at once, without clk. CK1 and CK2 pass a self-holding gate that keeps them high after a stop until P1d or P2d falls and low while the phases are stopped, so CKA and CKB always fall first. settle bypasses the stop and gives one CKA pulse while clkbuf is high and one CKB pulse while it is low, with CK1 and CK2 low.
+
+## Sequencer (lift_sequencer)
+
+The sequencer is synthesised by Yosys to sky130_fd_sc_hd cells (14 flip-flops and 25 gates) and converted to SPICE by `scripts/verilog_to_spice.tcl`. The state is held one flip-flop an output, so every output comes straight from a flip-flop. `release` and `soft` are keywords of SystemVerilog and are escaped names in the RTL.
+
+| State | Outputs high | Next |
+|---|---|---|
+| STOP | none | DISCHARGE on the next clock; reset_n low forces STOP |
+| DISCHARGE | discharge | SETTLE after 2 cycles |
+| SETTLE | settle | RELEASE if the synchronised en is high, else OFF |
+| OFF | hold | RELEASE when the synchronised en is high |
+| RELEASE | release | SOFT |
+| SOFT | run, soft | RUN after 8 cycles; STOP when en is low |
+| RUN | run | READY when the counter, started at SOFT entry, reaches 31; STOP when en is low |
+| READY | run, ready | STOP when en is low |
+
+ready is the registered ready ANDed with en, so en low clears it at once. ready rises 32 cycles after SOFT begins. en is synchronised by two flip-flops. The 5-bit counter and the synchroniser have no reset, to save leakage, and the counter is cleared in every state that does not count.
+
+## Output clamp (lift_clamp)
+
+The hold device MH (pfet_01v8_hvt, n-well at vout) connects VDD to vout while its gate gh is low. While the doubler runs, gh is refreshed to vout every cycle through a PMOS gated by gp1. gh is pulled to 0 V through a deep n-well NMOS cascode whose lower node is the output of a VDD inverter. That inverter is driven by a hold latch, which powers up set, is set by hold in OFF and is cleared by release. reset_n and discharge do not reach it, so the rail stays held after power-up and after a reset in OFF, even with the clock stopped. At RELEASE a pfet_01v8_hvt with n-well at vout sets gh to VDD through its own level shifter (a deep n-well cascode on a release inverter, with a keeper), before the first pump edge.
+
+The discharge device MD (deep n-well NMOS, 0.42/0.15 um) pulls vout to VDD in DISCHARGE. Its gate gd rests near VDD, restored by a cross-coupled deep n-well pair, and is lifted by 0.87 to 0.91 VDD through a 0.52 pF kick capacitor and a capacitive divider, which keeps every terminal pair under 1.98 V.
+
+## Differences from the plan
+
+| Plan | Built | Reason |
+|---|---|---|
+| six delay cells | four | the four delayed copies P1d, P1dd, P2d and P2dd need one cell each |
+| STOP waits for the phases to stop | STOP lasts up to one clock edge | en low and reset_n low stop the phases directly within a few delays |
+| DISCHARGE lasts 8 cycles | 2 cycles, and SETTLE goes to RELEASE when en is high | the first wake after a reset with the clock stopped must still give ready within 20 us |
+| GH pulled low only in OFF | pulled low by a hold latch that powers up set | the rail must be held after power-up and after a reset with the clock stopped |
+| MH is pfet_01v8 | pfet_01v8_hvt | its threshold matches the refresh PMOS, so it cannot conduct vout back to VDD before gh is refreshed |
+| MD gate bootstrapped to about 2VDD | lifted by 0.87 to 0.91 VDD | a full bootstrap left 1.95 V on MD |
