@@ -21,15 +21,15 @@ rsettle settle 0 1k
 vclk clk_src 0 PULSE(0 {vdd} 100n 5n 5n 245n 500n)
 rclk clk_src clk 1k
 
-* the output starts near its settled level, so a few periods reach steady state
-.ic v(vout)=3.5
+* the output starts near its settled level with the clamp released as in RUN, so a
+* few periods reach steady state; the hold latch would otherwise settle set
+.ic v(vout)=3.5 v(xdut.xclamp.gh)=3.5 v(xdut.xclamp.latched)=0
 .tran 0.5n 2.7u
 .control
 save v(xdut.v1) v(xdut.v2) v(xdut.gp1) v(xdut.gp2)
 run
 
 * levels of each node over one period
-let from = 2.05e-6
 meas tran v1_high max v(xdut.v1) from=2.05u to=2.65u
 meas tran v1_low min v(xdut.v1) from=2.05u to=2.65u
 meas tran v2_high max v(xdut.v2) from=2.05u to=2.65u
