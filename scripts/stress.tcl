@@ -77,17 +77,23 @@ proc stress::tokens {line} {
     return $tokens
 }
 
-# instance name, nodes and the subcircuit it calls
-proc stress::instance {line} {
-    set words [stress::tokens $line]
-    set name [string tolower [lindex $words 0]]
+# the words ahead of the first parameter, in lower case
+proc stress::leading_words {words} {
     set plain {}
-    foreach word [lrange $words 1 end] {
+    foreach word $words {
         if {[string first = $word] >= 0 || [string tolower $word] eq "params:"} {
             break
         }
         lappend plain [string tolower $word]
     }
+    return $plain
+}
+
+# instance name, nodes and the subcircuit it calls
+proc stress::instance {line} {
+    set words [stress::tokens $line]
+    set name [string tolower [lindex $words 0]]
+    set plain [stress::leading_words [lrange $words 1 end]]
     if {[llength $plain] < 2} {
         error "instance with no nodes or no subcircuit: $line"
     }
@@ -114,13 +120,7 @@ proc stress::read_circuits {text {circuits {}}} {
                 }
                 set words [stress::tokens $line]
                 set inside [string tolower [lindex $words 1]]
-                set ports {}
-                foreach word [lrange $words 2 end] {
-                    if {[string first = $word] >= 0 || [string tolower $word] eq "params:"} {
-                        break
-                    }
-                    lappend ports [string tolower $word]
-                }
+                set ports [stress::leading_words [lrange $words 2 end]]
                 dict set circuits $inside [dict create ports $ports elements {}]
             }
             .ends {
