@@ -34,7 +34,7 @@ First review
      - serious
      - After DISCHARGE, GP1 stays near VDD + Vtp, so the refresh PMOS sees 2.2 to 2.4 V when GH is pulled to 0 V.
      - SETTLE gives one CKA and one CKB pulse with CK1 and CK2 low before OFF.
-     - stress bench (disable part), row terminal_stress
+     - stress bench (disable part), row terminal_stress. Not yet met: at the slow corner the refresh PMOS MR sees 2.75 V from gp1 to gh, which fits this case, so the row stands in signoff/pending.
    * - R5
      - serious
      - DISCHARGE turned MD on while the phases ran on to the period end, and the next plate rise put 2.0 to 2.8 V across MN1.

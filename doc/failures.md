@@ -51,3 +51,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 **Hold latch set in the gaps bench.** The gaps bench holds the sequencer's outputs as in READY and starts vout near its settled level. At ff the operating point put the clamp's hold latch in its set state, which it takes at power-up by design, so MH held vout near VDD and the edges were measured on a doubler fighting the clamp (vout 2.45 V). The bench now starts with gh at vout and the latch cleared, as after RELEASE.
 
 **Standard-cell transistors in the stress figure.** The kit's sky130_fd_sc_hd netlists carry no junction areas, so the stacked inner nodes of the sequencer's cells float in ngspice. One of them went from 1.89 V to -0.96 V in a single clock edge and stayed there, which read as 2.94 V across a NOR2 transistor. The stress figure covers every transistor of the project's own cells, and the script counts the standard-cell transistors that it leaves out.
+
+## Open
+
+**Terminal stress over 1.98 V in the whole circuit.** The stress bench at VDD 1.89 V gives 2.748 V at slow, 2.413 V at tt and 2.204 V at fast, with 69 to 71 terminal pairs over 1.98 V at each corner, although each block bench stayed under 1.95 V. The largest is gate to drain of the clamp's refresh PMOS MR (gp1 to gh) and of the hold PMOS MH, which fits gh being pulled to 0 V while gp1 is still above VDD, the case of finding R4. The run does not record when the peak occurs. Next come the stacked nodes and outputs of the clock generator's NAND gates and delay cells, which swing a few hundred mV beyond the rails on fast edges. Not mended yet; the row is listed in signoff/pending with these figures.
