@@ -90,7 +90,7 @@ Second review
    * - 1
      - en falling during SOFT left the sequencer going on to RUN with the clamp off, and the next wake skipped soft start.
      - RELEASE, SOFT and RUN go to STOP when the synchronised en is low, and the counter restarts on each entry to SOFT.
-     - make review-runs: bench stress_en_falls_in_soft (en falls in SOFT and rises again), 2.210 V at the fast corner and 1.89 V, the same as the plain wake-up and disable run, so the second wake adds no stress. The sequencer's self-checking bench, which is to cover every state, is not built yet and stands in signoff/pending.
+     - make review-runs: bench stress_en_falls_in_soft (en falls in SOFT and rises again), 2.210 V at the fast corner and 1.89 V, within 6 mV of the plain wake-up and disable run, so the second wake adds almost no stress. The sequencer's self-checking bench, which is to cover every state, is not built yet and stands in signoff/pending.
    * - 2
      - After power-up, or a reset without clk, the state is STOP, so GH is not pulled low and the rail is held only by stored charge.
      - The GH pull-down is driven by a hold latch in the clamp that powers up set, is set by hold and cleared by release, and that reset_n does not touch. clk must run for 16 cycles after reset_n rises, so that a reset while boosted still reaches OFF.
