@@ -104,7 +104,8 @@ proc stress::instance {line} {
 proc stress::read_circuits {text {circuits {}}} {
     set inside ""
     foreach line [stress::logical_lines $text] {
-        set first [string tolower [lindex [stress::tokens $line] 0]]
+        set words [stress::tokens $line]
+        set first [string tolower [lindex $words 0]]
         if {$first eq ".control"} {
             set inside ".control"
             continue
@@ -118,7 +119,6 @@ proc stress::read_circuits {text {circuits {}}} {
                 if {$inside ne ""} {
                     error "nested .subckt in $inside: $line"
                 }
-                set words [stress::tokens $line]
                 set inside [string tolower [lindex $words 1]]
                 set ports [stress::leading_words [lrange $words 2 end]]
                 dict set circuits $inside [dict create ports $ports elements {}]
@@ -130,11 +130,10 @@ proc stress::read_circuits {text {circuits {}}} {
                 set inside ""
             }
             x* {
-                set key [expr {$inside eq "" ? "" : $inside}]
-                if {![dict exists $circuits $key]} {
-                    dict set circuits $key [dict create ports {} elements {}]
+                if {![dict exists $circuits $inside]} {
+                    dict set circuits $inside [dict create ports {} elements {}]
                 }
-                dict with circuits $key {
+                dict with circuits $inside {
                     lappend elements [stress::instance $line]
                 }
             }
