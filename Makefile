@@ -7,11 +7,25 @@ BUILD := build
 CELLS := lift_inv lift_nand lift_nor lift_delay lift_predriver lift_core lift_clamp
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/sequencer/lift_sequencer.spice
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
-.PHONY: all netlists schematics synth test signoff check review-runs clean
+LEVELS := $(BUILD)/spice/lift_phases.spice $(BUILD)/spice/makara_lift.spice
 
-all: netlists synth
+# cells whose extraction carries their own wiring
+DRAWN :=
+
+.PHONY: all netlists levels schematics synth test signoff check review-runs clean
+
+all: netlists levels synth
+
+levels: $(LEVELS)
+
+# hand-written levels with a wire load on every inner net
+$(BUILD)/spice/%.spice: spice/%.spice scripts/parasitics.tcl scripts/netlist.tcl Makefile
+	@mkdir -p $(@D)
+	tclsh scripts/parasitics.tcl $(if $(DRAWN),-drawn $(DRAWN)) $< > $@.tmp
+	mv $@.tmp $@
 
 netlists: $(NETLISTS)
 
@@ -50,6 +64,12 @@ $(BUILD)/sequencer/lift_sequencer.v: rtl/lift_sequencer.sv syn/lift_sequencer.ys
 	@mkdir -p $(@D)
 	yosys -q -l $(BUILD)/sequencer/yosys.log -s syn/lift_sequencer.ys
 
-$(SEQUENCER): $(BUILD)/sequencer/lift_sequencer.v scripts/verilog_to_spice.tcl
-	tclsh scripts/verilog_to_spice.tcl $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@.tmp
+# the cells' own netlists carry no junction areas, so the sequencer gets copies
+# of them with estimated areas and node capacitance, and wire loads on its nets
+$(BUILD)/sequencer/lift_sequencer.cells.spice: $(BUILD)/sequencer/lift_sequencer.v scripts/verilog_to_spice.tcl
+	tclsh scripts/verilog_to_spice.tcl $< $(KIT_CELLS) > $@.tmp
+	mv $@.tmp $@
+
+$(SEQUENCER): $(BUILD)/sequencer/lift_sequencer.cells.spice scripts/parasitics.tcl scripts/netlist.tcl
+	tclsh scripts/parasitics.tcl -cells $(KIT_CELLS) $< > $@.tmp
 	mv $@.tmp $@

@@ -1,6 +1,6 @@
 * makara_lift output held at VDD after power-up with the clock stopped
-.include ../spice/lift_phases.spice
-.include ../spice/makara_lift.spice
+.include ../build/spice/lift_phases.spice
+.include ../build/spice/makara_lift.spice
 .include ../build/sequencer/lift_sequencer.spice
 .param vdd=1.8
 

@@ -1,6 +1,6 @@
 * makara_lift wake-up from reset at 10 uA
-.include ../spice/lift_phases.spice
-.include ../spice/makara_lift.spice
+.include ../build/spice/lift_phases.spice
+.include ../build/spice/makara_lift.spice
 .include ../build/sequencer/lift_sequencer.spice
 .param vdd=1.8
 
@@ -19,7 +19,7 @@ ren en_src en 1k
 vclk clk_src 0 PULSE(0 {vdd} 2u 5n 5n 245n 500n)
 rclk clk_src clk 1k
 
-.tran 1n 24.5u 0 0.2n
+.tran 1n 24.5u
 .control
 save v(vout) v(ready) v(vdd)
 run

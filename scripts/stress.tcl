@@ -1,173 +1,38 @@
 #!/usr/bin/env tclsh
-# Largest |Vgs|, |Vgd| or |Vds| of every MOS device in a transient run.
+# usage, from a signoff command bench: tclsh scripts/stress.tcl STIMULUS.sp [SPICE_FILE ...]
 #
-# Usage, from a signoff command bench:
-#   tclsh scripts/stress.tcl STIMULUS.sp [SPICE_FILE ...]
-# STIMULUS.sp holds the sources, the instance of the macro and the .tran line.
-# The extra SPICE files are the levels above the leaf cells.  The script walks
-# the hierarchy down to the kit's transistors, lets ngspice keep the peak and
-# trough of each terminal difference, and prints terminal_max_v.
+# Prints terminal_max_v, the largest |Vgs|, |Vgd| or |Vds| of any MOS device,
+# and junction_forward_max_v, the largest forward bias of a source or drain
+# against its body, over a transient run of the stimulus. Each .meas of the
+# stimulus is printed as a figure of its own.
+
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval stress {
-    variable mos_pattern {^sky130_fd_pr__(special_)?[np]fet_}
+    variable mos_pattern {^sky130_fd_pr__(special_)?([np])fet_}
     variable kit_pattern {^sky130_fd_pr__}
-    variable cell_pattern {^sky130_fd_sc_}
     variable pairs {gs {g s} gd {g d} ds {d s}}
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# spice text
-
-proc stress::logical_lines {text} {
-    set lines {}
-    foreach raw [split [string map [list "\r" ""] $text] "\n"] {
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        regsub {\s+[;$]\s.*$} $line "" line
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                error "continuation line with nothing before it: $raw"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-# whitespace split that keeps 'a b' and {a b} together
-proc stress::tokens {line} {
-    set tokens {}
-    set current ""
-    set quote ""
-    set depth 0
-    foreach char [split $line ""] {
-        if {$quote ne ""} {
-            append current $char
-            if {$char eq $quote} {
-                set quote ""
-            }
-        } elseif {$depth > 0} {
-            append current $char
-            if {$char eq "\{"} {incr depth}
-            if {$char eq "\}"} {incr depth -1}
-        } elseif {$char eq "'" || $char eq "\""} {
-            append current $char
-            set quote $char
-        } elseif {$char eq "\{"} {
-            append current $char
-            incr depth
-        } elseif {[string is space $char]} {
-            if {$current ne ""} {
-                lappend tokens $current
-                set current ""
-            }
-        } else {
-            append current $char
-        }
-    }
-    if {$quote ne "" || $depth != 0} {
-        error "unbalanced quote or brace in: $line"
-    }
-    if {$current ne ""} {
-        lappend tokens $current
-    }
-    return $tokens
-}
-
-# the words ahead of the first parameter, in lower case
-proc stress::leading_words {words} {
-    set plain {}
-    foreach word $words {
-        if {[string first = $word] >= 0 || [string tolower $word] eq "params:"} {
-            break
-        }
-        lappend plain [string tolower $word]
-    }
-    return $plain
-}
-
-# instance name, nodes and the subcircuit it calls
-proc stress::instance {line} {
-    set words [stress::tokens $line]
-    set name [string tolower [lindex $words 0]]
-    set plain [stress::leading_words [lrange $words 1 end]]
-    if {[llength $plain] < 2} {
-        error "instance with no nodes or no subcircuit: $line"
-    }
-    return [list $name [lrange $plain 0 end-1] [lindex $plain end]]
-}
-
-# subcircuits, and the X instances at the top, of some spice text
-proc stress::read_circuits {text {circuits {}}} {
-    set inside ""
-    foreach line [stress::logical_lines $text] {
-        set words [stress::tokens $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".control"} {
-            set inside ".control"
-            continue
-        }
-        if {$inside eq ".control"} {
-            if {$first eq ".endc"} {set inside ""}
-            continue
-        }
-        switch -glob -- $first {
-            .subckt {
-                if {$inside ne ""} {
-                    error "nested .subckt in $inside: $line"
-                }
-                set inside [string tolower [lindex $words 1]]
-                set ports [stress::leading_words [lrange $words 2 end]]
-                dict set circuits $inside [dict create ports $ports elements {}]
-            }
-            .ends {
-                if {$inside eq ""} {
-                    error ".ends with no .subckt"
-                }
-                set inside ""
-            }
-            x* {
-                if {![dict exists $circuits $inside]} {
-                    dict set circuits $inside [dict create ports {} elements {}]
-                }
-                dict with circuits $inside {
-                    lappend elements [stress::instance $line]
-                }
-            }
-        }
-    }
-    if {$inside ne "" && $inside ne ".control"} {
-        error ".subckt $inside has no .ends"
-    }
-    return $circuits
-}
-
-# every MOS device under the top level, as {path drain gate source in_cell}
-# in_cell is 1 for the transistors of the kit's standard cells
+# every MOS device under the top level, as {path drain gate source body type}
 proc stress::devices {circuits} {
     set found {}
     foreach element [dict get $circuits "" elements] {
         lassign $element name nodes model
-        set found [concat $found [stress::expand $circuits $name $nodes $model {} 0]]
+        lappend found {*}[stress::expand $circuits $name $nodes $model {}]
     }
     return $found
 }
 
-proc stress::expand {circuits path nodes model above in_cell} {
+proc stress::expand {circuits path nodes model above} {
     variable mos_pattern
     variable kit_pattern
-    variable cell_pattern
-    if {[regexp $mos_pattern $model]} {
+    if {[regexp $mos_pattern $model -> special type]} {
         if {[llength $nodes] != 4} {
             error "$path: a $model needs 4 nodes, not [llength $nodes]"
         }
-        return [list [list $path [lindex $nodes 0] [lindex $nodes 1] [lindex $nodes 2] $in_cell]]
-    }
-    if {[regexp $cell_pattern $model]} {
-        set in_cell 1
+        return [list [list $path {*}$nodes $type]]
     }
     if {[regexp $kit_pattern $model]} {
         return {}
@@ -199,7 +64,7 @@ proc stress::expand {circuits path nodes model above in_cell} {
                 lappend outer $path.$node
             }
         }
-        set found [concat $found [stress::expand $circuits $path.$name $outer $child [linsert $above end $model] $in_cell]]
+        lappend found {*}[stress::expand $circuits $path.$name $outer $child [linsert $above end $model]]
     }
     return $found
 }
@@ -210,11 +75,31 @@ proc stress::voltage {node} {
     expr {$node eq "0" ? "0" : "v($node)"}
 }
 
+proc stress::difference {first second} {
+    return "[stress::voltage $first]-[stress::voltage $second]"
+}
+
+# a source or drain is forward biased when it is below the p-type body or
+# above the n-type one
+proc stress::junction_lines {path drain source body type} {
+    set lines {}
+    foreach {side node} [list d $drain s $source] {
+        if {$type eq "n"} {
+            set bias [stress::difference $body $node]
+        } else {
+            set bias [stress::difference $node $body]
+        }
+        lappend lines "let junction_$side = vecmax($bias)"
+    }
+    lappend lines "echo junction $path \$&junction_d \$&junction_s"
+    return $lines
+}
+
 proc stress::control {devices} {
     variable pairs
     set nodes {}
     foreach device $devices {
-        foreach node [lrange $device 1 3] {
+        foreach node [lrange $device 1 4] {
             if {$node ne "0"} {
                 dict set nodes $node 1
             }
@@ -222,67 +107,126 @@ proc stress::control {devices} {
     }
     set lines [list "save [join [lmap node [dict keys $nodes] {stress::voltage $node}] { }]" run]
     foreach device $devices {
-        lassign $device path drain gate source
+        lassign $device path drain gate source body type
         set terminal [dict create d $drain g $gate s $source]
         dict for {pair ends} $pairs {
             lassign $ends first second
-            set difference "[stress::voltage [dict get $terminal $first]]-[stress::voltage [dict get $terminal $second]]"
+            set difference [stress::difference [dict get $terminal $first] [dict get $terminal $second]]
             lappend lines "let stress_hi = vecmax($difference)" "let stress_lo = vecmin($difference)"
             lappend lines "echo stress $path $pair \$&stress_hi \$&stress_lo"
         }
+        lappend lines {*}[stress::junction_lines $path $drain $source $body $type]
     }
     return $lines
 }
 
-# the log back to one figure
+# the log back to figures
 
+proc stress::numbers {line values} {
+    variable number
+    foreach value $values {
+        if {![regexp $number $value]} {
+            error "garbled line: $line"
+        }
+    }
+}
+
+# {path pair} -> largest magnitude, and path -> largest forward bias
+proc stress::read_log {log} {
+    set stress {}
+    set junction {}
+    foreach line [split $log "\n"] {
+        if {[string match "stress *" $line]} {
+            if {![regexp {^stress (\S+) (gs|gd|ds) (\S+) (\S+)\s*$} $line -> path pair high low]} {
+                error "garbled line: $line"
+            }
+            stress::numbers $line [list $high $low]
+            if {[dict exists $stress $path $pair]} {
+                error "$path $pair printed twice"
+            }
+            dict set stress $path $pair [expr {max(abs($high), abs($low))}]
+        } elseif {[string match "junction *" $line]} {
+            if {![regexp {^junction (\S+) (\S+) (\S+)\s*$} $line -> path drain source]} {
+                error "garbled line: $line"
+            }
+            stress::numbers $line [list $drain $source]
+            if {[dict exists $junction $path]} {
+                error "$path junction printed twice"
+            }
+            dict set junction $path [expr {max($drain, $source)}]
+        }
+    }
+    return [list $stress $junction]
+}
+
+# {value path pair} of the worst terminal pair and {value path} of the worst junction
 proc stress::worst {log devices} {
     variable pairs
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set seen {}
-    foreach line [split $log "\n"] {
-        if {![string match "stress *" $line]} {
-            continue
-        }
-        if {![regexp {^stress (\S+) (gs|gd|ds) (\S+) (\S+)\s*$} $line -> path pair high low]
-                || ![regexp $number $high] || ![regexp $number $low]} {
-            error "garbled stress line: $line"
-        }
-        if {[dict exists $seen $path $pair]} {
-            error "$path $pair printed twice"
-        }
-        dict set seen $path $pair [expr {max(abs($high), abs($low))}]
-    }
+    lassign [stress::read_log $log] stress junction
     set best {}
+    set forward {}
     foreach device $devices {
         set path [lindex $device 0]
         foreach pair [dict keys $pairs] {
-            if {![dict exists $seen $path $pair]} {
+            if {![dict exists $stress $path $pair]} {
                 error "no stress line for $path $pair"
             }
-            set value [dict get $seen $path $pair]
+            set value [dict get $stress $path $pair]
             if {$best eq "" || $value > [lindex $best 0]} {
                 set best [list $value $path $pair]
             }
+        }
+        if {![dict exists $junction $path]} {
+            error "no junction line for $path"
+        }
+        set value [dict get $junction $path]
+        if {$forward eq "" || $value > [lindex $forward 0]} {
+            set forward [list $value $path]
         }
     }
     if {$best eq ""} {
         error "no MOS device was found"
     }
-    if {[dict size $seen] != [llength $devices]} {
-        error "the log holds [dict size $seen] devices, the netlist [llength $devices]"
+    foreach {name table} [list stress $stress junction $junction] {
+        if {[dict size $table] != [llength $devices]} {
+            error "the log holds [dict size $table] devices on $name lines, the netlist [llength $devices]"
+        }
     }
-    return $best
+    return [list $best $forward]
+}
+
+# names of the stimulus's own measures
+proc stress::measure_names {text} {
+    set names {}
+    foreach line [netlist::logical_lines $text] {
+        if {[regexp -nocase {^\.meas(ure)?\s+\S+\s+(\S+)} $line -> - name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    return $names
+}
+
+# each named measure's value from the log; one that failed or is missing fails
+proc stress::measures {log names} {
+    variable number
+    set values {}
+    foreach name $names {
+        set found ""
+        foreach line [split $log "\n"] {
+            if {[regexp -nocase "^\\s*$name\\s*=\\s*(\\S+)" $line -> value]} {
+                set found $value
+                break
+            }
+        }
+        if {$found eq "" || ![regexp $number $found]} {
+            error "measure $name failed or is missing"
+        }
+        lappend values $name $found
+    }
+    return $values
 }
 
 # the signoff command
-
-proc stress::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc stress::environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -299,39 +243,29 @@ proc stress::main {arguments} {
     set header [stress::environment SIGNOFF_HEADER]
     set netlist [stress::environment SIGNOFF_NETLIST]
     set folder [stress::environment SIGNOFF_DIR]
-    set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     set files [list $netlist {*}[lmap path [lrange $arguments 1 end] {file normalize $path}]]
 
     set text ""
-    foreach path [list $cells {*}$files $stimulus] {
-        append text [stress::read_file $path] "\n"
+    foreach path [list {*}$files $stimulus] {
+        append text [netlist::read_file $path] "\n"
     }
-    # The kit's standard-cell netlists carry no junction areas, so their stacked
-    # inner nodes float in ngspice and reach levels no junction would allow
-    # (-0.96 V at tt). Those transistors are counted and left out.
-    set devices {}
-    set left_out 0
-    foreach device [stress::devices [stress::read_circuits $text]] {
-        if {[lindex $device 4]} {
-            incr left_out
-        } else {
-            lappend devices $device
-        }
-    }
+    set devices [stress::devices [netlist::read_circuits $text]]
+    set stimulus_text [netlist::read_file $stimulus]
+    set measures [stress::measure_names $stimulus_text]
 
     # the stimulus's first line is the title ngspice skips
     set deck [list "* terminal stress" ".include \"$header\""]
-    foreach path [list $cells {*}$files] {
+    foreach path $files {
         lappend deck ".include \"$path\""
     }
-    lappend deck {*}[lrange [split [stress::read_file $stimulus] "\n"] 1 end]
-    lappend deck .control {*}[stress::control $devices] .endc .end
+    lappend deck {*}[lrange [split $stimulus_text "\n"] 1 end]
+    lappend deck .control "set num_threads=1" {*}[stress::control $devices] .endc .end
     set channel [open $folder/stress.sp w]
     puts $channel [join $deck "\n"]
     close $channel
 
     set status [catch {exec ngspice -b $folder/stress.sp > $folder/stress.log 2>@1} message]
-    set log [stress::read_file $folder/stress.log]
+    set log [netlist::read_file $folder/stress.log]
     if {$status} {
         error "ngspice failed: $message; see $folder/stress.log"
     }
@@ -340,10 +274,16 @@ proc stress::main {arguments} {
             error "ngspice: $line; see $folder/stress.log"
         }
     }
-    lassign [stress::worst $log $devices] value path pair
+    lassign [stress::worst $log $devices] best forward
+    set values [stress::measures $log $measures]
+    lassign $best value path pair
     puts "worst terminal pair: $path $pair of [llength $devices] devices"
-    puts "left out: $left_out transistors of the kit's standard cells"
+    puts "worst junction: [lindex $forward 1]"
     puts [format "terminal_max_v = %.4f" $value]
+    puts [format "junction_forward_max_v = %.4f" [lindex $forward 0]]
+    foreach {name value} $values {
+        puts "$name = $value"
+    }
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {

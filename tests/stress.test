@@ -5,10 +5,10 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts stress.tcl]
 
 proc case_text {name} {
-    stress::read_file [file join $::here cases stress $name]
+    netlist::read_file [file join $::here cases stress $name]
 }
 
-set devices [stress::devices [stress::read_circuits [case_text two_level.sp]]]
+set devices [stress::devices [netlist::read_circuits [case_text two_level.sp]]]
 set known [case_text worst_known.log]
 
 # each number on the stress lines multiplied by factor
@@ -32,59 +32,59 @@ proc replaced {log old new} {
 
 test netlist-devices {hierarchy gives every MOS device with its nodes} -body {
     set devices
-} -result {{xdut.xa.xm1 xdut.mid in 0 0} {xdut.xa.xm2 xdut.mid in vdd 0} {xdut.xb.xm1 out xdut.mid 0 0} {xdut.xb.xm2 out xdut.mid vdd 0}}
+} -result {{xdut.xa.xm1 xdut.mid in 0 0 n} {xdut.xa.xm2 xdut.mid in vdd vdd p} {xdut.xb.xm1 out xdut.mid 0 0 n} {xdut.xb.xm2 out xdut.mid vdd vdd p}}
 
-test netlist-standard-cell {transistors under a kit standard cell are marked} -body {
+test netlist-standard-cell {transistors under a standard cell are counted like any other} -body {
     set text ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n"
     append text ".subckt wrap a y\nx1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1\nXM1 y a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends\nxdut in out wrap\n"
-    stress::devices [stress::read_circuits $text]
-} -result {{xdut.x1.x0 out in 0 1} {xdut.xm1 out in 0 0}}
+    stress::devices [netlist::read_circuits $text]
+} -result {{xdut.x1.x0 out in 0 0 n} {xdut.xm1 out in 0 0 n}}
 
 test netlist-unknown {an unknown subcircuit fails} -body {
-    stress::devices [stress::read_circuits "xdut a b nowhere\n"]
+    stress::devices [netlist::read_circuits "xdut a b nowhere\n"]
 } -returnCodes error -match glob -result {*nowhere, which no file defines}
 
 test netlist-ports {a port count that differs fails} -body {
-    stress::devices [stress::read_circuits ".subckt one a b\nXM1 a b a a sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends\nxdut n1 one\n"]
+    stress::devices [netlist::read_circuits ".subckt one a b\nXM1 a b a a sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends\nxdut n1 one\n"]
 } -returnCodes error -match glob -result {*has 2 ports, the instance gives 1}
 
 test netlist-unbalanced {an unbalanced quote fails} -body {
-    stress::tokens {XM1 a b c d sky130_fd_pr__nfet_01v8 ad='int(1}
+    netlist::tokens {XM1 a b c d sky130_fd_pr__nfet_01v8 ad='int(1}
 } -returnCodes error -match glob -result {unbalanced*}
 
-test control-lines {ngspice lines cover three pairs of each device} -body {
+test control-lines {ngspice lines cover three pairs and the junctions of each device} -body {
     set lines [stress::control [lrange $devices 0 0]]
     list [lindex $lines 0] [llength [lsearch -all -glob $lines echo*]] [lindex $lines 2]
-} -result {{save v(xdut.mid) v(in)} 3 {let stress_hi = vecmax(v(in)-0)}}
+} -result {{save v(xdut.mid) v(in)} 4 {let stress_hi = vecmax(v(in)-0)}}
 
 test worst-known {the known worst pair is found} -body {
-    stress::worst $known $devices
+    lindex [stress::worst $known $devices] 0
 } -result {1.93 xdut.xb.xm1 gd}
 
 test worst-doubled {a factor of two shows in the figure} -body {
-    lindex [stress::worst [scaled $known 2] $devices] 0
+    lindex [stress::worst [scaled $known 2] $devices] 0 0
 } -result 3.86
 
 test worst-halved {a factor of one half shows in the figure} -body {
-    lindex [stress::worst [scaled $known 0.5] $devices] 0
+    lindex [stress::worst [scaled $known 0.5] $devices] 0 0
 } -result 0.965
 
 test worst-negative {a negative trough counts by its size} -body {
-    stress::worst [replaced $known "xb.xm2 ds 0.3 -1.4" "xb.xm2 ds 0.3 -2.05"] $devices
+    lindex [stress::worst [replaced $known "xb.xm2 ds 0.3 -1.4" "xb.xm2 ds 0.3 -2.05"] $devices] 0
 } -result {2.05 xdut.xb.xm2 ds}
 
 test worst-sign-swapped {the same peak with its sign swapped gives the same figure} -body {
-    stress::worst [replaced $known "xb.xm2 ds 0.3 -1.4" "xb.xm2 ds 2.05 -0.3"] $devices
+    lindex [stress::worst [replaced $known "xb.xm2 ds 0.3 -1.4" "xb.xm2 ds 2.05 -0.3"] $devices] 0
 } -result {2.05 xdut.xb.xm2 ds}
 
 test worst-order-first {the larger of two close values wins when it comes first} -body {
     set log [replaced $known "xa.xm1 gd 1.5 -1.7" "xa.xm1 gd 1.5 -1.97"]
-    stress::worst [replaced $log "xb.xm1 gd 1.93 -0.2" "xb.xm1 gd 1.95 -0.2"] $devices
+    lindex [stress::worst [replaced $log "xb.xm1 gd 1.93 -0.2" "xb.xm1 gd 1.95 -0.2"] $devices] 0
 } -result {1.97 xdut.xa.xm1 gd}
 
 test worst-order-second {the larger of two close values wins when it comes second} -body {
     set log [replaced $known "xa.xm1 gd 1.5 -1.7" "xa.xm1 gd 1.5 -1.95"]
-    stress::worst [replaced $log "xb.xm1 gd 1.93 -0.2" "xb.xm1 gd 1.97 -0.2"] $devices
+    lindex [stress::worst [replaced $log "xb.xm1 gd 1.93 -0.2" "xb.xm1 gd 1.97 -0.2"] $devices] 0
 } -result {1.97 xdut.xb.xm1 gd}
 
 test worst-missing {a device pair with no line fails} -body {
@@ -93,11 +93,11 @@ test worst-missing {a device pair with no line fails} -body {
 
 test worst-garbled-number {a value that is no number fails} -body {
     stress::worst [replaced $known "xa.xm2 gd 1.0 -1.0" "xa.xm2 gd 1.0 nan"] $devices
-} -returnCodes error -match glob -result {garbled stress line*}
+} -returnCodes error -match glob -result {garbled line*}
 
 test worst-garbled-line {a line cut short fails} -body {
     stress::worst [replaced $known "xa.xm2 gd 1.0 -1.0" "xa.xm2 gd 1.0"] $devices
-} -returnCodes error -match glob -result {garbled stress line*}
+} -returnCodes error -match glob -result {garbled line*}
 
 test worst-twice {a pair printed twice fails} -body {
     stress::worst "$known\nstress xdut.xa.xm1 gs 0.1 0" $devices
@@ -109,6 +109,89 @@ test worst-empty {an empty log fails} -body {
 
 test worst-extra {a device that the netlist lacks fails} -body {
     stress::worst "$known\nstress xdut.xc.xm1 gs 0.1 0\nstress xdut.xc.xm1 gd 0.1 0\nstress xdut.xc.xm1 ds 0.1 0" $devices
-} -returnCodes error -match glob -result {the log holds 5 devices*}
+} -returnCodes error -match glob -result {the log holds 5 devices on stress lines*}
+
+test junction-known {the known worst forward bias is found} -body {
+    lindex [stress::worst $known $devices] 1
+} -result {0.35 xdut.xb.xm2}
+
+test junction-order-first {the larger of two close forward biases wins when it comes first} -body {
+    set log [replaced $known "junction xdut.xa.xm2 0.25 -0.3" "junction xdut.xa.xm2 0.37 -0.3"]
+    lindex [stress::worst [replaced $log "xdut.xb.xm2 -0.6 0.35" "xdut.xb.xm2 -0.6 0.36"] $devices] 1
+} -result {0.37 xdut.xa.xm2}
+
+test junction-order-second {the larger of two close forward biases wins when it comes second} -body {
+    set log [replaced $known "junction xdut.xa.xm2 0.25 -0.3" "junction xdut.xa.xm2 0.36 -0.3"]
+    lindex [stress::worst [replaced $log "xdut.xb.xm2 -0.6 0.35" "xdut.xb.xm2 -0.6 0.37"] $devices] 1
+} -result {0.37 xdut.xb.xm2}
+
+test junction-missing {a device with no junction line fails} -body {
+    stress::worst [replaced $known "junction xdut.xa.xm2 0.25 -0.3\n" ""] $devices
+} -returnCodes error -result {no junction line for xdut.xa.xm2}
+
+test junction-garbled {a junction value that is no number fails} -body {
+    stress::worst [replaced $known "junction xdut.xa.xm2 0.25 -0.3" "junction xdut.xa.xm2 0.25 x"] $devices
+} -returnCodes error -match glob -result {garbled line*}
+
+test junction-lines {an nmos is forward where the body is above, a pmos where it is below} -body {
+    list [stress::junction_lines xn d s b n] [stress::junction_lines xp d s b p]
+} -result {{{let junction_d = vecmax(v(b)-v(d))} {let junction_s = vecmax(v(b)-v(s))} {echo junction xn $&junction_d $&junction_s}} {{let junction_d = vecmax(v(d)-v(b))} {let junction_s = vecmax(v(s)-v(b))} {echo junction xp $&junction_d $&junction_s}}}
+
+test measures-known {a stimulus measure is read back by name} -body {
+    stress::measures "vout_at_hold_v      =  1.900000e+00 at= 2.1e-05\nother = 3" {vout_at_hold_v}
+} -result {vout_at_hold_v 1.900000e+00}
+
+test measures-missing {a measure that did not print fails} -body {
+    stress::measures "vout_at_hold_v      =  1.9\n" {vout_at_hold_v gp1_settle_v}
+} -returnCodes error -result {measure gp1_settle_v failed or is missing}
+
+test measures-failed {a measure that printed no number fails} -body {
+    stress::measures "gp1_settle_v = failed\n" {gp1_settle_v}
+} -returnCodes error -result {measure gp1_settle_v failed or is missing}
+
+test measure-names {the stimulus's measure names are found} -body {
+    stress::measure_names "* title\n.meas tran vout_at_hold_v find v(vout) when v(hold)=0.9 rise=1\n.MEASURE TRAN Gp1 max v(a)\n.tran 1n 2n\n"
+} -result {vout_at_hold_v gp1}
+
+# ngspice on two devices with known peaks; computing gd as g - s, ds as d - g,
+# a trough with vecmax or a pmos junction with the sign swapped each fails here
+proc simulated_case {} {
+    set folder [makeDirectory simulated]
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set channel [open $folder/header.spice w]
+    puts $channel ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    puts $channel ".option method=gear"
+    close $channel
+    set channel [open $folder/netlist.spice w]
+    puts $channel "* no subcircuits"
+    close $channel
+    set ::env(SIGNOFF_HEADER) $folder/header.spice
+    set ::env(SIGNOFF_NETLIST) $folder/netlist.spice
+    set ::env(SIGNOFF_DIR) $folder
+    set output [exec [info nameofexecutable] [file join $::here .. scripts stress.tcl] [file join $::here cases stress pwl_devices.sp] 2>@1]
+    set tables [stress::read_log [netlist::read_file $folder/stress.log]]
+    return [list $output {*}$tables]
+}
+
+proc rounded {values} {
+    lmap value $values {format %.3f $value}
+}
+
+set simulated [simulated_case]
+
+test simulated-pairs {each pair of the nmos has its own known peak} -body {
+    set stress [lindex $simulated 1]
+    rounded [lmap pair {gs gd ds} {dict get $stress xn $pair}]
+} -result {1.300 1.600 1.500}
+
+test simulated-junctions {each device has its known forward bias} -body {
+    set junction [lindex $simulated 2]
+    rounded [list [dict get $junction xn] [dict get $junction xp]]
+} -result {0.350 0.300}
+
+test simulated-figures {the figures and the stimulus measure are printed} -body {
+    set output [lindex $simulated 0]
+    lmap name {terminal_max_v junction_forward_max_v gate_peak} {lindex [regexp -inline -line "^$name = .*\$" $output] 0}
+} -match glob -result {{terminal_max_v = 1.6000} {junction_forward_max_v = 0.3500} {gate_peak = 1*}}
 
 cleanupTests
