@@ -53,10 +53,13 @@ review-runs: all
 clean:
 	rm -rf $(BUILD)
 
-# lift_core and lift_predriver are typed out from their device lists
-schematics:
-	tclsh xschem/generate_schematic.tcl xschem/lift_core.devices.tcl xschem
-	tclsh xschem/generate_schematic.tcl xschem/lift_predriver.devices.tcl xschem
+# lift_core and lift_predriver are typed out from their device lists, and a
+# netlist of either is never older than its list
+GENERATED := xschem/lift_core.sch xschem/lift_predriver.sch
+schematics: $(GENERATED)
+
+xschem/%.sch: xschem/%.devices.tcl xschem/generate_schematic.tcl
+	tclsh xschem/generate_schematic.tcl $< xschem
 
 synth: $(SEQUENCER)
 
