@@ -73,3 +73,15 @@ $(BUILD)/sequencer/lift_sequencer.cells.spice: $(BUILD)/sequencer/lift_sequencer
 $(SEQUENCER): $(BUILD)/sequencer/lift_sequencer.cells.spice scripts/parasitics.tcl scripts/netlist.tcl
 	tclsh scripts/parasitics.tcl -cells $(KIT_CELLS) $< > $@.tmp
 	mv $@.tmp $@
+
+# lift_core layout, drawn by one Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout/lift_core.gds
+
+.PHONY: layout
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/lift_core.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
