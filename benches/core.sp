@@ -1,0 +1,45 @@
+* lift_core as drawn: mean output at 10 uA in steady state
+.include ../spice/lift_phases.spice
+.include ../build/xschem/lift_inv.spice
+.include ../build/xschem/lift_nand.spice
+.include ../build/xschem/lift_nor.spice
+.include ../build/xschem/lift_delay.spice
+.include ../build/xschem/lift_predriver.spice
+.param vdd=1.8
+
+* supply, load and clock
+vvdd vdd 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 245n 500n)
+rclk clk_src clk 1k
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1
+iload vout 0 10u
+
+* phases and predrivers from the schematic, running, soft start off
+xphases vdd 0 clk vdd vdd vdd 0 ck1 ck2 cka ckb clkbuf lift_phases
+xpre vdd 0 ck1 ck2 cka ckb 0 b1 b2 up1_n down1 weak1_n up2_n down2 weak2_n cka_n ckb_n lift_predriver
+xcore vdd 0 vout up1_n down1 weak1_n up2_n down2 weak2_n cka_n ckb_n v1 v2 gp1 gp2 b1 b2 lift_core
+
+* wiring between the blocks, which no layout holds yet
+cwire_clkbuf clkbuf 0 30f
+cwire_ck1 ck1 0 15f
+cwire_ck2 ck2 0 15f
+cwire_cka cka 0 15f
+cwire_ckb ckb 0 15f
+cwire_up1 up1_n 0 20f
+cwire_down1 down1 0 20f
+cwire_weak1 weak1_n 0 10f
+cwire_up2 up2_n 0 20f
+cwire_down2 down2 0 20f
+cwire_weak2 weak2_n 0 10f
+cwire_cka_n cka_n 0 10f
+cwire_ckb_n ckb_n 0 10f
+
+* start near the settled output so that a few cycles suffice
+.ic v(vout)={2*vdd-0.07}
+
+.tran 1n 6u 0 0.5n
+.meas tran vout_mean avg v(vout) from=3u to=6u
+.meas tran vout_first avg v(vout) from=3u to=3.5u
+.meas tran vout_last avg v(vout) from=5.5u to=6u
+.meas tran vout_drift_mv param='1000 * (vout_last - vout_first)'
+.end
