@@ -1,5 +1,5 @@
 * lift_core as drawn: mean output at 10 uA in steady state
-.include ../spice/lift_phases.spice
+.include ../build/spice/lift_phases.spice
 .include ../build/xschem/lift_inv.spice
 .include ../build/xschem/lift_nand.spice
 .include ../build/xschem/lift_nor.spice
@@ -19,20 +19,23 @@ xphases vdd 0 clk vdd vdd vdd 0 ck1 ck2 cka ckb clkbuf lift_phases
 xpre vdd 0 ck1 ck2 cka ckb 0 b1 b2 up1_n down1 weak1_n up2_n down2 weak2_n cka_n ckb_n lift_predriver
 xcore vdd 0 vout up1_n down1 weak1_n up2_n down2 weak2_n cka_n ckb_n v1 v2 gp1 gp2 b1 b2 lift_core
 
-* wiring between the blocks, which no layout holds yet
-cwire_clkbuf clkbuf 0 30f
-cwire_ck1 ck1 0 15f
-cwire_ck2 ck2 0 15f
-cwire_cka cka 0 15f
-cwire_ckb ckb 0 15f
-cwire_up1 up1_n 0 20f
-cwire_down1 down1 0 20f
-cwire_weak1 weak1_n 0 10f
-cwire_up2 up2_n 0 20f
-cwire_down2 down2 0 20f
-cwire_weak2 weak2_n 0 10f
-cwire_cka_n cka_n 0 10f
-cwire_ckb_n ckb_n 0 10f
+* wiring between the blocks, by the rule of the level above
+cwire_clkbuf clkbuf 0 11f
+cwire_ck1 ck1 0 11f
+cwire_ck2 ck2 0 11f
+cwire_cka cka 0 11f
+cwire_ckb ckb 0 11f
+cwire_up1_n up1_n 0 11f
+cwire_down1 down1 0 11f
+cwire_weak1_n weak1_n 0 11f
+cwire_up2_n up2_n 0 11f
+cwire_down2 down2 0 11f
+cwire_weak2_n weak2_n 0 11f
+cwire_cka_n cka_n 0 11f
+cwire_ckb_n ckb_n 0 11f
+cwire_b1 b1 0 11f
+cwire_b2 b2 0 11f
+cwire_gp1 gp1 0 11f
 
 * start near the settled output so that a few cycles suffice
 .ic v(vout)={2*vdd-0.07}
