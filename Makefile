@@ -17,7 +17,7 @@ DRAWN :=
 
 .PHONY: all netlists levels schematics synth test signoff check review-runs clean
 
-all: netlists levels synth
+all: netlists levels synth layout
 
 levels: $(LEVELS)
 
@@ -41,6 +41,7 @@ test:
 
 signoff: all
 	signoff run signoff/makara_lift.toml
+	signoff run signoff/lift_core.toml
 
 # the test command that CI runs
 check: all test signoff
@@ -77,9 +78,15 @@ $(SEQUENCER): $(BUILD)/sequencer/lift_sequencer.cells.spice scripts/parasitics.t
 # lift_core layout, drawn by one Magic script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout/lift_core.gds
+PICTURE := doc/lift_core_layout.png
 
-.PHONY: layout
+.PHONY: layout picture
 layout: $(LAYOUT)
+
+picture: $(PICTURE)
+
+$(PICTURE): $(LAYOUT) layout/lift_core_png.py
+	klayout -zz -rd gds=$< -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=$@ -r layout/lift_core_png.py
 
 $(LAYOUT): layout/lift_core.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
