@@ -13,7 +13,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 LEVELS := $(BUILD)/spice/lift_phases.spice $(BUILD)/spice/makara_lift.spice
 
 # cells whose extraction carries their own wiring
-DRAWN :=
+DRAWN := lift_core
 
 .PHONY: all netlists levels schematics synth test signoff check review-runs clean
 

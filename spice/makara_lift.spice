@@ -15,9 +15,4 @@ xcore VDD VSS vout up1_n down1 weak1_n up2_n down2 weak2_n cka_n ckb_n v1 v2 gp1
 
 * output clamp
 xclamp VDD VSS vout gp1 hold release discharge lift_clamp
-
-* bottom-plate parasitic of C1 and C2, which the kit's MIM model leaves out
-cplate_b1 b1 VSS 350f
-cplate_b2 b2 VSS 350f
-
 .ends lift_analog
