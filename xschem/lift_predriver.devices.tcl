@@ -16,6 +16,12 @@ proc oai21 {name a b c out wn wp comment} {
     pmos_hvt ${name}PB ${name}_mid $b VDD VDD $wp 0.15 1 $comment
     pmos_hvt ${name}PC $out $c ${name}_mid VDD $wp 0.15 1 $comment
 }
+proc nand2 {name a b out wn wp comment} {
+    nmos ${name}NA $out $a ${name}_low VSS $wn 0.15 1 $comment
+    nmos ${name}NB ${name}_low $b VSS VSS $wn 0.15 1 $comment
+    pmos_hvt ${name}PA $out $a VDD VDD $wp 0.15 1 $comment
+    pmos_hvt ${name}PB $out $b VDD VDD $wp 0.15 1 $comment
+}
 proc nor2 {name a b out wn wp comment} {
     nmos ${name}NA $out $a VSS VSS $wn 0.15 1 $comment
     nmos ${name}NB $out $b VSS VSS $wn 0.15 1 $comment
@@ -56,10 +62,14 @@ proc branch {k ck aux} {
     inv MK${k} b${k} b${k}_low 0.42 1.68 {threshold near 0.6 VDD} 0.3 0.15
     inv MH${k} b${k}_low b${k}_high 0.42 0.84 {plate sense for the soft start}
 
-    # auxiliary phase, held back until the plate edge is complete
+    # auxiliary phase, held back while ck is high and the plate is still low
+    # With ck low it passes at once, so the settle pulses reach CA and CB.
+    # Each nand has the input that falls last, while the other input is low,
+    # next to the output, so its stacked node is never left at 0 V when it falls.
     inv MI${n}A $aux ck${n}_in_n 0.42 0.84 {input, minimum load on the phase}
-    nor2 MG${n} ck${n}_in_n b${k}_low ck${n}_on 0.42 1.26 {passes the auxiliary phase once the plate is high}
-    inv MI${n}B ck${n}_on ck${n}_n 0.84 1.68 {drives the auxiliary buffer}
+    inv MI${n}C ck${n}_in_n ck${n}_p 0.42 0.84 {input buffer}
+    nand2 MQ${n} ck${k}_p b${k}_low pass${n} 0.84 0.84 {low only while ck is high and the plate is low}
+    nand2 MG${n} pass${n} ck${n}_p ck${n}_n 1.68 1.68 {drives the auxiliary buffer, series pair twice the width}
 }
 
 branch 1 ck1 cka
