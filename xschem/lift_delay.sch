@@ -131,3 +131,23 @@ is dumped onto mid at an edge} 40 140 0 0 0.2 0.2 {}
 T {34 fF, keeps the cell near 0.4 uW} 140 -10 0 0 0.2 0.2 {}
 T {long channel limits the crowbar current
 while mid ramps slowly; hvt PMOS} 280 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -120 0 0 {name=MCP
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'W * 0.29'"
+pd="'2 * (W + 0.29)'"
+as="'W * 0.29'"
+ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -220 -120 0 0 {name=lMCPg lab=pstack}
+C {lab_pin.sym} -180 -150 2 0 {name=lMCPd lab=VSS}
+C {lab_pin.sym} -180 -120 2 0 {name=lMCPb lab=VSS}
+C {lab_pin.sym} -180 -90 2 0 {name=lMCPs lab=VSS}
+T {gate capacitor on pstack, which the
+switch's overlap otherwise kicks above VDD} -160 -90 0 0 0.2 0.2 {}

@@ -85,3 +85,24 @@ C {lab_pin.sym} 20 170 2 0 {name=l16 lab=VSS}
 T {hvt, off at rest} 40 -140 0 0 0.2 0.2 {}
 T {series pair, wider than the inverter NMOS
 so the fall matches its edge} 60 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 140 140 0 0 {name=MCS
+L=2
+W=1
+nf=1
+mult=1
+ad="'W * 0.29'"
+pd="'2 * (W + 0.29)'"
+as="'W * 0.29'"
+ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 120 140 0 0 {name=lMCSg lab=stack}
+C {lab_pin.sym} 160 110 2 0 {name=lMCSd lab=VDD}
+C {lab_pin.sym} 160 140 2 0 {name=lMCSb lab=VDD}
+C {lab_pin.sym} 160 170 2 0 {name=lMCSs lab=VDD}
+T {gate capacitor, about 17 fF on the stack node
+so the lower device's charge and overlap cannot
+kick it more than 0.05 V outside the rails} 180 170 0 0 0.2 0.2 {}

@@ -85,3 +85,24 @@ C {lab_pin.sym} 160 70 2 0 {name=l16 lab=VSS}
 T {hvt, off at rest; series pair, so
 wide enough for a 1 ns rise into one gate} 40 -200 0 0 0.2 0.2 {}
 T {minimum, drives one inverter input} 180 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 -120 0 0 {name=MCS
+L=2
+W=1
+nf=1
+mult=1
+ad="'W * 0.29'"
+pd="'2 * (W + 0.29)'"
+as="'W * 0.29'"
+ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 260 -120 0 0 {name=lMCSg lab=stack}
+C {lab_pin.sym} 300 -150 2 0 {name=lMCSd lab=VSS}
+C {lab_pin.sym} 300 -120 2 0 {name=lMCSb lab=VSS}
+C {lab_pin.sym} 300 -90 2 0 {name=lMCSs lab=VSS}
+T {gate capacitor, about 17 fF on the stack node
+so the lower device's charge and overlap cannot
+kick it more than 0.05 V outside the rails} 320 -90 0 0 0.2 0.2 {}
