@@ -11,6 +11,7 @@ lift_phases block testbench
 .param vhigh='0.9*vsupply' vlow='0.1*vsupply' vmid='0.5*vsupply'
 .param cpredriver=20f cwire=10f cclock=30f
 .temp 27
+.options klu method=gear
 
 vdd VDD 0 {vsupply}
 vss VSS 0 0
@@ -48,6 +49,9 @@ cckb ckb 0 {cpredriver+cwire}
 cclkbuf clkbuf 0 {cclock}
 
 .save v(VDD) v(clk) v(clkbuf) v(ck1) v(ck2) v(cka) v(ckb) i(vdd) v(xph.p1_n) v(xph.p1d_n)
+.save v(xph.xhalt.stack) v(xph.xenable.stack) v(xph.xset1n.stack) v(xph.xset2n.stack) v(xph.xlatch1.stack) v(xph.xlatch2.stack) v(xph.xany1.stack) v(xph.xck1n.stack)
+.save v(xph.xhold1.stack) v(xph.xany2.stack) v(xph.xck2n.stack) v(xph.xhold2.stack) v(xph.xrunning.stack) v(xph.xboth1.stack) v(xph.xboth2.stack) v(xph.xdelay1.pstack)
+.save v(xph.xdelay1.nstack) v(xph.xdelay1d.pstack) v(xph.xdelay1d.nstack) v(xph.xdelay2.pstack) v(xph.xdelay2.nstack) v(xph.xdelay2d.pstack) v(xph.xdelay2d.nstack)
 .tran 0.1n 13u 0 0.5n
 
 * one delay cell
@@ -186,6 +190,16 @@ let above = v(ck2) gt 0.5*vs
 let rising = (above[1,n-1] gt above[0,n-2]) and window
 let settle_ck2_pulses = mean(rising)*length(rising)
 print settle_cka_pulses settle_ckb_pulses settle_ck1_pulses settle_ck2_pulses
+
+* stacked nodes of every gate, distance outside the rails
+let stack_excursion_v = 0
+foreach node xph.xhalt.stack xph.xenable.stack xph.xset1n.stack xph.xset2n.stack xph.xlatch1.stack xph.xlatch2.stack xph.xany1.stack xph.xck1n.stack xph.xhold1.stack xph.xany2.stack xph.xck2n.stack xph.xhold2.stack xph.xrunning.stack xph.xboth1.stack xph.xboth2.stack xph.xdelay1.pstack xph.xdelay1.nstack xph.xdelay1d.pstack xph.xdelay1d.nstack xph.xdelay2.pstack xph.xdelay2.nstack xph.xdelay2d.pstack xph.xdelay2d.nstack
+  let above = vecmax(v($node)) - vs
+  let below = -vecmin(v($node))
+  let stack_excursion_v = max(stack_excursion_v, max(above, below))
+  echo "$node $&above $&below"
+end
+print stack_excursion_v
 quit
 .endc
 
