@@ -1,99 +1,143 @@
-* makara_lift gaps between the gate-drive edges in steady state
+* makara_lift gaps between the gate-drive edges over wake-up, steady state and disable
 .include ../spice/lift_phases.spice
 .include ../spice/makara_lift.spice
 .param vdd=1.8
 
-* the analog blocks with the sequencer's outputs held as in READY, through 1 kOhm
+* the analog blocks with the sequencer's outputs driven through 1 kOhm, each change
+* 3 ns after a clock rise: OFF, RELEASE, SOFT (8 cycles), RUN, en low, STOP,
+* DISCHARGE (2 cycles), SETTLE, OFF
 vvdd vdd 0 {vdd}
 xdut vdd 0 clk en reset_n vout run soft hold release discharge settle clkbuf lift_analog
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1
 iload vout 0 10u
 cclkbuf clkbuf 0 40f
-vhigh high_src 0 {vdd}
-rrun high_src run 1k
-ren high_src en 1k
-rreset high_src reset_n 1k
-rsoft soft 0 1k
-rhold hold 0 1k
-rrelease release 0 1k
-rdischarge discharge 0 1k
-rsettle settle 0 1k
 vclk clk_src 0 PULSE(0 {vdd} 100n 5n 5n 245n 500n)
 rclk clk_src clk 1k
+vreset reset_src 0 {vdd}
+rreset reset_src reset_n 1k
+ven en_src 0 PWL(0 {vdd} 6850n {vdd} 6855n 0)
+ren en_src en 1k
+vhold hold_src 0 PWL(0 {vdd} 103n {vdd} 105n 0 9103n 0 9105n {vdd})
+rhold hold_src hold 1k
+vrelease release_src 0 PWL(0 0 103n 0 105n {vdd} 603n {vdd} 605n 0)
+rrelease release_src release 1k
+vsoft soft_src 0 PWL(0 0 603n 0 605n {vdd} 4603n {vdd} 4605n 0)
+rsoft soft_src soft 1k
+vrun run_src 0 PWL(0 0 603n 0 605n {vdd} 7103n {vdd} 7105n 0)
+rrun run_src run 1k
+vdischarge discharge_src 0 PWL(0 0 7603n 0 7605n {vdd} 8603n {vdd} 8605n 0)
+rdischarge discharge_src discharge 1k
+vsettle settle_src 0 PWL(0 0 8603n 0 8605n {vdd} 9103n {vdd} 9105n 0)
+rsettle settle_src settle 1k
 
-* the output starts near its settled level with the clamp released as in RUN, so a
-* few periods reach steady state; the hold latch would otherwise settle set
-.ic v(vout)=3.5 v(xdut.xclamp.gh)=3.5 v(xdut.xclamp.latched)=0
-.tran 0.5n 2.7u
+.tran 0.5n 9.45u
 .control
-save v(xdut.v1) v(xdut.v2) v(xdut.gp1) v(xdut.gp2)
+save v(xdut.v1) v(xdut.v2) v(xdut.gp1) v(xdut.gp2) v(vout)
 run
 
-* levels of each node over one period
-meas tran v1_high max v(xdut.v1) from=2.05u to=2.65u
-meas tran v1_low min v(xdut.v1) from=2.05u to=2.65u
-meas tran v2_high max v(xdut.v2) from=2.05u to=2.65u
-meas tran v2_low min v(xdut.v2) from=2.05u to=2.65u
-meas tran gp1_high max v(xdut.gp1) from=2.05u to=2.65u
-meas tran gp1_low min v(xdut.gp1) from=2.05u to=2.65u
-meas tran gp2_high max v(xdut.gp2) from=2.05u to=2.65u
-meas tran gp2_low min v(xdut.gp2) from=2.05u to=2.65u
-let v1_10 = v1_low + 0.1 * (v1_high - v1_low)
-let v1_90 = v1_low + 0.9 * (v1_high - v1_low)
-let v2_10 = v2_low + 0.1 * (v2_high - v2_low)
-let v2_90 = v2_low + 0.9 * (v2_high - v2_low)
-let gp1_10 = gp1_low + 0.1 * (gp1_high - gp1_low)
-let gp1_90 = gp1_low + 0.9 * (gp1_high - gp1_low)
-let gp2_10 = gp2_low + 0.1 * (gp2_high - gp2_low)
-let gp2_90 = gp2_low + 0.9 * (gp2_high - gp2_low)
+* gp1 and gp2 are taken against vout, so their drift with the rail in DISCHARGE
+* and soft start is not counted as an edge
+let drive_v1 = v(xdut.v1)
+let drive_v2 = v(xdut.v2)
+let drive_gp1 = v(xdut.gp1) - v(vout)
+let drive_gp2 = v(xdut.gp2) - v(vout)
 
-* edges of one period from just before a clock rise
-* V2 and GP2 start the period in their active state, so their second edge of
-* that kind is the one in this period
-meas tran e1_start when v(xdut.v1)=$&v1_10 rise=1 td=2.05u
-meas tran e1_end when v(xdut.v1)=$&v1_90 rise=1 td=2.05u
-meas tran e2_start when v(xdut.gp1)=$&gp1_90 fall=1 td=2.05u
-meas tran e2_end when v(xdut.gp1)=$&gp1_10 fall=1 td=2.05u
-meas tran e3_start when v(xdut.gp1)=$&gp1_10 rise=1 td=2.05u
-meas tran e3_end when v(xdut.gp1)=$&gp1_90 rise=1 td=2.05u
-meas tran e4_start when v(xdut.v1)=$&v1_90 fall=1 td=2.05u
-meas tran e4_end when v(xdut.v1)=$&v1_10 fall=1 td=2.05u
-meas tran e5_start when v(xdut.v2)=$&v2_10 rise=1 td=2.05u
-meas tran e5_end when v(xdut.v2)=$&v2_90 rise=1 td=2.05u
-meas tran e6_start when v(xdut.gp2)=$&gp2_90 fall=1 td=2.05u
-meas tran e6_end when v(xdut.gp2)=$&gp2_10 fall=1 td=2.05u
-meas tran e7_start when v(xdut.gp2)=$&gp2_10 rise=2 td=2.05u
-meas tran e7_end when v(xdut.gp2)=$&gp2_90 rise=2 td=2.05u
-meas tran e8_start when v(xdut.v2)=$&v2_90 fall=2 td=2.05u
-meas tran e8_end when v(xdut.v2)=$&v2_10 fall=2 td=2.05u
-meas tran e9_start when v(xdut.v1)=$&v1_10 rise=2 td=2.05u
+* Every edge sits in a window from 50 ns before to 200 ns after a clock edge, so
+* the windows are cut where no node moves. A node moving by less than 0.2 V in a
+* window has no edge there. Each edge runs from 10% to 90% of its window's swing.
+let first = 50e-9
+let width = 250e-9
+let expected = 0
+let measured = 0
+let found = 0
+foreach node v1 gp1 v2 gp2
+  let new_has_$node = 0
+  let new_from_$node = 0
+  let new_to_$node = 0
+end
 
-* gaps from the 90% point of one edge to the 10% point of the next
-let gap1_ns = (e2_start - e1_end) * 1e9
-let gap2_ns = (e3_start - e2_end) * 1e9
-let gap3_ns = (e4_start - e3_end) * 1e9
-let gap4_ns = (e5_start - e4_end) * 1e9
-let gap5_ns = (e6_start - e5_end) * 1e9
-let gap6_ns = (e7_start - e6_end) * 1e9
-let gap7_ns = (e8_start - e7_end) * 1e9
-let gap8_ns = (e9_start - e8_end) * 1e9
-let gaps = vector(8)
-let gaps[0] = gap1_ns
-let gaps[1] = gap2_ns
-let gaps[2] = gap3_ns
-let gaps[3] = gap4_ns
-let gaps[4] = gap5_ns
-let gaps[5] = gap6_ns
-let gaps[6] = gap7_ns
-let gaps[7] = gap8_ns
-let min_gap_ns = vecmin(gaps)
-echo "gap1_ns = $&gap1_ns"
-echo "gap2_ns = $&gap2_ns"
-echo "gap3_ns = $&gap3_ns"
-echo "gap4_ns = $&gap4_ns"
-echo "gap5_ns = $&gap5_ns"
-echo "gap6_ns = $&gap6_ns"
-echo "gap7_ns = $&gap7_ns"
-echo "gap8_ns = $&gap8_ns"
-echo "min_gap_ns = $&min_gap_ns"
+let k = 0
+repeat 37
+  let ta = first + k * width
+  let tb = ta + width
+  foreach node v1 gp1 v2 gp2
+    let old_has_$node = new_has_$node
+    let old_from_$node = new_from_$node
+    let old_to_$node = new_to_$node
+    let new_has_$node = 0
+    meas tran top max drive_$node from=$&ta to=$&tb
+    meas tran bottom min drive_$node from=$&ta to=$&tb
+    meas tran before find drive_$node at=$&ta
+    meas tran after find drive_$node at=$&tb
+    let swing = top - bottom
+    if swing ge 0.2
+      let expected = expected + 1
+      let low = bottom + 0.1 * swing
+      let high = bottom + 0.9 * swing
+      let t10 = 0
+      let t90 = 0
+      unlet t10 t90
+      if after gt before
+        meas tran t10 when drive_$node=$&low rise=1 from=$&ta to=$&tb
+        meas tran t90 when drive_$node=$&high rise=1 from=$&ta to=$&tb
+        let new_from_$node = t10
+        let new_to_$node = t90
+      else
+        meas tran t90 when drive_$node=$&high fall=1 from=$&ta to=$&tb
+        meas tran t10 when drive_$node=$&low fall=1 from=$&ta to=$&tb
+        let new_from_$node = t90
+        let new_to_$node = t10
+      end
+      let measured = measured + (t10 * 0 + 1) * (t90 * 0 + 1)
+      let new_has_$node = 1
+    end
+  end
+
+  * from the end of an edge to the start of any later edge in this or the last
+  * window; an edge that starts before another has ended gives a negative gap
+  foreach a v1 gp1 v2 gp2
+    foreach b v1 gp1 v2 gp2
+      if (old_has_$a gt 0) and (new_has_$b gt 0)
+        if (old_from_$a lt new_from_$b) or ((old_from_$a eq new_from_$b) and (new_to_$b gt old_to_$a))
+          let gap = (new_from_$b - old_to_$a) * 1e9
+          if found eq 0
+            let min_gap_ns = gap
+            let min_gap_at_us = old_to_$a * 1e6
+            let found = 1
+          else
+            if gap lt min_gap_ns
+              let min_gap_ns = gap
+              let min_gap_at_us = old_to_$a * 1e6
+            end
+          end
+        end
+      end
+      if (new_has_$a gt 0) and (new_has_$b gt 0)
+        if (new_from_$a lt new_from_$b) or ((new_from_$a eq new_from_$b) and (new_to_$b gt new_to_$a))
+          let gap = (new_from_$b - new_to_$a) * 1e9
+          if found eq 0
+            let min_gap_ns = gap
+            let min_gap_at_us = new_to_$a * 1e6
+            let found = 1
+          else
+            if gap lt min_gap_ns
+              let min_gap_ns = gap
+              let min_gap_at_us = new_to_$a * 1e6
+            end
+          end
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+
+echo "edges_expected = $&expected"
+echo "edges_measured = $&measured"
+if (measured eq expected) and (expected gt 100) and (found gt 0)
+  echo "min_gap_ns = $&min_gap_ns"
+  echo "min_gap_at_us = $&min_gap_at_us"
+else
+  echo "gap measures failed, so min_gap_ns is not printed"
+end
 .endc
