@@ -15,18 +15,22 @@ proc oai21 {name a b c out wn wp comment} {
     pmos_hvt ${name}PA $out $a VDD VDD $wp 0.15 1 $comment
     pmos_hvt ${name}PB ${name}_mid $b VDD VDD $wp 0.15 1 $comment
     pmos_hvt ${name}PC $out $c ${name}_mid VDD $wp 0.15 1 $comment
+    pmos ${name}CN VDD ${name}_low VDD VDD $wn 2 1 {gate capacitor, keeps the stack node within the rails}
+    nmos ${name}CP VSS ${name}_mid VSS VSS $wn 2 1 {gate capacitor, keeps the stack node within the rails}
 }
 proc nand2 {name a b out wn wp comment} {
     nmos ${name}NA $out $a ${name}_low VSS $wn 0.15 1 $comment
     nmos ${name}NB ${name}_low $b VSS VSS $wn 0.15 1 $comment
     pmos_hvt ${name}PA $out $a VDD VDD $wp 0.15 1 $comment
     pmos_hvt ${name}PB $out $b VDD VDD $wp 0.15 1 $comment
+    pmos ${name}CN VDD ${name}_low VDD VDD $wn 2 1 {gate capacitor, keeps the stack node within the rails}
 }
 proc nor2 {name a b out wn wp comment} {
     nmos ${name}NA $out $a VSS VSS $wn 0.15 1 $comment
     nmos ${name}NB $out $b VSS VSS $wn 0.15 1 $comment
     pmos_hvt ${name}PA ${name}_mid $a VDD VDD $wp 0.15 1 $comment
     pmos_hvt ${name}PB $out $b ${name}_mid VDD $wp 0.15 1 $comment
+    nmos ${name}CP VSS ${name}_mid VSS VSS [expr {$wp / 2}] 2 1 {gate capacitor, keeps the stack node within the rails}
 }
 
 # one branch: ck, its plate, its auxiliary phase
