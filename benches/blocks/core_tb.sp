@@ -65,6 +65,7 @@ save voutl voutu vouts v1l v2l gp1l gp2l v1u v2u gp1u gp2u v1s v2s gp1s gp2s
 + xl.xcore.va xl.xcore.vb xu.xcore.va xu.xcore.vb xs.xcore.va xs.xcore.vb
 + vddl vddu vdds vddo i(vddl) i(vddu) i(vddo)
 + ck1_src ck2_src cka_src ckb_src xl.ck1 xl.ck2 xl.cka xl.ckb xu.ck1 xu.ck2 xu.cka xu.ckb
++ xl.xpre.mnd1_mid xl.xpre.mnu1_mid xl.xpre.ms1a_low xl.xpre.ms1a_mid xl.xpre.mnd2_mid xl.xpre.mnu2_mid xl.xpre.ms2a_low xl.xpre.ms2a_mid xl.xpre.mqa_low xl.xpre.mga_low xl.xpre.mqb_low xl.xpre.mgb_low xs.xpre.mnd1_mid xs.xpre.mnu1_mid xs.xpre.ms1a_low xs.xpre.ms1a_mid xs.xpre.mnd2_mid xs.xpre.mnu2_mid xs.xpre.ms2a_low xs.xpre.ms2a_mid xs.xpre.mqa_low xs.xpre.mga_low xs.xpre.mqb_low xs.xpre.mgb_low
 tran 0.2n 7u
 
 * whole cycles from 5 to 7 us
@@ -165,6 +166,25 @@ meas tran soft_mn1_vds_max max mn1_vds
 meas tran soft_mn2_vds_max max mn2_vds
 meas tran soft_mn_vgs_max max mn_vgs
 meas tran vout_soft_end avg vouts from=6.5u to=7u
+
+* soft start: forward bias of the MP1 and MP2 drains on their n-well at vout and of the
+* MN1 and MN2 drains on their p-well at VDD
+let forward = v1s - vouts
+let forward = forward + ((v2s - vouts - forward) gt 0)*(v2s - vouts - forward)
+let forward = forward + ((vdds - v1s - forward) gt 0)*(vdds - v1s - forward)
+let forward = forward + ((vdds - v2s - forward) gt 0)*(vdds - v2s - forward)
+meas tran junction_forward_max_v max forward from=0 to=4u
+meas tran junction_forward_steady_v max forward from=5u to=7u
+
+* predriver stack nodes, distance outside the rails
+let stack_excursion_v = 0
+foreach node xl.xpre.mnd1_mid xl.xpre.mnu1_mid xl.xpre.ms1a_low xl.xpre.ms1a_mid xl.xpre.mnd2_mid xl.xpre.mnu2_mid xl.xpre.ms2a_low xl.xpre.ms2a_mid xl.xpre.mqa_low xl.xpre.mga_low xl.xpre.mqb_low xl.xpre.mgb_low xs.xpre.mnd1_mid xs.xpre.mnu1_mid xs.xpre.ms1a_low xs.xpre.ms1a_mid xs.xpre.mnd2_mid xs.xpre.mnu2_mid xs.xpre.ms2a_low xs.xpre.ms2a_mid xs.xpre.mqa_low xs.xpre.mga_low xs.xpre.mqb_low xs.xpre.mgb_low
+  let above = vecmax(v($node)) - supply
+  let below = -vecmin(v($node))
+  let stack_excursion_v = max(stack_excursion_v, max(above, below))
+  echo "$node $&above $&below"
+end
+print stack_excursion_v
 
 * stopped phases
 meas tran idd_off avg i(vddo) from=6u to=7u
