@@ -32,7 +32,7 @@ rsettle settle_src settle 1k
 
 .tran 0.5n 9.45u
 .control
-save v(xdut.v1) v(xdut.v2) v(xdut.gp1) v(xdut.gp2) v(vout)
+save v(vdd) v(xdut.v1) v(xdut.v2) v(xdut.gp1) v(xdut.gp2) v(vout) v(xdut.ck1) v(xdut.ck2) v(xdut.cka) v(xdut.ckb)
 run
 
 * gp1 and gp2 are taken against vout, so their drift with the rail in DISCHARGE
@@ -41,10 +41,17 @@ let drive_v1 = v(xdut.v1)
 let drive_v2 = v(xdut.v2)
 let drive_gp1 = v(xdut.gp1) - v(vout)
 let drive_gp2 = v(xdut.gp2) - v(vout)
+let phase_v1 = v(xdut.ck1)
+let phase_gp1 = v(xdut.cka)
+let phase_v2 = v(xdut.ck2)
+let phase_gp2 = v(xdut.ckb)
+let supply = v(vdd)[0]
 
 * Every edge sits in a window from 50 ns before to 200 ns after a clock edge, so
-* the windows are cut where no node moves. A node moving by less than 0.2 V in a
-* window has no edge there. Each edge runs from 10% to 90% of its window's swing.
+* the windows are cut where no node moves. A node has an edge in a window when its
+* phase (ck1, cka, ck2 or ckb) switches there and the node moves by 0.2 V or more,
+* so the slow fall of the rail in DISCHARGE is not taken for an edge. Each edge
+* runs from 10% to 90% of its window's swing.
 let first = 50e-9
 let width = 250e-9
 let expected = 0
@@ -69,8 +76,11 @@ repeat 37
     meas tran bottom min drive_$node from=$&ta to=$&tb
     meas tran before find drive_$node at=$&ta
     meas tran after find drive_$node at=$&tb
+    meas tran phase_top max phase_$node from=$&ta to=$&tb
+    meas tran phase_bottom min phase_$node from=$&ta to=$&tb
     let swing = top - bottom
-    if swing ge 0.2
+    let switched = (phase_top - phase_bottom) gt 0.5 * supply
+    if (swing ge 0.2) and (switched gt 0)
       let expected = expected + 1
       let low = bottom + 0.1 * swing
       let high = bottom + 0.9 * swing
