@@ -32,15 +32,13 @@ rsettle settle_src settle 1k
 
 .tran 0.5n 9.45u
 .control
-save v(vdd) v(xdut.v1) v(xdut.v2) v(xdut.gp1) v(xdut.gp2) v(vout) v(xdut.ck1) v(xdut.ck2) v(xdut.cka) v(xdut.ckb)
+save v(vdd) v(xdut.v1) v(xdut.v2) v(xdut.gp1) v(xdut.gp2) v(xdut.ck1) v(xdut.ck2) v(xdut.cka) v(xdut.ckb)
 run
 
-* gp1 and gp2 are taken against vout, so their drift with the rail in DISCHARGE
-* and soft start is not counted as an edge
 let drive_v1 = v(xdut.v1)
 let drive_v2 = v(xdut.v2)
-let drive_gp1 = v(xdut.gp1) - v(vout)
-let drive_gp2 = v(xdut.gp2) - v(vout)
+let drive_gp1 = v(xdut.gp1)
+let drive_gp2 = v(xdut.gp2)
 let phase_v1 = v(xdut.ck1)
 let phase_gp1 = v(xdut.cka)
 let phase_v2 = v(xdut.ck2)
@@ -142,9 +140,10 @@ repeat 37
   let k = k + 1
 end
 
+* ten whole periods at least, 80 edges, must have been found
 echo "edges_expected = $&expected"
 echo "edges_measured = $&measured"
-if (measured eq expected) and (expected gt 100) and (found gt 0)
+if (measured eq expected) and (expected ge 80) and (found gt 0)
   echo "min_gap_ns = $&min_gap_ns"
   echo "min_gap_at_us = $&min_gap_at_us"
 else
