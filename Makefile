@@ -15,7 +15,7 @@ LEVELS := $(BUILD)/spice/lift_phases.spice $(BUILD)/spice/makara_lift.spice
 # cells whose extraction carries their own wiring
 DRAWN := lift_core
 
-.PHONY: all netlists levels schematics synth test signoff check review-runs clean
+.PHONY: all netlists levels schematics synth test signoff check review-runs clean blocks
 
 all: netlists levels synth layout
 
@@ -95,3 +95,14 @@ $(LAYOUT): layout/lift_core.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+# block benches, run from the project root at tt; figures go to build/blocks/NAME.log
+BLOCK_BENCHES := phases_tb core_tb clamp_tb clamp_powerup_tb
+.PHONY: blocks $(BLOCK_BENCHES)
+blocks: $(BLOCK_BENCHES)
+
+$(BLOCK_BENCHES): netlists levels
+	@mkdir -p $(BUILD)/blocks
+	ngspice -b benches/blocks/$@.sp > $(BUILD)/blocks/$@.log 2>&1 || { tail -20 $(BUILD)/blocks/$@.log; exit 1; }
+	@! grep -q -i -E '^error|failed' $(BUILD)/blocks/$@.log || { grep -i -E '^error|failed' $(BUILD)/blocks/$@.log; exit 1; }
+	@grep -E '^[a-z][a-z0-9_]* *= *[-+0-9.e]+' $(BUILD)/blocks/$@.log

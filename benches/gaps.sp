@@ -1,6 +1,6 @@
 * makara_lift gaps between the gate-drive edges over wake-up, steady state and disable
-.include ../spice/lift_phases.spice
-.include ../spice/makara_lift.spice
+.include ../build/spice/lift_phases.spice
+.include ../build/spice/makara_lift.spice
 .param vdd=1.8
 
 * the analog blocks with the sequencer's outputs driven through 1 kOhm, each change

@@ -1,6 +1,6 @@
 * makara_lift supply current while powered down
-.include ../spice/lift_phases.spice
-.include ../spice/makara_lift.spice
+.include ../build/spice/lift_phases.spice
+.include ../build/spice/makara_lift.spice
 .include ../build/sequencer/lift_sequencer.spice
 .param vdd=1.8
 

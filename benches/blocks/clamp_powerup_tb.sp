@@ -1,6 +1,6 @@
 lift_clamp power-up bench: VDD ramps in 1 us and 100 us with the sequencer stopped, and a reset in OFF
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/lift_clamp.spice
 
 * supply, 1.8 V unless run with -D supply=1.89

@@ -1,6 +1,6 @@
 lift_clamp block bench: OFF, RELEASE, running, STOP, DISCHARGE, SETTLE, OFF
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/lift_clamp.spice
 
 * supply, 1.8 V unless run with -D supply=1.89

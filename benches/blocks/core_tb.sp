@@ -1,5 +1,5 @@
 * lift_predriver and lift_core at 10 uA, unloaded, soft start and stopped
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/lift_predriver.spice
 .include build/xschem/lift_core.spice
 .param vdd=1.8
@@ -61,6 +61,7 @@ xo vddo low_src low_src low_src low_src low_src vddo v1o v2o gp1o gp2o b1o b2o h
 + v(xs.xcore.va)={vdd} v(xs.xcore.vb)={vdd}
 
 .control
+set num_threads=1
 save voutl voutu vouts v1l v2l gp1l gp2l v1u v2u gp1u gp2u v1s v2s gp1s gp2s
 + xl.xcore.va xl.xcore.vb xu.xcore.va xu.xcore.vb xs.xcore.va xs.xcore.vb
 + vddl vddu vdds vddo i(vddl) i(vddu) i(vddo)

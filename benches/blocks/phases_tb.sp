@@ -4,8 +4,8 @@ lift_phases block testbench
 .include build/xschem/lift_nand.spice
 .include build/xschem/lift_nor.spice
 .include build/xschem/lift_delay.spice
-.include spice/lift_phases.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/spice/lift_phases.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vsupply=1.8
 .param vhigh='0.9*vsupply' vlow='0.1*vsupply' vmid='0.5*vsupply'
@@ -161,6 +161,7 @@ cclkbuf clkbuf 0 {cclock}
 .meas tran rest_current_na param='-idd_rest*1e9'
 
 .control
+set num_threads=1
 run
 
 * edges in order: CKA above 10% only while CK1 is above 90% (CKB and CK2
