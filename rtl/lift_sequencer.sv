@@ -25,9 +25,16 @@ module lift_sequencer (
     logic en_meta, en_sync;
 
     // en synchroniser
-    always_ff @(posedge clk) begin
-        en_meta <= en;
-        en_sync <= en_meta;
+    // It is reset because DISCHARGE reads en_sync on the second edge after a
+    // reset, before an unreset pair would hold a known value.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else begin
+            en_meta <= en;
+            en_sync <= en_meta;
+        end
     end
 
     // state
@@ -48,8 +55,8 @@ module lift_sequencer (
             soft_q      <= en_sync && (release_q || soft_q && !soft_done);
             run_q       <= en_sync && (release_q || run_q);
             ready_q     <= en_sync && (ready_q || run_q && run_done);
-            discharge_q <= stop || discharge_q && !discharge_done;
-            settle_q    <= discharge_q && discharge_done;
+            discharge_q <= stop || discharge_q && !discharge_done && !en_sync;
+            settle_q    <= discharge_q && (discharge_done || en_sync);
         end
     end
 
@@ -62,11 +69,13 @@ module lift_sequencer (
         count <= (run_q || discharge_q) ? count + 5'd1 : 5'd0;
     end
 
-    // SOFT covers counts 0 to 7 and DISCHARGE counts 0 and 1, so partial
-    // compares are enough there
+    // SOFT and DISCHARGE both cover counts 0 to 7, so a partial compare is
+    // enough there. DISCHARGE is sized with the clamp's MD to bring vout within
+    // 50 mV of VDD at ss, 1.71 V, -20 C. en high ends it at once, because only
+    // OFF needs a discharged rail.
     assign soft_done      = &count[2:0];
     assign run_done       = &count;
-    assign discharge_done = count[0];
+    assign discharge_done = &count[2:0];
 
     // outputs
     assign hold      = off_q;

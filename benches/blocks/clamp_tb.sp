@@ -12,8 +12,8 @@ vdd vdd 0 {vs}
 xclamp vdd 0 vout gp1 hold release discharge lift_clamp
 
 * load, and one flying capacitor's worth left on vout
-xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55
-xcshare vout 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=22
+xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1 m=1
+xcshare vout 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=22 m=22
 
 * pump stand-in, disconnected from STOP on
 vpump pump 0 pwl(0 {vs} 2.5u {vs} 6.5u {vpumped})
