@@ -67,24 +67,24 @@ C {lab_pin.sym} 20 -370 0 1 {name=l2 sig_type=std_logic lab=vout}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=gh}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=vout}
 T {holds vout at VDD with a few kOhm; hvt so that it cannot conduct back before MR refreshes gh} 40 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -400 0 0 {name=MR W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -400 0 0 {name=MR W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l5 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 320 -370 0 1 {name=l6 sig_type=std_logic lab=gh}
 C {lab_pin.sym} 280 -400 0 0 {name=l7 sig_type=std_logic lab=gp1}
 C {lab_pin.sym} 320 -400 0 1 {name=l8 sig_type=std_logic lab=vout}
-T {minimum; charges only the gate of MH each period, hvt for leakage in OFF} 340 -360 0 0 0.15 0.15 {}
+T {charges only the gate of MH each period; hvt for leakage in OFF, W 0.5 because the ss model of 0.42 um hvt leaks at zero Vgs} 340 -360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MC W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l9 sig_type=std_logic lab=gh}
 C {lab_pin.sym} 580 -400 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -370 0 1 {name=l11 sig_type=std_logic lab=hold_n}
-C {lab_pin.sym} 620 -400 0 1 {name=l12 sig_type=std_logic lab=hold_n}
-T {cascode, small; only gh to move} 640 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -450 0 0 {name=MPH W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 620 -400 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {cascode, small; only gh to move. p-well at VSS, because with it at hold_n the drain junction was 0.6 to 0.7 V forward while hold_n rose ahead of gh in RELEASE} 640 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -450 0 0 {name=MPH W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 920 -480 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -420 0 1 {name=l14 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 880 -450 0 0 {name=l15 sig_type=std_logic lab=latched}
 C {lab_pin.sym} 920 -450 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {minimum, hvt because it is off in OFF; driven by the latch, not by hold} 940 -460 0 0 0.15 0.15 {}
+T {hvt because it is off in OFF, W 0.5 as for MR; driven by the latch, not by hold} 940 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -350 0 0 {name=MNH W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -380 0 1 {name=l17 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 880 -350 0 0 {name=l18 sig_type=std_logic lab=latched}
@@ -99,12 +99,12 @@ C {lab_pin.sym} 20 30 0 1 {name=l22 sig_type=std_logic lab=gh}
 C {lab_pin.sym} -20 0 0 0 {name=l23 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 20 0 0 1 {name=l24 sig_type=std_logic lab=vout}
 T {sets gh to VDD in RELEASE; slow, to avoid kicking gh past VDD. W is 0.5 because the ss model of the 0.42/0.5 hvt size leaks about 0.1 to 1 uA at zero Vgs} 40 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 0 0 0 {name=MSU W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 0 0 0 {name=MSU W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l25 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 320 30 0 1 {name=l26 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 280 0 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 0 0 1 {name=l28 sig_type=std_logic lab=vout}
-T {minimum; gs follows vout once vout passes VDD plus a threshold} 340 40 0 0 0.15 0.15 {}
+T {gs follows vout once vout passes VDD plus a threshold; W 0.5 as for MR} 340 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MSB W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 30 0 1 {name=l30 sig_type=std_logic lab=gs}
@@ -115,20 +115,24 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MRC W=0.42 L=0.5 nf=1 mult=1 mode
 C {lab_pin.sym} 920 -30 0 1 {name=l33 sig_type=std_logic lab=gs}
 C {lab_pin.sym} 880 0 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 30 0 1 {name=l35 sig_type=std_logic lab=release_n}
-C {lab_pin.sym} 920 0 0 1 {name=l36 sig_type=std_logic lab=release_n}
-T {cascode, holds gs at VDD minus a threshold at most} 940 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -50 0 0 {name=MPR W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 920 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {cascode, holds gs at VDD minus a threshold at most. p-well at VSS, because gs rests a threshold below release_n after RELEASE and the drain junction was 0.55 V forward} 940 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -50 0 0 {name=MPR W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1220 -80 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -20 0 1 {name=l38 sig_type=std_logic lab=release_n}
 C {lab_pin.sym} 1180 -50 0 0 {name=l39 sig_type=std_logic lab=release}
 C {lab_pin.sym} 1220 -50 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {minimum} 1240 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 50 0 0 {name=MNR W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W 0.5 as for MR} 1240 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 50 0 0 {name=MNR W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 20 0 1 {name=l41 sig_type=std_logic lab=release_n}
 C {lab_pin.sym} 1180 50 0 0 {name=l42 sig_type=std_logic lab=release}
 C {lab_pin.sym} 1220 80 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 50 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {long, so gs falls over some ns and does not push gh above VDD} 1240 60 0 0 0.15 0.15 {}
+T {L 1 with CRN, so gs falls over some ns and does not push gh above VDD. At L 2 its own gate charge kicked release_n 0.35 V below ground as release fell} 1240 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CRN W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 1 {name=l113 sig_type=std_logic lab=release_n}
+C {lab_pin.sym} 1500 30 0 1 {name=l114 sig_type=std_logic lab=VSS}
+T {about 60 fF; slows release_n and absorbs the gate kick of MNR} 1520 40 0 0 0.15 0.15 {}
 
 T {discharge} -20 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 350 0 0 {name=MPD1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -181,9 +185,9 @@ C {lab_pin.sym} 1520 430 0 1 {name=l74 sig_type=std_logic lab=gdb}
 C {lab_pin.sym} 1480 400 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 400 0 1 {name=l76 sig_type=std_logic lab=vout}
 T {weak, holds gdb at vout while running} 1540 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l77 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 1780 400 0 0 {name=l78 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 1820 430 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 400 0 1 {name=l80 sig_type=std_logic lab=VDD}
-T {140 pF from 2VDD to VDD plus 50 mV in well under 1 us at the slow corner} 1840 440 0 0 0.15 0.15 {}
+T {140 pF from 2VDD to VDD plus 50 mV in about 1.1 us at ss, 1.71 V, -20 C, a quarter of the eight-cycle DISCHARGE. At 0.42 um it needed 3.4 us} 1840 440 0 0 0.15 0.15 {}

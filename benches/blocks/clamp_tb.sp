@@ -32,14 +32,14 @@ vselect select 0 pwl(0 0 2.5u 0
 + 8.505u 1 8.75u 1 8.755u 0 9u 0 9.005u 1 9.25u 1 9.255u 0 9.5u 0 9.505u 1 9.75u 1 9.755u 0 10u 0
 + 10.005u 1 10.25u 1 10.255u 0 10.5u 0 10.505u 1 10.75u 1 10.755u 0 11u 0 11.005u 1 11.25u 1 11.255u 0 11.5u 0
 + 11.505u 1 11.75u 1 11.755u 0 12u 0 12.005u 1 12.25u 1 12.255u 0 12.5u 0 12.505u 1 12.75u 1 12.755u 0 13u 0
-+ 13.005u 1 13.25u 1 13.255u 0 13.5u 0 13.505u 1 15.5u 1 15.505u 0)
++ 13.005u 1 13.25u 1 13.255u 0 13.5u 0 13.505u 1 18.5u 1 18.505u 0)
 bgp1 gp1drive 0 v=v(vdd)+v(select)*(v(vout)-v(vdd))
 rgp1 gp1drive gp1 1k
 
 * sequencer outputs
-vhold holddrive 0 pwl(0 {vs} 2u {vs} 2.005u 0 16u 0 16.005u {vs})
+vhold holddrive 0 pwl(0 {vs} 2u {vs} 2.005u 0 19u 0 19.005u {vs})
 vrelease releasedrive 0 pwl(0 0 2u 0 2.005u {vs} 2.5u {vs} 2.505u 0)
-vdischarge dischargedrive 0 pwl(0 0 14.5u 0 14.505u {vs} 15.5u {vs} 15.505u 0)
+vdischarge dischargedrive 0 pwl(0 0 14.5u 0 14.505u {vs} 18.5u {vs} 18.505u 0)
 rhold holddrive hold 1k
 rrelease releasedrive release 1k
 rdischarge dischargedrive discharge 1k
@@ -55,22 +55,25 @@ if $?supply
   alterparam vs = $supply
   reset
 end
-tran 1n 30u
+tran 1n 33u
+
+let discharged_level = v(vdd)[0] + 0.05
+let half_supply = v(vdd)[0]/2
 
 meas tran vout_off_first find v(vout) at=1.9u
-meas tran vout_off_high max v(vout) from=20u to=30u
-meas tran vout_off_low min v(vout) from=20u to=30u
-meas tran vout_discharged find v(vout) at=15.5u
-let discharged_level = v(vdd)[0] + 0.05
+meas tran vout_off_high max v(vout) from=23u to=33u
+meas tran vout_off_low min v(vout) from=23u to=33u
+meas tran vout_discharged find v(vout) at=18.5u
+meas tran vout_at_hold find v(vout) when v(hold)=half_supply rise=1 td=14u
 meas tran discharged_at when v(vout)=discharged_level fall=1 td=14.5u
-meas tran idd_off avg i(vdd) from=25u to=30u
+meas tran idd_off avg i(vdd) from=28u to=33u
 meas tran gd_running_low min v(xclamp.gd) from=3u to=14u
 meas tran gd_running_high max v(xclamp.gd) from=3u to=14u
-meas tran gd_boot max v(xclamp.gd) from=14.5u to=15.5u
-meas tran gd_rest find v(xclamp.gd) at=30u
+meas tran gd_boot max v(xclamp.gd) from=14.5u to=18.5u
+meas tran gd_rest find v(xclamp.gd) at=33u
 meas tran latch_before find v(xclamp.latched) at=1.9u
-meas tran latch_running_max max v(xclamp.latched) from=2.6u to=16u
-meas tran latch_after find v(xclamp.latched) at=30u
+meas tran latch_running_max max v(xclamp.latched) from=2.6u to=19u
+meas tran latch_after find v(xclamp.latched) at=33u
 
 * figures
 let supply_v = v(vdd)[0]
@@ -90,6 +93,8 @@ echo "supply_v = $&supply_v"
 echo "vout_hold_offset_mv = $&vout_hold_offset_mv"
 echo "discharge_final_mv = $&discharge_final_mv"
 echo "discharge_time_ns = $&discharge_time_ns"
+let vout_at_hold_mv = 1000*(vout_at_hold - supply_v)
+echo "vout_at_hold_mv = $&vout_at_hold_mv"
 echo "clamp_idd_na = $&clamp_idd_na"
 echo "gd_running_offset_mv = $&gd_running_offset_mv"
 echo "gd_boost_v = $&gd_boost_v"
@@ -259,6 +264,70 @@ let dev = (dev + vecmax(abs(v(release))) + abs(dev - vecmax(abs(v(release)))))/2
 echo "clamp_terminal_max_v_mclr = $&dev"
 let worst = (worst + dev + abs(worst - dev))/2
 echo "clamp_terminal_max_v = $&worst"
+
+* largest forward bias of a source or drain against its body, over the whole run
+let forward = 0
+let fb = vecmax(-v(xclamp.latched))
+echo "forward_latched_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(-v(xclamp.latched_n))
+echo "forward_latched_n_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(-v(xclamp.hold_n))
+echo "forward_hold_n_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(-v(xclamp.release_n))
+echo "forward_release_n_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(-v(xclamp.discharge_n))
+echo "forward_discharge_n_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(-v(xclamp.kick))
+echo "forward_kick_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(vdd)-v(xclamp.gd))
+echo "forward_gd_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(vdd)-v(xclamp.gdb))
+echo "forward_gdb_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(-v(xclamp.gh))
+echo "forward_gh_low_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(-v(xclamp.gs))
+echo "forward_gs_low_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(xclamp.latched)-v(vdd))
+echo "forward_latched_p_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(xclamp.latched_n)-v(vdd))
+echo "forward_latched_n_p_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(xclamp.hold_n)-v(vdd))
+echo "forward_hold_n_p_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(xclamp.release_n)-v(vdd))
+echo "forward_release_n_p_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(xclamp.discharge_n)-v(vdd))
+echo "forward_discharge_n_p_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(xclamp.kick)-v(vdd))
+echo "forward_kick_p_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(vdd)-v(vout))
+echo "forward_vdd_mh_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(xclamp.gh)-v(vout))
+echo "forward_gh_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(xclamp.gs)-v(vout))
+echo "forward_gs_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(xclamp.gdb)-v(vout))
+echo "forward_gdb_p_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+echo "clamp_forward_max_v = $&forward"
 .endc
 
 .end
