@@ -14,7 +14,7 @@ xpre VDD VSS ck1 ck2 cka ckb soft b1 b2 up1_n down1 weak1_n up2_n down2 weak2_n 
 xcore VDD VSS vout up1_n down1 weak1_n up2_n down2 weak2_n cka_n ckb_n v1 v2 gp1 gp2 b1 b2 lift_core
 
 * output clamp
-xclamp VDD VSS vout gp1 hold release discharge lift_clamp
+xclamp VDD VSS vout gp1 hold release discharge gp2 lift_clamp
 
 * estimated wire loads
 * These stand for routing until the blocks are drawn. b1 and b2 also carry the

@@ -12,6 +12,7 @@ C {ipin.sym} -400 -480 0 0 {name=p4 lab=gp1}
 C {ipin.sym} -400 -440 0 0 {name=p5 lab=hold}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=release}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=discharge}
+C {ipin.sym} -400 -320 0 0 {name=p8 lab=gp2}
 
 T {hold latch, set by hold, cleared by release, powers up set} -20 -920 0 0 0.3 0.3 {}
 T {reset_n never reaches it, so a reset in OFF or a power-up with the clock stopped leaves gh pulled low} -20 -890 0 0 0.15 0.15 {}
@@ -191,3 +192,15 @@ C {lab_pin.sym} 1780 400 0 0 {name=l78 sig_type=std_logic lab=gd}
 C {lab_pin.sym} 1820 430 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 400 0 1 {name=l80 sig_type=std_logic lab=VDD}
 T {140 pF from 2VDD to VDD plus 50 mV in about 1.1 us at ss, 1.71 V, -20 C, a quarter of the eight-cycle DISCHARGE. At 0.42 um it needed 3.4 us} 1840 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MDP1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 1 {name=l115 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 2080 400 0 0 {name=l116 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 2120 430 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 400 0 1 {name=l118 sig_type=std_logic lab=VDD}
+T {brings gp1 to VDD in DISCHARGE. The core's inverter leaves it floating a threshold above vout once vout is near VDD, and the SETTLE pulse of CKA is held back by the predriver with the plates low. Long, so it hardly loads gp1 while vout is still high} 2140 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MDP2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 370 0 1 {name=l119 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 2380 400 0 0 {name=l120 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 2420 430 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 400 0 1 {name=l122 sig_type=std_logic lab=VDD}
+T {as MDP1, for gp2} 2440 440 0 0 0.15 0.15 {}

@@ -9,7 +9,7 @@ lift_clamp power-up bench: VDD ramps in 1 us and 100 us with the sequencer stopp
 
 * fast ramp
 vdd1 vdd1 0 pwl(0 0 1u {vs})
-xclamp1 vdd1 0 vout1 gp1_1 hold1 release1 discharge1 lift_clamp
+xclamp1 vdd1 0 vout1 gp1_1 hold1 release1 discharge1 gp1_1 lift_clamp
 xcload1 vout1 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1 m=1
 rgp1_1 vdd1 gp1_1 1k
 rhold1 hold1 0 1k
@@ -18,7 +18,7 @@ rdischarge1 discharge1 0 1k
 
 * slow ramp
 vdd2 vdd2 0 pwl(0 0 100u {vs})
-xclamp2 vdd2 0 vout2 gp1_2 hold2 release2 discharge2 lift_clamp
+xclamp2 vdd2 0 vout2 gp1_2 hold2 release2 discharge2 gp1_2 lift_clamp
 xcload2 vout2 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1 m=1
 rgp1_2 vdd2 gp1_2 1k
 rhold2 hold2 0 1k
@@ -27,7 +27,7 @@ rdischarge2 discharge2 0 1k
 
 * reset in OFF, hold falls at 1 us and never returns
 vdd3 vdd3 0 {vs}
-xclamp3 vdd3 0 vout3 gp1_3 hold3 release3 discharge3 lift_clamp
+xclamp3 vdd3 0 vout3 gp1_3 hold3 release3 discharge3 gp1_3 lift_clamp
 xcload3 vout3 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1 m=1
 rgp1_3 vdd3 gp1_3 1k
 vhold3 holddrive3 0 pwl(0 {vs} 1u {vs} 1.005u 0)

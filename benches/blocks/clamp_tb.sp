@@ -9,7 +9,11 @@ lift_clamp block bench: OFF, RELEASE, running, STOP, DISCHARGE, SETTLE, OFF
 .temp 27
 
 vdd vdd 0 {vs}
-xclamp vdd 0 vout gp1 hold release discharge lift_clamp
+xclamp vdd 0 vout gp1 hold release discharge gp2 lift_clamp
+
+* gp2 through the core's output inverter, its lower device off with va at VDD
+xgp2up vout vdd gp2 vout sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cgp2 gp2 0 30f
 
 * load, and one flying capacitor's worth left on vout
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1 m=1
@@ -44,7 +48,7 @@ rhold holddrive hold 1k
 rrelease releasedrive release 1k
 rdischarge dischargedrive discharge 1k
 
-.save v(vdd) v(vout) v(gp1) v(hold) v(release) v(discharge) i(vdd)
+.save v(vdd) v(vout) v(gp1) v(gp2) v(hold) v(release) v(discharge) i(vdd)
 + v(xclamp.gh) v(xclamp.gs) v(xclamp.gd) v(xclamp.gdb) v(xclamp.kick)
 + v(xclamp.hold_n) v(xclamp.release_n) v(xclamp.discharge_n)
 + v(xclamp.latched) v(xclamp.latched_n)
@@ -74,6 +78,12 @@ meas tran gd_rest find v(xclamp.gd) at=33u
 meas tran latch_before find v(xclamp.latched) at=1.9u
 meas tran latch_running_max max v(xclamp.latched) from=2.6u to=19u
 meas tran latch_after find v(xclamp.latched) at=33u
+meas tran gp2_settled find v(gp2) at=19u
+meas tran release_n_low min v(xclamp.release_n) from=2.5u to=3.5u
+meas tran release_n_high max v(xclamp.release_n) from=2.5u to=3.5u
+meas tran gs_low min v(xclamp.gs) from=2.5u to=3.5u
+meas tran gs_high max v(xclamp.gs) from=2.5u to=3.5u
+meas tran vout_release find v(vout) at=3.5u
 
 * figures
 let supply_v = v(vdd)[0]
@@ -102,6 +112,18 @@ echo "gd_rest_offset_mv = $&gd_rest_offset_mv"
 echo "latch_off_v = $&latch_before"
 echo "latch_running_max_v = $&latch_running_max"
 echo "latch_off_after_disable_v = $&latch_after"
+let gp2_settle_offset_mv = 1000*(gp2_settled - supply_v)
+echo "gp2_settle_offset_mv = $&gp2_settle_offset_mv"
+
+* release_n and gs against their rails after RELEASE, positive when outside
+let release_n_below_v = -release_n_low
+let release_n_above_v = release_n_high - supply_v
+let gs_below_v = -gs_low
+let gs_above_v = gs_high - vout_release
+echo "release_n_below_v = $&release_n_below_v"
+echo "release_n_above_v = $&release_n_above_v"
+echo "gs_below_v = $&gs_below_v"
+echo "gs_above_v = $&gs_above_v"
 
 * largest difference between any two terminals of each device, over the whole run
 let worst = 0
@@ -263,6 +285,18 @@ let dev = (dev + vecmax(abs(v(xclamp.latched))) + abs(dev - vecmax(abs(v(xclamp.
 let dev = (dev + vecmax(abs(v(release))) + abs(dev - vecmax(abs(v(release)))))/2
 echo "clamp_terminal_max_v_mclr = $&dev"
 let worst = (worst + dev + abs(worst - dev))/2
+let dev = 0
+let dev = (dev + vecmax(abs(v(gp1)-v(xclamp.gd))) + abs(dev - vecmax(abs(v(gp1)-v(xclamp.gd)))))/2
+let dev = (dev + vecmax(abs(v(gp1)-v(vdd))) + abs(dev - vecmax(abs(v(gp1)-v(vdd)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.gd)-v(vdd))) + abs(dev - vecmax(abs(v(xclamp.gd)-v(vdd)))))/2
+echo "clamp_terminal_max_v_mdp1 = $&dev"
+let worst = (worst + dev + abs(worst - dev))/2
+let dev = 0
+let dev = (dev + vecmax(abs(v(gp2)-v(xclamp.gd))) + abs(dev - vecmax(abs(v(gp2)-v(xclamp.gd)))))/2
+let dev = (dev + vecmax(abs(v(gp2)-v(vdd))) + abs(dev - vecmax(abs(v(gp2)-v(vdd)))))/2
+let dev = (dev + vecmax(abs(v(xclamp.gd)-v(vdd))) + abs(dev - vecmax(abs(v(xclamp.gd)-v(vdd)))))/2
+echo "clamp_terminal_max_v_mdp2 = $&dev"
+let worst = (worst + dev + abs(worst - dev))/2
 echo "clamp_terminal_max_v = $&worst"
 
 * largest forward bias of a source or drain against its body, over the whole run
@@ -326,6 +360,12 @@ echo "forward_gs_v = $&fb"
 let forward = (forward + fb + abs(forward - fb))/2
 let fb = vecmax(v(xclamp.gdb)-v(vout))
 echo "forward_gdb_p_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(vdd)-v(gp1))
+echo "forward_gp1_v = $&fb"
+let forward = (forward + fb + abs(forward - fb))/2
+let fb = vecmax(v(vdd)-v(gp2))
+echo "forward_gp2_v = $&fb"
 let forward = (forward + fb + abs(forward - fb))/2
 echo "clamp_forward_max_v = $&forward"
 .endc
