@@ -86,12 +86,16 @@ C {lab_pin.sym} 920 -420 0 1 {name=l14 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 880 -450 0 0 {name=l15 sig_type=std_logic lab=latched}
 C {lab_pin.sym} 920 -450 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {hvt because it is off in OFF, W 0.5 as for MR; driven by the latch, not by hold} 940 -460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -350 0 0 {name=MNH W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -350 0 0 {name=MNH W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -380 0 1 {name=l17 sig_type=std_logic lab=hold_n}
 C {lab_pin.sym} 880 -350 0 0 {name=l18 sig_type=std_logic lab=latched}
 C {lab_pin.sym} 920 -320 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -350 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {long, so gh follows hold_n down through MC when gh starts above VDD} 940 -340 0 0 0.15 0.15 {}
+T {L 1 with CHN, so gh follows hold_n down through MC when gh starts above VDD. At L 2 its channel charge kicked hold_n and gh 0.1 V below ground as release cleared the latch} 940 -340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -350 0 0 {name=CHN W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 -380 0 1 {name=l123 sig_type=std_logic lab=hold_n}
+C {lab_pin.sym} 1200 -320 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {about 60 fF, as CRN} 1220 -310 0 0 0.15 0.15 {}
 
 T {gate of MS, level shifted} -20 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MS W=0.5 L=0.5 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
