@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work, by reading and hand calculation, with only the specification and the plan at hand. A second review added three cases on the sequencer and the clamp. Each finding below names the fix taken and the test or run that covers it. Figures quoted here come from the runs named in the README's results table.
+The architecture was reviewed before design work, by reading and hand calculation, with only the specification and the plan at hand. A second review added three cases on the sequencer and the clamp, and a third, of the first whole circuit, added R13 to R25. Each finding below names the fix taken and the test or run that covers it. Figures quoted here come from the runs named in the README's results table.
 
 First review
 ------------
@@ -99,3 +99,83 @@ Second review
      - After a reset with the clock stopped, the way to SOFT passes DISCHARGE and SETTLE, so ready comes about 22 us after en.
      - DISCHARGE lasts 2 cycles and SETTLE goes straight to RELEASE when en is high. The wake bench starts the clock with en after reset.
      - wake bench, row ready_time
+
+Review of the first whole circuit
+---------------------------------
+
+The whole circuit was reviewed once every row had been run on the schematic at the three corners. Figures in the last column come from the runs named there, on the schematic unless the extracted core is named, and the README's results table holds those of the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - serious
+     - At a disable at the slow corner vout was still 2.745 V when hold pulled gh to 0 V, because DISCHARGE lasted two cycles with a 0.42 um MD.
+     - DISCHARGE lasts eight cycles and is left at once when en returns, and MD is 1 um wide.
+     - block bench clamp_tb (vout_at_hold_mv, within 0.01 mV of VDD at ss, tt and ff from 1.71 to 1.89 V); powerdown bench (vout_at_hold_mv); wake bench, row ready_time
+   * - R14
+     - serious
+     - The SETTLE pulses never reached CA and CB, so gp1 and gp2 floated near VDD + 0.5 V through power-down.
+     - The predriver passes CKA and CKB at once while ck is low, and MDP1 and MDP2 in the clamp, gated by the boosted gd, pull gp1 and gp2 to VDD during DISCHARGE.
+     - powerdown bench (gp1_settle_offset_mv, gp2_settle_offset_mv); block bench clamp_tb (gp2_settle_offset_mv)
+   * - R15
+     - serious
+     - Stack nodes of the NAND gates of lift_phases and of the predriver were kicked below ground at the slow corner, putting up to 2.30 V on the lower NMOS.
+     - Every stack node carries a gate capacitor of about 17 fF, held in inversion, and each series pair shares its diffusion.
+     - block bench phases_tb (stack_excursion_v), block bench core_tb (predriver stack_excursion_v); stress bench, row terminal_stress
+   * - R16
+     - serious
+     - The first strokes of soft start forward-biased MP1's drain against its n-well by about 1.2 V.
+     - Not mended. The stress run prints junction_forward_max_v and the project's own row junction_forward holds it to 0.4 V.
+     - stress bench, row junction_forward (listed in signoff/pending); block bench core_tb (junction_forward_max_v)
+   * - R17
+     - serious
+     - release_n undershot to -0.35 V at the end of RELEASE, and gs with it.
+     - release_n is loaded, MNR is shortened, and MNH is 1 um long with a 60 fF capacitor on hold_n.
+     - block bench clamp_tb (release_n_below_v, release_n_above_v, gs_below_v, gs_above_v)
+   * - R18
+     - serious
+     - The stress figure left out the 514 transistors of the sequencer's standard cells.
+     - The sequencer is simulated as copies of the kit's cells with junction areas and node capacitance estimated at build time, and the stress run counts every transistor.
+     - stress bench (device count in its log), row terminal_stress
+   * - R19
+     - serious
+     - The stress stimulus never woke the macro from OFF, and the powerdown bench never powered down after a disable.
+     - The stress stimulus goes reset, OFF for 16 cycles, wake, steady state, disable and OFF with the clock running 16 cycles after en falls. The powerdown bench takes the current after reset and after a disable and prints the larger.
+     - stress bench; powerdown bench, row powerdown_current
+   * - R20
+     - serious
+     - The tcltest cases of the stress script scored a hand-written log, so swapped terminal differences still passed.
+     - A case simulates PWL-driven devices with known peak Vgs, Vgd, Vds and junction bias through ngspice and the stress script.
+     - tcltest cases simulated-pairs, simulated-junctions and simulated-figures in tests/stress.test. Computing gd as g - s, ds as d - g, a trough with vecmax, or the PMOS junction sign swapped each fails at least one of them (each slip was applied to a copy of the script and the cases were run once).
+   * - R21
+     - serious
+     - The gaps bench measured one steady-state period only.
+     - The gaps bench drives the sequencer's outputs through OFF, RELEASE, SOFT, RUN, STOP, DISCHARGE and SETTLE and measures every edge of v1, gp1, v2 and gp2.
+     - gaps bench, row drive_gap (unmet in soft start, listed in signoff/pending)
+   * - R22
+     - minor
+     - About 30 inner nets of lift_phases and every net of the sequencer had no wire load.
+     - One rule, in scripts/parasitics.tcl, puts a load on every inner net of the hand-written levels and of the sequencer.
+     - every bench
+   * - R23
+     - minor
+     - The gaps deck filled its result vector before the measures.
+     - Nothing is filled in ahead of a measure, and the gaps deck prints min_gap_ns only when every expected edge was measured.
+     - gaps bench
+   * - R24
+     - minor
+     - Figures quoted in the open list and the review table were printed by no committed run.
+     - Every figure in the documents names the run that printed it.
+     - documents
+   * - R25
+     - serious
+     - The whole spec check took 1552 s on 8 cores because every bench limited the step to 0.2 ns.
+     - The sequencer's cells carry estimated junction and node capacitance, which cures the synchroniser's race. The counter still counted twice per clock with the default step control, because a flip-flop's slave latch flipped within one 0.38 ns step at the clock pad's falling edge. The wake bench runs with trtol = 1 instead of a step limit and counts right. The other benches that run the sequencer keep the 0.2 ns limit.
+     - wake bench (ready_us); .ci/run wall time in the README; the remaining step limits are listed in signoff/pending

@@ -53,24 +53,69 @@ The terminal stress figure covers the 253 transistors of the project's own cells
 
 ## Sign-off
 
-`signoff` is the project's sign-off command, installed on the chip machine image and not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off command. It is installed on the chip machine image and is not part of this repository, and the project needs it. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
+
+Two configurations are signed off. `signoff/makara_lift.toml` holds the macro's rows, simulated with the extracted lift_core and the schematics of every other block. `signoff/lift_core.toml` (kind analog) holds the drawn power stage: DRC, LVS, extraction and its core row.
+
+## First run
+
+```
+export PDK_ROOT=/opt/pdk
+make all        # netlists, wire loads, sequencer, layout of lift_core
+make test       # tcltest cases
+signoff sim signoff/lift_core.toml core --corner tt
+```
+
+The last command simulates the extracted lift_core driven by the schematic clock generator and predrivers, and prints `vout_mean`. It took 25.8 s on one thread (the layout work's run at tt). While designing, run one bench at one corner in the same way with `signoff/makara_lift.toml` and a bench name from the table below.
+
+To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/lift_clamp.sch` from the project root. The rc file puts the kit's symbols and the project's folder on the search path.
+
+## Benches
+
+| Bench | Configuration | What it prints |
+|---|---|---|
+| wake | makara_lift | wake-up from reset at 10 uA: `vout_mean`, `ready_us` from en, `ready_error_mv` |
+| steady | makara_lift | steady state at 10 uA: `vout_mean`, `efficiency_pct`, `input_power_uw` |
+| idle | makara_lift | steady state without load current: `input_power_uw` |
+| powerdown | makara_lift | supply current after reset and after a disable (`idd_reset_na`, `idd_disable_na`, the larger as `idd_na`), `vout_at_hold_mv`, `gp1_settle_offset_mv`, `gp2_settle_offset_mv` |
+| powerup | makara_lift | `vout_offset_mv`, vout - VDD 10 us after the supply ramp |
+| gaps | makara_lift | `min_gap_ns`, the least gap between edges of v1, gp1, v2 and gp2 over a whole wake-up and disable |
+| stress | makara_lift | `terminal_max_v` over every transistor and `junction_forward_max_v` over every source and drain junction, from reset through wake-up to OFF |
+| core | lift_core | `vout_mean` at 10 uA and VDD 1.71 V on the extracted core |
+
+The block benches under `benches/blocks/` are plain ngspice decks at tt that run from the project root with `make phases_tb`, `make core_tb`, `make clamp_tb` and `make clamp_powerup_tb` (or `make blocks` for all four). Their figures and the values to expect are in `doc/blocks.md`.
 
 ## Building and testing
 
-The test command is `make check`. It netlists the xschem leaf cells, synthesises the sequencer with Yosys and converts it to SPICE, runs the tcltest cases (`make test`), and runs `signoff run signoff/makara_lift.toml` whole. `.ci/run` installs the Debian packages it uses and calls `make check`.
+The test command is `make check`. It builds everything, runs the tcltest cases (`make test`), and runs `signoff run` on both configurations. `.ci/run` installs the Debian packages it uses and calls `make check`.
 
 | Target | What it does |
 |---|---|
 | `make netlists` | xschem leaf cells to `build/xschem/*.spice` |
+| `make levels` | `spice/lift_phases.spice` and `spice/makara_lift.spice` with a wire load on every inner net, to `build/spice/` |
 | `make synth` | sequencer to `build/sequencer/lift_sequencer.spice` |
+| `make layout` | lift_core drawn by `layout/lift_core.tcl` in Magic, to `build/layout/lift_core.gds` |
+| `make picture` | `doc/lift_core_layout.png` from the GDS, by KLayout |
 | `make schematics` | types out `lift_core.sch` and `lift_predriver.sch` from their device lists |
 | `make test` | tcltest cases of the Tcl scripts |
-| `make signoff` | `signoff run signoff/makara_lift.toml` |
+| `make signoff` | `signoff run` on both configurations |
 | `make review-runs` | the design review's mode-change runs at the fast corner (too long for CI) |
 
-While designing, one bench runs at one corner with `signoff sim signoff/makara_lift.toml BENCH --corner tt`. The block benches under `benches/blocks/` are plain ngspice decks that run from the project root.
+Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcltest, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
 
-Tools used: ngspice 45, xschem, Yosys, tclsh 8.6 with tcltest, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
+## Generated files
+
+| File | Made by | From | Committed |
+|---|---|---|---|
+| `xschem/lift_core.sch`, `xschem/lift_predriver.sch` | `xschem/generate_schematic.tcl` | `xschem/*.devices.tcl` | yes |
+| `doc/lift_core_layout.png` | `layout/lift_core_png.py` in KLayout | `build/layout/lift_core.gds` | yes |
+| `build/xschem/*.spice` | xschem | `xschem/*.sch` | no |
+| `build/spice/*.spice` | `scripts/parasitics.tcl` | `spice/*.spice` | no |
+| `build/sequencer/lift_sequencer.v` | Yosys | `rtl/lift_sequencer.sv`, `syn/lift_sequencer.ys` | no |
+| `build/sequencer/lift_sequencer.spice` | `scripts/verilog_to_spice.tcl`, then `scripts/parasitics.tcl -cells` | the gate-level netlist and the kit's cell netlists | no |
+| `build/layout/lift_core.gds` | Magic | `layout/lift_core.tcl` | no |
+
+The wire-load rule of `scripts/parasitics.tcl` gives each inner net 0.5 fF for each pin and 0.1 fF/um for each pin after the first over a span of 20 um (lift_phases, sequencer) or 100 um (lift_analog, makara_lift). Nets that only lift_core touches get none, because its extraction carries its own wiring. The sequencer's cells are copies of the kit's with estimated junction areas and 0.5 fF on each inner node.
 
 ## Layout of the repository
 
@@ -79,8 +124,9 @@ Tools used: ngspice 45, xschem, Yosys, tclsh 8.6 with tcltest, and the sky130A P
 | `xschem/` | leaf cells (lift_inv, lift_nand, lift_nor, lift_delay, lift_predriver, lift_core, lift_clamp) and the schematic generator |
 | `spice/` | hand-written levels above the leaf cells: lift_phases, lift_analog and makara_lift |
 | `rtl/`, `syn/` | sequencer and its Yosys script |
-| `scripts/` | Tcl: gate-level netlist to SPICE, terminal stress measurement |
+| `layout/` | Magic script of lift_core and the picture script |
+| `scripts/` | Tcl: SPICE reader, wire loads, gate-level netlist to SPICE, terminal stress measurement |
 | `benches/` | sign-off benches, block benches and stress stimuli |
-| `signoff/` | configuration, locked limits and the list of open items |
-| `doc/` | design review, design failures |
-| `tests/` | tcltest cases; inputs the project wrote are in `tests/cases/` |
+| `signoff/` | configurations, locked limits and the list of open items |
+| `doc/` | design notes, block bench figures, design review, design failures, layout picture |
+| `tests/` | tcltest cases; inputs the project wrote are in `tests/cases/`, planted faults in `tests/faults/` |

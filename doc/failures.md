@@ -8,6 +8,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Glitches from the settle path.** Masking CK1 and CK2 with the inverse of settle left a CK2 pulse one delay long after settle ended, because P2d was still high. Masking with run cut CK1 together with CKA at a stop, which broke the edge order. Gating settle with en removed the settle pulses, which arrive with en low. CK1 and CK2 now pass through a self-holding gate that keeps them high after a stop until P1d or P2d falls and low while running is low, and settle bypasses the stop.
 
+**Stack nodes outside the rails.** The channel charge and overlap capacitance of the lower device of a NAND or NOR landed on a stack node of under 1 fF, which left the rails by 0.44 V at tt and 0.47 V at ss (block bench phases_tb). Halving the shared diffusion made it worse. Every stack node now carries a gate capacitor of about 17 fF, which gives 0.086 V at tt and 0.076 V at ss.
+
 **Symbols not found.** The first netlists had no ports, because the schematics named `devices/ipin.sym` while the xschem set-up already puts the devices folder on the search path. The symbols are named without the folder.
 
 ## Predrivers and power stage
@@ -21,6 +23,10 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 **False terminal stress at ff.** Trapezoidal integration rang on the 0.3 ns edges of the auxiliary bottom plates and va, and read as 2.03 to 2.10 V in the block bench. Gear integration gives 1.93 V there.
 
 ## Output clamp
+
+**gp1 and gp2 left high after a disable.** MP5 turns off as vout nears VDD and the SETTLE pulse was held back by the predriver's plate gating, so gp1 and gp2 floated about 0.5 V above VDD through power-down. MDP1 and MDP2, gated by the boosted gd during DISCHARGE, now pull both to VDD, and the predriver passes CKA and CKB at once while ck is low.
+
+**hold_n kicked below ground.** The channel charge of MNH (L = 2 um) landed on hold_n when release cleared the hold latch, taking hold_n and gh 0.106 V below ground at ss in the block bench. MNH is 1 um long and hold_n carries a 60 fF MIM capacitor, which brings it to 0.011 V.
 
 **Discharge device too strong.** MD at W = 4 um discharged 140 pF in 10 ns, and its gate-drain capacitance dragged gd and the kick node down, putting 2.22 V on MD. MD is now 0.42 um wide.
 
@@ -44,14 +50,22 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 ## Simulation
 
+**Power-down bench never reached OFF.** The bench stopped the clock 8 cycles after reset, but the eight-cycle DISCHARGE needs 10 edges to reach OFF. The clock now runs 16 cycles after reset and after en falls, as the port table requires.
+
+**Rail fall read as drive edges.** The first gaps bench that measured a disable read gp1 and gp2 falling with vout in DISCHARGE as overlapping edges (-199 ns). An edge now counts only in a window where its own phase switches.
+
 **Sequencer miscounts with long time steps.** With ngspice's default step control the transistor-level sequencer reached ready 8 cycles early at tt: its counter went from 15 to 24. The solver took a single step of about 0.9 ns across the clock edge, inside which the flip-flop outputs and the next-state logic all moved, so counter bit 3 saw its new data together with the clock. Tighter reltol, trtol = 1 and gear integration each gave other wrong counts. Every bench that runs the sequencer limits the step to 0.2 ns. The sequencer alone then reached ready 32 cycles after SOFT began at tt, ss (1.71 V, -20 C) and ff (1.89 V, 85 C), as in the gate-level Icarus simulation, and so did a limit of 0.1 ns at tt.
+
+With the cells simulated as copies that carry estimated junction areas and node capacitance, the synchroniser no longer passes en through both flip-flops on one edge, which it did with the kit's bare netlists and a sharp clock. Without a step limit the counter then counted on both clock edges in the wake bench at tt (ready after 9.25 us). In one step of 0.38 ns at the falling edge of the clock pad, count bit 0's slave latch flipped although its internal clock nodes had not moved. With trtol = 1 and no step limit the wake bench reached ready after 18.00 us at tt. The wake bench runs that way, and the other benches keep the 0.2 ns limit.
 
 **Trapezoidal ringing in the whole circuit.** With trapezoidal integration, va and gp1 alternated by about 0.1 V from one time step to the next after each CKA edge at ff, which the gaps bench read as a second gp1 edge 0.6 ns after the first, and the stacked node between MND1PA and MND1PB of the predriver swung below ground, which the stress bench read as 2.74 V at tt. Every run now uses gear integration with KLU. The gaps bench then gives 5.4 ns at ff and the predriver's stacked nodes no longer lead the stress figure.
 
 **Hold latch set in the gaps bench.** The gaps bench holds the sequencer's outputs as in READY and starts vout near its settled level. At ff the operating point put the clamp's hold latch in its set state, which it takes at power-up by design, so MH held vout near VDD and the edges were measured on a doubler fighting the clamp (vout 2.45 V). The bench now starts with gh at vout and the latch cleared, as after RELEASE.
 
-**Standard-cell transistors in the stress figure.** The kit's sky130_fd_sc_hd netlists carry no junction areas, so the stacked inner nodes of the sequencer's cells float in ngspice. One of them went from 1.89 V to -0.96 V in a single clock edge and stayed there, which read as 2.94 V across a NOR2 transistor. The stress figure covers every transistor of the project's own cells, and the script counts the standard-cell transistors that it leaves out.
+**Standard-cell transistors in the stress figure.** The kit's sky130_fd_sc_hd netlists carry no junction areas, so the stacked inner nodes of the sequencer's cells float in ngspice. One of them went from 1.89 V to -0.96 V in a single clock edge and stayed there, which read as 2.94 V across a NOR2 transistor. The sequencer is now simulated as copies of the kit's cells with estimated junction areas and 0.5 fF on every inner node, made at build time, and the stress figure counts every transistor.
 
 ## Open
 
-**Terminal stress over 1.98 V in the whole circuit.** The stress bench at VDD 1.89 V gives 2.748 V at slow, 2.413 V at tt and 2.204 V at fast, with 69 to 71 terminal pairs over 1.98 V at each corner, although each block bench stayed under 1.95 V. The largest is gate to drain of the clamp's refresh PMOS MR (gp1 to gh) and of the hold PMOS MH, which fits gh being pulled to 0 V while gp1 is still above VDD, the case of finding R4. The run does not record when the peak occurs. Next come the stacked nodes and outputs of the clock generator's NAND gates and delay cells, which swing a few hundred mV beyond the rails on fast edges. Not mended yet; the row is listed in signoff/pending with these figures.
+**Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, 2.413 V at tt and 2.204 V at fast, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended, its devices stay under 1.98 V, and the largest pairs are the stacked NMOS of the CK1 output NAND (xck1n), the hold gates and the first delay cell of the clock generator. The row is listed in signoff/pending with the figures of the CI run.
+
+**Soft start against the drive gap and junction bias.** In SOFT, CKA is released when the bottom plate passes about 0.6 VDD, so gp1 falls while v1 is still rising through the weak pull-up, and the gaps bench measures -65 to -105 ns there. Releasing CKA later would widen the gap but let v1 rise further above vout before MP1 conducts, and the first stroke already forward-biases MP1's drain against its n-well by 1.20 V (block bench core_tb at tt). Both rows are listed in signoff/pending.
