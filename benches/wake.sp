@@ -19,8 +19,7 @@ ren en_src en 1k
 vclk clk_src 0 PULSE(0 {vdd} 2u 5n 5n 245n 500n)
 rclk clk_src clk 1k
 
-.option trtol=1
-.tran 1n 24.5u
+.tran 1n 24.5u 0 0.2n
 .control
 save v(vout) v(ready) v(vdd)
 run

@@ -177,5 +177,5 @@ The whole circuit was reviewed once every row had been run on the schematic at t
    * - R25
      - serious
      - The whole spec check took 1552 s on 8 cores because every bench limited the step to 0.2 ns.
-     - The sequencer's cells carry estimated junction and node capacitance, which cures the synchroniser's race. The counter still counted twice per clock with the default step control, because a flip-flop's slave latch flipped within one 0.38 ns step at the clock pad's falling edge. The wake bench runs with trtol = 1 instead of a step limit and counts right. The other benches that run the sequencer keep the 0.2 ns limit.
+     - The sequencer's cells carry estimated junction and node capacitance, which cures the synchroniser's race. The counter still counted twice per clock with the default step control, because a flip-flop's slave latch flipped within one 0.38 ns step at the clock pad's falling edge. With trtol = 1 in place of the limit the wake bench counted right at tt and slow but reached ready 4 cycles early at fast, so every bench that runs the sequencer keeps the 0.2 ns limit. Not mended.
      - wake bench (ready_us); .ci/run wall time in the README; the remaining step limits are listed in signoff/pending

@@ -56,7 +56,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Sequencer miscounts with long time steps.** With ngspice's default step control the transistor-level sequencer reached ready 8 cycles early at tt: its counter went from 15 to 24. The solver took a single step of about 0.9 ns across the clock edge, inside which the flip-flop outputs and the next-state logic all moved, so counter bit 3 saw its new data together with the clock. Tighter reltol, trtol = 1 and gear integration each gave other wrong counts. Every bench that runs the sequencer limits the step to 0.2 ns. The sequencer alone then reached ready 32 cycles after SOFT began at tt, ss (1.71 V, -20 C) and ff (1.89 V, 85 C), as in the gate-level Icarus simulation, and so did a limit of 0.1 ns at tt.
 
-With the cells simulated as copies that carry estimated junction areas and node capacitance, the synchroniser no longer passes en through both flip-flops on one edge, which it did with the kit's bare netlists and a sharp clock. Without a step limit the counter then counted on both clock edges in the wake bench at tt (ready after 9.25 us). In one step of 0.38 ns at the falling edge of the clock pad, count bit 0's slave latch flipped although its internal clock nodes had not moved. With trtol = 1 and no step limit the wake bench reached ready after 18.00 us at tt. The wake bench runs that way, and the other benches keep the 0.2 ns limit.
+With the cells simulated as copies that carry estimated junction areas and node capacitance, the synchroniser no longer passes en through both flip-flops on one edge, which it did with the kit's bare netlists and a sharp clock. Without a step limit the counter then counted on both clock edges in the wake bench at tt (ready after 9.25 us). In one step of 0.38 ns at the falling edge of the clock pad, count bit 0's slave latch flipped although its internal clock nodes had not moved. With trtol = 1 and no step limit the wake bench reached ready after 18.00 us at tt and slow but after 16.00 us at fast, 4 cycles early (a CI run of the whole spec check), so trtol is no cure either. Every bench that runs the sequencer keeps the 0.2 ns limit.
 
 **Trapezoidal ringing in the whole circuit.** With trapezoidal integration, va and gp1 alternated by about 0.1 V from one time step to the next after each CKA edge at ff, which the gaps bench read as a second gp1 edge 0.6 ns after the first, and the stacked node between MND1PA and MND1PB of the predriver swung below ground, which the stress bench read as 2.74 V at tt. Every run now uses gear integration with KLU. The gaps bench then gives 5.4 ns at ff and the predriver's stacked nodes no longer lead the stress figure.
 
