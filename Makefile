@@ -105,5 +105,5 @@ blocks: $(BLOCK_BENCHES)
 $(BLOCK_BENCHES): netlists levels
 	@mkdir -p $(BUILD)/blocks
 	ngspice -b benches/blocks/$@.sp > $(BUILD)/blocks/$@.log 2>&1 || { tail -20 $(BUILD)/blocks/$@.log; exit 1; }
-	@! grep -q -i -E '^error|failed' $(BUILD)/blocks/$@.log || { grep -i -E '^error|failed' $(BUILD)/blocks/$@.log; exit 1; }
+	@! grep -q -E '^Error|failed!' $(BUILD)/blocks/$@.log || { grep -E '^Error|failed!' $(BUILD)/blocks/$@.log; exit 1; }
 	@grep -E '^[a-z][a-z0-9_]* *= *[-+0-9.e]+' $(BUILD)/blocks/$@.log

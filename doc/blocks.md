@@ -1,0 +1,60 @@
+# Block benches
+
+The block benches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all four). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb` and `make clamp_powerup_tb` on the schematic, with the wire loads of `build/spice/`, on 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one.
+
+## lift_phases (phases_tb)
+
+The clock generator runs from reset through wake-up, steady state, a stop with the clock low, SETTLE, a reset and a stop while running.
+
+| Figure | Value | Must |
+|---|---|---|
+| `delay_ns`, one delay cell in place | 11.54 | |
+| `min_gap_ns`, least nonoverlap gap of CK1, CKA, CK2, CKB | 10.35 | >= 1.0 |
+| `stop_low_gap_ns` | 11.73 | >= 1.0 |
+| `order_violations` | 0 | 0 |
+| `settle_cka_pulses`, `settle_ckb_pulses` | 1, 1 | 1, 1 |
+| `settle_ck1_pulses`, `settle_ck2_pulses` | 0, 0 | 0, 0 |
+| `stack_excursion_v`, worst stack node beyond a rail | 0.085 | <= 0.09 |
+| `phases_power_uw` | 4.06 | |
+| `rest_current_na`, stopped | 0.17 | |
+
+## lift_predriver and lift_core (core_tb)
+
+The predrivers and the schematic power stage run from ideal-edged phase sources through a real source impedance, at 10 uA, unloaded, in soft start and stopped.
+
+| Figure | Value | Must |
+|---|---|---|
+| `vout_mean` at 10 uA | 3.535 V | >= 3.10 V |
+| `efficiency_pct` at 10 uA | 77.25 | >= 45 |
+| `idle_power_uw`, no load | 9.82 | |
+| `min_gap_ns`, steady state | 8.07 | >= 1.0 |
+| `terminal_load_v`, `terminal_idle_v`, `terminal_soft_v` | 1.841, 1.838, 1.833 V | <= 1.98 V |
+| `junction_forward_max_v`, first strokes of soft start | 1.201 V | <= 0.4 V, not met |
+| `junction_forward_steady_v` | 0.041 V | <= 0.4 V |
+| `stack_excursion_v`, predriver | 0.056 V | <= 0.09 V |
+| `leakage_na`, stopped | 0.12 | |
+
+## lift_clamp (clamp_tb)
+
+The clamp is driven through OFF, RELEASE, running, STOP, DISCHARGE, SETTLE and OFF, with vout loaded by 100 pF and gp1 and gp2 driven as the power stage drives them.
+
+| Figure | Value | Must |
+|---|---|---|
+| `vout_at_hold_mv`, vout - VDD when hold rises | -0.007 | within 50 of VDD |
+| `discharge_time_ns`, to within 50 mV of VDD | 1021 | under the 4000 ns of DISCHARGE |
+| `gp2_settle_offset_mv`, at the end of SETTLE | -42.5 | within 100 of VDD |
+| `release_n_below_v`, `gs_below_v`, below ground at the end of RELEASE | 0.008, 0.008 | about 0 |
+| `gs_above_v`, gs above vout | -0.575 | <= 0 |
+| `clamp_idd_na`, OFF | 0.025 | |
+| largest `clamp_terminal_max_v_*` (MND1, MND2) | 1.852 V | <= 1.98 V |
+| `clamp_forward_max_v` | 0.154 V | <= 0.4 V |
+
+## lift_clamp at power-up (clamp_powerup_tb)
+
+VDD ramps in 1 us and in 100 us with the sequencer's outputs low, and a reset comes in OFF. Each case must leave the hold latch set and vout held at VDD.
+
+| Figure | 1 us ramp | 100 us ramp | reset in OFF |
+|---|---|---|---|
+| `*_latch_ok` | 1 | 1 | 1 |
+| vout - VDD 200 us after the ramp (mV) | 0 | 0 | 0 |
+| gh 200 us after the ramp (V) | 1.4e-7 | 1.4e-7 | 1.4e-7 |
