@@ -133,7 +133,7 @@ The whole circuit was reviewed once every row had been run on the schematic at t
      - serious
      - The first strokes of soft start forward-biased MP1's drain against its n-well by about 1.2 V.
      - Not mended. The stress run prints junction_forward_max_v and the project's own row junction_forward holds it to 0.4 V.
-     - stress bench, row junction_forward (listed in signoff/pending); block bench core_tb (junction_forward_max_v)
+     - stress bench, row junction_forward, 1.023 to 1.175 V in the CI run (listed in signoff/pending); block bench core_tb (junction_forward_max_v)
    * - R17
      - serious
      - release_n undershot to -0.35 V at the end of RELEASE, and gs with it.
@@ -148,7 +148,7 @@ The whole circuit was reviewed once every row had been run on the schematic at t
      - serious
      - The stress stimulus never woke the macro from OFF, and the powerdown bench never powered down after a disable.
      - The stress stimulus goes reset, OFF for 16 cycles, wake, steady state, disable and OFF with the clock running 16 cycles after en falls. The powerdown bench takes the current after reset and after a disable and prints the larger.
-     - stress bench; powerdown bench, row powerdown_current
+     - stress bench; powerdown bench, row powerdown_current. Its after-disable window still comes while vout returns charge to VDD, so that current reads negative and the figure rests on the after-reset current (listed in signoff/pending).
    * - R20
      - serious
      - The tcltest cases of the stress script scored a hand-written log, so swapped terminal differences still passed.
@@ -158,7 +158,7 @@ The whole circuit was reviewed once every row had been run on the schematic at t
      - serious
      - The gaps bench measured one steady-state period only.
      - The gaps bench drives the sequencer's outputs through OFF, RELEASE, SOFT, RUN, STOP, DISCHARGE and SETTLE and measures every edge of v1, gp1, v2 and gp2.
-     - gaps bench, row drive_gap (unmet in soft start, listed in signoff/pending)
+     - gaps bench, row drive_gap, -120.27 ns in the CI run, unmet in soft start (listed in signoff/pending)
    * - R22
      - minor
      - About 30 inner nets of lift_phases and every net of the sequencer had no wire load.

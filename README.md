@@ -26,30 +26,41 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), with the sequencer as its sky130_fd_sc_hd transistor netlist.
+Every row of the macro below is simulated with the extracted layout of lift_core (power stage, C1, C2, CA, CB and final buffers) and the schematic netlists of every other block, with the sequencer as copies of its sky130_fd_sc_hd cells carrying estimated junction areas. The core row of `signoff/lift_core.toml` is on the extracted core as well.
 
-Run: `.ci/run` on a clean clone of commit d4c30ca, whose `make check` ended with `signoff run signoff/makara_lift.toml` at SIGNOFF OPEN (the spec check took 1552 s on 8 cores). Later commits change documents, and refactor `scripts/stress.tcl`, after which its tcltest cases were run again and passed. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply in brackets are run at that supply at each corner.
+Run: `.ci/run` on a clean clone of commit 5cfa3ba with an empty HOME, whose `make check` ended `signoff run signoff/makara_lift.toml` at SIGNOFF OPEN. Its spec check took 2870 s on 8 cores, and the whole of `.ci/run` is given under Run time below. Later commits change documents, the list of open items' wording and the block bench targets, none of which CI's checks read except `signoff/pending`, whose keys are unchanged. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply in brackets are run at that supply at each corner.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typical: mean vout at 10 uA after a full wake-up | >= 3.10 V | 3.536 V | | | met |
-| function_corners: the same at every corner | >= 3.10 V | 3.536 V | 3.362 V | 3.706 V | met |
-| vout_low_supply: mean vout at 10 uA (1.71 V) | >= 3.10 V | 3.356 V | 3.362 V | 3.347 V | met |
-| efficiency at 10 uA, every block included (1.71, 1.8, 1.89 V) | >= 45 % | 70.8 to 72.9 % | 70.9 to 72.9 % | 69.1 to 71.7 % | met |
-| terminal_stress: largest terminal pair, unloaded, wake-up to OFF (1.89 V) | <= 1.98 V | 2.413 V | 2.748 V | 2.204 V | unmet, listed in signoff/pending |
-| powerdown_current, clock stopped, sequencer as its cell netlist | <= 300 nA | | | 7.37 nA | met |
+| function_typical: mean vout at 10 uA after a full wake-up | >= 3.10 V | 3.539 V | | | met |
+| function_corners: the same at every corner | >= 3.10 V | 3.539 V | 3.364 V | 3.710 V | met |
+| vout_low_supply: mean vout at 10 uA (1.71 V) | >= 3.10 V | 3.359 V | 3.364 V | 3.350 V | met |
+| efficiency at 10 uA, every block included (1.71, 1.8, 1.89 V) | >= 45 % | 66.5 to 68.9 % | 66.7 to 69.0 % | 65.0 to 67.7 % | met |
+| terminal_stress: largest terminal pair of 834 transistors, unloaded, reset to OFF (1.89 V) | <= 1.98 V | 2.298 V | 2.338 V | 2.185 V | unmet, listed |
+| junction_forward (the project's own row): largest junction forward bias (1.89 V) | <= 0.4 V | 1.147 V | 1.175 V | 1.023 V | unmet, listed |
+| powerdown_current, clock stopped, 85 C | <= 300 nA | | | 8.52 nA | met, but see signoff/pending (review_r19_powerdown) |
 | ready_time from en | <= 20 us | 18.00 us | 18.00 us | 18.00 us | met |
-| ready_error, cycle mean at ready against settled mean | <= 100 mV | 0.000 mV | 0.001 mV | 0.002 mV | met |
-| drive_gap, least gap of V1, GP1, V2, GP2 (-20 and 85 C, 20 mismatch samples each) | >= 1.0 ns | | | 4.82 ns | met |
-| idle_power, no load current | <= 60 uW | 13.24 uW | | | met |
-| powerup_hold, vout - VDD 10 us after the supply ramp | <= 100 mV | 0.0005 mV | 0.015 mV | 0.118 mV | met |
-| efficiency_stretch (1.8 V) | >= 65 % | 71.9 % | | | met (stretch) |
-| vout_stretch (1.8 V) | >= 3.45 V | 3.536 V | | | met (stretch) |
+| ready_error, cycle mean at ready against settled mean | <= 100 mV | 0.005 mV | 0.001 mV | 0.004 mV | met |
+| drive_gap, least gap of v1, gp1, v2, gp2 over wake-up and disable (-20 and 85 C, 20 mismatch samples each) | >= 1.0 ns | | | -120.27 ns | unmet in soft start, listed |
+| idle_power, no load current | <= 60 uW | 16.38 uW | | | met |
+| powerup_hold, vout - VDD 10 us after the supply ramp | <= 100 mV | 0.0002 mV | 0.004 mV | 0.117 mV | met |
+| efficiency_stretch (1.8 V) | >= 65 % | 67.6 % | | | met (stretch) |
+| vout_stretch (1.8 V) | >= 3.45 V | 3.539 V | | | met (stretch) |
 | model_agreement | <= 30 mV | | | | not built, listed |
 | sequencer_failures | 0 | | | | not built, listed |
 | sequencer_route_violations, setup and hold slack | 0, >= 0 ns | | | | not built, listed |
 
-The terminal stress figure covers the 253 transistors of the project's own cells. The 514 transistors inside the sequencer's sky130_fd_sc_hd cells are left out of it, because the kit's cell netlists carry no junction areas and their stacked nodes float in ngspice to levels that no junction would allow (doc/failures.md).
+LIFT_CORE_RESULTS
+
+The worst terminal pair is at every corner the drain to source of a stacked NMOS inside the sequencer's NOR3 cell (X_41_), whose inner node carries only the estimated 0.5 fF. The worst junction is MP1's drain against its n-well on the first strokes of soft start. Both are open in signoff/pending with their analysis, as is the soft-start gap.
+
+### Limits of use
+
+The load range above 10 uA was not run on the mended circuit (signoff/pending, review_r12), so the terminal stress at 20 and 40 uA is not known. The terminal stress row is unmet at 10 uA already.
+
+### Run time
+
+RUN_TIME
 
 ## Sign-off
 

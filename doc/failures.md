@@ -66,6 +66,6 @@ With the cells simulated as copies that carry estimated junction areas and node 
 
 ## Open
 
-**Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, 2.413 V at tt and 2.204 V at fast, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended, its devices stay under 1.98 V, and the largest pairs are the stacked NMOS of the CK1 output NAND (xck1n), the hold gates and the first delay cell of the clock generator. The row is listed in signoff/pending with the figures of the CI run.
+**Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, 2.413 V at tt and 2.204 V at fast, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended, its devices stay under 1.98 V in its block bench (1.852 V). A stress run at tt on the clamp work, before the stack capacitors of the clock generator, was led by the stacked NMOS of the CK1 output NAND (2.230 V, `signoff sim signoff/makara_lift.toml stress --corner tt` at commit 4fb83dd). With every transistor counted, the CI run gives 2.298 V at tt, 2.338 V at slow and 2.185 V at fast, led at every corner by drain to source of a stacked NMOS in the sequencer's NOR3 cell X_41_. Its inner node carries only the estimated 0.5 fF, which is the same kind of fault that the stack capacitors cured in the project's own gates, but the kit's cell cannot be changed. The row is listed in signoff/pending.
 
 **Soft start against the drive gap and junction bias.** In SOFT, CKA is released when the bottom plate passes about 0.6 VDD, so gp1 falls while v1 is still rising through the weak pull-up, and the gaps bench measures -65 to -105 ns there. Releasing CKA later would widen the gap but let v1 rise further above vout before MP1 conducts, and the first stroke already forward-biases MP1's drain against its n-well by 1.20 V (block bench core_tb at tt). Both rows are listed in signoff/pending.
