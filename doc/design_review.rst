@@ -44,7 +44,7 @@ First review
      - serious
      - A clock that stops or en that falls mid-period left a plate high and sagging, ready stayed high, and reset_n while boosted pulled GH to 0 V with vout at 3.74 V.
      - en low and reset_n low stop the phases through the latch at once, en low clears ready, and reset_n forces STOP, which goes on through DISCHARGE.
-     - make review-runs: benches stress_clk_stopped_high, stress_clk_stopped_low, stress_reset_in_ready and stress_clk_paused, each printing terminal_max_v. At the fast corner and 1.89 V (schematic, `signoff sim ... --corner fast --at vdd=1.89`) they gave 2.210, 2.210, 2.356 and 2.185 V, all over 1.98 V, against 2.204 V for the plain wake-up and disable run at the same corner. The reset in READY adds 0.15 V, on MSU of the clamp's release level shifter. These runs are recorded misses under the open terminal_stress row.
+     - make review-runs: benches stress_clk_stopped_high, stress_clk_stopped_low, stress_reset_in_ready and stress_clk_paused, each printing terminal_max_v. At the fast corner and 1.89 V (schematic, `signoff sim ... --corner fast --at vdd=1.89`) they gave 2.210, 2.210, 2.356 and 2.185 V, all over 1.98 V, against 2.204 V for the plain wake-up and disable run at the same corner. The reset in READY adds 0.15 V, on MSU of the clamp's release level shifter. These runs are recorded misses under the open terminal_stress row. They were made before the repairs of R13 to R25 and have not been rerun on the mended circuit (listed in signoff/pending as review_r6).
    * - R7
      - minor
      - A plain NMOS precharge leaves MD's gate at VDD - Vt, so its Vgd exceeds 1.98 V with vout at 3.75 V.

@@ -28,7 +28,7 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
 
 Every row of the macro below is simulated with the extracted layout of lift_core (power stage, C1, C2, CA, CB and final buffers) and the schematic netlists of every other block, with the sequencer as copies of its sky130_fd_sc_hd cells carrying estimated junction areas. The core row of `signoff/lift_core.toml` is on the extracted core as well.
 
-Run: `.ci/run` on a clean clone of commit 5cfa3ba with an empty HOME, whose `make check` ended `signoff run signoff/makara_lift.toml` at SIGNOFF OPEN. Its spec check took 2870 s on 8 cores, and the whole of `.ci/run` is given under Run time below. Later commits change documents, the list of open items' wording and the block bench targets, none of which CI's checks read except `signoff/pending`, whose keys are unchanged. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply in brackets are run at that supply at each corner.
+Run: `.ci/run` on a clean clone of commit 5cfa3ba with an empty HOME, whose `make check` ended `signoff run signoff/makara_lift.toml` at SIGNOFF OPEN. Its spec check took 2870 s on 8 cores, and the whole of `.ci/run` is given under Run time below. Later commits change documents and the block bench targets, which CI does not use, and the wording of `signoff/pending`, to which they add one item (review_r19_powerdown) that names no row. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply in brackets are run at that supply at each corner.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -50,7 +50,13 @@ Run: `.ci/run` on a clean clone of commit 5cfa3ba with an empty HOME, whose `mak
 | sequencer_failures | 0 | | | | not built, listed |
 | sequencer_route_violations, setup and hold slack | 0, >= 0 ns | | | | not built, listed |
 
-LIFT_CORE_RESULTS
+The drawn core's own configuration, `signoff/lift_core.toml`, ended at SIGNOFF PASS in the same CI run: DRC with no violation, LVS matched (area 70 860 um2), extraction, the planted layout fault caught by LVS, and its core row on the extracted netlist.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| core.vout_mean, extracted lift_core at 10 uA, VDD 1.71 V | >= 3.10 V | 3.359 V | 3.364 V | 3.351 V | met |
+
+The planted circuit fault (`tests/faults/circuit_runin_supplies.patch`) was caught by the powerdown_current row in the same run.
 
 The worst terminal pair is at every corner the drain to source of a stacked NMOS inside the sequencer's NOR3 cell (X_41_), whose inner node carries only the estimated 0.5 fF. The worst junction is MP1's drain against its n-well on the first strokes of soft start. Both are open in signoff/pending with their analysis, as is the soft-start gap.
 
@@ -60,7 +66,19 @@ The load range above 10 uA was not run on the mended circuit (signoff/pending, r
 
 ### Run time
 
-RUN_TIME
+`.ci/run` took 60 min 48 s of wall time on 8 cores and 313 core-minutes of user time, against 30 minutes and about 120 core-minutes. For its first 25 minutes the machine also ran two block benches at nice 10 and seven review runs at nice 5, which were stopped before they finished, so the wall time is somewhat long. It is listed in signoff/pending (review_r25). The spec check of the macro took 2870 s of it, the faults check 721 s, and the checks of `signoff/lift_core.toml` 80 s together.
+
+| Bench | Runs | Run-minutes |
+|---|---|---|
+| steady | 9 | 140.5 |
+| wake | 3 | 78.0 |
+| stress | 3 | 69.7 |
+| gaps | 40 | 32.9 |
+| powerdown | 1 | 15.0 |
+| idle | 1 | 8.7 |
+| powerup | 3 | 1.5 |
+
+A run-minute is one run's wall time on one thread, taken from the times of its deck and its log in the CI run's folders. Every bench that runs the sequencer limits the time step to 0.2 ns, which is most of the cost (doc/failures.md).
 
 ## Sign-off
 
@@ -77,7 +95,7 @@ make test       # tcltest cases
 signoff sim signoff/lift_core.toml core --corner tt
 ```
 
-The last command simulates the extracted lift_core driven by the schematic clock generator and predrivers, and prints `vout_mean`. It took 25.8 s on one thread (the layout work's run at tt). While designing, run one bench at one corner in the same way with `signoff/makara_lift.toml` and a bench name from the table below.
+The last command simulates the extracted lift_core driven by the schematic clock generator and predrivers, and prints `vout_mean`. It took 25.8 s on one thread in a run of the same command at commit 9ef1cd8. While designing, run one bench at one corner in the same way with `signoff/makara_lift.toml` and a bench name from the table below.
 
 To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/lift_clamp.sch` from the project root. The rc file puts the kit's symbols and the project's folder on the search path.
 
