@@ -61,13 +61,8 @@ proc riser {net x y0 {mirrored 1}} {
     }
 }
 
-# transistor from Magic's own generator, centred at (x, y)
-# Even diffusion stripes are the source, tied to the guard ring, odd stripes
-# the drain. Gate contacts of a 0.15 um device alternate top and bottom, so
-# a met1 bar on each side and a connector join them.
-proc mos {name type w l nf x y source drain gate} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1
+# the cell just generated as NAME, placed at (x, y) and mirrored at (-x, y)
+proc place_mirrored {name x y} {
     select cell $name
     set def [instance list celldef]
     delete
@@ -76,6 +71,17 @@ proc mos {name type w l nf x y source drain gate} {
     getcell $def h child 0 0 parent [i [expr {-$x}]] [i $y]
     identify ${name}_mirror
     select clear
+    return $def
+}
+
+# transistor from Magic's own generator, centred at (x, y)
+# Even diffusion stripes are the source, tied to the guard ring, odd stripes
+# the drain. Gate contacts of a 0.15 um device alternate top and bottom, so
+# a met1 bar on each side and a connector join them.
+proc mos {name type w l nf x y source drain gate} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1
+    set def [place_mirrored $name $x $y]
 
     set ring [cellname property $def FIXED_BBOX]
     set ring_x [expr {[lindex $ring 0] / 200.0}]
@@ -193,14 +199,7 @@ riser VSS -20.5 9.5
 proc mim {name w l nx ny x y} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l nx $nx ny $ny
-    select cell $name
-    set def [instance list celldef]
-    delete
-    getcell $def child 0 0 parent [i $x] [i $y]
-    identify $name
-    getcell $def h child 0 0 parent [i [expr {-$x}]] [i $y]
-    identify ${name}_mirror
-    select clear
+    place_mirrored $name $x $y
 }
 
 # C1 and C2: 2 x 11 units each
