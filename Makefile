@@ -15,7 +15,7 @@ LEVELS := $(BUILD)/spice/lift_phases.spice $(BUILD)/spice/makara_lift.spice
 # cells whose extraction carries their own wiring
 DRAWN := lift_core
 
-.PHONY: all netlists levels schematics synth test signoff check review-runs clean blocks
+.PHONY: all netlists levels schematics synth test signoff check review-runs clean
 
 all: netlists levels synth layout
 
