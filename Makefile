@@ -107,3 +107,31 @@ $(BLOCK_BENCHES): netlists levels
 	ngspice -b benches/blocks/$@.sp > $(BUILD)/blocks/$@.log 2>&1 || { tail -20 $(BUILD)/blocks/$@.log; exit 1; }
 	@! grep -q -E '^Error|failed!' $(BUILD)/blocks/$@.log || { grep -E '^Error|failed!' $(BUILD)/blocks/$@.log; exit 1; }
 	@grep -E '^[a-z][a-z0-9_]* *= *[-+0-9.e]+' $(BUILD)/blocks/$@.log
+
+# block benches once at each crossing of the specification's ranges, outside CI;
+# logs go to build/crossings/BENCH.CASE.log, and a run with a failed measure
+# leaves its log as .log.tmp. MODEL_CHECK=off turns off ngspice's model
+# parameter check, as the kit's own init does, and writes to build/crossings/unchecked.
+CROSSING_CASES := ss_hh_cold ff_ll_hot ss_ll_cold ff_hh_hot
+CROSSING_DIR := $(BUILD)/crossings$(if $(filter off,$(MODEL_CHECK)),/unchecked)
+CROSSING_RUNS := $(foreach case,$(CROSSING_CASES),$(BLOCK_BENCHES:%=$(CROSSING_DIR)/%.$(case)))
+MEASURE_FAILURE := ^Error|failed!|= *failed|checkvalid|no such (variable|vector)|[Tt]imestep too small|aborted|= *-?nan
+
+.PHONY: crossings crossing-runs
+crossings: netlists levels
+	$(MAKE) -j2 -k crossing-runs
+
+crossing-runs: $(CROSSING_RUNS:%=%.sp) $(CROSSING_RUNS:%=%.log)
+
+define crossing_deck
+$(CROSSING_DIR)/%.$(1).sp: benches/blocks/%.sp scripts/crossing_deck.tcl
+	@mkdir -p $$(@D)
+	tclsh scripts/crossing_deck.tcl $(if $(filter off,$(MODEL_CHECK)),-unchecked) $(1) $$< > $$@.tmp
+	mv $$@.tmp $$@
+endef
+$(foreach case,$(CROSSING_CASES),$(eval $(call crossing_deck,$(case))))
+
+$(CROSSING_DIR)/%.log: $(CROSSING_DIR)/%.sp $(NETLISTS) $(LEVELS)
+	OMP_NUM_THREADS=1 ngspice -b $< > $@.tmp 2>&1 || { tail -20 $@.tmp; exit 1; }
+	@! grep -E '$(MEASURE_FAILURE)' $@.tmp || { echo "$@.tmp: failed measure"; exit 1; }
+	@mv $@.tmp $@
