@@ -1,0 +1,94 @@
+# Block benches at the crossings
+
+The four block benches of `doc/blocks.md` are run once, outside CI, at the crossings of process, resistors and capacitors, supply and temperature that the specification's ranges allow (1.71 to 1.89 V, -20 to 85 C). `make crossings` writes a copy of each bench for each case into `build/crossings/` with `scripts/crossing_deck.tcl`, runs it with `ngspice -b` on one thread, two runs at a time, and fails on any failed measure. A run that fails keeps its log as `build/crossings/BENCH.CASE.log.tmp`. The sixteen runs take about 4 minutes of wall time.
+
+| Case | Transistors | Resistors and capacitors | VDD | Temperature |
+|---|---|---|---|---|
+| ss_hh_cold | ss | high | 1.71 V | -20 C |
+| ff_ll_hot | ff | low | 1.71 V | 85 C |
+| ss_ll_cold | ss | low | 1.71 V | -20 C |
+| ff_hh_hot | ff | high | 1.89 V | 85 C |
+
+The kit's library has no section that pairs ss or ff transistors with high or low resistors and capacitors. Each copy therefore loads the ss or ff section with its four passive files (`parameters_res_*`, `parameters_cap_*` and the two `rescap` files) taken from the hh or ll section instead. These are the same files that the slow corner of `signoff/makara_lift.toml` loads. Only the kit call, the supply parameter, `.temp` and the title line are changed, so every bench keeps its own stimulus, loads and measures.
+
+## Model check
+
+The benches run with ngspice's model parameter check on, as `make blocks` runs them. At ss the check stops `core_tb` before the transient: the kit's ss parameters for `sky130_fd_pr__pfet_01v8_hvt` at W 0.42 um and L 8 um give Pclm = -0.047, which BSIM4 treats as fatal. These are the eight devices of the two soft-start timeout ramps in lift_predriver (XMR1PS1 to XMR1PS4, XMR2PS1 to XMR2PS4). Single-device operating points in the same ss section gave Pclm = -0.017 at L 7 um and positive values at L 4 um, and at W 0.5 um and L 8 um. The same device runs in the tt and ff sections.
+
+`make crossings MODEL_CHECK=off` runs the same cases with `set ng_nomodcheck` in each copy, as the kit's own ngspice init does, and writes to `build/crossings/unchecked/`. The ss columns of the core table below come from that run. In the fourteen runs that complete either way, the figures of eleven are identical. In `core_tb` at ff_ll_hot and ff_hh_hot they differ in the fourth or fifth digit (idle power 12.278 against 12.273 uW at ff_hh_hot), and in `clamp_tb` at ss_hh_cold the measured OFF supply current differs in its seventh digit.
+
+## lift_phases (phases_tb)
+
+| Figure | Must | tt | ss_hh_cold | ff_ll_hot | ss_ll_cold | ff_hh_hot |
+|---|---|---|---|---|---|---|
+| `delay_ns` | | 11.54 | 15.97 | 10.87 | 13.59 | 10.39 |
+| `min_gap_ns` | >= 1.0 | 10.35 | 13.91 | 9.71 | 11.65 | 8.68 |
+| `stop_low_gap_ns` | >= 1.0 | 11.73 | 15.60 | 11.49 | 13.18 | 11.32 |
+| `order_violations` | 0 | 0 | 0 | 0 | 0 | 0 |
+| `settle_cka_pulses`, `settle_ckb_pulses` | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| `settle_ck1_pulses`, `settle_ck2_pulses` | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| `stack_excursion_v` | <= 0.09 | 0.085 | 0.064 | **0.096** | 0.081 | 0.089 |
+| `phases_power_uw` | | 4.06 | 3.65 | 3.81 | 3.40 | 5.33 |
+| `rest_current_na` | | 0.17 | 0.14 | 1.19 | 0.14 | 1.51 |
+
+The worst stack node is `xdelay1.pstack` or `xdelay2.pstack` at every case, above VDD.
+
+## lift_predriver and lift_core (core_tb)
+
+The ss columns are from `make crossings MODEL_CHECK=off`.
+
+| Figure | Must | tt | ss_hh_cold | ff_ll_hot | ss_ll_cold | ff_hh_hot |
+|---|---|---|---|---|---|---|
+| `vout_mean` at 10 uA (V) | >= 3.10 | 3.535 | 3.362 | 3.346 | 3.347 | 3.720 |
+| `efficiency_pct` at 10 uA | >= 45 | 77.25 | 78.33 | 76.92 | 78.40 | 74.47 |
+| `idle_power_uw` | | 9.82 | 8.76 | 9.41 | 8.56 | 12.28 |
+| `min_gap_ns` | >= 1.0 | 8.07 | 6.89 | 8.38 | 7.37 | 8.37 |
+| `terminal_load_v` | <= 1.98 | 1.841 | 1.751 | 1.753 | 1.753 | 1.930 |
+| `terminal_idle_v` | <= 1.98 | 1.838 | 1.740 | 1.745 | 1.790 | 1.931 |
+| `terminal_soft_v` | <= 1.98 | 1.833 | 1.772 | 1.783 | 1.764 | 1.926 |
+| `junction_forward_max_v` | <= 0.4 | **1.201** | **1.183** | **1.120** | **1.182** | **1.183** |
+| `junction_forward_steady_v` | <= 0.4 | 0.041 | 0.034 | 0.039 | 0.033 | 0.045 |
+| `stack_excursion_v`, predriver | <= 0.09 | 0.056 | 0.052 | 0.044 | 0.049 | 0.063 |
+| `leakage_na` | | 0.12 | 0.09 | 1.55 | 0.09 | 1.87 |
+
+## lift_clamp (clamp_tb)
+
+| Figure | Must | tt | ss_hh_cold | ff_ll_hot | ss_ll_cold | ff_hh_hot |
+|---|---|---|---|---|---|---|
+| `vout_at_hold_mv` | within 50 of VDD | -0.007 | -0.005 | -0.007 | -0.007 | -0.007 |
+| `discharge_time_ns` | < 4000 | 1021 | 1368 | 839 | 1027 | 960 |
+| `gp2_settle_offset_mv` | within 100 of VDD | -42.5 | -36.3 | -42.7 | -37.9 | -42.0 |
+| `release_n_below_v` | about 0 | 0.008 | 0.009 | 0.007 | 0.010 | 0.005 |
+| `gs_below_v` | about 0 | 0.008 | 0.009 | 0.007 | 0.010 | 0.005 |
+| `gs_above_v` | <= 0 | -0.575 | -0.646 | -0.446 | -0.655 | -0.469 |
+| `clamp_idd_na`, OFF | | 0.025 | 0.021 | 0.156 | 0.021 | 0.191 |
+| `clamp_terminal_max_v` (V) | <= 1.98 | 1.852 (MND1, MND2) | 1.738 (MG2, MGR) | 1.748 (MND1, MND2) | 1.747 (MG2, MGR) | 1.932 (MND1, MND2) |
+| `clamp_forward_max_v` (V) | <= 0.4 | 0.154 | 0.132 | 0.130 | 0.133 | 0.132 |
+
+## lift_clamp at power-up (clamp_powerup_tb)
+
+| Figure | Must | tt | ss_hh_cold | ff_ll_hot | ss_ll_cold | ff_hh_hot |
+|---|---|---|---|---|---|---|
+| `ramp_1us_latch_ok`, `ramp_100us_latch_ok`, `reset_in_off_latch_ok` | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| `vout_offset_mv`, both ramps at 10 and 200 us | | 0 | 0.001 | 0 | 0 | 0 |
+| `reset_in_off_vout_offset_200us_mv` | | 0 | 0 | 0 | 0 | 0 |
+| gh 200 us after the ramp (V), every case | | 1.4e-7 | 1.1e-7 | 8.2e-7 | 1.1e-7 | 9.1e-7 |
+| `ramp_100us_latch_min_late_ramp_v` | | 0.900 | 0.855 | 0.855 | 0.855 | 0.945 |
+| `clamp_idd_na` | | 0.15 | 0.14 | 0.25 | 0.11 | 0.31 |
+
+## Misses
+
+`make crossings` fails on two runs, `core_tb` at ss_hh_cold and ss_ll_cold, because of the model check described above. With the check off the core holds every bound at both cases except `junction_forward_max_v`. Note that at ss the soft-start timeout ramp is then simulated with a negative channel-length modulation coefficient, so its timing at ss carries a model caveat.
+
+`stack_excursion_v` of lift_phases is 0.096 V at ff_ll_hot against 0.09 V, and 0.089 V at ff_hh_hot. The node is the stack node between the input switch MPS and the long pull-up MPL of a delay cell. It is read as the rising input kicking the node above VDD through the gate-drain capacitance of MPS once MPS is off, with only MPL, whose gate is at VSS, to bleed the charge into `mid`. The fast input edges of ff and the weak MPL at 1.71 V and 85 C give the largest kick, while ss_ll_cold at the same supply stays at 0.081 V. The node's junction to its n-well is far from conduction at 0.1 V, so the miss is of the design's 0.09 V margin and not of function. This reading was not checked by a separate run.
+
+`junction_forward_max_v` misses at every case, as it does at tt. It is set by MP1's drain against its n-well in the first strokes of soft start and is already listed as unmet in `doc/blocks.md`.
+
+## Runs
+
+| Command | Date | Figures |
+|---|---|---|
+| `make crossings` | 2026-12-24 | every column except the ss columns of core_tb; the command ends in error on those two runs |
+| `make crossings MODEL_CHECK=off` | 2026-12-24 | ss columns of core_tb, and the comparison above |
+| `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` | 2026-12-24 | tt column, taken from `doc/blocks.md` |
+| `make -j2 blocks` | 2026-12-24 | tt values that `doc/blocks.md` does not give (`ramp_100us_latch_min_late_ramp_v` and `clamp_idd_na` of clamp_powerup_tb) |
