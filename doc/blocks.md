@@ -1,6 +1,6 @@
 # Block benches
 
-The block benches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all four). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb` and `make clamp_powerup_tb` on the schematic, with the wire loads of `build/spice/`, on 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one.
+The block benches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all four). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb` and `make clamp_powerup_tb` on the schematic, with the wire loads of `build/spice/`, on 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same benches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
 
 ## lift_phases (phases_tb)
 
