@@ -9,7 +9,7 @@ The four block benches of `doc/blocks.md` are run once, outside CI, at the cross
 | ss_ll_cold | ss | low | 1.71 V | -20 C |
 | ff_hh_hot | ff | high | 1.89 V | 85 C |
 
-The kit's library has no section that pairs ss or ff transistors with high or low resistors and capacitors. Each copy therefore loads the ss or ff section with its four passive files (`parameters_res_*`, `parameters_cap_*` and the two `rescap` files) taken from the hh or ll section instead. These are the same files that the slow corner of `signoff/makara_lift.toml` loads. Only the kit call, the supply parameter, `.temp` and the title line are changed, so every bench keeps its own stimulus, loads and measures.
+The kit's library has no section that pairs ss or ff transistors with high or low resistors and capacitors. Each copy therefore loads the ss or ff section with the four passive files of the hh or ll section (`parameters_res_*`, `parameters_cap_*` and the two `rescap` files) in place of its own. These are the same files that the slow corner of `signoff/makara_lift.toml` loads. Only the kit call, the supply parameter, `.temp` and the title line are changed, so every bench keeps its own stimulus, loads and measures.
 
 ## Model check
 
