@@ -5,7 +5,8 @@
 
 * the analog blocks with the sequencer's outputs driven through 1 kOhm, each change
 * 3 ns after a clock rise: OFF, RELEASE, SOFT (8 cycles), RUN, en low, STOP,
-* DISCHARGE (2 cycles), SETTLE, OFF
+* DISCHARGE (2 cycles), SETTLE, OFF. discharge comes half a cycle late, because the
+* sequencer retimes it to the falling clock edge
 vvdd vdd 0 {vdd}
 xdut vdd 0 clk en reset_n vout run soft hold release discharge settle clkbuf lift_analog
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1
@@ -25,7 +26,7 @@ vsoft soft_src 0 PWL(0 0 603n 0 605n {vdd} 4603n {vdd} 4605n 0)
 rsoft soft_src soft 1k
 vrun run_src 0 PWL(0 0 603n 0 605n {vdd} 7103n {vdd} 7105n 0)
 rrun run_src run 1k
-vdischarge discharge_src 0 PWL(0 0 7603n 0 7605n {vdd} 8603n {vdd} 8605n 0)
+vdischarge discharge_src 0 PWL(0 0 7853n 0 7855n {vdd} 9353n {vdd} 9355n 0)
 rdischarge discharge_src discharge 1k
 vsettle settle_src 0 PWL(0 0 8603n 0 8605n {vdd} 9103n {vdd} 9105n 0)
 rsettle settle_src settle 1k

@@ -18,7 +18,11 @@ ren en_src en 1k
 vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 245n 500n)
 rclk clk_src clk 1k
 
-.tran 1n 16u 0 0.2n
+* short steps where the sequencer switches
+.include clock_steps.spice
+xsteps steps clock_steps start=0.5u
+
+.tran 1n 16u
 .meas tran vout_unloaded avg v(vout) from=12u to=16u
 .meas tran input_power avg par('-v(vdd) * i(vvdd)') from=12u to=16u
 .meas tran input_power_uw param='input_power * 1e6'

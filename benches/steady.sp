@@ -20,7 +20,11 @@ vclk clk_src 0 PULSE(0 {vdd} 0.5u 5n 5n 245n 500n)
 rclk clk_src clk 1k
 
 * the sequencer is in RUN from about 6.5 us, so the last 8 whole cycles are steady
-.tran 1n 16u 0 0.2n
+* short steps where the sequencer switches
+.include clock_steps.spice
+xsteps steps clock_steps start=0.5u
+
+.tran 1n 16u
 .meas tran vout_mean avg v(vout) from=12u to=16u
 .meas tran output_power avg par('v(vout) * 10u') from=12u to=16u
 .meas tran input_power avg par('-v(vdd) * i(vvdd)') from=12u to=16u

@@ -122,8 +122,8 @@ The whole circuit was reviewed once every row had been run on the schematic at t
    * - R14
      - serious
      - The SETTLE pulses never reached CA and CB, so gp1 and gp2 floated near VDD + 0.5 V through power-down.
-     - The predriver passes CKA and CKB at once while ck is low, and MDP1 and MDP2 in the clamp, gated by the boosted gd, pull gp1 and gp2 to VDD during DISCHARGE.
-     - powerdown bench (gp1_settle_offset_mv, gp2_settle_offset_mv); block bench clamp_tb (gp2_settle_offset_mv)
+     - The predriver passes CKA and CKB at once while ck is low, and MDP1 and MDP2 in the clamp, gated by the boosted gd, pull gp1 and gp2 to VDD. discharge covers DISCHARGE and SETTLE and falls half a cycle after SETTLE ends, so the falling SETTLE pulses cannot leave gp1 and gp2 below VDD.
+     - powerdown bench (gp1_settle_offset_mv, gp2_settle_offset_mv, the largest distance from VDD in OFF after SETTLE); block bench clamp_tb (gp2_settle_offset_mv)
    * - R15
      - serious
      - Stack nodes of the NAND gates of lift_phases and of the predriver were kicked below ground at the slow corner, putting up to 2.30 V on the lower NMOS.
@@ -148,7 +148,7 @@ The whole circuit was reviewed once every row had been run on the schematic at t
      - serious
      - The stress stimulus never woke the macro from OFF, and the powerdown bench never powered down after a disable.
      - The stress stimulus goes reset, OFF for 16 cycles, wake, steady state, disable and OFF with the clock running 16 cycles after en falls. The powerdown bench takes the current after reset and after a disable and prints the larger.
-     - stress bench; powerdown bench, row powerdown_current. Its after-disable window still comes while vout returns charge to VDD, so that current reads negative and the figure rests on the after-reset current (listed in signoff/pending).
+     - stress bench; powerdown bench, row powerdown_current. After a disable the top plates of C1 and C2 stay about 0.1 V above VDD and return their charge to VDD for tens of us, so the after-disable current reads negative and the figure rests on the after-reset current (listed in signoff/pending).
    * - R20
      - serious
      - The tcltest cases of the stress script scored a hand-written log, so swapped terminal differences still passed.

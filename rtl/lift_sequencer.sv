@@ -17,6 +17,7 @@ module lift_sequencer (
     // straight from a flip-flop. SOFT sets soft and run, READY sets run and
     // ready_q, and STOP is the all-zero state that the reset gives.
     logic off_q, release_q, soft_q, run_q, ready_q, discharge_q, settle_q;
+    logic discharge_out_q;
     logic stop;
 
     logic [4:0] count;
@@ -60,6 +61,16 @@ module lift_sequencer (
         end
     end
 
+    // discharge covers DISCHARGE and SETTLE, half a cycle late, so that the
+    // boosted gd still holds gp1 and gp2 at VDD when the last SETTLE pulse of
+    // CB falls with the clock edge that ends SETTLE
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n)
+            discharge_out_q <= 1'b0;
+        else
+            discharge_out_q <= discharge_q || settle_q;
+    end
+
     // cycle counter
     // The count has no reset, to save leakage. It is cleared in every state
     // outside SOFT, RUN, READY and DISCHARGE, and SOFT and DISCHARGE are only
@@ -82,7 +93,7 @@ module lift_sequencer (
     assign \release  = release_q;
     assign \soft     = soft_q;
     assign run       = run_q;
-    assign discharge = discharge_q;
+    assign discharge = discharge_out_q;
     assign settle    = settle_q;
 
     // en low drops ready at once, without waiting for the synchroniser

@@ -52,10 +52,10 @@ proc branch {k ck aux} {
     # soft start: the strong pull-up waits for the plate to be high or for a ramp of about 150 ns
     pmos_hvt MR${k}PA ramp${k} weak${k}_n ramp${k}_top VDD 1 0.15 1 {ramp switch}
     pmos_hvt MR${k}PF ramp${k}_top soft VDD VDD 1 0.15 1 {fast ramp while soft is low}
-    pmos_hvt MR${k}PS1 ramp${k}_top VSS ramp${k}_s1 VDD 0.42 8 1 {stack of four 0.42/8, about 0.15 uA, sets the soft-start timeout}
-    pmos_hvt MR${k}PS2 ramp${k}_s1 VSS ramp${k}_s2 VDD 0.42 8 1 {timeout stack}
-    pmos_hvt MR${k}PS3 ramp${k}_s2 VSS ramp${k}_s3 VDD 0.42 8 1 {timeout stack}
-    pmos_hvt MR${k}PS4 ramp${k}_s3 VSS VDD VDD 0.42 8 1 {timeout stack}
+    pmos_hvt MR${k}PS1 ramp${k}_top VSS ramp${k}_s1 VDD 0.5 8 1 {stack of four 0.5/8 sets the soft-start timeout, not 0.42 wide, which has a negative Pclm in the ss model}
+    pmos_hvt MR${k}PS2 ramp${k}_s1 VSS ramp${k}_s2 VDD 0.5 8 1 {timeout stack}
+    pmos_hvt MR${k}PS3 ramp${k}_s2 VSS ramp${k}_s3 VDD 0.5 8 1 {timeout stack}
+    pmos_hvt MR${k}PS4 ramp${k}_s3 VSS VDD VDD 0.5 8 1 {timeout stack}
     nmos MR${k}N ramp${k} weak${k}_n VSS VSS 0.42 0.15 1 {ramp reset}
     mim CR${k} ramp${k} VSS 5 5 1 {ramp capacitor, about 55 fF}
     oai21 MS${k}A up${k}_on_raw ramp${k} b${k}_high strong${k}_a 0.84 0.84 {sees the slow ramp, kept small}

@@ -43,7 +43,7 @@ rgp1 gp1drive gp1 1k
 * sequencer outputs
 vhold holddrive 0 pwl(0 {vs} 2u {vs} 2.005u 0 19u 0 19.005u {vs})
 vrelease releasedrive 0 pwl(0 0 2u 0 2.005u {vs} 2.5u {vs} 2.505u 0)
-vdischarge dischargedrive 0 pwl(0 0 14.5u 0 14.505u {vs} 18.5u {vs} 18.505u 0)
+vdischarge dischargedrive 0 pwl(0 0 14.5u 0 14.505u {vs} 19.25u {vs} 19.255u 0)
 rhold holddrive hold 1k
 rrelease releasedrive release 1k
 rdischarge dischargedrive discharge 1k

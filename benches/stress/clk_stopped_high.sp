@@ -14,4 +14,7 @@ vclkheld clk_b clk_a PWL(0 0 24.25u 0 24.255u {vdd} 26u {vdd} 26.005u 0)
 vclkback clk_src clk_b PULSE(0 {vdd} 26u 5n 5n 245n 500n 16)
 rclk clk_src clk 1k
 
-.tran 1n 36u 0 0.2n
+* short steps where the sequencer switches
+xsteps steps clock_steps start=2u
+
+.tran 1n 36u

@@ -13,4 +13,7 @@ vclkrun clk_a 0 PULSE(0 {vdd} 2u 5n 5n 245n 500n 45)
 vclkback clk_src clk_a PULSE(0 {vdd} 26u 5n 5n 245n 500n 16)
 rclk clk_src clk 1k
 
-.tran 1n 36u 0 0.2n
+* short steps where the sequencer switches
+xsteps steps clock_steps start=2u
+
+.tran 1n 36u

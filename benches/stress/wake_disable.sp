@@ -12,4 +12,7 @@ ren en_src en 1k
 vclk clk_src 0 PULSE(0 {vdd} 1u 5n 5n 245n 500n 73)
 rclk clk_src clk 1k
 
-.tran 1n 37.5u 0 0.2n
+* short steps where the sequencer switches
+xsteps steps clock_steps start=1u
+
+.tran 1n 37.5u

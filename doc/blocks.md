@@ -40,9 +40,9 @@ The clamp is driven through OFF, RELEASE, running, STOP, DISCHARGE, SETTLE and O
 
 | Figure | Value | Must |
 |---|---|---|
-| `vout_at_hold_mv`, vout - VDD when hold rises | -0.007 | within 50 of VDD |
+| `vout_at_hold_mv`, vout - VDD when hold rises | 0.000 | within 50 of VDD |
 | `discharge_time_ns`, to within 50 mV of VDD | 1021 | under the 4000 ns of DISCHARGE |
-| `gp2_settle_offset_mv`, at the end of SETTLE | -42.5 | within 100 of VDD |
+| `gp2_settle_offset_mv`, at the end of SETTLE | 0.000 | within 100 of VDD |
 | `release_n_below_v`, `gs_below_v`, below ground at the end of RELEASE | 0.008, 0.008 | about 0 |
 | `gs_above_v`, gs above vout | -0.575 | <= 0 |
 | `clamp_idd_na`, OFF | 0.025 | |

@@ -8,7 +8,7 @@ The bottom plates of C1 and C2 are driven by a 25 um pfet_01v8_hvt pull-up, a 10
 
 ## Predrivers (lift_predriver)
 
-One path a phase turns ck1, ck2, cka and ckb into the gate drives of the final buffers. For C1 and C2 the pull-up and pull-down gates are driven apart, and a NOR pair with feedback from the final gate nets turns the pull-up on only after the pull-down is off and the other way round, so the final buffers carry no crowbar current. While soft is high the bottom plate starts its rise through the weak pull-up. The strong pull-up waits until b1 is above about 0.6 VDD or a timeout ramp (four 0.42/8 um hvt PMOS charging a 55 fF MIM) has ended. CKA and CKB are always gated by the level of the bottom plate of their branch.
+One path a phase turns ck1, ck2, cka and ckb into the gate drives of the final buffers. For C1 and C2 the pull-up and pull-down gates are driven apart, and a NOR pair with feedback from the final gate nets turns the pull-up on only after the pull-down is off and the other way round, so the final buffers carry no crowbar current. While soft is high the bottom plate starts its rise through the weak pull-up. The strong pull-up waits until b1 is above about 0.6 VDD or a timeout ramp (four 0.5/8 um hvt PMOS charging a 55 fF MIM) has ended. CKA and CKB are always gated by the level of the bottom plate of their branch.
 
 ## Clock generator (lift_phases)
 
@@ -20,13 +20,13 @@ en low or reset_n low stops the latch at once, without clk. CK1 and CK2 pass a s
 
 ## Sequencer (lift_sequencer)
 
-The sequencer is synthesised by Yosys to sky130_fd_sc_hd cells (14 flip-flops and 25 gates) and converted to SPICE by `scripts/verilog_to_spice.tcl`. The state is held one flip-flop an output, so every output comes straight from a flip-flop. `release` and `soft` are keywords of SystemVerilog and are escaped names in the RTL.
+The sequencer is synthesised by Yosys to sky130_fd_sc_hd cells (15 flip-flops and 26 gates) and converted to SPICE by `scripts/verilog_to_spice.tcl`. The state is held one flip-flop an output, so every output comes straight from a flip-flop. discharge has a flip-flop of its own on the falling clock edge, which holds it high from half a cycle after DISCHARGE begins to half a cycle after SETTLE ends. `release` and `soft` are keywords of SystemVerilog and are escaped names in the RTL.
 
 | State | Outputs high | Next |
 |---|---|---|
 | STOP | none | DISCHARGE on the next clock; reset_n low forces STOP |
-| DISCHARGE | discharge | SETTLE after 8 cycles, or at once when the synchronised en is high |
-| SETTLE | settle | RELEASE if the synchronised en is high, else OFF |
+| DISCHARGE | discharge, half a cycle late | SETTLE after 8 cycles, or at once when the synchronised en is high |
+| SETTLE | settle, discharge | RELEASE if the synchronised en is high, else OFF |
 | OFF | hold | RELEASE when the synchronised en is high |
 | RELEASE | release | SOFT |
 | SOFT | run, soft | RUN after 8 cycles; STOP when en is low |
@@ -39,7 +39,7 @@ ready is the registered ready ANDed with en, so en low clears it at once. ready 
 
 The hold device MH (pfet_01v8_hvt, n-well at vout) connects VDD to vout while its gate gh is low. While the doubler runs, gh is refreshed to vout every cycle through a PMOS gated by gp1. gh is pulled to 0 V through a deep n-well NMOS cascode whose lower node is the output of a VDD inverter. That inverter is driven by a hold latch, which powers up set, is set by hold in OFF and is cleared by release. reset_n and discharge do not reach it, so the rail stays held after power-up and after a reset in OFF, even with the clock stopped. At RELEASE a pfet_01v8_hvt with n-well at vout sets gh to VDD through its own level shifter (a deep n-well cascode on a release inverter, with a keeper), before the first pump edge.
 
-The discharge device MD (deep n-well NMOS, 1/0.15 um) pulls vout to within 50 mV of VDD in the eight cycles of DISCHARGE, before hold pulls gh low. MDP1 and MDP2 (0.42/1 um NMOS, gated by gd) pull gp1 and gp2 to VDD in DISCHARGE, so the refresh PMOS and the PMOS transfer devices see no more than VDD through power-down. Its gate gd rests near VDD, restored by a cross-coupled deep n-well pair, and is lifted by 0.87 to 0.91 VDD through a 0.52 pF kick capacitor and a capacitive divider, which keeps every terminal pair under 1.98 V.
+The discharge device MD (deep n-well NMOS, 1/0.15 um) pulls vout to within 50 mV of VDD in the eight cycles of DISCHARGE, before hold pulls gh low. MDP1 and MDP2 (0.42/1 um NMOS, gated by gd) pull gp1 and gp2 to VDD in DISCHARGE and SETTLE, so the refresh PMOS and the PMOS transfer devices see no more than VDD through power-down. Its gate gd rests near VDD, restored by a cross-coupled deep n-well pair, and is lifted by 0.87 to 0.91 VDD through a 0.52 pF kick capacitor and a capacitive divider, which keeps every terminal pair under 1.98 V.
 
 ## Differences from the plan
 
@@ -48,7 +48,7 @@ The discharge device MD (deep n-well NMOS, 1/0.15 um) pulls vout to within 50 mV
 | six delay cells | four | the four delayed copies P1d, P1dd, P2d and P2dd need one cell each |
 | STOP waits for the phases to stop | STOP lasts up to one clock edge | en low and reset_n low stop the phases directly within a few delays |
 | DISCHARGE lasts 8 cycles | 8 cycles, left at once when en is high, and SETTLE goes to RELEASE when en is high | the first wake after a reset with the clock stopped must still give ready within 20 us |
-| SETTLE pulses bring gp1 and gp2 to VDD | MDP1 and MDP2 in the clamp do it in DISCHARGE, and the SETTLE pulses also reach CA and CB | gp1 and gp2 floated about 0.5 V above VDD after a disable |
+| SETTLE pulses bring gp1 and gp2 to VDD | MDP1 and MDP2 in the clamp do it in DISCHARGE and SETTLE, and the SETTLE pulses also reach CA and CB | gp1 and gp2 floated about 0.5 V above VDD after a disable |
 | GH pulled low only in OFF | pulled low by a hold latch that powers up set | the rail must be held after power-up and after a reset with the clock stopped |
 | MH is pfet_01v8 | pfet_01v8_hvt | its threshold matches the refresh PMOS, so it cannot conduct vout back to VDD before gh is refreshed |
 | MD gate bootstrapped to about 2VDD | lifted by 0.87 to 0.91 VDD | a full bootstrap left 1.95 V on MD |

@@ -56,9 +56,15 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Sequencer miscounts with long time steps.** With ngspice's default step control the transistor-level sequencer reached ready 8 cycles early at tt: its counter went from 15 to 24. The solver took a single step of about 0.9 ns across the clock edge, inside which the flip-flop outputs and the next-state logic all moved, so counter bit 3 saw its new data together with the clock. Tighter reltol, trtol = 1 and gear integration each gave other wrong counts. Every bench that runs the sequencer limits the step to 0.2 ns. The sequencer alone then reached ready 32 cycles after SOFT began at tt, ss (1.71 V, -20 C) and ff (1.89 V, 85 C), as in the gate-level Icarus simulation, and so did a limit of 0.1 ns at tt.
 
-With the cells simulated as copies that carry estimated junction areas and node capacitance, the synchroniser no longer passes en through both flip-flops on one edge, which it did with the kit's bare netlists and a sharp clock. Without a step limit the counter then counted on both clock edges in the wake bench at tt (ready after 9.25 us). In one step of 0.38 ns at the falling edge of the clock pad, count bit 0's slave latch flipped although its internal clock nodes had not moved. With trtol = 1 and no step limit the wake bench reached ready after 18.00 us at tt and slow but after 16.00 us at fast, 4 cycles early (a CI run of the whole spec check), so trtol is no cure either. Every bench that runs the sequencer keeps the 0.2 ns limit.
+With the cells simulated as copies that carry estimated junction areas and node capacitance, the synchroniser no longer passes en through both flip-flops on one edge, which it did with the kit's bare netlists and a sharp clock. Without a step limit the counter then counted on both clock edges in the wake bench at tt (ready after 9.25 us). In one step of 0.38 ns at the falling edge of the clock pad, count bit 0's slave latch flipped although its internal clock nodes had not moved. With trtol = 1 and no step limit the wake bench reached ready after 18.00 us at tt and slow but after 16.00 us at fast, 4 cycles early (a CI run of the whole spec check), so trtol is no cure either. chgtol = 1e-16 with no step limit, so that the step control sees the femtocoulomb charges of the cells' inner nodes, gave ready after 18.00 us at fast but no ready at all at tt, and took as long as the 0.2 ns limit.
+
+The limit is now confined to where the flip-flops switch. benches/clock_steps.spice puts a breakpoint every 0.5 ns in the 6 ns after each edge of the bench clock. ngspice restarts the step at a tenth of the interval after each breakpoint, so no step in that window exceeds 0.2 ns, and elsewhere the step control is free. The wake bench then reached ready after 18.00 us at tt, slow and fast, with vout_mean within 1 mV of the CI run with the global limit, in about a fifth of the time (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast).
 
 **Trapezoidal ringing in the whole circuit.** With trapezoidal integration, va and gp1 alternated by about 0.1 V from one time step to the next after each CKA edge at ff, which the gaps bench read as a second gp1 edge 0.6 ns after the first, and the stacked node between MND1PA and MND1PB of the predriver swung below ground, which the stress bench read as 2.74 V at tt. Every run now uses gear integration with KLU. The gaps bench then gives 5.4 ns at ff and the predriver's stacked nodes no longer lead the stress figure.
+
+**gp1 and gp2 kicked below VDD after SETTLE.** In the whole circuit at fast, the falling edge of each SETTLE pulse pulled va and vb back to VDD and, through the gate-drain capacitance of the gp inverters, took gp1 and gp2 about 0.15 V below VDD. Neither inverter device conducts there, so they stayed low for tens of us (gp1 -153 mV after SETTLE in the powerdown bench at fast). Holding discharge through SETTLE cured gp1 but not gp2 (-106 mV), because discharge fell on the same clock edge as the last CKB pulse. discharge now comes from a flip-flop on the falling clock edge that covers DISCHARGE and SETTLE, so gd still holds MDP1 and MDP2 on when that pulse ends, and gp1 and gp2 stay within 39 mV of VDD (`signoff sim signoff/makara_lift.toml powerdown --corner fast`).
+
+**Soft-start ramp model rejected at ss.** The four 0.42/8 um hvt PMOS of the timeout ramp stopped core_tb at the ss crossings, because the ss model gives pfet_01v8_hvt of that size a negative Pclm, which ngspice's model check treats as fatal. They are 0.5 um wide now.
 
 **Hold latch set in the gaps bench.** The gaps bench holds the sequencer's outputs as in READY and starts vout near its settled level. At ff the operating point put the clamp's hold latch in its set state, which it takes at power-up by design, so MH held vout near VDD and the edges were measured on a doubler fighting the clamp (vout 2.45 V). The bench now starts with gh at vout and the latch cleared, as after RELEASE.
 
