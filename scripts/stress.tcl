@@ -264,14 +264,19 @@ proc stress::main {arguments} {
     puts $channel [join $deck "\n"]
     close $channel
 
-    set status [catch {exec ngspice -b $folder/stress.sp > $folder/stress.log 2>@1} message]
+    # ngspice's notes go to stderr unbuffered and would split the buffered
+    # result lines, so the two streams are kept apart
+    set status [catch {exec ngspice -b $folder/stress.sp > $folder/stress.log 2> $folder/stress.err} message]
     set log [netlist::read_file $folder/stress.log]
+    set notes [netlist::read_file $folder/stress.err]
     if {$status} {
-        error "ngspice failed: $message; see $folder/stress.log"
+        error "ngspice failed: $message; see $folder/stress.log and stress.err"
     }
     foreach pattern {{(?m)^\s*Error} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*doAnalyses:}} {
-        if {[regexp -- $pattern $log line]} {
-            error "ngspice: $line; see $folder/stress.log"
+        foreach text [list $log $notes] {
+            if {[regexp -- $pattern $text line]} {
+                error "ngspice: $line; see $folder/stress.log and stress.err"
+            }
         }
     }
     lassign [stress::worst $log $devices] best forward

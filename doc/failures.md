@@ -66,6 +66,8 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Soft-start ramp model rejected at ss.** The four 0.42/8 um hvt PMOS of the timeout ramp stopped core_tb at the ss crossings, because the ss model gives pfet_01v8_hvt of that size a negative Pclm, which ngspice's model check treats as fatal. They are 0.5 um wide now.
 
+**Stress log split by a note.** The load-range runs at 20 and 40 uA stopped with a garbled line, because ngspice wrote "Starting dynamic gmin stepping" to stderr unbuffered into the middle of a buffered result line of the same log. The stress script now keeps stdout and stderr in separate files and parses stdout alone, and still looks for errors in both.
+
 **Hold latch set in the gaps bench.** The gaps bench holds the sequencer's outputs as in READY and starts vout near its settled level. At ff the operating point put the clamp's hold latch in its set state, which it takes at power-up by design, so MH held vout near VDD and the edges were measured on a doubler fighting the clamp (vout 2.45 V). The bench now starts with gh at vout and the latch cleared, as after RELEASE.
 
 **Standard-cell transistors in the stress figure.** The kit's sky130_fd_sc_hd netlists carry no junction areas, so the stacked inner nodes of the sequencer's cells float in ngspice. One of them went from 1.89 V to -0.96 V in a single clock edge and stayed there, which read as 2.94 V across a NOR2 transistor. The sequencer is now simulated as copies of the kit's cells with estimated junction areas and 0.5 fF on every inner node, made at build time, and the stress figure counts every transistor.
