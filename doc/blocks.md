@@ -20,19 +20,19 @@ The clock generator runs from reset through wake-up, steady state, a stop with t
 
 ## lift_predriver and lift_core (core_tb)
 
-The predrivers and the schematic power stage run from ideal-edged phase sources through a real source impedance, at 10 uA, unloaded, in soft start and stopped. In the soft-start case soft falls at 4 us, so the window from 5 to 7 us still lies in the tail of soft start.
+The predrivers and the schematic power stage run from ideal-edged phase sources through a real source impedance, at 10 uA, unloaded, in soft start and stopped.
 
 | Figure | Value | Must |
 |---|---|---|
 | `vout_mean` at 10 uA | 3.535 V | >= 3.10 V |
-| `efficiency_pct` at 10 uA | 74.73 | >= 45 |
-| `idle_power_uw`, no load | 11.36 | |
-| `min_gap_ns`, steady state | 7.92 | >= 1.0 |
-| `terminal_load_v`, `terminal_idle_v`, `terminal_soft_v` | 1.840, 1.834, 1.820 V | <= 1.98 V |
-| `junction_forward_max_v`, first strokes of soft start | 0.648 V | <= 0.4 V, not met |
-| `junction_forward_steady_v` | 0.088 V | <= 0.4 V |
-| `stack_excursion_v`, predriver | 0.046 V | <= 0.09 V |
-| `leakage_na`, stopped | 0.24 | |
+| `efficiency_pct` at 10 uA | 77.25 | >= 45 |
+| `idle_power_uw`, no load | 9.82 | |
+| `min_gap_ns`, steady state | 8.07 | >= 1.0 |
+| `terminal_load_v`, `terminal_idle_v`, `terminal_soft_v` | 1.841, 1.838, 1.833 V | <= 1.98 V |
+| `junction_forward_max_v`, first strokes of soft start | 1.201 V | <= 0.4 V, not met |
+| `junction_forward_steady_v` | 0.041 V | <= 0.4 V |
+| `stack_excursion_v`, predriver | 0.056 V | <= 0.09 V |
+| `leakage_na`, stopped | 0.12 | |
 
 ## lift_clamp (clamp_tb)
 

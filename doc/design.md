@@ -8,17 +8,9 @@ The bottom plates of C1 and C2 are driven by a 25 um pfet_01v8_hvt pull-up, a 10
 
 ## Predrivers (lift_predriver)
 
-One path a phase turns ck1, ck2, cka and ckb into the gate drives of the final buffers. For C1 and C2 the pull-up and pull-down gates are driven apart, and a NOR pair with feedback from the final gate nets turns the pull-up on only after the pull-down is off and the other way round, so the final buffers carry no crowbar current. In normal operation the weak pull-up leads, the strong pull-up follows after a short ramp (a 1 um PMOS charging a 55 fF MIM), and CKA is held back until the bottom plate of its branch is above about 0.6 VDD.
+One path a phase turns ck1, ck2, cka and ckb into the gate drives of the final buffers. For C1 and C2 the pull-up and pull-down gates are driven apart, and a NOR pair with feedback from the final gate nets turns the pull-up on only after the pull-down is off and the other way round, so the final buffers carry no crowbar current. While soft is high the bottom plate starts its rise through the weak pull-up. The strong pull-up waits until b1 is above about 0.6 VDD or a timeout ramp (four 0.42/8 um hvt PMOS charging a 55 fF MIM) has ended. CKA and CKB are always gated by the level of the bottom plate of their branch.
 
-Soft start changes the order of each stroke so that its charge is limited:
-
-1. CKA passes at once, so gp1 falls to VDD while b1 is still held low.
-2. About 5 ns later (a 0.42/1 um pull-down into a 4 x 4 um MIM) the pull-down lets go, and the 25 um pull-up mirrors a reference current set by a 5 um replica and a 0.42/8 um NMOS. With the weak pull-up this gives about 60 uA at tt. C1 now floats as a battery of VDD, v1 follows vout through MP1, and b1 rises at about 1.5 mV/ns.
-3. The current stops when CKA falls, and the CKA seen by the power stage falls only after it has, so the plate never rises with gp1 high. b1 floats until CK1 falls.
-
-The charge of a stroke is the plate current times the CKA width, about 12 pC at tt, so v1 goes no more than 0.3 V below VDD when the plate is pulled down. The strong pull-up never switches fully on in soft start. Soft start lasts while soft is high and for a tail after it (a 1.8 pF MIM charged through four 0.42/8 um hvt PMOS in series, cleared by soft), so that vout is within about 0.3 V of 2VDD before the first full-swing stroke.
-
-Soft start does not remove the forward bias of MP1's drain on the first strokes. While vout is within about 0.3 V of VDD, gp1 can go no lower than VDD (MN5's drain sits in a p-well at VDD), and MP1 then needs its drain a threshold above vout to carry any current. The table gives the current into v1 (channel and junction) with gp1 and vout at VDD, from a DC sweep of MP1 alone.
+Soft start does not keep MP1's drain junction under 0.4 V on the first strokes, and no drive of the bottom plate can. While vout is within about 0.3 V of VDD, gp1 can go no lower than VDD (MN5's drain sits in a p-well at VDD), and MP1 then carries current only with its drain about a threshold above vout. The table gives the current into v1 (channel and junction) with gp1 and vout at VDD (1.8 V), from a DC sweep of MP1 alone.
 
 | v1 - vout | tt, 27 C | ss, -20 C | ff, 85 C |
 |---|---|---|---|
@@ -27,10 +19,9 @@ Soft start does not remove the forward bias of MP1's drain on the first strokes.
 | 0.50 V | 3.4 uA | 0.17 uA | 41 uA |
 | 0.60 V | 26 uA | 2.4 uA | 110 uA |
 
-Lifting 100 pF by the first 0.3 V in a few us needs tens of uA, so no drive of the bottom plate can keep this junction under 0.4 V at the slow corner. A deep n-well NMOS from v1 to vout gated by va would carry it with a few mV across, because va reaches 2VDD while vout is near VDD. It would be off in normal operation (its gate is then only about 0.1 V above vout) and is left for a change of lift_core.
+Lifting the 100 pF load by its first 0.3 V within a few us needs tens of uA, which MP1 gives only at 0.5 to 0.7 V of forward bias. A deep n-well NMOS (2/0.15 um) from v1 to vout gated by va carried it with 35 mV across in a schematic trial at tt, because va reaches 2VDD while vout is still near VDD. In normal operation its gate is only about 0.1 V above vout, so it should stay off, which no run has checked yet. The charge of each stroke must also stay under about 0.35 C1 (14 pC), or v1 falls more than 0.35 V below VDD, the p-well of MN1, when the plate is pulled down.
 
-The rise of gp1 and gp2 back to vout is slow over the same part of soft start. MP5 and MP6 (hvt) pull it up with only vout - VDD on their gates, so while vout - VDD is between about 0.2 and 0.7 V the edge takes some 150 ns and overlaps the next edge of v1 or v2. This edge, and not the release of CKA, sets the least gap in soft start.
-
+The high level of gp1 and gp2 is vout, so in soft start a gp node keeps moving after its own edge whenever a stroke lifts vout. The gaps bench takes the 90% point of such an edge from the whole swing in its window, and at fast, 85 C, without mismatch, the least gap (-73.35 ns at 1.187 us) is gp2 following vout up by about 0.3 V while the next stroke of C1 runs. A soft start that meets the drive gap must therefore lift vout by much less than a tenth of vout - VDD per stroke, and must still pull gp1 and gp2 up quickly while vout - VDD is only 0.2 to 0.7 V, where MP5 and MP6 (hvt) are barely on.
 
 ## Clock generator (lift_phases)
 
@@ -74,4 +65,3 @@ The discharge device MD (deep n-well NMOS, 1/0.15 um) pulls vout to within 50 mV
 | GH pulled low only in OFF | pulled low by a hold latch that powers up set | the rail must be held after power-up and after a reset with the clock stopped |
 | MH is pfet_01v8 | pfet_01v8_hvt | its threshold matches the refresh PMOS, so it cannot conduct vout back to VDD before gh is refreshed |
 | MD gate bootstrapped to about 2VDD | lifted by 0.87 to 0.91 VDD | a full bootstrap left 1.95 V on MD |
-| soft start: weak pull-up, CKA held back until the edge is complete | CKA first, then the plate on a mirrored current, with a tail of a few us after soft | the charge of a stroke must be limited, and the weak edge alone gave 1.2 V of junction forward bias |
