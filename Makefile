@@ -98,7 +98,7 @@ $(LAYOUT): layout/lift_core.tcl
 	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
 
 # block benches, run from the project root at tt; figures go to build/blocks/NAME.log
-BLOCK_BENCHES := phases_tb core_tb clamp_tb clamp_powerup_tb
+BLOCK_BENCHES := phases_tb core_tb clamp_tb clamp_powerup_tb mp1_forward_tb
 .PHONY: blocks $(BLOCK_BENCHES)
 blocks: $(BLOCK_BENCHES)
 
@@ -114,7 +114,8 @@ $(BLOCK_BENCHES): netlists levels
 # parameter check, as the kit's own init does, and writes to build/crossings/unchecked.
 CROSSING_CASES := ss_hh_cold ff_ll_hot ss_ll_cold ff_hh_hot
 CROSSING_DIR := $(BUILD)/crossings$(if $(filter off,$(MODEL_CHECK)),/unchecked)
-CROSSING_RUNS := $(foreach case,$(CROSSING_CASES),$(BLOCK_BENCHES:%=$(CROSSING_DIR)/%.$(case)))
+CROSSING_BENCHES := phases_tb core_tb clamp_tb clamp_powerup_tb
+CROSSING_RUNS := $(foreach case,$(CROSSING_CASES),$(CROSSING_BENCHES:%=$(CROSSING_DIR)/%.$(case)))
 MEASURE_FAILURE := ^Error|failed!|= *failed|checkvalid|no such (variable|vector)|[Tt]imestep too small|aborted|= *-?nan
 
 .PHONY: crossings crossing-runs

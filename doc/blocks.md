@@ -1,6 +1,6 @@
 # Block benches
 
-The block benches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all four). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb` and `make clamp_powerup_tb` on the schematic, with the wire loads of `build/spice/`, on 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same benches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
+The block benches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`, on 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same benches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
 
 ## lift_phases (phases_tb)
 
@@ -58,3 +58,14 @@ VDD ramps in 1 us and in 100 us with the sequencer's outputs low, and a reset co
 | `*_latch_ok` | 1 | 1 | 1 |
 | vout - VDD 200 us after the ramp (mV) | 0 | 0 | 0 |
 | gh 200 us after the ramp (V) | 1.4e-7 | 1.4e-7 | 1.4e-7 |
+
+## MP1 alone (mp1_forward_tb)
+
+MP1 of lift_core with gp1 and vout at VDD, as on the first strokes of soft start, and its drain swept above vout. The current into v1 counts the channel and the drain junction.
+
+| Figure | Value |
+|---|---|
+| `current_035_ua`, v1 - vout = 0.35 V | 0.13 |
+| `current_040_ua`, 0.40 V | 0.37 |
+| `current_050_ua`, 0.50 V | 3.41 |
+| `current_060_ua`, 0.60 V | 26.4 |

@@ -10,18 +10,18 @@ The bottom plates of C1 and C2 are driven by a 25 um pfet_01v8_hvt pull-up, a 10
 
 One path a phase turns ck1, ck2, cka and ckb into the gate drives of the final buffers. For C1 and C2 the pull-up and pull-down gates are driven apart, and a NOR pair with feedback from the final gate nets turns the pull-up on only after the pull-down is off and the other way round, so the final buffers carry no crowbar current. While soft is high the bottom plate starts its rise through the weak pull-up. The strong pull-up waits until b1 is above about 0.6 VDD or a timeout ramp (four 0.5/8 um hvt PMOS charging a 55 fF MIM) has ended. CKA and CKB are always gated by the level of the bottom plate of their branch.
 
-Soft start does not keep MP1's drain junction under 0.4 V on the first strokes, and no drive of the bottom plate can. While vout is within about 0.3 V of VDD, gp1 can go no lower than VDD (MN5's drain sits in a p-well at VDD), and MP1 then carries current only with its drain about a threshold above vout. The table gives the current into v1 (channel and junction) with gp1 and vout at VDD (1.8 V), from a DC sweep of MP1 alone.
+Soft start does not keep MP1's drain junction under 0.4 V on the first strokes, and no drive of the bottom plate can. While vout is within about 0.3 V of VDD, gp1 can go no lower than VDD (MN5's drain sits in a p-well at VDD), and MP1 then carries current only with its drain about a threshold above vout. The table gives the current into v1 (channel and junction) with gp1 and vout at VDD, from `make mp1_forward_tb` (tt, 1.8 V, 27 C).
 
-| v1 - vout | tt, 27 C | ss, -20 C | ff, 85 C |
-|---|---|---|---|
-| 0.35 V | 0.13 uA | 3.3 nA | 3.4 uA |
-| 0.40 V | 0.37 uA | 13 nA | 8.8 uA |
-| 0.50 V | 3.4 uA | 0.17 uA | 41 uA |
-| 0.60 V | 26 uA | 2.4 uA | 110 uA |
+| v1 - vout | Current into v1 |
+|---|---|
+| 0.35 V | 0.13 uA |
+| 0.40 V | 0.37 uA |
+| 0.50 V | 3.4 uA |
+| 0.60 V | 26 uA |
 
-Lifting the 100 pF load by its first 0.3 V within a few us needs tens of uA, which MP1 gives only at 0.5 to 0.7 V of forward bias. A deep n-well NMOS (2/0.15 um) from v1 to vout gated by va carried it with 35 mV across in a schematic trial at tt, because va reaches 2VDD while vout is still near VDD. In normal operation its gate is only about 0.1 V above vout, so it should stay off, which no run has checked yet. The charge of each stroke must also stay under about 0.35 C1 (14 pC), or v1 falls more than 0.35 V below VDD, the p-well of MN1, when the plate is pulled down.
+Lifting the 100 pF load by its first 0.3 V within a few us needs tens of uA, which MP1 gives only at 0.5 to 0.7 V of forward bias. The change to try is a deep n-well NMOS from v1 to vout gated by va, which reaches 2VDD while vout is still near VDD. In normal operation its gate is only about 0.1 V above vout, so it should stay off. Neither has been simulated in the project. The charge of each stroke must also stay under about 0.35 C1 (14 pC), or v1 falls more than 0.35 V below VDD, the p-well of MN1, when the plate is pulled down.
 
-The high level of gp1 and gp2 is vout, so in soft start a gp node keeps moving after its own edge whenever a stroke lifts vout. The gaps bench takes the 90% point of such an edge from the whole swing in its window, and at fast, 85 C, without mismatch, the least gap (-73.35 ns at 1.187 us) is gp2 following vout up by about 0.3 V while the next stroke of C1 runs. A soft start that meets the drive gap must therefore lift vout by much less than a tenth of vout - VDD per stroke, and must still pull gp1 and gp2 up quickly while vout - VDD is only 0.2 to 0.7 V, where MP5 and MP6 (hvt) are barely on.
+The high level of gp1 and gp2 is vout, so in soft start a gp node keeps moving after its own edge whenever a stroke lifts vout. The gaps bench takes the 90% point of such an edge from the whole swing in its window, and at fast, 85 C, without mismatch, the least gap (-73.35 ns at 1.187 us, `signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0`) is gp2 following vout up by about 0.3 V while the next stroke of C1 runs. A soft start that meets the drive gap must therefore lift vout by much less than a tenth of vout - VDD per stroke, and must still pull gp1 and gp2 up quickly while vout - VDD is only 0.2 to 0.7 V, where MP5 and MP6 (hvt) are barely on.
 
 ## Clock generator (lift_phases)
 
