@@ -8,6 +8,8 @@ CELLS := lift_inv lift_nand lift_nor lift_delay lift_predriver lift_core lift_cl
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/sequencer/lift_sequencer.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_LAYOUTS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 
 LEVELS := $(BUILD)/spice/lift_phases.spice $(BUILD)/spice/makara_lift.spice
@@ -69,18 +71,22 @@ $(BUILD)/sequencer/lift_sequencer.v: rtl/lift_sequencer.sv syn/lift_sequencer.ys
 	@mkdir -p $(@D)
 	yosys -q -l $(BUILD)/sequencer/yosys.log -s syn/lift_sequencer.ys
 
-# the cells' own netlists carry no junction areas, so the sequencer gets copies
-# of them with estimated areas and node capacitance, and wire loads on its nets
 $(BUILD)/sequencer/lift_sequencer.cells.spice: $(BUILD)/sequencer/lift_sequencer.v scripts/verilog_to_spice.tcl
 	tclsh scripts/verilog_to_spice.tcl $< $(KIT_CELLS) > $@.tmp
 	mv $@.tmp $@
 
-$(SEQUENCER): $(BUILD)/sequencer/lift_sequencer.cells.spice scripts/parasitics.tcl scripts/netlist.tcl
-	tclsh scripts/parasitics.tcl -cells $(KIT_CELLS) $< > $@.tmp
+# the kit's cell netlists carry no junction areas and no node capacitance, so
+# the cells are extracted from the kit's layouts instead
+$(BUILD)/sequencer/extracted.spice: $(BUILD)/sequencer/lift_sequencer.cells.spice scripts/extract_cells.tcl scripts/netlist.tcl
+	tclsh scripts/extract_cells.tcl -kit $(KIT_CELLS) -layouts $(KIT_LAYOUTS) -magicrc $(MAGICRC) \
+	    -work $(BUILD)/sequencer/extraction $< > $@.tmp
+	mv $@.tmp $@
+
+$(SEQUENCER): $(BUILD)/sequencer/lift_sequencer.cells.spice $(BUILD)/sequencer/extracted.spice scripts/parasitics.tcl scripts/netlist.tcl
+	tclsh scripts/parasitics.tcl -cells $(BUILD)/sequencer/extracted.spice $< > $@.tmp
 	mv $@.tmp $@
 
 # lift_core layout, drawn by one Magic script
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout/lift_core.gds
 PICTURE := doc/lift_core_layout.png
 
