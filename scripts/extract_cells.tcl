@@ -103,6 +103,7 @@ proc extract::cell_copy {kit name path} {
     set ports ""
     set devices {}
     set body {}
+    set couplings {}
     foreach line [netlist::logical_lines [netlist::read_file $path]] {
         set words [regexp -all -inline {\S+} $line]
         switch -glob -- [string tolower [lindex $words 0]] {
@@ -122,7 +123,7 @@ proc extract::cell_copy {kit name path} {
                 if {[regexp {^0+(\.0*)?f?$} [lindex $words 3]]} {
                     continue
                 }
-                lappend body $line
+                lappend couplings [list {*}[lsort [lrange $words 1 2]] [lindex $words 3]]
             }
             default {
                 error "unexpected line in $path: $line"
@@ -134,6 +135,13 @@ proc extract::cell_copy {kit name path} {
     }
     if {[lsort $devices] ne [lsort $kit_devices]} {
         error "$name: extracted devices differ from the kit's netlist"
+    }
+
+    # Magic writes its couplings in hash order, so they are sorted to keep the
+    # netlist the same from one build to the next
+    set index 0
+    foreach coupling [lsort $couplings] {
+        lappend body "C[incr index] [join $coupling { }]"
     }
     list ".subckt $copy_prefix$short [join $kit_ports { }]" {*}$body ".ends"
 }
