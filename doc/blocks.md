@@ -25,10 +25,10 @@ The predrivers and the schematic power stage run from ideal-edged phase sources 
 | Figure | Value | Must |
 |---|---|---|
 | `vout_mean` at 10 uA | 3.535 V | >= 3.10 V |
-| `efficiency_pct` at 10 uA | 77.25 | >= 45 |
-| `idle_power_uw`, no load | 9.82 | |
+| `efficiency_pct` at 10 uA | 77.26 | >= 45 |
+| `idle_power_uw`, no load | 9.81 | |
 | `min_gap_ns`, steady state | 8.07 | >= 1.0 |
-| `terminal_load_v`, `terminal_idle_v`, `terminal_soft_v` | 1.841, 1.838, 1.833 V | <= 1.98 V |
+| `terminal_load_v`, `terminal_idle_v`, `terminal_soft_v` | 1.841, 1.837, 1.906 V | <= 1.98 V |
 | `junction_forward_max_v`, first strokes of soft start | 1.201 V | <= 0.4 V, not met |
 | `junction_forward_steady_v` | 0.041 V | <= 0.4 V |
 | `stack_excursion_v`, predriver | 0.056 V | <= 0.09 V |
