@@ -44,7 +44,7 @@ First review
      - serious
      - A clock that stops or en that falls mid-period left a plate high and sagging, ready stayed high, and reset_n while boosted pulled GH to 0 V with vout at 3.74 V.
      - en low and reset_n low stop the phases through the latch at once, en low clears ready, and reset_n forces STOP, which goes on through DISCHARGE.
-     - make review-runs: benches stress_clk_stopped_high, stress_clk_stopped_low, stress_reset_in_ready and stress_clk_paused, each printing terminal_max_v. At the fast corner and 1.89 V (schematic, `signoff sim ... --corner fast --at vdd=1.89`) they gave 2.210, 2.210, 2.356 and 2.185 V, all over 1.98 V, against 2.204 V for the plain wake-up and disable run at the same corner. The reset in READY adds 0.15 V, on MSU of the clamp's release level shifter. These runs are recorded misses under the open terminal_stress row. They were made before the repairs of R13 to R25 and have not been rerun on the mended circuit (listed in signoff/pending as review_r6).
+     - make review-runs: benches stress_clk_stopped_high, stress_clk_stopped_low, stress_reset_in_ready and stress_clk_paused, each printing terminal_max_v. At the fast corner and 1.89 V (schematic, `signoff sim ... --corner fast --at vdd=1.89`) they gave 2.210, 2.210, 2.356 and 2.185 V, all over 1.98 V, against 2.204 V for the plain wake-up and disable run at the same corner. The reset in READY adds 0.15 V, on MSU of the clamp's release level shifter. These runs were made before the repairs of R13 to R25. Rerun on the mended circuit with the estimated cells they gave 2.1746, 2.1701, 2.1752 and 2.1700 V, and 2.1784 V for en falling in SOFT, each led by a sequencer flip-flop (listed in signoff/pending as mode_change_stress).
    * - R7
      - minor
      - A plain NMOS precharge leaves MD's gate at VDD - Vt, so its Vgd exceeds 1.98 V with vout at 3.75 V.
@@ -73,8 +73,8 @@ First review
    * - R12
      - minor
      - At 40 uA each packet is 0.25 V, so MN1 and MN2 see VDD + 0.25 V at 1.89 V and the limit holds only to about 14 uA.
-     - A slow rising edge in steady state, or a load range stated in the datasheet.
-     - not yet run: the recorded run at 1.89 V with 20 and 40 uA stands in signoff/pending
+     - A load range stated as a limit of use.
+     - make review-runs, bench stress_load_range at fast and 1.89 V with 20 and 40 uA, on the estimated cells: 2.170 V at both loads, led by the sequencer's flip-flops. Of the project's own devices the delay cells reach 2.128 V at both loads, and MN1 and MN2 reach 2.011 V at 40 uA, as the finding expects. Stated in the README as a limit of use and listed in signoff/pending (load_range_stress).
 
 Second review
 -------------
@@ -128,12 +128,12 @@ The whole circuit was reviewed once every row had been run on the schematic at t
      - serious
      - Stack nodes of the NAND gates of lift_phases and of the predriver were kicked below ground at the slow corner, putting up to 2.30 V on the lower NMOS.
      - Every stack node carries a gate capacitor of about 17 fF, held in inversion, and each series pair shares its diffusion.
-     - block bench phases_tb (stack_excursion_v), block bench core_tb (predriver stack_excursion_v); stress bench, row terminal_stress
+     - block bench phases_tb (stack_excursion_v), block bench core_tb (predriver stack_excursion_v); make crossings, where a delay cell's stack node reaches 0.096 V at ff, 1.71 V, 85 C (listed in signoff/pending as crossing_phases_stack); stress bench, row terminal_stress
    * - R16
      - serious
      - The first strokes of soft start forward-biased MP1's drain against its n-well by about 1.2 V.
-     - Not mended. The stress run prints junction_forward_max_v and the project's own row junction_forward holds it to 0.4 V.
-     - stress bench, row junction_forward, 1.023 to 1.175 V in the CI run (listed in signoff/pending); block bench core_tb (junction_forward_max_v)
+     - Not mended after two attempts. The stress run prints junction_forward_max_v and the project's own row junction_forward holds it to 0.4 V. A soft start with a mirrored plate current reached 0.548 V at fast but failed the steady rows at slow and was withdrawn. The analysis (MP1 carries 0.37 uA at 0.4 V with its gate at VDD) points to a change in lift_core.
+     - stress bench, row junction_forward (figures in the README, listed in signoff/pending); block benches core_tb (junction_forward_max_v) and mp1_forward_tb
    * - R17
      - serious
      - release_n undershot to -0.35 V at the end of RELEASE, and gs with it.
@@ -142,8 +142,8 @@ The whole circuit was reviewed once every row had been run on the schematic at t
    * - R18
      - serious
      - The stress figure left out the 514 transistors of the sequencer's standard cells.
-     - The sequencer is simulated as copies of the kit's cells with junction areas and node capacitance estimated at build time, and the stress run counts every transistor.
-     - stress bench (device count in its log), row terminal_stress
+     - The sequencer's cells are extracted by Magic from the kit's own layouts at build time, with real junction areas and node capacitance, and the stress run counts every transistor.
+     - stress bench (device count in its log), row terminal_stress; tcltest cases in tests/extract_cells.test
    * - R19
      - serious
      - The stress stimulus never woke the macro from OFF, and the powerdown bench never powered down after a disable.
@@ -158,11 +158,11 @@ The whole circuit was reviewed once every row had been run on the schematic at t
      - serious
      - The gaps bench measured one steady-state period only.
      - The gaps bench drives the sequencer's outputs through OFF, RELEASE, SOFT, RUN, STOP, DISCHARGE and SETTLE and measures every edge of v1, gp1, v2 and gp2.
-     - gaps bench, row drive_gap, -120.27 ns in the CI run, unmet in soft start (listed in signoff/pending)
+     - gaps bench, row drive_gap, unmet in soft start after two attempts (figures in the README, listed in signoff/pending)
    * - R22
      - minor
      - About 30 inner nets of lift_phases and every net of the sequencer had no wire load.
-     - One rule, in scripts/parasitics.tcl, puts a load on every inner net of the hand-written levels and of the sequencer.
+     - One rule, in scripts/parasitics.tcl, puts a load on every inner net of the hand-written levels and on every net between the sequencer's cells, whose inner nets carry their extracted capacitance.
      - every bench
    * - R23
      - minor
@@ -177,5 +177,5 @@ The whole circuit was reviewed once every row had been run on the schematic at t
    * - R25
      - serious
      - The whole spec check took 1552 s on 8 cores because every bench limited the step to 0.2 ns.
-     - The sequencer's cells carry estimated junction and node capacitance, which cures the synchroniser's race. The counter still counted twice per clock with the default step control, because a flip-flop's slave latch flipped within one 0.38 ns step at the clock pad's falling edge. With trtol = 1 in place of the limit the wake bench counted right at tt and slow but reached ready 4 cycles early at fast, so every bench that runs the sequencer keeps the 0.2 ns limit. Not mended.
-     - wake bench (ready_us); .ci/run wall time in the README; the remaining step limits are listed in signoff/pending
+     - The sequencer's cells are extracted from the kit's layouts, which cures the synchroniser's race, but with the default step control a closed latch still flips within one step, because the default chgtol is about ten times the charge on a cell's inner node. chgtol = 1e-17 counts right but is no faster. The 0.2 ns limit is now confined to the 6 ns after each edge of the bench clock by breakpoints (benches/clock_steps.spice), which counts right at tt, slow and fast and brought the spec check from 2870 s to 1305 s. .ci/run took 25 min 37 s on 8 cores but 148.7 core-minutes, over the budget of about 120.
+     - wake bench (ready_us) at every corner; .ci/run wall and user time in the README; the core-minutes are listed in signoff/pending (review_r25)

@@ -26,59 +26,61 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
 
 ## Results
 
-Every row of the macro below is simulated with the extracted layout of lift_core (power stage, C1, C2, CA, CB and final buffers) and the schematic netlists of every other block, with the sequencer as copies of its sky130_fd_sc_hd cells carrying estimated junction areas. The core row of `signoff/lift_core.toml` is on the extracted core as well.
+Every row of the macro below is simulated with the extracted layout of lift_core (power stage, C1, C2, CA, CB and final buffers) and the schematic netlists of every other block, with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. The core row of `signoff/lift_core.toml` is on the extracted core as well.
 
-Run: `.ci/run` on a clean clone of commit 5cfa3ba with an empty HOME, whose `make check` ended `signoff run signoff/makara_lift.toml` at SIGNOFF OPEN. Its spec check took 2870 s on 8 cores, and the whole of `.ci/run` is given under Run time below. Later commits change documents and the block bench targets, which CI does not use, and the wording of `signoff/pending`, to which they add one item (review_r19_powerdown) that names no row. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply in brackets are run at that supply at each corner.
+Run: `.ci/run` on a clean clone of commit 5ef7634 with an empty HOME, whose `make check` ended `signoff run signoff/makara_lift.toml` at SIGNOFF OPEN. Its spec check took 1305 s on 8 cores, and the whole of `.ci/run` is given under Run time below. Later commits change documents and the reasons in `signoff/pending`, whose keys stay the same. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply in brackets are run at that supply at each corner. Each cell gives the figure and, in brackets, its margin to the limit (negative where the row is missed).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| function_typical: mean vout at 10 uA after a full wake-up | >= 3.10 V | 3.539 V | | | met |
-| function_corners: the same at every corner | >= 3.10 V | 3.539 V | 3.364 V | 3.710 V | met |
-| vout_low_supply: mean vout at 10 uA (1.71 V) | >= 3.10 V | 3.359 V | 3.364 V | 3.350 V | met |
-| efficiency at 10 uA, every block included (1.71, 1.8, 1.89 V) | >= 45 % | 66.5 to 68.9 % | 66.7 to 69.0 % | 65.0 to 67.7 % | met |
-| terminal_stress: largest terminal pair of 834 transistors, unloaded, reset to OFF (1.89 V) | <= 1.98 V | 2.298 V | 2.338 V | 2.185 V | unmet, listed |
-| junction_forward (the project's own row): largest junction forward bias (1.89 V) | <= 0.4 V | 1.147 V | 1.175 V | 1.023 V | unmet, listed |
-| powerdown_current, clock stopped, 85 C | <= 300 nA | | | 8.52 nA | met, but see signoff/pending (review_r19_powerdown) |
-| ready_time from en | <= 20 us | 18.00 us | 18.00 us | 18.00 us | met |
-| ready_error, cycle mean at ready against settled mean | <= 100 mV | 0.005 mV | 0.001 mV | 0.004 mV | met |
-| drive_gap, least gap of v1, gp1, v2, gp2 over wake-up and disable (-20 and 85 C, 20 mismatch samples each) | >= 1.0 ns | | | -120.27 ns | unmet in soft start, listed |
-| idle_power, no load current | <= 60 uW | 16.38 uW | | | met |
-| powerup_hold, vout - VDD 10 us after the supply ramp | <= 100 mV | 0.0002 mV | 0.004 mV | 0.117 mV | met |
-| efficiency_stretch (1.8 V) | >= 65 % | 67.6 % | | | met (stretch) |
-| vout_stretch (1.8 V) | >= 3.45 V | 3.539 V | | | met (stretch) |
+| function_typical: mean vout at 10 uA after a full wake-up | >= 3.10 V | 3.539 V (+0.439) | | | met |
+| function_corners: the same at every corner | >= 3.10 V | 3.539 V (+0.439) | 3.364 V (+0.264) | 3.710 V (+0.610) | met |
+| vout_low_supply: mean vout at 10 uA (1.71 V) | >= 3.10 V | 3.359 V (+0.259) | 3.364 V (+0.264) | 3.350 V (+0.250) | met |
+| efficiency at 10 uA, every block included (1.71, 1.8, 1.89 V) | >= 45 % | 65.8 to 68.2 % (+20.8) | 66.1 to 68.3 % (+21.1) | 64.3 to 67.0 % (+19.3) | met |
+| terminal_stress: largest terminal pair of 868 transistors, unloaded, reset to OFF (1.89 V) | <= 1.98 V | 2.243 V (-0.263) | 2.397 V (-0.417) | 2.345 V (-0.365) | unmet after three attempts, listed |
+| junction_forward (the project's own row): largest junction forward bias (1.89 V) | <= 0.4 V | 1.153 V (-0.753) | 1.168 V (-0.768) | 1.027 V (-0.627) | unmet after two attempts, listed |
+| powerdown_current, clock stopped, 85 C | <= 300 nA | | | 9.01 nA (+291) | met, but see signoff/pending (review_r19_powerdown) |
+| ready_time from en | <= 20 us | 18.00 us (+2.00) | 18.00 us (+2.00) | 18.00 us (+2.00) | met |
+| ready_error, cycle mean at ready against settled mean | <= 100 mV | 0.000 mV (+100.0) | 0.008 mV (+99.99) | 0.049 mV (+99.95) | met |
+| drive_gap, least gap of v1, gp1, v2, gp2 over wake-up and disable (-20 and 85 C, 20 mismatch samples each) | >= 1.0 ns | | | -66.75 ns (-67.75) | unmet in soft start after two attempts, listed |
+| idle_power, no load current | <= 60 uW | 16.99 uW (+43.0) | | | met |
+| powerup_hold, vout - VDD 10 us after the supply ramp | <= 100 mV | 0.0002 mV (+100.0) | 0.004 mV (+100.0) | 0.117 mV (+99.9) | met |
+| efficiency_stretch (1.8 V) | >= 65 % | 67.0 % (+2.0) | | | met (stretch) |
+| vout_stretch (1.8 V) | >= 3.45 V | 3.539 V (+0.089) | | | met (stretch) |
 | model_agreement | <= 30 mV | | | | not built, listed |
 | sequencer_failures | 0 | | | | not built, listed |
 | sequencer_route_violations, setup and hold slack | 0, >= 0 ns | | | | not built, listed |
+
+signoff's own table marks every row "on the schematic", because the other blocks are schematic, but every row above simulates the extracted lift_core. drive_gap is -55.19 ns at worst at -20 C and -66.75 ns at 85 C.
 
 The drawn core's own configuration, `signoff/lift_core.toml`, ended at SIGNOFF PASS in the same CI run: DRC with no violation, LVS matched (area 70 860 um2), extraction, the planted layout fault caught by LVS, and its core row on the extracted netlist.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| core.vout_mean, extracted lift_core at 10 uA, VDD 1.71 V | >= 3.10 V | 3.359 V | 3.364 V | 3.351 V | met |
+| core.vout_mean, extracted lift_core at 10 uA, VDD 1.71 V | >= 3.10 V | 3.359 V (+0.259) | 3.364 V (+0.264) | 3.351 V (+0.251) | met |
 
 The planted circuit fault (`tests/faults/circuit_runin_supplies.patch`) was caught by the powerdown_current row in the same run.
 
-The worst terminal pair is at every corner the drain to source of a stacked NMOS inside the sequencer's NOR3 cell (X_41_), whose inner node carries only the estimated 0.5 fF. The worst junction is MP1's drain against its n-well on the first strokes of soft start. Both are open in signoff/pending with their analysis, as is the soft-start gap.
+The worst terminal pair is the top NMOS of the sequencer's AND3 cell X_27_ at slow and fast and an NMOS of its XNOR2 cell X_48_ at tt, drain to source, from charge injection onto the cells' isolated stack nodes. 105 to 224 transistors are over 1.98 V, most of them in the sequencer's cells. The project's own worst are the delay cells of lift_phases, 2.05 to 2.13 V gate to drain on MP2. The worst junction is MP1's drain against its n-well on the first strokes of soft start. All of this is open in signoff/pending with its analysis, as is the soft-start gap. In the powerdown bench at fast, gp1 and gp2 stay within 39 mV of VDD after SETTLE.
 
 ### Limits of use
 
-The load range above 10 uA was not run on the mended circuit (signoff/pending, review_r12), so the terminal stress at 20 and 40 uA is not known. The terminal stress row is unmet at 10 uA already.
+No device is kept within 1.98 V at any load, because the terminal stress row is unmet at 10 uA already. The load-range runs at fast and 1.89 V (`make review-runs`, bench stress_load_range, made with the estimated cell parasitics before the cells were extracted) gave 2.170 V at 20 and at 40 uA, led by the sequencer's flip-flops, with vout at 3.648 V and 3.523 V. Of the project's own devices, the delay cells of lift_phases reach 2.128 V at both loads, and MN1 and MN2 reach 2.011 V at 40 uA, so at 40 uA the power stage itself leaves the 1.98 V bound. Both are listed in signoff/pending (load_range_stress).
 
 ### Run time
 
-`.ci/run` took 60 min 48 s of wall time on 8 cores and 313 core-minutes of user time, against 30 minutes and about 120 core-minutes. For its first 25 minutes the machine also ran two block benches at nice 10 and seven review runs at nice 5, which were stopped before they finished, so the wall time is somewhat long. It is listed in signoff/pending (review_r25). The spec check of the macro took 2870 s of it, the faults check 721 s, and the checks of `signoff/lift_core.toml` 80 s together.
+`.ci/run` took 25 min 37 s of wall time on 8 cores (1536.9 s) and 148.7 core-minutes of user time (8924 s), measured with `/usr/bin/time` around `.ci/run` on a clean clone of 5ef7634 with an empty HOME and nothing else running. The wall time is within the 30 minutes, but the user time is over the budget of about 120 core-minutes, so that part stays listed in signoff/pending (review_r25). The spec check of the macro took 1305 s, its faults check 177 s, and the checks of `signoff/lift_core.toml` 81 s together.
 
 | Bench | Runs | Run-minutes |
 |---|---|---|
-| steady | 9 | 140.5 |
-| wake | 3 | 78.0 |
-| stress | 3 | 69.7 |
-| gaps | 40 | 32.9 |
-| powerdown | 1 | 15.0 |
-| idle | 1 | 8.7 |
-| powerup | 3 | 1.5 |
+| steady | 9 | 47.2 |
+| gaps | 40 | 35.0 |
+| stress | 3 | 28.9 |
+| wake | 3 | 21.8 |
+| idle | 1 | 4.8 |
+| powerdown | 1 | 4.7 |
+| powerup | 3 | 1.8 |
 
-A run-minute is one run's wall time on one thread, taken from the times of its deck and its log in the CI run's folders. Every bench that runs the sequencer limits the time step to 0.2 ns, which is most of the cost (doc/failures.md).
+A run-minute is one run's wall time on one thread, taken from the times of its deck and its log in the CI run's folders. Every bench that runs the sequencer puts short steps at the edges of the bench clock (`benches/clock_steps.spice`, doc/failures.md), in place of the 0.2 ns step limit over the whole run, which had made the spec check take 2870 s.
 
 ## Sign-off
 
@@ -112,7 +114,7 @@ To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/lift_clamp.sch`
 | stress | makara_lift | `terminal_max_v` over every transistor and `junction_forward_max_v` over every source and drain junction, from reset through wake-up to OFF |
 | core | lift_core | `vout_mean` at 10 uA and VDD 1.71 V on the extracted core |
 
-The block benches under `benches/blocks/` are plain ngspice decks at tt that run from the project root with `make phases_tb`, `make core_tb`, `make clamp_tb` and `make clamp_powerup_tb` (or `make blocks` for all four). Their figures and the values to expect are in `doc/blocks.md`.
+The block benches under `benches/blocks/` are plain ngspice decks at tt that run from the project root with `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` (or `make blocks` for all five). Their figures and the values to expect are in `doc/blocks.md`. `make crossings` runs the first four at the crossings of process, passives, supply and temperature, recorded in `doc/crossings.md`.
 
 ## Building and testing
 
@@ -128,7 +130,8 @@ The test command is `make check`. It builds everything, runs the tcltest cases (
 | `make schematics` | types out `lift_core.sch` and `lift_predriver.sch` from their device lists |
 | `make test` | tcltest cases of the Tcl scripts |
 | `make signoff` | `signoff run` on both configurations |
-| `make review-runs` | the design review's mode-change runs at the fast corner (too long for CI) |
+| `make review-runs` | the design review's mode-change runs and the load range at 20 and 40 uA, at the fast corner (too long for CI) |
+| `make crossings` | the block benches at the crossings of the specification's ranges (outside CI) |
 
 Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcltest, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
 
@@ -141,10 +144,11 @@ Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tc
 | `build/xschem/*.spice` | xschem | `xschem/*.sch` | no |
 | `build/spice/*.spice` | `scripts/parasitics.tcl` | `spice/*.spice` | no |
 | `build/sequencer/lift_sequencer.v` | Yosys | `rtl/lift_sequencer.sv`, `syn/lift_sequencer.ys` | no |
-| `build/sequencer/lift_sequencer.spice` | `scripts/verilog_to_spice.tcl`, then `scripts/parasitics.tcl -cells` | the gate-level netlist and the kit's cell netlists | no |
+| `build/sequencer/extracted.spice` | `scripts/extract_cells.tcl` in Magic | the kit's cell layouts and netlists | no |
+| `build/sequencer/lift_sequencer.spice` | `scripts/verilog_to_spice.tcl`, then `scripts/parasitics.tcl -cells` | the gate-level netlist and the extracted cells | no |
 | `build/layout/lift_core.gds` | Magic | `layout/lift_core.tcl` | no |
 
-The wire-load rule of `scripts/parasitics.tcl` gives each inner net 0.5 fF for each pin and 0.1 fF/um for each pin after the first over a span of 20 um (lift_phases, sequencer) or 100 um (lift_analog, makara_lift). Nets that only lift_core touches get none, because its extraction carries its own wiring. The sequencer's cells are copies of the kit's with estimated junction areas and 0.5 fF on each inner node.
+The wire-load rule of `scripts/parasitics.tcl` gives each inner net 0.5 fF for each pin and 0.1 fF/um for each pin after the first over a span of 20 um (lift_phases, sequencer) or 100 um (lift_analog, makara_lift). Nets that only lift_core touches get none, because its extraction carries its own wiring. The sequencer's cells carry their own extracted junctions and node capacitance, and only the nets between cells get the rule's load.
 
 ## Layout of the repository
 

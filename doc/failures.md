@@ -58,6 +58,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 With the cells simulated as copies that carry estimated junction areas and node capacitance, the synchroniser no longer passes en through both flip-flops on one edge, which it did with the kit's bare netlists and a sharp clock. Without a step limit the counter then counted on both clock edges in the wake bench at tt (ready after 9.25 us). In one step of 0.38 ns at the falling edge of the clock pad, count bit 0's slave latch flipped although its internal clock nodes had not moved. With trtol = 1 and no step limit the wake bench reached ready after 18.00 us at tt and slow but after 16.00 us at fast, 4 cycles early (a CI run of the whole spec check), so trtol is no cure either. chgtol = 1e-16 with no step limit, so that the step control sees the femtocoulomb charges of the cells' inner nodes, gave ready after 18.00 us at fast but no ready at all at tt, and took as long as the 0.2 ns limit.
 
+With the extracted cells and no step limit the wake bench read 17.00 us at tt and never reached ready at fast. In one step of 384 ps the master latch node of the en_sync flip-flop flipped while its clock and internal clock nodes had not moved. ngspice's default chgtol of 1e-14 C is about ten times the charge on such a node, so the truncation-error control never sees it. chgtol = 1e-17 counted right at tt and fast, but was no faster than the 0.2 ns limit (17.5 CPU minutes at tt against 13.4).
+
 The limit is now confined to where the flip-flops switch. benches/clock_steps.spice puts a breakpoint every 0.5 ns in the 6 ns after each edge of the bench clock. ngspice restarts the step at a tenth of the interval after each breakpoint, so no step in that window exceeds 0.2 ns, and elsewhere the step control is free. The wake bench then reached ready after 18.00 us at tt, slow and fast, with vout_mean within 1 mV of the CI run with the global limit, in about a fifth of the time (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast).
 
 **Trapezoidal ringing in the whole circuit.** With trapezoidal integration, va and gp1 alternated by about 0.1 V from one time step to the next after each CKA edge at ff, which the gaps bench read as a second gp1 edge 0.6 ns after the first, and the stacked node between MND1PA and MND1PB of the predriver swung below ground, which the stress bench read as 2.74 V at tt. Every run now uses gear integration with KLU. The gaps bench then gives 5.4 ns at ff and the predriver's stacked nodes no longer lead the stress figure.
@@ -70,10 +72,12 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Hold latch set in the gaps bench.** The gaps bench holds the sequencer's outputs as in READY and starts vout near its settled level. At ff the operating point put the clamp's hold latch in its set state, which it takes at power-up by design, so MH held vout near VDD and the edges were measured on a doubler fighting the clamp (vout 2.45 V). The bench now starts with gh at vout and the latch cleared, as after RELEASE.
 
-**Standard-cell transistors in the stress figure.** The kit's sky130_fd_sc_hd netlists carry no junction areas, so the stacked inner nodes of the sequencer's cells float in ngspice. One of them went from 1.89 V to -0.96 V in a single clock edge and stayed there, which read as 2.94 V across a NOR2 transistor. The sequencer is now simulated as copies of the kit's cells with estimated junction areas and 0.5 fF on every inner node, made at build time, and the stress figure counts every transistor.
+**Standard-cell transistors in the stress figure.** The kit's sky130_fd_sc_hd netlists carry no junction areas, so the stacked inner nodes of the sequencer's cells float in ngspice. One of them went from 1.89 V to -0.96 V in a single clock edge and stayed there, which read as 2.94 V across a NOR2 transistor. The sequencer was first simulated as copies of the kit's cells with estimated junction areas and 0.5 fF on every inner node. It is now simulated with the cells extracted by Magic from the kit's own layouts at build time (`scripts/extract_cells.tcl`), with real junction areas and node capacitance, and the stress figure counts every transistor.
+
+**Real cell parasitics raise the terminal stress.** The extracted inner nodes of the cells are about 0.1 to 0.3 fF, smaller than the 0.5 fF estimate, and charge injection drives an isolated stack node 0.3 to 0.47 V beyond a rail. The stress run at fast and 1.89 V went from 2.185 V to 2.345 V. The worst pair is the top NMOS of the counter's AND3 stack at the first clock edge after power-up, when the unreset count bit clears. Every flip-flop reaches 2.15 to 2.20 V, because both PMOS of its master's clocked feedback stack turn off together at the falling clock edge and the node between them is kicked to about 2.19 V (`signoff sim signoff/makara_lift.toml stress --corner fast --at vdd=1.89`).
 
 ## Open
 
-**Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, 2.413 V at tt and 2.204 V at fast, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended, its devices stay under 1.98 V in its block bench (1.852 V). A stress run at tt on the clamp work, before the stack capacitors of the clock generator, was led by the stacked NMOS of the CK1 output NAND (2.230 V, `signoff sim signoff/makara_lift.toml stress --corner tt` at commit 4fb83dd). With every transistor counted, the CI run gives 2.298 V at tt, 2.338 V at slow and 2.185 V at fast, led at every corner by drain to source of a stacked NMOS in the sequencer's NOR3 cell X_41_. Its inner node carries only the estimated 0.5 fF, which is the same kind of fault that the stack capacitors cured in the project's own gates, but the kit's cell cannot be changed. The row is listed in signoff/pending.
+**Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended its devices stay under 1.98 V in its block bench (1.852 V). With every transistor counted and the estimated cell parasitics, the CI run of 5cfa3ba gave 2.298 V at tt, 2.338 V at slow and 2.185 V at fast, led by a stacked NMOS in a NOR3 cell. With the extracted cells the sequencer's flip-flops and three-input stacks lead, as described above, and the figures of the latest CI run are in the README. The delay cells of lift_phases reach 2.127 V at fast as well, because their node mid rises about 0.13 V above VDD. The row is listed in signoff/pending after three attempts.
 
-**Soft start against the drive gap and junction bias.** In SOFT, CKA is released when the bottom plate passes about 0.6 VDD, so gp1 falls while v1 is still rising through the weak pull-up, and the gaps bench measures -65 to -105 ns there. Releasing CKA later would widen the gap but let v1 rise further above vout before MP1 conducts, and the first stroke already forward-biases MP1's drain against its n-well by 1.20 V (block bench core_tb at tt). Both rows are listed in signoff/pending.
+**Soft start against the drive gap and junction bias.** In SOFT, CKA is released when the bottom plate passes about 0.6 VDD, so gp1 falls while v1 is still rising through the weak pull-up, and the first stroke forward-biases MP1's drain against its n-well by 1.20 V (block bench core_tb at tt). A second attempt released CKA first and drove the plate with a mirrored current of about 60 uA until CKA fell, with the strong pull-up off and a timer holding the mode for about 5 us after soft. It brought the forward bias to 0.648 V in core_tb and 0.548 V in the stress run at fast, but at slow the mode did not end in time, and the steady bench at 1.71 V gave 2.576 V and 19.8 %, so it was withdrawn. The gap stayed at -121 ns, set by gp2 following vout up through the hvt MP6. MP1 with its gate at VDD carries only 0.37 uA at 0.4 V of forward bias (`make mp1_forward_tb`), so both rows need a change to lift_core, as doc/design.md describes. Both rows are listed in signoff/pending.
