@@ -60,7 +60,7 @@ With the cells simulated as copies that carry estimated junction areas and node 
 
 With the extracted cells and no step limit the wake bench read 17.00 us at tt and never reached ready at fast. In one step of 384 ps the master latch node of the en_sync flip-flop flipped while its clock and internal clock nodes had not moved. ngspice's default chgtol of 1e-14 C is about ten times the charge on such a node, so the truncation-error control never sees it. chgtol = 1e-17 counted right at tt and fast, but was no faster than the 0.2 ns limit (17.5 CPU minutes at tt against 13.4).
 
-The limit is now confined to where the flip-flops switch. benches/clock_steps.spice puts a breakpoint every 0.5 ns in the 6 ns after each edge of the bench clock. ngspice restarts the step at a tenth of the interval after each breakpoint, so no step in that window exceeds 0.2 ns, and elsewhere the step control is free. The wake bench then reached ready after 18.00 us at tt, slow and fast, with vout_mean within 1 mV of the CI run with the global limit, in about a fifth of the time (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast).
+The limit is now confined to where the flip-flops switch. benches/clock_steps.spice puts a breakpoint every 0.5 ns in the 6 ns after each edge of the bench clock. ngspice restarts the step at a tenth of the interval after each breakpoint, so no step in that window exceeds 0.2 ns, and elsewhere the step control is free. The wake bench then reached ready after 18.00 us at tt, slow and fast, with vout_mean within 1 mV of the CI run with the global limit (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast). In CI the three wake runs then took 21.8 run-minutes against 78.0 with the global limit, with the extracted cells in place.
 
 **Trapezoidal ringing in the whole circuit.** With trapezoidal integration, va and gp1 alternated by about 0.1 V from one time step to the next after each CKA edge at ff, which the gaps bench read as a second gp1 edge 0.6 ns after the first, and the stacked node between MND1PA and MND1PB of the predriver swung below ground, which the stress bench read as 2.74 V at tt. Every run now uses gear integration with KLU. The gaps bench then gives 5.4 ns at ff and the predriver's stacked nodes no longer lead the stress figure.
 
