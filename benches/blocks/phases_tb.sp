@@ -52,6 +52,7 @@ cclkbuf clkbuf 0 {cclock}
 .save v(xph.xhalt.stack) v(xph.xenable.stack) v(xph.xset1n.stack) v(xph.xset2n.stack) v(xph.xlatch1.stack) v(xph.xlatch2.stack) v(xph.xany1.stack) v(xph.xck1n.stack)
 .save v(xph.xhold1.stack) v(xph.xany2.stack) v(xph.xck2n.stack) v(xph.xhold2.stack) v(xph.xrunning.stack) v(xph.xboth1.stack) v(xph.xboth2.stack) v(xph.xdelay1.pstack)
 .save v(xph.xdelay1.nstack) v(xph.xdelay1d.pstack) v(xph.xdelay1d.nstack) v(xph.xdelay2.pstack) v(xph.xdelay2.nstack) v(xph.xdelay2d.pstack) v(xph.xdelay2d.nstack)
+.save v(xph.xdelay1.mid) v(xph.xdelay1d.mid) v(xph.xdelay2.mid) v(xph.xdelay2d.mid)
 .tran 0.1n 13u 0 0.5n
 
 * one delay cell
@@ -201,6 +202,16 @@ foreach node xph.xhalt.stack xph.xenable.stack xph.xset1n.stack xph.xset2n.stack
   echo "$node $&above $&below"
 end
 print stack_excursion_v
+
+* slow node of every delay cell, distance outside the rails
+let delay_mid_excursion_v = 0
+foreach node xph.xdelay1.mid xph.xdelay1d.mid xph.xdelay2.mid xph.xdelay2d.mid
+  let above = vecmax(v($node)) - vs
+  let below = -vecmin(v($node))
+  let delay_mid_excursion_v = max(delay_mid_excursion_v, max(above, below))
+  echo "$node $&above $&below"
+end
+print delay_mid_excursion_v
 quit
 .endc
 

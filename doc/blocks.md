@@ -15,8 +15,11 @@ The clock generator runs from reset through wake-up, steady state, a stop with t
 | `settle_cka_pulses`, `settle_ckb_pulses` | 1, 1 | 1, 1 |
 | `settle_ck1_pulses`, `settle_ck2_pulses` | 0, 0 | 0, 0 |
 | `stack_excursion_v`, worst stack node beyond a rail | 0.085 | <= 0.09 |
+| `delay_mid_excursion_v`, slow node of a delay cell beyond a rail | 0.131 | not met, see below |
 | `phases_power_uw` | 4.06 | |
 | `rest_current_na`, stopped | 0.17 | |
+
+The slow node mid of each delay cell rises about 0.13 V above VDD when the input rises, because the source of the long NMOS MNL is pulled down at once and its channel draws part of its new charge from mid. This puts up to 2.13 V on the cell's MP2 in the stress runs at 1.89 V, over the 1.98 V bound. It is not mended and is listed with the terminal stress row.
 
 ## lift_predriver and lift_core (core_tb)
 

@@ -26,6 +26,7 @@ The benches run with ngspice's model parameter check on, as `make blocks` runs t
 | `settle_cka_pulses`, `settle_ckb_pulses` | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | `settle_ck1_pulses`, `settle_ck2_pulses` | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | `stack_excursion_v` | <= 0.09 | 0.085 | 0.064 | **0.096** | 0.081 | 0.089 |
+| `delay_mid_excursion_v` | | 0.131 | 0.099 | 0.149 | 0.125 | 0.130 |
 | `phases_power_uw` | | 4.06 | 3.65 | 3.81 | 3.40 | 5.33 |
 | `rest_current_na` | | 0.17 | 0.14 | 1.19 | 0.14 | 1.51 |
 
