@@ -19,7 +19,7 @@ The clock generator runs from reset through wake-up, steady state, a stop with t
 | `phases_power_uw` | 4.06 | |
 | `rest_current_na`, stopped | 0.17 | |
 
-The slow node mid of each delay cell rises about 0.13 V above VDD when the input rises, because the source of the long NMOS MNL is pulled down at once and its channel draws part of its new charge from mid. This puts up to 2.13 V on the cell's MP2 in the stress runs at 1.89 V, over the 1.98 V bound. It is not mended and is listed with the terminal stress row.
+The slow node mid of each delay cell rises about 0.13 V above VDD when the input rises. A probe of the cell's nodes at ff (not a committed bench) showed mid jumping within 0.4 ns of the input edge as the source of the long NMOS MNL was pulled down, which is read as MNL's channel drawing part of its new charge from mid. This puts up to 2.13 V on the cell's MP2 in the stress runs at 1.89 V, over the 1.98 V bound. It is not mended and is listed with the terminal stress row.
 
 ## lift_predriver and lift_core (core_tb)
 

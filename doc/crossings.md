@@ -1,6 +1,6 @@
 # Block benches at the crossings
 
-The four block benches of `doc/blocks.md` are run once, outside CI, at the crossings of process, resistors and capacitors, supply and temperature that the specification's ranges allow (1.71 to 1.89 V, -20 to 85 C). `make crossings` writes a copy of each bench for each case into `build/crossings/` with `scripts/crossing_deck.tcl`, runs it with `ngspice -b` on one thread, two runs at a time, and fails on any failed measure. A run that fails keeps its log as `build/crossings/BENCH.CASE.log.tmp`. The sixteen runs take about 4 minutes of wall time.
+Four of the block benches of `doc/blocks.md` are run once, outside CI, at the crossings of process, resistors and capacitors, supply and temperature that the specification's ranges allow (1.71 to 1.89 V, -20 to 85 C). `make crossings` writes a copy of each bench for each case into `build/crossings/` with `scripts/crossing_deck.tcl`, runs it with `ngspice -b` on one thread, two runs at a time, and fails on any failed measure. A run that fails keeps its log as `build/crossings/BENCH.CASE.log.tmp`. The sixteen runs take about 4 minutes of wall time.
 
 | Case | Transistors | Resistors and capacitors | VDD | Temperature |
 |---|---|---|---|---|
