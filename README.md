@@ -28,7 +28,7 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
 
 Every row of the macro below is simulated with the extracted layout of lift_core (power stage, C1, C2, CA, CB and final buffers) and the schematic netlists of every other block, with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. The core row of `signoff/lift_core.toml` is on the extracted core as well.
 
-Run: `.ci/run` on a clean clone of commit 5ef7634 with an empty HOME, whose `make check` ended `signoff run signoff/makara_lift.toml` at SIGNOFF OPEN. Its spec check took 1305 s on 8 cores, and the whole of `.ci/run` is given under Run time below. Later commits change documents and the reasons in `signoff/pending`, whose keys stay the same. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply in brackets are run at that supply at each corner. Each cell gives the figure and, in brackets, its margin to the limit (negative where the row is missed).
+Run: `.ci/run` on a clean clone of commit 5ef7634 with an empty HOME, whose `make check` ended `signoff run signoff/makara_lift.toml` at SIGNOFF OPEN. Its spec check took 1305 s on 8 cores, and the whole of `.ci/run` is given under Run time below. Later commits change documents, the reasons in `signoff/pending`, whose keys stay the same, and the block bench phases_tb, which CI does not run. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply in brackets are run at that supply at each corner. Each cell gives the figure and, in brackets, its margin to the limit (negative where the row is missed).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
