@@ -15,20 +15,16 @@ namespace eval extract {
 # kit cells as name -> {ports devices}, a device as {model width length}
 proc extract::read_kit {text} {
     set kit {}
-    set name ""
-    foreach line [netlist::logical_lines $text] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set name [lindex $words 1]
-            dict set kit $name [list [lrange $words 2 end] {}]
-        } elseif {[string match .ends* $first]} {
-            set name ""
-        } elseif {$name ne "" && [string match x* $first]} {
-            dict with kit {
-                lset $name 1 end+1 [extract::device_key $words 1e-6]
+    dict for {name lines} [netlist::subckt_lines $text] {
+        set ports [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end]
+        set devices {}
+        foreach line [lrange $lines 1 end] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string match -nocase x* [lindex $words 0]]} {
+                lappend devices [extract::device_key $words 1e-6]
             }
         }
+        dict set kit $name [list $ports $devices]
     }
     return $kit
 }

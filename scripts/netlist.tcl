@@ -128,6 +128,26 @@ proc netlist::read_circuits {text {circuits {}}} {
     return $circuits
 }
 
+# subcircuits as name -> their logical lines, from .subckt to .ends
+proc netlist::subckt_lines {text} {
+    set blocks {}
+    set name ""
+    foreach line [netlist::logical_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set name [lindex $words 1]
+        }
+        if {$name ne ""} {
+            dict lappend blocks $name $line
+        }
+        if {[string match .ends* $first]} {
+            set name ""
+        }
+    }
+    return $blocks
+}
+
 proc netlist::read_file {path} {
     set channel [open $path]
     set text [read $channel]
