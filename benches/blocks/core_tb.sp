@@ -175,6 +175,16 @@ let forward = forward + ((v2s - vouts - forward) gt 0)*(v2s - vouts - forward)
 let forward = forward + ((vdds - v1s - forward) gt 0)*(vdds - v1s - forward)
 let forward = forward + ((vdds - v2s - forward) gt 0)*(vdds - v2s - forward)
 meas tran junction_forward_max_v max forward from=0 to=4u
+let forward_mp1 = v1s - vouts
+let forward_mp2 = v2s - vouts
+let forward_mn1 = vdds - v1s
+let forward_mn2 = vdds - v2s
+meas tran forward_mp1_max_v max forward_mp1 from=0 to=4u
+meas tran forward_mp2_max_v max forward_mp2 from=0 to=4u
+meas tran forward_mn1_max_v max forward_mn1 from=0 to=4u
+meas tran forward_mn2_max_v max forward_mn2 from=0 to=4u
+meas tran vout_soft_1us find vouts at=1u
+meas tran vout_soft_2us find vouts at=2u
 meas tran junction_forward_steady_v max forward from=5u to=7u
 
 * predriver stack nodes, distance outside the rails
