@@ -17,13 +17,11 @@ nmos MN1 v1 v2 VDD VDD 8 0.15 2 {refills C1 within a slow start-up edge}
 nmos MN2 v2 v1 VDD VDD 8 0.15 2 {refills C2 within a slow start-up edge}
 pmos MP1 v1 gp1 vout vout 10 0.15 2 {about 500 Ohm from C1 to vout at the slow corner}
 pmos MP2 v2 gp2 vout vout 10 0.15 2 {about 500 Ohm from C2 to vout at the slow corner}
-nmos MT1 v1 va vout VDD 8 0.15 2 {carries the soft-start strokes while vout is too low for MP1, gate at 2VDD}
-nmos MT2 v2 vb vout VDD 8 0.15 2 {carries the soft-start strokes while vout is too low for MP2, gate at 2VDD}
 
 # gate drive of MP1 and MP2
-pmos MP5 vout va gp1 vout 4 0.15 1 {standard threshold and twice as wide, so gp1 follows vout while vout is barely above VDD}
+pmos_hvt MP5 vout va gp1 vout 2 0.15 1 {pulls gp1 to vout within 1 ns}
 nmos MN5 gp1 va VDD VDD 2 0.15 1 {pulls gp1 to VDD within 1 ns}
-pmos MP6 vout vb gp2 vout 4 0.15 1 {standard threshold and twice as wide, so gp2 follows vout while vout is barely above VDD}
+pmos_hvt MP6 vout vb gp2 vout 2 0.15 1 {pulls gp2 to vout within 1 ns}
 nmos MN6 gp2 vb VDD VDD 2 0.15 1 {pulls gp2 to VDD within 1 ns}
 nmos MN3 va vb VDD VDD 0.84 0.15 1 {restores the small charge va loses}
 nmos MN4 vb va VDD VDD 0.84 0.15 1 {restores the small charge vb loses}

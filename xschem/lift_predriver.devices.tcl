@@ -72,8 +72,7 @@ proc branch {k ck aux} {
     # next to the output, so its stacked node is never left at 0 V when it falls.
     inv MI${n}A $aux ck${n}_in_n 0.42 0.84 {input, minimum load on the phase}
     inv MI${n}C ck${n}_in_n ck${n}_p 0.42 0.84 {input buffer}
-    nor2 MQ${n}S b${k}_high soft plate${k}_wait 0.42 1.26 {in soft start the auxiliary phase does not wait for the plate}
-    nand2 MQ${n} ck${k}_p plate${k}_wait pass${n} 0.84 0.84 {low only while ck is high and the plate is low}
+    nand2 MQ${n} ck${k}_p b${k}_low pass${n} 0.84 0.84 {low only while ck is high and the plate is low}
     nand2 MG${n} pass${n} ck${n}_p ck${n}_n 1.68 1.68 {drives the auxiliary buffer, series pair twice the width}
 }
 
