@@ -132,8 +132,8 @@ The whole circuit was reviewed once every row had been run on the schematic at t
    * - R16
      - serious
      - The first strokes of soft start forward-biased MP1's drain against its n-well by about 1.2 V.
-     - Not mended after two attempts. The stress run prints junction_forward_max_v and the project's own row junction_forward holds it to 0.4 V. A soft start with a mirrored plate current reached 0.548 V at fast but failed the steady rows at slow and was withdrawn. The analysis (MP1 carries 0.37 uA at 0.4 V with its gate at VDD) points to a change in lift_core.
-     - stress bench, row junction_forward (figures in the README, listed in signoff/pending); block benches core_tb (junction_forward_max_v) and mp1_forward_tb
+     - Not mended after three attempts. The stress run prints junction_forward_max_v and the project's own row junction_forward holds it to 0.4 V. A soft start with a mirrored plate current reached 0.548 V at fast but failed the steady rows at slow and was withdrawn. Deep n-well bypasses from the top plates to vout, gated by va and vb, brought MP1's drain to 0.731 V in core_tb at tt, but the precharge junction of MN1 then reached 0.890 V at fast and the attempt was withdrawn. The analysis (MP1 carries 0.37 uA at 0.4 V with its gate at VDD, and each stroke may take no more than 0.35 V of C1's charge) asks for the bypass together with a plate swing that follows vout - VDD.
+     - stress bench, row junction_forward (figures in the README, listed in signoff/pending); block benches core_tb (junction_forward_max_v and the forward bias of each junction) and mp1_forward_tb
    * - R17
      - serious
      - release_n undershot to -0.35 V at the end of RELEASE, and gs with it.
@@ -158,7 +158,7 @@ The whole circuit was reviewed once every row had been run on the schematic at t
      - serious
      - The gaps bench measured one steady-state period only.
      - The gaps bench drives the sequencer's outputs through OFF, RELEASE, SOFT, RUN, STOP, DISCHARGE and SETTLE and measures every edge of v1, gp1, v2 and gp2.
-     - gaps bench, row drive_gap, unmet in soft start after two attempts (figures in the README, listed in signoff/pending)
+     - gaps bench, row drive_gap, unmet in soft start after three attempts (figures in the README, listed in signoff/pending)
    * - R22
      - minor
      - About 30 inner nets of lift_phases and every net of the sequencer had no wire load.

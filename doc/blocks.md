@@ -33,6 +33,9 @@ The predrivers and the schematic power stage run from ideal-edged phase sources 
 | `min_gap_ns`, steady state | 8.07 | >= 1.0 |
 | `terminal_load_v`, `terminal_idle_v`, `terminal_soft_v` | 1.841, 1.837, 1.906 V | <= 1.98 V |
 | `junction_forward_max_v`, first strokes of soft start | 1.201 V | <= 0.4 V, not met |
+| `forward_mp1_max_v`, `forward_mp2_max_v`, drains of MP1 and MP2 above vout | 1.201, 1.074 V | <= 0.4 V, not met |
+| `forward_mn1_max_v`, `forward_mn2_max_v`, drains of MN1 and MN2 below VDD | 0.907, 0.836 V | <= 0.4 V, not met |
+| `vout_soft_1us`, `vout_soft_2us`, soft start unloaded | 3.080, 3.461 V | |
 | `junction_forward_steady_v` | 0.041 V | <= 0.4 V |
 | `stack_excursion_v`, predriver | 0.056 V | <= 0.09 V |
 | `leakage_na`, stopped | 0.12 | |

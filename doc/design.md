@@ -19,9 +19,9 @@ Soft start does not keep MP1's drain junction under 0.4 V on the first strokes, 
 | 0.50 V | 3.4 uA |
 | 0.60 V | 26 uA |
 
-Lifting the 100 pF load by its first 0.3 V within a few us needs tens of uA, which MP1 gives only at 0.5 to 0.7 V of forward bias. The change to try is a deep n-well NMOS from v1 to vout gated by va, which reaches 2VDD while vout is still near VDD. In normal operation its gate is only about 0.1 V above vout, so it should stay off. Neither has been simulated in the project. The charge of each stroke must also stay under about 0.35 C1 (14 pC), or v1 falls more than 0.35 V below VDD, the p-well of MN1, when the plate is pulled down.
+Lifting the 100 pF load by its first 0.3 V within a few us needs tens of uA, which MP1 gives only at 0.5 to 0.7 V of forward bias. A deep n-well NMOS from v1 to vout gated by va, which reaches 2VDD while vout is still near VDD, carries that current through a channel. It was tried (doc/failures.md) and brought MP1's drain from 1.20 V to 0.73 V in core_tb at tt. The charge of each stroke must also stay under about 0.35 C1 (14 pC), or v1 falls more than 0.35 V below VDD, the p-well of MN1, when the plate is pulled down. The circuit as built already takes more than that on its first strokes (MN1's drain 0.907 V below VDD in core_tb at tt, with vout at 3.08 V 1 us into soft start), and the bypass made each stroke empty C1 further (0.920 V). A soft start that meets the row therefore needs both the bypass and a plate swing limited to about vout - VDD + 0.35 V on each stroke, which no drive of the present predriver gives.
 
-The high level of gp1 and gp2 is vout, so in soft start a gp node keeps moving after its own edge whenever a stroke lifts vout. The gaps bench takes the 90% point of such an edge from the whole swing in its window, and at fast, 85 C, without mismatch, the least gap (-73.35 ns at 1.187 us, `signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0`) is gp2 following vout up by about 0.3 V while the next stroke of C1 runs. A soft start that meets the drive gap must therefore lift vout by much less than a tenth of vout - VDD per stroke, and must still pull gp1 and gp2 up quickly while vout - VDD is only 0.2 to 0.7 V, where MP5 and MP6 (hvt) are barely on.
+The high level of gp1 and gp2 is vout, so in soft start a gp node keeps moving after its own edge whenever a stroke lifts vout. The gaps bench takes the 90% point of such an edge from the whole swing in its window, and at fast, 85 C, without mismatch, the least gap (-62.81 ns at 1.176 us, `signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0` at commit 34a2ec1) is gp2 following vout up by about 0.3 V while the next stroke of C1 runs. A soft start that meets the drive gap must therefore lift vout by much less than a tenth of vout - VDD per stroke, and must still pull gp1 and gp2 up quickly while vout - VDD is only 0.2 to 0.7 V, where MP5 and MP6 (hvt) are barely on. With C1 at 40 pF against the 100 pF load, a stroke lifts vout by about 0.29 times the amount by which the plate swing exceeds vout - VDD, so the plate swing must stay between 1.0 and 1.35 times vout - VDD for vout to grow by under a tenth a stroke. Standard-threshold MP5 and MP6 of twice the width did not help alone (-64.77 ns, doc/failures.md).
 
 ## Clock generator (lift_phases)
 

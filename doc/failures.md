@@ -80,4 +80,4 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended its devices stay under 1.98 V in its block bench (1.852 V). With every transistor counted and the estimated cell parasitics, the CI run of 5cfa3ba gave 2.298 V at tt, 2.338 V at slow and 2.185 V at fast, led by a stacked NMOS in a NOR3 cell. With the extracted cells the sequencer's flip-flops and three-input stacks lead, as described above, and the figures of the latest CI run are in the README. The delay cells of lift_phases reach 2.05 to 2.13 V as well, because their node mid rises 0.13 V above VDD (`make phases_tb`), which is read as the channel of the long MNL drawing charge from mid when its source is pulled down (doc/blocks.md). The row is listed in signoff/pending after three attempts.
 
-**Soft start against the drive gap and junction bias.** In SOFT, CKA is released when the bottom plate passes about 0.6 VDD, so gp1 falls while v1 is still rising through the weak pull-up, and the first stroke forward-biases MP1's drain against its n-well by 1.20 V (block bench core_tb at tt). A second attempt released CKA first and drove the plate with a mirrored current of about 60 uA until CKA fell, with the strong pull-up off and a timer holding the mode for about 5 us after soft. It brought the forward bias to 0.648 V in core_tb and 0.548 V in the stress run at fast, but at slow the mode did not end in time, and the steady bench at 1.71 V gave 2.576 V and 19.8 %, so it was withdrawn. The gap stayed at -121 ns, set by gp2 following vout up through the hvt MP6. MP1 with its gate at VDD carries only 0.37 uA at 0.4 V of forward bias (`make mp1_forward_tb`), so both rows need a change to lift_core, as doc/design.md describes. Both rows are listed in signoff/pending.
+**Soft start against the drive gap and junction bias.** In SOFT, CKA is released when the bottom plate passes about 0.6 VDD, so gp1 falls while v1 is still rising through the weak pull-up, and the first stroke forward-biases MP1's drain against its n-well by 1.20 V (block bench core_tb at tt). The same run shows MN1's drain 0.907 V below its p-well at VDD when the plate falls after a stroke, because each early stroke takes more than 0.35 V of C1's charge. A second attempt released CKA first and drove the plate with a mirrored current of about 60 uA until CKA fell, with the strong pull-up off and a timer holding the mode for about 5 us after soft. It brought the forward bias to 0.648 V in core_tb and 0.548 V in the stress run at fast, but at slow the mode did not end in time, and the steady bench at 1.71 V gave 2.576 V and 19.8 %, so it was withdrawn. The gap stayed at -121 ns, set by gp2 following vout up through the hvt MP6. MP1 with its gate at VDD carries only 0.37 uA at 0.4 V of forward bias (`make mp1_forward_tb`). A third attempt (commit af0d9ba) added MT1 and MT2, deep n-well NMOS from v1 and v2 to vout gated by va and vb, released CKA at once in soft start, and made MP5 and MP6 standard-threshold and 4 um wide. In core_tb at tt MP1's drain fell to 0.731 V, but MN1's drain rose to 0.920 V, since a stroke now empties C1 into vout through MT1. The stress run at fast and 1.89 V, on the schematic of lift_core because its layout was not redrawn, gave 0.8905 V at MN1 and put 2.138 V across MPU1 and MPW1, and the gaps bench at fast and 85 C without mismatch gave -64.77 ns against -62.81 ns for the circuit as built. It was withdrawn. Both rows are listed in signoff/pending after three attempts, with the analysis in doc/design.md.
