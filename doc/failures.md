@@ -62,6 +62,8 @@ With the extracted cells and no step limit the wake bench read 17.00 us at tt an
 
 The limit is now confined to where the flip-flops switch. benches/clock_steps.spice puts a breakpoint every 0.5 ns in the 6 ns after each edge of the bench clock. ngspice restarts the step at a tenth of the interval after each breakpoint, so no step in that window exceeds 0.2 ns, and elsewhere the step control is free. The wake bench then reached ready after 18.00 us at tt, slow and fast, with vout_mean within 1 mV of the CI run with the global limit (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast). In CI the three wake runs then took 21.8 run-minutes against 78.0 with the global limit, with the extracted cells in place.
 
+**Sequencer benches slow.** In a copy of the steady deck cut at 12 us (not committed), ngspice's rusage report gave 135 s of device evaluation in a transient of 183 s at tt, for 4654 equations. Most of the extracted sequencer's transistors do not move from one step to the next. With bypass=1, which keeps the last evaluation of a device whose terminal voltages have not changed, the same copy ran in 121 s, with vout_mean within 0.01 mV and efficiency within 0.003 %. The gaps bench at fast without mismatch took 46.8 s against 61.3 s and gave -62.825 ns against -62.811 ns, and the wake bench still reached ready after 18.00 us at tt, slow and fast (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast). Setting nrd and nrs to 0 in the generated schematics removed 548 of the equations but saved only 4 %, so the kit's default stays.
+
 **Trapezoidal ringing in the whole circuit.** With trapezoidal integration, va and gp1 alternated by about 0.1 V from one time step to the next after each CKA edge at ff, which the gaps bench read as a second gp1 edge 0.6 ns after the first, and the stacked node between MND1PA and MND1PB of the predriver swung below ground, which the stress bench read as 2.74 V at tt. Every run now uses gear integration with KLU. The gaps bench then gives 5.4 ns at ff and the predriver's stacked nodes no longer lead the stress figure.
 
 **gp1 and gp2 kicked below VDD after SETTLE.** In the whole circuit at fast, the falling edge of each SETTLE pulse pulled va and vb back to VDD and, through the gate-drain capacitance of the gp inverters, took gp1 and gp2 about 0.15 V below VDD. Neither inverter device conducts there, so they stayed low for tens of us (gp1 -153 mV after SETTLE in the powerdown bench at fast). Holding discharge through SETTLE cured gp1 but not gp2 (-106 mV), because discharge fell on the same clock edge as the last CKB pulse. discharge now comes from a flip-flop on the falling clock edge that covers DISCHARGE and SETTLE, so gd still holds MDP1 and MDP2 on when that pulse ends, and gp1 and gp2 stay within 39 mV of VDD (`signoff sim signoff/makara_lift.toml powerdown --corner fast`).
