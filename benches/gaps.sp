@@ -31,6 +31,9 @@ rdischarge discharge_src discharge 1k
 vsettle settle_src 0 PWL(0 0 8603n 0 8605n {vdd} 9103n {vdd} 9105n 0)
 rsettle settle_src settle 1k
 
+* between the edges most transistors do not move from one step to the next, so
+* ngspice keeps the last evaluation of a device whose terminals have not moved
+.options bypass=1
 .tran 0.5n 9.45u
 .control
 save v(vdd) v(xdut.v1) v(xdut.v2) v(xdut.gp1) v(xdut.gp2) v(xdut.ck1) v(xdut.ck2) v(xdut.cka) v(xdut.ckb)

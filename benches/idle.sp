@@ -22,6 +22,9 @@ rclk clk_src clk 1k
 .include clock_steps.spice
 xsteps steps clock_steps start=0.5u
 
+* most of the sequencer's transistors do not move from one step to the next, so
+* ngspice keeps the last evaluation of a device whose terminals have not moved
+.options bypass=1
 .tran 1n 16u
 .meas tran vout_unloaded avg v(vout) from=12u to=16u
 .meas tran input_power avg par('-v(vdd) * i(vvdd)') from=12u to=16u

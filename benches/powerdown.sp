@@ -26,6 +26,7 @@ rclk clk_src clk 1k
 .include clock_steps.spice
 xsteps steps clock_steps start=0.5u
 
+* no device bypass here, because it moved the powered-down current by 0.6 nA
 .tran 2n 33u
 .meas tran current_reset avg i(vvdd) from=8.5u to=10.5u
 .meas tran current_disable avg i(vvdd) from=31u to=33u

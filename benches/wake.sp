@@ -23,6 +23,9 @@ rclk clk_src clk 1k
 .include clock_steps.spice
 xsteps steps clock_steps start=2u
 
+* most of the sequencer's transistors do not move from one step to the next, so
+* ngspice keeps the last evaluation of a device whose terminals have not moved
+.options bypass=1
 .tran 1n 24.5u
 .control
 save v(vout) v(ready) v(vdd)

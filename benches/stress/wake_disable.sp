@@ -15,4 +15,5 @@ rclk clk_src clk 1k
 * short steps where the sequencer switches
 xsteps steps clock_steps start=1u
 
+* no device bypass here, because it lost a kick onto a stack node of the sequencer worth 0.14 V of terminal stress
 .tran 1n 37.5u
