@@ -44,7 +44,7 @@ First review
      - serious
      - A clock that stops or en that falls mid-period left a plate high and sagging, ready stayed high, and reset_n while boosted pulled GH to 0 V with vout at 3.74 V.
      - en low and reset_n low stop the phases through the latch at once, en low clears ready, and reset_n forces STOP, which goes on through DISCHARGE.
-     - make review-runs: benches stress_clk_stopped_high, stress_clk_stopped_low, stress_reset_in_ready and stress_clk_paused, each printing terminal_max_v. At the fast corner and 1.89 V (schematic, `signoff sim ... --corner fast --at vdd=1.89`) they gave 2.210, 2.210, 2.356 and 2.185 V, all over 1.98 V, against 2.204 V for the plain wake-up and disable run at the same corner. The reset in READY adds 0.15 V, on MSU of the clamp's release level shifter. These runs were made before the repairs of R13 to R25. Rerun on the mended circuit with the estimated cells they gave 2.1746, 2.1701, 2.1752 and 2.1700 V, and 2.1784 V for en falling in SOFT, each led by a sequencer flip-flop. Rerun with the extracted cells (commit 71bd232) they gave 2.2022, 2.2022, 2.2087 and 2.2003 V, and 2.2022 V for en falling in SOFT, led by the flip-flops and, for the reset in READY, by an a41oi stack of the sequencer. The project's own worst are the delay cells of lift_phases at 2.126 to 2.133 V, and no transistor of lift_core or lift_clamp passes 1.979 V (listed in signoff/pending as mode_change_stress).
+     - make review-runs: benches stress_clk_stopped_high, stress_clk_stopped_low, stress_reset_in_ready and stress_clk_paused, each printing terminal_max_v. At the fast corner and 1.89 V (schematic, `signoff sim ... --corner fast --at vdd=1.89`) they gave 2.210, 2.210, 2.356 and 2.185 V, all over 1.98 V, against 2.204 V for the plain wake-up and disable run at the same corner. The reset in READY adds 0.15 V, on MSU of the clamp's release level shifter. These runs were made before the repairs of R13 to R25. Rerun on the mended circuit with the estimated cells they gave 2.1746, 2.1701, 2.1752 and 2.1700 V, and 2.1784 V for en falling in SOFT, each led by a sequencer flip-flop. Rerun with the extracted cells (commit 6e1d3bd) each gave 2.3399 V, led by the top NMOS of the counter's AND3 cell X_27_ at the first clock edge after power-up, as in the plain stress run, with the flip-flops next at 2.20 V. The project's own worst are the delay cells of lift_phases at 2.126 to 2.134 V. The transistors of lift_core and lift_clamp stay within 1.965 V, except MN1 and MN2 at 1.982 V when en falls in SOFT (listed in signoff/pending as mode_change_stress).
    * - R7
      - minor
      - A plain NMOS precharge leaves MD's gate at VDD - Vt, so its Vgd exceeds 1.98 V with vout at 3.75 V.
@@ -74,7 +74,7 @@ First review
      - minor
      - At 40 uA each packet is 0.25 V, so MN1 and MN2 see VDD + 0.25 V at 1.89 V and the limit holds only to about 14 uA.
      - A load range stated as a limit of use.
-     - make review-runs, bench stress_load_range at fast and 1.89 V with 20 and 40 uA, with the extracted cells (commit 71bd232): 2.2003 V at both loads, led by the sequencer's flip-flops, with vout at 3.648 and 3.523 V. Of the project's own devices the delay cells reach 2.126 V at both loads, and MN1 and MN2 reach 2.011 V at 40 uA, as the finding expects, against 1.954 V at 20 uA. Stated in the README as a limit of use and listed in signoff/pending (load_range_stress).
+     - make review-runs, bench stress_load_range at fast and 1.89 V with 20 and 40 uA, with the extracted cells (commit 6e1d3bd): 2.2003 V at both loads, led by the sequencer's flip-flops, with vout at 3.648 and 3.523 V. Of the project's own devices the delay cells reach 2.126 V at both loads, and MN1 and MN2 reach 2.011 V at 40 uA, as the finding expects. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V. Stated in the README as a limit of use and listed in signoff/pending (load_range_stress).
 
 Second review
 -------------
@@ -90,7 +90,7 @@ Second review
    * - 1
      - en falling during SOFT left the sequencer going on to RUN with the clamp off, and the next wake skipped soft start.
      - RELEASE, SOFT and RUN go to STOP when the synchronised en is low, and the counter restarts on each entry to SOFT.
-     - make review-runs: bench stress_en_falls_in_soft (en falls in SOFT and rises again), 2.2022 V at the fast corner and 1.89 V with the extracted cells (commit 71bd232), the same as the runs with the clock stopped, so the second wake adds no stress of its own. The sequencer's self-checking bench, which is to cover every state, is not built yet and stands in signoff/pending.
+     - make review-runs: bench stress_en_falls_in_soft (en falls in SOFT and rises again), 2.3399 V at the fast corner and 1.89 V with the extracted cells (commit 6e1d3bd), the same as the runs with the clock stopped, so the second wake adds no stress of its own beyond MN1 and MN2 at 1.982 V. The sequencer's self-checking bench, which is to cover every state, is not built yet and stands in signoff/pending.
    * - 2
      - After power-up, or a reset without clk, the state is STOP, so GH is not pulled low and the rail is held only by stored charge.
      - The GH pull-down is driven by a hold latch in the clamp that powers up set, is set by hold and cleared by release, and that reset_n does not touch. clk must run for 16 cycles after reset_n rises, so that a reset while boosted still reaches OFF.

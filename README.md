@@ -64,7 +64,7 @@ The worst terminal pair is the top NMOS of the sequencer's AND3 cell X_27_ at sl
 
 ### Limits of use
 
-No device is kept within 1.98 V at any load, because the terminal stress row is unmet at 10 uA already. The load-range runs at fast and 1.89 V (`make review-runs` at commit 71bd232, bench stress_load_range, extracted cells and extracted lift_core) gave 2.2003 V at 20 and at 40 uA, led by the sequencer's flip-flops, with vout at 3.648 V and 3.523 V. Of the project's own devices, the delay cells of lift_phases reach 2.126 V at both loads, and MN1 and MN2 reach 2.011 V at 40 uA against 1.954 V at 20 uA, so at 40 uA the power stage itself leaves the 1.98 V bound. Both are listed in signoff/pending (load_range_stress).
+No device is kept within 1.98 V at any load, because the terminal stress row is unmet at 10 uA already. The load-range runs at fast and 1.89 V (`make review-runs` at commit 6e1d3bd, bench stress_load_range, extracted cells and extracted lift_core) gave 2.2003 V at 20 and at 40 uA, led by the sequencer's flip-flops, with vout at 3.648 V and 3.523 V. Of the project's own devices, the delay cells of lift_phases reach 2.126 V at both loads, and MN1 and MN2 reach 2.011 V at 40 uA, so at 40 uA the power stage itself leaves the 1.98 V bound. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V. Both are listed in signoff/pending (load_range_stress).
 
 ### Run time
 
