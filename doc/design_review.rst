@@ -177,5 +177,5 @@ The whole circuit was reviewed once every row had been run on the schematic at t
    * - R25
      - serious
      - The whole spec check took 1552 s on 8 cores because every bench limited the step to 0.2 ns.
-     - The sequencer's cells are extracted from the kit's layouts, which cures the synchroniser's race, but with the default step control a closed latch still flips within one step, because the default chgtol is about ten times the charge on a cell's inner node. chgtol = 1e-17 counts right but is no faster. The 0.2 ns limit is now confined to the 6 ns after each edge of the bench clock by breakpoints (benches/clock_steps.spice), which counts right at tt, slow and fast and brought the spec check from 2870 s to 1305 s. .ci/run took 25 min 37 s on 8 cores but 148.7 core-minutes, over the budget of about 120.
-     - wake bench (ready_us) at every corner; .ci/run wall and user time in the README; the core-minutes are listed in signoff/pending (review_r25)
+     - The sequencer's cells are extracted from the kit's layouts, which cures the synchroniser's race, but with the default step control a closed latch still flips within one step, because the default chgtol is about ten times the charge on a cell's inner node. chgtol = 1e-17 counts right but is no faster. The 0.2 ns limit is now confined to the 6 ns after each edge of the bench clock by breakpoints (benches/clock_steps.spice), which counts right at tt, slow and fast and brought the spec check from 2870 s to 1305 s. .ci/run then took 25 min 37 s on 8 cores but 148.7 core-minutes. Two thirds of a run with the sequencer went to evaluating transistors that had not moved, so the steady, wake, idle and gaps decks use ngspice's device bypass, which moved none of their figures by more than 0.15 %. The stress and powerdown decks do not, because bypass hid a stack-node kick and moved the powered-down current. The steady deck ends at 12 us. .ci/run took 17 min 54 s and 100.9 core-minutes in the CI run of f9c1099.
+     - wake bench (ready_us) at every corner; .ci/run wall and user time and the run-minutes of each bench in the README; doc/failures.md (Sequencer benches slow, Steady deck shortened)

@@ -28,29 +28,29 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
 
 Every row of the macro below is simulated with the extracted layout of lift_core (power stage, C1, C2, CA, CB and final buffers) and the schematic netlists of every other block, with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. The core row of `signoff/lift_core.toml` is on the extracted core as well.
 
-Run: `.ci/run` on a clean clone of commit 5ef7634 with an empty HOME, whose `make check` ended `signoff run signoff/makara_lift.toml` at SIGNOFF OPEN. Its spec check took 1305 s on 8 cores, and the whole of `.ci/run` is given under Run time below. Later commits change documents, the reasons in `signoff/pending`, whose keys stay the same, and the block bench phases_tb, which CI does not run. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply in brackets are run at that supply at each corner. Each cell gives the figure and, in brackets, its margin to the limit (negative where the row is missed).
+Run: `.ci/run` on a clean clone of commit f9c1099 with an empty HOME, whose `make check` ended `signoff run signoff/makara_lift.toml` at SIGNOFF OPEN. Its spec check took 808 s on 8 cores, and the whole of `.ci/run` is given under Run time below. Later commits change documents and the reasons in `signoff/pending`, whose keys stay the same except that review_r25 is gone. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply in brackets are run at that supply at each corner. Each cell gives the figure and, in brackets, its margin to the limit (negative where the row is missed).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | function_typical: mean vout at 10 uA after a full wake-up | >= 3.10 V | 3.539 V (+0.439) | | | met |
 | function_corners: the same at every corner | >= 3.10 V | 3.539 V (+0.439) | 3.364 V (+0.264) | 3.710 V (+0.610) | met |
 | vout_low_supply: mean vout at 10 uA (1.71 V) | >= 3.10 V | 3.359 V (+0.259) | 3.364 V (+0.264) | 3.350 V (+0.250) | met |
-| efficiency at 10 uA, every block included (1.71, 1.8, 1.89 V) | >= 45 % | 65.8 to 68.2 % (+20.8) | 66.1 to 68.3 % (+21.1) | 64.3 to 67.0 % (+19.3) | met |
+| efficiency at 10 uA, every block included (1.71, 1.8, 1.89 V) | >= 45 % | 65.6 to 68.1 % (+20.6) | 66.0 to 68.1 % (+21.0) | 64.1 to 66.9 % (+19.1) | met |
 | terminal_stress: largest terminal pair of 868 transistors, unloaded, reset to OFF (1.89 V) | <= 1.98 V | 2.243 V (-0.263) | 2.397 V (-0.417) | 2.345 V (-0.365) | unmet after three attempts, listed |
-| junction_forward (the project's own row): largest junction forward bias (1.89 V) | <= 0.4 V | 1.153 V (-0.753) | 1.168 V (-0.768) | 1.027 V (-0.627) | unmet after two attempts, listed |
+| junction_forward (the project's own row): largest junction forward bias (1.89 V) | <= 0.4 V | 1.153 V (-0.753) | 1.168 V (-0.768) | 1.027 V (-0.627) | unmet after three attempts, listed |
 | powerdown_current, clock stopped, 85 C | <= 300 nA | | | 9.01 nA (+291) | met, but see signoff/pending (review_r19_powerdown) |
 | ready_time from en | <= 20 us | 18.00 us (+2.00) | 18.00 us (+2.00) | 18.00 us (+2.00) | met |
-| ready_error, cycle mean at ready against settled mean | <= 100 mV | 0.000 mV (+100.0) | 0.008 mV (+99.99) | 0.049 mV (+99.95) | met |
-| drive_gap, least gap of v1, gp1, v2, gp2 over wake-up and disable (-20 and 85 C, 20 mismatch samples each) | >= 1.0 ns | | | -66.75 ns (-67.75) | unmet in soft start after two attempts, listed |
-| idle_power, no load current | <= 60 uW | 16.99 uW (+43.0) | | | met |
+| ready_error, cycle mean at ready against settled mean | <= 100 mV | 0.009 mV (+99.99) | 0.016 mV (+99.98) | 0.034 mV (+99.97) | met |
+| drive_gap, least gap of v1, gp1, v2, gp2 over wake-up and disable (-20 and 85 C, 20 mismatch samples each) | >= 1.0 ns | | | -66.71 ns (-67.71) | unmet in soft start after three attempts, listed |
+| idle_power, no load current | <= 60 uW | 16.97 uW (+43.0) | | | met |
 | powerup_hold, vout - VDD 10 us after the supply ramp | <= 100 mV | 0.0002 mV (+100.0) | 0.004 mV (+100.0) | 0.117 mV (+99.9) | met |
-| efficiency_stretch (1.8 V) | >= 65 % | 67.0 % (+2.0) | | | met (stretch) |
+| efficiency_stretch (1.8 V) | >= 65 % | 66.9 % (+1.9) | | | met (stretch) |
 | vout_stretch (1.8 V) | >= 3.45 V | 3.539 V (+0.089) | | | met (stretch) |
 | model_agreement | <= 30 mV | | | | not built, listed |
 | sequencer_failures | 0 | | | | not built, listed |
 | sequencer_route_violations, setup and hold slack | 0, >= 0 ns | | | | not built, listed |
 
-signoff's own table marks every row "on the schematic", because the other blocks are schematic, but every row above simulates the extracted lift_core. drive_gap is -55.19 ns at worst at -20 C and -66.75 ns at 85 C.
+signoff's own table marks every row "on the schematic", because the other blocks are schematic, but every row above simulates the extracted lift_core. drive_gap is -55.18 ns at worst at -20 C and -66.71 ns at 85 C.
 
 The drawn core's own configuration, `signoff/lift_core.toml`, ended at SIGNOFF PASS in the same CI run: DRC with no violation, LVS matched (area 70 860 um2), extraction, the planted layout fault caught by LVS, and its core row on the extracted netlist.
 
@@ -60,7 +60,7 @@ The drawn core's own configuration, `signoff/lift_core.toml`, ended at SIGNOFF P
 
 The planted circuit fault (`tests/faults/circuit_runin_supplies.patch`) was caught by the powerdown_current row in the same run.
 
-The worst terminal pair is the top NMOS of the sequencer's AND3 cell X_27_ at slow and fast and an NMOS of its XNOR2 cell X_48_ at tt, drain to source, from charge injection onto the cells' isolated stack nodes. 105 to 224 transistors are over 1.98 V, most of them in the sequencer's cells. The project's own worst are the delay cells of lift_phases, 2.05 to 2.13 V gate to drain on MP2. The worst junction is MP1's drain against its n-well on the first strokes of soft start. All of this is open in signoff/pending with its analysis, as is the soft-start gap. In the powerdown bench at fast, gp1 and gp2 stay within 39 mV of VDD after SETTLE.
+The worst terminal pair is the top NMOS of the sequencer's AND3 cell X_27_ at slow and fast and an NMOS of its XNOR2 cell X_48_ at tt, drain to source, from charge injection onto the cells' isolated stack nodes. 118 to 368 transistors are over 1.98 V, most of them in the sequencer's cells. The project's own worst are the delay cells of lift_phases, 2.05 to 2.13 V gate to drain on MP2. The worst junction is MP1's drain against its n-well on the first strokes of soft start. All of this is open in signoff/pending with its analysis, as is the soft-start gap. In the powerdown bench at fast, gp1 and gp2 stay within 39 mV of VDD after SETTLE.
 
 ### Limits of use
 
@@ -68,16 +68,16 @@ No device is kept within 1.98 V at any load, because the terminal stress row is 
 
 ### Run time
 
-`.ci/run` took 25 min 37 s of wall time on 8 cores (1536.9 s) and 148.7 core-minutes of user time (8924 s), measured with `/usr/bin/time` around `.ci/run` on a clean clone of 5ef7634 with an empty HOME and nothing else running. The wall time is within the 30 minutes, but the user time is over the budget of about 120 core-minutes, so that part stays listed in signoff/pending (review_r25). The spec check of the macro took 1305 s, its faults check 177 s, and the checks of `signoff/lift_core.toml` 81 s together.
+`.ci/run` took 17 min 54 s of wall time on 8 cores (1073.7 s) and 100.9 core-minutes of user time (6051 s), measured with `/usr/bin/time` around `.ci/run` on a clean clone of f9c1099 with an empty HOME and nothing else running. Both are within the budgets of 30 minutes and about 120 core-minutes. The spec check of the macro took 808 s, its faults check 204 s, and the checks of `signoff/lift_core.toml` 93 s together. The steady, wake, idle and gaps decks use ngspice's device bypass, and the stress and powerdown decks do not, for the reasons in doc/failures.md.
 
 | Bench | Runs | Run-minutes |
 |---|---|---|
-| steady | 9 | 47.2 |
-| gaps | 40 | 35.0 |
-| stress | 3 | 28.9 |
-| wake | 3 | 21.8 |
-| idle | 1 | 4.8 |
-| powerdown | 1 | 4.7 |
+| stress | 3 | 26.2 |
+| gaps | 40 | 25.3 |
+| steady | 9 | 22.0 |
+| wake | 3 | 13.3 |
+| powerdown | 1 | 3.7 |
+| idle | 1 | 3.0 |
 | powerup | 3 | 1.8 |
 
 A run-minute is one run's wall time on one thread, taken from the times of its deck and its log in the CI run's folders. Every bench that runs the sequencer puts short steps at the edges of the bench clock (`benches/clock_steps.spice`, doc/failures.md), in place of the 0.2 ns step limit over the whole run, which had made the spec check take 2870 s.

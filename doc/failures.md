@@ -62,7 +62,7 @@ With the extracted cells and no step limit the wake bench read 17.00 us at tt an
 
 The limit is now confined to where the flip-flops switch. benches/clock_steps.spice puts a breakpoint every 0.5 ns in the 6 ns after each edge of the bench clock. ngspice restarts the step at a tenth of the interval after each breakpoint, so no step in that window exceeds 0.2 ns, and elsewhere the step control is free. The wake bench then reached ready after 18.00 us at tt, slow and fast, with vout_mean within 1 mV of the CI run with the global limit (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast). In CI the three wake runs then took 21.8 run-minutes against 78.0 with the global limit, with the extracted cells in place.
 
-**Sequencer benches slow.** In a copy of the steady deck cut at 12 us (not committed), ngspice's rusage report gave 135 s of device evaluation in a transient of 183 s at tt, for 4654 equations. Most of the extracted sequencer's transistors do not move from one step to the next. With bypass=1, which keeps the last evaluation of a device whose terminal voltages have not changed, the same copy ran in 121 s, with vout_mean within 0.01 mV and efficiency within 0.003 %. The gaps bench at fast without mismatch took 46.8 s against 61.3 s and gave -62.825 ns against -62.811 ns, and the wake bench still reached ready after 18.00 us at tt, slow and fast (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast). A CI run with bypass in every bench (commit c82c288) took 112.7 core-minutes against 148.7, with every figure within 0.05 % of the run before, except two. The stress figure at fast fell from 2.3448 V to 2.2022 V, because the kick onto the stack node of the counter's AND3 cell X_27_ was lost (`signoff sim signoff/makara_lift.toml stress --corner fast --at vdd=1.89`, with and without bypass). The powered-down current moved from 9.01 nA to 8.43 nA. Only the steady, wake, idle and gaps decks use bypass now, and the stress and powerdown decks do not. Setting nrd and nrs to 0 in the generated schematics removed 548 of the equations but saved only 4 %, so the kit's default stays.
+**Sequencer benches slow.** In a copy of the steady deck cut at 12 us (not committed), ngspice's rusage report gave 135 s of device evaluation in a transient of 183 s at tt, for 4654 equations. Most of the extracted sequencer's transistors do not move from one step to the next. With bypass=1, which keeps the last evaluation of a device whose terminal voltages have not changed, the same copy ran in 121 s, with vout_mean within 0.01 mV and efficiency within 0.003 %. The gaps bench at fast without mismatch took 46.8 s against 61.3 s and gave -62.825 ns against -62.811 ns, and the wake bench still reached ready after 18.00 us at tt, slow and fast (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast). A CI run with bypass in every bench (commit c82c288) took 112.7 core-minutes against 148.7. Its output, efficiency, ready, gap and idle figures were within 0.15 % of the run before and its offsets in mV within 0.05 mV, with two exceptions. The stress figure at fast fell from 2.3448 V to 2.2022 V, because the kick onto the stack node of the counter's AND3 cell X_27_ was lost (`signoff sim signoff/makara_lift.toml stress --corner fast --at vdd=1.89`, with and without bypass). The powered-down current moved from 9.01 nA to 8.43 nA. Only the steady, wake, idle and gaps decks use bypass now, and the stress and powerdown decks do not. With that and the shorter steady deck below, the CI run of f9c1099 took 100.9 core-minutes and gave the stress figures and the powered-down current of the runs without bypass. Setting nrd and nrs to 0 in the generated schematics removed 548 of the equations but saved only 4 %, so the kit's default stays.
 
 **Steady deck shortened.** The steady bench ran 16 us and averaged over the last 8 cycles. It now runs 12 us and averages over 10 to 12 us, 3.5 us after RUN begins. In a run of the longer deck with both windows printed (not committed, slow, 1.71 V), vout_mean differed by 0.02 mV and efficiency read 68.08 % against 68.26 %. The counter still counts in both windows, so the sequencer's share of the input power depends on which bits toggle, and the shorter window reads the lower efficiency.
 
