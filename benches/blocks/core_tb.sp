@@ -170,15 +170,15 @@ meas tran vout_soft_end avg vouts from=6.5u to=7u
 
 * soft start: forward bias of the MP1 and MP2 drains on their n-well at vout and of the
 * MN1 and MN2 drains on their p-well at VDD
-let forward = v1s - vouts
-let forward = forward + ((v2s - vouts - forward) gt 0)*(v2s - vouts - forward)
-let forward = forward + ((vdds - v1s - forward) gt 0)*(vdds - v1s - forward)
-let forward = forward + ((vdds - v2s - forward) gt 0)*(vdds - v2s - forward)
-meas tran junction_forward_max_v max forward from=0 to=4u
 let forward_mp1 = v1s - vouts
 let forward_mp2 = v2s - vouts
 let forward_mn1 = vdds - v1s
 let forward_mn2 = vdds - v2s
+let forward = forward_mp1
+let forward = forward + ((forward_mp2 - forward) gt 0)*(forward_mp2 - forward)
+let forward = forward + ((forward_mn1 - forward) gt 0)*(forward_mn1 - forward)
+let forward = forward + ((forward_mn2 - forward) gt 0)*(forward_mn2 - forward)
+meas tran junction_forward_max_v max forward from=0 to=4u
 meas tran forward_mp1_max_v max forward_mp1 from=0 to=4u
 meas tran forward_mp2_max_v max forward_mp2 from=0 to=4u
 meas tran forward_mn1_max_v max forward_mn1 from=0 to=4u
