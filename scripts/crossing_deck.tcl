@@ -1,13 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/crossing_deck.tcl [-unchecked] CASE DECK.sp > OUT.sp
-#
-# Copies a block bench written for tt, 1.8 V and 27 C and sets it to one
-# crossing of the specification's ranges. The kit has no section that pairs
-# slow or fast transistors with high or low resistors and capacitors, so the
-# transistor section is copied in with its passive files swapped for those of
-# the hh or ll section. With -unchecked the copy sets ng_nomodcheck, as the
-# kit's own ngspice init does, so a model bin that fails BSIM4's parameter
-# check is simulated all the same.
 
 set script_name scripts/crossing_deck.tcl
 
@@ -53,8 +44,10 @@ proc read_sections {path} {
     return $sections
 }
 
-# the transistor section with the passive lines of another section, and
-# every include made absolute because the copy no longer sits beside them
+# The kit has no section that pairs slow or fast transistors with high or low
+# resistors and capacitors, so the transistor section is taken with the passive
+# lines of another section. Every include is made absolute, because the copy
+# no longer sits beside them.
 proc model_lines {library process passives} {
     global passive_pattern
     set sections [read_sections $library]

@@ -1,9 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/extract_cells.tcl -kit KIT.spice -layouts MAG_DIR -magicrc RC -work DIR NETLIST.spice > OUT.spice
-#
-# Extracts every kit standard cell that NETLIST.spice calls from the kit's own
-# layout with Magic and prints it as a lift_hd_* subcircuit with the ports in
-# the order of the kit's netlist.
 
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 

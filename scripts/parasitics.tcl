@@ -1,11 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/parasitics.tcl [-cells CELLS.spice] [-drawn CELL,...] IN.spice > OUT.spice
-#
-# Copies a netlist of subcircuit instances and adds an estimated wire load to
-# every inner net of each subcircuit. With -cells, every kit standard cell
-# that it calls is replaced by its lift_hd_* copy from CELLS.spice, as
-# scripts/extract_cells.tcl writes it. Nets that only drawn cells touch are
-# left alone, because their extraction carries their wiring.
 
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
@@ -33,6 +26,8 @@ proc parasitics::format_farads {value} {
 }
 
 # inner nets of one subcircuit with their pin counts
+# A net that only drawn cells touch gets no load, because their extraction
+# carries its wiring.
 proc parasitics::inner_nets {ports elements drawn} {
     set pins {}
     set others {}

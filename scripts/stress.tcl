@@ -1,10 +1,4 @@
 #!/usr/bin/env tclsh
-# usage, from a signoff command bench: tclsh scripts/stress.tcl STIMULUS.sp [SPICE_FILE ...]
-#
-# Prints terminal_max_v, the largest |Vgs|, |Vgd| or |Vds| of any MOS device,
-# and junction_forward_max_v, the largest forward bias of a source or drain
-# against its body, over a transient run of the stimulus. Each .meas of the
-# stimulus is printed as a figure of its own.
 
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 

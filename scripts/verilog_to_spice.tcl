@@ -1,9 +1,4 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/verilog_to_spice.tcl NETLIST.v CELLS.spice > OUT.spice
-#
-# Reads one flat gate-level module as written by yosys (write_verilog -noattr
-# -noexpr) and prints it as a SPICE subcircuit of standard-cell instances.
-# Anything outside that subset stops the script with a message on stderr.
 
 set script_name scripts/verilog_to_spice.tcl
 set supply_map {VPWR VDD VPB VDD VGND VSS VNB VSS}
