@@ -142,3 +142,10 @@ $(CROSSING_DIR)/%.log: $(CROSSING_DIR)/%.sp $(NETLISTS) $(LEVELS)
 	OMP_NUM_THREADS=1 ngspice -b $< > $@.tmp 2>&1 || { tail -20 $@.tmp; exit 1; }
 	@! grep -E '$(MEASURE_FAILURE)' $@.tmp || { echo "$@.tmp: failed measure"; exit 1; }
 	@mv $@.tmp $@
+
+# README's results tables from the spec tables of a signoff run, by default the last `make signoff`
+RESULTS_RUN ?= $(BUILD)/signoff
+.PHONY: results
+results:
+	tclsh scripts/results_table.tcl README.md makara_lift $(RESULTS_RUN)/makara_lift signoff/makara_lift.limits.toml signoff/makara_lift.toml
+	tclsh scripts/results_table.tcl README.md lift_core $(RESULTS_RUN)/lift_core signoff/lift_core.limits.toml signoff/lift_core.toml

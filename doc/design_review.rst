@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work, by reading and hand calculation, with only the specification and the plan at hand. A second review added three cases on the sequencer and the clamp, and a third, of the first whole circuit, added R13 to R25. Each finding below names the fix taken and the test or run that covers it. Figures quoted here come from the runs named in the README's results table.
+The architecture was reviewed before design work, by reading and hand calculation, with only the specification and the plan at hand. A second review added three cases on the sequencer and the clamp, a third, of the first whole circuit, added R13 to R25, and a fourth, of the drawn core and the soft start, added R26 to R31. Each finding below names the fix taken and the test or run that covers it. Figures quoted here come from the runs named in the README's results table.
 
 First review
 ------------
@@ -179,3 +179,48 @@ The whole circuit was reviewed once every row had been run on the schematic at t
      - The whole spec check took 1552 s on 8 cores because every bench limited the step to 0.2 ns.
      - The sequencer's cells are extracted from the kit's layouts, which cures the synchroniser's race, but with the default step control a closed latch still flips within one step, because the default chgtol is about ten times the charge on a cell's inner node. chgtol = 1e-17 counts right but is no faster. The 0.2 ns limit is now confined to the 6 ns after each edge of the bench clock by breakpoints (benches/clock_steps.spice), which counts right at tt, slow and fast and brought the spec check from 2870 s to 1305 s. .ci/run then took 25 min 37 s on 8 cores but 148.7 core-minutes. Two thirds of a run with the sequencer went to evaluating transistors that had not moved, so the steady, wake, idle and gaps decks use ngspice's device bypass, which moved none of their figures by more than 0.15 %. The stress and powerdown decks do not, because bypass hid a stack-node kick and moved the powered-down current. The steady deck ends at 12 us. .ci/run took 17 min 54 s and 100.9 core-minutes in the CI run of f9c1099.
      - wake bench (ready_us) at every corner; .ci/run wall and user time and the run-minutes of each bench in the README; doc/failures.md (Sequencer benches slow, Steady deck shortened)
+
+Review of the drawn core and the soft start
+-------------------------------------------
+
+The landing with the drawn core was reviewed from a clean-clone CI run, from runs at the fast corner with the gate-drive nodes and vout saved, from a run of the sequencer's flip-flops alone, and by hand calculation and single-device sweeps of the soft start. None of these findings is mended yet. Each is listed in signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 30 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R26
+     - serious
+     - In soft start at fast, 85 C, CKA falls while vout is 2.28 V. MN5 and MP5 are both off, so gp1 floats, and the fall of v1 couples it 0.59 V below vout. MP1 then conducts back from vout into v1 while the stroke of C2 has begun, an overlap of 44.75 ns taken against vout.
+     - Not mended. A soft start with no gp edge while MP5 and MP6 cannot pull gp1 and gp2 to vout within one delay, and a channel path that carries the soft-start charge meanwhile.
+     - gaps bench over soft start, row drive_gap (listed in signoff/pending). The rebuilt soft start is to be shown by the same bench with the gap measured against each device's own rail.
+   * - R27
+     - serious
+     - In every SOFT cycle at fast, CKA is released by the plate's level sense, so gp1 starts to fall 0.31 to 0.40 ns after v1's rising edge ends.
+     - Not mended. In SOFT the auxiliary phase must follow the plate edge by at least one delay, or there is no gp edge in SOFT.
+     - gaps bench, row drive_gap (listed in signoff/pending)
+   * - R28
+     - serious
+     - The gaps bench takes each edge's 10 and 90 % points from the whole swing of its 250 ns window, so gp2 following vout up by 0.3 V after a clean edge reads as a late edge (-62.83 ns at 1.18 us).
+     - Not built yet. gp1 and gp2 are to be measured against vout, and v1 and v2 against VDD, with each edge's points taken from its own start and end levels, with known-answer cases on simulated PWL nodes.
+     - to be tcltest cases of the gap measure and the gaps bench; listed in signoff/pending (review_r28_gap_measure)
+   * - R29
+     - serious
+     - Soft start does not limit the charge per stroke. vout reaches 2.27 V after the first stroke, v1 rises 0.89 V above vout and falls 0.86 to 0.92 V below VDD, and MN1 and MN2 reach 2.031 V at tt in the CI stress run. The three recorded attempts failed for reasons that hand calculation shows.
+     - Not mended. A soft start whose stroke is set by capacitor ratio and clock count (bottom plates split into segments driven by the count, a deep n-well bypass with its own auxiliary node, refill devices with a kicked gate, and a weak-first plate edge).
+     - stress bench, rows junction_forward and terminal_stress; block bench core_tb (forward bias of each junction); both listed in signoff/pending
+   * - R30
+     - serious
+     - Transistors outside the standard cells exceed 1.98 V in the CI stress runs, and the open list named only some of them: the delay cells' MP2 and MN2 at 2.05 to 2.13 V, MN1 and MN2 at 2.031 V at tt, the predriver's MNU2 stack at 2.02 V, its timeout stack MR1PS1 and MR1PS2 at 2.00 V at fast, and MS1A's gate capacitor and MH1's NMOS at 1.983 to 1.985 V at slow.
+     - Not mended yet. The stress run is to print the largest terminal pair of every transistor outside the sky130_fd_sc_hd cells with its device, held to 1.98 V by a row of the project's own.
+     - stress bench and make review-runs; listed in signoff/pending (review_r30_own_stress)
+   * - R31
+     - decision
+     - terminal_stress cannot be met with the cells that the specification asks for. A lone extracted dfxtp_1 and dfrtp_1 reach 2.147 V and 2.141 V drain to source on the master latch's clocked feedback device at ff, 1.89 V, 85 C, and every other storage cell of the library reaches 2.09 to 2.21 V.
+     - The locked row carries out_of_reach with its three recorded attempts. It stays printed as unmet, and R30 holds every other transistor to 1.98 V.
+     - stress bench, row terminal_stress (listed in signoff/pending with the analysis)
