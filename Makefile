@@ -143,9 +143,15 @@ $(CROSSING_DIR)/%.log: $(CROSSING_DIR)/%.sp $(NETLISTS) $(LEVELS)
 	@! grep -E '$(MEASURE_FAILURE)' $@.tmp || { echo "$@.tmp: failed measure"; exit 1; }
 	@mv $@.tmp $@
 
-# README's results tables from the spec tables of a signoff run, by default the last `make signoff`
+# results tables of the README and the datasheet from the spec tables of one
+# signoff run, by default the last `make signoff`; RESULTS_NAME names that run
 RESULTS_RUN ?= $(BUILD)/signoff
+RESULTS_NAME ?= make signoff in this checkout at $(shell git rev-parse --short HEAD)
+MACRO_LIMITS := signoff/makara_lift.limits.toml signoff/makara_lift.toml
+CORE_LIMITS := signoff/lift_core.limits.toml signoff/lift_core.toml
 .PHONY: results
 results:
-	tclsh scripts/results_table.tcl README.md makara_lift $(RESULTS_RUN)/makara_lift signoff/makara_lift.limits.toml signoff/makara_lift.toml
-	tclsh scripts/results_table.tcl README.md lift_core $(RESULTS_RUN)/lift_core signoff/lift_core.limits.toml signoff/lift_core.toml
+	tclsh scripts/results_table.tcl README.md makara_lift "$(RESULTS_NAME)" $(RESULTS_RUN)/makara_lift $(MACRO_LIMITS)
+	tclsh scripts/results_table.tcl README.md lift_core "$(RESULTS_NAME)" $(RESULTS_RUN)/lift_core $(CORE_LIMITS)
+	tclsh scripts/results_table.tcl -datasheet doc/datasheet.md makara_lift "$(RESULTS_NAME)" $(RESULTS_RUN)/makara_lift $(MACRO_LIMITS)
+	tclsh scripts/results_table.tcl -datasheet doc/datasheet.md lift_core "$(RESULTS_NAME)" $(RESULTS_RUN)/lift_core $(CORE_LIMITS)

@@ -169,6 +169,56 @@ proc results::table {limits_texts table_text values_text corners} {
     return [join $lines "\n"]
 }
 
+# datasheet table: typical, least and greatest over the corners, the worst margin and the netlist
+proc results::datasheet {limits_texts table_text values_text} {
+    lassign [results::read_rows $limits_texts] order abouts stretch
+    set table [results::read_table $table_text]
+    set values [results::read_values $values_text]
+    set netlists [results::read_netlists $values_text]
+    set lines [list "| Row | Limit | Unit | Typical | Least | Greatest | Margin | Netlist | Status |"]
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    foreach name $order {
+        set about [dict get $abouts $name]
+        if {![dict exists $table $about]} {
+            error "row $name is not in spec/table.md"
+        }
+        lassign [dict get $table $about] limit status unit
+        set all {}
+        set typical ""
+        if {[dict exists $values $name]} {
+            dict for {corner found} [dict get $values $name] {
+                lappend all {*}$found
+            }
+            if {[dict exists $values $name tt]} {
+                set typical [results::figure [lindex [results::worst $limit [dict get $values $name tt]] 0]]
+            }
+        }
+        if {[llength $all] == 0} {
+            lappend lines "| $name | $limit | $unit | | | | | | $status |"
+            continue
+        }
+        set margin [format %+.4g [lindex [results::worst $limit $all] 1]]
+        set least [results::figure [tcl::mathfunc::min {*}$all]]
+        set greatest [results::figure [tcl::mathfunc::max {*}$all]]
+        set netlist [join [lsort -unique [dict get $netlists $name]] ", "]
+        if {$name in $stretch && ![string match *stretch* $status]} {
+            append status " (stretch)"
+        }
+        lappend lines "| $name | $limit | $unit | $typical | $least | $greatest | $margin | $netlist | $status |"
+    }
+    return [join $lines "\n"]
+}
+
+# name -> netlists that its values came from
+proc results::read_netlists {text} {
+    set netlists {}
+    foreach line [lrange [split [string trim $text] "\n"] 1 end] {
+        lassign [split $line ,] name where value unit netlist
+        dict lappend netlists $name $netlist
+    }
+    return $netlists
+}
+
 # text with the part between the marks of the given label replaced
 proc results::replace {text label block} {
     variable begin_mark
@@ -186,14 +236,24 @@ proc results::replace {text label block} {
 }
 
 proc results::main {arguments} {
-    if {[llength $arguments] < 4} {
-        error "usage: results_table.tcl DOCUMENT LABEL RUN_FOLDER LIMITS.toml ..."
+    set format corners
+    if {[lindex $arguments 0] eq "-datasheet"} {
+        set format datasheet
+        set arguments [lrange $arguments 1 end]
     }
-    lassign $arguments document label folder
-    set limits_texts [lmap path [lrange $arguments 3 end] {results::read_file $path}]
-    set block [results::table $limits_texts \
-        [results::read_file [file join $folder spec table.md]] \
-        [results::read_file [file join $folder spec values.csv]] {tt slow fast}]
+    if {[llength $arguments] < 5} {
+        error "usage: results_table.tcl \[-datasheet\] DOCUMENT LABEL RUN_NAME RUN_FOLDER LIMITS.toml ..."
+    }
+    lassign $arguments document label run folder
+    set limits_texts [lmap path [lrange $arguments 4 end] {results::read_file $path}]
+    set table_text [results::read_file [file join $folder spec table.md]]
+    set values_text [results::read_file [file join $folder spec values.csv]]
+    if {$format eq "datasheet"} {
+        set block [results::datasheet $limits_texts $table_text $values_text]
+    } else {
+        set block [results::table $limits_texts $table_text $values_text {tt slow fast}]
+    }
+    set block "Run: $run.\n\n$block"
     set text [results::replace [results::read_file $document] $label $block]
     set channel [open $document.tmp w]
     puts -nonewline $channel $text

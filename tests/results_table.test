@@ -46,6 +46,25 @@ test table-rows {rows come in the order of the limits files with their own corne
 | current | at most 300 | nA |  |  | 9 (+291) | met |
 | reach | at least 3.45 | V | 3.4 (-0.05) |  |  | missed (stretch) |}
 
+test datasheet-rows {the datasheet gives typical, least, greatest, worst margin and netlist} -body {
+    results::datasheet $limits [case_text run/spec/table.md] [case_text run/spec/values.csv]
+} -result {| Row | Limit | Unit | Typical | Least | Greatest | Margin | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| output | at least 3.1 | V | 3.3 | 3.2 | 3.6 | +0.1 | layout | met on the schematic |
+| current | at most 300 | nA |  | 9 | 9 | +291 | layout | met |
+| reach | at least 3.45 | V | 3.4 | 3.4 | 3.4 | -0.05 | layout | missed (stretch) |}
+
+test main-run-name {the block names its run and replaces the marks of its label alone} -setup {
+    set folder [makeDirectory results_main]
+    file copy -force [file join $cases document.md] [file join $folder document.md]
+} -body {
+    results::main [list [file join $folder document.md] macro "a named run" [file join $cases run] \
+        [file join $cases limits.toml] [file join $cases own.toml]]
+    lrange [split [results::read_file [file join $folder document.md]] "\n"] 2 6
+} -cleanup {
+    removeDirectory results_main
+} -result {{<!-- results table macro, made by make results: begin -->} {Run: a named run.} {} {| Row | Limit | Unit | tt | slow | fast | Status |} |---|---|---|---|---|---|---|}
+
 test replace-block {the block between the marks is replaced and the rest kept} -body {
     results::replace [case_text document.md] macro "new"
 } -result "# Title\n\n<!-- results table macro, made by make results: begin -->\nnew\n<!-- results table macro, made by make results: end -->\n\nAfter.\n"
