@@ -1,0 +1,127 @@
+# Makara-Lift datasheet
+
+Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a boosted rail for the transfer-gate and reset lines of a low-power image sensor. It is a cross-coupled voltage doubler whose NMOS and PMOS transfer devices are driven by four nonoverlapping clocks, with the PMOS gates lifted between VDD and 2VDD by two small auxiliary capacitors, so that no device conducts backwards at a clock edge ("A Fully Integrated Multistage Cross-Coupled Voltage Multiplier With No Reversion Power Loss in a Standard CMOS Process", Section II.A). Only 1.8 V devices and deep n-well NMOS are used. A sequencer of sky130_fd_sc_hd cells wakes the doubler through a soft start, raises ready once the rail has settled, and stops the phases in a defined order when en falls. An output clamp holds the rail at VDD while the macro is powered down.
+
+## Block diagram
+
+```
+            clk ──► lift_phases ──ck1 ck2 cka ckb──► lift_predriver ──gate drives──► lift_core ──► vout
+             │       (latch, 4 delay cells)            (tapered, soft start)         C1 C2 CA CB      │
+             │ clkbuf                                                                MN1 MN2 MP1 MP2  │
+  en ───────►├──► lift_sequencer ──run soft──────────────────────────────────────────────────────────│
+  reset_n ──►│     (sky130_fd_sc_hd)  ──hold release discharge──► lift_clamp (MH, MD, hold latch) ◄──┘
+             │                      ──settle──► lift_phases
+  ready ◄────┘
+```
+
+| Block | Contents |
+|---|---|
+| lift_phases | clock input buffer, cross-coupled NAND latch, four capacitor-loaded delay cells, CK1, CK2, CKA and CKB logic, asynchronous stop |
+| lift_predriver | tapered inverters ahead of the final buffers, with the soft-start selection |
+| lift_core | flying capacitors C1 and C2 (40 pF each), auxiliary capacitors CA and CB (1 pF each), transfer devices MN1, MN2, MP1, MP2, precharge pair MN3, MN4, gate inverters MP5/MN5 and MP6/MN6, final buffers |
+| lift_clamp | hold device MH with its gate level shifter and hold latch, discharge device MD with its boosted gate |
+| lift_sequencer | en synchroniser, one flip-flop a state, 5-bit cycle counter |
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.71 to 1.89 V | input of the doubler and supply of every block |
+| VSS | ground | 0 V | |
+| clk | input | VDD | 2 MHz clock, 50 % duty |
+| en | input | VDD | high runs the doubler, low powers it down |
+| reset_n | input | VDD | asynchronous reset, active low, from the chip's power-on reset |
+| ready | output | VDD | high once vout has settled after en rose |
+| vout | output | VDD to 2VDD | boosted rail |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.71 | 1.80 | 1.89 | V |
+| Temperature | -20 | 27 | 85 | C |
+| clk frequency | | 2 | | MHz |
+| clk duty cycle | | 50 | | % |
+| Load capacitance on vout | | 100 | | pF |
+| Load current on vout | 1 | 10 | 40 | uA |
+
+The testbenches drive clk, en and reset_n through 1 kOhm with 5 ns edges and load ready with 20 fF. The load on vout is 100 pF of cap_mim_m3_1 and a current sink.
+
+## Electrical characteristics
+
+Every figure below comes from `signoff run` on the two configurations of the project. The rows of makara_lift simulate the whole macro in ngspice with the extracted layout of lift_core and the schematic netlists of every other block (the Netlist column says "schematic" because those blocks are schematic), with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. The model row compares the real-number model with the transistors, and the sequencer rows come from Icarus and the kit's OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply or temperature of their own in the limits are run at those values at each corner. Typical is the tt figure. Least and Greatest are taken over every corner, supply, temperature and mismatch sample that the row is run at, and Margin is that of the worst of them. A row that is not met is listed with its reason in `signoff/pending`, and the README's results table gives each corner separately.
+
+<!-- results table makara_lift, made by make results: begin -->
+<!-- results table makara_lift, made by make results: end -->
+
+The drawn core alone, extracted, driven by the schematic clock generator and predrivers:
+
+<!-- results table lift_core, made by make results: begin -->
+<!-- results table lift_core, made by make results: end -->
+
+| Row | What it measures |
+|---|---|
+| function_typical, function_corners | mean vout at 10 uA after a full wake-up from the sequencer |
+| vout_low_supply | mean vout at 10 uA and VDD 1.71 V over whole clock cycles |
+| efficiency | output power over all power from VDD at 10 uA, every block included, at 1.71, 1.8 and 1.89 V |
+| terminal_stress | largest \|Vgs\|, \|Vgd\| or \|Vds\| of any transistor, unloaded, VDD 1.89 V, from reset through wake-up, steady state and disable to OFF |
+| junction_forward | largest forward bias of a source or drain against its body over the same run |
+| powerdown_current | VDD current while powered down, unloaded, clock stopped, fast corner |
+| ready_time | en rising to ready rising, at 10 uA |
+| ready_error | cycle mean of vout when ready rises against its settled mean |
+| drive_gap | least gap between edges of v1, gp1, v2 and gp2 over a whole wake-up and disable, fast corner, -20 and 85 C, 20 mismatch samples each |
+| idle_power | power from VDD with no load current, typical corner |
+| powerup_hold | \|vout - VDD\| 10 us after VDD has ramped from 0 with reset_n and en low and the clock stopped |
+| model_agreement | the model's mean vout at 10 uA against the transistors' |
+| sequencer_failures | failed checks of the sequencer's self-checking testbench and reset test, RTL and gate-level netlist |
+| sequencer_route_violations, sequencer_setup_slack, sequencer_hold_slack | the sequencer through the kit's OpenROAD flow, slow and fast corners, 5 % derate |
+
+## Timing
+
+| Event | Timing |
+|---|---|
+| en rising to the sequencer leaving OFF | 2 to 3 clk cycles (two-stage synchroniser) |
+| soft start | 8 clk cycles, bottom plates rise through a weak pull-up |
+| ready rising | exactly 32 clk cycles after soft start begins, 35 to 37 cycles (17.5 to 18.5 us) after en rises |
+| en falling to ready falling | at once, without the clock (ready is the registered ready ANDed with en) |
+| en falling to phases stopped | within a few delay cells, without the clock, CKA and CKB first |
+| en falling to the rail at VDD | 8 cycles of DISCHARGE, then SETTLE, then OFF, in which the hold device holds vout at VDD |
+| reset_n low | forces STOP at once, which goes on through DISCHARGE to OFF on the clock |
+
+clk must run while en is high, for 16 cycles after en falls and for 16 cycles after reset_n rises. A clock that stops while en is high leaves one phase high and its plate sags with the load, so the next stroke puts VDD plus the sag across a transfer device. en rising during DISCHARGE ends it at once and the sequencer goes through SETTLE to RELEASE, because only OFF needs a discharged rail.
+
+## Power-up and power-down
+
+At power-up every node starts at 0 V. The clamp's hold latch powers up set and keeps the gate of the hold device MH low, so vout follows VDD as it ramps, with the clock stopped and reset_n and en low (row powerup_hold). The sequencer starts in STOP after reset and needs 16 clock cycles to reach OFF.
+
+When en falls the phases stop with CKA and CKB first. DISCHARGE turns on MD, a deep n-well NMOS from vout to VDD whose gate is lifted by 0.87 to 0.91 VDD, and brings vout to within 50 mV of VDD in eight cycles. SETTLE then gives one CKA and one CKB pulse with CK1 and CK2 low, and MDP1 and MDP2 bring gp1 and gp2 to VDD, so that no device sees more than VDD when the hold device turns on in OFF. While powered down only leakage flows (row powerdown_current). After a disable the top plates of C1 and C2 stay about 0.1 V above VDD and return their charge to VDD for tens of microseconds.
+
+## Load range and limits of use
+
+The specified rows are held at 10 uA. The model gives the mean output and efficiency from 1 to 40 uA at each corner (doc/load_sweep.md, `make load-sweep`). At 40 uA each charge packet is about 0.25 V, so MN1 and MN2 see about VDD + 0.25 V on each plate edge, and at fast and 1.89 V they reach 2.011 V (make review-runs at commit 6e1d3bd, extracted cells and extracted lift_core), over the 1.98 V bound. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V in the same runs. The terminal stress row is not met at any load, because the sequencer's standard cells and the delay cells of lift_phases exceed 1.98 V (signoff/pending). The first strokes of soft start forward-bias the drain junctions of MP1 and MN1 by up to about 1.2 V, which injects charge into the substrate at every wake-up (row junction_forward, listed). Both are open in signoff/pending.
+
+## Layout
+
+lift_core (power stage, C1, C2, CA, CB and the four final buffers) is drawn in Magic by `layout/lift_core.tcl`, mirror-symmetric about the vertical axis between the two branches. It is 176.4 um wide and 401.7 um high (70 860 um2), clean in DRC and matched in LVS by `signoff run signoff/lift_core.toml`. The other blocks are not drawn. The pins are met2 labels on the left and right edges, at the distances below from the lower-left corner.
+
+| Pin | Edge | x (um) | y (um) |
+|---|---|---|---|
+| cka_n | left | 0.7 | 27.2 |
+| weak1_n | left | 0.7 | 28.8 |
+| down1 | left | 0.7 | 30.4 |
+| up1_n | left | 0.7 | 32.0 |
+| gp1 | left | 0.7 | 35.2 |
+| VSS | left | 0.7 | 40.0 |
+| VDD | left | 0.7 | 41.6 |
+| vout | left | 0.7 | 43.2 |
+| b1 | left | 0.7 | 44.8 |
+| v1 | left | 0.7 | 48.0 |
+| v2 | inside, at the axis | 85.9 | 46.4 |
+| ckb_n | right | 175.7 | 27.2 |
+| weak2_n | right | 175.7 | 28.8 |
+| down2 | right | 175.7 | 30.4 |
+| up2_n | right | 175.7 | 32.0 |
+| gp2 | right | 175.7 | 35.2 |
+| b2 | right | 175.7 | 44.8 |
+
+![lift_core layout](lift_core_layout.png)
