@@ -19,62 +19,62 @@ First review
      - serious
      - At the fast corner the latch fed back from P1d, so CK2 rose one NAND delay after CK1 fell and V2 began to rise before V1 had fallen. MN1 and MN2 then conducted backwards at each crossover.
      - The latch takes its feedback from P1dd and P2dd, so six of the eight gaps are one delay cell long.
-     - gaps bench, row drive_gap (fast corner, -20 and 85 C, 20 mismatch samples each)
+     - gaps testbench, row drive_gap (fast corner, -20 and 85 C, 20 mismatch samples each)
    * - R2
      - serious
      - On the first strokes after wake-up at 1.89 V the packet handed to the output is over 1 V, so the rise of the opposite plate puts 2.3 to 3.2 V across MN1.
      - Soft start for the first 8 cycles. The C1 and C2 bottom plates rise through a weak pull-up and CKA and CKB wait for that edge.
-     - stress bench (wake-up part), row terminal_stress
+     - stress testbench (wake-up part), row terminal_stress
    * - R3
      - serious
      - With vout at 3.74 V the lower node of the GH pull-down cascode charged only to VDD - Vt, so the cascode saw about 2.1 to 2.4 V.
      - The lower node is the output of a VDD inverter and the cascode's p-well is tied to its source.
-     - stress bench (steady state), row terminal_stress
+     - stress testbench (steady state), row terminal_stress
    * - R4
      - serious
      - After DISCHARGE, GP1 stays near VDD + Vtp, so the refresh PMOS sees 2.2 to 2.4 V when GH is pulled to 0 V.
      - SETTLE gives one CKA and one CKB pulse with CK1 and CK2 low before OFF.
-     - stress bench (disable part), row terminal_stress. Not yet met: at the slow corner the refresh PMOS MR sees 2.75 V from gp1 to gh, which fits this case, so the row stands in signoff/pending.
+     - stress testbench (disable part), row terminal_stress. Not yet met: at the slow corner the refresh PMOS MR sees 2.75 V from gp1 to gh, which fits this case, so the row stands in signoff/pending.
    * - R5
      - serious
      - DISCHARGE turned MD on while the phases ran on to the period end, and the next plate rise put 2.0 to 2.8 V across MN1.
      - STOP waits until the phases are stopped before DISCHARGE.
-     - stress bench (disable part), row terminal_stress
+     - stress testbench (disable part), row terminal_stress
    * - R6
      - serious
      - A clock that stops or en that falls mid-period left a plate high and sagging, ready stayed high, and reset_n while boosted pulled GH to 0 V with vout at 3.74 V.
      - en low and reset_n low stop the phases through the latch at once, en low clears ready, and reset_n forces STOP, which goes on through DISCHARGE.
-     - make review-runs: benches stress_clk_stopped_high, stress_clk_stopped_low, stress_reset_in_ready and stress_clk_paused, each printing terminal_max_v. At the fast corner and 1.89 V (schematic, `signoff sim ... --corner fast --at vdd=1.89`) they gave 2.210, 2.210, 2.356 and 2.185 V, all over 1.98 V, against 2.204 V for the plain wake-up and disable run at the same corner. The reset in READY adds 0.15 V, on MSU of the clamp's release level shifter. These runs were made before the repairs of R13 to R25. Rerun on the mended circuit with the estimated cells they gave 2.1746, 2.1701, 2.1752 and 2.1700 V, and 2.1784 V for en falling in SOFT, each led by a sequencer flip-flop. Rerun with the extracted cells (commit 6e1d3bd) each gave 2.3399 V, led by the top NMOS of the counter's AND3 cell X_27_ at the first clock edge after power-up, as in the plain stress run, with the flip-flops next at 2.20 V. The project's own worst are the delay cells of lift_phases at 2.126 to 2.134 V. The transistors of lift_core and lift_clamp stay within 1.965 V, except MN1 and MN2 at 1.982 V when en falls in SOFT (listed in signoff/pending as mode_change_stress).
+     - make review-runs: testbenches stress_clk_stopped_high, stress_clk_stopped_low, stress_reset_in_ready and stress_clk_paused, each printing terminal_max_v. At the fast corner and 1.89 V (schematic, `signoff sim ... --corner fast --at vdd=1.89`) they gave 2.210, 2.210, 2.356 and 2.185 V, all over 1.98 V, against 2.204 V for the plain wake-up and disable run at the same corner. The reset in READY adds 0.15 V, on MSU of the clamp's release level shifter. These runs were made before the repairs of R13 to R25. Rerun on the mended circuit with the estimated cells they gave 2.1746, 2.1701, 2.1752 and 2.1700 V, and 2.1784 V for en falling in SOFT, each led by a sequencer flip-flop. Rerun with the extracted cells (commit 6e1d3bd) each gave 2.3399 V, led by the top NMOS of the counter's AND3 cell X_27_ at the first clock edge after power-up, as in the plain stress run, with the flip-flops next at 2.20 V. The project's own worst are the delay cells of lift_phases at 2.126 to 2.134 V. The transistors of lift_core and lift_clamp stay within 1.965 V, except MN1 and MN2 at 1.982 V when en falls in SOFT (listed in signoff/pending as mode_change_stress).
    * - R7
      - minor
      - A plain NMOS precharge leaves MD's gate at VDD - Vt, so its Vgd exceeds 1.98 V with vout at 3.75 V.
      - MD's gate is restored to VDD by a cross-coupled deep n-well pair.
-     - stress bench (steady state)
+     - stress testbench (steady state)
    * - R8
      - minor
      - The final buffers were sized for 40 pF although the floating top plate leaves about 0.4 pF, which wasted leakage and power.
      - Pull-ups of about 25 um, sized against MP1 in series.
-     - powerdown and steady benches
+     - powerdown and steady testbenches
    * - R9
      - minor
      - One standard-Vt PMOS of a few microns that is off while powered down would use the leakage margin.
-     - Every PMOS that is off while powered down is hvt or long, and the powerdown bench runs on the sequencer's cell netlist.
-     - powerdown bench, row powerdown_current
+     - Every PMOS that is off while powered down is hvt or long, and the powerdown testbench runs on the sequencer's cell netlist.
+     - powerdown testbench, row powerdown_current
    * - R10
      - minor
      - The overhead budget was flat across corners and missed several terms, so efficiency at tt is near 62%, under the stretch row.
      - The budget is per corner.
-     - steady bench, rows efficiency and efficiency_stretch
+     - steady testbench, rows efficiency and efficiency_stretch
    * - R11
      - minor
      - A 5-bit counter never reaches 32.
      - Terminal count 31 from 0.
-     - wake bench, row ready_time
+     - wake testbench, row ready_time
    * - R12
      - minor
      - At 40 uA each packet is 0.25 V, so MN1 and MN2 see VDD + 0.25 V at 1.89 V and the limit holds only to about 14 uA.
      - A load range stated as a limit of use.
-     - make review-runs, bench stress_load_range at fast and 1.89 V with 20 and 40 uA, with the extracted cells (commit 6e1d3bd): 2.2003 V at both loads, led by the sequencer's flip-flops, with vout at 3.648 and 3.523 V. Of the project's own devices the delay cells reach 2.126 V at both loads, and MN1 and MN2 reach 2.011 V at 40 uA, as the finding expects. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V. Stated in the README as a limit of use and listed in signoff/pending (load_range_stress).
+     - make review-runs, testbench stress_load_range at fast and 1.89 V with 20 and 40 uA, with the extracted cells (commit 6e1d3bd): 2.2003 V at both loads, led by the sequencer's flip-flops, with vout at 3.648 and 3.523 V. Of the project's own devices the delay cells reach 2.126 V at both loads, and MN1 and MN2 reach 2.011 V at 40 uA, as the finding expects. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V. Stated in the README as a limit of use and listed in signoff/pending (load_range_stress).
 
 Second review
 -------------
@@ -90,15 +90,15 @@ Second review
    * - 1
      - en falling during SOFT left the sequencer going on to RUN with the clamp off, and the next wake skipped soft start.
      - RELEASE, SOFT and RUN go to STOP when the synchronised en is low, and the counter restarts on each entry to SOFT.
-     - make review-runs: bench stress_en_falls_in_soft (en falls in SOFT and rises again), 2.3399 V at the fast corner and 1.89 V with the extracted cells (commit 6e1d3bd), the same as the runs with the clock stopped, so the second wake adds no stress of its own beyond MN1 and MN2 at 1.982 V. The sequencer's self-checking bench, which is to cover every state, is not built yet and stands in signoff/pending.
+     - make review-runs: testbench stress_en_falls_in_soft (en falls in SOFT and rises again), 2.3399 V at the fast corner and 1.89 V with the extracted cells (commit 6e1d3bd), the same as the runs with the clock stopped, so the second wake adds no stress of its own beyond MN1 and MN2 at 1.982 V. The sequencer's self-checking testbench, which is to cover every state, is not built yet and stands in signoff/pending.
    * - 2
      - After power-up, or a reset without clk, the state is STOP, so GH is not pulled low and the rail is held only by stored charge.
      - The GH pull-down is driven by a hold latch in the clamp that powers up set, is set by hold and cleared by release, and that reset_n does not touch. clk must run for 16 cycles after reset_n rises, so that a reset while boosted still reaches OFF.
-     - powerup bench, row powerup_hold; block bench clamp_powerup_tb (1 us and 100 us ramps, held 200 us after the ramp, and a reset in OFF)
+     - powerup testbench, row powerup_hold; block testbench clamp_powerup_tb (1 us and 100 us ramps, held 200 us after the ramp, and a reset in OFF)
    * - 3
      - After a reset with the clock stopped, the way to SOFT passes DISCHARGE and SETTLE, so ready comes about 22 us after en.
-     - DISCHARGE lasts 2 cycles and SETTLE goes straight to RELEASE when en is high. The wake bench starts the clock with en after reset.
-     - wake bench, row ready_time
+     - DISCHARGE lasts 2 cycles and SETTLE goes straight to RELEASE when en is high. The wake testbench starts the clock with en after reset.
+     - wake testbench, row ready_time
 
 Review of the first whole circuit
 ---------------------------------
@@ -118,37 +118,37 @@ The whole circuit was reviewed once every row had been run on the schematic at t
      - serious
      - At a disable at the slow corner vout was still 2.745 V when hold pulled gh to 0 V, because DISCHARGE lasted two cycles with a 0.42 um MD.
      - DISCHARGE lasts eight cycles and is left at once when en returns, and MD is 1 um wide.
-     - block bench clamp_tb (vout_at_hold_mv, within 0.01 mV of VDD at ss, tt and ff from 1.71 to 1.89 V); powerdown bench (vout_at_hold_mv); wake bench, row ready_time
+     - block testbench clamp_tb (vout_at_hold_mv, within 0.01 mV of VDD at ss, tt and ff from 1.71 to 1.89 V); powerdown testbench (vout_at_hold_mv); wake testbench, row ready_time
    * - R14
      - serious
      - The SETTLE pulses never reached CA and CB, so gp1 and gp2 floated near VDD + 0.5 V through power-down.
      - The predriver passes CKA and CKB at once while ck is low, and MDP1 and MDP2 in the clamp, gated by the boosted gd, pull gp1 and gp2 to VDD. discharge covers DISCHARGE and SETTLE and falls half a cycle after SETTLE ends, so the falling SETTLE pulses cannot leave gp1 and gp2 below VDD.
-     - powerdown bench (gp1_settle_offset_mv, gp2_settle_offset_mv, the largest distance from VDD in OFF after SETTLE); block bench clamp_tb (gp2_settle_offset_mv)
+     - powerdown testbench (gp1_settle_offset_mv, gp2_settle_offset_mv, the largest distance from VDD in OFF after SETTLE); block testbench clamp_tb (gp2_settle_offset_mv)
    * - R15
      - serious
      - Stack nodes of the NAND gates of lift_phases and of the predriver were kicked below ground at the slow corner, putting up to 2.30 V on the lower NMOS.
      - Every stack node carries a gate capacitor of about 17 fF, held in inversion, and each series pair shares its diffusion.
-     - block bench phases_tb (stack_excursion_v), block bench core_tb (predriver stack_excursion_v); make crossings, where a delay cell's stack node reaches 0.096 V at ff, 1.71 V, 85 C (listed in signoff/pending as crossing_phases_stack); stress bench, row terminal_stress
+     - block testbench phases_tb (stack_excursion_v), block testbench core_tb (predriver stack_excursion_v); make crossings, where a delay cell's stack node reaches 0.096 V at ff, 1.71 V, 85 C (listed in signoff/pending as crossing_phases_stack); stress testbench, row terminal_stress
    * - R16
      - serious
      - The first strokes of soft start forward-biased MP1's drain against its n-well by about 1.2 V.
      - Not mended after three attempts. The stress run prints junction_forward_max_v and the project's own row junction_forward holds it to 0.4 V. A soft start with a mirrored plate current reached 0.548 V at fast but failed the steady rows at slow and was withdrawn. Deep n-well bypasses from the top plates to vout, gated by va and vb, brought MP1's drain to 0.731 V in core_tb at tt, but the precharge junction of MN1 then reached 0.890 V at fast and the attempt was withdrawn. The analysis (MP1 carries 0.37 uA at 0.4 V with its gate at VDD, and each stroke may take no more than 0.35 V of C1's charge) asks for the bypass together with a plate swing that follows vout - VDD.
-     - stress bench, row junction_forward (figures in the README, listed in signoff/pending); block benches core_tb (junction_forward_max_v and the forward bias of each junction) and mp1_forward_tb
+     - stress testbench, row junction_forward (figures in the README, listed in signoff/pending); block testbenches core_tb (junction_forward_max_v and the forward bias of each junction) and mp1_forward_tb
    * - R17
      - serious
      - release_n undershot to -0.35 V at the end of RELEASE, and gs with it.
      - release_n is loaded, MNR is shortened, and MNH is 1 um long with a 60 fF capacitor on hold_n.
-     - block bench clamp_tb (release_n_below_v, release_n_above_v, gs_below_v, gs_above_v)
+     - block testbench clamp_tb (release_n_below_v, release_n_above_v, gs_below_v, gs_above_v)
    * - R18
      - serious
      - The stress figure left out the 514 transistors of the sequencer's standard cells.
      - The sequencer's cells are extracted by Magic from the kit's own layouts at build time, with real junction areas and node capacitance, and the stress run counts every transistor.
-     - stress bench (device count in its log), row terminal_stress; tcltest cases in tests/extract_cells.test
+     - stress testbench (device count in its log), row terminal_stress; tcltest cases in tests/extract_cells.test
    * - R19
      - serious
-     - The stress stimulus never woke the macro from OFF, and the powerdown bench never powered down after a disable.
-     - The stress stimulus goes reset, OFF for 16 cycles, wake, steady state, disable and OFF with the clock running 16 cycles after en falls. The powerdown bench takes the current after reset and after a disable and prints the larger.
-     - stress bench; powerdown bench, row powerdown_current. After a disable the top plates of C1 and C2 stay about 0.1 V above VDD and return their charge to VDD for tens of us, so the after-disable current reads negative and the figure rests on the after-reset current (listed in signoff/pending).
+     - The stress stimulus never woke the macro from OFF, and the powerdown testbench never powered down after a disable.
+     - The stress stimulus goes reset, OFF for 16 cycles, wake, steady state, disable and OFF with the clock running 16 cycles after en falls. The powerdown testbench takes the current after reset and after a disable and prints the larger.
+     - stress testbench; powerdown testbench, row powerdown_current. After a disable the top plates of C1 and C2 stay about 0.1 V above VDD and return their charge to VDD for tens of us, so the after-disable current reads negative and the figure rests on the after-reset current (listed in signoff/pending).
    * - R20
      - serious
      - The tcltest cases of the stress script scored a hand-written log, so swapped terminal differences still passed.
@@ -156,19 +156,19 @@ The whole circuit was reviewed once every row had been run on the schematic at t
      - tcltest cases simulated-pairs, simulated-junctions and simulated-figures in tests/stress.test. Computing gd as g - s, ds as d - g, a trough with vecmax, or the PMOS junction sign swapped each fails at least one of them (each slip was applied to a copy of the script and the cases were run once).
    * - R21
      - serious
-     - The gaps bench measured one steady-state period only.
-     - The gaps bench drives the sequencer's outputs through OFF, RELEASE, SOFT, RUN, STOP, DISCHARGE and SETTLE and measures every edge of v1, gp1, v2 and gp2.
-     - gaps bench, row drive_gap, unmet in soft start after three attempts (figures in the README, listed in signoff/pending)
+     - The gaps testbench measured one steady-state period only.
+     - The gaps testbench drives the sequencer's outputs through OFF, RELEASE, SOFT, RUN, STOP, DISCHARGE and SETTLE and measures every edge of v1, gp1, v2 and gp2.
+     - gaps testbench, row drive_gap, unmet in soft start after three attempts (figures in the README, listed in signoff/pending)
    * - R22
      - minor
      - About 30 inner nets of lift_phases and every net of the sequencer had no wire load.
      - One rule, in scripts/parasitics.tcl, puts a load on every inner net of the hand-written levels and on every net between the sequencer's cells, whose inner nets carry their extracted capacitance.
-     - every bench
+     - every testbench
    * - R23
      - minor
      - The gaps deck filled its result vector before the measures.
      - Nothing is filled in ahead of a measure, and the gaps deck prints min_gap_ns only when every expected edge was measured.
-     - gaps bench
+     - gaps testbench
    * - R24
      - minor
      - Figures quoted in the open list and the review table were printed by no committed run.
@@ -176,9 +176,9 @@ The whole circuit was reviewed once every row had been run on the schematic at t
      - documents
    * - R25
      - serious
-     - The whole spec check took 1552 s on 8 cores because every bench limited the step to 0.2 ns.
-     - The sequencer's cells are extracted from the kit's layouts, which cures the synchroniser's race, but with the default step control a closed latch still flips within one step, because the default chgtol is about ten times the charge on a cell's inner node. chgtol = 1e-17 counts right but is no faster. The 0.2 ns limit is now confined to the 6 ns after each edge of the bench clock by breakpoints (benches/clock_steps.spice), which counts right at tt, slow and fast and brought the spec check from 2870 s to 1305 s. .ci/run then took 25 min 37 s on 8 cores but 148.7 core-minutes. Two thirds of a run with the sequencer went to evaluating transistors that had not moved, so the steady, wake, idle and gaps decks use ngspice's device bypass, which moved none of their figures by more than 0.15 %. The stress and powerdown decks do not, because bypass hid a stack-node kick and moved the powered-down current. The steady deck ends at 12 us. .ci/run took 17 min 54 s and 100.9 core-minutes in the CI run of f9c1099.
-     - wake bench (ready_us) at every corner; .ci/run wall and user time and the run-minutes of each bench in the README; doc/failures.md (Sequencer benches slow, Steady deck shortened)
+     - The whole spec check took 1552 s on 8 cores because every testbench limited the step to 0.2 ns.
+     - The sequencer's cells are extracted from the kit's layouts, which cures the synchroniser's race, but with the default step control a closed latch still flips within one step, because the default chgtol is about ten times the charge on a cell's inner node. chgtol = 1e-17 counts right but is no faster. The 0.2 ns limit is now confined to the 6 ns after each edge of the testbench clock by breakpoints (benches/clock_steps.spice), which counts right at tt, slow and fast and brought the spec check from 2870 s to 1305 s. .ci/run then took 25 min 37 s on 8 cores but 148.7 core-minutes. Two thirds of a run with the sequencer went to evaluating transistors that had not moved, so the steady, wake, idle and gaps decks use ngspice's device bypass, which moved none of their figures by more than 0.15 %. The stress and powerdown decks do not, because bypass hid a stack-node kick and moved the powered-down current. The steady deck ends at 12 us. .ci/run took 17 min 54 s and 100.9 core-minutes in the CI run of f9c1099.
+     - wake testbench (ready_us) at every corner; .ci/run wall and user time and the run-minutes of each testbench in the README; doc/failures.md (Sequencer testbenches slow, Steady deck shortened)
 
 Review of the drawn core and the soft start
 -------------------------------------------
@@ -198,29 +198,29 @@ The landing with the drawn core was reviewed from a clean-clone CI run, from run
      - serious
      - In soft start at fast, 85 C, CKA falls while vout is 2.28 V. MN5 and MP5 are both off, so gp1 floats, and the fall of v1 couples it 0.59 V below vout. MP1 then conducts back from vout into v1 while the stroke of C2 has begun, an overlap of 44.75 ns taken against vout.
      - Not mended. A soft start with no gp edge while MP5 and MP6 cannot pull gp1 and gp2 to vout within one delay, and a channel path that carries the soft-start charge meanwhile.
-     - gaps bench over soft start, row drive_gap (listed in signoff/pending). The rebuilt soft start is to be shown by the same bench with the gap measured against each device's own rail.
+     - gaps testbench over soft start, row drive_gap (listed in signoff/pending). The rebuilt soft start is to be shown by the same testbench with the gap measured against each device's own rail.
    * - R27
      - serious
      - In every SOFT cycle at fast, CKA is released by the plate's level sense, so gp1 starts to fall 0.31 to 0.40 ns after v1's rising edge ends.
      - Not mended. In SOFT the auxiliary phase must follow the plate edge by at least one delay, or there is no gp edge in SOFT.
-     - gaps bench, row drive_gap (listed in signoff/pending)
+     - gaps testbench, row drive_gap (listed in signoff/pending)
    * - R28
      - serious
-     - The gaps bench takes each edge's 10 and 90 % points from the whole swing of its 250 ns window, so gp2 following vout up by 0.3 V after a clean edge reads as a late edge (-62.83 ns at 1.18 us).
+     - The gaps testbench takes each edge's 10 and 90 % points from the whole swing of its 250 ns window, so gp2 following vout up by 0.3 V after a clean edge reads as a late edge (-62.83 ns at 1.18 us).
      - Not built yet. gp1 and gp2 are to be measured against vout, and v1 and v2 against VDD, with each edge's points taken from its own start and end levels, with known-answer cases on simulated PWL nodes.
-     - to be tcltest cases of the gap measure and the gaps bench; listed in signoff/pending (review_r28_gap_measure)
+     - to be tcltest cases of the gap measure and the gaps testbench; listed in signoff/pending (review_r28_gap_measure)
    * - R29
      - serious
      - Soft start does not limit the charge per stroke. vout reaches 2.27 V after the first stroke, v1 rises 0.89 V above vout and falls 0.86 to 0.92 V below VDD, and MN1 and MN2 reach 2.031 V at tt in the CI stress run. The three recorded attempts failed for reasons that hand calculation shows.
      - Not mended. A soft start whose stroke is set by capacitor ratio and clock count (bottom plates split into segments driven by the count, a deep n-well bypass with its own auxiliary node, refill devices with a kicked gate, and a weak-first plate edge).
-     - stress bench, rows junction_forward and terminal_stress; block bench core_tb (forward bias of each junction); both listed in signoff/pending
+     - stress testbench, rows junction_forward and terminal_stress; block testbench core_tb (forward bias of each junction); both listed in signoff/pending
    * - R30
      - serious
      - Transistors outside the standard cells exceed 1.98 V in the CI stress runs, and the open list named only some of them: the delay cells' MP2 and MN2 at 2.05 to 2.13 V, MN1 and MN2 at 2.031 V at tt, the predriver's MNU2 stack at 2.02 V, its timeout stack MR1PS1 and MR1PS2 at 2.00 V at fast, and MS1A's gate capacitor and MH1's NMOS at 1.983 to 1.985 V at slow.
      - Not mended yet. The stress run is to print the largest terminal pair of every transistor outside the sky130_fd_sc_hd cells with its device, held to 1.98 V by a row of the project's own.
-     - stress bench and make review-runs; listed in signoff/pending (review_r30_own_stress)
+     - stress testbench and make review-runs; listed in signoff/pending (review_r30_own_stress)
    * - R31
      - decision
      - terminal_stress cannot be met with the cells that the specification asks for. A lone extracted dfxtp_1 and dfrtp_1 reach 2.147 V and 2.141 V drain to source on the master latch's clocked feedback device at ff, 1.89 V, 85 C, and every other storage cell of the library reaches 2.09 to 2.21 V.
      - The locked row carries out_of_reach with its three recorded attempts. It stays printed as unmet, and R30 holds every other transistor to 1.98 V.
-     - stress bench, row terminal_stress (listed in signoff/pending with the analysis)
+     - stress testbench, row terminal_stress (listed in signoff/pending with the analysis)

@@ -1,6 +1,6 @@
-# Block benches
+# Block testbenches
 
-The block benches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`, on 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same benches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
+The block testbenches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`, on 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same testbenches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
 
 ## lift_phases (phases_tb)
 
@@ -19,7 +19,7 @@ The clock generator runs from reset through wake-up, steady state, a stop with t
 | `phases_power_uw` | 4.06 | |
 | `rest_current_na`, stopped | 0.17 | |
 
-The slow node mid of each delay cell rises about 0.13 V above VDD when the input rises. A probe of the cell's nodes at ff (not a committed bench) showed mid jumping within 0.4 ns of the input edge as the source of the long NMOS MNL was pulled down, which is read as MNL's channel drawing part of its new charge from mid. This puts up to 2.13 V on the cell's MP2 in the stress runs at 1.89 V, over the 1.98 V bound. It is not mended and is listed with the terminal stress row.
+The slow node mid of each delay cell rises about 0.13 V above VDD when the input rises. A probe of the cell's nodes at ff (not a committed testbench) showed mid jumping within 0.4 ns of the input edge as the source of the long NMOS MNL was pulled down, which is read as MNL's channel drawing part of its new charge from mid. This puts up to 2.13 V on the cell's MP2 in the stress runs at 1.89 V, over the 1.98 V bound. It is not mended and is listed with the terminal stress row.
 
 ## lift_predriver and lift_core (core_tb)
 

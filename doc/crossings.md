@@ -1,6 +1,6 @@
-# Block benches at the crossings
+# Block testbenches at the crossings
 
-Four of the block benches of `doc/blocks.md` are run once, outside CI, at the crossings of process, resistors and capacitors, supply and temperature that the specification's ranges allow (1.71 to 1.89 V, -20 to 85 C). `make crossings` writes a copy of each bench for each case into `build/crossings/` with `scripts/crossing_deck.tcl`, runs it with `ngspice -b` on one thread, two runs at a time, and fails on any failed measure. A run that fails keeps its log as `build/crossings/BENCH.CASE.log.tmp`. The sixteen runs take about 4 minutes of wall time.
+Four of the block testbenches of `doc/blocks.md` are run once, outside CI, at the crossings of process, resistors and capacitors, supply and temperature that the specification's ranges allow (1.71 to 1.89 V, -20 to 85 C). `make crossings` writes a copy of each testbench for each case into `build/crossings/` with `scripts/crossing_deck.tcl`, runs it with `ngspice -b` on one thread, two runs at a time, and fails on any failed measure. A run that fails keeps its log as `build/crossings/BENCH.CASE.log.tmp`. The sixteen runs take about 4 minutes of wall time.
 
 | Case | Transistors | Resistors and capacitors | VDD | Temperature |
 |---|---|---|---|---|
@@ -9,11 +9,11 @@ Four of the block benches of `doc/blocks.md` are run once, outside CI, at the cr
 | ss_ll_cold | ss | low | 1.71 V | -20 C |
 | ff_hh_hot | ff | high | 1.89 V | 85 C |
 
-The kit's library has no section that pairs ss or ff transistors with high or low resistors and capacitors. Each copy therefore loads the ss or ff section with the four passive files of the hh or ll section (`parameters_res_*`, `parameters_cap_*` and the two `rescap` files) in place of its own. These are the same files that the slow corner of `signoff/makara_lift.toml` loads. Only the kit call, the supply parameter, `.temp` and the title line are changed, so every bench keeps its own stimulus, loads and measures.
+The kit's library has no section that pairs ss or ff transistors with high or low resistors and capacitors. Each copy therefore loads the ss or ff section with the four passive files of the hh or ll section (`parameters_res_*`, `parameters_cap_*` and the two `rescap` files) in place of its own. These are the same files that the slow corner of `signoff/makara_lift.toml` loads. Only the kit call, the supply parameter, `.temp` and the title line are changed, so every testbench keeps its own stimulus, loads and measures.
 
 ## Model check
 
-The benches run with ngspice's model parameter check on, as `make blocks` runs them. The check first stopped `core_tb` at both ss cases, because the kit's ss parameters give `sky130_fd_pr__pfet_01v8_hvt` at W 0.42 um and L 8 um a negative Pclm, which BSIM4 treats as fatal. These were the eight devices of the two soft-start timeout ramps in lift_predriver. They are 0.5 um wide now, and every run completes with the check on.
+The testbenches run with ngspice's model parameter check on, as `make blocks` runs them. The check first stopped `core_tb` at both ss cases, because the kit's ss parameters give `sky130_fd_pr__pfet_01v8_hvt` at W 0.42 um and L 8 um a negative Pclm, which BSIM4 treats as fatal. These were the eight devices of the two soft-start timeout ramps in lift_predriver. They are 0.5 um wide now, and every run completes with the check on.
 
 ## lift_phases (phases_tb)
 

@@ -8,7 +8,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Glitches from the settle path.** Masking CK1 and CK2 with the inverse of settle left a CK2 pulse one delay long after settle ended, because P2d was still high. Masking with run cut CK1 together with CKA at a stop, which broke the edge order. Gating settle with en removed the settle pulses, which arrive with en low. CK1 and CK2 now pass through a self-holding gate that keeps them high after a stop until P1d or P2d falls and low while running is low, and settle bypasses the stop.
 
-**Stack nodes outside the rails.** The channel charge and overlap capacitance of the lower device of a NAND or NOR landed on a stack node of under 1 fF, which left the rails by 0.44 V at tt and 0.47 V at ss (block bench phases_tb). Halving the shared diffusion made it worse. Every stack node now carries a gate capacitor of about 17 fF, which gives 0.086 V at tt and 0.076 V at ss.
+**Stack nodes outside the rails.** The channel charge and overlap capacitance of the lower device of a NAND or NOR landed on a stack node of under 1 fF, which left the rails by 0.44 V at tt and 0.47 V at ss (block testbench phases_tb). Halving the shared diffusion made it worse. Every stack node now carries a gate capacitor of about 17 fF, which gives 0.086 V at tt and 0.076 V at ss.
 
 **Symbols not found.** The first netlists had no ports, because the schematics named `devices/ipin.sym` while the xschem set-up already puts the devices folder on the search path. The symbols are named without the folder.
 
@@ -50,31 +50,31 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 ## Simulation
 
-**Power-down bench never reached OFF.** The bench stopped the clock 8 cycles after reset, but the eight-cycle DISCHARGE needs 10 edges to reach OFF. The clock now runs 16 cycles after reset and after en falls, as the port table requires.
+**Power-down testbench never reached OFF.** The testbench stopped the clock 8 cycles after reset, but the eight-cycle DISCHARGE needs 10 edges to reach OFF. The clock now runs 16 cycles after reset and after en falls, as the port table requires.
 
-**Rail fall read as drive edges.** The first gaps bench that measured a disable read gp1 and gp2 falling with vout in DISCHARGE as overlapping edges (-199 ns). An edge now counts only in a window where its own phase switches.
+**Rail fall read as drive edges.** The first gaps testbench that measured a disable read gp1 and gp2 falling with vout in DISCHARGE as overlapping edges (-199 ns). An edge now counts only in a window where its own phase switches.
 
-**Sequencer miscounts with long time steps.** With ngspice's default step control the transistor-level sequencer reached ready 8 cycles early at tt: its counter went from 15 to 24. The solver took a single step of about 0.9 ns across the clock edge, inside which the flip-flop outputs and the next-state logic all moved, so counter bit 3 saw its new data together with the clock. Tighter reltol, trtol = 1 and gear integration each gave other wrong counts. Every bench that runs the sequencer limits the step to 0.2 ns. The sequencer alone then reached ready 32 cycles after SOFT began at tt, ss (1.71 V, -20 C) and ff (1.89 V, 85 C), as in the gate-level Icarus simulation, and so did a limit of 0.1 ns at tt.
+**Sequencer miscounts with long time steps.** With ngspice's default step control the transistor-level sequencer reached ready 8 cycles early at tt: its counter went from 15 to 24. The solver took a single step of about 0.9 ns across the clock edge, inside which the flip-flop outputs and the next-state logic all moved, so counter bit 3 saw its new data together with the clock. Tighter reltol, trtol = 1 and gear integration each gave other wrong counts. Every testbench that runs the sequencer limits the step to 0.2 ns. The sequencer alone then reached ready 32 cycles after SOFT began at tt, ss (1.71 V, -20 C) and ff (1.89 V, 85 C), as in the gate-level Icarus simulation, and so did a limit of 0.1 ns at tt.
 
-With the cells simulated as copies that carry estimated junction areas and node capacitance, the synchroniser no longer passes en through both flip-flops on one edge, which it did with the kit's bare netlists and a sharp clock. Without a step limit the counter then counted on both clock edges in the wake bench at tt (ready after 9.25 us). In one step of 0.38 ns at the falling edge of the clock pad, count bit 0's slave latch flipped although its internal clock nodes had not moved. With trtol = 1 and no step limit the wake bench reached ready after 18.00 us at tt and slow but after 16.00 us at fast, 4 cycles early (a CI run of the whole spec check), so trtol is no cure either. chgtol = 1e-16 with no step limit, so that the step control sees the femtocoulomb charges of the cells' inner nodes, gave ready after 18.00 us at fast but no ready at all at tt, and took as long as the 0.2 ns limit.
+With the cells simulated as copies that carry estimated junction areas and node capacitance, the synchroniser no longer passes en through both flip-flops on one edge, which it did with the kit's bare netlists and a sharp clock. Without a step limit the counter then counted on both clock edges in the wake testbench at tt (ready after 9.25 us). In one step of 0.38 ns at the falling edge of the clock pad, count bit 0's slave latch flipped although its internal clock nodes had not moved. With trtol = 1 and no step limit the wake testbench reached ready after 18.00 us at tt and slow but after 16.00 us at fast, 4 cycles early (a CI run of the whole spec check), so trtol is no cure either. chgtol = 1e-16 with no step limit, so that the step control sees the femtocoulomb charges of the cells' inner nodes, gave ready after 18.00 us at fast but no ready at all at tt, and took as long as the 0.2 ns limit.
 
-With the extracted cells and no step limit the wake bench read 17.00 us at tt and never reached ready at fast. In one step of 384 ps the master latch node of the en_sync flip-flop flipped while its clock and internal clock nodes had not moved. ngspice's default chgtol of 1e-14 C is about ten times the charge on such a node, so the truncation-error control never sees it. chgtol = 1e-17 counted right at tt and fast, but was no faster than the 0.2 ns limit (17.5 CPU minutes at tt against 13.4).
+With the extracted cells and no step limit the wake testbench read 17.00 us at tt and never reached ready at fast. In one step of 384 ps the master latch node of the en_sync flip-flop flipped while its clock and internal clock nodes had not moved. ngspice's default chgtol of 1e-14 C is about ten times the charge on such a node, so the truncation-error control never sees it. chgtol = 1e-17 counted right at tt and fast, but was no faster than the 0.2 ns limit (17.5 CPU minutes at tt against 13.4).
 
-The limit is now confined to where the flip-flops switch. benches/clock_steps.spice puts a breakpoint every 0.5 ns in the 6 ns after each edge of the bench clock. ngspice restarts the step at a tenth of the interval after each breakpoint, so no step in that window exceeds 0.2 ns, and elsewhere the step control is free. The wake bench then reached ready after 18.00 us at tt, slow and fast, with vout_mean within 1 mV of the CI run with the global limit (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast). In CI the three wake runs then took 21.8 run-minutes against 78.0 with the global limit, with the extracted cells in place.
+The limit is now confined to where the flip-flops switch. benches/clock_steps.spice puts a breakpoint every 0.5 ns in the 6 ns after each edge of the testbench clock. ngspice restarts the step at a tenth of the interval after each breakpoint, so no step in that window exceeds 0.2 ns, and elsewhere the step control is free. The wake testbench then reached ready after 18.00 us at tt, slow and fast, with vout_mean within 1 mV of the CI run with the global limit (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast). In CI the three wake runs then took 21.8 run-minutes against 78.0 with the global limit, with the extracted cells in place.
 
-**Sequencer benches slow.** In a copy of the steady deck cut at 12 us (not committed), ngspice's rusage report gave 135 s of device evaluation in a transient of 183 s at tt, for 4654 equations. Most of the extracted sequencer's transistors do not move from one step to the next. With bypass=1, which keeps the last evaluation of a device whose terminal voltages have not changed, the same copy ran in 121 s, with vout_mean within 0.01 mV and efficiency within 0.003 %. The gaps bench at fast without mismatch took 46.8 s against 61.3 s and gave -62.825 ns against -62.811 ns, and the wake bench still reached ready after 18.00 us at tt, slow and fast (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast). A CI run with bypass in every bench (commit c82c288) took 112.7 core-minutes against 148.7. Its output, efficiency, ready, gap and idle figures were within 0.15 % of the run before and its offsets in mV within 0.05 mV, with two exceptions. The stress figure at fast fell from 2.3448 V to 2.2022 V, because the kick onto the stack node of the counter's AND3 cell X_27_ was lost (`signoff sim signoff/makara_lift.toml stress --corner fast --at vdd=1.89`, with and without bypass). The powered-down current moved from 9.01 nA to 8.43 nA. Only the steady, wake, idle and gaps decks use bypass now, and the stress and powerdown decks do not. With that and the shorter steady deck below, the CI run of f9c1099 took 100.9 core-minutes and gave the stress figures and the powered-down current of the runs without bypass. Setting nrd and nrs to 0 in the generated schematics removed 548 of the equations but saved only 4 %, so the kit's default stays.
+**Sequencer testbenches slow.** In a copy of the steady deck cut at 12 us (not committed), ngspice's rusage report gave 135 s of device evaluation in a transient of 183 s at tt, for 4654 equations. Most of the extracted sequencer's transistors do not move from one step to the next. With bypass=1, which keeps the last evaluation of a device whose terminal voltages have not changed, the same copy ran in 121 s, with vout_mean within 0.01 mV and efficiency within 0.003 %. The gaps testbench at fast without mismatch took 46.8 s against 61.3 s and gave -62.825 ns against -62.811 ns, and the wake testbench still reached ready after 18.00 us at tt, slow and fast (`signoff sim signoff/makara_lift.toml wake --corner tt`, and at slow and fast). A CI run with bypass in every testbench (commit c82c288) took 112.7 core-minutes against 148.7. Its output, efficiency, ready, gap and idle figures were within 0.15 % of the run before and its offsets in mV within 0.05 mV, with two exceptions. The stress figure at fast fell from 2.3448 V to 2.2022 V, because the kick onto the stack node of the counter's AND3 cell X_27_ was lost (`signoff sim signoff/makara_lift.toml stress --corner fast --at vdd=1.89`, with and without bypass). The powered-down current moved from 9.01 nA to 8.43 nA. Only the steady, wake, idle and gaps decks use bypass now, and the stress and powerdown decks do not. With that and the shorter steady deck below, the CI run of f9c1099 took 100.9 core-minutes and gave the stress figures and the powered-down current of the runs without bypass. Setting nrd and nrs to 0 in the generated schematics removed 548 of the equations but saved only 4 %, so the kit's default stays.
 
-**Steady deck shortened.** The steady bench ran 16 us and averaged over the last 8 cycles. It now runs 12 us and averages over 10 to 12 us, 3.5 us after RUN begins. In a run of the longer deck with both windows printed (not committed, slow, 1.71 V), vout_mean differed by 0.02 mV and efficiency read 68.08 % against 68.26 %. The counter still counts in both windows, so the sequencer's share of the input power depends on which bits toggle, and the shorter window reads the lower efficiency.
+**Steady deck shortened.** The steady testbench ran 16 us and averaged over the last 8 cycles. It now runs 12 us and averages over 10 to 12 us, 3.5 us after RUN begins. In a run of the longer deck with both windows printed (not committed, slow, 1.71 V), vout_mean differed by 0.02 mV and efficiency read 68.08 % against 68.26 %. The counter still counts in both windows, so the sequencer's share of the input power depends on which bits toggle, and the shorter window reads the lower efficiency.
 
-**Trapezoidal ringing in the whole circuit.** With trapezoidal integration, va and gp1 alternated by about 0.1 V from one time step to the next after each CKA edge at ff, which the gaps bench read as a second gp1 edge 0.6 ns after the first, and the stacked node between MND1PA and MND1PB of the predriver swung below ground, which the stress bench read as 2.74 V at tt. Every run now uses gear integration with KLU. The gaps bench then gives 5.4 ns at ff and the predriver's stacked nodes no longer lead the stress figure.
+**Trapezoidal ringing in the whole circuit.** With trapezoidal integration, va and gp1 alternated by about 0.1 V from one time step to the next after each CKA edge at ff, which the gaps testbench read as a second gp1 edge 0.6 ns after the first, and the stacked node between MND1PA and MND1PB of the predriver swung below ground, which the stress testbench read as 2.74 V at tt. Every run now uses gear integration with KLU. The gaps testbench then gives 5.4 ns at ff and the predriver's stacked nodes no longer lead the stress figure.
 
-**gp1 and gp2 kicked below VDD after SETTLE.** In the whole circuit at fast, the falling edge of each SETTLE pulse pulled va and vb back to VDD and, through the gate-drain capacitance of the gp inverters, took gp1 and gp2 about 0.15 V below VDD. Neither inverter device conducts there, so they stayed low for tens of us (gp1 -153 mV after SETTLE in the powerdown bench at fast). Holding discharge through SETTLE cured gp1 but not gp2 (-106 mV), because discharge fell on the same clock edge as the last CKB pulse. discharge now comes from a flip-flop on the falling clock edge that covers DISCHARGE and SETTLE, so gd still holds MDP1 and MDP2 on when that pulse ends, and gp1 and gp2 stay within 39 mV of VDD (`signoff sim signoff/makara_lift.toml powerdown --corner fast`).
+**gp1 and gp2 kicked below VDD after SETTLE.** In the whole circuit at fast, the falling edge of each SETTLE pulse pulled va and vb back to VDD and, through the gate-drain capacitance of the gp inverters, took gp1 and gp2 about 0.15 V below VDD. Neither inverter device conducts there, so they stayed low for tens of us (gp1 -153 mV after SETTLE in the powerdown testbench at fast). Holding discharge through SETTLE cured gp1 but not gp2 (-106 mV), because discharge fell on the same clock edge as the last CKB pulse. discharge now comes from a flip-flop on the falling clock edge that covers DISCHARGE and SETTLE, so gd still holds MDP1 and MDP2 on when that pulse ends, and gp1 and gp2 stay within 39 mV of VDD (`signoff sim signoff/makara_lift.toml powerdown --corner fast`).
 
 **Soft-start ramp model rejected at ss.** The four 0.42/8 um hvt PMOS of the timeout ramp stopped core_tb at the ss crossings, because the ss model gives pfet_01v8_hvt of that size a negative Pclm, which ngspice's model check treats as fatal. They are 0.5 um wide now.
 
 **Stress log split by a note.** The load-range runs at 20 and 40 uA stopped with a garbled line, because ngspice wrote "Starting dynamic gmin stepping" to stderr unbuffered into the middle of a buffered result line of the same log. The stress script now keeps stdout and stderr in separate files and parses stdout alone, and still looks for errors in both.
 
-**Hold latch set in the gaps bench.** The gaps bench holds the sequencer's outputs as in READY and starts vout near its settled level. At ff the operating point put the clamp's hold latch in its set state, which it takes at power-up by design, so MH held vout near VDD and the edges were measured on a doubler fighting the clamp (vout 2.45 V). The bench now starts with gh at vout and the latch cleared, as after RELEASE.
+**Hold latch set in the gaps bench.** The gaps testbench holds the sequencer's outputs as in READY and starts vout near its settled level. At ff the operating point put the clamp's hold latch in its set state, which it takes at power-up by design, so MH held vout near VDD and the edges were measured on a doubler fighting the clamp (vout 2.45 V). The testbench now starts with gh at vout and the latch cleared, as after RELEASE.
 
 **Standard-cell transistors in the stress figure.** The kit's sky130_fd_sc_hd netlists carry no junction areas, so the stacked inner nodes of the sequencer's cells float in ngspice. One of them went from 1.89 V to -0.96 V in a single clock edge and stayed there, which read as 2.94 V across a NOR2 transistor. The sequencer was first simulated as copies of the kit's cells with estimated junction areas and 0.5 fF on every inner node. It is now simulated with the cells extracted by Magic from the kit's own layouts at build time (`scripts/extract_cells.tcl`), with real junction areas and node capacitance, and the stress figure counts every transistor.
 
@@ -82,6 +82,6 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 ## Open
 
-**Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended its devices stay under 1.98 V in its block bench (1.852 V). With every transistor counted and the estimated cell parasitics, the CI run of 5cfa3ba gave 2.298 V at tt, 2.338 V at slow and 2.185 V at fast, led by a stacked NMOS in a NOR3 cell. With the extracted cells the sequencer's flip-flops and three-input stacks lead, as described above, and the figures of the latest CI run are in the README. The delay cells of lift_phases reach 2.05 to 2.13 V as well, because their node mid rises 0.13 V above VDD (`make phases_tb`), which is read as the channel of the long MNL drawing charge from mid when its source is pulled down (doc/blocks.md). The row is listed in signoff/pending after three attempts.
+**Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended its devices stay under 1.98 V in its block testbench (1.852 V). With every transistor counted and the estimated cell parasitics, the CI run of 5cfa3ba gave 2.298 V at tt, 2.338 V at slow and 2.185 V at fast, led by a stacked NMOS in a NOR3 cell. With the extracted cells the sequencer's flip-flops and three-input stacks lead, as described above, and the figures of the latest CI run are in the README. The delay cells of lift_phases reach 2.05 to 2.13 V as well, because their node mid rises 0.13 V above VDD (`make phases_tb`), which is read as the channel of the long MNL drawing charge from mid when its source is pulled down (doc/blocks.md). The row is listed in signoff/pending after three attempts.
 
-**Soft start against the drive gap and junction bias.** In SOFT, CKA is released when the bottom plate passes about 0.6 VDD, so gp1 falls while v1 is still rising through the weak pull-up, and the first stroke forward-biases MP1's drain against its n-well by 1.20 V (block bench core_tb at tt). The same run shows MN1's drain 0.907 V below its p-well at VDD when the plate falls after a stroke, because each early stroke takes more than 0.35 V of C1's charge. A second attempt released CKA first and drove the plate with a mirrored current of about 60 uA until CKA fell, with the strong pull-up off and a timer holding the mode for about 5 us after soft. It brought the forward bias to 0.648 V in core_tb and 0.548 V in the stress run at fast, but at slow the mode did not end in time, and the steady bench at 1.71 V gave 2.576 V and 19.8 %, so it was withdrawn. The gap stayed at -121 ns, set by gp2 following vout up through the hvt MP6. MP1 with its gate at VDD carries only 0.37 uA at 0.4 V of forward bias (`make mp1_forward_tb`). A third attempt (commit af0d9ba) added MT1 and MT2, deep n-well NMOS from v1 and v2 to vout gated by va and vb, released CKA at once in soft start, and made MP5 and MP6 standard-threshold and 4 um wide. In core_tb at tt MP1's drain fell to 0.731 V, but MN1's drain rose to 0.920 V, since a stroke now empties C1 into vout through MT1. The stress run at fast and 1.89 V, on the schematic of lift_core because its layout was not redrawn, gave 0.8905 V at MN1 and put 2.138 V across MPU1 and MPW1, and the gaps bench at fast and 85 C without mismatch gave -64.77 ns against -62.81 ns for the circuit as built. It was withdrawn. Both rows are listed in signoff/pending after three attempts, with the analysis in doc/design.md.
+**Soft start against the drive gap and junction bias.** In SOFT, CKA is released when the bottom plate passes about 0.6 VDD, so gp1 falls while v1 is still rising through the weak pull-up, and the first stroke forward-biases MP1's drain against its n-well by 1.20 V (block testbench core_tb at tt). The same run shows MN1's drain 0.907 V below its p-well at VDD when the plate falls after a stroke, because each early stroke takes more than 0.35 V of C1's charge. A second attempt released CKA first and drove the plate with a mirrored current of about 60 uA until CKA fell, with the strong pull-up off and a timer holding the mode for about 5 us after soft. It brought the forward bias to 0.648 V in core_tb and 0.548 V in the stress run at fast, but at slow the mode did not end in time, and the steady testbench at 1.71 V gave 2.576 V and 19.8 %, so it was withdrawn. The gap stayed at -121 ns, set by gp2 following vout up through the hvt MP6. MP1 with its gate at VDD carries only 0.37 uA at 0.4 V of forward bias (`make mp1_forward_tb`). A third attempt (commit af0d9ba) added MT1 and MT2, deep n-well NMOS from v1 and v2 to vout gated by va and vb, released CKA at once in soft start, and made MP5 and MP6 standard-threshold and 4 um wide. In core_tb at tt MP1's drain fell to 0.731 V, but MN1's drain rose to 0.920 V, since a stroke now empties C1 into vout through MT1. The stress run at fast and 1.89 V, on the schematic of lift_core because its layout was not redrawn, gave 0.8905 V at MN1 and put 2.138 V across MPU1 and MPW1, and the gaps testbench at fast and 85 C without mismatch gave -64.77 ns against -62.81 ns for the circuit as built. It was withdrawn. Both rows are listed in signoff/pending after three attempts, with the analysis in doc/design.md.
