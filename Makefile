@@ -17,7 +17,7 @@ LEVELS := $(BUILD)/spice/lift_phases.spice $(BUILD)/spice/makara_lift.spice
 # cells whose extraction carries their own wiring
 DRAWN := lift_core
 
-.PHONY: all netlists levels schematics synth test signoff check review-runs clean
+.PHONY: all netlists levels schematics synth test signoff check review-runs clean sequencer-tb flow
 
 all: netlists levels synth layout
 
@@ -85,6 +85,14 @@ $(BUILD)/sequencer/extracted.spice: $(BUILD)/sequencer/lift_sequencer.cells.spic
 $(SEQUENCER): $(BUILD)/sequencer/lift_sequencer.cells.spice $(BUILD)/sequencer/extracted.spice scripts/parasitics.tcl scripts/netlist.tcl
 	tclsh scripts/parasitics.tcl -cells $(BUILD)/sequencer/extracted.spice $< > $@.tmp
 	mv $@.tmp $@
+
+# sequencer testbench in Icarus on the RTL and the gate-level netlist, to build/sequencer/tb
+sequencer-tb: $(BUILD)/sequencer/lift_sequencer.v
+	tclsh scripts/sequencer_tb.tcl
+
+# sequencer through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh scripts/flow.tcl
 
 # lift_core layout, drawn by one Magic script
 LAYOUT := $(BUILD)/layout/lift_core.gds

@@ -1,0 +1,497 @@
+`timescale 1ns / 1ps
+
+module lift_sequencer_tb;
+
+    localparam real HALF_PERIOD = 250.0;
+    localparam real CHANGE_DELAY = 50.0;
+    localparam real CHECK_DELAY = 150.0;
+    localparam integer RANDOM_EPISODES = 400;
+    localparam integer WAIT_LIMIT = 200;
+
+    typedef enum logic [2:0] {STOP, DISCHARGE, SETTLE, OFF, RELEASE, SOFT, RUN, READY} state_t;
+
+    logic clk = 1'b0;
+    logic en = 1'b0;
+    logic reset_n;
+    logic clock_on = 1'b0;
+
+    wire ready, run, soft_out, hold, release_out, discharge, settle;
+
+    lift_sequencer dut (
+        .clk(clk),
+        .en(en),
+        .reset_n(reset_n),
+        .ready(ready),
+        .run(run),
+        .\soft (soft_out),
+        .hold(hold),
+        .\release (release_out),
+        .discharge(discharge),
+        .settle(settle)
+    );
+
+    // clock, which stops at the level it has when clock_on falls
+    always begin
+        #(HALF_PERIOD);
+        if (clock_on)
+            clk = !clk;
+    end
+
+    // reference model of the state table
+    state_t state = STOP;
+    logic [1:0] en_pipe = 2'b00;
+    integer age = 0;
+    integer wake_age = 0;
+    logic model_discharge = 1'b0;
+    logic reset_seen = 1'b0;
+
+    function automatic state_t next_state(state_t from, logic en_sync, integer age, integer wake_age);
+        case (from)
+            STOP:
+                return DISCHARGE;
+            DISCHARGE:
+                if (en_sync || age == 8)
+                    return SETTLE;
+            SETTLE, OFF:
+                if (en_sync)
+                    return RELEASE;
+                else
+                    return OFF;
+            RELEASE:
+                if (en_sync)
+                    return SOFT;
+                else
+                    return STOP;
+            SOFT:
+                if (!en_sync)
+                    return STOP;
+                else if (age == 8)
+                    return RUN;
+            RUN:
+                if (!en_sync)
+                    return STOP;
+                else if (wake_age == 32)
+                    return READY;
+            READY:
+                if (!en_sync)
+                    return STOP;
+        endcase
+        return from;
+    endfunction
+
+    // covered transitions, reset in each state, and en falling in each state
+    bit transition_seen [0:7][0:7];
+    bit reset_in [0:7];
+    bit fall_in [0:7];
+    logic coverage_on = 1'b0;
+    state_t upcoming;
+
+    always @(negedge reset_n)
+        if (coverage_on)
+            reset_in[state] = 1'b1;
+
+    always @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state <= STOP;
+            en_pipe <= 2'b00;
+            age <= 0;
+            wake_age <= 0;
+        end else begin
+            upcoming = next_state(state, en_pipe[1], age + 1, wake_age + 1);
+            if (coverage_on)
+                transition_seen[state][upcoming] = 1'b1;
+            en_pipe <= {en_pipe[0], en};
+            age <= (upcoming == state) ? age + 1 : 0;
+            wake_age <= (upcoming == SOFT && state != SOFT) ? 0 : wake_age + 1;
+            state <= upcoming;
+        end
+    end
+
+    // discharge, half a cycle late
+    always @(negedge clk or negedge reset_n) begin
+        if (!reset_n)
+            model_discharge <= 1'b0;
+        else
+            model_discharge <= (state == DISCHARGE || state == SETTLE);
+    end
+
+    always @(negedge en)
+        if (coverage_on)
+            fall_in[state] = 1'b1;
+
+    function automatic state_t state_of(input integer value);
+        case (value)
+            0: return STOP;
+            1: return DISCHARGE;
+            2: return SETTLE;
+            3: return OFF;
+            4: return RELEASE;
+            5: return SOFT;
+            6: return RUN;
+            default: return READY;
+        endcase
+    endfunction
+
+    function automatic string state_name(state_t value);
+        case (value)
+            STOP:      return "STOP";
+            DISCHARGE: return "DISCHARGE";
+            SETTLE:    return "SETTLE";
+            OFF:       return "OFF";
+            RELEASE:   return "RELEASE";
+            SOFT:      return "SOFT";
+            RUN:       return "RUN";
+            default:   return "READY";
+        endcase
+    endfunction
+
+    // checks
+    integer failures = 0;
+    integer reset_failures = 0;
+    integer checks = 0;
+    string section = "start";
+
+    task automatic fail(input string what);
+        failures = failures + 1;
+        $display("FAIL %0.1f ns, %s: %s", $realtime, section, what);
+    endtask
+
+    task automatic expect_bit(input string name, input logic expected, input logic seen);
+        checks = checks + 1;
+        if (seen !== expected)
+            fail($sformatf("%s expected %b, seen %b (model in %s)", name, expected, seen, state_name(state)));
+    endtask
+
+    task automatic compare;
+        expect_bit("ready", (state == READY) && en, ready);
+        expect_bit("run", state == SOFT || state == RUN || state == READY, run);
+        expect_bit("soft", state == SOFT, soft_out);
+        expect_bit("hold", state == OFF, hold);
+        expect_bit("release", state == RELEASE, release_out);
+        expect_bit("discharge", model_discharge, discharge);
+        expect_bit("settle", state == SETTLE, settle);
+    endtask
+
+    // the reset test counts every output that is x or z while reset_n is
+    // low or after it has risen
+    task automatic expect_known(input string when);
+        checks = checks + 1;
+        if ((^{ready, run, soft_out, hold, release_out, discharge, settle}) === 1'bx) begin
+            reset_failures = reset_failures + 1;
+            fail($sformatf("unknown output %s: ready %b run %b soft %b hold %b release %b discharge %b settle %b",
+                           when, ready, run, soft_out, hold, release_out, discharge, settle));
+        end
+    endtask
+
+    // ready 32 cycles after soft rises, on wakes with en held high
+    integer edges = 0;
+    integer soft_edge = 0;
+    integer wakes_timed = 0;
+    logic waiting_ready = 1'b0;
+    logic last_soft = 1'b0;
+    logic last_ready = 1'b0;
+
+    always @(posedge clk) begin
+        edges = edges + 1;
+        #(CHECK_DELAY);
+        compare();
+        if (reset_n === 1'b1) begin
+            if (soft_out === 1'b1 && last_soft !== 1'b1) begin
+                soft_edge = edges;
+                waiting_ready = 1'b1;
+            end
+            if (ready === 1'b1 && last_ready !== 1'b1 && waiting_ready) begin
+                wakes_timed = wakes_timed + 1;
+                waiting_ready = 1'b0;
+                checks = checks + 1;
+                if (edges - soft_edge != 32)
+                    fail($sformatf("ready expected 32 cycles after soft rose, seen %0d", edges - soft_edge));
+            end
+        end
+        if (run !== 1'b1)
+            waiting_ready = 1'b0;
+        last_soft = soft_out;
+        last_ready = ready;
+    end
+
+    always @(negedge en)
+        waiting_ready = 1'b0;
+
+    always @(negedge reset_n)
+        waiting_ready = 1'b0;
+
+    always @(negedge clk) begin
+        #(CHECK_DELAY);
+        compare();
+    end
+
+    // stimulus steps, each a little after a clock edge
+    task automatic after_rise;
+        @(posedge clk);
+        #(CHANGE_DELAY);
+    endtask
+
+    task automatic after_edge(input logic falling);
+        if (falling)
+            @(negedge clk);
+        else
+            @(posedge clk);
+        #(CHANGE_DELAY);
+    endtask
+
+    task automatic cycles(input integer count);
+        repeat (count) after_rise();
+    endtask
+
+    task automatic wait_state(input state_t target);
+        integer waited;
+        waited = 0;
+        while (state != target && waited < WAIT_LIMIT) begin
+            after_rise();
+            waited = waited + 1;
+        end
+        if (state != target)
+            fail($sformatf("model expected to reach %s within %0d cycles, stayed in %s",
+                           state_name(target), WAIT_LIMIT, state_name(state)));
+    endtask
+
+    task automatic pulse_reset;
+        reset_n = 1'b0;
+        #(CHECK_DELAY);
+        compare();
+        expect_known("reset_n low");
+        after_rise();
+        reset_n = 1'b1;
+    endtask
+
+    // reset and enable to a given state
+    task automatic start_from_off;
+        en = 1'b0;
+        pulse_reset();
+        wait_state(OFF);
+        cycles(2);
+    endtask
+
+    task automatic reach(input state_t target);
+        case (target)
+            STOP: begin
+                start_from_off();
+                en = 1'b1;
+                wait_state(SOFT);
+                cycles(3);
+                en = 1'b0;
+                wait_state(STOP);
+            end
+            DISCHARGE: begin
+                en = 1'b0;
+                pulse_reset();
+                wait_state(DISCHARGE);
+            end
+            SETTLE: begin
+                en = 1'b0;
+                pulse_reset();
+                wait_state(DISCHARGE);
+                cycles(2);
+                en = 1'b1;
+                wait_state(SETTLE);
+            end
+            OFF: start_from_off();
+            default: begin
+                start_from_off();
+                en = 1'b1;
+                wait_state(target);
+            end
+        endcase
+    endtask
+
+    // stop the clock at a level and check that OFF holds
+    task automatic stopped_clock(input logic level, input integer wait_ns);
+        if (level)
+            @(posedge clk);
+        else
+            @(negedge clk);
+        clock_on = 1'b0;
+        #(CHANGE_DELAY);
+        repeat (4) begin
+            #(wait_ns / 4);
+            compare();
+            expect_bit("hold with the clock stopped", 1'b1, hold);
+            expect_bit("discharge with the clock stopped", 1'b0, discharge);
+            expect_bit("settle with the clock stopped", 1'b0, settle);
+            expect_bit("run with the clock stopped", 1'b0, run);
+        end
+        clock_on = 1'b1;
+        #(CHANGE_DELAY);
+    endtask
+
+    integer seed = 7;
+    integer index;
+    integer length;
+    state_t target;
+
+    initial begin
+        if ($test$plusargs("vcd")) begin
+            $dumpfile("lift_sequencer_tb.vcd");
+            $dumpvars(0, lift_sequencer_tb);
+        end
+
+        // reset test: reset_n is unknown until the power-on reset drives it low
+        section = "reset test";
+        #1;
+        reset_n = 1'b0;
+        #(CHECK_DELAY);
+        expect_known("reset_n low, clock stopped");
+        compare();
+        clock_on = 1'b1;
+        repeat (3) begin
+            @(negedge clk);
+            #(CHECK_DELAY);
+            expect_known("reset_n low, clock running");
+        end
+        for (index = 0; index < 2; index = index + 1) begin
+            en = index[0];
+            after_rise();
+            reset_n = 1'b1;
+            repeat (96) begin
+                @(clk);
+                #(CHECK_DELAY);
+                expect_known(index ? "after reset_n rose, en high" : "after reset_n rose, en low");
+            end
+            reset_n = 1'b0;
+            #(CHECK_DELAY);
+            expect_known("reset_n low");
+        end
+        en = 1'b0;
+        after_rise();
+        reset_n = 1'b1;
+
+        coverage_on = 1'b1;
+
+        // one full wake and disable, stopping the clock 16 cycles after en falls
+        section = "wake and disable";
+        wait_state(OFF);
+        cycles(3);
+        en = 1'b1;
+        wait_state(READY);
+        cycles(20);
+        en = 1'b0;
+        #(CHECK_DELAY - CHANGE_DELAY);
+        expect_bit("ready just after en fell", 1'b0, ready);
+        cycles(16);
+        stopped_clock(1'b0, 20000);
+        en = 1'b1;
+        wait_state(READY);
+        cycles(4);
+
+        // 16 cycles after reset_n rises, with the clock stopped high
+        section = "clock stopped after reset";
+        en = 1'b0;
+        reset_n = 1'b0;
+        after_rise();
+        reset_n = 1'b1;
+        cycles(15);
+        stopped_clock(1'b1, 20000);
+
+        // en falling in each state
+        for (index = 0; index < 8; index = index + 1) begin
+            target = state_of(index);
+            section = {"en falls in ", state_name(target)};
+            if (target == STOP) begin
+                en = 1'b1;
+                reset_n = 1'b0;
+                after_rise();
+                en = 1'b0;
+                after_rise();
+                reset_n = 1'b1;
+            end else if (target == DISCHARGE) begin
+                reach(DISCHARGE);
+                en = 1'b1;
+                after_rise();
+                en = 1'b0;
+            end else if (target == OFF) begin
+                reach(OFF);
+                en = 1'b1;
+                after_rise();
+                en = 1'b0;
+            end else begin
+                reach(target);
+                en = 1'b0;
+            end
+            cycles(40);
+        end
+
+        // reset in each state
+        for (index = 0; index < 8; index = index + 1) begin
+            target = state_of(index);
+            section = {"reset in ", state_name(target)};
+            reach(target);
+            if (state != target)
+                fail($sformatf("model expected in %s before the reset, seen %s", state_name(target), state_name(state)));
+            pulse_reset();
+            cycles(20);
+        end
+
+        // random en and reset_n, from a fixed seed
+        section = "random";
+        en = 1'b0;
+        pulse_reset();
+        for (index = 0; index < RANDOM_EPISODES; index = index + 1) begin
+            after_edge($random(seed) & 1);
+            case ($unsigned($random(seed)) % 8)
+                0: pulse_reset();
+                1, 2: begin
+                    en = 1'b1;
+                    length = 1 + $unsigned($random(seed)) % 3;
+                    cycles(length);
+                    en = 1'b0;
+                end
+                3, 4: begin
+                    en = !en;
+                    cycles(1 + $unsigned($random(seed)) % 60);
+                end
+                default: cycles(1 + $unsigned($random(seed)) % 12);
+            endcase
+        end
+        cycles(4);
+
+        // coverage of the state table
+        section = "coverage";
+        for (index = 0; index < 8; index = index + 1) begin
+            if (!reset_in[index])
+                fail($sformatf("no reset seen in %s", state_name(state_of(index))));
+            if (!fall_in[index])
+                fail($sformatf("en never fell in %s", state_name(state_of(index))));
+        end
+        cover_transition(STOP, DISCHARGE);
+        cover_transition(DISCHARGE, DISCHARGE);
+        cover_transition(DISCHARGE, SETTLE);
+        cover_transition(SETTLE, OFF);
+        cover_transition(SETTLE, RELEASE);
+        cover_transition(OFF, OFF);
+        cover_transition(OFF, RELEASE);
+        cover_transition(RELEASE, SOFT);
+        cover_transition(RELEASE, STOP);
+        cover_transition(SOFT, SOFT);
+        cover_transition(SOFT, RUN);
+        cover_transition(SOFT, STOP);
+        cover_transition(RUN, RUN);
+        cover_transition(RUN, READY);
+        cover_transition(RUN, STOP);
+        cover_transition(READY, READY);
+        cover_transition(READY, STOP);
+        if (wakes_timed == 0)
+            fail("no wake reached ready with en held high");
+
+        $display("checks = %0d", checks);
+        $display("wakes_timed = %0d", wakes_timed);
+        $display("reset_test_failures = %0d", reset_failures);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    task automatic cover_transition(input state_t from, input state_t to);
+        if (!transition_seen[from][to])
+            fail($sformatf("transition %s to %s never taken", state_name(from), state_name(to)));
+    endtask
+
+endmodule
