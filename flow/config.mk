@@ -10,7 +10,7 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/lift_sequencer.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # the kit has no Liberty at the specification's corners (ss 1.71 V -20 C, ff 1.89 V
-# 85 C), so the nearest that lie beyond them are taken
+# 85 C), so files outside its ranges are taken
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib

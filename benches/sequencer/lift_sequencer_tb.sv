@@ -173,7 +173,8 @@ module lift_sequencer_tb;
     endtask
 
     // the reset test counts every output that is x or z while reset_n is
-    // low or after it has risen
+    // low or after it has risen. Icarus 13 gives $isunknown of a concatenation
+    // as 1 whatever its value, so an x from the reduction XOR is used instead.
     task automatic expect_known(input string when);
         checks = checks + 1;
         if ((^{ready, run, soft_out, hold, release_out, discharge, settle}) === 1'bx) begin

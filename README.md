@@ -113,6 +113,8 @@ To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/lift_clamp.sch`
 | gaps | makara_lift | `min_gap_ns`, the least gap between edges of v1, gp1, v2 and gp2 over a whole wake-up and disable |
 | stress | makara_lift | `terminal_max_v` over every transistor and `junction_forward_max_v` over every source and drain junction, from reset through wake-up to OFF |
 | core | lift_core | `vout_mean` at 10 uA and VDD 1.71 V on the extracted core |
+| sequencer | makara_lift, no corners | `failures`, the failed checks of the Icarus testbench and its reset test on the RTL and the gate-level netlist (`rtl_failures`, `netlist_failures`) |
+| flow | makara_lift, no corners | the sequencer through the stock OpenROAD flow: `violations` (routing DRC, antenna nets, unrouted nets), `setup_slack_ns` and `hold_slack_ns`, the worst over its slow and fast corners |
 
 The block benches under `benches/blocks/` are plain ngspice decks at tt that run from the project root with `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` (or `make blocks` for all five). Their figures and the values to expect are in `doc/blocks.md`. `make crossings` runs the first four at the crossings of process, passives, supply and temperature, recorded in `doc/crossings.md`.
 
@@ -129,11 +131,13 @@ The test command is `make check`. It builds everything, runs the tcltest cases (
 | `make picture` | `doc/lift_core_layout.png` from the GDS, by KLayout |
 | `make schematics` | types out `lift_core.sch` and `lift_predriver.sch` from their device lists |
 | `make test` | tcltest cases of the Tcl scripts |
+| `make sequencer-tb` | the sequencer's testbench in Icarus on the RTL and the netlist, to `build/sequencer/tb/` |
+| `make flow` | the sequencer through the stock OpenROAD flow, to `build/flow/` |
 | `make signoff` | `signoff run` on both configurations |
 | `make review-runs` | the design review's mode-change runs and the load range at 20 and 40 uA, at the fast corner (too long for CI) |
 | `make crossings` | the block benches at the crossings of the specification's ranges (outside CI) |
 
-Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcltest, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
+Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, tclsh 8.6 with tcltest and tcllib, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
 
 ## Generated files
 
@@ -157,9 +161,10 @@ The wire-load rule of `scripts/parasitics.tcl` gives each inner net 0.5 fF for e
 | `xschem/` | leaf cells (lift_inv, lift_nand, lift_nor, lift_delay, lift_predriver, lift_core, lift_clamp) and the schematic generator |
 | `spice/` | hand-written levels above the leaf cells: lift_phases, lift_analog and makara_lift |
 | `rtl/`, `syn/` | sequencer and its Yosys script |
+| `flow/` | configuration, constraints and report hook of the sequencer in the stock OpenROAD flow |
 | `layout/` | Magic script of lift_core and the picture script |
-| `scripts/` | Tcl: SPICE reader, wire loads, gate-level netlist to SPICE, terminal stress measurement |
-| `benches/` | sign-off benches, block benches and stress stimuli |
+| `scripts/` | Tcl: SPICE reader, wire loads, gate-level netlist to SPICE, terminal stress measurement, sequencer testbench and flow runners |
+| `benches/` | sign-off benches, block benches, stress stimuli and the sequencer's testbench |
 | `signoff/` | configurations, locked limits and the list of open items |
 | `doc/` | design notes, block bench figures, design review, design failures, layout picture |
 | `tests/` | tcltest cases; inputs the project wrote are in `tests/cases/`, planted faults in `tests/faults/` |

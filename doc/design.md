@@ -41,12 +41,42 @@ The sequencer is synthesised by Yosys to sky130_fd_sc_hd cells (15 flip-flops an
 | DISCHARGE | discharge, half a cycle late | SETTLE after 8 cycles, or at once when the synchronised en is high |
 | SETTLE | settle, discharge | RELEASE if the synchronised en is high, else OFF |
 | OFF | hold | RELEASE when the synchronised en is high |
-| RELEASE | release | SOFT |
-| SOFT | run, soft | RUN after 8 cycles; STOP when en is low |
-| RUN | run | READY when the counter, started at SOFT entry, reaches 31; STOP when en is low |
-| READY | run, ready | STOP when en is low |
+| RELEASE | release | SOFT, or STOP when the synchronised en is low |
+| SOFT | run, soft | RUN after 8 cycles; STOP when the synchronised en is low |
+| RUN | run | READY when the counter, started at SOFT entry, reaches 31; STOP when the synchronised en is low |
+| READY | run, ready | STOP when the synchronised en is low |
 
 ready is the registered ready ANDed with en, so en low clears it at once. ready rises 32 cycles after SOFT begins. en is synchronised by two flip-flops, which reset_n clears because DISCHARGE reads the synchronised en on the second edge after a reset. The 5-bit counter has no reset, to save leakage, and is cleared in every state that does not count.
+
+### Verification
+
+The testbench `benches/sequencer/lift_sequencer_tb.sv` holds a reference model of the table above and compares all seven outputs with it half a clock period after every clock edge. It runs in Icarus on the RTL and on the gate-level netlist `build/sequencer/lift_sequencer.v`, with the kit's cell models compiled with FUNCTIONAL and a unit delay of 1 ns on the flip-flops. Inputs change 50 ns after a clock edge, so no input moves at a sampling edge. The bench runs these parts in order:
+
+- a reset test, which starts with reset_n unknown, drives it low, and counts every output that is x or z while reset_n is low and over 48 cycles after it rises, with en low and with en high,
+- a full wake and disable, with the clock stopped low 16 cycles after en falls and OFF checked over 20 us,
+- the same after a reset, with the clock stopped high 16 cycles after reset_n rises,
+- en falling in each of the eight states, and a reset in each of the eight states,
+- 400 random steps of en and reset_n from a fixed seed (7).
+
+Every wake on which en stays high is timed on the outputs, and ready must rise exactly 32 clock cycles after soft rises. At the end the bench fails any state in which en never fell or no reset came, and any transition of the table that was never taken. Each failed check prints a FAIL line with the value expected and the value seen, and the run ends with `failures = N`.
+
+The flow runs the sequencer through the stock OpenROAD flow with `flow/config.mk` and `flow/constraint.sdc`: a 500 ns clock, 100 ns input and output delays, a 5% derate and a 0.1 ns hold margin, repaired and timed at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C). The kit has no Liberty at the specification's corners, so files outside its ranges are taken. The fast Liberty at 100 C is not run. The flow's own synthesis reads the RTL, so its netlist is not the one that the testbench and the SPICE benches use. The discharge flip-flop on the falling edge gives a half-cycle path, which sets the worst setup slack. After extraction, `flow/corner_report.tcl` writes the worst setup and hold slack of each corner and the count of unrouted nets.
+
+| Command | What it prints |
+|---|---|
+| `make sequencer-tb` | `rtl_failures`, `netlist_failures` and their sum `failures`, the failed checks of the testbench with the reset test included |
+| `make flow` | `violations` (routing DRC errors, antenna-violating nets and unrouted nets, also printed one by one), `setup_slack_ns` and `hold_slack_ns`, the worst over both corners |
+
+The command benches sequencer and flow of `signoff/makara_lift.toml` run the same two scripts. `signoff sim signoff/makara_lift.toml sequencer flow -j 2` at commit 1a845cf printed:
+
+| Figure | Value | Limit |
+|---|---|---|
+| failures (RTL and netlist) | 0 (0 and 0) | 0 |
+| violations | 0 | 0 |
+| setup_slack_ns | 145.22 | >= 0 |
+| hold_slack_ns | 0.2153 | >= 0 |
+
+The planted fault `tests/faults/logic_ready_count.patch` ends RUN at a count of 30. On a copy with the patch applied and `make synth` run, the sequencer bench printed failures = 230 (115 on the RTL and 115 on the netlist).
 
 ## Output clamp (lift_clamp)
 
@@ -64,4 +94,5 @@ The discharge device MD (deep n-well NMOS, 1/0.15 um) pulls vout to within 50 mV
 | SETTLE pulses bring gp1 and gp2 to VDD | MDP1 and MDP2 in the clamp do it in DISCHARGE and SETTLE, and the SETTLE pulses also reach CA and CB | gp1 and gp2 floated about 0.5 V above VDD after a disable |
 | GH pulled low only in OFF | pulled low by a hold latch that powers up set | the rail must be held after power-up and after a reset with the clock stopped |
 | MH is pfet_01v8 | pfet_01v8_hvt | its threshold matches the refresh PMOS, so it cannot conduct vout back to VDD before gh is refreshed |
+| RELEASE goes to SOFT after one cycle | SOFT, or STOP when the synchronised en is low | en low in RELEASE gives up the wake at once, and STOP goes on through DISCHARGE and SETTLE to OFF |
 | MD gate bootstrapped to about 2VDD | lifted by 0.87 to 0.91 VDD | a full bootstrap left 1.95 V on MD |
