@@ -67,7 +67,7 @@ The flow runs the sequencer through the stock OpenROAD flow with `flow/config.mk
 | `make sequencer-tb` | `rtl_failures`, `netlist_failures` and their sum `failures`, the failed checks of the testbench with the reset test included |
 | `make flow` | `violations` (routing DRC errors, antenna-violating nets and unrouted nets, also printed one by one), `setup_slack_ns` and `hold_slack_ns`, the worst over both corners |
 
-The command benches sequencer and flow of `signoff/makara_lift.toml` run the same two scripts. `signoff sim signoff/makara_lift.toml sequencer flow -j 2` at commit 1a845cf printed:
+The command benches sequencer and flow of `signoff/makara_lift.toml` run the same two scripts. `signoff sim signoff/makara_lift.toml sequencer flow -j 2` at commit 46a6223 printed the figures below in 76 s of wall time:
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -76,7 +76,7 @@ The command benches sequencer and flow of `signoff/makara_lift.toml` run the sam
 | setup_slack_ns | 145.22 | >= 0 |
 | hold_slack_ns | 0.2153 | >= 0 |
 
-The planted fault `tests/faults/logic_ready_count.patch` ends RUN at a count of 30. On a copy with the patch applied and `make synth` run, the sequencer bench printed failures = 230 (115 on the RTL and 115 on the netlist).
+The planted fault `tests/faults/logic_ready_count.patch` ends RUN at a count of 30. On a copy of commit 46a6223 with the patch applied and `make synth` run, `signoff sim signoff/makara_lift.toml sequencer` printed failures = 230 (115 on the RTL and 115 on the netlist).
 
 ## Output clamp (lift_clamp)
 
