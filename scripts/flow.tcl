@@ -1,9 +1,4 @@
 #!/usr/bin/env tclsh
-# usage, from the project root: tclsh scripts/flow.tcl [WORK_FOLDER]
-#
-# Runs the sequencer through the stock OpenROAD flow with flow/config.mk and
-# prints violations (routing DRC, antenna violations and unrouted nets) and the
-# worst setup and hold slack over the slow and fast corners.
 
 package require json
 

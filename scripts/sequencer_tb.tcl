@@ -1,9 +1,4 @@
 #!/usr/bin/env tclsh
-# usage, from the project root: tclsh scripts/sequencer_tb.tcl [WORK_FOLDER]
-#
-# Runs the sequencer's testbench in Icarus on the RTL and on the synthesised
-# netlist with the kit's cell models, and prints the failed checks of each and
-# their sum as failures.
 
 namespace eval sequencer_tb {
     variable bench benches/sequencer/lift_sequencer_tb.sv
