@@ -57,9 +57,9 @@ review-runs: all
 clean:
 	rm -rf $(BUILD)
 
-# lift_core and lift_predriver are typed out from their device lists, and a
-# netlist of either is never older than its list
-GENERATED := xschem/lift_core.sch xschem/lift_predriver.sch
+# lift_predriver is typed out from its device list, and its netlist is never
+# older than the list
+GENERATED := xschem/lift_predriver.sch
 schematics: $(GENERATED)
 
 xschem/%.sch: xschem/%.devices.tcl xschem/generate_schematic.tcl

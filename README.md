@@ -127,7 +127,7 @@ The test command is `make check`. It builds everything, runs the tcltest cases (
 | `make synth` | sequencer to `build/sequencer/lift_sequencer.spice` |
 | `make layout` | lift_core drawn by `layout/lift_core.tcl` in Magic, to `build/layout/lift_core.gds` |
 | `make picture` | `doc/lift_core_layout.png` from the GDS, by KLayout |
-| `make schematics` | types out `lift_core.sch` and `lift_predriver.sch` from their device lists |
+| `make schematics` | types out `lift_predriver.sch` from its device list |
 | `make test` | tcltest cases of the Tcl scripts |
 | `make signoff` | `signoff run` on both configurations |
 | `make review-runs` | the design review's mode-change runs and the load range at 20 and 40 uA, at the fast corner (too long for CI) |
@@ -139,7 +139,7 @@ Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tc
 
 | File | Made by | From | Committed |
 |---|---|---|---|
-| `xschem/lift_core.sch`, `xschem/lift_predriver.sch` | `xschem/generate_schematic.tcl` | `xschem/*.devices.tcl` | yes |
+| `xschem/lift_predriver.sch`, `xschem/lift_predriver.sym` | `xschem/generate_schematic.tcl` | `xschem/lift_predriver.devices.tcl` | yes |
 | `doc/lift_core_layout.png` | `layout/lift_core_png.py` in KLayout | `build/layout/lift_core.gds` | yes |
 | `build/xschem/*.spice` | xschem | `xschem/*.sch` | no |
 | `build/spice/*.spice` | `scripts/parasitics.tcl` | `spice/*.spice` | no |
