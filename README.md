@@ -132,8 +132,11 @@ The test command is `make check`. It builds everything, runs the tcltest cases (
 | `make signoff` | `signoff run` on both configurations |
 | `make review-runs` | the design review's mode-change runs and the load range at 20 and 40 uA, at the fast corner (too long for CI) |
 | `make crossings` | the block benches at the crossings of the specification's ranges (outside CI) |
+| `make top` | `xschem/makara_lift.sch` and `xschem/lift_analog.sch` to `build/top/makara_lift.spice` |
+| `make top-check` | compares that netlist with `spice/makara_lift.spice` (lift_analog and makara_lift) in Netgen, and fails on a mismatch |
+| `make plots` | `doc/wake_up.png` and `doc/gate_drive.png` from the plot benches, by gnuplot (outside CI) |
 
-Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcltest, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
+Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcltest, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). `make plots` also needs gnuplot (Debian package gnuplot-nox), which CI does not use.
 
 ## Generated files
 
@@ -141,6 +144,9 @@ Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tc
 |---|---|---|---|
 | `xschem/lift_predriver.sch`, `xschem/lift_predriver.sym` | `xschem/generate_schematic.tcl` | `xschem/lift_predriver.devices.tcl` | yes |
 | `doc/lift_core_layout.png` | `layout/lift_core_png.py` in KLayout | `build/layout/lift_core.gds` | yes |
+| `doc/wake_up.png` | `doc/plots/wake_up.gp` in gnuplot | `benches/plots/wake.sp` (bench plot_wake, tt), written to `build/plots/wake_up.txt` | yes |
+| `doc/gate_drive.png` | `doc/plots/gate_drive.gp` in gnuplot | `benches/plots/gate_drive.sp` (bench plot_gate_drive, fast), written to `build/plots/gate_drive*.txt` | yes |
+| `build/top/makara_lift.spice` | xschem | `xschem/makara_lift.sch`, `xschem/lift_analog.sch` | no |
 | `build/xschem/*.spice` | xschem | `xschem/*.sch` | no |
 | `build/spice/*.spice` | `scripts/parasitics.tcl` | `spice/*.spice` | no |
 | `build/sequencer/lift_sequencer.v` | Yosys | `rtl/lift_sequencer.sv`, `syn/lift_sequencer.ys` | no |
@@ -154,12 +160,12 @@ The wire-load rule of `scripts/parasitics.tcl` gives each inner net 0.5 fF for e
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells (lift_inv, lift_nand, lift_nor, lift_delay, lift_predriver, lift_core, lift_clamp) and the schematic generator |
+| `xschem/` | leaf cells (lift_inv, lift_nand, lift_nor, lift_delay, lift_predriver, lift_core, lift_clamp), the top level (makara_lift, lift_analog, and symbols of lift_phases and lift_sequencer) and the schematic generator |
 | `spice/` | hand-written levels above the leaf cells: lift_phases, lift_analog and makara_lift |
 | `rtl/`, `syn/` | sequencer and its Yosys script |
 | `layout/` | Magic script of lift_core and the picture script |
 | `scripts/` | Tcl: SPICE reader, wire loads, gate-level netlist to SPICE, terminal stress measurement |
-| `benches/` | sign-off benches, block benches and stress stimuli |
+| `benches/` | sign-off benches, block benches, stress stimuli and the datasheet's plot benches |
 | `signoff/` | configurations, locked limits and the list of open items |
-| `doc/` | design notes, block bench figures, design review, design failures, layout picture |
+| `doc/` | design notes, block bench figures, design review, design failures, layout picture, datasheet plots and their gnuplot scripts |
 | `tests/` | tcltest cases; inputs the project wrote are in `tests/cases/`, planted faults in `tests/faults/` |
