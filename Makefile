@@ -17,7 +17,7 @@ LEVELS := $(BUILD)/spice/lift_phases.spice $(BUILD)/spice/makara_lift.spice
 # cells whose extraction carries their own wiring
 DRAWN := lift_core
 
-.PHONY: all netlists levels schematics synth test signoff check review-runs clean sequencer-tb flow
+.PHONY: all netlists levels schematics synth test signoff check review-runs clean sequencer-tb flow top top-check plots
 
 all: netlists levels synth layout
 
@@ -57,9 +57,9 @@ review-runs: all
 clean:
 	rm -rf $(BUILD)
 
-# lift_core and lift_predriver are typed out from their device lists, and a
-# netlist of either is never older than its list
-GENERATED := xschem/lift_core.sch xschem/lift_predriver.sch
+# lift_predriver is typed out from its device list, and its netlist is never
+# older than the list
+GENERATED := xschem/lift_predriver.sch
 schematics: $(GENERATED)
 
 xschem/%.sch: xschem/%.devices.tcl xschem/generate_schematic.tcl
@@ -151,15 +151,4 @@ $(CROSSING_DIR)/%.log: $(CROSSING_DIR)/%.sp $(NETLISTS) $(LEVELS)
 	@! grep -E '$(MEASURE_FAILURE)' $@.tmp || { echo "$@.tmp: failed measure"; exit 1; }
 	@mv $@.tmp $@
 
-# results tables of the README and the datasheet from the spec tables of one
-# signoff run, by default the last `make signoff`; RESULTS_NAME names that run
-RESULTS_RUN ?= $(BUILD)/signoff
-RESULTS_NAME ?= make signoff in this checkout at $(shell git rev-parse --short HEAD)
-MACRO_LIMITS := signoff/makara_lift.limits.toml signoff/makara_lift.toml
-CORE_LIMITS := signoff/lift_core.limits.toml signoff/lift_core.toml
-.PHONY: results
-results:
-	tclsh scripts/results_table.tcl README.md makara_lift "$(RESULTS_NAME)" $(RESULTS_RUN)/makara_lift $(MACRO_LIMITS)
-	tclsh scripts/results_table.tcl README.md lift_core "$(RESULTS_NAME)" $(RESULTS_RUN)/lift_core $(CORE_LIMITS)
-	tclsh scripts/results_table.tcl -datasheet doc/datasheet.md makara_lift "$(RESULTS_NAME)" $(RESULTS_RUN)/makara_lift $(MACRO_LIMITS)
-	tclsh scripts/results_table.tcl -datasheet doc/datasheet.md lift_core "$(RESULTS_NAME)" $(RESULTS_RUN)/lift_core $(CORE_LIMITS)
+.PHONY: all netlists levels schematics synth test signoff check review-runs clean sequencer-tb flow top top-check plots
