@@ -151,4 +151,71 @@ $(CROSSING_DIR)/%.log: $(CROSSING_DIR)/%.sp $(NETLISTS) $(LEVELS)
 	@! grep -E '$(MEASURE_FAILURE)' $@.tmp || { echo "$@.tmp: failed measure"; exit 1; }
 	@mv $@.tmp $@
 
-.PHONY: all netlists levels schematics synth test signoff check review-runs clean sequencer-tb flow top top-check plots
+# results tables of the README and the datasheet from the spec tables of one
+# signoff run, by default the last `make signoff`; RESULTS_NAME names that run
+RESULTS_RUN ?= $(BUILD)/signoff
+RESULTS_NAME ?= make signoff in this checkout at $(shell git rev-parse --short HEAD)
+MACRO_LIMITS := signoff/makara_lift.limits.toml signoff/makara_lift.toml
+CORE_LIMITS := signoff/lift_core.limits.toml signoff/lift_core.toml
+.PHONY: results
+results:
+	tclsh scripts/results_table.tcl README.md makara_lift "$(RESULTS_NAME)" $(RESULTS_RUN)/makara_lift $(MACRO_LIMITS)
+	tclsh scripts/results_table.tcl README.md lift_core "$(RESULTS_NAME)" $(RESULTS_RUN)/lift_core $(CORE_LIMITS)
+	tclsh scripts/results_table.tcl -datasheet doc/datasheet.md makara_lift "$(RESULTS_NAME)" $(RESULTS_RUN)/makara_lift $(MACRO_LIMITS)
+	tclsh scripts/results_table.tcl -datasheet doc/datasheet.md lift_core "$(RESULTS_NAME)" $(RESULTS_RUN)/lift_core $(CORE_LIMITS)
+
+# top level over the hand-written levels. lift_phases and lift_sequencer are
+# symbols whose definition stays in their SPICE files, so both sides of the
+# comparison hold them as black boxes
+TOP := $(BUILD)/top/makara_lift.spice
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+
+top: $(TOP)
+
+$(TOP): xschem/makara_lift.sch xschem/lift_analog.sch $(wildcard xschem/*.sym) $(CELLS:%=xschem/%.sch) xschem/xschemrc
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	    -o $(abspath $(@D)) --netlist_filename $(@F) $<
+	@grep -q '^\.subckt makara_lift' $@ || { echo "no .subckt makara_lift in $@"; rm -f $@; exit 1; }
+	@! grep -E '^\.subckt (lift_phases|lift_sequencer)' $@ || { echo "$@ defines a SPICE-level block"; rm -f $@; exit 1; }
+
+$(BUILD)/top/reference.spice: spice/makara_lift.spice $(NETLISTS)
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# netgen exits 0 on a mismatch, so its verdict is read from the report
+top-check: $(TOP) $(BUILD)/top/reference.spice
+	@for cell in lift_analog makara_lift; do \
+	    rm -f $(BUILD)/top/$$cell.out; \
+	    netgen -batch lvs "$(TOP) $$cell" "$(BUILD)/top/reference.spice $$cell" $(NETGEN_SETUP) \
+	        $(BUILD)/top/$$cell.out > $(BUILD)/top/$$cell.log 2>&1 || { tail -20 $(BUILD)/top/$$cell.log; exit 1; }; \
+	    grep -q '^Final result: Circuits match uniquely' $(BUILD)/top/$$cell.out || \
+	        { grep -A3 'Final result' $(BUILD)/top/$$cell.out; echo "$$cell: the schematic differs from spice/makara_lift.spice"; exit 1; }; \
+	    echo "$$cell: circuits match uniquely"; \
+	done
+
+# datasheet plots, outside CI. Each is a bench of signoff/makara_lift.toml that no
+# row uses, run at one corner; its data stays in build/plots and only the picture is kept
+PLOT_SIM := OMP_NUM_THREADS=1 signoff sim signoff/makara_lift.toml
+PLOTS := doc/wake_up.png doc/gate_drive.png
+
+plots: $(PLOTS)
+
+$(BUILD)/plots/wake_up.txt: benches/plots/wake.sp benches/clock_steps.spice signoff/makara_lift.toml $(NETLISTS) $(LEVELS) $(SEQUENCER) $(LAYOUT)
+	@rm -rf $(BUILD)/plots/wake && mkdir -p $(BUILD)/plots
+	$(PLOT_SIM) plot_wake --corner tt -j 2 --out $(BUILD)/plots/wake > $(BUILD)/plots/wake.log 2>&1 || { cat $(BUILD)/plots/wake.log; exit 1; }
+	cp $(BUILD)/plots/wake/spec/plot_wake/tt/wake.txt $@
+
+$(BUILD)/plots/gate_drive.txt: benches/plots/gate_drive.sp signoff/makara_lift.toml $(NETLISTS) $(LEVELS) $(LAYOUT)
+	@rm -rf $(BUILD)/plots/gate_drive && mkdir -p $(BUILD)/plots
+	$(PLOT_SIM) plot_gate_drive --corner fast -j 2 --out $(BUILD)/plots/gate_drive > $(BUILD)/plots/gate_drive.log 2>&1 || { cat $(BUILD)/plots/gate_drive.log; exit 1; }
+	grep '^edge ' $(BUILD)/plots/gate_drive/spec/plot_gate_drive/fast/run.log > $(BUILD)/plots/gate_drive_edges.txt
+	grep '^gap ' $(BUILD)/plots/gate_drive/spec/plot_gate_drive/fast/run.log > $(BUILD)/plots/gate_drive_gaps.txt
+	@test $$(wc -l < $(BUILD)/plots/gate_drive_edges.txt) -eq 16 || { echo "16 edges expected"; exit 1; }
+	cp $(BUILD)/plots/gate_drive/spec/plot_gate_drive/fast/gate_drive.txt $@
+
+doc/wake_up.png: $(BUILD)/plots/wake_up.txt doc/plots/wake_up.gp
+	gnuplot -e "data='$<'; output='$@'" doc/plots/wake_up.gp
+
+doc/gate_drive.png: $(BUILD)/plots/gate_drive.txt doc/plots/gate_drive.gp
+	gnuplot -e "data='$<'; edges='$(BUILD)/plots/gate_drive_edges.txt'; gaps='$(BUILD)/plots/gate_drive_gaps.txt'; output='$@'" doc/plots/gate_drive.gp
