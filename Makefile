@@ -46,7 +46,7 @@ signoff: all
 	signoff run signoff/lift_core.toml
 
 # the test command that CI runs
-check: all test signoff
+check: all test top-check signoff
 
 # runs of the design review's mode-change cases, at the fast corner; too long for CI
 REVIEW_RUNS := stress_clk_stopped_high stress_clk_stopped_low stress_reset_in_ready stress_clk_paused stress_en_falls_in_soft
