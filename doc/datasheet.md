@@ -90,7 +90,7 @@ The drawn core alone, extracted, driven by the schematic clock generator and pre
 
 ![Wake-up at tt](wake_up.png)
 
-The wake-up above comes from `make plots` (testbench plot_wake at tt, the whole macro with the extracted lift_core and the sequencer as its extracted cells). en rises at 2 us, the clamp is released, soft start runs for eight cycles, and ready rises 18.00 us after en.
+The wake-up above comes from `make plots` at commit 1b5f993 (testbench plot_wake at tt, the whole macro with the extracted lift_core and the sequencer as its extracted cells). en rises at 2 us, the clamp is released, soft start runs for eight cycles, and ready rises 18.00 us after en.
 
 clk must run while en is high, for 16 cycles after en falls and for 16 cycles after reset_n rises. A clock that stops while en is high leaves one phase high and its plate sags with the load, so the next stroke puts VDD plus the sag across a transfer device. en rising during DISCHARGE ends it at once and the sequencer goes through SETTLE to RELEASE, because only OFF needs a discharged rail.
 
@@ -100,7 +100,7 @@ The four gate-drive nodes of the power stage move in the order v1 rises, gp1 fal
 
 ![Gate drives at the fast corner](gate_drive.png)
 
-It comes from `make plots` (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap is 6.0 ns. The row drive_gap is missed in soft start, not in steady state (signoff/pending).
+It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap is 6.0 ns. The row drive_gap is missed in soft start, not in steady state (signoff/pending).
 
 ## Power-up and power-down
 
