@@ -26,41 +26,15 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
 
 ## Results
 
-Every row of the macro below is simulated with the extracted layout of lift_core (power stage, C1, C2, CA, CB and final buffers) and the schematic netlists of every other block, with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. The core row of `signoff/lift_core.toml` is on the extracted core as well.
+The tables below are typed by `make results` from the spec tables of one `signoff run` of each configuration, and the datasheet's table of figures comes from the same run. Every row of makara_lift simulates the whole macro with the extracted layout of lift_core and the schematic netlists of every other block, with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. signoff's status says "on the schematic" for these rows because the other blocks are schematic. The model row compares the real-number model with the transistors at the same corner, and the sequencer rows come from Icarus and the stock OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Each cell gives the worst figure at that corner, or the range where a row is run at several supplies, temperatures or mismatch samples, and in brackets the margin of the worst to the limit (negative where the row is missed). A row that is not met is listed with its reason and best figure in `signoff/pending`, which CI prints.
 
-Run: `.ci/run` on a clean clone of commit f9c1099 with an empty HOME, whose `make check` ended `signoff run signoff/makara_lift.toml` at SIGNOFF OPEN. Its spec check took 808 s on 8 cores, and the whole of `.ci/run` is given under Run time below. Later commits change documents and the reasons in `signoff/pending`, whose keys stay the same except that review_r25 is gone. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply in brackets are run at that supply at each corner. Each cell gives the figure and, in brackets, its margin to the limit (negative where the row is missed).
+<!-- results table makara_lift, made by make results: begin -->
+<!-- results table makara_lift, made by make results: end -->
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| function_typical: mean vout at 10 uA after a full wake-up | >= 3.10 V | 3.539 V (+0.439) | | | met |
-| function_corners: the same at every corner | >= 3.10 V | 3.539 V (+0.439) | 3.364 V (+0.264) | 3.710 V (+0.610) | met |
-| vout_low_supply: mean vout at 10 uA (1.71 V) | >= 3.10 V | 3.359 V (+0.259) | 3.364 V (+0.264) | 3.350 V (+0.250) | met |
-| efficiency at 10 uA, every block included (1.71, 1.8, 1.89 V) | >= 45 % | 65.6 to 68.1 % (+20.6) | 66.0 to 68.1 % (+21.0) | 64.1 to 66.9 % (+19.1) | met |
-| terminal_stress: largest terminal pair of 868 transistors, unloaded, reset to OFF (1.89 V) | <= 1.98 V | 2.243 V (-0.263) | 2.397 V (-0.417) | 2.345 V (-0.365) | unmet after three attempts, listed |
-| junction_forward (the project's own row): largest junction forward bias (1.89 V) | <= 0.4 V | 1.153 V (-0.753) | 1.168 V (-0.768) | 1.027 V (-0.627) | unmet after three attempts, listed |
-| powerdown_current, clock stopped, 85 C | <= 300 nA | | | 9.01 nA (+291) | met, but see signoff/pending (review_r19_powerdown) |
-| ready_time from en | <= 20 us | 18.00 us (+2.00) | 18.00 us (+2.00) | 18.00 us (+2.00) | met |
-| ready_error, cycle mean at ready against settled mean | <= 100 mV | 0.009 mV (+99.99) | 0.016 mV (+99.98) | 0.034 mV (+99.97) | met |
-| drive_gap, least gap of v1, gp1, v2, gp2 over wake-up and disable (-20 and 85 C, 20 mismatch samples each) | >= 1.0 ns | | | -66.71 ns (-67.71) | unmet in soft start after three attempts, listed |
-| idle_power, no load current | <= 60 uW | 16.97 uW (+43.0) | | | met |
-| powerup_hold, vout - VDD 10 us after the supply ramp | <= 100 mV | 0.0002 mV (+100.0) | 0.004 mV (+100.0) | 0.117 mV (+99.9) | met |
-| efficiency_stretch (1.8 V) | >= 65 % | 66.9 % (+1.9) | | | met (stretch) |
-| vout_stretch (1.8 V) | >= 3.45 V | 3.539 V (+0.089) | | | met (stretch) |
-| model_agreement | <= 30 mV | | | | not built, listed |
-| sequencer_failures | 0 | | | | not built, listed |
-| sequencer_route_violations, setup and hold slack | 0, >= 0 ns | | | | not built, listed |
+The drawn core's own configuration, `signoff/lift_core.toml` (kind analog), adds DRC, LVS against the schematic, extraction and the planted layout fault to its one row on the extracted core:
 
-signoff's own table marks every row "on the schematic", because the other blocks are schematic, but every row above simulates the extracted lift_core. drive_gap is -55.18 ns at worst at -20 C and -66.71 ns at 85 C.
-
-The drawn core's own configuration, `signoff/lift_core.toml`, ended at SIGNOFF PASS in the same CI run: DRC with no violation, LVS matched (area 70 860 um2), extraction, the planted layout fault caught by LVS, and its core row on the extracted netlist.
-
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| core.vout_mean, extracted lift_core at 10 uA, VDD 1.71 V | >= 3.10 V | 3.359 V (+0.259) | 3.364 V (+0.264) | 3.351 V (+0.251) | met |
-
-The planted circuit fault (`tests/faults/circuit_runin_supplies.patch`) was caught by the powerdown_current row in the same run.
-
-The worst terminal pair is the top NMOS of the sequencer's AND3 cell X_27_ at slow and fast and an NMOS of its XNOR2 cell X_48_ at tt, drain to source, from charge injection onto the cells' isolated stack nodes. 118 to 368 transistors are over 1.98 V, most of them in the sequencer's cells. The project's own worst are the delay cells of lift_phases, 2.05 to 2.13 V gate to drain on MP2. The worst junction is MP1's drain against its n-well on the first strokes of soft start. All of this is open in signoff/pending with its analysis, as is the soft-start gap. In the powerdown bench at fast, gp1 and gp2 stay within 39 mV of VDD after SETTLE.
+<!-- results table lift_core, made by make results: begin -->
+<!-- results table lift_core, made by make results: end -->
 
 ### Limits of use
 
