@@ -1,0 +1,201 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts model.tcl]
+
+proc case_text {name} {
+    model::read_file [file join $::here cases model $name]
+}
+
+set load_names {vout_mean idd_ua drift_mv ripple_mv}
+
+testConstraint iverilog [expr {[auto_execok iverilog] ne ""}]
+
+# a step from 1.8 V at 1 us towards final with time constant tau, as time and value
+proc step_samples {tau final {points 400} {stop 5e-6}} {
+    set samples {}
+    for {set i 0} {$i <= $points} {incr i} {
+        set t [expr {$i * $stop / $points}]
+        set v [expr {$t < 1e-6 ? 1.8 : $final + (1.8 - $final) * exp(-($t - 1e-6) / $tau)}]
+        lappend samples $t $v
+    }
+    return $samples
+}
+
+proc samples_file {name samples} {
+    set lines [list " time            v(vout)        "]
+    foreach {t v} $samples {
+        lappend lines [format " %.8e  %.8e " $t $v]
+    }
+    makeFile [join $lines "\n"] $name
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# figures of a log
+
+test figures-known {figures of a good log} -body {
+    model::figures [case_text load_good.log] $load_names
+} -result {vout_mean 3.53922 idd_ua 28.3015 drift_mv -0.568 ripple_mv 15.291}
+
+test figures-failed {a measure that failed is no figure} -body {
+    model::figures [case_text load_failed.log] $load_names
+} -returnCodes error -result {vout_mean is not a number: 'failed'}
+
+test figures-missing {a figure that is missing fails} -body {
+    model::figures [case_text load_missing.log] $load_names
+} -returnCodes error -result {no figure idd_ua}
+
+test figures-twice {a figure printed twice fails} -body {
+    model::figures [case_text load_twice.log] $load_names
+} -returnCodes error -result {idd_ua printed twice}
+
+# samples
+
+test samples-read {wrdata samples after the header} -body {
+    samples_file rise.data [step_samples 0.5e-6 3.5 40 4e-6]
+    set samples [model::read_samples [file join [temporaryDirectory] rise.data]]
+    list [llength $samples] [lrange $samples 0 1] [format %.4f [lindex $samples end]]
+} -result {82 {0.00000000e+00 1.80000000e+00} 3.4958}
+
+test samples-garbled {a garbled sample line fails} -body {
+    samples_file garbled.data [step_samples 0.5e-6 3.5 40 4e-6]
+    set path [file join [temporaryDirectory] garbled.data]
+    set lines [split [model::read_file $path] "\n"]
+    lset lines 16 " 1.50000000e-06  3.1x "
+    makeFile [join $lines "\n"] garbled.data
+    model::read_samples [file join [temporaryDirectory] garbled.data]
+} -returnCodes error -match glob -result {garbled sample line in *garbled.data:*3.1x*}
+
+test samples-missing {a missing file fails} -body {
+    model::read_samples [file join [temporaryDirectory] nowhere.data]
+} -returnCodes error -match glob -result {no samples in *nowhere.data}
+
+test samples-short {a cut-off file fails} -body {
+    samples_file short.data [lrange [step_samples 0.5e-6 3.5 40 4e-6] 0 17]
+    model::read_samples [file join [temporaryDirectory] short.data]
+} -returnCodes error -match glob -result {too few samples in *short.data}
+
+test average-ramp {time average of a ramp is its middle value} -body {
+    format %.6f [model::average {0 0 1e-6 1 2e-6 2} 0.5e-6 1.5e-6]
+} -result 1.000000
+
+# time constant
+
+test time-constant-known {a step with a 0.5 us time constant} -body {
+    near [model::time_constant [step_samples 0.5e-6 3.5] 1e-6 3.5] 0.5e-6 0.01e-6
+} -result 1
+
+test time-constant-double {twice the time constant reads twice as long} -body {
+    near [model::time_constant [step_samples 1e-6 3.5] 1e-6 3.5] 1e-6 0.02e-6
+} -result 1
+
+test time-constant-falling {a falling step of the same time constant reads the same} -body {
+    near [model::time_constant [step_samples 0.5e-6 0.1] 1e-6 0.1] 0.5e-6 0.01e-6
+} -result 1
+
+test time-constant-start {the time counts from the start given} -body {
+    near [model::time_constant [step_samples 0.5e-6 3.5] 0.8e-6 3.5] 0.7e-6 0.01e-6
+} -result 1
+
+test time-constant-no-step {a flat signal has no time constant} -body {
+    model::time_constant [step_samples 0.5e-6 1.805] 1e-6 1.805
+} -returnCodes error -match glob -result {no step:*}
+
+test time-constant-never {a signal that stops short fails} -body {
+    model::time_constant [step_samples 0.5e-6 2.5] 1e-6 3.5
+} -returnCodes error -match glob -result {the signal never reaches *}
+
+# fitted parameters
+
+test line-known {open level and resistance through two points} -body {
+    lassign [model::line_fit {{2e-6 3.5} {20e-6 3.38}}] open resistance
+    format "%.5f %.1f" $open $resistance
+} -result {3.51333 6666.7}
+
+test line-order {the points in the other order give the same line} -body {
+    lassign [model::line_fit {{20e-6 3.38} {2e-6 3.5}}] open resistance
+    format "%.5f %.1f" $open $resistance
+} -result {3.51333 6666.7}
+
+test line-double {twice the drop gives twice the resistance} -body {
+    lassign [model::line_fit {{2e-6 3.5} {20e-6 3.26}}] open resistance
+    format "%.5f %.1f" $open $resistance
+} -result {3.52667 13333.3}
+
+test line-sign {an output that rises with load fails} -body {
+    model::line_fit {{2e-6 3.38} {20e-6 3.5}}
+} -returnCodes error -result {the output does not fall with load current}
+
+test line-one-current {two points at one current fail} -body {
+    model::line_fit {{10e-6 3.5} {10e-6 3.4}}
+} -returnCodes error -result {the points share one load current}
+
+test line-one-point {one point fails} -body {
+    model::line_fit {{10e-6 3.5}}
+} -returnCodes error -result {a line needs two points}
+
+test overhead-known {overhead beyond twice the load, averaged} -body {
+    format %.3g [model::overhead {{2e-6 12e-6} {20e-6 50e-6}}]
+} -result 9e-06
+
+test overhead-order {the other order gives the same overhead} -body {
+    format %.3g [model::overhead {{20e-6 50e-6} {2e-6 12e-6}}]
+} -result 9e-06
+
+test overhead-sign {a supply current with the source's sign fails} -body {
+    model::overhead {{2e-6 -12e-6} {20e-6 -50e-6}}
+} -returnCodes error -match glob -result {a supply current of -1.2e-05 A*}
+
+test ripple-known {ripple of 25 mV at 10 uA over 250 ns is 100 pF} -body {
+    format %.4g [model::ripple_capacitance {{10e-6 0.025}} 250e-9]
+} -result 1e-10
+
+test ripple-double {twice the ripple is half the capacitance} -body {
+    format %.4g [model::ripple_capacitance {{10e-6 0.05} {20e-6 0.1}} 250e-9]
+} -result 5e-11
+
+test ripple-none {no ripple fails} -body {
+    model::ripple_capacitance {{10e-6 0.0}} 250e-9
+} -returnCodes error -match glob -result {ripple of 0 V*}
+
+test hold-known {hold resistance from the held level} -body {
+    format %.1f [model::hold_resistance 1.8 1.744 10e-6]
+} -result 5600.0
+
+test hold-sign {a held level above VDD fails} -body {
+    model::hold_resistance 1.8 1.856 10e-6
+} -returnCodes error -result {the held rail is not below VDD under load}
+
+# the model in Icarus
+
+set run_folder [makeDirectory model_run]
+set parameters [dict create OPEN_LEVEL_V 3.6 OUTPUT_RESISTANCE_OHM 5000.0 OVERHEAD_CURRENT_A 8e-6 \
+    WAKE_TIME_CONSTANT_S 0.8e-6 LEAKAGE_CURRENT_A 1e-9 HOLD_RESISTANCE_OHM 5600.0 \
+    DISCHARGE_TIME_CONSTANT_S 0.3e-6 RIPPLE_CAPACITANCE_F 100e-12]
+
+test model-level {settled model output is the open level less I R} -constraints iverilog -body {
+    set values [model::run_model $run_folder $parameters 1.8 10e-6]
+    list [near [dict get $values vout_mean] 3.55 0.0002] [near [dict get $values efficiency_pct] [expr {100 * 3.55 * 10 / (1.8 * 28)}] 0.02]
+} -result {1 1}
+
+test model-resistance {twice the resistance drops twice as far} -constraints iverilog -body {
+    set values [model::run_model $run_folder [dict replace $parameters OUTPUT_RESISTANCE_OHM 10000.0] 1.8 10e-6]
+    near [dict get $values vout_mean] 3.5 0.0002
+} -result 1
+
+test model-ripple {ripple is I T/2 over the ripple capacitance} -constraints iverilog -body {
+    set values [model::run_model $run_folder $parameters 1.8 20e-6]
+    near [dict get $values ripple_mv] 50.0 0.5
+} -result 1
+
+test model-ready {ready rises 32 cycles after SOFT begins, 18 us after en} -constraints iverilog -body {
+    set values [model::run_model $run_folder $parameters 1.8 10e-6]
+    near [dict get $values ready_us] 18.0 0.01
+} -result 1
+
+removeDirectory model_run
+cleanupTests
