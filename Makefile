@@ -142,3 +142,17 @@ $(CROSSING_DIR)/%.log: $(CROSSING_DIR)/%.sp $(NETLISTS) $(LEVELS)
 	OMP_NUM_THREADS=1 ngspice -b $< > $@.tmp 2>&1 || { tail -20 $@.tmp; exit 1; }
 	@! grep -E '$(MEASURE_FAILURE)' $@.tmp || { echo "$@.tmp: failed measure"; exit 1; }
 	@mv $@.tmp $@
+
+# records of the real-number model, outside CI: the model bench at every corner
+# gives the parameters, and model_points the transistor points at tt
+MODEL_RUNS := $(BUILD)/model-records
+.PHONY: load-sweep wake-records model-fit
+model-fit: all
+	signoff sim signoff/makara_lift.toml model -j 2 --out $(MODEL_RUNS)/fit
+
+load-sweep: model-fit
+	signoff sim signoff/makara_lift.toml model_points --corner tt -j 2 --out $(MODEL_RUNS)/points
+	tclsh scripts/model_records.tcl sweep $(MODEL_RUNS)/fit $(MODEL_RUNS)/points "make load-sweep"
+
+wake-records: model-fit
+	tclsh scripts/model_records.tcl frames $(MODEL_RUNS)/fit "make wake-records"

@@ -54,6 +54,51 @@ The hold device MH (pfet_01v8_hvt, n-well at vout) connects VDD to vout while it
 
 The discharge device MD (deep n-well NMOS, 1/0.15 um) pulls vout to within 50 mV of VDD in the eight cycles of DISCHARGE, before hold pulls gh low. MDP1 and MDP2 (0.42/1 um NMOS, gated by gd) pull gp1 and gp2 to VDD in DISCHARGE and SETTLE, so the refresh PMOS and the PMOS transfer devices see no more than VDD through power-down. Its gate gd rests near VDD, restored by a cross-coupled deep n-well pair, and is lifted by 0.87 to 0.91 VDD through a 0.52 pF kick capacitor and a capacitive divider, which keeps every terminal pair under 1.98 V.
 
+## Real-number model (makara_lift_model)
+
+`model/makara_lift_model.sv` models the macro in SystemVerilog real numbers for Icarus (`iverilog -g2012`). It contains the sequencer RTL (`rtl/lift_sequencer.sv`) unchanged, so ready and the phases of the rail keep the timing of the logic. The rail follows the sequencer's outputs and the clamp's hold latch, and every parameter is measured on the blocks at one corner by the model bench (`scripts/model.tcl`).
+
+| Port | Type | Function |
+|---|---|---|
+| clk, en, reset_n | logic in | as on the macro |
+| ready | logic out | the sequencer's ready |
+| vdd | real in | supply (V) |
+| iload | real in | load current (A) |
+| vout | real out | rail (V), cycle mean plus ripple |
+| idd | real out | supply current (A) |
+
+The model advances in steps of 1 ns. Its rail level V (vout without ripple) moves towards a target with a time constant that depends on the state, with C the 100 pF load.
+
+| Condition | Target of V | Time constant | idd |
+|---|---|---|---|
+| hold latch set (power-up, OFF) | VDD - iload R_hold | R_hold C | iload + C dV/dt + I_leak |
+| discharge high (DISCHARGE, SETTLE) | VDD | tau_discharge | iload + C dV/dt + I_leak |
+| run high (SOFT, RUN, READY) | V_open - iload R_out | tau_wake | 2 (iload + C dV/dt) + I_overhead |
+| otherwise (RELEASE, STOP) | falls at iload / C | | I_leak |
+
+The hold latch is set at power-up and by hold, and cleared by release, as in the clamp. While run is high a sawtooth of iload (T/4 - t) / C_ripple is added to V, where t is the time since the last clock edge and T/2 is the half period, so the ripple from peak to peak is iload T / (2 C_ripple) and its mean is zero. The settled efficiency is therefore
+
+    efficiency = (V_open - iload R_out) iload / (VDD (2 iload + I_overhead))
+
+which leaves out the sequencer's own power.
+
+| Parameter | Printed as | Measured by |
+|---|---|---|
+| V_open, `OPEN_LEVEL_V` | `open_level_v` | line through the mean vout of lift_core with lift_phases and lift_predriver at 2 and 20 uA (`benches/model/load.sp`, 3 to 6 us) |
+| R_out, `OUTPUT_RESISTANCE_OHM` | `output_resistance_ohm` | slope of the same line |
+| I_overhead, `OVERHEAD_CURRENT_A` | `overhead_current_ua` | mean over the same two runs of the supply current less twice the load |
+| C_ripple, `RIPPLE_CAPACITANCE_F` | `ripple_capacitance_pf` | iload T/2 over the ripple from peak to peak in the last cycles of the same two runs, fitted through the origin |
+| tau_wake, `WAKE_TIME_CONSTANT_S` | `wake_time_constant_us` | lift_analog woken from OFF at 10 uA with its sequencer ports driven as the sequencer drives them (`benches/model/wake.sp`): time from SOFT to 1 - 1/e of the rise to the mean of the last microsecond |
+| R_hold, `HOLD_RESISTANCE_OHM` | `hold_resistance_ohm` | (VDD - vout) / 10 uA in OFF, from the same run before RELEASE |
+| tau_discharge, `DISCHARGE_TIME_CONSTANT_S` | `discharge_time_constant_us` | lift_analog in DISCHARGE from 2 VDD - 60 mV, unloaded, with the top plates at VDD (`benches/model/discharge.sp`): time to 1 - 1/e of the fall to VDD |
+| I_leak, `LEAKAGE_CURRENT_A` | `leakage_current_na` | supply current of lift_analog in OFF with the clock stopped, unloaded, 6 to 10 us into a transient (`benches/model/leakage.sp`) |
+
+The leakage leaves out the sequencer, whose cells are counted by the powerdown bench on transistors. Every run uses the corner's models and supply, the extracted lift_core and the schematic netlists of the other blocks, as the rows of the macro do.
+
+The model bench then runs the model at 10 uA (`benches/model/makara_lift_model_tb.sv`, mean over 20.5 to 24.5 us after en rises at 2 us) and lift_analog with its clamp at 10 uA, released and running as in READY without soft start (`benches/model/compare.sp`, mean over 7 to 9 us). It prints `vout_error_mv`, the distance between the two means, which the specification holds within 30 mV. The compared run contains the clamp, the ports of lift_phases and lift_predriver as lift_analog wires them, and the load current of 10 uA, none of which the straight-line fit sees. A run whose rail moves by more than 5 mV over its window, a failed measure or an ngspice error ends the bench without a figure.
+
+`make load-sweep` and `make wake-records` run the model bench at every corner and then the model alone, and write `doc/load_sweep.md` (with `doc/load_sweep.png`) and `doc/wake_records.md`.
+
 ## Differences from the plan
 
 | Plan | Built | Reason |
