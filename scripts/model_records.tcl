@@ -123,7 +123,7 @@ proc records::sweep {fit_folder points_folder command} {
     append text "The model's parameters come from the model bench at each corner. "
     append text "Efficiency leaves out the sequencer, which neither the model's overhead nor the transistor points contain.\n\n"
     append text "Made by `$command` at commit [records::commit].\n\n"
-    append text "![Mean output and efficiency against load](load_sweep.png)\n\n"
+    append text {![Mean output and efficiency against load](load_sweep.png)} "\n\n"
     append text "## Model against transistors at tt\n\n"
     append text "| Load | Model vout | Transistor vout | Difference | Model ripple | Transistor ripple | Model efficiency | Transistor efficiency |\n"
     append text "|---|---|---|---|---|---|---|---|\n"
