@@ -113,6 +113,8 @@ To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/lift_clamp.sch`
 | gaps | makara_lift | `min_gap_ns`, the least gap between edges of v1, gp1, v2 and gp2 over a whole wake-up and disable |
 | stress | makara_lift | `terminal_max_v` over every transistor and `junction_forward_max_v` over every source and drain junction, from reset through wake-up to OFF |
 | core | lift_core | `vout_mean` at 10 uA and VDD 1.71 V on the extracted core |
+| model | makara_lift | `vout_error_mv`, the real-number model against lift_analog at 10 uA, and each parameter of the model from its block runs at the corner |
+| model_points | makara_lift | lift_analog at 2, 10 and 40 uA for `make load-sweep`; no row reads it |
 
 The block benches under `benches/blocks/` are plain ngspice decks at tt that run from the project root with `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` (or `make blocks` for all five). Their figures and the values to expect are in `doc/blocks.md`. `make crossings` runs the first four at the crossings of process, passives, supply and temperature, recorded in `doc/crossings.md`.
 
@@ -132,8 +134,10 @@ The test command is `make check`. It builds everything, runs the tcltest cases (
 | `make signoff` | `signoff run` on both configurations |
 | `make review-runs` | the design review's mode-change runs and the load range at 20 and 40 uA, at the fast corner (too long for CI) |
 | `make crossings` | the block benches at the crossings of the specification's ranges (outside CI) |
+| `make load-sweep` | the model bench at every corner, then the model from 1 to 40 uA with three transistor points at tt, to `doc/load_sweep.md` and `doc/load_sweep.png` (outside CI) |
+| `make wake-records` | five frames of power-down, wake-up and ready from the model at every corner, to `doc/wake_records.md` (outside CI) |
 
-Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tcltest, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
+Tools used: ngspice 45, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, gnuplot, tclsh 8.6 with tcltest, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
 
 ## Generated files
 
@@ -141,6 +145,7 @@ Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, tclsh 8.6 with tc
 |---|---|---|---|
 | `xschem/lift_core.sch`, `xschem/lift_predriver.sch` | `xschem/generate_schematic.tcl` | `xschem/*.devices.tcl` | yes |
 | `doc/lift_core_layout.png` | `layout/lift_core_png.py` in KLayout | `build/layout/lift_core.gds` | yes |
+| `doc/load_sweep.md`, `doc/load_sweep.png`, `doc/wake_records.md` | `scripts/model_records.tcl`, gnuplot with `doc/plots/load_sweep.gp` | the model bench at every corner and the model in Icarus | yes |
 | `build/xschem/*.spice` | xschem | `xschem/*.sch` | no |
 | `build/spice/*.spice` | `scripts/parasitics.tcl` | `spice/*.spice` | no |
 | `build/sequencer/lift_sequencer.v` | Yosys | `rtl/lift_sequencer.sv`, `syn/lift_sequencer.ys` | no |
@@ -157,6 +162,7 @@ The wire-load rule of `scripts/parasitics.tcl` gives each inner net 0.5 fF for e
 | `xschem/` | leaf cells (lift_inv, lift_nand, lift_nor, lift_delay, lift_predriver, lift_core, lift_clamp) and the schematic generator |
 | `spice/` | hand-written levels above the leaf cells: lift_phases, lift_analog and makara_lift |
 | `rtl/`, `syn/` | sequencer and its Yosys script |
+| `model/` | real-number SystemVerilog model of the macro |
 | `layout/` | Magic script of lift_core and the picture script |
 | `scripts/` | Tcl: SPICE reader, wire loads, gate-level netlist to SPICE, terminal stress measurement |
 | `benches/` | sign-off benches, block benches and stress stimuli |
