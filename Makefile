@@ -219,3 +219,16 @@ doc/wake_up.png: $(BUILD)/plots/wake_up.txt doc/plots/wake_up.gp
 
 doc/gate_drive.png: $(BUILD)/plots/gate_drive.txt doc/plots/gate_drive.gp
 	gnuplot -e "data='$<'; edges='$(BUILD)/plots/gate_drive_edges.txt'; gaps='$(BUILD)/plots/gate_drive_gaps.txt'; output='$@'" doc/plots/gate_drive.gp
+# records of the real-number model, outside CI: the model bench at every corner
+# gives the parameters, and model_points the transistor points at tt
+MODEL_RUNS := $(BUILD)/model-records
+.PHONY: load-sweep wake-records model-fit
+model-fit: all
+	signoff sim signoff/makara_lift.toml model -j 2 --out $(MODEL_RUNS)/fit
+
+load-sweep: model-fit
+	signoff sim signoff/makara_lift.toml model_points --corner tt -j 2 --out $(MODEL_RUNS)/points
+	tclsh scripts/model_records.tcl sweep $(MODEL_RUNS)/fit $(MODEL_RUNS)/points "make load-sweep"
+
+wake-records: model-fit
+	tclsh scripts/model_records.tcl frames $(MODEL_RUNS)/fit "make wake-records"

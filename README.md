@@ -89,6 +89,8 @@ To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/lift_clamp.sch`
 | core | lift_core | `vout_mean` at 10 uA and VDD 1.71 V on the extracted core |
 | sequencer | makara_lift, no corners | `failures`, the failed checks of the Icarus testbench and its reset test on the RTL and the gate-level netlist (`rtl_failures`, `netlist_failures`) |
 | flow | makara_lift, no corners | the sequencer through the stock OpenROAD flow: `violations` (routing DRC, antenna nets, unrouted nets), `setup_slack_ns` and `hold_slack_ns`, the worst over its slow and fast corners |
+| model | makara_lift | `vout_error_mv`, the real-number model against lift_analog at 10 uA, and each parameter of the model from its block runs at the corner |
+| model_points | makara_lift | lift_analog at 2, 10 and 40 uA for `make load-sweep`; no row reads it |
 
 The block benches under `benches/blocks/` are plain ngspice decks at tt that run from the project root with `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` (or `make blocks` for all five). Their figures and the values to expect are in `doc/blocks.md`. `make crossings` runs the first four at the crossings of process, passives, supply and temperature, recorded in `doc/crossings.md`.
 
@@ -113,8 +115,10 @@ The test command is `make check`. It builds everything, runs the tcltest cases (
 | `make top` | `xschem/makara_lift.sch` and `xschem/lift_analog.sch` to `build/top/makara_lift.spice` |
 | `make top-check` | compares that netlist with `spice/makara_lift.spice` (lift_analog and makara_lift) in Netgen, and fails on a mismatch |
 | `make plots` | `doc/wake_up.png` and `doc/gate_drive.png` from the plot benches, by gnuplot (outside CI) |
+| `make load-sweep` | the model bench at every corner, then the model from 1 to 40 uA with three transistor points at tt, to `doc/load_sweep.md` and `doc/load_sweep.png` (outside CI) |
+| `make wake-records` | five frames of power-down, wake-up and ready from the model at every corner, to `doc/wake_records.md` (outside CI) |
 
-Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, tclsh 8.6 with tcltest and tcllib, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). `make plots` also needs gnuplot (Debian package gnuplot-nox), which CI does not use.
+Tools used: ngspice 45, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, tclsh 8.6 with tcltest and tcllib, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). `make plots` and `make load-sweep` also need gnuplot (Debian package gnuplot-nox), which CI does not use.
 
 ## Generated files
 
@@ -125,6 +129,7 @@ Tools used: ngspice 45, xschem, Yosys, Magic, Netgen, KLayout, Icarus Verilog, O
 | `doc/wake_up.png` | `doc/plots/wake_up.gp` in gnuplot | `benches/plots/wake.sp` (bench plot_wake, tt), written to `build/plots/wake_up.txt` | yes |
 | `doc/gate_drive.png` | `doc/plots/gate_drive.gp` in gnuplot | `benches/plots/gate_drive.sp` (bench plot_gate_drive, fast), written to `build/plots/gate_drive*.txt` | yes |
 | `build/top/makara_lift.spice` | xschem | `xschem/makara_lift.sch`, `xschem/lift_analog.sch` | no |
+| `doc/load_sweep.md`, `doc/load_sweep.png`, `doc/wake_records.md` | `scripts/model_records.tcl`, gnuplot with `doc/plots/load_sweep.gp` | the model bench at every corner and the model in Icarus | yes |
 | `build/xschem/*.spice` | xschem | `xschem/*.sch` | no |
 | `build/spice/*.spice` | `scripts/parasitics.tcl` | `spice/*.spice` | no |
 | `build/sequencer/lift_sequencer.v` | Yosys | `rtl/lift_sequencer.sv`, `syn/lift_sequencer.ys` | no |
@@ -142,6 +147,7 @@ The wire-load rule of `scripts/parasitics.tcl` gives each inner net 0.5 fF for e
 | `spice/` | hand-written levels above the leaf cells: lift_phases, lift_analog and makara_lift |
 | `rtl/`, `syn/` | sequencer and its Yosys script |
 | `flow/` | configuration, constraints and report hook of the sequencer in the stock OpenROAD flow |
+| `model/` | real-number SystemVerilog model of the macro |
 | `layout/` | Magic script of lift_core and the picture script |
 | `scripts/` | Tcl: SPICE reader, wire loads, gate-level netlist to SPICE, terminal stress measurement, sequencer testbench and flow runners, results tables |
 | `benches/` | sign-off testbenches, block testbenches, stress stimuli, the sequencer's testbench and the datasheet's plot testbenches |
