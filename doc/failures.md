@@ -48,6 +48,12 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Power-gating cells in the netlist.** abc chose an lpflow_isobufsrc cell, which is a power-gating cell. The lpflow cells are excluded.
 
+**State table short of a transition.** The state table gave RELEASE only the way on to SOFT, while the RTL goes from RELEASE to STOP when the synchronised en is low, and from there through DISCHARGE and SETTLE to OFF. The reference model of the sequencer's testbench, written from the table, disagreed with the RTL there. The table now has the transition, and the RTL is unchanged.
+
+**Unknown outputs read where there were none.** In Icarus 13, `$isunknown` of a concatenation returned 1 although every bit was known (checked with a six-line test), and the first reset test read 273 false failures. The reset test now takes the reduction XOR of the outputs and counts an x result.
+
+**Model's sequencer never left reset.** A reset_n that is low from time zero gives Icarus no falling edge, so the asynchronous reset of the sequencer RTL inside the model never acted and its state stayed unknown. The model's testbenches take reset_n from x to 0 at 10 ns.
+
 ## Simulation
 
 **Power-down testbench never reached OFF.** The testbench stopped the clock 8 cycles after reset, but the eight-cycle DISCHARGE needs 10 edges to reach OFF. The clock now runs 16 cycles after reset and after en falls, as the port table requires.
@@ -79,6 +85,20 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 **Standard-cell transistors in the stress figure.** The kit's sky130_fd_sc_hd netlists carry no junction areas, so the stacked inner nodes of the sequencer's cells float in ngspice. One of them went from 1.89 V to -0.96 V in a single clock edge and stayed there, which read as 2.94 V across a NOR2 transistor. The sequencer was first simulated as copies of the kit's cells with estimated junction areas and 0.5 fF on every inner node. It is now simulated with the cells extracted by Magic from the kit's own layouts at build time (`scripts/extract_cells.tcl`), with real junction areas and node capacitance, and the stress figure counts every transistor.
 
 **Real cell parasitics raise the terminal stress.** The extracted inner nodes of the cells are about 0.1 to 0.3 fF, smaller than the 0.5 fF estimate, and charge injection drives an isolated stack node 0.3 to 0.47 V beyond a rail. The stress run at fast and 1.89 V went from 2.185 V to 2.345 V. The worst pair is the top NMOS of the counter's AND3 stack at the first clock edge after power-up, when the unreset count bit clears. Every flip-flop reaches 2.15 to 2.20 V, because both PMOS of its master's clocked feedback stack turn off together at the falling clock edge and the node between them is kicked to about 2.19 V (`signoff sim signoff/makara_lift.toml stress --corner fast --at vdd=1.89`).
+
+## Model
+
+**Leakage read negative after a discharge.** A run that discharged a boosted rail and then measured OFF read -132 nA at tt, because the top plates had started near vout and returned their charge to VDD. With the plates started at VDD it still read -0.22 nA. The leakage now comes from a run of its own that starts in OFF (0.286 nA at tt) and the discharge time constant from a 3 us run.
+
+**ngspice's measure report read as a figure.** ngspice prints its own line for each measure (vout_mean = 3.58e+00 from=... to=...), and the first reader of the model script took it for a garbled figure and stopped the run. A number followed by a window is now skipped.
+
+**A soft slip too small to see.** The first circuit fault tried for the model, the predriver's soft input wired to run, moved the mean output at 10 uA by only 4.65 mV at tt, well inside the 30 mV of the agreement row. The planted fault is the clamp's hold and release inputs swapped in lift_analog, which leaves MH on while the doubler runs and reads 1051.5 mV at tt.
+
+## Schematics
+
+**Inner nets lost their names.** The first redraw of lift_core and lift_clamp with wires netlisted va, vb, latched_n, hold_n and other inner nets as net1, net2 and so on, because a wire's lab attribute does not name a net in xschem. A label on each inner net fixed it, and a comparison of the sorted netlists before and after caught it.
+
+**PMOS drain and source swapped.** The first redraw put VDD on the source pin of MPU1 and its kin, where the netlist had it on the drain. Netgen treats drain and source as interchangeable, so only a text comparison of the netlists showed it. The symbols are mirrored so that the netlist is unchanged.
 
 ## Open
 
