@@ -38,13 +38,13 @@ The drawn core's own configuration, `signoff/lift_core.toml` (kind analog), adds
 
 ### Limits of use
 
-No device is kept within 1.98 V at any load, because the terminal stress row is unmet at 10 uA already. The load-range runs at fast and 1.89 V (`make review-runs` at commit 6e1d3bd, bench stress_load_range, extracted cells and extracted lift_core) gave 2.2003 V at 20 and at 40 uA, led by the sequencer's flip-flops, with vout at 3.648 V and 3.523 V. Of the project's own devices, the delay cells of lift_phases reach 2.126 V at both loads, and MN1 and MN2 reach 2.011 V at 40 uA, so at 40 uA the power stage itself leaves the 1.98 V bound. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V. Both are listed in signoff/pending (load_range_stress).
+No device is kept within 1.98 V at any load, because the terminal stress row is unmet at 10 uA already. The load-range runs at fast and 1.89 V (`make review-runs` at commit 6e1d3bd, testbench stress_load_range, extracted cells and extracted lift_core) gave 2.2003 V at 20 and at 40 uA, led by the sequencer's flip-flops, with vout at 3.648 V and 3.523 V. Of the project's own devices, the delay cells of lift_phases reach 2.126 V at both loads, and MN1 and MN2 reach 2.011 V at 40 uA, so at 40 uA the power stage itself leaves the 1.98 V bound. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V. Both are listed in signoff/pending (load_range_stress).
 
 ### Run time
 
 `.ci/run` took 17 min 54 s of wall time on 8 cores (1073.7 s) and 100.9 core-minutes of user time (6051 s), measured with `/usr/bin/time` around `.ci/run` on a clean clone of f9c1099 with an empty HOME and nothing else running. Both are within the budgets of 30 minutes and about 120 core-minutes. The spec check of the macro took 808 s, its faults check 204 s, and the checks of `signoff/lift_core.toml` 93 s together. The steady, wake, idle and gaps decks use ngspice's device bypass, and the stress and powerdown decks do not, for the reasons in doc/failures.md.
 
-| Bench | Runs | Run-minutes |
+| Testbench | Runs | Run-minutes |
 |---|---|---|
 | stress | 3 | 26.2 |
 | gaps | 40 | 25.3 |
@@ -54,7 +54,7 @@ No device is kept within 1.98 V at any load, because the terminal stress row is 
 | idle | 1 | 3.0 |
 | powerup | 3 | 1.8 |
 
-A run-minute is one run's wall time on one thread, taken from the times of its deck and its log in the CI run's folders. Every bench that runs the sequencer puts short steps at the edges of the bench clock (`benches/clock_steps.spice`, doc/failures.md), in place of the 0.2 ns step limit over the whole run, which had made the spec check take 2870 s.
+A run-minute is one run's wall time on one thread, taken from the times of its deck and its log in the CI run's folders. Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md), in place of the 0.2 ns step limit over the whole run, which had made the spec check take 2870 s.
 
 ## Sign-off
 
@@ -71,13 +71,13 @@ make test       # tcltest cases
 signoff sim signoff/lift_core.toml core --corner tt
 ```
 
-The last command simulates the extracted lift_core driven by the schematic clock generator and predrivers, and prints `vout_mean`. It took 25.8 s on one thread in a run of the same command at commit 9ef1cd8. While designing, run one bench at one corner in the same way with `signoff/makara_lift.toml` and a bench name from the table below.
+The last command simulates the extracted lift_core driven by the schematic clock generator and predrivers, and prints `vout_mean`. It took 25.8 s on one thread in a run of the same command at commit 9ef1cd8. While designing, run one testbench at one corner in the same way with `signoff/makara_lift.toml` and a testbench name from the table below.
 
 To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/lift_clamp.sch` from the project root. The rc file puts the kit's symbols and the project's folder on the search path.
 
-## Benches
+## Testbenches
 
-| Bench | Configuration | What it prints |
+| Testbench | Configuration | What it prints |
 |---|---|---|
 | wake | makara_lift | wake-up from reset at 10 uA: `vout_mean`, `ready_us` from en, `ready_error_mv` |
 | steady | makara_lift | steady state at 10 uA: `vout_mean`, `efficiency_pct`, `input_power_uw` |
@@ -92,7 +92,7 @@ To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/lift_clamp.sch`
 | model | makara_lift | `vout_error_mv`, the real-number model against lift_analog at 10 uA, and each parameter of the model from its block runs at the corner |
 | model_points | makara_lift | lift_analog at 2, 10 and 40 uA for `make load-sweep`; no row reads it |
 
-The block benches under `benches/blocks/` are plain ngspice decks at tt that run from the project root with `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` (or `make blocks` for all five). Their figures and the values to expect are in `doc/blocks.md`. `make crossings` runs the first four at the crossings of process, passives, supply and temperature, recorded in `doc/crossings.md`.
+The block testbenches under `benches/blocks/` are plain ngspice decks at tt that run from the project root with `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` (or `make blocks` for all five). Their figures and the values to expect are in `doc/blocks.md`. `make crossings` runs the first four at the crossings of process, passives, supply and temperature, recorded in `doc/crossings.md`.
 
 ## Building and testing
 
@@ -111,11 +111,11 @@ The test command is `make check`. It builds everything, runs the tcltest cases (
 | `make flow` | the sequencer through the stock OpenROAD flow, to `build/flow/` |
 | `make signoff` | `signoff run` on both configurations |
 | `make review-runs` | the design review's mode-change runs and the load range at 20 and 40 uA, at the fast corner (too long for CI) |
-| `make crossings` | the block benches at the crossings of the specification's ranges (outside CI) |
+| `make crossings` | the block testbenches at the crossings of the specification's ranges (outside CI) |
 | `make top` | `xschem/makara_lift.sch` and `xschem/lift_analog.sch` to `build/top/makara_lift.spice` |
 | `make top-check` | compares that netlist with `spice/makara_lift.spice` (lift_analog and makara_lift) in Netgen, and fails on a mismatch |
-| `make plots` | `doc/wake_up.png` and `doc/gate_drive.png` from the plot benches, by gnuplot (outside CI) |
-| `make load-sweep` | the model bench at every corner, then the model from 1 to 40 uA with three transistor points at tt, to `doc/load_sweep.md` and `doc/load_sweep.png` (outside CI) |
+| `make plots` | `doc/wake_up.png` and `doc/gate_drive.png` from the plot testbenches, by gnuplot (outside CI) |
+| `make load-sweep` | the model testbench at every corner, then the model from 1 to 40 uA with three transistor points at tt, to `doc/load_sweep.md` and `doc/load_sweep.png` (outside CI) |
 | `make wake-records` | five frames of power-down, wake-up and ready from the model at every corner, to `doc/wake_records.md` (outside CI) |
 
 Tools used: ngspice 45, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, tclsh 8.6 with tcltest and tcllib, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). `make plots` and `make load-sweep` also need gnuplot (Debian package gnuplot-nox), which CI does not use.
@@ -126,10 +126,10 @@ Tools used: ngspice 45, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, O
 |---|---|---|---|
 | `xschem/lift_predriver.sch`, `xschem/lift_predriver.sym` | `xschem/generate_schematic.tcl` | `xschem/lift_predriver.devices.tcl` | yes |
 | `doc/lift_core_layout.png` | `layout/lift_core_png.py` in KLayout | `build/layout/lift_core.gds` | yes |
-| `doc/wake_up.png` | `doc/plots/wake_up.gp` in gnuplot | `benches/plots/wake.sp` (bench plot_wake, tt), written to `build/plots/wake_up.txt` | yes |
-| `doc/gate_drive.png` | `doc/plots/gate_drive.gp` in gnuplot | `benches/plots/gate_drive.sp` (bench plot_gate_drive, fast), written to `build/plots/gate_drive*.txt` | yes |
+| `doc/wake_up.png` | `doc/plots/wake_up.gp` in gnuplot | `benches/plots/wake.sp` (testbench plot_wake, tt), written to `build/plots/wake_up.txt` | yes |
+| `doc/gate_drive.png` | `doc/plots/gate_drive.gp` in gnuplot | `benches/plots/gate_drive.sp` (testbench plot_gate_drive, fast), written to `build/plots/gate_drive*.txt` | yes |
 | `build/top/makara_lift.spice` | xschem | `xschem/makara_lift.sch`, `xschem/lift_analog.sch` | no |
-| `doc/load_sweep.md`, `doc/load_sweep.png`, `doc/wake_records.md` | `scripts/model_records.tcl`, gnuplot with `doc/plots/load_sweep.gp` | the model bench at every corner and the model in Icarus | yes |
+| `doc/load_sweep.md`, `doc/load_sweep.png`, `doc/wake_records.md` | `scripts/model_records.tcl`, gnuplot with `doc/plots/load_sweep.gp` | the model testbench at every corner and the model in Icarus | yes |
 | `build/xschem/*.spice` | xschem | `xschem/*.sch` | no |
 | `build/spice/*.spice` | `scripts/parasitics.tcl` | `spice/*.spice` | no |
 | `build/sequencer/lift_sequencer.v` | Yosys | `rtl/lift_sequencer.sv`, `syn/lift_sequencer.ys` | no |
@@ -152,5 +152,5 @@ The wire-load rule of `scripts/parasitics.tcl` gives each inner net 0.5 fF for e
 | `scripts/` | Tcl: SPICE reader, wire loads, gate-level netlist to SPICE, terminal stress measurement, sequencer testbench and flow runners, results tables |
 | `benches/` | sign-off testbenches, block testbenches, stress stimuli, the sequencer's testbench and the datasheet's plot testbenches |
 | `signoff/` | configurations, locked limits and the list of open items |
-| `doc/` | design notes, block bench figures, design review, design failures, layout picture, datasheet plots and their gnuplot scripts |
+| `doc/` | design notes, block testbench figures, design review, design failures, layout picture, datasheet plots and their gnuplot scripts |
 | `tests/` | tcltest cases; inputs the project wrote are in `tests/cases/`, planted faults in `tests/faults/` |

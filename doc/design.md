@@ -21,11 +21,11 @@ Soft start does not keep MP1's drain junction under 0.4 V on the first strokes, 
 
 Lifting the 100 pF load by its first 0.3 V within a few us needs tens of uA, which MP1 gives only at 0.5 to 0.7 V of forward bias. A deep n-well NMOS from v1 to vout gated by va, which reaches 2VDD while vout is still near VDD, carries that current through a channel. It was tried (doc/failures.md) and brought MP1's drain from 1.20 V to 0.73 V in core_tb at tt. The charge of each stroke must also stay under about 0.35 C1 (14 pC), or v1 falls more than 0.35 V below VDD, the p-well of MN1, when the plate is pulled down. The circuit as built already takes more than that on its first strokes (MN1's drain 0.907 V below VDD in core_tb at tt, with vout at 3.08 V 1 us into soft start), and the bypass made each stroke empty C1 further (0.920 V). A soft start that meets the row therefore needs both the bypass and a plate swing limited to about vout - VDD + 0.35 V on each stroke, which no drive of the present predriver gives.
 
-The high level of gp1 and gp2 is vout, so in soft start a gp node keeps moving after its own edge whenever a stroke lifts vout. The gaps bench takes the 90% point of such an edge from the whole swing in its window, and at fast, 85 C, without mismatch, the least gap (-62.81 ns at 1.176 us, `signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0` at commit 34a2ec1) is gp2 following vout up by about 0.3 V while the next stroke of C1 runs. A soft start that meets the drive gap must therefore lift vout by much less than a tenth of vout - VDD per stroke, and must still pull gp1 and gp2 up quickly while vout - VDD is only 0.2 to 0.7 V, where MP5 and MP6 (hvt) are barely on. With C1 at 40 pF against the 100 pF load, a stroke lifts vout by about 0.29 times the amount by which the plate swing exceeds vout - VDD, so the plate swing must stay between 1.0 and 1.35 times vout - VDD for vout to grow by under a tenth a stroke. Standard-threshold MP5 and MP6 of twice the width did not help alone (-64.77 ns, doc/failures.md).
+The high level of gp1 and gp2 is vout, so in soft start a gp node keeps moving after its own edge whenever a stroke lifts vout. The gaps testbench takes the 90% point of such an edge from the whole swing in its window, and at fast, 85 C, without mismatch, the least gap (-62.81 ns at 1.176 us, `signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0` at commit 34a2ec1) is gp2 following vout up by about 0.3 V while the next stroke of C1 runs. A soft start that meets the drive gap must therefore lift vout by much less than a tenth of vout - VDD per stroke, and must still pull gp1 and gp2 up quickly while vout - VDD is only 0.2 to 0.7 V, where MP5 and MP6 (hvt) are barely on. With C1 at 40 pF against the 100 pF load, a stroke lifts vout by about 0.29 times the amount by which the plate swing exceeds vout - VDD, so the plate swing must stay between 1.0 and 1.35 times vout - VDD for vout to grow by under a tenth a stroke. Standard-threshold MP5 and MP6 of twice the width did not help alone (-64.77 ns, doc/failures.md).
 
 ## Clock generator (lift_phases)
 
-The bench clock passes two inverters (clkbuf). A cross-coupled NAND latch gives p1_n and p2_n, and two delay cells a branch give the copies P1d, P1dd, P2d and P2dd. Each side of the latch waits until the other side's second copy is low, so CK2 rises one delay after CK1 has fallen. Four delay cells are enough for the four delayed copies. CK1 = P1 or P1d and CKA = P1 and P1d, and likewise for the second branch.
+The testbench clock passes two inverters (clkbuf). A cross-coupled NAND latch gives p1_n and p2_n, and two delay cells a branch give the copies P1d, P1dd, P2d and P2dd. Each side of the latch waits until the other side's second copy is low, so CK2 rises one delay after CK1 has fallen. Four delay cells are enough for the four delayed copies. CK1 = P1 or P1d and CKA = P1 and P1d, and likewise for the second branch.
 
 The delay cell (lift_delay) is an inverter pair. The first inverter has minimum switches at the rails and long always-on devices on its output, loaded by a 4 x 4 um cap_mim_m3_1, which gives about 10 ns at tt and 8.3 ns at ff.
 
@@ -50,7 +50,7 @@ ready is the registered ready ANDed with en, so en low clears it at once. ready 
 
 ### Verification
 
-The testbench `benches/sequencer/lift_sequencer_tb.sv` holds a reference model of the table above and compares all seven outputs with it half a clock period after every clock edge. It runs in Icarus on the RTL and on the gate-level netlist `build/sequencer/lift_sequencer.v`, with the kit's cell models compiled with FUNCTIONAL and a unit delay of 1 ns on the flip-flops. Inputs change 50 ns after a clock edge, so no input moves at a sampling edge. The bench runs these parts in order:
+The testbench `benches/sequencer/lift_sequencer_tb.sv` holds a reference model of the table above and compares all seven outputs with it half a clock period after every clock edge. It runs in Icarus on the RTL and on the gate-level netlist `build/sequencer/lift_sequencer.v`, with the kit's cell models compiled with FUNCTIONAL and a unit delay of 1 ns on the flip-flops. Inputs change 50 ns after a clock edge, so no input moves at a sampling edge. The testbench runs these parts in order:
 
 - a reset test, which starts with reset_n unknown, drives it low, and counts every output that is x or z while reset_n is low and over 48 cycles after it rises, with en low and with en high,
 - a full wake and disable, with the clock stopped low 16 cycles after en falls and OFF checked over 20 us,
@@ -58,23 +58,16 @@ The testbench `benches/sequencer/lift_sequencer_tb.sv` holds a reference model o
 - en falling in each of the eight states, and a reset in each of the eight states,
 - 400 random steps of en and reset_n from a fixed seed (7).
 
-Every wake on which en stays high is timed on the outputs, and ready must rise exactly 32 clock cycles after soft rises. At the end the bench fails any state in which en never fell or no reset came, and any transition of the table that was never taken. Each failed check prints a FAIL line with the value expected and the value seen, and the run ends with `failures = N`.
+Every wake on which en stays high is timed on the outputs, and ready must rise exactly 32 clock cycles after soft rises. At the end the testbench fails any state in which en never fell or no reset came, and any transition of the table that was never taken. Each failed check prints a FAIL line with the value expected and the value seen, and the run ends with `failures = N`.
 
-The flow runs the sequencer through the stock OpenROAD flow with `flow/config.mk` and `flow/constraint.sdc`: a 500 ns clock, 100 ns input and output delays, a 5% derate and a 0.1 ns hold margin, repaired and timed at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C). The kit has no Liberty at the specification's corners, so files outside its ranges are taken. The fast Liberty at 100 C is not run. The flow's own synthesis reads the RTL, so its netlist is not the one that the testbench and the SPICE benches use. The discharge flip-flop on the falling edge gives a half-cycle path, which sets the worst setup slack. After extraction, `flow/corner_report.tcl` writes the worst setup and hold slack of each corner and the count of unrouted nets.
+The flow runs the sequencer through the stock OpenROAD flow with `flow/config.mk` and `flow/constraint.sdc`: a 500 ns clock, 100 ns input and output delays, a 5% derate and a 0.1 ns hold margin, repaired and timed at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C). The kit has no Liberty at the specification's corners, so files outside its ranges are taken. The fast Liberty at 100 C is not run. The flow's own synthesis reads the RTL, so its netlist is not the one that the testbench and the SPICE testbenches use. The discharge flip-flop on the falling edge gives a half-cycle path, which sets the worst setup slack. After extraction, `flow/corner_report.tcl` writes the worst setup and hold slack of each corner and the count of unrouted nets.
 
 | Command | What it prints |
 |---|---|
 | `make sequencer-tb` | `rtl_failures`, `netlist_failures` and their sum `failures`, the failed checks of the testbench with the reset test included |
 | `make flow` | `violations` (routing DRC errors, antenna-violating nets and unrouted nets, also printed one by one), `setup_slack_ns` and `hold_slack_ns`, the worst over both corners |
 
-The command benches sequencer and flow of `signoff/makara_lift.toml` run the same two scripts. `signoff sim signoff/makara_lift.toml sequencer flow -j 2` at commit 46a6223 printed the figures below in 76 s of wall time:
-
-| Figure | Value | Limit |
-|---|---|---|
-| failures (RTL and netlist) | 0 (0 and 0) | 0 |
-| violations | 0 | 0 |
-| setup_slack_ns | 145.22 | >= 0 |
-| hold_slack_ns | 0.2153 | >= 0 |
+The command testbenches sequencer and flow of `signoff/makara_lift.toml` run the same two scripts, and their figures are in the README's results table.
 
 The planted fault `tests/faults/logic_ready_count.patch` ends RUN at a count of 30. On a copy of commit 46a6223 with the patch applied and `make synth` run, `signoff sim signoff/makara_lift.toml sequencer` printed failures = 230 (115 on the RTL and 115 on the netlist).
 
@@ -86,7 +79,7 @@ The discharge device MD (deep n-well NMOS, 1/0.15 um) pulls vout to within 50 mV
 
 ## Real-number model (makara_lift_model)
 
-`model/makara_lift_model.sv` models the macro in SystemVerilog real numbers for Icarus (`iverilog -g2012`). It contains the sequencer RTL (`rtl/lift_sequencer.sv`) unchanged, so ready and the phases of the rail keep the timing of the logic. The rail follows the sequencer's outputs and the clamp's hold latch, and every parameter is measured on the blocks at one corner by the model bench (`scripts/model.tcl`).
+`model/makara_lift_model.sv` models the macro in SystemVerilog real numbers for Icarus (`iverilog -g2012`). It contains the sequencer RTL (`rtl/lift_sequencer.sv`) unchanged, so ready and the phases of the rail keep the timing of the logic. The rail follows the sequencer's outputs and the clamp's hold latch, and every parameter is measured on the blocks at one corner by the model testbench (`scripts/model.tcl`).
 
 | Port | Type | Function |
 |---|---|---|
@@ -123,11 +116,11 @@ which leaves out the sequencer's own power.
 | tau_discharge, `DISCHARGE_TIME_CONSTANT_S` | `discharge_time_constant_us` | lift_analog in DISCHARGE from 2 VDD - 60 mV, unloaded, with the top plates at VDD (`benches/model/discharge.sp`): time to 1 - 1/e of the fall to VDD |
 | I_leak, `LEAKAGE_CURRENT_A` | `leakage_current_na` | supply current of lift_analog in OFF with the clock stopped, unloaded, 6 to 10 us into a transient (`benches/model/leakage.sp`) |
 
-The leakage leaves out the sequencer, whose cells are counted by the powerdown bench on transistors. Every run uses the corner's models and supply, the extracted lift_core and the schematic netlists of the other blocks, as the rows of the macro do.
+The leakage leaves out the sequencer, whose cells are counted by the powerdown testbench on transistors. Every run uses the corner's models and supply, the extracted lift_core and the schematic netlists of the other blocks, as the rows of the macro do.
 
-The model bench then runs the model at 10 uA (`benches/model/makara_lift_model_tb.sv`, mean over 20.5 to 24.5 us after en rises at 2 us) and lift_analog with its clamp at 10 uA, released and running as in READY without soft start (`benches/model/compare.sp`, mean over 7 to 9 us). It prints `vout_error_mv`, the distance between the two means, which the specification holds within 30 mV. The compared run contains the clamp, the ports of lift_phases and lift_predriver as lift_analog wires them, and the load current of 10 uA, none of which the straight-line fit sees. A run whose rail moves by more than 5 mV over its window, a failed measure or an ngspice error ends the bench without a figure.
+The model testbench then runs the model at 10 uA (`benches/model/makara_lift_model_tb.sv`, mean over 20.5 to 24.5 us after en rises at 2 us) and lift_analog with its clamp at 10 uA, released and running as in READY without soft start (`benches/model/compare.sp`, mean over 7 to 9 us). It prints `vout_error_mv`, the distance between the two means, which the specification holds within 30 mV. The compared run contains the clamp, the ports of lift_phases and lift_predriver as lift_analog wires them, and the load current of 10 uA, none of which the straight-line fit sees. A run whose rail moves by more than 5 mV over its window, a failed measure or an ngspice error ends the testbench without a figure.
 
-`make load-sweep` and `make wake-records` run the model bench at every corner and then the model alone, and write `doc/load_sweep.md` (with `doc/load_sweep.png`) and `doc/wake_records.md`.
+`make load-sweep` and `make wake-records` run the model testbench at every corner and then the model alone, and write `doc/load_sweep.md` (with `doc/load_sweep.png`) and `doc/wake_records.md`.
 
 ## Differences from the plan
 
