@@ -110,7 +110,10 @@ When en falls the phases stop with CKA and CKB first. DISCHARGE turns on MD, a d
 
 ## Load range and limits of use
 
-The specified rows are held at 10 uA. The model gives the mean output and efficiency from 1 to 40 uA at each corner (doc/load_sweep.md, `make load-sweep`). At 40 uA each charge packet is about 0.25 V, so MN1 and MN2 see about VDD + 0.25 V on each plate edge, and at fast and 1.89 V they reach 2.011 V (make review-runs at commit 6e1d3bd, extracted cells and extracted lift_core), over the 1.98 V bound. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V in the same runs. The terminal stress row is not met at any load, because the sequencer's standard cells and the delay cells of lift_phases exceed 1.98 V (signoff/pending). The first strokes of soft start forward-bias the drain junctions of MP1 and MN1 by up to about 1.2 V, which injects charge into the substrate at every wake-up (row junction_forward, listed). Both are open in signoff/pending.
+The specified rows are held at 10 uA. The real-number model gives the mean output, ripple and efficiency from 1 to 40 uA at each corner (doc/load_sweep.md, made by `make load-sweep` at commit 99d32f4, with three transistor points at tt that agree within 0.8 mV). In that record the mean output at 40 uA is 3.2085 V at slow and 1.71 V, still above the 3.10 V that the specification asks at 10 uA, and the output resistance is 5.2 to 6.2 kOhm over the corners. The model's efficiency leaves out the sequencer.
+
+![Mean output and efficiency against load, from the model](load_sweep.png)
+ At 40 uA each charge packet is about 0.25 V, so MN1 and MN2 see about VDD + 0.25 V on each plate edge, and at fast and 1.89 V they reach 2.011 V (make review-runs at commit 6e1d3bd, extracted cells and extracted lift_core), over the 1.98 V bound. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V in the same runs. The terminal stress row is not met at any load, because the sequencer's standard cells and the delay cells of lift_phases exceed 1.98 V (signoff/pending). The first strokes of soft start forward-bias the drain junctions of MP1 and MN1 by up to about 1.2 V, which injects charge into the substrate at every wake-up (row junction_forward, listed). Both are open in signoff/pending.
 
 ## Layout
 
