@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# usage, from a signoff command bench:
-#   tclsh scripts/model.tcl LEVEL_FILE ...                 fit, run the model and compare at 10 uA
-#   tclsh scripts/model.tcl -points 2u,10u,40u LEVEL_FILE ...  transistor points of lift_analog only
 
 namespace eval model {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}

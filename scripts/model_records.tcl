@@ -1,10 +1,4 @@
 #!/usr/bin/env tclsh
-# usage, from the project root after the model bench has run at every corner:
-#   tclsh scripts/model_records.tcl sweep FIT_FOLDER POINTS_FOLDER COMMAND
-#   tclsh scripts/model_records.tcl frames FIT_FOLDER COMMAND
-# FIT_FOLDER is the --out folder of `signoff sim ... model`, POINTS_FOLDER that
-# of `signoff sim ... model_points --corner tt`; COMMAND is the make target
-# named in the record.
 
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 

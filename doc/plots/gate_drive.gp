@@ -1,4 +1,3 @@
-# usage: gnuplot -e "data='FILE'; edges='FILE'; gaps='FILE'; output='PNG'" doc/plots/gate_drive.gp
 set terminal pngcairo size 640,400 font "DejaVu Sans,9" linewidth 1 noenhanced
 set output output
 

@@ -1,4 +1,3 @@
-# usage: gnuplot -e "data='FILE'; output='PNG'" doc/plots/wake_up.gp
 set terminal pngcairo size 640,400 font "DejaVu Sans,9" linewidth 1 noenhanced
 set output output
 
