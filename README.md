@@ -1,6 +1,6 @@
 # Makara-Lift
 
-Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a rail of at least 3.10 V at 10 uA for the transfer-gate and reset lines of a low-power image sensor. It is a cross-coupled voltage doubler whose NMOS and PMOS transfer devices are driven by four nonoverlapping clocks, with the PMOS gates lifted between VDD and 2VDD by two small auxiliary capacitors. This removes the reversion-loss paths and keeps every device terminal pair within VDD using only 1.8 V devices and deep n-well NMOS ("A Fully Integrated Multistage Cross-Coupled Voltage Multiplier With No Reversion Power Loss in a Standard CMOS Process", Section II.A). A sequencer built from sky130_fd_sc_hd cells wakes the doubler through a soft start and raises ready, and an output clamp holds the rail at VDD while the macro is powered down.
+Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a rail of at least 3.10 V at 10 uA for the transfer-gate and reset lines of a low-power image sensor. It is a cross-coupled voltage doubler whose NMOS and PMOS transfer devices are driven by four nonoverlapping clocks, with the PMOS gates lifted between VDD and 2VDD by two small auxiliary capacitors. This removes the reversion-loss paths and keeps every device terminal pair within VDD using only 1.8 V devices and deep n-well NMOS ("A Fully Integrated Multistage Cross-Coupled Voltage Multiplier With No Reversion Power Loss in a Standard CMOS Process", Section II.A). A sequencer built from sky130_fd_sc_hd cells wakes the doubler through a soft start and raises ready, and an output clamp holds the rail at VDD while the macro is powered down. The datasheet is `doc/datasheet.md`, the design notes are `doc/design.md`, and a real-number SystemVerilog model of the macro, with the sequencer's RTL inside, is `model/makara_lift_model.sv`.
 
 ```
             clk ──► lift_phases ──ck1 ck2 cka ckb──► lift_predriver ──gate drives──► lift_core ──► vout
