@@ -140,6 +140,19 @@ proc results::cell {limit values} {
     return "$text ([format %+.4g $margin])"
 }
 
+# limit, status and unit of one row from signoff's table, a stretch row marked so
+proc results::row_entry {name abouts stretch table} {
+    set about [dict get $abouts $name]
+    if {![dict exists $table $about]} {
+        error "row $name is not in spec/table.md"
+    }
+    lassign [dict get $table $about] limit status unit
+    if {$name in $stretch && ![string match *stretch* $status]} {
+        append status " (stretch)"
+    }
+    return [list $limit $status $unit]
+}
+
 # markdown table, one line a row in the order of the limits files
 proc results::table {limits_texts table_text values_text corners} {
     lassign [results::read_rows $limits_texts] order abouts stretch
@@ -148,11 +161,7 @@ proc results::table {limits_texts table_text values_text corners} {
     set lines [list "| Row | Limit | Unit | [join $corners { | }] | Status |"]
     lappend lines "|---|---|---|[string repeat ---| [llength $corners]]---|"
     foreach name $order {
-        set about [dict get $abouts $name]
-        if {![dict exists $table $about]} {
-            error "row $name is not in spec/table.md"
-        }
-        lassign [dict get $table $about] limit status unit
+        lassign [results::row_entry $name $abouts $stretch $table] limit status unit
         set cells {}
         foreach corner $corners {
             set found {}
@@ -160,9 +169,6 @@ proc results::table {limits_texts table_text values_text corners} {
                 set found [dict get $values $name $corner]
             }
             lappend cells [results::cell $limit $found]
-        }
-        if {$name in $stretch && ![string match *stretch* $status]} {
-            append status " (stretch)"
         }
         lappend lines "| $name | $limit | $unit | [join $cells { | }] | $status |"
     }
@@ -178,11 +184,7 @@ proc results::datasheet {limits_texts table_text values_text} {
     set lines [list "| Row | Limit | Unit | Typical | Least | Greatest | Margin | Netlist | Status |"]
     lappend lines "|---|---|---|---|---|---|---|---|---|"
     foreach name $order {
-        set about [dict get $abouts $name]
-        if {![dict exists $table $about]} {
-            error "row $name is not in spec/table.md"
-        }
-        lassign [dict get $table $about] limit status unit
+        lassign [results::row_entry $name $abouts $stretch $table] limit status unit
         set all {}
         set typical ""
         if {[dict exists $values $name]} {
@@ -201,9 +203,6 @@ proc results::datasheet {limits_texts table_text values_text} {
         set least [results::figure [tcl::mathfunc::min {*}$all]]
         set greatest [results::figure [tcl::mathfunc::max {*}$all]]
         set netlist [join [lsort -unique [dict get $netlists $name]] ", "]
-        if {$name in $stretch && ![string match *stretch* $status]} {
-            append status " (stretch)"
-        }
         lappend lines "| $name | $limit | $unit | $typical | $least | $greatest | $margin | $netlist | $status |"
     }
     return [join $lines "\n"]

@@ -65,6 +65,11 @@ test main-run-name {the block names its run and replaces the marks of its label 
     removeDirectory results_main
 } -result {{<!-- results table macro, made by make results: begin -->} {Run: a named run.} {} {| Row | Limit | Unit | tt | slow | fast | Status |} |---|---|---|---|---|---|---|}
 
+test stretch-marked {a stretch row whose status does not say so is marked} -body {
+    set table [string map {"missed (stretch)" "met"} [case_text run/spec/table.md]]
+    lindex [split [results::table $limits $table [case_text run/spec/values.csv] {tt}] "\n"] end
+} -result {| reach | at least 3.45 | V | 3.4 (-0.05) | met (stretch) |}
+
 test replace-block {the block between the marks is replaced and the rest kept} -body {
     results::replace [case_text document.md] macro "new"
 } -result "# Title\n\n<!-- results table macro, made by make results: begin -->\nnew\n<!-- results table macro, made by make results: end -->\n\nAfter.\n"
