@@ -24,9 +24,13 @@ namespace eval gaps {
 # columns of a wrdata file with one time scale, keyed by node name
 proc gaps::read_data {text} {
     variable number
-    set lines [split [string trim [string map [list "\r" ""] $text]] "\n"]
+    set text [string trim [string map [list "\r" ""] $text]]
+    if {$text eq ""} {
+        error "the data file is empty"
+    }
+    set lines [split $text "\n"]
     if {[llength $lines] < 3} {
-        error "the data file holds [llength $lines] lines, no waveform"
+        error "the data file holds no waveform"
     }
 
     set names {}
@@ -156,9 +160,10 @@ proc gaps::still {times values i last} {
 }
 
 # the edge of one node in the window from..to, or "" where there is none
-proc gaps::edge {times node own relative phase supply from to} {
+proc gaps::edge {times node rail sign own relative phase supply from to} {
     variable swing
     variable start_step
+    variable hold
     set last [expr {[llength $times] - 1}]
     set i0 [gaps::index $times $from]
     set i1 [gaps::index $times $to]
@@ -185,29 +190,35 @@ proc gaps::edge {times node own relative phase supply from to} {
             set t0 [lindex $times $i]
             set t1 [lindex $times $i+1]
             set switch [expr {$t0 + ($t1 - $t0) * $before / ($before - $after)}]
+            set direction [expr {$after > $before ? 1 : -1}]
             set ip $i
             break
         }
     }
+    if {$switch eq ""} {
+        error "the phase of $node never crosses half the supply from [gaps::us $from] to [gaps::us $to] us"
+    }
     set where "$node after the phase switch at [gaps::us $switch] us"
+    set quantity [expr {$sign > 0 ? "$node - $rail" : "$rail - $node"}]
 
     set level [gaps::at $times $relative $ip $switch]
-    set ground [gaps::at $times $own $ip $switch]
+    set own_level [gaps::at $times $own $ip $switch]
     set far [lindex $relative $i1]
-    set ground_far [lindex $own $i1]
-    if {abs($far - $level) < $swing / 2} {
-        error "$where moves [format %.3f [expr {$far - $level}]] V to the end of its window, no edge"
+    set own_far [lindex $own $i1]
+    # the node follows its phase, so a move the other way is no edge
+    if {$direction * ($far - $level) < $swing / 2} {
+        error [format "%s makes no edge: %s goes from %.3f to %.3f V by the end of its window at %s us" \
+            $where $quantity $level $far [gaps::us $to]]
     }
-    set direction [expr {$far > $level ? 1 : -1}]
-    set ground_direction [expr {$ground_far > $ground ? 1 : -1}]
-    set ground_moves [expr {abs($ground_far - $ground) >= $swing / 2}]
+    set own_direction [expr {$own_far > $own_level ? 1 : -1}]
+    set own_moves [expr {abs($own_far - $own_level) >= $swing / 2}]
     set middle [expr {($level + $far) / 2}]
-    set ground_middle [expr {($ground + $ground_far) / 2}]
+    set own_middle [expr {($own_level + $own_far) / 2}]
 
     # leaves its level against both ground and rail
     set start ""
     for {set i [expr {$ip + 1}]} {$i <= $i1} {incr i} {
-        if {abs([lindex $relative $i] - $level) > $start_step && abs([lindex $own $i] - $ground) > $start_step} {
+        if {abs([lindex $relative $i] - $level) > $start_step && abs([lindex $own $i] - $own_level) > $start_step} {
             set start $i
             break
         }
@@ -220,7 +231,7 @@ proc gaps::edge {times node own relative phase supply from to} {
     set middle_at ""
     for {set i $start} {$i <= $i1} {incr i} {
         if {$direction * ([lindex $relative $i] - $middle) >= 0
-                || ($ground_moves && $ground_direction * ([lindex $own $i] - $ground_middle) >= 0)} {
+                || ($own_moves && $own_direction * ([lindex $own $i] - $own_middle) >= 0)} {
             set middle_at $i
             break
         }
@@ -229,21 +240,28 @@ proc gaps::edge {times node own relative phase supply from to} {
         error "$where never makes half its move"
     }
     set settled $i1
+    set through $i1
     for {set i $middle_at} {$i < $i1} {incr i} {
-        if {[gaps::still $times $relative $i $last] || [gaps::still $times $own $i $last]} {
+        if {[gaps::still $times $relative $i $last]} {
+            # the end level takes in the hold time, so the band does not cut a slow edge short
             set settled $i
+            set through [gaps::index $times [expr {[lindex $times $i] + $hold}]]
+            break
+        }
+        if {[gaps::still $times $own $i $last]} {
+            set settled $i
+            set through $i
             break
         }
     }
-
     set end [lindex $relative $start]
-    foreach value [lrange $relative $start $settled] {
+    foreach value [lrange $relative $start $through] {
         if {$direction * ($value - $end) > 0} {
             set end $value
         }
     }
     if {$direction * ($end - $level) < $swing / 2} {
-        error "$where moves [format %.3f [expr {$end - $level}]] V before it settles, no edge"
+        error [format "%s makes no edge: %s moves %.3f V before it settles" $where $quantity [expr {$end - $level}]]
     }
 
     set low [expr {$level + 0.1 * ($end - $level)}]
@@ -267,8 +285,8 @@ proc gaps::us {t} {
     format %.4f [expr {$t * 1e6}]
 }
 
-# every edge of the four drive nodes; expected counts the windows that hold one
-proc gaps::edges {data first width {expected_name ""}} {
+# the windows that should hold an edge, the edges measured and the failures
+proc gaps::measure {data first width} {
     variable drives
     set times [gaps::column $data time]
     set supply [gaps::column $data vdd]
@@ -279,7 +297,7 @@ proc gaps::edges {data first width {expected_name ""}} {
         set phase [gaps::column $data [dict get $settings phase]]
         set sign [dict get $settings sign]
         set relative [lmap value $own reference $rail {expr {$sign * ($value - $reference)}}]
-        lappend signals $node $own $relative $phase
+        lappend signals $node [dict get $settings rail] $sign $own $relative $phase
     }
 
     set stop [lindex $times end]
@@ -293,8 +311,8 @@ proc gaps::edges {data first width {expected_name ""}} {
     for {set k 0} {$k < $count} {incr k} {
         set from [expr {$first + $k * $width}]
         set to [expr {$from + $width}]
-        foreach {node own relative phase} $signals {
-            if {[catch {gaps::edge $times $node $own $relative $phase $supply $from $to} edge]} {
+        foreach {node rail sign own relative phase} $signals {
+            if {[catch {gaps::edge $times $node $rail $sign $own $relative $phase $supply $from $to} edge]} {
                 incr expected
                 lappend failures $edge
                 continue
@@ -306,12 +324,18 @@ proc gaps::edges {data first width {expected_name ""}} {
             }
         }
     }
-    if {$expected_name ne ""} {
-        upvar 1 $expected_name expected_count
-        set expected_count $expected
-    }
+    return [list $expected $found $failures]
+}
+
+proc gaps::failed {expected failures} {
+    error "[llength $failures] of $expected edges not measured: [join $failures {; }]"
+}
+
+# every edge of the four drive nodes
+proc gaps::edges {data first width} {
+    lassign [gaps::measure $data $first $width] expected found failures
     if {[llength $failures] > 0} {
-        error "[llength $failures] of $expected edges not measured: [join $failures {; }]"
+        gaps::failed $expected $failures
     }
     return $found
 }
@@ -419,9 +443,12 @@ proc gaps::main {arguments} {
     close $channel
     set data [gaps::read_data $text]
 
-    set edges [gaps::edges $data $first $width expected]
+    lassign [gaps::measure $data $first $width] expected edges failures
     puts "edges_expected = $expected"
     puts "edges_measured = [llength $edges]"
+    if {[llength $failures] > 0} {
+        gaps::failed $expected $failures
+    }
     if {[llength $edges] < $least_edges} {
         error "[llength $edges] edges measured, fewer than the $least_edges the stimulus makes"
     }

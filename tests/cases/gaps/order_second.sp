@@ -1,0 +1,14 @@
+* the lesser gap comes second: 3.0 ns after v1's rise, 2.0 ns after gp1's rise
+vvdd vdd 0 1.8
+vvout vout 0 3.6
+vck1 ck1 0 pwl(0 0 10n 0 10.1n 1.8 110n 1.8 110.1n 0)
+vcka cka 0 pwl(0 0 10n 0 10.1n 1.8 110n 1.8 110.1n 0)
+vck2 ck2 0 0
+vckb ckb 0 0
+vsv1 sv1 0 pwl(0 0 12n 0 14n 1.8 115.6n 1.8 117.6n 0)
+vsgp1 sgp1 0 pwl(0 0 16.6n 0 18.6n 1.8 112n 1.8 114n 0)
+vsv2 sv2 0 0
+vsgp2 sgp2 0 0
+.tran 0.1n 400n 0 0.1n
+.include drives.spice
+.end
