@@ -446,13 +446,7 @@ proc gaps::main {arguments} {
     lassign [gaps::measure $data $first $width] expected edges failures
     puts "edges_expected = $expected"
     puts "edges_measured = [llength $edges]"
-    if {[llength $failures] > 0} {
-        gaps::failed $expected $failures
-    }
-    if {[llength $edges] < $least_edges} {
-        error "[llength $edges] edges measured, fewer than the $least_edges the stimulus makes"
-    }
-
+    # the list is written before any failure, to show the edges that were found
     if {$listing ne ""} {
         set channel [open $listing w]
         foreach edge [lsort -real -index 0 [lmap edge $edges {list [dict get $edge start] $edge}]] {
@@ -462,6 +456,13 @@ proc gaps::main {arguments} {
                 [dict get $edge from] [dict get $edge to]]
         }
         close $channel
+    }
+
+    if {[llength $failures] > 0} {
+        gaps::failed $expected $failures
+    }
+    if {[llength $edges] < $least_edges} {
+        error "[llength $edges] edges measured, fewer than the $least_edges the stimulus makes"
     }
 
     set pairs [gaps::pairs $edges]
