@@ -11,10 +11,10 @@ namespace eval gaps {
     }
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    # an edge is a window in which the phase switches and the node moves by
-    # swing or more; it starts when the node has left its level by start_step
-    # against both ground and its rail, and it has settled once it stays within
-    # band for hold, against ground or against its rail
+    # An edge is counted where the phase switches and the node moves by swing or
+    # more. It starts once the node has left its level by start_step against both
+    # ground and its rail. It has settled once it stays within band for hold
+    # against either, so a gp node resting at VDD while vout rises has settled.
     variable swing 0.2
     variable start_step 0.05
     variable band 0.01
@@ -107,8 +107,8 @@ proc gaps::at {times values i t} {
     expr {$v0 + ([lindex $values $i+1] - $v0) * ($t - $t0) / ($t1 - $t0)}
 }
 
-# first time from index i on at which values cross level going in direction;
-# the index of the sample after the crossing is put in the variable next
+# first time from index i on at which values cross level going in direction,
+# with the index of the sample after the crossing put in the variable next
 proc gaps::crossing {times values i last level direction {next ""}} {
     set before [expr {$direction * ([lindex $values $i] - $level)}]
     for {incr i} {$i <= $last} {incr i} {
