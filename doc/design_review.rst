@@ -183,7 +183,7 @@ The whole circuit was reviewed once every row had been run on the schematic at t
 Review of the drawn core and the soft start
 -------------------------------------------
 
-The landing with the drawn core was reviewed from a clean-clone CI run, from runs at the fast corner with the gate-drive nodes and vout saved, from a run of the sequencer's flip-flops alone, and by hand calculation and single-device sweeps of the soft start. None of these findings is mended yet. Each is listed in signoff/pending with its figure.
+The landing with the drawn core was reviewed from a clean-clone CI run, from runs at the fast corner with the gate-drive nodes and vout saved, from a run of the sequencer's flip-flops alone, and by hand calculation and single-device sweeps of the soft start. R28 is mended. The others are listed in signoff/pending with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -198,17 +198,17 @@ The landing with the drawn core was reviewed from a clean-clone CI run, from run
      - serious
      - In soft start at fast, 85 C, CKA falls while vout is 2.28 V. MN5 and MP5 are both off, so gp1 floats, and the fall of v1 couples it 0.59 V below vout. MP1 then conducts back from vout into v1 while the stroke of C2 has begun, an overlap of 44.75 ns taken against vout.
      - Not mended. A soft start with no gp edge while MP5 and MP6 cannot pull gp1 and gp2 to vout within one delay, and a channel path that carries the soft-start charge meanwhile.
-     - gaps testbench over soft start, row drive_gap (listed in signoff/pending). The rebuilt soft start is to be shown by the same testbench with the gap measured against each device's own rail.
+     - gaps testbench over soft start, row drive_gap (listed in signoff/pending): -45.46 ns from gp1's late rise to gp2's fall at fast and 85 C without mismatch, by the measure against each device's own rail. The soft start that mends it is not built yet, and its runs are to be named here.
    * - R27
      - serious
      - In every SOFT cycle at fast, CKA is released by the plate's level sense, so gp1 starts to fall 0.31 to 0.40 ns after v1's rising edge ends.
      - Not mended. In SOFT the auxiliary phase must follow the plate edge by at least one delay, or there is no gp edge in SOFT.
-     - gaps testbench, row drive_gap (listed in signoff/pending)
+     - gaps testbench, row drive_gap (listed in signoff/pending): 0.33 to 0.43 ns from v1's rise to gp1's fall in SOFT at fast and 85 C without mismatch (the run named under R28)
    * - R28
      - serious
-     - The gaps testbench takes each edge's 10 and 90 % points from the whole swing of its 250 ns window, so gp2 following vout up by 0.3 V after a clean edge reads as a late edge (-62.83 ns at 1.18 us).
-     - Not built yet. gp1 and gp2 are to be measured against vout, and v1 and v2 against VDD, with each edge's points taken from its own start and end levels, with known-answer cases on simulated PWL nodes.
-     - to be tcltest cases of the gap measure and the gaps testbench; listed in signoff/pending (review_r28_gap_measure)
+     - The gaps testbench took each edge's 10 and 90 % points from the whole swing of its 250 ns window, so gp2 following vout up by 0.3 V after a clean edge read as a late edge (-62.83 ns at 1.18 us).
+     - The gaps testbench writes its waveforms, and its post script `scripts/gaps.tcl` measures gp1 and gp2 against vout and v1 and v2 against VDD. Each edge's 10 and 90 % points come from its level at its phase switch and its settled level, and an edge that never settles fails the run.
+     - tcltest cases of tests/gaps.test on PWL decks run through ngspice (clean, follow-high, follow-low, follow-next, overlap-negative, overlap-slow, overlap-float, order-first, order-second, vdd-rise, vdd-fall, twice-ratio, missing-node, missing-edge, missing-rise, and the garbled and empty files); `signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` at commit bd7898d reads -86.65 ns, and gp1 to gp2 -45.46 ns, which is R26 still read; gaps testbench, row drive_gap
    * - R29
      - serious
      - Soft start does not limit the charge per stroke. vout reaches 2.27 V after the first stroke, v1 rises 0.89 V above vout and falls 0.86 to 0.92 V below VDD, and MN1 and MN2 reach 2.031 V at tt in the CI stress run. The three recorded attempts failed for reasons that hand calculation shows.
