@@ -5,16 +5,29 @@ source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 namespace eval stress {
     variable mos_pattern {^sky130_fd_pr__(special_)?([np])fet_}
     variable kit_pattern {^sky130_fd_pr__}
+    variable cell_pattern {^(sky130_fd_sc_hd__|lift_hd_)}
     variable pairs {gs {g s} gd {g d} ds {d s}}
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
-# every MOS device under the top level, as {path drain gate source body type}
-proc stress::devices {circuits} {
+# every MOS device under the top level, as {path drain gate source body type};
+# own leaves out those inside a standard cell, whether the kit's netlist or
+# its extracted lift_hd_* copy
+proc stress::devices {circuits {which all}} {
+    variable cell_pattern
+    if {$which ni {all own}} {
+        error "unknown device set $which"
+    }
     set found {}
     foreach element [dict get $circuits "" elements] {
         lassign $element name nodes model
-        lappend found {*}[stress::expand $circuits $name $nodes $model {}]
+        foreach device [stress::expand $circuits $name $nodes $model {}] {
+            set above [lindex $device end]
+            if {$which eq "own" && [lsearch -regexp $above $cell_pattern] >= 0} {
+                continue
+            }
+            lappend found [lrange $device 0 end-1]
+        }
     }
     return $found
 }
@@ -26,7 +39,7 @@ proc stress::expand {circuits path nodes model above} {
         if {[llength $nodes] != 4} {
             error "$path: a $model needs 4 nodes, not [llength $nodes]"
         }
-        return [list [list $path {*}$nodes $type]]
+        return [list [list $path {*}$nodes $type $above]]
     }
     if {[regexp $kit_pattern $model]} {
         return {}
@@ -189,6 +202,30 @@ proc stress::worst {log devices} {
     return [list $best $forward]
 }
 
+# {value path pair} of the worst terminal pair over the devices outside the
+# standard cells
+proc stress::own_worst {log own} {
+    variable pairs
+    if {[llength $own] == 0} {
+        error "no MOS device outside the standard cells was found"
+    }
+    set stress [lindex [stress::read_log $log] 0]
+    set best {}
+    foreach device $own {
+        set path [lindex $device 0]
+        foreach pair [dict keys $pairs] {
+            if {![dict exists $stress $path $pair]} {
+                error "no stress line for $path $pair"
+            }
+            set value [dict get $stress $path $pair]
+            if {$best eq "" || $value > [lindex $best 0]} {
+                set best [list $value $path $pair]
+            }
+        }
+    }
+    return $best
+}
+
 # names of the stimulus's own measures
 proc stress::measure_names {text} {
     set names {}
@@ -243,7 +280,12 @@ proc stress::main {arguments} {
     foreach path [list {*}$files $stimulus] {
         append text [netlist::read_file $path] "\n"
     }
-    set devices [stress::devices [netlist::read_circuits $text]]
+    set circuits [netlist::read_circuits $text]
+    set devices [stress::devices $circuits]
+    set own [stress::devices $circuits own]
+    if {[llength $own] == 0} {
+        error "no MOS device outside the standard cells was found"
+    }
     set stimulus_text [netlist::read_file $stimulus]
     set measures [stress::measure_names $stimulus_text]
 
@@ -274,11 +316,15 @@ proc stress::main {arguments} {
         }
     }
     lassign [stress::worst $log $devices] best forward
+    set own_best [stress::own_worst $log $own]
     set values [stress::measures $log $measures]
     lassign $best value path pair
+    lassign $own_best own_value own_path own_pair
     puts "worst terminal pair: $path $pair of [llength $devices] devices"
+    puts "worst own terminal pair: $own_path $own_pair of [llength $own] devices outside the standard cells"
     puts "worst junction: [lindex $forward 1]"
     puts [format "terminal_max_v = %.4f" $value]
+    puts [format "own_terminal_max_v = %.4f" $own_value]
     puts [format "junction_forward_max_v = %.4f" [lindex $forward 0]]
     foreach {name value} $values {
         puts "$name = $value"

@@ -153,6 +153,75 @@ test measure-names {the stimulus's measure names are found} -body {
     stress::measure_names "* title\n.meas tran vout_at_hold_v find v(vout) when v(hold)=0.9 rise=1\n.MEASURE TRAN Gp1 max v(a)\n.tran 1n 2n\n"
 } -result {vout_at_hold_v gp1}
 
+# own devices beside standard cells
+set cell_circuits [netlist::read_circuits [case_text with_cells.sp]]
+set cell_devices [stress::devices $cell_circuits]
+set own_devices [stress::devices $cell_circuits own]
+set cell_log [case_text with_cells.log]
+
+test own-devices {devices inside a kit cell or a lift_hd_ copy are left out} -body {
+    list [lmap device $cell_devices {lindex $device 0}] $own_devices
+} -result {{xdut.x1.x0 xdut.x1.x1 xdut.x2.x0 xdut.x2.x1 xdut.xm1 xm2} {{xdut.xm1 out in 0 0 n} {xm2 out in vdd vdd p}}}
+
+test own-device-set {an unknown device set fails} -body {
+    stress::devices $cell_circuits mine
+} -returnCodes error -result {unknown device set mine}
+
+test own-cell-larger {a cell device with the larger stress leads terminal_max_v but not the own figure} -body {
+    list [lindex [stress::worst $cell_log $cell_devices] 0] [stress::own_worst $cell_log $own_devices]
+} -result {{2.15 xdut.x2.x0 ds} {1.93 xdut.xm1 gd}}
+
+test own-device-larger {an own device above every cell device leads both figures} -body {
+    set log [replaced $cell_log "xdut.xm1 gd 1.93 -0.2" "xdut.xm1 gd 1.93 -2.2"]
+    list [lindex [stress::worst $log $cell_devices] 0] [stress::own_worst $log $own_devices]
+} -result {{2.2 xdut.xm1 gd} {2.2 xdut.xm1 gd}}
+
+test own-kit-cell-larger {a kit cell device with the larger stress is left out as well} -body {
+    set log [replaced $cell_log "xdut.x1.x1 ds 0 -1.8" "xdut.x1.x1 ds 0 -2.3"]
+    list [lindex [stress::worst $log $cell_devices] 0] [stress::own_worst $log $own_devices]
+} -result {{2.3 xdut.x1.x1 ds} {1.93 xdut.xm1 gd}}
+
+test own-order-first {the larger of two close own values wins when it comes first} -body {
+    set log [replaced $cell_log "xdut.xm1 gd 1.93 -0.2" "xdut.xm1 gd 1.97 -0.2"]
+    stress::own_worst [replaced $log "xm2 ds 0.3 -1.87" "xm2 ds 0.3 -1.95"] $own_devices
+} -result {1.97 xdut.xm1 gd}
+
+test own-order-second {the larger of two close own values wins when it comes second} -body {
+    set log [replaced $cell_log "xdut.xm1 gd 1.93 -0.2" "xdut.xm1 gd 1.95 -0.2"]
+    stress::own_worst [replaced $log "xm2 ds 0.3 -1.87" "xm2 ds 0.3 -1.97"] $own_devices
+} -result {1.97 xm2 ds}
+
+test own-doubled {a factor of two shows in the own figure} -body {
+    lindex [stress::own_worst [scaled $cell_log 2] $own_devices] 0
+} -result 3.86
+
+test own-missing {an own device with no line fails} -body {
+    stress::own_worst [replaced $cell_log "stress xm2 gd 1.1 -1.2\n" ""] $own_devices
+} -returnCodes error -result {no stress line for xm2 gd}
+
+test own-none {a netlist with no device outside the standard cells fails} -body {
+    set text ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n"
+    append text "xdut in 0 0 vdd vdd out sky130_fd_sc_hd__inv_1\n"
+    set circuits [netlist::read_circuits $text]
+    list [llength [stress::devices $circuits]] [catch {stress::own_worst $cell_log [stress::devices $circuits own]} message] $message
+} -result {1 1 {no MOS device outside the standard cells was found}}
+
+test own-none-script {the script stops on a netlist of standard cells alone} -body {
+    set folder [makeDirectory cells_only]
+    set channel [open $folder/netlist.spice w]
+    puts $channel ".subckt lift_hd_inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends"
+    close $channel
+    set channel [open $folder/stimulus.sp w]
+    puts $channel "* one cell\nxdut in 0 0 vdd vdd out lift_hd_inv_1\n.tran 1n 2n"
+    close $channel
+    set channel [open $folder/header.spice w]
+    close $channel
+    set ::env(SIGNOFF_HEADER) $folder/header.spice
+    set ::env(SIGNOFF_NETLIST) $folder/netlist.spice
+    set ::env(SIGNOFF_DIR) $folder
+    list [catch {exec [info nameofexecutable] [file join $::here .. scripts stress.tcl] $folder/stimulus.sp} message] $message [file exists $folder/stress.log]
+} -result {1 {stress: no MOS device outside the standard cells was found} 0}
+
 # ngspice on two devices with known peaks; computing gd as g - s, ds as d - g,
 # a trough with vecmax or a pmos junction with the sign swapped each fails here
 proc simulated_case {} {
@@ -193,5 +262,10 @@ test simulated-figures {the figures and the stimulus measure are printed} -body 
     set output [lindex $simulated 0]
     lmap name {terminal_max_v junction_forward_max_v gate_peak} {lindex [regexp -inline -line "^$name = .*\$" $output] 0}
 } -match glob -result {{terminal_max_v = 1.6000} {junction_forward_max_v = 0.3500} {gate_peak = 1*}}
+
+test simulated-own {both devices are the project's own, so the own figure and its device follow} -body {
+    set output [lindex $simulated 0]
+    list [lindex [regexp -inline -line {^own_terminal_max_v = .*$} $output] 0] [lindex [regexp -inline -line {^worst own terminal pair: .*$} $output] 0]
+} -result {{own_terminal_max_v = 1.6000} {worst own terminal pair: xn gd of 2 devices outside the standard cells}}
 
 cleanupTests
