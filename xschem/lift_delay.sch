@@ -24,7 +24,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPL
-L=1.6
+L=0.8
 W=0.42
 nf=1
 mult=1
@@ -38,7 +38,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MNL
-L=6.3
+L=3.15
 W=0.42
 nf=1
 mult=1
@@ -65,7 +65,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 0 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 0 0 0 {name=C1 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 -60 0 0 {name=MP2
 L=1
 W=0.42
@@ -121,14 +121,18 @@ C {lab_pin.sym} 260 30 2 0 {name=l24 lab=out}
 C {lab_pin.sym} 260 60 2 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 260 90 2 0 {name=l26 lab=VSS}
 T {hvt switch, off at rest} 40 -170 0 0 0.2 0.2 {}
-T {always on; its length sets the
-falling delay at about 10 ns} 40 -80 0 0 0.2 0.2 {}
-T {always on; its length sets the
-rising delay at about 10 ns} 40 40 0 0 0.2 0.2 {}
+T {always on; 0.8 um long, which with
+C1 sets the falling delay near 10 ns} 40 -80 0 0 0.2 0.2 {}
+T {always on; 3.15 um long, which with C1
+sets the rising delay near 10 ns. Its channel
+charge is drawn from mid when nstack falls,
+and at 6.3 um it took mid 0.13 V above VDD} 40 40 0 0 0.2 0.2 {}
 T {minimum switch; the starving device
 sits on the mid side so no stack charge
 is dumped onto mid at an edge} 40 140 0 0 0.2 0.2 {}
-T {34 fF, keeps the cell near 0.4 uW} 140 -10 0 0 0.2 0.2 {}
+T {about 66 fF, twice the old 34 fF, so the
+long devices are half as long and their
+kick on mid a quarter; cell near 0.55 uW} 140 -10 0 0 0.2 0.2 {}
 T {long channel limits the crowbar current
 while mid ramps slowly; hvt PMOS} 280 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -120 0 0 {name=MCP
