@@ -8,7 +8,7 @@ The bottom plates of C1 and C2 are driven by a 25 um pfet_01v8_hvt pull-up, a 10
 
 ## Predrivers (lift_predriver)
 
-One path a phase turns ck1, ck2, cka and ckb into the gate drives of the final buffers. For C1 and C2 the pull-up and pull-down gates are driven apart, and a NOR pair with feedback from the final gate nets turns the pull-up on only after the pull-down is off and the other way round, so the final buffers carry no crowbar current. While soft is high the bottom plate starts its rise through the weak pull-up. The strong pull-up waits until b1 is above about 0.6 VDD or a timeout ramp (four 0.5/8 um hvt PMOS charging a 55 fF MIM) has ended. CKA and CKB are always gated by the level of the bottom plate of their branch.
+One path a phase turns ck1, ck2, cka and ckb into the gate drives of the final buffers. For C1 and C2 the pull-up and pull-down gates are driven apart, and a NOR pair with feedback from the final gate nets turns the pull-up on only after the pull-down is off and the other way round, so the final buffers carry no crowbar current. While soft is high the bottom plate starts its rise through the weak pull-up. The strong pull-up waits until b1 is above about 0.6 VDD or a timeout ramp (a stack of five 0.5 um wide hvt PMOS, 2, 4, 8, 8 and 8 um long, charging a 55 fF MIM) has ended. The stack is graded so that its shortest device sits at the node that drops when the ramp switch closes. CKA and CKB are always gated by the level of the bottom plate of their branch.
 
 Soft start does not keep MP1's drain junction under 0.4 V on the first strokes, and no drive of the bottom plate can. While vout is within about 0.3 V of VDD, gp1 can go no lower than VDD (MN5's drain sits in a p-well at VDD), and MP1 then carries current only with its drain about a threshold above vout. The table gives the current into v1 (channel and junction) with gp1 and vout at VDD, from `make mp1_forward_tb` (tt, 1.8 V, 27 C).
 
@@ -27,7 +27,7 @@ The high level of gp1 and gp2 is vout, so in soft start a gp node keeps moving a
 
 The testbench clock passes two inverters (clkbuf). A cross-coupled NAND latch gives p1_n and p2_n, and two delay cells a branch give the copies P1d, P1dd, P2d and P2dd. Each side of the latch waits until the other side's second copy is low, so CK2 rises one delay after CK1 has fallen. Four delay cells are enough for the four delayed copies. CK1 = P1 or P1d and CKA = P1 and P1d, and likewise for the second branch.
 
-The delay cell (lift_delay) is an inverter pair. The first inverter has minimum switches at the rails and long always-on devices on its output, loaded by a 4 x 4 um cap_mim_m3_1, which gives about 10 ns at tt and 8.3 ns at ff.
+The delay cell (lift_delay) is an inverter pair. The first inverter has minimum switches at the rails and always-on devices on its output (PMOS 0.8 um, NMOS 3.15 um long), loaded by a 5.6 x 5.6 um cap_mim_m3_1 of about 66 fF. When the input rises, the long NMOS draws part of its new channel charge from the output node, and at a given delay the rise this gives that node grows with the square of the device length, so the long devices are kept short and the capacitor large.
 
 en low or reset_n low stops the latch at once, without clk. CK1 and CK2 pass a self-holding gate that keeps them high after a stop until P1d or P2d falls and low while the phases are stopped, so CKA and CKB always fall first. settle bypasses the stop and gives one CKA pulse while clkbuf is high and one CKB pulse while it is low, with CK1 and CK2 low.
 
