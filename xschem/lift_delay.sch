@@ -82,7 +82,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=MN2
 L=1
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -134,7 +134,9 @@ T {about 66 fF, twice the old 34 fF, so the
 long devices are half as long and their
 kick on mid a quarter; cell near 0.55 uW} 140 -10 0 0 0.2 0.2 {}
 T {long channel limits the crowbar current
-while mid ramps slowly; hvt PMOS} 280 -10 0 0 0.2 0.2 {}
+while mid ramps slowly; hvt PMOS. MN2 is
+0.84 wide to hold out low against the
+Miller charge of the gates it drives} 280 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -120 0 0 {name=MCP
 L=1
 W=0.42
@@ -155,3 +157,24 @@ C {lab_pin.sym} -180 -120 2 0 {name=lMCPb lab=VSS}
 C {lab_pin.sym} -180 -90 2 0 {name=lMCPs lab=VSS}
 T {gate capacitor on pstack, which the
 switch's overlap otherwise kicks above VDD} -160 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 60 0 0 {name=MCO
+L=2
+W=1
+nf=1
+mult=1
+ad="'W * 0.29'"
+pd="'2 * (W + 0.29)'"
+as="'W * 0.29'"
+ps="'2 * (W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 460 60 0 0 {name=lMCOg lab=out}
+C {lab_pin.sym} 500 30 2 0 {name=lMCOd lab=VDD}
+C {lab_pin.sym} 500 60 2 0 {name=lMCOb lab=VDD}
+C {lab_pin.sym} 500 90 2 0 {name=lMCOs lab=VDD}
+T {gate capacitor on out, full while out is
+low; the next gates' Miller charge took out
+0.085 V below VSS at ff when in rose} 520 90 0 0 0.2 0.2 {}

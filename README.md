@@ -118,7 +118,7 @@ To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/lift_clamp.sch`
 | powerdown | makara_lift | supply current after reset and after a disable (`idd_reset_na`, `idd_disable_na`, the larger as `idd_na`), `vout_at_hold_mv`, `gp1_settle_offset_mv`, `gp2_settle_offset_mv` |
 | powerup | makara_lift | `vout_offset_mv`, vout - VDD 10 us after the supply ramp |
 | gaps | makara_lift | `min_gap_ns`, the least gap between edges of v1, gp1, v2 and gp2 over a whole wake-up and disable |
-| stress | makara_lift | `terminal_max_v` over every transistor and `junction_forward_max_v` over every source and drain junction, from reset through wake-up to OFF |
+| stress | makara_lift | `terminal_max_v` over every transistor, `own_terminal_max_v` over the transistors outside the sky130_fd_sc_hd cells and `junction_forward_max_v` over every source and drain junction, from reset through wake-up to OFF |
 | core | lift_core | `vout_mean` at 10 uA and VDD 1.71 V on the extracted core |
 | sequencer | makara_lift, no corners | `failures`, the failed checks of the Icarus testbench and its reset test on the RTL and the gate-level netlist (`rtl_failures`, `netlist_failures`) |
 | flow | makara_lift, no corners | the sequencer through the stock OpenROAD flow: `violations` (routing DRC, antenna nets, unrouted nets), `setup_slack_ns` and `hold_slack_ns`, the worst over its slow and fast corners |

@@ -1,6 +1,6 @@
 # Block testbenches
 
-The block testbenches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`, on 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same testbenches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
+The block testbenches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`. Those of lift_phases and of lift_predriver with lift_core are from commit c7af4ca, after the delay cell and the predriver were mended for terminal stress, and the others from the runs of 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same testbenches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
 
 ## lift_phases (phases_tb)
 
@@ -8,18 +8,18 @@ The clock generator runs from reset through wake-up, steady state, a stop with t
 
 | Figure | Value | Must |
 |---|---|---|
-| `delay_ns`, one delay cell in place | 11.54 | |
-| `min_gap_ns`, least nonoverlap gap of CK1, CKA, CK2, CKB | 10.35 | >= 1.0 |
-| `stop_low_gap_ns` | 11.73 | >= 1.0 |
+| `delay_ns`, one delay cell in place | 9.57 | |
+| `min_gap_ns`, least nonoverlap gap of CK1, CKA, CK2, CKB | 8.68 | >= 1.0 |
+| `stop_low_gap_ns` | 9.89 | >= 1.0 |
 | `order_violations` | 0 | 0 |
 | `settle_cka_pulses`, `settle_ckb_pulses` | 1, 1 | 1, 1 |
 | `settle_ck1_pulses`, `settle_ck2_pulses` | 0, 0 | 0, 0 |
-| `stack_excursion_v`, worst stack node beyond a rail | 0.085 | <= 0.09 |
-| `delay_mid_excursion_v`, slow node of a delay cell beyond a rail | 0.131 | not met, see below |
-| `phases_power_uw` | 4.06 | |
+| `stack_excursion_v`, worst stack node beyond a rail | 0.061 | <= 0.09 |
+| `delay_mid_excursion_v`, slow node of a delay cell beyond a rail | 0.032 | <= 0.09 |
+| `phases_power_uw` | 4.65 | |
 | `rest_current_na`, stopped | 0.17 | |
 
-The slow node mid of each delay cell rises about 0.13 V above VDD when the input rises. A probe of the cell's nodes at ff (not a committed testbench) showed mid jumping within 0.4 ns of the input edge as the source of the long NMOS MNL was pulled down, which is read as MNL's channel drawing part of its new charge from mid. This puts up to 2.13 V on the cell's MP2 in the stress runs at 1.89 V, over the 1.98 V bound. It is not mended and is listed with the terminal stress row.
+The slow node mid of each delay cell rose about 0.13 V above VDD when the input rose, with MNL 6.3 um and MPL 1.6 um long and a 4 x 4 um capacitor. When nstack is pulled down, the long MNL draws part of its new channel charge from mid, and at a given delay that rise grows with the square of MNL's length. The mended cell has MNL 3.15 um, MPL 0.8 um and a 5.6 x 5.6 um capacitor, which gives 0.032 V at about the same delay and 0.6 uW more in the four cells.
 
 ## lift_predriver and lift_core (core_tb)
 
@@ -28,16 +28,16 @@ The predrivers and the schematic power stage run from ideal-edged phase sources 
 | Figure | Value | Must |
 |---|---|---|
 | `vout_mean` at 10 uA | 3.535 V | >= 3.10 V |
-| `efficiency_pct` at 10 uA | 77.26 | >= 45 |
-| `idle_power_uw`, no load | 9.81 | |
-| `min_gap_ns`, steady state | 8.07 | >= 1.0 |
-| `terminal_load_v`, `terminal_idle_v`, `terminal_soft_v` | 1.841, 1.837, 1.906 V | <= 1.98 V |
-| `junction_forward_max_v`, first strokes of soft start | 1.201 V | <= 0.4 V, not met |
-| `forward_mp1_max_v`, `forward_mp2_max_v`, drains of MP1 and MP2 above vout | 1.201, 1.074 V | <= 0.4 V, not met |
+| `efficiency_pct` at 10 uA | 76.72 | >= 45 |
+| `idle_power_uw`, no load | 10.13 | |
+| `min_gap_ns`, steady state | 8.06 | >= 1.0 |
+| `terminal_load_v`, `terminal_idle_v`, `terminal_soft_v` | 1.841, 1.837, 1.908 V | <= 1.98 V |
+| `junction_forward_max_v`, first strokes of soft start | 1.200 V | <= 0.4 V, not met |
+| `forward_mp1_max_v`, `forward_mp2_max_v`, drains of MP1 and MP2 above vout | 1.200, 1.078 V | <= 0.4 V, not met |
 | `forward_mn1_max_v`, `forward_mn2_max_v`, drains of MN1 and MN2 below VDD | 0.907, 0.836 V | <= 0.4 V, not met |
 | `vout_soft_1us`, `vout_soft_2us`, soft start unloaded | 3.080, 3.461 V | |
-| `junction_forward_steady_v` | 0.041 V | <= 0.4 V |
-| `stack_excursion_v`, predriver | 0.056 V | <= 0.09 V |
+| `junction_forward_steady_v` | 0.038 V | <= 0.4 V |
+| `stack_excursion_v`, predriver | 0.034 V | <= 0.09 V |
 | `leakage_na`, stopped | 0.12 | |
 
 ## lift_clamp (clamp_tb)

@@ -10,11 +10,19 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Stack nodes outside the rails.** The channel charge and overlap capacitance of the lower device of a NAND or NOR landed on a stack node of under 1 fF, which left the rails by 0.44 V at tt and 0.47 V at ss (block testbench phases_tb). Halving the shared diffusion made it worse. Every stack node now carries a gate capacitor of about 17 fF, which gives 0.086 V at tt and 0.076 V at ss.
 
+**Delay cell's slow node above VDD.** Node mid of each delay cell rose 0.13 V above VDD at tt (0.149 V at ff, 1.71 V, 85 C) when the input rose, which put 2.05 to 2.13 V on MP2 and MN2 in the stress runs at 1.89 V. When MNS pulls nstack down, the 6.3 um MNL forms its channel and draws part of that charge from mid. At a given delay the rise grows with the square of the long devices' length, because the channel charge grows with the length and the capacitor needed for the delay shrinks with it. MNL is now 3.15 um and MPL 0.8 um long, with a 5.6 x 5.6 um capacitor in place of 4 x 4 um, which gives 0.032 V at tt and 0.038 V at ff, 1.71 V, 85 C, with the delay in place going from 11.54 to 9.57 ns at tt (`make phases_tb`).
+
 **Symbols not found.** The first netlists had no ports, because the schematics named `devices/ipin.sym` while the xschem set-up already puts the devices folder on the search path. The symbols are named without the folder.
 
 ## Predrivers and power stage
 
 **Soft start overstressed MN2.** The strong pull-up came on about 40 ns after the weak one, before the low plate had refilled, and MN2 saw 1.957 V at 1.8 V. A level sense of the bottom plate alone cannot end the weak phase, because the weak edge stalls once V1 passes vout plus a PMOS threshold while MP1's gate still floats near VDD. The strong pull-up now waits for either the bottom-plate level or a ramp timeout, which gives 1.833 V at tt and 1.933 V at ff.
+
+**Timeout stack node above VDD.** When the ramp switch MRPA closed in soft start, ramp_top fell from VDD onto the empty 55 fF ramp capacitor, and the 0.5/8 um device beside it pushed part of its channel charge onto the next stack node. That node reached 1.988 V at tt and 2.000 V at fast in the stress runs of the CI run of d8dff84, across MR1PS1 and MR1PS2. A testbench of the ramp alone (not committed) reproduced it within 10 mV. The stack is now graded, 2, 4, 8, 8 and 8 um long, so that the device beside ramp_top holds little channel charge. No stack node then passes 1.904 V in that testbench at any corner, and the time for the ramp to reach VDD/2 is 1 to 3 % shorter.
+
+**Pull-up NOR stack node above VDD.** The stack node of the pull-up NOR (MNU1, MNU2) reached 2.021 V at tt in the stress run of the CI run of d8dff84 (MNU2), and 2.062 V (MNU1, 10 ns after en fell) in a run of the same stimulus at tt with only a few nodes saved, at commit 5a82346 (not committed). In a testbench of the NOR alone (not committed) the node rises furthest when ck_n and down rise together, because both PMOS then turn off with the node left floating at VDD and both channels empty into it. Its 0.63/2 um gate capacitor of about 11 fF is now 1.68/4 um, about 57 fF, which brings the worst case of that testbench from 0.105 to 0.038 V above VDD at tt.
+
+**Plate sense output above VDD.** b1_high and b2_high, the outputs of MH1 and MH2, rose 0.094 V above VDD at slow and 1.89 V as the plate fell, through the Miller charge of MH's devices into a node loaded only by two gates. A 0.84/2 um NMOS gate capacitor on each brings it to 0.028 V in a testbench of the sense inverters alone with a 0.5 ns plate edge at slow (not committed).
 
 **Model range.** A 0.42/32 um pfet_01v8_hvt stopped ngspice with a model error, because the kit's models end at L = 8 um. The timeout ramp uses a stack of four 0.42/8 um devices.
 
