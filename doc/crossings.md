@@ -19,33 +19,31 @@ The testbenches run with ngspice's model parameter check on, as `make blocks` ru
 
 | Figure | Must | tt | ss_hh_cold | ff_ll_hot | ss_ll_cold | ff_hh_hot |
 |---|---|---|---|---|---|---|
-| `delay_ns` | | 11.54 | 15.97 | 10.87 | 13.59 | 10.39 |
-| `min_gap_ns` | >= 1.0 | 10.35 | 13.91 | 9.71 | 11.65 | 8.68 |
-| `stop_low_gap_ns` | >= 1.0 | 11.73 | 15.60 | 11.49 | 13.18 | 11.32 |
+| `delay_ns` | | 10.63 | 15.20 | 9.68 | 12.73 | 9.48 |
+| `min_gap_ns` | >= 1.0 | 8.47 | 13.92 | 6.98 | 11.28 | 6.71 |
+| `stop_low_gap_ns` | >= 1.0 | 12.14 | 16.47 | 11.66 | 13.97 | 11.55 |
 | `order_violations` | 0 | 0 | 0 | 0 | 0 | 0 |
 | `settle_cka_pulses`, `settle_ckb_pulses` | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | `settle_ck1_pulses`, `settle_ck2_pulses` | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| `stack_excursion_v` | <= 0.09 | 0.085 | 0.064 | **0.096** | 0.081 | 0.089 |
-| `delay_mid_excursion_v` | | 0.131 | 0.099 | 0.149 | 0.125 | 0.130 |
-| `phases_power_uw` | | 4.06 | 3.65 | 3.81 | 3.40 | 5.33 |
-| `rest_current_na` | | 0.17 | 0.14 | 1.19 | 0.14 | 1.51 |
-
-The worst stack node is `xdelay1.pstack` or `xdelay2.pstack` at every case, above VDD.
+| `stack_excursion_v` | <= 0.09 | 0.061 | 0.050 | 0.052 | 0.050 | 0.061 |
+| `delay_mid_excursion_v` | <= 0.09 | 0.031 | 0.021 | 0.036 | 0.027 | 0.030 |
+| `phases_power_uw` | | 5.00 | 4.58 | 4.58 | 4.13 | 6.56 |
+| `rest_current_na` | | 0.17 | 0.14 | 1.18 | 0.14 | 1.50 |
 
 ## lift_predriver and lift_core (core_tb)
 
 | Figure | Must | tt | ss_hh_cold | ff_ll_hot | ss_ll_cold | ff_hh_hot |
 |---|---|---|---|---|---|---|
 | `vout_mean` at 10 uA (V) | >= 3.10 | 3.535 | 3.362 | 3.346 | 3.347 | 3.720 |
-| `efficiency_pct` at 10 uA | >= 45 | 77.26 | 78.35 | 76.84 | 78.40 | 74.53 |
-| `idle_power_uw` | | 9.81 | 8.75 | 9.46 | 8.56 | 12.24 |
-| `min_gap_ns` | >= 1.0 | 8.08 | 6.89 | 8.37 | 7.38 | 8.37 |
-| `terminal_load_v` | <= 1.98 | 1.841 | 1.752 | 1.753 | 1.753 | 1.931 |
-| `terminal_idle_v` | <= 1.98 | 1.837 | 1.752 | 1.745 | 1.749 | 1.931 |
-| `terminal_soft_v` | <= 1.98 | 1.906 | 1.774 | 1.844 | 1.834 | 1.949 |
-| `junction_forward_max_v` | <= 0.4 | **1.201** | **1.183** | **1.122** | **1.184** | **1.184** |
-| `junction_forward_steady_v` | <= 0.4 | 1.201s | 0.034 | 0.039 | 0.034 | 0.045 |
-| `stack_excursion_v`, predriver | <= 0.09 | 0.056 | 0.052 | 0.045 | 0.049 | 0.063 |
+| `efficiency_pct` at 10 uA | >= 45 | 76.72 | 77.85 | 76.44 | 77.90 | 74.06 |
+| `idle_power_uw` | | 10.13 | 9.03 | 9.69 | 8.83 | 12.55 |
+| `min_gap_ns` | >= 1.0 | 8.06 | 6.88 | 8.37 | 7.36 | 8.42 |
+| `terminal_load_v` | <= 1.98 | 1.841 | 1.750 | 1.753 | 1.753 | 1.930 |
+| `terminal_idle_v` | <= 1.98 | 1.837 | 1.740 | 1.745 | 1.750 | 1.931 |
+| `terminal_soft_v` | <= 1.98 | 1.908 | 1.738 | 1.845 | 1.836 | 1.952 |
+| `junction_forward_max_v` | <= 0.4 | **1.200** | **1.185** | **1.123** | **1.186** | **1.184** |
+| `junction_forward_steady_v` | <= 0.4 | 0.038 | 0.035 | 0.039 | 0.035 | 0.044 |
+| `stack_excursion_v`, predriver | <= 0.09 | 0.034 | 0.031 | 0.033 | 0.031 | 0.039 |
 | `leakage_na` | | 0.12 | 0.09 | 1.55 | 0.09 | 1.87 |
 
 ## lift_clamp (clamp_tb)
@@ -75,7 +73,7 @@ The worst stack node is `xdelay1.pstack` or `xdelay2.pstack` at every case, abov
 
 ## Misses
 
-`stack_excursion_v` of lift_phases is 0.096 V at ff_ll_hot against 0.09 V, and 0.089 V at ff_hh_hot. The node is the stack node between the input switch MPS and the long pull-up MPL of a delay cell. It is read as the rising input kicking the node above VDD through the gate-drain capacitance of MPS once MPS is off, with only MPL, whose gate is at VSS, to bleed the charge into `mid`. The fast input edges of ff and the weak MPL at 1.71 V and 85 C give the largest kick, while ss_ll_cold at the same supply stays at 0.081 V. The node's junction to its n-well is far from conduction at 0.1 V, so the miss is of the design's 0.09 V margin and not of function. This reading was not checked by a separate run.
+`stack_excursion_v` of lift_phases was 0.096 V at ff_ll_hot before the delay cell was mended, on the stack node between MPS and MPL of a delay cell. With the shorter MPL and the larger capacitor on `mid` it is 0.052 V there, and no case passes 0.061 V.
 
 `junction_forward_max_v` misses at every case, as it does at tt. It is set by MP1's drain against its n-well in the first strokes of soft start and is already listed as unmet in `doc/blocks.md`.
 
@@ -83,6 +81,8 @@ The worst stack node is `xdelay1.pstack` or `xdelay2.pstack` at every case, abov
 
 | Command | Date | Figures |
 |---|---|---|
-| `make crossings` | 2026-12-24 | every crossing column, after the timeout ramp devices were widened and discharge was held through SETTLE |
-| `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` | 2026-12-24 | tt column, as in `doc/blocks.md` |
+| `make crossings` at commit ee1b9ff | 2026-12-25 | every crossing column, after the delay cell and the predriver were mended for terminal stress |
+| `make phases_tb` at commit ee1b9ff, `make core_tb` at commit c7af4ca | 2026-12-25 | tt column of lift_phases and of lift_predriver with lift_core, as in `doc/blocks.md` |
+| `make crossings` | 2026-12-24 | lift_clamp crossing columns, unchanged by the rerun of 2026-12-25 |
+| `make clamp_tb`, `make clamp_powerup_tb` | 2026-12-24 | tt column of lift_clamp, as in `doc/blocks.md` |
 | `make -j2 blocks` | 2026-12-24 | tt values that `doc/blocks.md` does not give (`ramp_100us_latch_min_late_ramp_v` and `clamp_idd_na` of clamp_powerup_tb) |

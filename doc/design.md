@@ -27,7 +27,7 @@ The high level of gp1 and gp2 is vout, so in soft start a gp node keeps moving a
 
 The testbench clock passes two inverters (clkbuf). A cross-coupled NAND latch gives p1_n and p2_n, and two delay cells a branch give the copies P1d, P1dd, P2d and P2dd. Each side of the latch waits until the other side's second copy is low, so CK2 rises one delay after CK1 has fallen. Four delay cells are enough for the four delayed copies. CK1 = P1 or P1d and CKA = P1 and P1d, and likewise for the second branch.
 
-The delay cell (lift_delay) is an inverter pair. The first inverter has minimum switches at the rails and always-on devices on its output (PMOS 0.8 um, NMOS 3.15 um long), loaded by a 5.6 x 5.6 um cap_mim_m3_1 of about 66 fF. When the input rises, the long NMOS draws part of its new channel charge from the output node, and at a given delay the rise this gives that node grows with the square of the device length, so the long devices are kept short and the capacitor large.
+The delay cell (lift_delay) is an inverter pair. The first inverter has minimum switches at the rails and always-on devices on its output (PMOS 0.8 um, NMOS 3.15 um long), loaded by a 5.6 x 5.6 um cap_mim_m3_1 of about 66 fF. When the input rises, the long NMOS draws part of its new channel charge from the output node, and at a given delay the rise this gives that node grows with the square of the device length, so the long devices are kept short and the capacitor large. The second inverter's MN2 (0.84/1 um) and a PMOS gate capacitor on the output hold the output at VSS against the Miller charge of the phase gates it drives. The delay in place is 10.6 ns at tt and 9.5 to 15.2 ns over the crossings of doc/crossings.md.
 
 en low or reset_n low stops the latch at once, without clk. CK1 and CK2 pass a self-holding gate that keeps them high after a stop until P1d or P2d falls and low while the phases are stopped, so CKA and CKB always fall first. settle bypasses the stop and gives one CKA pulse while clkbuf is high and one CKB pulse while it is low, with CK1 and CK2 low.
 

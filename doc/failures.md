@@ -10,7 +10,9 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Stack nodes outside the rails.** The channel charge and overlap capacitance of the lower device of a NAND or NOR landed on a stack node of under 1 fF, which left the rails by 0.44 V at tt and 0.47 V at ss (block testbench phases_tb). Halving the shared diffusion made it worse. Every stack node now carries a gate capacitor of about 17 fF, which gives 0.086 V at tt and 0.076 V at ss.
 
-**Delay cell's slow node above VDD.** Node mid of each delay cell rose 0.13 V above VDD at tt (0.149 V at ff, 1.71 V, 85 C) when the input rose, which put 2.05 to 2.13 V on MP2 and MN2 in the stress runs at 1.89 V. When MNS pulls nstack down, the 6.3 um MNL forms its channel and draws part of that charge from mid. At a given delay the rise grows with the square of the long devices' length, because the channel charge grows with the length and the capacitor needed for the delay shrinks with it. MNL is now 3.15 um and MPL 0.8 um long, with a 5.6 x 5.6 um capacitor in place of 4 x 4 um, which gives 0.032 V at tt and 0.038 V at ff, 1.71 V, 85 C, with the delay in place going from 11.54 to 9.57 ns at tt (`make phases_tb`).
+**Delay cell's slow node above VDD.** Node mid of each delay cell rose 0.13 V above VDD at tt (0.149 V at ff, 1.71 V, 85 C) when the input rose, which put 2.05 to 2.13 V on MP2 and MN2 in the stress runs at 1.89 V. When MNS pulls nstack down, the 6.3 um MNL forms its channel and draws part of that charge from mid. At a given delay the rise grows with the square of the long devices' length, because the channel charge grows with the length and the capacitor needed for the delay shrinks with it. MNL is now 3.15 um and MPL 0.8 um long, with a 5.6 x 5.6 um capacitor in place of 4 x 4 um, which gives 0.032 V at tt and 0.038 V at ff, 1.71 V, 85 C, with the delay in place going from 11.54 to 9.57 ns at tt (`make phases_tb` at commit 5a82346).
+
+**Delay cell's output below VSS.** With mid mended, the stress runs at 1.89 V (commit c7af4ca) still put 1.982 V at tt and 2.000 V at fast between the gate and drain of MP2 and MN2 in the first cell of each chain. Its output (p1d_n, p2d_n) drives a NAND and a NOR of the phase logic, and when the input rises the NOR's output falls and its 2 um PMOS, gated by p1d_n, pulls p1d_n down through its gate-drain charge. The 0.42/1 um MN2 let the node go 0.079 V below VSS at fast in the stress run and 0.085 V at ff, 1.89 V, 85 C in a copy of phases_tb with the node's minimum measured (not committed). MN2 at 0.84/1 um alone gave 0.060 V there, and at 0.42/0.5 um 0.064 V. MN2 at 0.84/1 um with a 1/2 um PMOS gate capacitor on the output gives 0.037 V, with the delay in place at 10.63 ns at tt (`make phases_tb` at commit ee1b9ff).
 
 **Symbols not found.** The first netlists had no ports, because the schematics named `devices/ipin.sym` while the xschem set-up already puts the devices folder on the search path. The symbols are named without the folder.
 
@@ -110,6 +112,6 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 ## Open
 
-**Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended its devices stay under 1.98 V in its block testbench (1.852 V). With every transistor counted and the estimated cell parasitics, the CI run of 5cfa3ba gave 2.298 V at tt, 2.338 V at slow and 2.185 V at fast, led by a stacked NMOS in a NOR3 cell. With the extracted cells the sequencer's flip-flops and three-input stacks lead, as described above, and the figures of the latest CI run are in the README. The delay cells of lift_phases reach 2.05 to 2.13 V as well, because their node mid rises 0.13 V above VDD (`make phases_tb`), which is read as the channel of the long MNL drawing charge from mid when its source is pulled down (doc/blocks.md). The row is listed in signoff/pending after three attempts.
+**Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended its devices stay under 1.98 V in its block testbench (1.852 V). With every transistor counted and the estimated cell parasitics, the CI run of 5cfa3ba gave 2.298 V at tt, 2.338 V at slow and 2.185 V at fast, led by a stacked NMOS in a NOR3 cell. With the extracted cells the sequencer's flip-flops and three-input stacks lead, as described above, and the figures of the latest CI run are in the README. The row is listed in signoff/pending after three attempts. The transistors outside the standard cells are held to 1.98 V by a row of their own, own_terminal_stress. Before the delay cells and the predriver were mended (entries above), they reached 2.05 to 2.13 V in the delay cells and 2.00 to 2.02 V in the predriver in the CI run of d8dff84. After the mends the stress runs at commit ee1b9ff (`signoff sim signoff/makara_lift.toml stress --corner tt --at vdd=1.89`, and at slow and fast) give own_terminal_max_v 2.0095 V at tt, 1.9779 V at slow and 1.9789 V at fast, led at every corner by MN1 and MN2 of the extracted lift_core (gate to source, in soft start), which are the only devices over the bound. The mends cost about 1.3 uW of supply power, and the steady testbench at slow gives 64.21 to 66.59 % against 65.96 to 68.12 % in the CI run of d8dff84.
 
 **Soft start against the drive gap and junction bias.** In SOFT, CKA is released when the bottom plate passes about 0.6 VDD, so gp1 falls while v1 is still rising through the weak pull-up, and the first stroke forward-biases MP1's drain against its n-well by 1.20 V (block testbench core_tb at tt). The same run shows MN1's drain 0.907 V below its p-well at VDD when the plate falls after a stroke, because each early stroke takes more than 0.35 V of C1's charge. A second attempt released CKA first and drove the plate with a mirrored current of about 60 uA until CKA fell, with the strong pull-up off and a timer holding the mode for about 5 us after soft. It brought the forward bias to 0.648 V in core_tb and 0.548 V in the stress run at fast, but at slow the mode did not end in time, and the steady testbench at 1.71 V gave 2.576 V and 19.8 %, so it was withdrawn. The gap stayed at -121 ns, set by gp2 following vout up through the hvt MP6. MP1 with its gate at VDD carries only 0.37 uA at 0.4 V of forward bias (`make mp1_forward_tb`). A third attempt (commit af0d9ba) added MT1 and MT2, deep n-well NMOS from v1 and v2 to vout gated by va and vb, released CKA at once in soft start, and made MP5 and MP6 standard-threshold and 4 um wide. In core_tb at tt MP1's drain fell to 0.731 V, but MN1's drain rose to 0.920 V, since a stroke now empties C1 into vout through MT1. The stress run at fast and 1.89 V, on the schematic of lift_core because its layout was not redrawn, gave 0.8905 V at MN1 and put 2.138 V across MPU1 and MPW1, and the gaps testbench at fast and 85 C without mismatch gave -64.77 ns against -62.81 ns for the circuit as built. It was withdrawn. Both rows are listed in signoff/pending after three attempts, with the analysis in doc/design.md.
