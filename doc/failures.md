@@ -10,11 +10,21 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Stack nodes outside the rails.** The channel charge and overlap capacitance of the lower device of a NAND or NOR landed on a stack node of under 1 fF, which left the rails by 0.44 V at tt and 0.47 V at ss (block testbench phases_tb). Halving the shared diffusion made it worse. Every stack node now carries a gate capacitor of about 17 fF, which gives 0.086 V at tt and 0.076 V at ss.
 
+**Delay cell's slow node above VDD.** Node mid of each delay cell rose 0.13 V above VDD at tt (0.149 V at ff, 1.71 V, 85 C) when the input rose, which put 2.05 to 2.13 V on MP2 and MN2 in the stress runs at 1.89 V. When MNS pulls nstack down, the 6.3 um MNL forms its channel and draws part of that charge from mid. At a given delay the rise grows with the square of the long devices' length, because the channel charge grows with the length and the capacitor needed for the delay shrinks with it. MNL is now 3.15 um and MPL 0.8 um long, with a 5.6 x 5.6 um capacitor in place of 4 x 4 um, which gives 0.032 V at tt and 0.038 V at ff, 1.71 V, 85 C, with the delay in place going from 11.54 to 9.57 ns at tt (`make phases_tb` at commit 5a82346).
+
+**Delay cell's output below VSS.** With mid mended, the stress runs at 1.89 V (commit c7af4ca) still put 1.982 V at tt and 2.000 V at fast between the gate and drain of MP2 and MN2 in the first cell of each chain. Its output (p1d_n, p2d_n) drives a NAND and a NOR of the phase logic, and when the input rises the NOR's output falls and its 2 um PMOS, gated by p1d_n, pulls p1d_n down through its gate-drain charge. The 0.42/1 um MN2 let the node go 0.079 V below VSS at fast in the stress run and 0.085 V at ff, 1.89 V, 85 C in a copy of phases_tb with the node's minimum measured (not committed). MN2 at 0.84/1 um alone gave 0.060 V there, and at 0.42/0.5 um 0.064 V. MN2 at 0.84/1 um with a 1/2 um PMOS gate capacitor on the output gives 0.037 V, with the delay in place at 10.63 ns at tt (`make phases_tb` at commit ee1b9ff).
+
 **Symbols not found.** The first netlists had no ports, because the schematics named `devices/ipin.sym` while the xschem set-up already puts the devices folder on the search path. The symbols are named without the folder.
 
 ## Predrivers and power stage
 
 **Soft start overstressed MN2.** The strong pull-up came on about 40 ns after the weak one, before the low plate had refilled, and MN2 saw 1.957 V at 1.8 V. A level sense of the bottom plate alone cannot end the weak phase, because the weak edge stalls once V1 passes vout plus a PMOS threshold while MP1's gate still floats near VDD. The strong pull-up now waits for either the bottom-plate level or a ramp timeout, which gives 1.833 V at tt and 1.933 V at ff.
+
+**Timeout stack node above VDD.** When the ramp switch MRPA closed in soft start, ramp_top fell from VDD onto the empty 55 fF ramp capacitor, and the 0.5/8 um device beside it pushed part of its channel charge onto the next stack node. That node reached 1.988 V at tt and 2.000 V at fast in the stress runs of the CI run of d8dff84, across MR1PS1 and MR1PS2. A testbench of the ramp alone (not committed) reproduced it within 10 mV. The stack is now graded, 2, 4, 8, 8 and 8 um long, so that the device beside ramp_top holds little channel charge. No stack node then passes 1.904 V in that testbench at any corner, and the time for the ramp to reach VDD/2 is 1 to 3 % shorter.
+
+**Pull-up NOR stack node above VDD.** The stack node of the pull-up NOR (MNU1, MNU2) reached 2.021 V at tt in the stress run of the CI run of d8dff84 (MNU2), and 2.062 V (MNU1, 10 ns after en fell) in a run of the same stimulus at tt with only a few nodes saved, at commit 5a82346 (not committed). In a testbench of the NOR alone (not committed) the node rises furthest when ck_n and down rise together, because both PMOS then turn off with the node left floating at VDD and both channels empty into it. Its 0.63/2 um gate capacitor of about 11 fF is now 1.68/4 um, about 57 fF, which brings the worst case of that testbench from 0.105 to 0.038 V above VDD at tt.
+
+**Plate sense output above VDD.** b1_high and b2_high, the outputs of MH1 and MH2, rose 0.094 V above VDD at slow and 1.89 V as the plate fell, through the Miller charge of MH's devices into a node loaded only by two gates. A 0.84/2 um NMOS gate capacitor on each brings it to 0.028 V in a testbench of the sense inverters alone with a 0.5 ns plate edge at slow (not committed).
 
 **Model range.** A 0.42/32 um pfet_01v8_hvt stopped ngspice with a model error, because the kit's models end at L = 8 um. The timeout ramp uses a stack of four 0.42/8 um devices.
 
@@ -104,6 +114,6 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 ## Open
 
-**Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended its devices stay under 1.98 V in its block testbench (1.852 V). With every transistor counted and the estimated cell parasitics, the CI run of 5cfa3ba gave 2.298 V at tt, 2.338 V at slow and 2.185 V at fast, led by a stacked NMOS in a NOR3 cell. With the extracted cells the sequencer's flip-flops and three-input stacks lead, as described above, and the figures of the latest CI run are in the README. The delay cells of lift_phases reach 2.05 to 2.13 V as well, because their node mid rises 0.13 V above VDD (`make phases_tb`), which is read as the channel of the long MNL drawing charge from mid when its source is pulled down (doc/blocks.md). The row is listed in signoff/pending after three attempts.
+**Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended its devices stay under 1.98 V in its block testbench (1.852 V). With every transistor counted and the estimated cell parasitics, the CI run of 5cfa3ba gave 2.298 V at tt, 2.338 V at slow and 2.185 V at fast, led by a stacked NMOS in a NOR3 cell. With the extracted cells the sequencer's flip-flops and three-input stacks lead, as described above, and the figures of the latest CI run are in the README. The row is listed in signoff/pending after three attempts. The transistors outside the standard cells are held to 1.98 V by a row of their own, own_terminal_stress. Before the delay cells and the predriver were mended (entries above), they reached 2.05 to 2.13 V in the delay cells and 2.00 to 2.02 V in the predriver in the CI run of d8dff84. After the mends the stress runs at commit ee1b9ff (`signoff sim signoff/makara_lift.toml stress --corner tt --at vdd=1.89`, and at slow and fast) give own_terminal_max_v 2.0095 V at tt, 1.9779 V at slow and 1.9789 V at fast, led at every corner by MN1 and MN2 of the extracted lift_core (gate to source, in soft start), which are the only devices over the bound. The mends cost about 1.3 uW of supply power, and the steady testbench at slow gives 64.21 to 66.59 % against 65.96 to 68.12 % in the CI run of d8dff84.
 
 **Soft start against the drive gap and junction bias.** In SOFT, CKA is released when the bottom plate passes about 0.6 VDD, so gp1 falls while v1 is still rising through the weak pull-up, and the first stroke forward-biases MP1's drain against its n-well by 1.20 V (block testbench core_tb at tt). The same run shows MN1's drain 0.907 V below its p-well at VDD when the plate falls after a stroke, because each early stroke takes more than 0.35 V of C1's charge. A second attempt released CKA first and drove the plate with a mirrored current of about 60 uA until CKA fell, with the strong pull-up off and a timer holding the mode for about 5 us after soft. It brought the forward bias to 0.648 V in core_tb and 0.548 V in the stress run at fast, but at slow the mode did not end in time, and the steady testbench at 1.71 V gave 2.576 V and 19.8 %, so it was withdrawn. The gap stayed at -121 ns, set by gp2 following vout up through the hvt MP6. MP1 with its gate at VDD carries only 0.37 uA at 0.4 V of forward bias (`make mp1_forward_tb`). A third attempt (commit af0d9ba) added MT1 and MT2, deep n-well NMOS from v1 and v2 to vout gated by va and vb, released CKA at once in soft start, and made MP5 and MP6 standard-threshold and 4 um wide. In core_tb at tt MP1's drain fell to 0.731 V, but MN1's drain rose to 0.920 V, since a stroke now empties C1 into vout through MT1. The stress run at fast and 1.89 V, on the schematic of lift_core because its layout was not redrawn, gave 0.8905 V at MN1 and put 2.138 V across MPU1 and MPW1, and the gaps testbench at fast and 85 C without mismatch gave -64.77 ns against -62.81 ns for the circuit as built. It was withdrawn. Both rows are listed in signoff/pending after three attempts, with the analysis in doc/design.md.
