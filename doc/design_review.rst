@@ -183,7 +183,7 @@ The whole circuit was reviewed once every row had been run on the schematic at t
 Review of the drawn core and the soft start
 -------------------------------------------
 
-The landing with the drawn core was reviewed from a clean-clone CI run, from runs at the fast corner with the gate-drive nodes and vout saved, from a run of the sequencer's flip-flops alone, and by hand calculation and single-device sweeps of the soft start. R28 is mended. The others are listed in signoff/pending with their figures.
+The landing with the drawn core was reviewed from a clean-clone CI run, from runs at the fast corner with the gate-drive nodes and vout saved, from a run of the sequencer's flip-flops alone, and by hand calculation and single-device sweeps of the soft start. R28 and R30 are mended, R30 apart from MN1 and MN2 in soft start. The others are listed in signoff/pending with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -216,9 +216,9 @@ The landing with the drawn core was reviewed from a clean-clone CI run, from run
      - stress testbench, rows junction_forward and terminal_stress; block testbench core_tb (forward bias of each junction); both listed in signoff/pending
    * - R30
      - serious
-     - Transistors outside the standard cells exceed 1.98 V in the CI stress runs, and the open list named only some of them: the delay cells' MP2 and MN2 at 2.05 to 2.13 V, MN1 and MN2 at 2.031 V at tt, the predriver's MNU2 stack at 2.02 V, its timeout stack MR1PS1 and MR1PS2 at 2.00 V at fast, and MS1A's gate capacitor and MH1's NMOS at 1.983 to 1.985 V at slow.
-     - Not mended yet. The stress run is to print the largest terminal pair of every transistor outside the sky130_fd_sc_hd cells with its device, held to 1.98 V by a row of the project's own.
-     - stress testbench and make review-runs; listed in signoff/pending (review_r30_own_stress)
+     - Transistors outside the standard cells exceeded 1.98 V in the CI stress runs, and the open list named only some of them: the delay cells' MP2 and MN2 at 2.05 to 2.13 V, MN1 and MN2 at 2.031 V at tt, the predriver's MNU2 stack at 2.02 V, its timeout stack MR1PS1 and MR1PS2 at 2.00 V at fast, and MS1A's gate capacitor and MH1's NMOS at 1.983 to 1.985 V at slow.
+     - The stress script prints own_terminal_max_v, the largest terminal pair of every transistor outside the sky130_fd_sc_hd cells, with its device, and the project's own row own_terminal_stress holds it to 1.98 V. The delay cell has shorter long devices, a larger mid capacitor, a wider MN2 and a gate capacitor on its output, so mid stays within 0.031 V of VDD. The predriver's timeout stack is graded over five devices, the MNU NOR stack has a larger capacitor, and b1_high and b2_high carry a gate capacitor. MN1 and MN2 are left for the soft start (R29).
+     - stress testbench, row own_terminal_stress (listed in signoff/pending while MN1 and MN2 exceed it at tt in soft start); tcltest cases of tests/stress.test for the figure; block testbenches phases_tb and core_tb and make crossings (doc/blocks.md, doc/crossings.md)
    * - R31
      - decision
      - terminal_stress cannot be met with the cells that the specification asks for. A lone extracted dfxtp_1 and dfrtp_1 reach 2.147 V and 2.141 V drain to source on the master latch's clocked feedback device at ff, 1.89 V, 85 C, and every other storage cell of the library reaches 2.09 to 2.21 V.
