@@ -93,11 +93,12 @@ Run: .ci/run on a clean clone of d8dff84 with an empty HOME.
 | vout_low_supply | mean vout at 10 uA and VDD 1.71 V over whole clock cycles |
 | efficiency | output power over all power from VDD at 10 uA, every block included, at 1.71, 1.8 and 1.89 V |
 | terminal_stress | largest \|Vgs\|, \|Vgd\| or \|Vds\| of any transistor, unloaded, VDD 1.89 V, from reset through wake-up, steady state and disable to OFF |
+| own_terminal_stress | the same over every transistor outside the sky130_fd_sc_hd cells |
 | junction_forward | largest forward bias of a source or drain against its body over the same run |
 | powerdown_current | VDD current while powered down, unloaded, clock stopped, fast corner |
 | ready_time | en rising to ready rising, at 10 uA |
 | ready_error | cycle mean of vout when ready rises against its settled mean |
-| drive_gap | least gap between edges of v1, gp1, v2 and gp2 over a whole wake-up and disable, fast corner, -20 and 85 C, 20 mismatch samples each |
+| drive_gap | least gap between edges of v1, gp1, v2 and gp2 over a whole wake-up and disable, with gp1 and gp2 taken against vout and v1 and v2 against VDD, fast corner, -20 and 85 C, 20 mismatch samples each |
 | idle_power | power from VDD with no load current, typical corner |
 | powerup_hold | \|vout - VDD\| 10 us after VDD has ramped from 0 with reset_n and en low and the clock stopped |
 | model_agreement | the model's mean vout at 10 uA against the transistors' |
@@ -128,7 +129,7 @@ The four gate-drive nodes of the power stage move in the order v1 rises, gp1 fal
 
 ![Gate drives at the fast corner](gate_drive.png)
 
-It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap is 6.0 ns. The row drive_gap is missed in soft start, not in steady state (signoff/pending).
+It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap in that run is 6.0 ns. The delay cells were shortened after it (commit ee1b9ff), and a run limited to the RUN windows of the gaps testbench at fast then gave 4.01 ns. The row drive_gap is missed in soft start, not in steady state (signoff/pending).
 
 ## Power-up and power-down
 
@@ -141,7 +142,7 @@ When en falls the phases stop with CKA and CKB first. DISCHARGE turns on MD, a d
 The specified rows are held at 10 uA. The real-number model gives the mean output, ripple and efficiency from 1 to 40 uA at each corner (doc/load_sweep.md, made by `make load-sweep` at commit 99d32f4, with three transistor points at tt that agree within 0.8 mV). In that record the mean output at 40 uA is 3.2085 V at slow and 1.71 V, still above the 3.10 V that the specification asks at 10 uA, and the output resistance is 5.2 to 6.2 kOhm over the corners. The model's efficiency leaves out the sequencer.
 
 ![Mean output and efficiency against load, from the model](load_sweep.png)
- At 40 uA each charge packet is about 0.25 V, so MN1 and MN2 see about VDD + 0.25 V on each plate edge, and at fast and 1.89 V they reach 2.011 V (make review-runs at commit 6e1d3bd, extracted cells and extracted lift_core), over the 1.98 V bound. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V in the same runs. The terminal stress row is not met at any load, because the sequencer's standard cells and the delay cells of lift_phases exceed 1.98 V (signoff/pending). The first strokes of soft start forward-bias the drain junctions of MP1 and MN1 by up to about 1.2 V, which injects charge into the substrate at every wake-up (row junction_forward, listed). Both are open in signoff/pending.
+ At 40 uA each charge packet is about 0.25 V, so MN1 and MN2 see about VDD + 0.25 V on each plate edge, and at fast and 1.89 V they reach 2.011 V (make review-runs at commit 6e1d3bd, extracted cells and extracted lift_core), over the 1.98 V bound. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V in the same runs. The terminal stress row is not met at any load, because the sequencer's standard cells exceed 1.98 V, and no sky130_fd_sc_hd flip-flop avoids it (signoff/pending). Every other transistor is held to 1.98 V by own_terminal_stress, which MN1 and MN2 still exceed at tt on the first strokes of soft start. The load-range runs above were made before the delay cells of lift_phases were mended. The first strokes of soft start forward-bias the drain junctions of MP1 and MN1 by up to about 1.2 V, which injects charge into the substrate at every wake-up (row junction_forward, listed). Both are open in signoff/pending.
 
 ## Layout
 
