@@ -96,7 +96,7 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Real cell parasitics raise the terminal stress.** The extracted inner nodes of the cells are about 0.1 to 0.3 fF, smaller than the 0.5 fF estimate, and charge injection drives an isolated stack node 0.3 to 0.47 V beyond a rail. The stress run at fast and 1.89 V went from 2.185 V to 2.345 V. The worst pair is the top NMOS of the counter's AND3 stack at the first clock edge after power-up, when the unreset count bit clears. Every flip-flop reaches 2.15 to 2.20 V, because both PMOS of its master's clocked feedback stack turn off together at the falling clock edge and the node between them is kicked to about 2.19 V (`signoff sim signoff/makara_lift.toml stress --corner fast --at vdd=1.89`).
 
-**Gap measure taken against the wrong reference.** The gaps testbench took each edge's 10 and 90 % points from the whole swing of its 250 ns window, so gp2 following vout up by 0.3 V after a clean edge read as a late edge (-62.81 ns at fast and 85 C). The testbench now writes its waveforms, and `scripts/gaps.tcl` measures gp1 and gp2 against vout and v1 and v2 against VDD. Each edge runs from the level the node held when its phase switched to the level where it settles against its rail or against ground. The same run now reads -86.65 ns at 0.951 us, from gp1's late rise to v1's fall, because edges are ordered by where they start and v1 begins to fall inside gp1's unfinished edge. At tt and at fast -20 C gp1 does not return to vout before CKA rises again, so the measure fails rather than read that kick as an edge.
+**Gap measure taken against the wrong reference.** The gaps testbench took each edge's 10 and 90 % points from the whole swing of its 250 ns window, so gp2 following vout up by 0.3 V after a clean edge read as a late edge (-62.81 ns at fast and 85 C). The testbench now writes its waveforms, and `scripts/gaps.tcl` measures gp1 and gp2 against vout and v1 and v2 against VDD. Each edge runs from the level the node held when its phase switched to the level where it settles against its rail or against ground. The same run now reads -86.65 ns at 0.951 us, from gp1's late rise to v1's fall, because edges are ordered by where they start and v1 begins to fall inside gp1's unfinished edge. At tt and at fast -20 C gp1 does not return to vout before CKA rises again, so the measure fails rather than read that kick as an edge. The same run still reads the overlap of design review R26 (gp1's late rise against gp2's fall, -45.46 ns, against -44.75 ns in the review) and that of R27 (gp1 starting to fall 0.33 to 0.43 ns after v1's rise ends in SOFT), so the new measure is not weaker than the old (`signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` at commit bd7898d, before the delay cells were mended).
 
 ## Model
 
