@@ -29,41 +29,42 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
 The tables below are typed by `make results` from the spec tables of one `signoff run` of each configuration, and the datasheet's table of figures comes from the same run. Every row of makara_lift simulates the whole macro with the extracted layout of lift_core and the schematic netlists of every other block, with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. signoff's status says "on the schematic" for these rows because the other blocks are schematic. The model row compares the real-number model with the transistors at the same corner, and the sequencer rows come from Icarus and the stock OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Each cell gives the worst figure at that corner, or the range where a row is run at several supplies, temperatures or mismatch samples, and in brackets the margin of the worst to the limit (negative where the row is missed). A row that is not met is listed with its reason and best figure in `signoff/pending`, which CI prints.
 
 <!-- results table makara_lift, made by make results: begin -->
-Run: .ci/run on a clean clone of d8dff84 with an empty HOME.
+Run: .ci/run on a clean clone of 318cad5 with an empty HOME.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 3.1 | V | 3.539 (+0.4389) |  |  | met on the schematic |
-| function_corners | at least 3.1 | V | 3.539 (+0.4389) | 3.364 (+0.264) | 3.71 (+0.61) | met on the schematic |
-| vout_low_supply | at least 3.1 | V | 3.359 (+0.2587) | 3.364 (+0.2639) | 3.35 (+0.2503) | met on the schematic |
-| efficiency | at least 45 | % | 65.61 to 68.11 (+20.61) | 65.96 to 68.12 (+20.96) | 64.1 to 66.89 (+19.1) | met on the schematic |
-| terminal_stress | at most 1.98 | V | 2.243 (-0.2632) | 2.397 (-0.4166) | 2.345 (-0.3648) | missed on the schematic |
-| powerdown_current | at most 300 | nA |  |  | 9.012 (+291) | met on the schematic |
+| function_typical | at least 3.1 | V | 3.539 (+0.439) |  |  | met on the schematic |
+| function_corners | at least 3.1 | V | 3.539 (+0.439) | 3.364 (+0.264) | 3.71 (+0.6102) | met on the schematic |
+| vout_low_supply | at least 3.1 | V | 3.359 (+0.2587) | 3.364 (+0.2639) | 3.35 (+0.2504) | met on the schematic |
+| efficiency | at least 45 | % | 64.16 to 66.54 (+19.16) | 64.21 to 66.59 (+19.21) | 62.62 to 65.45 (+17.62) | met on the schematic |
+| terminal_stress | at most 1.98 | V | 2.243 (-0.2632) | 2.435 (-0.4551) | 2.202 (-0.2222) | missed on the schematic |
+| powerdown_current | at most 300 | nA |  |  | 8.304 (+291.7) | met on the schematic |
 | ready_time | at most 20 | us | 18 (+1.998) | 18 (+1.998) | 18 (+1.999) | met on the schematic |
-| ready_error | at most 100 | mV | 0.014 (+99.99) | 0.015 (+99.98) | 0.035 (+99.97) | met on the schematic |
-| drive_gap | at least 1 | ns |  |  | -66.73 to -49.79 (-67.73) | missed on the schematic |
-| idle_power | at most 60 | uW | 16.97 (+43.03) |  |  | met on the schematic |
-| powerup_hold | at most 100 | mV | 0.0001906 (+100) | 0.003877 (+100) | 0.1175 (+99.88) | met on the schematic |
-| model_agreement | at most 30 | mV | 0.345 (+29.66) | 0.271 (+29.73) | 0.651 (+29.35) | met on the schematic |
+| ready_error | at most 100 | mV | 0.013 (+99.99) | 0.034 (+99.97) | 0.041 (+99.96) | met on the schematic |
+| drive_gap | at least 1 | ns |  |  |  | not measured |
+| idle_power | at most 60 | uW | 18.23 (+41.77) |  |  | met on the schematic |
+| powerup_hold | at most 100 | mV | 0.0001905 (+100) | 0.003877 (+100) | 0.1175 (+99.88) | met on the schematic |
+| model_agreement | at most 30 | mV | 0.332 (+29.67) | 0.246 (+29.75) | 0.547 (+29.45) | met on the schematic |
 | sequencer_failures | at most 0 |  | 0 (+0) |  |  | met |
 | sequencer_route_violations | at most 0 |  | 0 (+0) |  |  | met |
 | sequencer_setup_slack | at least 0 | ns | 145.2 (+145.2) |  |  | met |
 | sequencer_hold_slack | at least 0 | ns | 0.2153 (+0.2153) |  |  | met |
-| efficiency_stretch | at least 65 | % | 66.88 (+1.885) |  |  | met on the schematic (stretch) |
-| vout_stretch | at least 3.45 | V | 3.539 (+0.08892) |  |  | met on the schematic (stretch) |
-| junction_forward | at most 0.4 | V | 1.153 (-0.7525) | 1.167 (-0.7675) | 1.026 (-0.6265) | missed on the schematic |
+| efficiency_stretch | at least 65 | % | 65.24 (+0.2404) |  |  | met on the schematic (stretch) |
+| vout_stretch | at least 3.45 | V | 3.539 (+0.08901) |  |  | met on the schematic (stretch) |
+| junction_forward | at most 0.4 | V | 1.15 (-0.7502) | 1.167 (-0.7673) | 1.027 (-0.6273) | missed on the schematic |
+| own_terminal_stress | at most 1.98 | V | 2.01 (-0.0295) | 1.978 (+0.0021) | 1.979 (+0.0011) | missed on the schematic |
 <!-- results table makara_lift, made by make results: end -->
 
-Three rows are missed and listed in `signoff/pending`. terminal_stress is led by the sequencer's standard cells (the top NMOS of the counter's AND3 cell X_27_ at slow and fast, an NMOS of its XNOR2 cell X_48_ at tt, drain to source, from the stress runs' logs). The lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. junction_forward and drive_gap are missed on the first strokes of soft start, at MP1's drain (device X19 of the extracted lift_core) and in the gate drives of SOFT. The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the same run (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core).
+Four rows are missed and listed in `signoff/pending`. terminal_stress is led by the sequencer's standard cells (an NMOS of the XNOR2 cell X_48_ at tt, of X_33_ at slow and of X_51_ at fast, drain to source, from the stress runs' logs). The lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. own_terminal_stress holds every other transistor to 1.98 V and is missed at tt alone, on MN1 and MN2 of lift_core in soft start. junction_forward is missed at MP1's drain (device X19 of the extracted lift_core) on the first strokes of soft start. drive_gap has no figure in this run. At 85 C its 20 runs read -92.87 to -83.18 ns, from gp1's late rise in soft start to v1's fall, with 3.83 to 4.38 ns in RUN and 9.57 to 9.91 ns in the disable (from the post logs of the gaps testbench). At -20 C each of its 20 runs stopped with gp1's first soft-start rise unfinished at the end of its window, so the measure failed and the row is not measured. The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the same run (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core).
 
 The drawn core's own configuration, `signoff/lift_core.toml` (kind analog), adds DRC, LVS against the schematic, extraction and the planted layout fault to its one row on the extracted core:
 
 <!-- results table lift_core, made by make results: begin -->
-Run: .ci/run on a clean clone of d8dff84 with an empty HOME.
+Run: .ci/run on a clean clone of 318cad5 with an empty HOME.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| core_output | at least 3.1 | V | 3.359 (+0.2592) | 3.364 (+0.2644) | 3.351 (+0.251) | met |
+| core_output | at least 3.1 | V | 3.359 (+0.2593) | 3.364 (+0.2644) | 3.351 (+0.2511) | met |
 <!-- results table lift_core, made by make results: end -->
 
 ### Limits of use
@@ -72,22 +73,22 @@ No device is kept within 1.98 V at any load, because the terminal stress row is 
 
 ### Run time
 
-`.ci/run` took 20 min 40 s of wall time on 8 cores and 127.2 core-minutes of user time (7631.5 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of d8dff84 with an empty HOME and nothing else running. The wall time is within the 30 minutes. The core-minutes are about 7 over the budget of about 120, which is listed in `signoff/pending` (ci_core_minutes). The spec check of the macro took 915 s, its faults check 270 s, and the checks of `signoff/lift_core.toml` about 80 s.
+`.ci/run` took 19 min 20 s of wall time on 8 cores and 113.2 core-minutes of user time (6793.9 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of 318cad5 with an empty HOME and nothing else running. Both are within the budgets of 30 minutes and about 120 core-minutes. The spec check of the macro took 826 s, its faults check 282 s, and the checks of `signoff/lift_core.toml` about 60 s.
 
 | Testbench | Runs | Run-minutes |
 |---|---|---|
-| stress | 3 | 30.5 |
-| gaps | 40 | 25.6 |
-| steady | 9 | 25.5 |
-| wake | 3 | 15.9 |
-| model | 3 | 6.9 |
-| powerdown | 1 | 5.1 |
-| idle | 1 | 3.0 |
-| powerup | 3 | 2.2 |
+| gaps | 40 | 24.8 |
+| stress | 3 | 23.8 |
+| steady | 9 | 21.7 |
+| wake | 3 | 14.2 |
+| model | 3 | 7.4 |
+| powerdown | 1 | 3.5 |
+| idle | 1 | 3.3 |
+| powerup | 3 | 1.7 |
 | flow | 1 | 1.1 |
 | sequencer | 1 | under 0.1 |
 
-A run-minute is one run's wall time on one thread, taken from the times of the files in its folder of the CI run. The same testbenches took 12 to 38 % longer than in the CI run of f9c1099 (stress 26.2, steady 22.0, wake 13.3 run-minutes there) with the same decks and netlists, so part of the rise is the machine. The faults check reruns the model testbench at three corners, the powerdown testbench at fast and the sequencer testbench once. Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md), in place of the 0.2 ns step limit over the whole run, which had made the spec check take 2870 s.
+A run-minute is one run's wall time on one thread, taken from the times of the files in its folder of the CI run. The faults check reruns the model testbench at three corners, the powerdown testbench at fast and the sequencer testbench once. The CI run of d8dff84, before the gap measure and the delay-cell mend, took 127.2 core-minutes and 20 min 40 s. Its steady, wake and powerdown testbenches ran 12 to 46 % longer than here, although the mend between the two runs only added devices, so much of that difference is the machine. Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md), in place of the 0.2 ns step limit over the whole run, which had made the spec check take 2870 s.
 
 ## Sign-off
 

@@ -52,39 +52,40 @@ The testbenches drive clk, en and reset_n through 1 kOhm with 5 ns edges and loa
 Every figure below comes from `signoff run` on the two configurations of the project. The rows of makara_lift simulate the whole macro in ngspice with the extracted layout of lift_core and the schematic netlists of every other block (the Netlist column says "schematic" because those blocks are schematic), with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. The model row compares the real-number model with the transistors, and the sequencer rows come from Icarus and the kit's OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply or temperature of their own in the limits are run at those values at each corner. Typical is the worst figure at tt. Least and Greatest are taken over every corner, supply, temperature and mismatch sample that the row is run at, and Margin is that of the worst of them. A row that is not met is listed with its reason in `signoff/pending`, and the README's results table gives each corner separately.
 
 <!-- results table makara_lift, made by make results: begin -->
-Run: .ci/run on a clean clone of d8dff84 with an empty HOME.
+Run: .ci/run on a clean clone of 318cad5 with an empty HOME.
 
 | Row | Limit | Unit | Typical | Least | Greatest | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | at least 3.1 | V | 3.539 | 3.539 | 3.539 | +0.4389 | schematic | met on the schematic |
+| function_typical | at least 3.1 | V | 3.539 | 3.539 | 3.539 | +0.439 | schematic | met on the schematic |
 | function_corners | at least 3.1 | V | 3.539 | 3.364 | 3.71 | +0.264 | schematic | met on the schematic |
-| vout_low_supply | at least 3.1 | V | 3.359 | 3.35 | 3.364 | +0.2503 | schematic | met on the schematic |
-| efficiency | at least 45 | % | 65.61 | 64.1 | 68.12 | +19.1 | schematic | met on the schematic |
-| terminal_stress | at most 1.98 | V | 2.243 | 2.243 | 2.397 | -0.4166 | schematic | missed on the schematic |
-| powerdown_current | at most 300 | nA |  | 9.012 | 9.012 | +291 | schematic | met on the schematic |
+| vout_low_supply | at least 3.1 | V | 3.359 | 3.35 | 3.364 | +0.2504 | schematic | met on the schematic |
+| efficiency | at least 45 | % | 64.16 | 62.62 | 66.59 | +17.62 | schematic | met on the schematic |
+| terminal_stress | at most 1.98 | V | 2.243 | 2.202 | 2.435 | -0.4551 | schematic | missed on the schematic |
+| powerdown_current | at most 300 | nA |  | 8.304 | 8.304 | +291.7 | schematic | met on the schematic |
 | ready_time | at most 20 | us | 18 | 18 | 18 | +1.998 | schematic | met on the schematic |
-| ready_error | at most 100 | mV | 0.014 | 0.014 | 0.035 | +99.97 | schematic | met on the schematic |
-| drive_gap | at least 1 | ns |  | -66.73 | -49.79 | -67.73 | schematic | missed on the schematic |
-| idle_power | at most 60 | uW | 16.97 | 16.97 | 16.97 | +43.03 | schematic | met on the schematic |
-| powerup_hold | at most 100 | mV | 0.0001906 | 0.0001906 | 0.1175 | +99.88 | schematic | met on the schematic |
-| model_agreement | at most 30 | mV | 0.345 | 0.271 | 0.651 | +29.35 | schematic | met on the schematic |
+| ready_error | at most 100 | mV | 0.013 | 0.013 | 0.041 | +99.96 | schematic | met on the schematic |
+| drive_gap | at least 1 | ns | | | | | | not measured |
+| idle_power | at most 60 | uW | 18.23 | 18.23 | 18.23 | +41.77 | schematic | met on the schematic |
+| powerup_hold | at most 100 | mV | 0.0001905 | 0.0001905 | 0.1175 | +99.88 | schematic | met on the schematic |
+| model_agreement | at most 30 | mV | 0.332 | 0.246 | 0.547 | +29.45 | schematic | met on the schematic |
 | sequencer_failures | at most 0 |  | 0 | 0 | 0 | +0 | configured | met |
 | sequencer_route_violations | at most 0 |  | 0 | 0 | 0 | +0 | configured | met |
 | sequencer_setup_slack | at least 0 | ns | 145.2 | 145.2 | 145.2 | +145.2 | configured | met |
 | sequencer_hold_slack | at least 0 | ns | 0.2153 | 0.2153 | 0.2153 | +0.2153 | configured | met |
-| efficiency_stretch | at least 65 | % | 66.88 | 66.88 | 66.88 | +1.885 | schematic | met on the schematic (stretch) |
-| vout_stretch | at least 3.45 | V | 3.539 | 3.539 | 3.539 | +0.08892 | schematic | met on the schematic (stretch) |
-| junction_forward | at most 0.4 | V | 1.153 | 1.026 | 1.167 | -0.7675 | schematic | missed on the schematic |
+| efficiency_stretch | at least 65 | % | 65.24 | 65.24 | 65.24 | +0.2404 | schematic | met on the schematic (stretch) |
+| vout_stretch | at least 3.45 | V | 3.539 | 3.539 | 3.539 | +0.08901 | schematic | met on the schematic (stretch) |
+| junction_forward | at most 0.4 | V | 1.15 | 1.027 | 1.167 | -0.7673 | schematic | missed on the schematic |
+| own_terminal_stress | at most 1.98 | V | 2.01 | 1.978 | 2.01 | -0.0295 | schematic | missed on the schematic |
 <!-- results table makara_lift, made by make results: end -->
 
 The drawn core alone, extracted, driven by the schematic clock generator and predrivers:
 
 <!-- results table lift_core, made by make results: begin -->
-Run: .ci/run on a clean clone of d8dff84 with an empty HOME.
+Run: .ci/run on a clean clone of 318cad5 with an empty HOME.
 
 | Row | Limit | Unit | Typical | Least | Greatest | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_output | at least 3.1 | V | 3.359 | 3.351 | 3.364 | +0.251 | layout | met |
+| core_output | at least 3.1 | V | 3.359 | 3.351 | 3.364 | +0.2511 | layout | met |
 <!-- results table lift_core, made by make results: end -->
 
 | Row | What it measures |
@@ -129,7 +130,7 @@ The four gate-drive nodes of the power stage move in the order v1 rises, gp1 fal
 
 ![Gate drives at the fast corner](gate_drive.png)
 
-It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap in that run is 6.0 ns. The delay cells were shortened after it (commit ee1b9ff), and a run limited to the RUN windows of the gaps testbench at fast then gave 4.01 ns. The row drive_gap is missed in soft start, not in steady state (signoff/pending).
+It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap in that run is 6.0 ns. The delay cells were shortened after it (commit ee1b9ff), and in the CI run of 318cad5 the gaps testbench at fast and 85 C read 3.83 to 4.38 ns in RUN over its 20 mismatch samples. The row drive_gap is missed in soft start, not in steady state (signoff/pending).
 
 ## Power-up and power-down
 
