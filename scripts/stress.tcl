@@ -166,12 +166,10 @@ proc stress::read_log {log} {
     return [list $stress $junction]
 }
 
-# {value path pair} of the worst terminal pair and {value path} of the worst junction
-proc stress::worst {log devices} {
+# {value path pair} of the worst terminal pair of devices; every pair must be in the log
+proc stress::worst_pair {stress devices} {
     variable pairs
-    lassign [stress::read_log $log] stress junction
     set best {}
-    set forward {}
     foreach device $devices {
         set path [lindex $device 0]
         foreach pair [dict keys $pairs] {
@@ -183,6 +181,17 @@ proc stress::worst {log devices} {
                 set best [list $value $path $pair]
             }
         }
+    }
+    return $best
+}
+
+# {value path pair} of the worst terminal pair and {value path} of the worst junction
+proc stress::worst {log devices} {
+    lassign [stress::read_log $log] stress junction
+    set best [stress::worst_pair $stress $devices]
+    set forward {}
+    foreach device $devices {
+        set path [lindex $device 0]
         if {![dict exists $junction $path]} {
             error "no junction line for $path"
         }
@@ -205,25 +214,10 @@ proc stress::worst {log devices} {
 # {value path pair} of the worst terminal pair over the devices outside the
 # standard cells
 proc stress::own_worst {log own} {
-    variable pairs
     if {[llength $own] == 0} {
         error "no MOS device outside the standard cells was found"
     }
-    set stress [lindex [stress::read_log $log] 0]
-    set best {}
-    foreach device $own {
-        set path [lindex $device 0]
-        foreach pair [dict keys $pairs] {
-            if {![dict exists $stress $path $pair]} {
-                error "no stress line for $path $pair"
-            }
-            set value [dict get $stress $path $pair]
-            if {$best eq "" || $value > [lindex $best 0]} {
-                set best [list $value $path $pair]
-            }
-        }
-    }
-    return $best
+    return [stress::worst_pair [lindex [stress::read_log $log] 0] $own]
 }
 
 # names of the stimulus's own measures
