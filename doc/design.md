@@ -23,6 +23,110 @@ Lifting the 100 pF load by its first 0.3 V within a few us needs tens of uA, whi
 
 The high level of gp1 and gp2 is vout, so in soft start a gp node keeps moving after its own edge whenever a stroke lifts vout. The gaps testbench takes the 90% point of such an edge from the whole swing in its window, and at fast, 85 C, without mismatch, the least gap (-62.81 ns at 1.176 us, `signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0` at commit 34a2ec1) is gp2 following vout up by about 0.3 V while the next stroke of C1 runs. A soft start that meets the drive gap must therefore lift vout by much less than a tenth of vout - VDD per stroke, and must still pull gp1 and gp2 up quickly while vout - VDD is only 0.2 to 0.7 V, where MP5 and MP6 (hvt) are barely on. With C1 at 40 pF against the 100 pF load, a stroke lifts vout by about 0.29 times the amount by which the plate swing exceeds vout - VDD, so the plate swing must stay between 1.0 and 1.35 times vout - VDD for vout to grow by under a tenth a stroke. Standard-threshold MP5 and MP6 of twice the width did not help alone (-64.77 ns, doc/failures.md).
 
+## Soft start
+
+This section is the plan for a soft start whose stroke is set by capacitor ratio and clock count. It replaces the weak-first plate edge, the timeout ramp and the plate-level release of CKA described above, which do not keep the junctions, the gate drives or MN1 and MN2 within their limits while the rail wakes (design review R26, R27 and R29). It follows the scheme of R29 with the changes listed at its end.
+
+### Principle
+
+Each flying capacitor is split at its bottom plate into four groups of 3, 3, 6 and 12 units of 30 x 30 um (24 units, about 43.7 pF, against 22 today). Group 0 is driven on every stroke. Groups 1, 2 and 3 are driven only when their enable is high and are otherwise held at VSS. The top plate therefore moves by k VDD / 8 on a stroke, with k = 1 + e1 + 2 e2 + 4 e3, and the rest of the capacitor, held at VSS, is the divider. The sequencer sets the enables from its count, k = count[3:1] + 1, through a SOFT state that lasts 16 cycles, so k steps from 1 to 8 and holds each value for two cycles (four strokes). The last two SOFT cycles already run with k = 8, so the step at RUN entry is zero.
+
+While k is 4 or less (count below 8) CKA and CKB are held low, so gp1 and gp2 have no edge, and the charge of each stroke reaches vout through a bypass device whose gate has its own auxiliary node. From count 8 on, CKA and CKB pulse as in RUN and MP1 and MP2 carry the charge. At that point vout is about 1.45 VDD, where MP5 and MP6 pull gp1 and gp2 back to vout within one delay at the fast corner.
+
+A refill device from VDD to each top plate has its gate kicked by 0.75 VDD while that plate's pull-down is on, so the plate is back at VDD before the opposite plate rises. Today only MN1 and MN2 refill, gated by the opposite top plate, which reaches only VDD + k VDD / 8 in soft start.
+
+### Hand calculation
+
+s = VDD / 8, C1 = 43.7 pF, CL = 100 pF, a = C1 / (C1 + CL) = 0.304. A stroke closes a fraction a of the gap between the raised plate and vout. Four strokes a level leave (1 - a)^4 = 0.235 of it, so the lag L at the start of a level obeys L = 0.235 (L + s) and L = 0.307 s. Unloaded, the largest gap at a stroke is s + L, and after the stroke the plate falls to VDD - (1 - a)(s + L).
+
+| Quantity | ss, 1.71 V, -20 C | ff, 1.89 V, 85 C | Limit |
+|---|---|---|---|
+| step s | 0.214 V | 0.236 V | |
+| gap at a stroke, s + L (MP1 drain, bypass source against vout) | 0.28 V | 0.31 V | 0.4 V forward |
+| plate below VDD after a stroke, 0.696 (s + L) (MN1, refill source) | 0.195 V | 0.215 V | 0.4 V forward |
+| vout at the end of k = 4, VDD + 4 s - L | 2.50 V | 2.76 V | |
+| bypass gate, VDD (1 + 0.91) | 3.27 V | 3.61 V | |
+| bypass Vgs at the end of k = 4 | 0.77 V | 0.85 V | |
+| bypass Vgs at k = 1 (vout at VDD) | 1.56 V | 1.72 V | 1.98 V |
+| refill gate, 1.75 VDD | 2.99 V | 3.31 V | |
+| refill Vgs with the plate 0.215 V below VDD | 1.48 V | 1.63 V | 1.98 V |
+| MP5 Vsg at the first CKA pulse (count 8) | 0.79 V | 0.87 V | |
+
+Charge per stroke is at most C1 CL / (C1 + CL) (s + L) = 30.4 pF x 0.31 V = 9.4 pC. Single-device operating points (sky130 models, Vds 0.1 V, body tied to drain) give the bypass in nfet_01v8_lvt 4/0.15 28 uA at ss, 1.71 V, -20 C with vout at 2.5 V and gate at 3.25 V, and nfet_01v8 of the same size 8 uA. At 8 um the lvt device is about 1.8 kOhm there, a time constant of 55 ns against the series 30 pF, four within the 220 ns of a CKA window. With the body at VDD instead of at the drain the nfet_01v8 gives 0.23 uA, which is why R29 found the bypass stopping near 2.5 V. The lvt bypass leaks 10 nA at 4 um (ff, 85 C, Vgs 0.05 V, Vds 1.89 V) once RUN begins.
+
+MP5 in pfet_01v8 4/0.15, gate at VDD, Vsd 0.3 V, gives about 50 uA at ff, 85 C, 1.89 V with vout at 2.76 V, so gp1 (about 66 fF) returns to vout in 1 to 2 ns. At ss, -20 C, 1.71 V with vout at 2.5 V it gives 0.28 uA (1.7 uA at 2.6 V, 28 uA at 2.8 V), so at that corner gp1 takes far longer than one delay to return after the first CKA pulses. The drive-gap row is held at the fast corner only, and at slow the cost is charge that MP1 carries back from vout until gp1 is up. MP5 in pfet_01v8 4/0.15 with va 80 mV below vout leaks 0.32 uA at ff, 85 C. va rests above vout while CKA is high at 10 uA, so the leak is smaller in use, and the efficiency run shows it.
+
+The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at ss, -20 C (190 uA for 2 um at Vgs 1.39 V, Vds 0.11 V), a time constant of 13 ns on C1. At ff the device is stronger still, and the estimate puts the plate within about 50 mV of VDD one delay (9.5 ns) after its fall, when the opposite plate starts to rise, so MN1 would see about VDD + 0.05 V = 1.94 V. core_tb must confirm this figure.
+
+### Devices of lift_core, per branch (branch 2 mirrors branch 1)
+
+| Device | Type and size | Connection | Reason |
+|---|---|---|---|
+| C1 groups 0, 1, 2, 3 | cap_mim_m3_1 30 x 30, 3, 3, 6 and 12 units | v1 to b1, b1_1, b1_2, b1_3 | k / 8 of the plate moves |
+| MPU1_0 .. MPU1_3 | pfet_01v8_hvt, 3.5, 3.5, 7 and 14 um, L 0.15 | VDD to the group's bottom plate, gate up1_n0 .. up1_n3 | today's 25 um over 22 units, scaled to each group |
+| MND1_0 .. MND1_3 | nfet_01v8, 1.4, 1.4, 2.8 and 5.5 um, L 0.15 | group's bottom plate to VSS, gate down1_0 .. down1_3 | today's 10 um scaled the same way |
+| MP1, MN1, MN3, MN5, CA, MPA, MNA | unchanged | unchanged | steady state as today |
+| MP5 | pfet_01v8 4/0.15, n-well at vout | vout to gp1, gate va | pulls gp1 to vout within one delay at vout - VDD = 0.45 VDD, fast corner |
+| MB1 | nfet_01v8_lvt 8/0.15, own deep n-well at vout, body at v1 | v1 to vout, gate nb1 | bypass for k up to 4, body at the drain to remove the body effect |
+| CN1 | cap_mim_m3_1 12 x 12 um (about 0.3 pF) | nb1 to kb1 | kicks nb1 by 0.91 VDD against about 30 fF on nb1 |
+| MKP1, MKN1 | pfet_01v8_hvt 1/0.15, nfet_01v8 0.5/0.15 | inverter, kick1_n to kb1 | drives CN1 |
+| MQ1 | deep n-well nfet_01v8 0.42/0.15, p-well at VDD | VDD to nb1, gate nb2 | restores nb1 to VDD, cross-coupled with MQ2 as MN3 is with MN4 |
+| MR1 | deep n-well nfet_01v8 4/0.15, p-well at VDD | VDD to v1, gate nr1 | refill, kicked while plate 1 is pulled down |
+| CR1 | cap_mim_m3_1 6.5 x 6.5 um (about 85 fF) | nr1 to down1_0 | kicks nr1 by 0.75 VDD when the pull-down of group 0 turns on |
+| MS1 | deep n-well nfet_01v8 0.42/0.15, p-well at VDD | VDD to nr1, gate v1 | restores nr1 to VDD while plate 1 is high |
+| MPW1 | removed | | the stroke is bounded by capacitor ratio, so no weak-first edge is needed |
+
+nr1 is restored by a device gated by v1 and not by a cross-coupled pair, because the pull-downs of both branches are on together in every nonoverlap interval and a cross-coupled pair would then discharge both kicked nodes. The bypass nodes nb1 and nb2 are kicked only by CKA and CKB in SOFT, which are never high together, so a cross-coupled pair is used there.
+
+Ports of lift_core: VDD, VSS, vout, up1_n0 .. up1_n3, down1_0 .. down1_3, up2_n0 .. up2_n3, down2_0 .. down2_3, cka_n, ckb_n, kick1_n, kick2_n (inputs), v1, v2, gp1, gp2, b1, b2 (outputs, b1 and b2 the bottom plates of group 0).
+
+### lift_predriver
+
+| Part | Change |
+|---|---|
+| weak pull-up, timeout ramp, plate-high sense (MW, MR stack, CR, MS A oai21, MH, MHC) | removed, and the strong path becomes an inverter chain from up_on_raw |
+| group 0 | final inverters sized for 3.5 um and 1.4 um |
+| groups 1 to 3 | up_n of the group = NAND(strong_b, enable), down of the group = NAND(down_on_n, enable), sized for the group's buffers |
+| step and bypass latches | four D latches a branch, transparent while down_on of the branch is high, holding while ck is high |
+| auxiliary output | cka_n = NAND3(pass, cka, not bypass) as today with the third input, kick1_n = NAND3(pass, cka, bypass) |
+
+A latched enable changes only while its plate is held down, when both NANDs of every group give pull-up off and pull-down on whatever the enable is. A reset or en falling in SOFT therefore cannot move a plate mid-stroke, and the latches hold until the plate is down.
+
+Ports of lift_predriver: VDD, VSS, ck1, ck2, cka, ckb, step0, step1, step2, bypass, b1, b2 (inputs), the up, down and kick ports of lift_core above, cka_n and ckb_n (outputs).
+
+### lift_sequencer
+
+| Change | Detail |
+|---|---|
+| SOFT | 16 cycles (counts 0 to 15), then RUN; ready stays at count 31, 32 cycles after SOFT begins |
+| output soft | replaced by step[2:0] and bypass |
+| step[2:0] | count[3:1] in SOFT, 3'b111 otherwise |
+| bypass | high in SOFT while count[3] is low |
+
+Both change only at the rising clock edge. The phase of branch 1 rises two delays after that edge and branch 2 is still high for one delay after it, so the predriver's latches are needed for branch 2 and harmless for branch 1.
+
+### lift_clamp
+
+MR, which refreshes gh to vout, is gated by VDD instead of gp1 and becomes pfet_01v8 0.42/0.15. Without gp1 pulses in early SOFT gh would stay at VDD, and MH would conduct vout back to VDD once vout - VDD exceeds its threshold near k = 4. With its gate at VDD, MR holds gh within its own threshold of vout, below MH's (hvt, 0.5 um).
+
+### lift_phases
+
+No change.
+
+### Differences from R29
+
+| R29 | Plan | Reason |
+|---|---|---|
+| 8 segments of 3 units | 4 groups of 1, 1, 2 and 4 segments | the same ratio with half the drivers and wires |
+| bypass p-well at VDD | p-well at v1 | the body effect stops a VDD p-well bypass near 2.5 V at ss, 1.71 V, -20 C |
+| refill gate kicked 0.75 VDD | kicked from the pull-down gate of group 0 | the plate is refilled in the nonoverlap interval, before the opposite plate lifts MN1's gate |
+| weak-first plate edge through SOFT and the first RUN cycles | strong edge only | the stroke is bounded by ratio whatever the edge rate, and a short plate edge keeps CKA one delay after it (R27) |
+| soft latched per branch while ck is low | step and bypass latched per branch while the pull-down is on | the pull-down is on only once the pull-up is off |
+
+### Cases to check
+
+The weakest device at each end of the ranges (bypass and MP5 at ss, 1.71 V, -20 C, stress and leakage at ff, 1.89 V, 85 C), the step at RUN entry, en falling and a reset at each soft step, and power-down leakage. The blocks are checked by core_tb at tt and at the crossings (ss 1.71 V -20 C, ss 1.71 V 85 C, ff 1.89 V 85 C, ff 1.89 V -20 C, ff 1.71 V 85 C) and the macro by its rows.
+
 ## Clock generator (lift_phases)
 
 The testbench clock passes two inverters (clkbuf). A cross-coupled NAND latch gives p1_n and p2_n, and two delay cells a branch give the copies P1d, P1dd, P2d and P2dd. Each side of the latch waits until the other side's second copy is low, so CK2 rises one delay after CK1 has fallen. Four delay cells are enough for the four delayed copies. CK1 = P1 or P1d and CKA = P1 and P1d, and likewise for the second branch.
