@@ -224,3 +224,68 @@ The landing with the drawn core was reviewed from a clean-clone CI run, from run
      - terminal_stress cannot be met with the cells that the specification asks for. A lone extracted dfxtp_1 and dfrtp_1 reach 2.147 V and 2.141 V drain to source on the master latch's clocked feedback device at ff, 1.89 V, 85 C, and every other storage cell of the library reaches 2.09 to 2.21 V.
      - The locked row carries out_of_reach with its three recorded attempts. It stays printed as unmet, and R30 holds every other transistor to 1.98 V.
      - stress testbench, row terminal_stress (listed in signoff/pending with the analysis)
+
+Review of the soft-start plan
+-----------------------------
+
+The soft-start plan in doc/design.md was reviewed before any circuit work by one reviewer who had only the specification and doc/design.md. The reviewer worked the cases by hand calculation and by single-device operating points and DC sweeps in ngspice with the kit's models. No transient of the circuit was run in this review. The plan in doc/design.md carries the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - The refill capacitor CR1 was kicked from the pull-down gate of group 0, while v1 is still high, so MS1 (gate v1) is on and empties nr1. At ff, 1.89 V, 85 C with nr1 at 3.31 V, MS1 carries 222 uA with v1 at 2VDD. nr1 then falls to about 0.25 VDD when the kick ends, and MN1 sees up to 2.10 V at k = 8.
+     - The kick comes from refill1_n, low only while the pull-down of group 0 is on and b1 is below a low trip point, so it lands once v1 is near VDD.
+     - core_tb (forward bias of the refill and restore devices, largest terminal pair)
+   * - S2
+     - serious
+     - The pull-down of group 0 stays on through OFF, so nr1 stays kicked and falls to about 0.25 VDD at the next wake. MS1, gated by v1 at VDD + s, restores it only to v1 less a threshold (4.4 nA at nr1 = 1.40 V at ss, 1.71 V, -20 C).
+     - The refill kick is enabled only while run is high.
+     - core_tb, stress testbench (wake-up and disable)
+   * - S3
+     - serious
+     - At the handover to MP1 (count 8) a stroke lifts vout by 10.8 % of vout - VDD unloaded and 15 % at 10 uA at ff, 1.89 V, and MP5 gives only 8.4 uA at ff, -20 C with Vsg 0.87 V, so gp1 may be late at the cold end of the fast corner.
+     - The gap is measured against vout (design review R28), so gp1 and gp2 following vout after their edges are not read as late edges. MP5's return time is checked at ff, -20 C in core_tb, and MP5 and MP6 are widened if it takes more than half a delay.
+     - core_tb at ff, 1.89 V, -20 C; gaps testbench, row drive_gap
+   * - S4
+     - serious
+     - An en low pulse shorter than the synchroniser's latency stops the phases at once but not SOFT, so the count runs on without strokes and the next stroke can be two levels high (a gap of up to 0.68 V at 1.71 V).
+     - The sequencer sets a flag asynchronously when en falls, so every stop passes through STOP and SOFT restarts at count 0.
+     - sequencer testbench (short en pulses in every state)
+   * - S5
+     - minor
+     - The hand calculation was unloaded only. At 10 uA the gap at a stroke is 0.36 V at ss, 1.71 V and 0.39 V at ff, 1.89 V.
+     - The table of the plan gives both loads. The junction row is unloaded, and core_tb prints the figure at 10 uA as well.
+     - core_tb (loaded and unloaded soft starts)
+   * - S6
+     - minor
+     - With twice the estimated parasitic on nb1 the bypass carries 5.7 uA at ss, 1.71 V, -20 C (vout 2.50 V), a time constant of 530 ns against a 220 ns window.
+     - CN1 is 0.45 pF, a kick of 0.88 VDD with 60 fF on nb1, and 1.83 V of Vgs at k = 1 with 15 fF.
+     - core_tb at ss, 1.71 V, -20 C
+   * - S7
+     - note
+     - With half and twice the parasitic on nr1, MR1's Vgs is 1.83 V and 1.35 V once S1 is mended.
+     - None needed.
+     - core_tb
+   * - S8
+     - note
+     - No new leakage path in OFF. The clamp's MR (pfet_01v8 0.42/0.15) leaks 3.4 nA at ff, 85 C, and MB1 29 nA in RUN.
+     - None needed.
+     - powerdown testbench, row powerdown_current
+   * - S9
+     - note
+     - With gp1 at VDD at ss, -20 C, MP1 returns 1.37 uA from vout, about 30 fC a stroke against 8.5 pC.
+     - None needed.
+     - core_tb
+   * - S10
+     - note
+     - The step at RUN entry is zero. nb1 and nb2 float near VDD from count 8 on. The interlock of the pull-up and pull-down sees only group 0, so the group 3 buffers could conduct together.
+     - core_tb prints nb1 and nb2 and the supply current of each branch. The groups' NANDs are sized so that no group switches later than group 0.
+     - core_tb

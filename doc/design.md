@@ -33,7 +33,7 @@ Each flying capacitor is split at its bottom plate into four groups of 3, 3, 6 a
 
 While k is 4 or less (count below 8) CKA and CKB are held low, so gp1 and gp2 have no edge, and the charge of each stroke reaches vout through a bypass device whose gate has its own auxiliary node. From count 8 on, CKA and CKB pulse as in RUN and MP1 and MP2 carry the charge. At that point vout is about 1.45 VDD, where MP5 and MP6 pull gp1 and gp2 back to vout within one delay at the fast corner.
 
-A refill device from VDD to each top plate has its gate kicked by 0.75 VDD while that plate's pull-down is on, so the plate is back at VDD before the opposite plate rises. Today only MN1 and MN2 refill, gated by the opposite top plate, which reaches only VDD + k VDD / 8 in soft start.
+A refill device from VDD to each top plate has its gate kicked by 0.75 VDD once that plate's bottom is down, so the plate is back at VDD before the opposite plate rises. The kick is enabled only while run is high. Today only MN1 and MN2 refill, gated by the opposite top plate, which reaches only VDD + k VDD / 8 in soft start.
 
 ### Hand calculation
 
@@ -42,12 +42,13 @@ s = VDD / 8, C1 = 43.7 pF, CL = 100 pF, a = C1 / (C1 + CL) = 0.304. A stroke clo
 | Quantity | ss, 1.71 V, -20 C | ff, 1.89 V, 85 C | Limit |
 |---|---|---|---|
 | step s | 0.214 V | 0.236 V | |
-| gap at a stroke, s + L (MP1 drain, bypass source against vout) | 0.28 V | 0.31 V | 0.4 V forward |
+| gap at a stroke, s + L (MP1 drain, bypass source against vout), unloaded | 0.28 V | 0.31 V | 0.4 V forward |
+| the same at 10 uA, with 25 mV of droop a half cycle | 0.36 V | 0.39 V | none at 10 uA |
 | plate below VDD after a stroke, 0.696 (s + L) (MN1, refill source) | 0.195 V | 0.215 V | 0.4 V forward |
 | vout at the end of k = 4, VDD + 4 s - L | 2.50 V | 2.76 V | |
-| bypass gate, VDD (1 + 0.91) | 3.27 V | 3.61 V | |
-| bypass Vgs at the end of k = 4 | 0.77 V | 0.85 V | |
-| bypass Vgs at k = 1 (vout at VDD) | 1.56 V | 1.72 V | 1.98 V |
+| bypass gate, VDD (1 + 0.88) | 3.21 V | 3.55 V | |
+| bypass Vgs at the end of k = 4 | 0.71 V | 0.79 V | |
+| bypass Vgs at k = 1 (vout at VDD), kick 0.97 VDD with half the parasitic | 1.66 V | 1.83 V | 1.98 V |
 | refill gate, 1.75 VDD | 2.99 V | 3.31 V | |
 | refill Vgs with the plate 0.215 V below VDD | 1.48 V | 1.63 V | 1.98 V |
 | MP5 Vsg at the first CKA pulse (count 8) | 0.79 V | 0.87 V | |
@@ -68,17 +69,18 @@ The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at 
 | MP1, MN1, MN3, MN5, CA, MPA, MNA | unchanged | unchanged | steady state as today |
 | MP5 | pfet_01v8 4/0.15, n-well at vout | vout to gp1, gate va | pulls gp1 to vout within one delay at vout - VDD = 0.45 VDD, fast corner |
 | MB1 | nfet_01v8_lvt 8/0.15, own deep n-well at vout, body at v1 | v1 to vout, gate nb1 | bypass for k up to 4, body at the drain to remove the body effect |
-| CN1 | cap_mim_m3_1 12 x 12 um (about 0.3 pF) | nb1 to kb1 | kicks nb1 by 0.91 VDD against about 30 fF on nb1 |
+| CN1 | cap_mim_m3_1 15 x 15 um (about 0.45 pF) | nb1 to kb1 | kicks nb1 by 0.88 VDD against 60 fF on nb1, so the bypass still conducts at k = 4 with twice the estimated parasitic |
 | MKP1, MKN1 | pfet_01v8_hvt 1/0.15, nfet_01v8 0.5/0.15 | inverter, kick1_n to kb1 | drives CN1 |
 | MQ1 | deep n-well nfet_01v8 0.42/0.15, p-well at VDD | VDD to nb1, gate nb2 | restores nb1 to VDD, cross-coupled with MQ2 as MN3 is with MN4 |
 | MR1 | deep n-well nfet_01v8 4/0.15, p-well at VDD | VDD to v1, gate nr1 | refill, kicked while plate 1 is pulled down |
-| CR1 | cap_mim_m3_1 6.5 x 6.5 um (about 85 fF) | nr1 to down1_0 | kicks nr1 by 0.75 VDD when the pull-down of group 0 turns on |
+| CR1 | cap_mim_m3_1 6.5 x 6.5 um (about 85 fF) | nr1 to kr1 | kicks nr1 by 0.75 VDD |
+| MRKP1, MRKN1 | pfet_01v8_hvt 0.5/0.15, nfet_01v8 0.42/0.15 | inverter, refill1_n to kr1 | drives CR1 |
 | MS1 | deep n-well nfet_01v8 0.42/0.15, p-well at VDD | VDD to nr1, gate v1 | restores nr1 to VDD while plate 1 is high |
 | MPW1 | removed | | the stroke is bounded by capacitor ratio, so no weak-first edge is needed |
 
-nr1 is restored by a device gated by v1 and not by a cross-coupled pair, because the pull-downs of both branches are on together in every nonoverlap interval and a cross-coupled pair would then discharge both kicked nodes. The bypass nodes nb1 and nb2 are kicked only by CKA and CKB in SOFT, which are never high together, so a cross-coupled pair is used there.
+nr1 is restored by a device gated by v1 and not by a cross-coupled pair, because both plates are down together in every nonoverlap interval and a cross-coupled pair would then discharge both kicked nodes. The kick must therefore land only once v1 is near VDD, or MS1, still on, empties nr1 (222 uA at ff, 1.89 V, 85 C with v1 at 2VDD), and nr1 then falls to 0.25 VDD when the kick ends. refill1_n is low only while the pull-down of group 0 is on, b1 is below a low trip point and run is high. It rises with the pull-down's enable, several gates before the pull-up turns on, so MR1 is off before v1 rises. In OFF the kick is low, so nr1 rests at VDD and is not thrown below VDD at the next wake. The bypass nodes nb1 and nb2 are kicked only by CKA and CKB in SOFT, which are never high together, so a cross-coupled pair is used there.
 
-Ports of lift_core: VDD, VSS, vout, up1_n0 .. up1_n3, down1_0 .. down1_3, up2_n0 .. up2_n3, down2_0 .. down2_3, cka_n, ckb_n, kick1_n, kick2_n (inputs), v1, v2, gp1, gp2, b1, b2 (outputs, b1 and b2 the bottom plates of group 0).
+Ports of lift_core: VDD, VSS, vout, up1_n0 .. up1_n3, down1_0 .. down1_3, up2_n0 .. up2_n3, down2_0 .. down2_3, cka_n, ckb_n, kick1_n, kick2_n, refill1_n, refill2_n (inputs), v1, v2, gp1, gp2, b1, b2 (outputs, b1 and b2 the bottom plates of group 0).
 
 ### lift_predriver
 
@@ -89,10 +91,12 @@ Ports of lift_core: VDD, VSS, vout, up1_n0 .. up1_n3, down1_0 .. down1_3, up2_n0
 | groups 1 to 3 | up_n of the group = NAND(strong_b, enable), down of the group = NAND(down_on_n, enable), sized for the group's buffers |
 | step and bypass latches | four D latches a branch, transparent while down_on of the branch is high, holding while ck is high |
 | auxiliary output | cka_n = NAND3(pass, cka, not bypass) as today with the third input, kick1_n = NAND3(pass, cka, bypass) |
+| refill output | refill1_n = NAND3(down_on, b1 below about 0.25 VDD, run), the trip point set by a skewed inverter on b1 |
+| interlock | the groups' NANDs are sized so that no group's gate switches later than group 0's, whose gates feed the interlock, since a disabled group's gates cannot |
 
 A latched enable changes only while its plate is held down, when both NANDs of every group give pull-up off and pull-down on whatever the enable is. A reset or en falling in SOFT therefore cannot move a plate mid-stroke, and the latches hold until the plate is down.
 
-Ports of lift_predriver: VDD, VSS, ck1, ck2, cka, ckb, step0, step1, step2, bypass, b1, b2 (inputs), the up, down and kick ports of lift_core above, cka_n and ckb_n (outputs).
+Ports of lift_predriver: VDD, VSS, ck1, ck2, cka, ckb, run, step0, step1, step2, bypass, b1, b2 (inputs), the up, down, kick and refill ports of lift_core above, cka_n and ckb_n (outputs).
 
 ### lift_sequencer
 
@@ -102,6 +106,7 @@ Ports of lift_predriver: VDD, VSS, ck1, ck2, cka, ckb, step0, step1, step2, bypa
 | output soft | replaced by step[2:0] and bypass |
 | step[2:0] | count[3:1] in SOFT, 3'b111 otherwise |
 | bypass | high in SOFT while count[3] is low |
+| en low | an en low pulse shorter than the synchroniser's latency still ends SOFT, RUN or READY, through a flag set asynchronously when en falls, so SOFT always restarts at count 0 after the phases have stopped |
 
 Both change only at the rising clock edge. The phase of branch 1 rises two delays after that edge and branch 2 is still high for one delay after it, so the predriver's latches are needed for branch 2 and harmless for branch 1.
 
@@ -119,7 +124,7 @@ No change.
 |---|---|---|
 | 8 segments of 3 units | 4 groups of 1, 1, 2 and 4 segments | the same ratio with half the drivers and wires |
 | bypass p-well at VDD | p-well at v1 | the body effect stops a VDD p-well bypass near 2.5 V at ss, 1.71 V, -20 C |
-| refill gate kicked 0.75 VDD | kicked from the pull-down gate of group 0 | the plate is refilled in the nonoverlap interval, before the opposite plate lifts MN1's gate |
+| refill gate kicked 0.75 VDD | kicked once the bottom of group 0 is down, while run is high | the plate is refilled in the nonoverlap interval, before the opposite plate lifts MN1's gate |
 | weak-first plate edge through SOFT and the first RUN cycles | strong edge only | the stroke is bounded by ratio whatever the edge rate, and a short plate edge keeps CKA one delay after it (R27) |
 | soft latched per branch while ck is low | step and bypass latched per branch while the pull-down is on | the pull-down is on only once the pull-up is off |
 
