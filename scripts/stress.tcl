@@ -127,6 +127,90 @@ proc stress::control {devices} {
     return $lines
 }
 
+# ngspice lines for a bench of its own: the worst terminal pair and the worst
+# source or drain junction of the devices under one top-level instance, each
+# with its device, printed as NAME figures after the bench's own run
+proc stress::instance_lines {devices instance name} {
+    variable pairs
+    set lines [list "let worst_pair = -1" "let worst_junction = -1"]
+    set count 0
+    foreach device $devices {
+        lassign $device path drain gate source body type
+        if {$path ne $instance && ![string match $instance.* $path]} {
+            continue
+        }
+        incr count
+        set terminal [dict create d $drain g $gate s $source]
+        dict for {pair ends} $pairs {
+            lassign $ends first second
+            set difference [stress::difference [dict get $terminal $first] [dict get $terminal $second]]
+            lappend lines "let stress = vecmax(abs($difference))" "if stress > worst_pair" \
+                "let worst_pair = stress" "set worst_pair_device = \"$path $pair\"" end
+        }
+        foreach {side node} [list d $drain s $source] {
+            if {$type eq "n"} {
+                set bias [stress::difference $body $node]
+            } else {
+                set bias [stress::difference $node $body]
+            }
+            lappend lines "let forward = vecmax($bias)" "if forward > worst_junction" \
+                "let worst_junction = forward" "set worst_junction_device = \"$path $side\"" end
+        }
+    }
+    if {$count == 0} {
+        error "no MOS device under $instance"
+    }
+    lappend lines "echo terminal_max_v_$name = \$&worst_pair" \
+        "echo worst terminal pair of $name: \$worst_pair_device" \
+        "echo junction_forward_max_v_$name = \$&worst_junction" \
+        "echo worst junction of $name: \$worst_junction_device"
+    return $lines
+}
+
+# the save line and the measure lines of NAME=INSTANCE pairs, each in a .control
+# section of its own that a deck includes ahead of its run and after it
+proc stress::bench_control {devices part instances} {
+    set chosen {}
+    foreach item $instances {
+        if {![regexp {^([a-z][a-z0-9_]*)=(\S+)$} $item -> name instance]} {
+            error "not NAME=INSTANCE: $item"
+        }
+        set instance [string tolower $instance]
+        lappend chosen $name $instance
+    }
+    switch -- $part {
+        save {
+            set nodes {}
+            foreach device $devices {
+                foreach {name instance} $chosen {
+                    set path [lindex $device 0]
+                    if {$path eq $instance || [string match $instance.* $path]} {
+                        foreach node [lrange $device 1 4] {
+                            if {$node ne "0"} {
+                                dict set nodes $node 1
+                            }
+                        }
+                    }
+                }
+            }
+            if {[dict size $nodes] == 0} {
+                error "no MOS device under [join [dict values $chosen] {, }]"
+            }
+            set lines [list "save [join [lmap node [dict keys $nodes] {stress::voltage $node}] { }]"]
+        }
+        measure {
+            set lines {}
+            foreach {name instance} $chosen {
+                lappend lines {*}[stress::instance_lines $devices $instance $name]
+            }
+        }
+        default {
+            error "unknown part $part: save or measure"
+        }
+    }
+    return [list "* made by scripts/stress.tcl -control $part" .control {*}$lines .endc]
+}
+
 # the log back to figures
 
 proc stress::numbers {line values} {
@@ -261,6 +345,19 @@ proc stress::environment {name} {
 }
 
 proc stress::main {arguments} {
+    if {[lindex $arguments 0] eq "-control"} {
+        if {[llength $arguments] < 4} {
+            error "usage: stress.tcl -control save|measure NAME=INSTANCE\[,NAME=INSTANCE\] SPICE_FILE ..."
+        }
+        lassign $arguments - part instances
+        set text ""
+        foreach path [lrange $arguments 3 end] {
+            append text [netlist::read_file $path] "\n"
+        }
+        set devices [stress::devices [netlist::read_circuits $text]]
+        puts [join [stress::bench_control $devices $part [split $instances ,]] "\n"]
+        return
+    }
     if {[llength $arguments] < 1} {
         error "usage: stress.tcl STIMULUS.sp \[SPICE_FILE ...\]"
     }

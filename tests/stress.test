@@ -268,4 +268,54 @@ test simulated-own {both devices are the project's own, so the own figure and it
     list [lindex [regexp -inline -line {^own_terminal_max_v = .*$} $output] 0] [lindex [regexp -inline -line {^worst own terminal pair: .*$} $output] 0]
 } -result {{own_terminal_max_v = 1.6000} {worst own terminal pair: xn gd of 2 devices outside the standard cells}}
 
+test bench-control-save {the save line holds the nodes of the chosen instance alone} -body {
+    set text "[case_text two_level.sp]\nxother a b c d outer\n"
+    set devices [stress::devices [netlist::read_circuits $text]]
+    lindex [stress::bench_control $devices save {dut=xdut}] 2
+} -result {save v(xdut.mid) v(in) v(vdd) v(out)}
+
+test bench-control-measure {each device of the instance is compared for three pairs and two junctions} -body {
+    set lines [stress::bench_control $devices measure {dut=xdut}]
+    list [llength [lsearch -all -glob $lines {if stress*}]] [llength [lsearch -all -glob $lines {if forward*}]] [lsearch -inline -glob $lines {echo terminal*}]
+} -result {12 8 {echo terminal_max_v_dut = $&worst_pair}}
+
+test bench-control-name {an item that is not NAME=INSTANCE fails} -body {
+    stress::bench_control $devices measure {xdut}
+} -returnCodes error -result {not NAME=INSTANCE: xdut}
+
+test bench-control-empty {an instance with no device fails} -body {
+    stress::bench_control $devices measure {dut=xnone}
+} -returnCodes error -result {no MOS device under xnone}
+
+# the bench's own run, with the save lines included ahead of it and the measure lines after it
+proc bench_case {} {
+    set folder [makeDirectory bench_control]
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set deck [case_text pwl_devices.sp]
+    set devices [stress::devices [netlist::read_circuits $deck]]
+    foreach part {save measure} {
+        set channel [open $folder/$part.sp w]
+        puts $channel [join [stress::bench_control $devices $part {n=xn p=xp}] "\n"]
+        close $channel
+    }
+    set channel [open $folder/bench.sp w]
+    puts $channel "* bench\n.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option method=gear"
+    puts $channel [join [lrange [split $deck "\n"] 1 end] "\n"]
+    puts $channel ".control\nset num_threads=1\n.endc\n.include $folder/save.sp\n.control\nrun\n.endc\n.include $folder/measure.sp\n.end"
+    close $channel
+    exec ngspice -b $folder/bench.sp 2>@1
+}
+
+set bench [bench_case]
+
+test bench-simulated-pair {the known worst pair of the nmos is found with its device} -body {
+    list [format %.3f [lindex [regexp -inline -line {^terminal_max_v_n = (\S+)} $bench] 1]] [lindex [regexp -inline -line {^worst terminal pair of n: .*$} $bench] 0]
+} -result {1.600 {worst terminal pair of n: xn gd}}
+
+test bench-simulated-junction {the known forward bias of each device is found with its side} -body {
+    lmap name {n p} {
+        list [format %.3f [lindex [regexp -inline -line "^junction_forward_max_v_$name = (\\S+)" $bench] 1]] [lindex [regexp -inline -line "^worst junction of $name: .*\$" $bench] 0]
+    }
+} -result {{0.350 {worst junction of n: xn d}} {0.300 {worst junction of p: xp d}}}
+
 cleanupTests
