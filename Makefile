@@ -116,6 +116,19 @@ BLOCK_BENCHES := phases_tb core_tb clamp_tb clamp_powerup_tb mp1_forward_tb
 .PHONY: blocks $(BLOCK_BENCHES)
 blocks: $(BLOCK_BENCHES)
 
+# core_tb prints the worst terminal pair and junction of every device under its
+# running instances; the lines come from the netlists
+CORE_TB_CONTROL := $(BUILD)/blocks/core_tb.save.sp $(BUILD)/blocks/core_tb.measure.sp
+CORE_TB_INSTANCES := steady=xl,idle=xu,soft=xs,soft_load=xt
+$(BUILD)/blocks/core_tb.%.sp: benches/blocks/core_tb.sp scripts/stress.tcl scripts/netlist.tcl $(BUILD)/xschem/lift_predriver.spice $(BUILD)/xschem/lift_core.spice
+	@mkdir -p $(@D)
+	tclsh scripts/stress.tcl -control $* $(CORE_TB_INSTANCES) $(BUILD)/xschem/lift_predriver.spice $(BUILD)/xschem/lift_core.spice $< > $@.tmp
+	mv $@.tmp $@
+
+core_tb: $(CORE_TB_CONTROL)
+
+.SECONDARY: $(CORE_TB_CONTROL)
+
 $(BLOCK_BENCHES): netlists levels
 	@mkdir -p $(BUILD)/blocks
 	ngspice -b benches/blocks/$@.sp > $(BUILD)/blocks/$@.log 2>&1 || { tail -20 $(BUILD)/blocks/$@.log; exit 1; }
@@ -146,7 +159,7 @@ $(CROSSING_DIR)/%.$(1).sp: benches/blocks/%.sp scripts/crossing_deck.tcl
 endef
 $(foreach case,$(CROSSING_CASES),$(eval $(call crossing_deck,$(case))))
 
-$(CROSSING_DIR)/%.log: $(CROSSING_DIR)/%.sp $(NETLISTS) $(LEVELS)
+$(CROSSING_DIR)/%.log: $(CROSSING_DIR)/%.sp $(NETLISTS) $(LEVELS) $(CORE_TB_CONTROL)
 	OMP_NUM_THREADS=1 ngspice -b $< > $@.tmp 2>&1 || { tail -20 $@.tmp; exit 1; }
 	@! grep -E '$(MEASURE_FAILURE)' $@.tmp || { echo "$@.tmp: failed measure"; exit 1; }
 	@mv $@.tmp $@

@@ -91,8 +91,8 @@ C {lab_pin.sym} -380 -870 0 1 {name=l17 sig_type=std_logic lab=VDD}
 B 4 -1180 -500 -260 -100 {dash=5 fill=false}
 T {hold device MH and its gate gh} -1170 -495 0 0 0.35 0.35 {layer=4}
 T {MH: holds vout at VDD with a few kOhm; hvt so that it cannot conduct back before MR refreshes gh.
-MR: charges only the gate of MH each period; hvt for leakage in OFF, W 0.5 because the ss model
-of 0.42 um hvt leaks at zero Vgs.
+MR: gate at VDD, so gh stays within MR's own threshold of vout while gp1 has no edge early in
+the soft start. Standard threshold, below MH's, so MH cannot conduct vout back to VDD.
 MC: cascode, small; only gh to move. p-well at VSS, because with it at hold_n the drain junction
 was 0.6 to 0.7 V forward while hold_n rose ahead of gh in RELEASE.
 MPH: hvt because it is off in OFF, W 0.5 as for MR; driven by the latch, not by hold.
@@ -104,9 +104,9 @@ C {sky130_fd_pr/pfet_01v8_hvt.sym} -500 -400 0 0 {name=MH W=2 L=0.5 nf=1 mult=1 
 C {lab_pin.sym} -480 -430 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -480 -370 0 1 {name=l19 sig_type=std_logic lab=vout}
 C {lab_pin.sym} -480 -400 0 1 {name=l20 sig_type=std_logic lab=vout}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -800 -420 0 0 {name=MR W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -420 0 0 {name=MR W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -450 0 1 {name=l21 sig_type=std_logic lab=vout}
-C {lab_pin.sym} -820 -420 0 0 {name=l22 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} -820 -420 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -780 -420 0 1 {name=l23 sig_type=std_logic lab=vout}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -300 0 0 {name=MC W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -820 -300 0 0 {name=l24 sig_type=std_logic lab=VDD}

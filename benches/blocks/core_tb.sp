@@ -1,4 +1,4 @@
-* lift_predriver and lift_core at 10 uA, unloaded, soft start and stopped
+* lift_predriver and lift_core at 10 uA, unloaded, through a soft start and stopped
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/lift_predriver.spice
 .include build/xschem/lift_core.spice
@@ -11,19 +11,39 @@ vck1 ck1_src 0 pulse(0 {vdd} 19n 2n 2n 238n 500n)
 vcka cka_src 0 pulse(0 {vdd} 29n 2n 2n 218n 500n)
 vck2 ck2_src 0 pulse({vdd} 0 9n 2n 2n 258n 500n)
 vckb ckb_src 0 pulse(0 {vdd} 279n 2n 2n 218n 500n)
-vck2s ck2s_src 0 pulse(0 {vdd} 269n 2n 2n 238n 500n)
 vlow low_src 0 0
-vsoft soft_src 0 pwl(0 {vdd} 3999n {vdd} 4001n 0)
+vhigh high_src 0 {vdd}
+
+* soft start: the phases start one period late, after a clock edge at 500 ns.
+* SOFT lasts 16 cycles, step is count[3:1] and bypass is high while the count is
+* below 8, each changing 3 ns after a clock edge
+vck1s ck1s_src 0 pulse(0 {vdd} 519n 2n 2n 238n 500n)
+vckas ckas_src 0 pulse(0 {vdd} 529n 2n 2n 218n 500n)
+vck2s ck2s_src 0 pulse(0 {vdd} 769n 2n 2n 238n 500n)
+vckbs ckbs_src 0 pulse(0 {vdd} 779n 2n 2n 218n 500n)
+vruns runs_src 0 pwl(0 0 503n 0 505n {vdd})
+vstep0 step0_src 0 pwl(0 {vdd} 503n {vdd} 505n 0 1503n 0 1505n {vdd} 2503n {vdd} 2505n 0 3503n 0 3505n {vdd}
++ 4503n {vdd} 4505n 0 5503n 0 5505n {vdd} 6503n {vdd} 6505n 0 7503n 0 7505n {vdd})
+vstep1 step1_src 0 pwl(0 {vdd} 503n {vdd} 505n 0 2503n 0 2505n {vdd} 4503n {vdd} 4505n 0 6503n 0 6505n {vdd})
+vstep2 step2_src 0 pwl(0 {vdd} 503n {vdd} 505n 0 4503n 0 4505n {vdd})
+vbypass bypass_src 0 pwl(0 0 503n 0 505n {vdd} 4503n {vdd} 4505n 0)
 
 * predriver, core and the wire loads of the level above
-.subckt harness VDD ck1s ck2s ckas ckbs softs vout v1 v2 gp1 gp2 b1 b2
+.subckt harness VDD ck1s ck2s ckas ckbs runs step0s step1s step2s bypasss vout v1 v2 gp1 gp2 b1 b2
 rck1 ck1s ck1 1k
 rck2 ck2s ck2 1k
 rcka ckas cka 1k
 rckb ckbs ckb 1k
-rsoft softs soft 1k
-xpre VDD 0 ck1 ck2 cka ckb soft b1 b2 up1_n down1 weak1_n up2_n down2 weak2_n cka_n ckb_n lift_predriver
-xcore VDD 0 vout up1_n down1 weak1_n up2_n down2 weak2_n cka_n ckb_n v1 v2 gp1 gp2 b1 b2 lift_core
+rrun runs run 1k
+rstep0 step0s step0 1k
+rstep1 step1s step1 1k
+rstep2 step2s step2 1k
+rbypass bypasss bypass 1k
+xpre VDD 0 ck1 ck2 cka ckb run step0 step1 step2 bypass b1 b2
++ up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3 up2_n0 up2_n1 up2_n2 up2_n3 down2_0 down2_1 down2_2 down2_3
++ kick1_n kick2_n refill1_n refill2_n cka_n ckb_n lift_predriver
+xcore VDD 0 vout up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3 up2_n0 up2_n1 up2_n2 up2_n3 down2_0 down2_1 down2_2 down2_3
++ cka_n ckb_n kick1_n kick2_n refill1_n refill2_n v1 v2 gp1 gp2 b1 b2 lift_core
 cb1 b1 0 0.35p
 cb2 b2 0 0.35p
 cv1 v1 0 0.05p
@@ -34,40 +54,50 @@ cg2 gp2 0 0.05p
 
 * steady state at 10 uA
 vddl vddl 0 {vdd}
-xl vddl ck1_src ck2_src cka_src ckb_src low_src voutl v1l v2l gp1l gp2l b1l b2l harness
+xl vddl ck1_src ck2_src cka_src ckb_src high_src high_src high_src high_src low_src voutl v1l v2l gp1l gp2l b1l b2l harness
 xcl voutl 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 iload voutl 0 10u
 
 * steady state, no load
 vddu vddu 0 {vdd}
-xu vddu ck1_src ck2_src cka_src ckb_src low_src voutu v1u v2u gp1u gp2u b1u b2u harness
+xu vddu ck1_src ck2_src cka_src ckb_src high_src high_src high_src high_src low_src voutu v1u v2u gp1u gp2u b1u b2u harness
 xcu voutu 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 
 * soft start from vout at VDD, no load
 vdds vdds 0 {vdd}
-xs vdds ck1_src ck2s_src cka_src ckb_src soft_src vouts v1s v2s gp1s gp2s b1s b2s harness
+xs vdds ck1s_src ck2s_src ckas_src ckbs_src runs_src step0_src step1_src step2_src bypass_src vouts v1s v2s gp1s gp2s b1s b2s harness
 xcs vouts 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
+
+* soft start from vout at VDD, 10 uA
+vddt vddt 0 {vdd}
+xt vddt ck1s_src ck2s_src ckas_src ckbs_src runs_src step0_src step1_src step2_src bypass_src voutt v1t v2t gp1t gp2t b1t b2t harness
+xct voutt 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
+iloadt voutt 0 10u
 
 * phases stopped, vout held at VDD as the clamp does
 vddo vddo 0 {vdd}
-xo vddo low_src low_src low_src low_src low_src vddo v1o v2o gp1o gp2o b1o b2o harness
+xo vddo low_src low_src low_src low_src low_src high_src high_src high_src low_src vddo v1o v2o gp1o gp2o b1o b2o harness
 
 * steady start: CK2 high, its plate at vout
 .ic v(voutl)={2*vdd-0.1} v(v2l)={2*vdd-0.1} v(v1l)={vdd} v(b2l)={vdd} v(b1l)=0 v(gp1l)={2*vdd-0.1} v(gp2l)={2*vdd-0.1}
 + v(xl.xcore.va)={vdd} v(xl.xcore.vb)={vdd}
 .ic v(voutu)={2*vdd} v(v2u)={2*vdd} v(v1u)={vdd} v(b2u)={vdd} v(b1u)=0 v(gp1u)={2*vdd} v(gp2u)={2*vdd}
 + v(xu.xcore.va)={vdd} v(xu.xcore.vb)={vdd}
-.ic v(vouts)={vdd} v(v2s)={vdd} v(v1s)={vdd} v(b2s)=0 v(b1s)=0 v(gp1s)={vdd} v(gp2s)={vdd}
-+ v(xs.xcore.va)={vdd} v(xs.xcore.vb)={vdd}
+.ic v(vouts)={vdd} v(v1s)={vdd} v(v2s)={vdd} v(gp1s)={vdd} v(gp2s)={vdd}
+.ic v(voutt)={vdd} v(v1t)={vdd} v(v2t)={vdd} v(gp1t)={vdd} v(gp2t)={vdd}
 
 .control
 set num_threads=1
-save voutl voutu vouts v1l v2l gp1l gp2l v1u v2u gp1u gp2u v1s v2s gp1s gp2s
-+ xl.xcore.va xl.xcore.vb xu.xcore.va xu.xcore.vb xs.xcore.va xs.xcore.vb
-+ vddl vddu vdds vddo i(vddl) i(vddu) i(vddo)
+.endc
+
+* every node of the devices under the four running instances, and after the run
+* their worst terminal pair and junction (made from the netlists by make)
+.include build/blocks/core_tb.save.sp
+
+.control
+save voutl voutu vouts voutt vddl vddu vdds vddt vddo i(vddl) i(vddu) i(vddt) i(vddo)
 + ck1_src ck2_src cka_src ckb_src xl.ck1 xl.ck2 xl.cka xl.ckb xu.ck1 xu.ck2 xu.cka xu.ckb
-+ xl.xpre.mnd1_mid xl.xpre.mnu1_mid xl.xpre.ms1a_low xl.xpre.ms1a_mid xl.xpre.mnd2_mid xl.xpre.mnu2_mid xl.xpre.ms2a_low xl.xpre.ms2a_mid xl.xpre.mqa_low xl.xpre.mga_low xl.xpre.mqb_low xl.xpre.mgb_low xs.xpre.mnd1_mid xs.xpre.mnu1_mid xs.xpre.ms1a_low xs.xpre.ms1a_mid xs.xpre.mnd2_mid xs.xpre.mnu2_mid xs.xpre.ms2a_low xs.xpre.ms2a_mid xs.xpre.mqa_low xs.xpre.mga_low xs.xpre.mqb_low xs.xpre.mgb_low
-tran 0.2n 7u
+tran 0.2n 10u
 
 * whole cycles from 5 to 7 us
 let supply = vddl[0]
@@ -127,76 +157,45 @@ end
 print gap_v1_gp1 gap_cka gap_gp1_v1 gap_v1_v2 gap_v2_gp2 gap_ckb gap_gp2_v2 gap_v2_v1
 print min_gap_ns
 
-* largest voltage across any pair of terminals of the power stage
-let va_l = xl.xcore.va
-let vb_l = xl.xcore.vb
-let va_u = xu.xcore.va
-let vb_u = xu.xcore.vb
-let va_s = xs.xcore.va
-let vb_s = xs.xcore.vb
-foreach c l u s
-  let e = abs(v1$c - vdd$c)
-  let e = e + ((abs(v2$c - vdd$c) - e) gt 0)*(abs(v2$c - vdd$c) - e)
-  let e = e + ((abs(v2$c - v1$c) - e) gt 0)*(abs(v2$c - v1$c) - e)
-  let e = e + ((abs(vout$c - v1$c) - e) gt 0)*(abs(vout$c - v1$c) - e)
-  let e = e + ((abs(vout$c - v2$c) - e) gt 0)*(abs(vout$c - v2$c) - e)
-  let e = e + ((abs(gp1$c - v1$c) - e) gt 0)*(abs(gp1$c - v1$c) - e)
-  let e = e + ((abs(gp2$c - v2$c) - e) gt 0)*(abs(gp2$c - v2$c) - e)
-  let e = e + ((abs(vout$c - gp1$c) - e) gt 0)*(abs(vout$c - gp1$c) - e)
-  let e = e + ((abs(vout$c - gp2$c) - e) gt 0)*(abs(vout$c - gp2$c) - e)
-  let e = e + ((abs(gp1$c - vdd$c) - e) gt 0)*(abs(gp1$c - vdd$c) - e)
-  let e = e + ((abs(gp2$c - vdd$c) - e) gt 0)*(abs(gp2$c - vdd$c) - e)
-  let e = e + ((abs(va_$c - vdd$c) - e) gt 0)*(abs(va_$c - vdd$c) - e)
-  let e = e + ((abs(vb_$c - vdd$c) - e) gt 0)*(abs(vb_$c - vdd$c) - e)
-  let e = e + ((abs(va_$c - gp1$c) - e) gt 0)*(abs(va_$c - gp1$c) - e)
-  let e = e + ((abs(vb_$c - gp2$c) - e) gt 0)*(abs(vb_$c - gp2$c) - e)
-  let e = e + ((abs(vout$c - va_$c) - e) gt 0)*(abs(vout$c - va_$c) - e)
-  let e = e + ((abs(vout$c - vb_$c) - e) gt 0)*(abs(vout$c - vb_$c) - e)
-  let e = e + ((abs(va_$c - vb_$c) - e) gt 0)*(abs(va_$c - vb_$c) - e)
-  let stress_$c = e
+* soft start, unloaded (s) and at 10 uA (t): vout at the end of each step
+foreach c s t
+  foreach level 1 2 3 4 5 6 7 8
+    let when = 500e-9 + $level*1000e-9
+    meas tran vout_k$level\_$c find vout$c at=$&when
+  end
+  meas tran vout_run_$c avg vout$c from=9.5u to=10u
 end
-meas tran terminal_load_v max stress_l from=0.5u to=7u
-meas tran terminal_idle_v max stress_u from=0.5u to=7u
-meas tran terminal_soft_v max stress_s from=0 to=7u
 
-* soft start: MN1 and MN2
-let mn1_vds = abs(vdds - v1s)
-let mn2_vds = abs(vdds - v2s)
-let mn_vgs = abs(v2s - v1s)
-meas tran soft_mn1_vds_max max mn1_vds
-meas tran soft_mn2_vds_max max mn2_vds
-meas tran soft_mn_vgs_max max mn_vgs
-meas tran vout_soft_end avg vouts from=6.5u to=7u
-
-* soft start: forward bias of the MP1 and MP2 drains on their n-well at vout and of the
-* MN1 and MN2 drains on their p-well at VDD
-let forward_mp1 = v1s - vouts
-let forward_mp2 = v2s - vouts
-let forward_mn1 = vdds - v1s
-let forward_mn2 = vdds - v2s
-let forward = forward_mp1
-let forward = forward + ((forward_mp2 - forward) gt 0)*(forward_mp2 - forward)
-let forward = forward + ((forward_mn1 - forward) gt 0)*(forward_mn1 - forward)
-let forward = forward + ((forward_mn2 - forward) gt 0)*(forward_mn2 - forward)
-meas tran junction_forward_max_v max forward from=0 to=4u
-meas tran forward_mp1_max_v max forward_mp1 from=0 to=4u
-meas tran forward_mp2_max_v max forward_mp2 from=0 to=4u
-meas tran forward_mn1_max_v max forward_mn1 from=0 to=4u
-meas tran forward_mn2_max_v max forward_mn2 from=0 to=4u
-meas tran vout_soft_1us find vouts at=1u
-meas tran vout_soft_2us find vouts at=2u
-meas tran junction_forward_steady_v max forward from=5u to=7u
-
-* predriver stack nodes, distance outside the rails
-let stack_excursion_v = 0
-foreach node xl.xpre.mnd1_mid xl.xpre.mnu1_mid xl.xpre.ms1a_low xl.xpre.ms1a_mid xl.xpre.mnd2_mid xl.xpre.mnu2_mid xl.xpre.ms2a_low xl.xpre.ms2a_mid xl.xpre.mqa_low xl.xpre.mga_low xl.xpre.mqb_low xl.xpre.mgb_low xs.xpre.mnd1_mid xs.xpre.mnu1_mid xs.xpre.ms1a_low xs.xpre.ms1a_mid xs.xpre.mnd2_mid xs.xpre.mnu2_mid xs.xpre.ms2a_low xs.xpre.ms2a_mid xs.xpre.mqa_low xs.xpre.mga_low xs.xpre.mqb_low xs.xpre.mgb_low
-  let above = vecmax(v($node)) - supply
-  let below = -vecmin(v($node))
-  let stack_excursion_v = max(stack_excursion_v, max(above, below))
-  echo "$node $&above $&below"
+* forward bias of the drains and sources of the transfer (MP1), bypass (MB1),
+* precharge (MN1, MN3), refill (MR1) and restore (MQ1, MS1) devices, wake to run
+foreach c s t
+  let above_vout = v1$c - vout$c
+  let above_vout = above_vout + ((v2$c - vout$c - above_vout) gt 0)*(v2$c - vout$c - above_vout)
+  meas tran forward_transfer_bypass_$c max above_vout
+  let below = vdd$c - v1$c
+  let below = below + ((vdd$c - v2$c - below) gt 0)*(vdd$c - v2$c - below)
+  meas tran forward_precharge_refill_$c max below
+  let below = vdd$c - x$c.xcore.va
+  let below = below + ((vdd$c - x$c.xcore.vb - below) gt 0)*(vdd$c - x$c.xcore.vb - below)
+  meas tran forward_aux_precharge_$c max below
+  let below = vdd$c - x$c.xcore.nb1
+  let below = below + ((vdd$c - x$c.xcore.nb2 - below) gt 0)*(vdd$c - x$c.xcore.nb2 - below)
+  meas tran forward_bypass_restore_$c max below
+  let below = vdd$c - x$c.xcore.nr1
+  let below = below + ((vdd$c - x$c.xcore.nr2 - below) gt 0)*(vdd$c - x$c.xcore.nr2 - below)
+  meas tran forward_refill_restore_$c max below
+  foreach node nb1 nb2 nr1 nr2
+    let top = vecmax(x$c.xcore.$node)
+    let bottom = vecmin(x$c.xcore.$node)
+    echo "$node\_max_$c = $&top"
+    echo "$node\_min_$c = $&bottom"
+  end
 end
-print stack_excursion_v
+.endc
 
+.include build/blocks/core_tb.measure.sp
+
+.control
 * stopped phases
 meas tran idd_off avg i(vddo) from=6u to=7u
 let leakage_na = -1e9*idd_off
