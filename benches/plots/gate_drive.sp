@@ -4,9 +4,10 @@
 .param vdd=1.8
 
 * the analog blocks with the sequencer's outputs driven through 1 kOhm, each change
-* 3 ns after a clock rise: OFF, RELEASE, SOFT (8 cycles), then RUN to the end
+* 3 ns after a clock rise: OFF, RELEASE, SOFT (16 cycles, step = count[3:1] and
+* bypass high below a count of 8), then RUN to the end
 vvdd vdd 0 {vdd}
-xdut vdd 0 clk en reset_n vout run soft hold release discharge settle clkbuf lift_analog
+xdut vdd 0 clk en reset_n vout run step0 step1 step2 bypass hold release discharge settle clkbuf lift_analog
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1
 iload vout 0 10u
 cclkbuf clkbuf 0 40f
@@ -20,8 +21,15 @@ vhold hold_src 0 PWL(0 {vdd} 103n {vdd} 105n 0)
 rhold hold_src hold 1k
 vrelease release_src 0 PWL(0 0 103n 0 105n {vdd} 603n {vdd} 605n 0)
 rrelease release_src release 1k
-vsoft soft_src 0 PWL(0 0 603n 0 605n {vdd} 4603n {vdd} 4605n 0)
-rsoft soft_src soft 1k
+vstep0 step0_src 0 PWL(0 {vdd} 603n {vdd} 605n 0 1603n 0 1605n {vdd} 2603n {vdd} 2605n 0 3603n 0 3605n {vdd}
++ 4603n {vdd} 4605n 0 5603n 0 5605n {vdd} 6603n {vdd} 6605n 0 7603n 0 7605n {vdd})
+rstep0 step0_src step0 1k
+vstep1 step1_src 0 PWL(0 {vdd} 603n {vdd} 605n 0 2603n 0 2605n {vdd} 4603n {vdd} 4605n 0 6603n 0 6605n {vdd})
+rstep1 step1_src step1 1k
+vstep2 step2_src 0 PWL(0 {vdd} 603n {vdd} 605n 0 4603n 0 4605n {vdd})
+rstep2 step2_src step2 1k
+vbypass bypass_src 0 PWL(0 0 603n 0 605n {vdd} 4603n {vdd} 4605n 0)
+rbypass bypass_src bypass 1k
 vrun run_src 0 PWL(0 0 603n 0 605n {vdd})
 rrun run_src run 1k
 vdischarge discharge 0 0
