@@ -139,7 +139,7 @@ $(BLOCK_BENCHES): netlists levels
 # logs go to build/crossings/BENCH.CASE.log, and a run with a failed measure
 # leaves its log as .log.tmp. MODEL_CHECK=off turns off ngspice's model
 # parameter check, as the kit's own init does, and writes to build/crossings/unchecked.
-CROSSING_CASES := ss_hh_cold ff_ll_hot ss_ll_cold ff_hh_hot
+CROSSING_CASES := ss_hh_cold ff_ll_hot ss_ll_cold ff_hh_hot ss_hh_hot ff_hh_cold
 CROSSING_DIR := $(BUILD)/crossings$(if $(filter off,$(MODEL_CHECK)),/unchecked)
 CROSSING_BENCHES := phases_tb core_tb clamp_tb clamp_powerup_tb
 CROSSING_RUNS := $(foreach case,$(CROSSING_CASES),$(CROSSING_BENCHES:%=$(CROSSING_DIR)/%.$(case)))

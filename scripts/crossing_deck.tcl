@@ -8,6 +8,8 @@ set cases {
     ff_ll_hot  {ff low  1.71 85}
     ss_ll_cold {ss low  1.71 -20}
     ff_hh_hot  {ff high 1.89 85}
+    ss_hh_hot  {ss high 1.71 85}
+    ff_hh_cold {ff high 1.89 -20}
 }
 
 # lines of a kit section that belong to the resistors and capacitors

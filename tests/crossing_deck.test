@@ -59,6 +59,18 @@ test fast_high_supply {ff against high passives runs at 1.89 V} -body {
         [regexp -line {parameters_cap_high\.spice$} $output]
 } -result {0 1 1 1}
 
+test slow_hot {ss transistors at 1.71 V and 85 C} -body {
+    lassign [write_deck ss_hh_hot [file join $cases small_tb.sp]] code output
+    list $code [regexp -line {^\.param vs=1\.71$} $output] [regexp -line {^\.temp 85$} $output] \
+        [regexp -line {parameters_fet_ss\.spice$} $output] [regexp -line {parameters_res_high\.spice$} $output]
+} -result {0 1 1 1 1}
+
+test fast_cold {ff transistors at 1.89 V and -20 C} -body {
+    lassign [write_deck ff_hh_cold [file join $cases small_tb.sp]] code output
+    list $code [regexp -line {^\.param vs=1\.89$} $output] [regexp -line {^\.temp -20$} $output] \
+        [regexp -line {parameters_fet_ff\.spice$} $output] [regexp -line {parameters_cap_high\.spice$} $output]
+} -result {0 1 1 1 1}
+
 test title {the title line stays first and names the case} -body {
     lassign [write_deck ss_ll_cold [file join $cases small_tb.sp]] code output
     lindex [split $output "\n"] 0
