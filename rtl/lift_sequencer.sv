@@ -1,51 +1,66 @@
-// release and soft are keywords of Verilog and SystemVerilog, so those
-// ports carry escaped names
+// release is a keyword of Verilog and SystemVerilog, so that port carries an
+// escaped name
 module lift_sequencer (
     input  logic clk,
     input  logic en,
     input  logic reset_n,
     output logic ready,
     output logic run,
-    output logic \soft ,
+    output logic step0,
+    output logic step1,
+    output logic step2,
+    output logic bypass,
     output logic hold,
     output logic \release ,
     output logic discharge,
     output logic settle
 );
 
-    // The state is held one bit per output, so that every output comes
-    // straight from a flip-flop. SOFT sets soft and run, READY sets run and
-    // ready_q, and STOP is the all-zero state that the reset gives.
-    logic off_q, release_q, soft_q, run_q, ready_q, discharge_q, settle_q;
+    // Each output comes straight from a flip-flop. SOFT is run with the count
+    // below 16 and ready_q low, so it needs no state bit of its own, and STOP
+    // is the all-zero state that the reset gives.
+    logic off_q, release_q, run_q, ready_q, discharge_q, settle_q;
     logic discharge_out_q;
-    logic stop;
+    logic [2:0] step_q;
+    logic bypass_q;
+    logic stop, in_soft, soft_next;
 
-    logic [4:0] count;
+    logic [4:0] count, count_next;
     logic       soft_done, run_done, discharge_done;
 
-    logic en_meta, en_sync;
+    logic en_meta, en_sync, en_clear_n;
 
     // en synchroniser
-    // It is reset because DISCHARGE reads en_sync on the second edge after a
-    // reset, before an unreset pair would hold a known value.
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+    // en low clears the first stage at once, so a pulse that falls between two
+    // clock edges still reaches en_sync and ends SOFT, RUN or READY through
+    // STOP. The second stage is left out of the clear so that no state
+    // flip-flop sees en_sync fall between edges. Both are reset because
+    // DISCHARGE reads en_sync on the second edge after a reset.
+    assign en_clear_n = reset_n && en;
+
+    always_ff @(posedge clk or negedge en_clear_n) begin
+        if (!en_clear_n)
             en_meta <= 1'b0;
-            en_sync <= 1'b0;
-        end else begin
+        else
             en_meta <= en;
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            en_sync <= 1'b0;
+        else
             en_sync <= en_meta;
-        end
     end
 
     // state
-    assign stop = !(off_q || release_q || run_q || discharge_q || settle_q);
+    assign stop      = !(off_q || release_q || run_q || discharge_q || settle_q);
+    assign in_soft   = run_q && !ready_q && !count[4];
+    assign soft_next = en_sync && (release_q || in_soft && !soft_done);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             off_q       <= 1'b0;
             release_q   <= 1'b0;
-            soft_q      <= 1'b0;
             run_q       <= 1'b0;
             ready_q     <= 1'b0;
             discharge_q <= 1'b0;
@@ -53,7 +68,6 @@ module lift_sequencer (
         end else begin
             off_q       <= (off_q || settle_q) && !en_sync;
             release_q   <= (off_q || settle_q) && en_sync;
-            soft_q      <= en_sync && (release_q || soft_q && !soft_done);
             run_q       <= en_sync && (release_q || run_q);
             ready_q     <= en_sync && (ready_q || run_q && run_done);
             discharge_q <= stop || discharge_q && !discharge_done && !en_sync;
@@ -76,23 +90,39 @@ module lift_sequencer (
     // outside SOFT, RUN, READY and DISCHARGE, and SOFT and DISCHARGE are only
     // entered from such a state, so both start from zero. It wraps unheeded
     // in READY.
+    assign count_next = (run_q || discharge_q) ? count + 5'd1 : 5'd0;
+
     always_ff @(posedge clk) begin
-        count <= (run_q || discharge_q) ? count + 5'd1 : 5'd0;
+        count <= count_next;
     end
 
-    // SOFT and DISCHARGE both cover counts 0 to 7, so a partial compare is
-    // enough there. DISCHARGE is sized with the clamp's MD to bring vout within
-    // 50 mV of VDD at ss, 1.71 V, -20 C. en high ends it at once, because only
-    // OFF needs a discharged rail.
-    assign soft_done      = &count[2:0];
+    // SOFT covers counts 0 to 15 and DISCHARGE 0 to 7. DISCHARGE is sized with
+    // the clamp's MD to bring vout within 50 mV of VDD at ss, 1.71 V, -20 C.
+    // en high ends it at once, because only OFF needs a discharged rail.
+    assign soft_done      = &count[3:0];
     assign run_done       = &count;
     assign discharge_done = &count[2:0];
+
+    // soft-start steps, registered from the next state and count so that they
+    // change only at the clock edge
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            step_q   <= 3'b111;
+            bypass_q <= 1'b0;
+        end else begin
+            step_q   <= soft_next ? count_next[3:1] : 3'b111;
+            bypass_q <= soft_next && !count_next[3];
+        end
+    end
 
     // outputs
     assign hold      = off_q;
     assign \release  = release_q;
-    assign \soft     = soft_q;
     assign run       = run_q;
+    assign step0     = step_q[0];
+    assign step1     = step_q[1];
+    assign step2     = step_q[2];
+    assign bypass    = bypass_q;
     assign discharge = discharge_out_q;
     assign settle    = settle_q;
 
