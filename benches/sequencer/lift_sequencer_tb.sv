@@ -7,6 +7,10 @@ module lift_sequencer_tb;
     localparam real CHECK_DELAY = 150.0;
     localparam integer RANDOM_EPISODES = 400;
     localparam integer WAIT_LIMIT = 200;
+    localparam integer SOFT_CYCLES = 16;
+    localparam integer READY_CYCLES = 32;
+    // a step or bypass change later than this after a rising edge is not from the edge
+    localparam real EDGE_WINDOW = 5.0;
 
     typedef enum logic [2:0] {STOP, DISCHARGE, SETTLE, OFF, RELEASE, SOFT, RUN, READY} state_t;
 
@@ -15,7 +19,7 @@ module lift_sequencer_tb;
     logic reset_n;
     logic clock_on = 1'b0;
 
-    wire ready, run, soft_out, hold, release_out, discharge, settle;
+    wire ready, run, step0, step1, step2, bypass, hold, release_out, discharge, settle;
 
     lift_sequencer dut (
         .clk(clk),
@@ -23,7 +27,10 @@ module lift_sequencer_tb;
         .reset_n(reset_n),
         .ready(ready),
         .run(run),
-        .\soft (soft_out),
+        .step0(step0),
+        .step1(step1),
+        .step2(step2),
+        .bypass(bypass),
         .hold(hold),
         .\release (release_out),
         .discharge(discharge),
@@ -38,11 +45,14 @@ module lift_sequencer_tb;
     end
 
     // reference model of the state table
+    // en low clears the first synchroniser stage at once, as in the design
     state_t state = STOP;
-    logic [1:0] en_pipe = 2'b00;
+    logic en_first = 1'b0;
+    logic en_second = 1'b0;
     integer age = 0;
     integer wake_age = 0;
     logic model_discharge = 1'b0;
+    integer stops = 0;
     logic reset_seen = 1'b0;
 
     function automatic state_t next_state(state_t from, logic en_sync, integer age, integer wake_age);
@@ -65,12 +75,12 @@ module lift_sequencer_tb;
             SOFT:
                 if (!en_sync)
                     return STOP;
-                else if (age == 8)
+                else if (age == SOFT_CYCLES)
                     return RUN;
             RUN:
                 if (!en_sync)
                     return STOP;
-                else if (wake_age == 32)
+                else if (wake_age == READY_CYCLES)
                     return READY;
             READY:
                 if (!en_sync)
@@ -93,14 +103,18 @@ module lift_sequencer_tb;
     always @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state <= STOP;
-            en_pipe <= 2'b00;
+            en_first <= 1'b0;
+            en_second <= 1'b0;
             age <= 0;
             wake_age <= 0;
         end else begin
-            upcoming = next_state(state, en_pipe[1], age + 1, wake_age + 1);
+            upcoming = next_state(state, en_second, age + 1, wake_age + 1);
             if (coverage_on)
                 transition_seen[state][upcoming] = 1'b1;
-            en_pipe <= {en_pipe[0], en};
+            en_first <= en;
+            en_second <= en_first;
+            if (upcoming == STOP)
+                stops = stops + 1;
             age <= (upcoming == state) ? age + 1 : 0;
             wake_age <= (upcoming == SOFT && state != SOFT) ? 0 : wake_age + 1;
             state <= upcoming;
@@ -115,9 +129,11 @@ module lift_sequencer_tb;
             model_discharge <= (state == DISCHARGE || state == SETTLE);
     end
 
-    always @(negedge en)
+    always @(negedge en) begin
+        en_first <= 1'b0;
         if (coverage_on)
             fall_in[state] = 1'b1;
+    end
 
     function automatic state_t state_of(input integer value);
         case (value)
@@ -162,10 +178,20 @@ module lift_sequencer_tb;
             fail($sformatf("%s expected %b, seen %b (model in %s)", name, expected, seen, state_name(state)));
     endtask
 
+    // SOFT counts checked, each with the step and bypass expected there
+    bit soft_count_checked [0:SOFT_CYCLES - 1];
+
     task automatic compare;
+        logic [2:0] step_expected;
+        step_expected = (state == SOFT) ? age[3:1] : 3'b111;
         expect_bit("ready", (state == READY) && en, ready);
         expect_bit("run", state == SOFT || state == RUN || state == READY, run);
-        expect_bit("soft", state == SOFT, soft_out);
+        expect_bit("step0", step_expected[0], step0);
+        expect_bit("step1", step_expected[1], step1);
+        expect_bit("step2", step_expected[2], step2);
+        expect_bit("bypass", state == SOFT && age < 8, bypass);
+        if (state == SOFT && age < SOFT_CYCLES && coverage_on)
+            soft_count_checked[age] = 1'b1;
         expect_bit("hold", state == OFF, hold);
         expect_bit("release", state == RELEASE, release_out);
         expect_bit("discharge", model_discharge, discharge);
@@ -177,19 +203,19 @@ module lift_sequencer_tb;
     // as 1 whatever its value, so an x from the reduction XOR is used instead.
     task automatic expect_known(input string when);
         checks = checks + 1;
-        if ((^{ready, run, soft_out, hold, release_out, discharge, settle}) === 1'bx) begin
+        if ((^{ready, run, step0, step1, step2, bypass, hold, release_out, discharge, settle}) === 1'bx) begin
             reset_failures = reset_failures + 1;
-            fail($sformatf("unknown output %s: ready %b run %b soft %b hold %b release %b discharge %b settle %b",
-                           when, ready, run, soft_out, hold, release_out, discharge, settle));
+            fail($sformatf("unknown output %s: ready %b run %b step %b%b%b bypass %b hold %b release %b discharge %b settle %b",
+                           when, ready, run, step2, step1, step0, bypass, hold, release_out, discharge, settle));
         end
     endtask
 
-    // ready 32 cycles after soft rises, on wakes with en held high
+    // ready 32 cycles after run rises at SOFT entry, on wakes with en held high
     integer edges = 0;
     integer soft_edge = 0;
     integer wakes_timed = 0;
     logic waiting_ready = 1'b0;
-    logic last_soft = 1'b0;
+    logic last_run = 1'b0;
     logic last_ready = 1'b0;
 
     always @(posedge clk) begin
@@ -197,7 +223,7 @@ module lift_sequencer_tb;
         #(CHECK_DELAY);
         compare();
         if (reset_n === 1'b1) begin
-            if (soft_out === 1'b1 && last_soft !== 1'b1) begin
+            if (run === 1'b1 && last_run !== 1'b1) begin
                 soft_edge = edges;
                 waiting_ready = 1'b1;
             end
@@ -205,15 +231,45 @@ module lift_sequencer_tb;
                 wakes_timed = wakes_timed + 1;
                 waiting_ready = 1'b0;
                 checks = checks + 1;
-                if (edges - soft_edge != 32)
-                    fail($sformatf("ready expected 32 cycles after soft rose, seen %0d", edges - soft_edge));
+                if (edges - soft_edge != READY_CYCLES)
+                    fail($sformatf("ready expected %0d cycles after run rose, seen %0d", READY_CYCLES, edges - soft_edge));
             end
         end
         if (run !== 1'b1)
             waiting_ready = 1'b0;
-        last_soft = soft_out;
+        last_run = run;
         last_ready = ready;
     end
+
+    // step and bypass move only at a rising clock edge or a reset, once each
+    real last_rise = -1.0e9;
+    real last_reset = -1.0e9;
+    integer moves [0:3];
+
+    always @(posedge clk) begin
+        last_rise = $realtime;
+        for (int bit_index = 0; bit_index < 4; bit_index++)
+            moves[bit_index] = 0;
+    end
+
+    always @(negedge reset_n)
+        last_reset = $realtime;
+
+    task automatic edge_only(input integer bit_index, input string name);
+        moves[bit_index] = moves[bit_index] + 1;
+        if (reset_n !== 1'b1 || $realtime - last_reset <= EDGE_WINDOW)
+            return;
+        checks = checks + 1;
+        if ($realtime - last_rise > EDGE_WINDOW)
+            fail($sformatf("%s moved %0.1f ns after the last rising clock edge", name, $realtime - last_rise));
+        else if (moves[bit_index] > 1)
+            fail($sformatf("%s moved %0d times after one rising clock edge", name, moves[bit_index]));
+    endtask
+
+    always @(step0) edge_only(0, "step0");
+    always @(step1) edge_only(1, "step1");
+    always @(step2) edge_only(2, "step2");
+    always @(bypass) edge_only(3, "bypass");
 
     always @(negedge en)
         waiting_ready = 1'b0;
@@ -305,6 +361,54 @@ module lift_sequencer_tb;
         endcase
     endtask
 
+    // reach a state with en high, 50 ns after a clock edge of the given sense
+    task automatic reach_with_en(input state_t target, input logic falling);
+        case (target)
+            STOP: begin
+                en = 1'b1;
+                reset_n = 1'b0;
+                after_rise();
+                reset_n = 1'b1;
+            end
+            DISCHARGE: begin
+                reach(DISCHARGE);
+                en = 1'b1;
+                after_rise();
+            end
+            OFF: begin
+                reach(OFF);
+                en = 1'b1;
+                after_rise();
+            end
+            default: reach(target);
+        endcase
+        if (falling)
+            after_edge(1'b1);
+        if (state != target)
+            fail($sformatf("model expected in %s before the en pulse, seen %s", state_name(target), state_name(state)));
+    endtask
+
+    // en low for a time shorter than the synchroniser's two cycles; from SOFT,
+    // RUN, READY and RELEASE the model must pass STOP within two rising edges
+    task automatic short_pulse(input real length);
+        integer fall_edge, stops_before;
+        logic must_stop;
+        must_stop = (state == SOFT || state == RUN || state == READY || state == RELEASE);
+        fall_edge = edges;
+        stops_before = stops;
+        en = 1'b0;
+        #(length);
+        en = 1'b1;
+        while (edges < fall_edge + 2)
+            @(posedge clk);
+        #(CHANGE_DELAY);
+        if (must_stop) begin
+            checks = checks + 1;
+            if (stops == stops_before)
+                fail($sformatf("model did not pass STOP within two rising edges of a %0.0f ns en pulse", length));
+        end
+    endtask
+
     // stop the clock at a level and check that OFF holds
     task automatic stopped_clock(input logic level, input integer wait_ns);
         if (level)
@@ -325,7 +429,19 @@ module lift_sequencer_tb;
         #(CHANGE_DELAY);
     endtask
 
+    // en pulses: shorter than a half cycle after a rising and a falling edge,
+    // then spanning one and two rising edges but shorter than two cycles
+    function automatic real pulse_length(input integer variant);
+        case (variant)
+            0: return 100.0;
+            1: return 150.0;
+            2: return 700.0;
+            default: return 900.0;
+        endcase
+    endfunction
+
     integer seed = 7;
+    integer variant;
     integer index;
     integer length;
     state_t target;
@@ -432,6 +548,33 @@ module lift_sequencer_tb;
             cycles(20);
         end
 
+        // short en pulses in each state, each followed by a wake to READY
+        for (index = 0; index < 8; index = index + 1) begin
+            target = state_of(index);
+            for (variant = 0; variant < 4; variant = variant + 1) begin
+                section = $sformatf("%0.0f ns en pulse in %s", pulse_length(variant), state_name(target));
+                reach_with_en(target, variant[0]);
+                short_pulse(pulse_length(variant));
+                wait_state(READY);
+                cycles(2);
+            end
+        end
+
+        // short en pulses at each SOFT count
+        for (index = 0; index < SOFT_CYCLES; index = index + 1) begin
+            for (variant = 0; variant < 2; variant = variant + 1) begin
+                section = $sformatf("%0.0f ns en pulse at SOFT count %0d", pulse_length(variant), index);
+                reach(SOFT);
+                cycles(index);
+                if (variant[0])
+                    after_edge(1'b1);
+                if (state != SOFT || age != index)
+                    fail($sformatf("model expected at SOFT count %0d, seen %s after %0d cycles", index, state_name(state), age));
+                short_pulse(pulse_length(variant));
+                wait_state(READY);
+            end
+        end
+
         // random en and reset_n, from a fixed seed
         section = "random";
         en = 1'b0;
@@ -449,6 +592,14 @@ module lift_sequencer_tb;
                 3, 4: begin
                     en = !en;
                     cycles(1 + $unsigned($random(seed)) % 60);
+                end
+                5: begin
+                    en = 1'b1;
+                    cycles(1 + $unsigned($random(seed)) % 50);
+                    en = 1'b0;
+                    #(pulse_length($unsigned($random(seed)) % 4));
+                    en = 1'b1;
+                    cycles(1 + $unsigned($random(seed)) % 12);
                 end
                 default: cycles(1 + $unsigned($random(seed)) % 12);
             endcase
@@ -482,6 +633,9 @@ module lift_sequencer_tb;
         cover_transition(READY, STOP);
         if (wakes_timed == 0)
             fail("no wake reached ready with en held high");
+        for (index = 0; index < SOFT_CYCLES; index = index + 1)
+            if (!soft_count_checked[index])
+                fail($sformatf("step and bypass never checked at SOFT count %0d", index));
 
         $display("checks = %0d", checks);
         $display("wakes_timed = %0d", wakes_timed);
