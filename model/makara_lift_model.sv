@@ -25,7 +25,7 @@ module makara_lift_model #(
     output real  idd
 );
 
-    logic run, soft_start, hold, release_start, discharge, settle;
+    logic run, step0, step1, step2, bypass, hold, release_start, discharge, settle;
 
     lift_sequencer sequencer (
         .clk       (clk),
@@ -33,7 +33,10 @@ module makara_lift_model #(
         .reset_n   (reset_n),
         .ready     (ready),
         .run       (run),
-        .\soft     (soft_start),
+        .step0     (step0),
+        .step1     (step1),
+        .step2     (step2),
+        .bypass    (bypass),
         .hold      (hold),
         .\release  (release_start),
         .discharge (discharge),
@@ -69,8 +72,15 @@ module makara_lift_model #(
         last_stroke = $realtime * 1e-9;
     end
 
+    // A soft step moves the top plates by k VDD / 8, so the rail's target
+    // stands (8 - k) VDD / 8 below the running one. bypass only chooses the
+    // device that carries the charge and is left out.
+    function automatic real soft_start_drop(input logic [2:0] step, input real supply);
+        return (7.0 - step) * supply / 8.0;
+    endfunction
+
     always #(STEP_S * 1e9) begin
-        real next, ripple, since;
+        real next, ripple, since, pumped, drooped;
 
         // the rail starts at VDD, as the clamp holds it at power-up
         if (!started) begin
@@ -83,9 +93,14 @@ module makara_lift_model #(
             next = approach(level, vdd - iload * HOLD_RESISTANCE_OHM, HOLD_RESISTANCE_OHM * LOAD_CAPACITANCE_F);
         else if (discharge)
             next = approach(level, vdd, DISCHARGE_TIME_CONSTANT_S);
-        else if (run)
-            next = approach(level, OPEN_LEVEL_V - iload * OUTPUT_RESISTANCE_OHM, WAKE_TIME_CONSTANT_S);
-        else
+        else if (run) begin
+            // the doubler only lifts the rail, so a rail above a low soft step
+            // falls with the load alone
+            pumped = approach(level, OPEN_LEVEL_V - iload * OUTPUT_RESISTANCE_OHM
+                              - soft_start_drop({step2, step1, step0}, vdd), WAKE_TIME_CONSTANT_S);
+            drooped = level - iload * STEP_S / LOAD_CAPACITANCE_F;
+            next = (pumped > drooped) ? pumped : drooped;
+        end else
             next = level - iload * STEP_S / LOAD_CAPACITANCE_F;
         charge_current = LOAD_CAPACITANCE_F * (next - level) / STEP_S;
         level = next;

@@ -36,7 +36,9 @@ module lift_sequencer (
     // STOP. The second stage is left out of the clear so that no state
     // flip-flop sees en_sync fall between edges. Both are reset because
     // DISCHARGE reads en_sync on the second edge after a reset.
-    assign en_clear_n = reset_n && en;
+    // always_comb runs once at time zero, so a simulation that holds en low
+    // from the start still clears the first stage
+    always_comb en_clear_n = reset_n && en;
 
     always_ff @(posedge clk or negedge en_clear_n) begin
         if (!en_clear_n)

@@ -306,7 +306,7 @@ proc model::run_model {folder parameters supply load} {
     }
     exec iverilog -g2012 -s makara_lift_model_tb {*}$options -o $folder/model.vvp {*}$sources
     set log [exec vvp -n $folder/model.vvp +load_ua=[expr {$load * 1e6}]]
-    return [model::figures $log {vout_mean ripple_mv idd_ua efficiency_pct ready_us}]
+    return [model::figures $log {vout_mean ripple_mv idd_ua efficiency_pct ready_us step_level_v}]
 }
 
 # the fit at one corner

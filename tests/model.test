@@ -197,5 +197,15 @@ test model-ready {ready rises 32 cycles after SOFT begins, 18 us after en} -cons
     near [dict get $values ready_us] 18.0 0.01
 } -result 1
 
+test model-soft-step {the level before the last soft step stands VDD / 8 under the running one} -constraints iverilog -body {
+    set values [model::run_model $run_folder [dict replace $parameters WAKE_TIME_CONSTANT_S 20e-9] 1.8 10e-6]
+    near [dict get $values step_level_v] 3.325 0.001
+} -result 1
+
+test model-soft-step-supply {the soft step scales with the supply} -constraints iverilog -body {
+    set values [model::run_model $run_folder [dict replace $parameters WAKE_TIME_CONSTANT_S 20e-9] 1.71 10e-6]
+    near [dict get $values step_level_v] 3.33625 0.001
+} -result 1
+
 removeDirectory model_run
 cleanupTests

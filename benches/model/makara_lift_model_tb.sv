@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // one load point: reset, en rises at 2 us with the clock, and the rail is
-// averaged over the whole cycles from 20.5 to 24.5 us as the wake bench does
+// averaged over the whole cycles from 20.5 to 24.5 us as the wake bench does.
+// SOFT begins at 4.001 us, and its last step at count 14, 7 us later.
 module makara_lift_model_tb #(
     parameter real OPEN_LEVEL_V              = 3.58,
     parameter real OUTPUT_RESISTANCE_OHM     = 4200.0,
@@ -45,6 +46,7 @@ module makara_lift_model_tb #(
     real load_ua;
     real ready_at = -1.0;
     real vout_sum = 0.0, idd_sum = 0.0, vout_high = -1e9, vout_low = 1e9;
+    real step_sum = 0.0;
     integer samples = 0;
 
     initial begin
@@ -64,6 +66,15 @@ module makara_lift_model_tb #(
         if (ready === 1'b1 && ready_at < 0.0)
             ready_at = $realtime;
 
+    // last cycle before the last soft step
+    initial begin
+        #10501;
+        repeat (500) begin
+            #1;
+            step_sum += vout;
+        end
+    end
+
     initial begin
         #20500;
         repeat (4000) begin
@@ -77,6 +88,7 @@ module makara_lift_model_tb #(
         $display("load_ua = %.6g", iload * 1e6);
         $display("vout_mean = %.6f", vout_sum / samples);
         $display("ripple_mv = %.4f", (vout_high - vout_low) * 1e3);
+        $display("step_level_v = %.6f", step_sum / 500.0);
         $display("idd_ua = %.5f", idd_sum / samples * 1e6);
         $display("efficiency_pct = %.4f", 100.0 * (vout_sum / samples) * iload / (vdd * idd_sum / samples));
         if (ready_at < 0.0)
