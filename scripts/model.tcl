@@ -330,13 +330,14 @@ proc model::fit {includes folder supply} {
     set overhead [model::overhead $supply_points]
     set ripple_capacitance [model::ripple_capacitance $ripple_points 250e-9]
 
-    # wake from OFF at 10 uA: the held level before RELEASE and the rise from SOFT
+    # wake from OFF at 10 uA: the held level before RELEASE, and the rise from
+    # the last soft step, which the model repeats at every step
     set log [model::simulate wake wake.sp $includes $folder]
-    set start [expr {[dict get [model::figures $log soft_start_us] soft_start_us] * 1e-6}]
+    set start [expr {[dict get [model::figures $log last_step_us] last_step_us] * 1e-6}]
     set samples [model::read_samples $folder/wake.data]
     set held [model::average $samples 1.0e-6 1.5e-6]
     set hold_resistance [model::hold_resistance $supply $held 10e-6]
-    set wake_final [model::average $samples 7e-6 8e-6]
+    set wake_final [model::average $samples 13e-6 14e-6]
     set wake_time_constant [model::time_constant $samples $start $wake_final]
 
     # discharge from a boosted rail

@@ -2,7 +2,7 @@
 * The script puts the corner's header, the cells and the levels in front.
 
 vvdd vdd 0 {vdd}
-xanalog vdd 0 clk en reset_n vout run soft hold release discharge settle clkbuf lift_analog
+xanalog vdd 0 clk en reset_n vout run step0 step1 step2 bypass hold release discharge settle clkbuf lift_analog
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1
 
 * pads through 1 kOhm, clock stopped low, en low
@@ -10,19 +10,25 @@ rreset vdd reset_n 1k
 ren en 0 1k
 rclk clk 0 1k
 
-* STOP, then DISCHARGE from 0.5 us
+* STOP, then DISCHARGE from 0.5 us, with the steps high as outside SOFT
 vdischarge discharge_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 rdischarge discharge_src discharge 1k
 rhold hold 0 1k
 rrun run 0 1k
-rsoft soft 0 1k
+rstep0 vdd step0 1k
+rstep1 vdd step1 1k
+rstep2 vdd step2 1k
+rbypass bypass 0 1k
 rrelease release 0 1k
 rsettle settle 0 1k
 
 * wiring of the level above
 cwire_clkbuf clkbuf 0 11f
 cwire_run run 0 11f
-cwire_soft soft 0 11f
+cwire_step0 step0 0 11f
+cwire_step1 step1 0 11f
+cwire_step2 step2 0 11f
+cwire_bypass bypass 0 11f
 cwire_hold hold 0 11f
 cwire_release release 0 11f
 cwire_discharge discharge 0 11f
