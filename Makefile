@@ -49,7 +49,8 @@ signoff: all
 check: all test top-check signoff
 
 # runs of the design review's mode-change cases, at the fast corner; too long for CI
-REVIEW_RUNS := stress_clk_stopped_high stress_clk_stopped_low stress_reset_in_ready stress_clk_paused stress_en_falls_in_soft
+REVIEW_RUNS := stress_clk_stopped_high stress_clk_stopped_low stress_reset_in_ready stress_clk_paused stress_en_falls_in_soft \
+    $(foreach step,1 2 3 4 5 6 7 8,stress_en_falls_at_step$(step)) stress_en_pulse_in_soft stress_reset_in_soft
 review-runs: all
 	signoff sim signoff/makara_lift.toml $(REVIEW_RUNS) --corner fast --at vdd=1.89 --out $(BUILD)/review/modes
 	signoff sim signoff/makara_lift.toml stress_load_range --corner fast --at vdd=1.89 --at iload=20u,40u --out $(BUILD)/review/load
