@@ -142,34 +142,77 @@ en low or reset_n low stops the latch at once, without clk. CK1 and CK2 pass a s
 
 ## Sequencer (lift_sequencer)
 
-The sequencer is synthesised by Yosys to sky130_fd_sc_hd cells (15 flip-flops and 26 gates) and converted to SPICE by `scripts/verilog_to_spice.tcl`. The state is held one flip-flop an output, so every output comes straight from a flip-flop. discharge has a flip-flop of its own on the falling clock edge, which holds it high from half a cycle after DISCHARGE begins to half a cycle after SETTLE ends. `release` and `soft` are keywords of SystemVerilog and are escaped names in the RTL.
+The sequencer is synthesised by Yosys to sky130_fd_sc_hd cells (18 flip-flops and 33 gates) and converted to SPICE by `scripts/verilog_to_spice.tcl`. Every output except ready comes straight from a flip-flop. `release` is a keyword of SystemVerilog and is an escaped name in the RTL.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | clock, 2 MHz |
+| en | in | wake request, asynchronous |
+| reset_n | in | asynchronous reset to STOP |
+| ready | out | rail settled, cleared at once by en low |
+| run | out | phases running (SOFT, RUN, READY) |
+| step0, step1, step2 | out | soft-start step, count[3:1] in SOFT and high in every other state |
+| bypass | out | high in SOFT while count[3] is low |
+| hold | out | sets the clamp's hold latch (OFF) |
+| release | out | clears the clamp's hold latch (RELEASE) |
+| discharge | out | discharge device on (DISCHARGE and SETTLE, half a cycle late) |
+| settle | out | one CKA and one CKB pulse (SETTLE) |
+| VDD, VSS | supply | last in the SPICE subcircuit |
 
 | State | Outputs high | Next |
 |---|---|---|
-| STOP | none | DISCHARGE on the next clock; reset_n low forces STOP |
-| DISCHARGE | discharge, half a cycle late | SETTLE after 8 cycles, or at once when the synchronised en is high |
-| SETTLE | settle, discharge | RELEASE if the synchronised en is high, else OFF |
-| OFF | hold | RELEASE when the synchronised en is high |
-| RELEASE | release | SOFT, or STOP when the synchronised en is low |
-| SOFT | run, soft | RUN after 8 cycles; STOP when the synchronised en is low |
-| RUN | run | READY when the counter, started at SOFT entry, reaches 31; STOP when the synchronised en is low |
-| READY | run, ready | STOP when the synchronised en is low |
+| STOP | step | DISCHARGE on the next clock; reset_n low forces STOP |
+| DISCHARGE | step, discharge half a cycle late | SETTLE after 8 cycles, or at once when the synchronised en is high |
+| SETTLE | step, settle, discharge | RELEASE if the synchronised en is high, else OFF |
+| OFF | step, hold | RELEASE when the synchronised en is high |
+| RELEASE | step, release | SOFT, or STOP when the synchronised en is low |
+| SOFT | run, step and bypass by count | RUN after 16 cycles (count 15); STOP when the synchronised en is low |
+| RUN | step, run | READY when the counter, started at SOFT entry, reaches 31; STOP when the synchronised en is low |
+| READY | step, run, ready | STOP when the synchronised en is low |
 
-ready is the registered ready ANDed with en, so en low clears it at once. ready rises 32 cycles after SOFT begins. en is synchronised by two flip-flops, which reset_n clears because DISCHARGE reads the synchronised en on the second edge after a reset. The 5-bit counter has no reset, to save leakage, and is cleared in every state that does not count.
+In SOFT the step and the bypass follow the count, and the drive level k of the soft-start plan is step + 1.
+
+| SOFT count | step[2:0] | k | bypass |
+|---|---|---|---|
+| 0, 1 | 000 | 1 | 1 |
+| 2, 3 | 001 | 2 | 1 |
+| 4, 5 | 010 | 3 | 1 |
+| 6, 7 | 011 | 4 | 1 |
+| 8, 9 | 100 | 5 | 0 |
+| 10, 11 | 101 | 6 | 0 |
+| 12, 13 | 110 | 7 | 0 |
+| 14, 15 | 111 | 8 | 0 |
+
+ready is the registered ready ANDed with en, so en low clears it at once. ready rises 32 cycles after SOFT begins. The state is held one flip-flop per state output (hold, release, run, ready, settle and an inner DISCHARGE bit), and STOP is the all-zero state. SOFT has no flip-flop of its own and is decoded as run with ready low and count[4] low. step and bypass are registered from the next state and the next count, so they change only at the rising clock edge and at reset, which sets step to 111 and clears bypass. discharge has a flip-flop of its own on the falling clock edge, which holds it high from half a cycle after DISCHARGE begins to half a cycle after SETTLE ends. The 5-bit counter has no reset, to save leakage, and is cleared in every state that does not count.
+
+en is synchronised by two flip-flops, which reset_n clears because DISCHARGE reads the synchronised en on the second edge after a reset. en low also clears the first stage asynchronously, through an AND with reset_n. An en low pulse that falls between two rising edges is therefore never missed, and SOFT, RUN, READY and RELEASE reach STOP at the second rising edge after en falls, whatever the pulse length. The phases stop at once on en low, so the count cannot run on without strokes, and every stop passes through STOP, DISCHARGE and SETTLE before SOFT restarts at count 0. The second stage has no asynchronous clear, so the state flip-flops never see the synchronised en change between clock edges. A rise of en acts on the state at the third rising edge after it, as before.
+
+Against the sequencer with an 8-cycle SOFT and an output soft, the step and bypass outputs and the asynchronous clear cost 10 cells (three flip-flops and seven gates net). SOFT lost its flip-flop, and step and bypass gained four.
 
 ### Verification
 
-The testbench `benches/sequencer/lift_sequencer_tb.sv` holds a reference model of the table above and compares all seven outputs with it half a clock period after every clock edge. It runs in Icarus on the RTL and on the gate-level netlist `build/sequencer/lift_sequencer.v`, with the kit's cell models compiled with FUNCTIONAL and a unit delay of 1 ns on the flip-flops. Inputs change 50 ns after a clock edge, so no input moves at a sampling edge. The testbench runs these parts in order:
+The testbench `benches/sequencer/lift_sequencer_tb.sv` holds a reference model of the tables above and compares all ten outputs with it 150 ns after every clock edge. It runs in Icarus on the RTL and on the gate-level netlist `build/sequencer/lift_sequencer.v`, with the kit's cell models compiled with FUNCTIONAL and a unit delay of 1 ns on the flip-flops. Inputs change 50 ns after a clock edge unless a pulse length below says otherwise, so no input moves at a sampling edge. The testbench runs these parts in order:
 
 - a reset test, which starts with reset_n unknown, drives it low, and counts every output that is x or z while reset_n is low and over 48 cycles after it rises, with en low and with en high,
 - a full wake and disable, with the clock stopped low 16 cycles after en falls and OFF checked over 20 us,
 - the same after a reset, with the clock stopped high 16 cycles after reset_n rises,
 - en falling in each of the eight states, and a reset in each of the eight states,
-- 400 random steps of en and reset_n from a fixed seed (7).
+- short en low pulses in each of the eight states with en high around them, each followed by a wake to READY,
+- short en low pulses at each SOFT count, each followed by a wake to READY,
+- 400 random steps of en and reset_n, some of them short en low pulses, from a fixed seed (7).
 
-Every wake on which en stays high is timed on the outputs, and ready must rise exactly 32 clock cycles after soft rises. At the end the testbench fails any state in which en never fell or no reset came, and any transition of the table that was never taken. Each failed check prints a FAIL line with the value expected and the value seen, and the run ends with `failures = N`.
+The short pulses are shorter than the synchroniser's two cycles.
 
-The flow runs the sequencer through the stock OpenROAD flow with `flow/config.mk` and `flow/constraint.sdc`: a 500 ns clock, 100 ns input and output delays, a 5% derate and a 0.1 ns hold margin, repaired and timed at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C). The kit has no Liberty at the specification's corners, so files outside its ranges are taken. The fast Liberty at 100 C is not run. The flow's own synthesis reads the RTL, so its netlist is not the one that the testbench and the SPICE testbenches use. The discharge flip-flop on the falling edge gives a half-cycle path, which sets the worst setup slack. After extraction, `flow/corner_report.tcl` writes the worst setup and hold slack of each corner and the count of unrouted nets.
+| Pulse | Starts | Rising clock edges inside |
+|---|---|---|
+| 100 ns | 50 ns after a rising edge | none |
+| 150 ns | 50 ns after a falling edge | none |
+| 700 ns | 50 ns after a rising edge | one |
+| 900 ns | 50 ns after a falling edge | two |
+
+Each state gets all four pulses and each SOFT count the first two. After a pulse that begins in RELEASE, SOFT, RUN or READY the reference model must pass STOP within two rising edges of the fall. step and bypass are checked against the count at every SOFT count, and each of them must change only within 5 ns after a rising clock edge or a fall of reset_n, and at most once after each rising edge. Every wake on which en stays high is timed on the outputs, and ready must rise exactly 32 clock cycles after run rises. At the end the testbench fails any state in which en never fell or no reset came, any transition of the table that was never taken, and any SOFT count at which step and bypass were never checked. Each failed check prints a FAIL line with the value expected and the value seen, and the run ends with `failures = N`.
+
+The flow runs the sequencer through the stock OpenROAD flow with `flow/config.mk` and `flow/constraint.sdc`: a 500 ns clock, 100 ns input and output delays, a 5% derate and a 0.1 ns hold margin, repaired and timed at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C). The kit has no Liberty at the specification's corners, so files outside its ranges are taken. The fast Liberty at 100 C is not run. The flow's own synthesis reads the RTL, so its netlist is not the one that the testbench and the SPICE testbenches use. The discharge flip-flop on the falling edge gives a half-cycle path, which sets the worst setup slack. en reaches the asynchronous clear of the first synchroniser stage through the 100 ns input delay, so that path is timed as a recovery and removal check. After extraction, `flow/corner_report.tcl` writes the worst setup and hold slack of each corner and the count of unrouted nets.
 
 | Command | What it prints |
 |---|---|
@@ -178,7 +221,14 @@ The flow runs the sequencer through the stock OpenROAD flow with `flow/config.mk
 
 The command testbenches sequencer and flow of `signoff/makara_lift.toml` run the same two scripts, and their figures are in the README's results table.
 
-The planted fault `tests/faults/logic_ready_count.patch` ends RUN at a count of 30. On a copy of commit 46a6223 with the patch applied and `make synth` run, `signoff sim signoff/makara_lift.toml sequencer` printed failures = 230 (115 on the RTL and 115 on the netlist).
+| Run | Figures |
+|---|---|
+| `make sequencer-tb` and `signoff sim signoff/makara_lift.toml sequencer`, commit 083931d | failures = 0 (0 on the RTL, 0 on the netlist), 216195 checks and 76 timed wakes in each run |
+| `make flow`, commit 8cfc24b, whose RTL is that of 083931d | violations = 0, setup_slack_ns = 145.2353, hold_slack_ns = 0.2036 |
+
+The README's results table gives 145.2 ns of setup slack and 0.2153 ns of hold slack for the sequencer of 41 cells that had an 8-cycle SOFT.
+
+The planted fault `tests/faults/logic_ready_count.patch` ends RUN at a count of 30. On a copy of commit 083931d with the patch applied and `make synth` run, `signoff sim signoff/makara_lift.toml sequencer` printed failures = 692 (346 on the RTL and 346 on the netlist).
 
 ## Output clamp (lift_clamp)
 
@@ -205,10 +255,10 @@ The model advances in steps of 1 ns. Its rail level V (vout without ripple) move
 |---|---|---|---|
 | hold latch set (power-up, OFF) | VDD - iload R_hold | R_hold C | iload + C dV/dt + I_leak |
 | discharge high (DISCHARGE, SETTLE) | VDD | tau_discharge | iload + C dV/dt + I_leak |
-| run high (SOFT, RUN, READY) | V_open - iload R_out | tau_wake | 2 (iload + C dV/dt) + I_overhead |
+| run high (SOFT, RUN, READY) | V_open - iload R_out - (7 - step) VDD / 8 | tau_wake | 2 (iload + C dV/dt) + I_overhead |
 | otherwise (RELEASE, STOP) | falls at iload / C | | I_leak |
 
-The hold latch is set at power-up and by hold, and cleared by release, as in the clamp. While run is high a sawtooth of iload (T/4 - t) / C_ripple is added to V, where t is the time since the last clock edge and T/2 is the half period, so the ripple from peak to peak is iload T / (2 C_ripple) and its mean is zero. The settled efficiency is therefore
+In SOFT each step lowers the target by VDD / 8, because a stroke at drive level k moves the top plates by k VDD / 8, and step is 111 outside SOFT. The doubler only lifts the rail, so while run is high a rail above its target falls no faster than iload / C, as after an en pulse in SOFT. bypass chooses the device that carries the charge and does not enter the model. The hold latch is set at power-up and by hold, and cleared by release, as in the clamp. While run is high a sawtooth of iload (T/4 - t) / C_ripple is added to V, where t is the time since the last clock edge and T/2 is the half period, so the ripple from peak to peak is iload T / (2 C_ripple) and its mean is zero. The settled efficiency is therefore
 
     efficiency = (V_open - iload R_out) iload / (VDD (2 iload + I_overhead))
 
@@ -220,14 +270,14 @@ which leaves out the sequencer's own power.
 | R_out, `OUTPUT_RESISTANCE_OHM` | `output_resistance_ohm` | slope of the same line |
 | I_overhead, `OVERHEAD_CURRENT_A` | `overhead_current_ua` | mean over the same two runs of the supply current less twice the load |
 | C_ripple, `RIPPLE_CAPACITANCE_F` | `ripple_capacitance_pf` | iload T/2 over the ripple from peak to peak in the last cycles of the same two runs, fitted through the origin |
-| tau_wake, `WAKE_TIME_CONSTANT_S` | `wake_time_constant_us` | lift_analog woken from OFF at 10 uA with its sequencer ports driven as the sequencer drives them (`benches/model/wake.sp`): time from SOFT to 1 - 1/e of the rise to the mean of the last microsecond |
+| tau_wake, `WAKE_TIME_CONSTANT_S` | `wake_time_constant_us` | lift_analog woken from OFF at 10 uA with its sequencer ports driven as the sequencer drives them (`benches/model/wake.sp`, 14 us): time from the last soft step (SOFT count 14) to 1 - 1/e of the rise to the mean of the last microsecond |
 | R_hold, `HOLD_RESISTANCE_OHM` | `hold_resistance_ohm` | (VDD - vout) / 10 uA in OFF, from the same run before RELEASE |
 | tau_discharge, `DISCHARGE_TIME_CONSTANT_S` | `discharge_time_constant_us` | lift_analog in DISCHARGE from 2 VDD - 60 mV, unloaded, with the top plates at VDD (`benches/model/discharge.sp`): time to 1 - 1/e of the fall to VDD |
 | I_leak, `LEAKAGE_CURRENT_A` | `leakage_current_na` | supply current of lift_analog in OFF with the clock stopped, unloaded, 6 to 10 us into a transient (`benches/model/leakage.sp`) |
 
 The leakage leaves out the sequencer, whose cells are counted by the powerdown testbench on transistors. Every run uses the corner's models and supply, the extracted lift_core and the schematic netlists of the other blocks, as the rows of the macro do.
 
-The model testbench then runs the model at 10 uA (`benches/model/makara_lift_model_tb.sv`, mean over 20.5 to 24.5 us after en rises at 2 us) and lift_analog with its clamp at 10 uA, released and running as in READY without soft start (`benches/model/compare.sp`, mean over 7 to 9 us). It prints `vout_error_mv`, the distance between the two means, which the specification holds within 30 mV. The compared run contains the clamp, the ports of lift_phases and lift_predriver as lift_analog wires them, and the load current of 10 uA, none of which the straight-line fit sees. A run whose rail moves by more than 5 mV over its window, a failed measure or an ngspice error ends the testbench without a figure.
+The model testbench then runs the model at 10 uA (`benches/model/makara_lift_model_tb.sv`, mean over 20.5 to 24.5 us after en rises at 2 us, and `step_level_v`, the mean over the last cycle before the last soft step) and lift_analog with its clamp at 10 uA, released and running as in READY without soft start (`benches/model/compare.sp`, mean over 7 to 9 us). It prints `vout_error_mv`, the distance between the two means, which the specification holds within 30 mV. The compared run contains the clamp, the ports of lift_phases and lift_predriver as lift_analog wires them, and the load current of 10 uA, none of which the straight-line fit sees. A run whose rail moves by more than 5 mV over its window, a failed measure or an ngspice error ends the testbench without a figure.
 
 `make load-sweep` and `make wake-records` run the model testbench at every corner and then the model alone, and write `doc/load_sweep.md` (with `doc/load_sweep.png`) and `doc/wake_records.md`.
 

@@ -117,3 +117,7 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 **Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended its devices stay under 1.98 V in its block testbench (1.852 V). With every transistor counted and the estimated cell parasitics, the CI run of 5cfa3ba gave 2.298 V at tt, 2.338 V at slow and 2.185 V at fast, led by a stacked NMOS in a NOR3 cell. With the extracted cells the sequencer's flip-flops and three-input stacks lead, as described above, and the figures of the latest CI run are in the README. The row is listed in signoff/pending after three attempts. The transistors outside the standard cells are held to 1.98 V by a row of their own, own_terminal_stress. Before the delay cells and the predriver were mended (entries above), they reached 2.05 to 2.13 V in the delay cells and 2.00 to 2.02 V in the predriver in the CI run of d8dff84. After the mends the stress runs at commit ee1b9ff (`signoff sim signoff/makara_lift.toml stress --corner tt --at vdd=1.89`, and at slow and fast) give own_terminal_max_v 2.0095 V at tt, 1.9779 V at slow and 1.9789 V at fast, led at every corner by MN1 and MN2 of the extracted lift_core (gate to source, in soft start), which are the only devices over the bound. The mends cost about 1.3 uW of supply power, and the steady testbench at slow gives 64.21 to 66.59 % against 65.96 to 68.12 % in the CI run of d8dff84.
 
 **Soft start against the drive gap and junction bias.** In SOFT, CKA is released when the bottom plate passes about 0.6 VDD, so gp1 falls while v1 is still rising through the weak pull-up, and the first stroke forward-biases MP1's drain against its n-well by 1.20 V (block testbench core_tb at tt). The same run shows MN1's drain 0.907 V below its p-well at VDD when the plate falls after a stroke, because each early stroke takes more than 0.35 V of C1's charge. A second attempt released CKA first and drove the plate with a mirrored current of about 60 uA until CKA fell, with the strong pull-up off and a timer holding the mode for about 5 us after soft. It brought the forward bias to 0.648 V in core_tb and 0.548 V in the stress run at fast, but at slow the mode did not end in time, and the steady testbench at 1.71 V gave 2.576 V and 19.8 %, so it was withdrawn. The gap stayed at -121 ns, set by gp2 following vout up through the hvt MP6. MP1 with its gate at VDD carries only 0.37 uA at 0.4 V of forward bias (`make mp1_forward_tb`). A third attempt (commit af0d9ba) added MT1 and MT2, deep n-well NMOS from v1 and v2 to vout gated by va and vb, released CKA at once in soft start, and made MP5 and MP6 standard-threshold and 4 um wide. In core_tb at tt MP1's drain fell to 0.731 V, but MN1's drain rose to 0.920 V, since a stroke now empties C1 into vout through MT1. The stress run at fast and 1.89 V, on the schematic of lift_core because its layout was not redrawn, gave 0.8905 V at MN1 and put 2.138 V across MPU1 and MPW1, and the gaps testbench at fast and 85 C without mismatch gave -64.77 ns against -62.81 ns for the circuit as built. It was withdrawn. Both rows are listed in signoff/pending after three attempts, with the analysis in doc/design.md.
+
+**First synchroniser stage unknown in the model.** The asynchronous clear of en_meta was first a continuous assignment of reset_n AND en. In the model testbench en is low from time zero and the clock is stopped until en rises, so the clear went from x to 0 before the flip-flop's process waited on it, no edge was seen, and en_meta stayed unknown. The model never woke. The clear is now an always_comb, which runs once at time zero after every process has started.
+
+**Three edges in one sensitivity list.** Writing the first stage with negedge reset_n and negedge en as separate asynchronous events stopped Yosys with "Multiple edge sensitive events found for this signal". The two are combined into one active-low clear.
