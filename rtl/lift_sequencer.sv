@@ -16,9 +16,9 @@ module lift_sequencer (
     output logic settle
 );
 
-    // Each output comes straight from a flip-flop. SOFT is run with the count
-    // below 16 and ready_q low, so it needs no state bit of its own, and STOP
-    // is the all-zero state that the reset gives.
+    // Every output but ready comes straight from a flip-flop. SOFT is run with
+    // the count below 16 and ready_q low, so it needs no state bit of its own,
+    // and STOP is the all-zero state that the reset gives.
     logic off_q, release_q, run_q, ready_q, discharge_q, settle_q;
     logic discharge_out_q;
     logic [2:0] step_q;
