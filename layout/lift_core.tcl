@@ -4,6 +4,38 @@ snap internal
 drc off
 load lift_core
 
+# sizes: total width (um), length (um), fingers
+set size(MN1) {8 0.15 2}
+set size(MR1) {4 0.15 1}
+set size(MN3) {0.84 0.15 1}
+set size(MQ1) {0.42 0.15 1}
+set size(MS1) {0.42 0.15 1}
+set size(MN5) {2 0.15 1}
+set size(MB1) {8 0.15 2}
+set size(MP1) {10 0.15 2}
+set size(MP5) {4 0.15 1}
+set size(MPU1_0) {3.5 0.15 1}
+set size(MPU1_1) {3.5 0.15 1}
+set size(MPU1_2) {7 0.15 2}
+set size(MPU1_3) {14 0.15 4}
+set size(MPA) {2 0.15 1}
+set size(MKP1) {1 0.15 1}
+set size(MRKP1) {0.5 0.15 1}
+set size(MND1_0) {1.4 0.15 1}
+set size(MND1_1) {1.4 0.15 1}
+set size(MND1_2) {2.8 0.15 1}
+set size(MND1_3) {5.5 0.15 2}
+set size(MNA) {1 0.15 1}
+set size(MKN1) {0.5 0.15 1}
+set size(MRKN1) {0.42 0.15 1}
+
+# capacitors: square side (um), and units of each flying capacitor group
+set unit_side 30
+set group_units {3 3 6 12}
+set ca_side 22
+set cn_side 15
+set cr_side 6.5
+
 proc i {x} { expr {round($x * 200.0)} }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -28,7 +60,7 @@ proc via {level x y} {
         mcon { square li $x $y 0.29; square m1 $x $y 0.29; square mcon $x $y 0.17 }
         v1   { square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0.26 }
         v2   { square m2 $x $y 0.40; square m3 $x $y 0.40; square via2 $x $y 0.28 }
-        v3   { square m3 $x $y 0.45; square m4 $x $y 0.45; square via3 $x $y 0.32 }
+        v3   { square m3 $x $y 0.50; square m4 $x $y 0.50; square via3 $x $y 0.32 }
     }
 }
 
@@ -37,56 +69,98 @@ proc bothvia {level x y} {
     via $level [expr {-$x}] $y
 }
 
-# channel tracks, one a net, from the row of devices up to the capacitor arrays
-set tracks {cka_n weak1_n down1 up1_n bottom_a gp1 va vb VSS VDD vout b1 v2 v1}
+# channel tracks, one a net, from the device rows up to the capacitor arrays
+# Nets of the upper row sit low and the plate nets high, so that the met3
+# risers of the upper row and the met3 drops of the arrays never share a
+# stretch of the channel. Only the VSS risers of the upper row pass a track
+# of the lower row.
+set tracks {gp1 nr1 va vb nb1 nb2 vout v2 v1 VDD VSS
+    cka_n kick1_n refill1_n bottom_a kb1 kr1
+    up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3
+    b1 b1_1 b1_2 b1_3}
+set mirror_net {v1 v2 v2 v1 va vb vb va nb1 nb2 nb2 nb1 gp1 gp2 nr1 nr2 kb1 kb2 kr1 kr2
+    bottom_a bottom_b cka_n ckb_n kick1_n kick2_n refill1_n refill2_n
+    b1 b2 b1_1 b2_1 b1_2 b2_2 b1_3 b2_3
+    up1_n0 up2_n0 up1_n1 up2_n1 up1_n2 up2_n2 up1_n3 up2_n3
+    down1_0 down2_0 down1_1 down2_1 down1_2 down2_2 down1_3 down2_3
+    VDD VDD VSS VSS vout vout}
+set supplies {VDD VSS vout}
 set track_y {}
 set y 12.0
+set previous 0.0
 foreach net $tracks {
+    set half [expr {$net in $supplies ? 0.5 : 0.25}]
+    set y [expr {$y + $previous + $half + 0.6}]
     dict set track_y $net $y
-    set y [expr {$y + 1.6}]
+    set previous $half
 }
-foreach {left right} {weak1_n weak2_n down1 down2 up1_n up2_n bottom_a bottom_b gp1 gp2 cka_n ckb_n b1 b2} {
-    dict set track_y $right [dict get $track_y $left]
+set channel_top [expr {$y + $previous}]
+foreach net $tracks {
+    set right [dict get $mirror_net $net]
+    if {![dict exists $track_y $right]} {
+        dict set track_y $right [dict get $track_y $net]
+    }
 }
-set mirror_net {v1 v2 v2 v1 va vb vb va gp1 gp2 b1 b2 bottom_a bottom_b up1_n up2_n
-    down1 down2 weak1_n weak2_n cka_n ckb_n VDD VDD VSS VSS vout vout}
 set risers {}
 
-# a met3 riser from y0 to the net's track, on the left and mirrored on the right
-proc riser {net x y0 {mirrored 1}} {
+# a riser from y0 to the net's track, on the left and mirrored on the right
+# The upper row rises in met3. The lower row and the small capacitors rise in
+# met4, over the upper row, and step down to met2 only at their own track.
+proc riser {net x y0 {mirrored 1} {layer m3}} {
     global risers mirror_net
-    lappend risers [list $net $x $y0]
+    lappend risers [list $net $x $y0 $layer]
     if {$mirrored} {
-        lappend risers [list [dict get $mirror_net $net] [expr {-$x}] $y0]
+        lappend risers [list [dict get $mirror_net $net] [expr {-$x}] $y0 $layer]
     }
 }
 
 # the cell just generated as NAME, placed at (x, y) and mirrored at (-x, y)
-proc place_mirrored {name x y} {
+proc place_mirrored {name def x y} {
     select cell $name
-    set def [instance list celldef]
     delete
     getcell $def child 0 0 parent [i $x] [i $y]
     identify $name
     getcell $def h child 0 0 parent [i [expr {-$x}]] [i $y]
     identify ${name}_mirror
     select clear
+}
+
+proc generated {name} {
+    select cell $name
+    set def [instance list celldef]
+    select clear
     return $def
 }
 
-# transistor from Magic's own generator, centred at (x, y)
+# transistor from Magic's own generator, placed leftwards along a row
+# The row's cursor is the left end of the last device's pads, and the next
+# device starts one micron further out.
 # Even diffusion stripes are the source, tied to the guard ring, odd stripes
 # the drain. Gate contacts of a 0.15 um device alternate top and bottom, so
 # a met1 bar on each side and a connector join them.
-proc mos {name type w l nf x y source drain gate} {
+proc mos {name type source drain gate} {
+    global size cursor row_y lift
+    lassign $size($name) total l nf
+    set w [expr {$total / double($nf)}]
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 1
-    set def [place_mirrored $name $x $y]
-
+    set def [generated $name]
     set ring [cellname property $def FIXED_BBOX]
     set ring_x [expr {[lindex $ring 0] / 200.0}]
     set half_width [expr {-$ring_x + 0.8}]
     set pitch [expr {max($l, 0.19) + 0.29}]
+    set gate_index [expr {$nf == 1 ? 0 : ($nf % 2 == 0 ? $nf - 1 : $nf - 2)}]
+    set gate_offset [expr {($gate_index - ($nf - 1) / 2.0) * $pitch}]
+    set x [expr {$cursor - 1.0 - ($half_width + 0.2)}]
+    if {$lift eq "m4"} {
+        while {![clear_of_drops [list [expr {$x - $half_width}] [expr {$x + $half_width}] [expr {$x + $gate_offset}]]]} {
+            set x [expr {$x - 0.1}]
+        }
+    }
+    set y $row_y
+    set cursor [expr {$x - $half_width - 0.2}]
+    place_mirrored $name $def $x $y
+
     set yt [expr {$w / 2.0 + ([string match p* $type] ? 0.32 : 0.275)}]
     set stripes {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -99,7 +173,7 @@ proc mos {name type w l nf x y source drain gate} {
 
     # body: the first stripe to the guard ring in li
     set s0 [lindex $stripes 0]
-    both li [expr {$x + $ring_x}] -0.085 $s0 0.085
+    both li [expr {$x + $ring_x}] [expr {$y - 0.085}] $s0 [expr {$y + 0.085}]
 
     # source and drain straps on met2
     if {$nf == 1} {
@@ -127,8 +201,8 @@ proc mos {name type w l nf x y source drain gate} {
     both m2 [expr {$first_drain - 0.16}] [expr {$y + $yd - 0.16}] $xd [expr {$y + $yd + 0.16}]
     bothvia v2 $xs [expr {$y + $ys}]
     bothvia v2 $xd [expr {$y + $yd}]
-    riser $source $xs [expr {$y + $ys}]
-    riser $drain $xd [expr {$y + $yd}]
+    riser $source $xs [expr {$y + $ys}] 1 $lift
+    riser $drain $xd [expr {$y + $yd}] 1 $lift
 
     # gate
     if {$nf == 1} {
@@ -137,7 +211,7 @@ proc mos {name type w l nf x y source drain gate} {
         # the unused bottom contact is below the met1 minimum area on its own
         both m1 [expr {$xg - 0.145}] [expr {$y - $yt - 0.215}] [expr {$xg + 0.145}] [expr {$y - $yt + 0.115}]
     } else {
-        set xg [lindex $gates [expr {$nf % 2 == 0 ? $nf - 1 : $nf - 2}]]
+        set xg [lindex $gates $gate_index]
         set xc [expr {$s0 - 0.115 - 0.25}]
         both m1 [expr {$xc - 0.23}] [expr {$y - $yt - 0.115}] $xc [expr {$y + $yt + 0.21}]
         both m1 [expr {$xc - 0.23}] [expr {$y + $yt - 0.115}] [expr {$xg + 0.16}] [expr {$y + $yt + 0.21}]
@@ -146,123 +220,257 @@ proc mos {name type w l nf x y source drain gate} {
     bothvia v1 $xg [expr {$y + $yt + 0.05}]
     both m2 [expr {$xg - 0.16}] [expr {$y + $yt + 0.05}] [expr {$xg + 0.16}] [expr {$y + $yt + 0.75}]
     bothvia v2 $xg [expr {$y + $yt + 0.75}]
-    riser $gate $xg [expr {$y + $yt + 0.75}]
+    riser $gate $xg [expr {$y + $yt + 0.75}] 1 $lift
 }
 
-# deep n-well: MN1 to MN6, p-well at VDD
-mos MN1 nfet_01v8 4 0.15 2 -3.0 0 VDD v1 v2
-mos MN3 nfet_01v8 0.84 0.15 1 -8.0 0 VDD va vb
-mos MN5 nfet_01v8 2 0.15 1 -13.0 0 VDD gp1 va
+# deep n-well from x1 to the axis or to x2, with its n-well ring tied to vout
+proc deep_well {x1 x2 y1 y2 mirrored} {
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    sky130::deep_nwell_draw
+    if {$mirrored} {
+        box values [i [expr {-$x2}]] [i $y1] [i [expr {-$x1}]] [i $y2]
+        sky130::deep_nwell_draw
+    }
+    set tie_x [expr {$x1 + 0.9}]
+    set tie_y [expr {$y2 + 0.03}]
+    foreach level {mcon v1 v2} { bothvia $level $tie_x $tie_y }
+    riser vout $tie_x $tie_y
+}
+
+# p-tap guard ring at VSS, tied at (tie_x, y2)
+proc guard {x1 y1 x2 y2 tie_x {lift m3}} {
+    box values [i $x1] [i $y1] [i $x2] [i $y2]
+    sky130::subconn_guard_draw
+    foreach level {mcon v1 v2} { bothvia $level $tie_x $y2 }
+    if {$lift eq "m4"} { bothvia v3 $tie_x $y2 }
+    riser VSS $tie_x $y2 1 $lift
+}
+
+# columns of the flying capacitor
+set column_pitch [expr {$unit_side + 3.06}]
+set plate_half [expr {$unit_side / 2.0 + 0.93}]
+set inner_x [expr {-2.9 - $plate_half - 2.4}]
+set outer_x [expr {$inner_x - $column_pitch}]
+set bar_x [expr {$inner_x + $unit_side / 2.0 + 0.67}]
+set top_bar_x -0.73
+
+# The met3 drops from the arrays cross the tracks of the lower row, so the
+# met4 risers of that row, which step down to met3 at their tracks, keep
+# 0.9 um clear of them.
+set drops [list [expr {$inner_x + $top_bar_x}] [expr {$outer_x + $top_bar_x}] \
+    [expr {$outer_x + $unit_side / 2.0 + 0.67}] $bar_x [expr {$bar_x + 1.2}] [expr {$bar_x + 2.4}]]
+
+proc clear_of_drops {xs} {
+    global drops
+    foreach x $xs {
+        foreach drop $drops {
+            if {abs($x - $drop) < 0.9} { return 0 }
+        }
+    }
+    return 1
+}
+
+# upper row: deep n-well devices and the transfer PMOS
+set row_y 0.0
+set lift m3
+set cursor -0.8
+
+# shared deep n-well, p-well at VDD
+mos MN1 nfet_01v8 VDD v1 v2
+mos MR1 nfet_01v8 VDD v1 nr1
+mos MN3 nfet_01v8 VDD va vb
+mos MQ1 nfet_01v8 VDD nb1 nb2
+mos MS1 nfet_01v8 VDD nr1 v1
+mos MN5 nfet_01v8 VDD gp1 va
+set well_edge [expr {$cursor - 1.7}]
+box values [i $well_edge] [i -6.2] [i [expr {-$well_edge}]] [i 6.2]
+sky130::deep_nwell_draw
+foreach level {mcon v1 v2} { bothvia $level [expr {$well_edge + 0.9}] 6.23 }
+riser vout [expr {$well_edge + 0.9}] 6.23
+guard [expr {$well_edge - 3.0}] -8.0 [expr {3.0 - $well_edge}] 8.0 [expr {$well_edge - 1.0}]
+
+# bypass in its own deep n-well, p-well at v1
+# DNW to DNW spacing is 6.3 um; the n-well of the transfer PMOS keeps 4.5 um
+set bypass_right [expr {$well_edge - 6.5}]
+set cursor [expr {$bypass_right - 0.7}]
+mos MB1 nfet_01v8_lvt v1 vout nb1
+set bypass_left [expr {$cursor - 1.7}]
+deep_well $bypass_left $bypass_right -6.2 6.2 1
 
 # n-well at vout
-mos MP1 pfet_01v8 5 0.15 2 -26.0 0 vout v1 gp1
-mos MP5 pfet_01v8_hvt 2 0.15 1 -31.0 0 vout gp1 va
+set cursor [expr {$bypass_left - 4.5}]
+mos MP1 pfet_01v8 vout v1 gp1
+mos MP5 pfet_01v8 vout gp1 va
+set upper_end $cursor
+
+# lower row: plate drivers and kick inverters, rising in met4
+set ring_ties [list 0.0 [expr {$bypass_right + 1.5}]]
+foreach r $risers {
+    if {[lindex $r 0] eq "VSS"} { lappend drops [lindex $r 1] }
+}
+lappend drops {*}$ring_ties
+set row_y -19.0
+set lift m4
+set cursor -0.8
 
 # n-well at VDD
-mos MPU1 pfet_01v8_hvt 5 0.15 5 -37.0 0 VDD b1 up1_n
-mos MPW1 pfet_01v8_hvt 0.42 2 1 -43.5 0 VDD b1 weak1_n
-mos MPA pfet_01v8_hvt 2 0.15 1 -49.0 0 VDD bottom_a cka_n
+mos MPU1_0 pfet_01v8_hvt VDD b1 up1_n0
+mos MPU1_1 pfet_01v8_hvt VDD b1_1 up1_n1
+mos MPU1_2 pfet_01v8_hvt VDD b1_2 up1_n2
+mos MPU1_3 pfet_01v8_hvt VDD b1_3 up1_n3
+mos MPA pfet_01v8_hvt VDD bottom_a cka_n
+mos MKP1 pfet_01v8_hvt VDD kb1 kick1_n
+mos MRKP1 pfet_01v8_hvt VDD kr1 refill1_n
 
 # substrate at VSS
-mos MND1 nfet_01v8 5 0.15 2 -54.0 0 VSS b1 down1
-mos MNA nfet_01v8 1 0.15 1 -58.5 0 VSS bottom_a cka_n
+set cursor [expr {$cursor - 1.0}]
+mos MND1_0 nfet_01v8 VSS b1 down1_0
+mos MND1_1 nfet_01v8 VSS b1_1 down1_1
+mos MND1_2 nfet_01v8 VSS b1_2 down1_2
+mos MND1_3 nfet_01v8 VSS b1_3 down1_3
+mos MNA nfet_01v8 VSS bottom_a cka_n
+mos MKN1 nfet_01v8 VSS kb1 kick1_n
+mos MRKN1 nfet_01v8 VSS kr1 refill1_n
+set lower_end $cursor
 
-# deep n-well with its n-well ring, tied to vout
-box values [i -16.5] [i -6.2] [i 16.5] [i 6.2]
-sky130::deep_nwell_draw
-bothvia mcon -15.6 6.23
-bothvia v1 -15.6 6.23
-bothvia v2 -15.6 6.23
-riser vout -15.6 6.23
-
-# p-tap guard rings at VSS: around the deep n-well and around the row
-box values [i -19.5] [i -8.0] [i 19.5] [i 8.0]
+# p-tap guard ring around both rows
+set row_end [expr {min($upper_end, $lower_end) - 1.5}]
+set lower_bottom [expr {$row_y - 6.5}]
+box values [i $row_end] [i $lower_bottom] [i [expr {-$row_end}]] [i 9.5]
 sky130::subconn_guard_draw
-bothvia mcon -17.5 8.0
-bothvia v1 -17.5 8.0
-bothvia v2 -17.5 8.0
-riser VSS -17.5 8.0
-box values [i -61.5] [i -10.0] [i 61.5] [i 9.5]
-sky130::subconn_guard_draw
-foreach x {0.0 -20.5} {
-    bothvia mcon $x 9.5
-    bothvia v1 $x 9.5
-    bothvia v2 $x 9.5
+foreach x $ring_ties {
+    foreach level {mcon v1 v2} { bothvia $level $x 9.5 }
 }
 riser VSS 0.0 9.5 0
-riser VSS -20.5 9.5
+riser VSS [lindex $ring_ties 1] 9.5
 
-# MIM capacitors, placed on the left and mirrored
+# MIM capacitors from Magic's generator, placed on the left and mirrored
 # In an array the generator joins each column's top plates with a met4 bar
 # through the unit centres and its bottom plates with a bar on the right edge;
-# the bars stop 0.6 um past the met3 plate.
-proc mim {name w l nx ny x y} {
+# both bars stop 0.6 um past the met3 plate. The met3 plate reaches 0.93 um
+# past the MIM layer on the side of the bottom plate bar and 0.2 um elsewhere.
+proc mim {name side ny x y} {
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l nx $nx ny $ny
-    place_mirrored $name $x $y
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side nx 1 ny $ny
+    place_mirrored $name [generated $name] $x $y
 }
 
-# C1 and C2: 2 x 11 units each
-# Units sit on a pitch of w + 3.06 um across and l + 1.6 um up; the met3
-# plate reaches 0.2 um past the MIM layer except on the side of the bottom
-# plate bar.
-set array_x -34.5
-set array_bottom 38.0
-set pitch [expr {30 + 3.06}]
-set array_half_width [expr {$pitch - 0.6}]
-set array_half_height [expr {(11 * (30 + 1.6) - 1.6) / 2.0 + 0.2}]
-set array_y [expr {$array_bottom + $array_half_height}]
-set array_top [expr {$array_y + $array_half_height}]
-mim C1 30 30 2 11 $array_x $array_y
-set left_edge [expr {$array_x - $array_half_width}]
-set right_edge [expr {$array_x + $array_half_width}]
+# flying capacitor: group 3 in the outer column, groups 0, 1 and 2 stacked
+# from the bottom of the inner column
+# Units sit on a pitch of side + 3.06 um across and side + 1.6 um up. Groups
+# in a column are 3 um apart, so that the bottom plate bars of groups 1 and 2
+# can step towards the axis and pass the groups below.
+set row_pitch [expr {$unit_side + 1.6}]
+set group_gap 3.0
+set drop_y [expr {$channel_top + 1.5}]
+set array_bottom [expr {$drop_y + 2.5}]
 
-# top plates to v1 below the array
-set strap_bottom [expr {$array_bottom - 0.6 - 1.5}]
-both m4 $left_edge $strap_bottom $right_edge [expr {$strap_bottom + 1.0}]
-foreach column {-0.5 0.5} {
-    set unit_x [expr {$array_x + $column * $pitch}]
-    both m4 [expr {$unit_x - 0.99}] $strap_bottom [expr {$unit_x - 0.47}] $array_bottom
-}
-foreach x {-12.0 -22.0 -36.0 -48.0 -60.0} {
-    bothvia v3 $x [expr {$strap_bottom + 0.5}]
-    riser v1 $x [expr {$strap_bottom + 0.5}]
+set group_x [list $inner_x $inner_x $inner_x $outer_x]
+set group_plates {b1 b1_1 b1_2 b1_3}
+set bottom $array_bottom
+set array_top $array_bottom
+set group_bottoms {}
+foreach group {0 1 2 3} units $group_units column_x $group_x {
+    if {$group == 3} { set bottom $array_bottom }
+    set height [expr {$units * $row_pitch - 1.2}]
+    mim C1_$group $unit_side $units $column_x [expr {$bottom + $height / 2.0}]
+    lappend group_bottoms $bottom
+    set array_top [expr {max($array_top, $bottom + $height)}]
+    set bottom [expr {$bottom + $height + $group_gap}]
 }
 
-# bottom plates to b1 above the array, then down the outer side
-set strap_top [expr {$array_top + 0.6 + 1.5}]
-set descent [expr {$left_edge - 2.5}]
-both m4 [expr {$descent - 1.0}] [expr {$strap_top - 1.0}] $right_edge $strap_top
-foreach column {-0.5 0.5} {
-    set unit_x [expr {$array_x + $column * $pitch}]
-    both m4 [expr {$unit_x + 15.41}] $array_top [expr {$unit_x + 15.93}] $strap_top
+# top plates: each column's bar runs the full height and drops to v1
+foreach column_x [list $inner_x $outer_x] {
+    set x [expr {$column_x + $top_bar_x}]
+    both m4 [expr {$x - 0.26}] $drop_y [expr {$x + 0.26}] [expr {$array_top - 10.0}]
+    bothvia v3 $x $drop_y
+    riser v1 $x $drop_y
 }
-set b1_y [dict get $track_y b1]
-both m4 [expr {$descent - 1.0}] [expr {$b1_y + 1.2}] [expr {$descent + 1.0}] $strap_top
-bothvia v3 $descent [expr {$b1_y + 1.2}]
-riser b1 $descent [expr {$b1_y + 1.2}]
 
-# CA and CB: one 22 x 22 unit each, outside the row
-set ca_x -75.0
-set ca_y -4.0
-mim CA 22 22 1 1 $ca_x $ca_y
-set ca_top [expr {$ca_y + 11.2}]
-foreach {net x} [list va [expr {$ca_x - 0.73}] bottom_a [expr {$ca_x + 11.67}]] {
-    both m4 [expr {$x - 0.24}] [expr {$ca_top - 0.7}] [expr {$x + 0.24}] [expr {$ca_top + 2.8}]
-    bothvia v3 $x [expr {$ca_top + 2.57}]
-    riser $net $x [expr {$ca_top + 2.57}]
+# bottom plates: group 3 drops straight down the column gap, group 0 straight
+# down its bar, groups 1 and 2 step 1.2 and 2.4 um towards the axis first
+set x [expr {$outer_x + $unit_side / 2.0 + 0.67}]
+both m4 [expr {$x - 0.26}] $drop_y [expr {$x + 0.26}] [expr {$array_bottom + 1.0}]
+bothvia v3 $x $drop_y
+riser b1_3 $x $drop_y
+foreach group {0 1 2} net {b1 b1_1 b1_2} {
+    set x [expr {$bar_x + 1.2 * $group}]
+    set start [lindex $group_bottoms $group]
+    if {$group > 0} {
+        set step [expr {$start - 1.5}]
+        both m4 [expr {$bar_x - 0.26}] [expr {$step - 0.26}] [expr {$x + 0.26}] [expr {$step + 0.26}]
+        both m4 [expr {$bar_x - 0.26}] $step [expr {$bar_x + 0.26}] [expr {$start + 1.0}]
+    } else {
+        set step [expr {$start + 1.0}]
+    }
+    both m4 [expr {$x - 0.26}] $drop_y [expr {$x + 0.26}] $step
+    bothvia v3 $x $drop_y
+    riser $net $x $drop_y
 }
+
+# small capacitors under the lower row
+# Their plates climb in met4 to a met3 run each, and the runs lead out to
+# lanes beyond both rows, which rise in met4 to the tracks.
+set lane_x [expr {min($row_end, $outer_x - $plate_half) - 1.5}]
+set run_y [expr {$lower_bottom - 1.5}]
+set cap_top [expr {$run_y - 6 * 1.0 - 1.5}]
+set cap_x -1.5
+foreach {name side top_net bottom_net} [list CR1 $cr_side nr1 kr1 CN1 $cn_side nb1 kb1 CA $ca_side va bottom_a] {
+    set half [expr {$side / 2.0}]
+    set x [expr {$cap_x - $half - 1.5}]
+    set y [expr {$cap_top - $half - 0.2}]
+    mim $name $side 1 $x $y
+    set cap_x [expr {$x - $half - 1.5}]
+    foreach net [list $top_net $bottom_net] terminal [list [expr {$x - 0.73}] [expr {$x + $half + 0.67}]] {
+        both m4 [expr {$terminal - 0.24}] [expr {$cap_top - 0.9}] [expr {$terminal + 0.24}] $run_y
+        bothvia v3 $terminal $run_y
+        both m3 $lane_x [expr {$run_y - 0.2}] $terminal [expr {$run_y + 0.2}]
+        bothvia v3 $lane_x $run_y
+        riser $net $lane_x $run_y 1 m4
+        set lane_x [expr {$lane_x - 1.0}]
+        set run_y [expr {$run_y - 1.0}]
+    }
+}
+set edge [expr {$lane_x - 0.5}]
 
 # risers and tracks
-set span {}
 foreach r $risers {
-    lassign $r net x y0
+    lassign $r net x y0 layer
     set yt [dict get $track_y $net]
-    rect m3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $yt
+    if {$layer eq "m4"} {
+        via v3 $x $y0
+        rect m4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $yt
+        via v3 $x $yt
+    } else {
+        rect m3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $yt
+    }
     via v2 $x $yt
 }
-set edge [expr {$ca_x - 13.0}]
-set ports {VDD VSS vout up1_n down1 weak1_n up2_n down2 weak2_n cka_n ckb_n v1 v2 gp1 gp2 b1 b2}
+
+# risers of one net that land close together are joined in met3
+foreach net [dict keys $track_y] {
+    set xs {}
+    foreach r $risers {
+        if {[lindex $r 0] eq $net} { lappend xs [lindex $r 1] }
+    }
+    set xs [lsort -real $xs]
+    set yt [dict get $track_y $net]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a >= 1.2} continue
+        set between 0
+        foreach r $risers {
+            lassign $r other x y0 layer
+            if {$other eq $net || $layer ne "m3" || $x <= $a - 0.5 || $x >= $b + 0.5} continue
+            set y1 [dict get $track_y $other]
+            if {$yt > min($y0, $y1) && $yt < max($y0, $y1)} { set between 1 }
+        }
+        if {!$between} { rect m3 $a [expr {$yt - 0.25}] $b [expr {$yt + 0.25}] }
+    }
+}
+set left_ports {VDD VSS vout v1 gp1 b1 cka_n kick1_n refill1_n
+    up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3}
+set right_ports {v2 gp2 b2 ckb_n kick2_n refill2_n
+    up2_n0 up2_n1 up2_n2 up2_n3 down2_0 down2_1 down2_2 down2_3}
 foreach net [dict keys $track_y] {
     set yt [dict get $track_y $net]
     set xs {}
@@ -271,16 +479,14 @@ foreach net [dict keys $track_y] {
     }
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
-    set half [expr {$net in {VDD VSS vout} ? 0.5 : 0.25}]
+    set half [expr {$net in $supplies ? 0.5 : 0.25}]
 
-    # ports reach the side of the cell that their branch is on
-    if {$net in $ports} {
-        if {$x2 <= 0 || $net in {VDD VSS vout v1 va}} { set x1 $edge }
-        if {$x1 >= 0 || $net in {VDD VSS vout v2 vb}} { set x2 [expr {-$edge}] }
-    }
+    # ports reach the side of the cell that their branch is on, supplies both
+    if {$net in $left_ports} { set x1 $edge }
+    if {$net in $right_ports || $net in $supplies} { set x2 [expr {-$edge}] }
     rect m2 [expr {$x1 - 0.2}] [expr {$yt - $half}] [expr {$x2 + 0.2}] [expr {$yt + $half}]
-    if {$net in $ports} {
-        set xl [expr {$x1 < 0 ? $x1 : $x2 - 1.0}]
+    if {$net in $left_ports || $net in $right_ports} {
+        set xl [expr {$net in $right_ports ? $x2 - 0.8 : $x1 - 0.2}]
         rect m2 $xl [expr {$yt - $half}] [expr {$xl + 1.0}] [expr {$yt + $half}]
         label $net c m2
         port make
