@@ -153,7 +153,7 @@ proc mos {name type source drain gate} {
     set gate_offset [expr {($gate_index - ($nf - 1) / 2.0) * $pitch}]
     set x [expr {$cursor - 1.0 - ($half_width + 0.2)}]
     if {$lift eq "m4"} {
-        while {![clear_of_drops [list [expr {$x - $half_width}] [expr {$x + $half_width}] [expr {$x + $gate_offset}]]]} {
+        while {![clear_of_drops [list $source [expr {$x - $half_width}] $drain [expr {$x + $half_width}] $gate [expr {$x + $gate_offset}]]]} {
             set x [expr {$x - 0.1}]
         }
     }
@@ -254,17 +254,23 @@ set outer_x [expr {$inner_x - $column_pitch}]
 set bar_x [expr {$inner_x + $unit_side / 2.0 + 0.67}]
 set top_bar_x -0.73
 
-# The met3 drops from the arrays cross the tracks of the lower row, so the
-# met4 risers of that row, which step down to met3 at their tracks, keep
-# 0.9 um clear of them.
-set drops [list [expr {$inner_x + $top_bar_x}] [expr {$outer_x + $top_bar_x}] \
-    [expr {$outer_x + $unit_side / 2.0 + 0.67}] $bar_x [expr {$bar_x + 1.2}] [expr {$bar_x + 2.4}]]
+# The met3 drops from the arrays cross tracks of the lower row, so a met4
+# riser of that row, which steps down to met3 at its track, keeps 0.9 um
+# clear of every met3 line that passes that track.
+set top_drop [expr {$channel_top + 1.5}]
+set drops {}
+foreach net {b1_3 b1 b1_1 b1_2} \
+        x [list [expr {$outer_x + $unit_side / 2.0 + 0.67}] $bar_x [expr {$bar_x + 1.2}] [expr {$bar_x + 2.4}]] {
+    lappend drops [list $x [dict get $track_y $net] $top_drop]
+}
 
-proc clear_of_drops {xs} {
-    global drops
-    foreach x $xs {
+proc clear_of_drops {landings} {
+    global drops track_y
+    foreach {net x} $landings {
+        set yt [dict get $track_y $net]
         foreach drop $drops {
-            if {abs($x - $drop) < 0.9} { return 0 }
+            lassign $drop dx y1 y2
+            if {abs($x - $dx) < 0.9 && $yt > $y1 - 0.5 && $yt < $y2 + 0.5} { return 0 }
         }
     }
     return 1
@@ -306,9 +312,10 @@ set upper_end $cursor
 # lower row: plate drivers and kick inverters, rising in met4
 set ring_ties [list 0.0 [expr {$bypass_right + 1.5}]]
 foreach r $risers {
-    if {[lindex $r 0] eq "VSS"} { lappend drops [lindex $r 1] }
+    lassign $r net x y0
+    if {$net eq "VSS"} { lappend drops [list $x $y0 [dict get $track_y VSS]] }
 }
-lappend drops {*}$ring_ties
+foreach x $ring_ties { lappend drops [list $x 9.5 [dict get $track_y VSS]] }
 set row_y -19.0
 set lift m4
 set cursor -0.8
@@ -362,8 +369,8 @@ proc mim {name side ny x y} {
 # can step towards the axis and pass the groups below.
 set row_pitch [expr {$unit_side + 1.6}]
 set group_gap 3.0
-set drop_y [expr {$channel_top + 1.5}]
-set array_bottom [expr {$drop_y + 2.5}]
+set drop_y $top_drop
+set array_bottom [expr {$drop_y + 3.0}]
 
 set group_x [list $inner_x $inner_x $inner_x $outer_x]
 set group_plates {b1 b1_1 b1_2 b1_3}
@@ -379,13 +386,17 @@ foreach group {0 1 2 3} units $group_units column_x $group_x {
     set bottom [expr {$bottom + $height + $group_gap}]
 }
 
-# top plates: each column's bar runs the full height and drops to v1
+# top plates: each column's bar runs the full height down to a met3 strap,
+# which drops to v1 beyond the rows
+set strap_y [expr {$drop_y + 1.2}]
+set v1_x [expr {min($row_end, $outer_x - $plate_half) - 1.5}]
 foreach column_x [list $inner_x $outer_x] {
     set x [expr {$column_x + $top_bar_x}]
-    both m4 [expr {$x - 0.26}] $drop_y [expr {$x + 0.26}] [expr {$array_top - 10.0}]
-    bothvia v3 $x $drop_y
-    riser v1 $x $drop_y
+    both m4 [expr {$x - 0.26}] $strap_y [expr {$x + 0.26}] [expr {$array_top - 10.0}]
+    bothvia v3 $x $strap_y
 }
+both m3 [expr {$v1_x - 0.2}] [expr {$strap_y - 0.2}] [expr {$inner_x + $top_bar_x}] [expr {$strap_y + 0.2}]
+riser v1 $v1_x $strap_y
 
 # bottom plates: group 3 drops straight down the column gap, group 0 straight
 # down its bar, groups 1 and 2 step 1.2 and 2.4 um towards the axis first
@@ -411,7 +422,7 @@ foreach group {0 1 2} net {b1 b1_1 b1_2} {
 # small capacitors under the lower row
 # Their plates climb in met4 to a met3 run each, and the runs lead out to
 # lanes beyond both rows, which rise in met4 to the tracks.
-set lane_x [expr {min($row_end, $outer_x - $plate_half) - 1.5}]
+set lane_x [expr {$v1_x - 1.0}]
 set run_y [expr {$lower_bottom - 1.5}]
 set cap_top [expr {$run_y - 6 * 1.0 - 1.5}]
 set cap_x -1.5
