@@ -98,6 +98,18 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Gap measure taken against the wrong reference.** The gaps testbench took each edge's 10 and 90 % points from the whole swing of its 250 ns window, so gp2 following vout up by 0.3 V after a clean edge read as a late edge (-62.81 ns at fast and 85 C). The testbench now writes its waveforms, and `scripts/gaps.tcl` measures gp1 and gp2 against vout and v1 and v2 against VDD. Each edge runs from the level the node held when its phase switched to the level where it settles against its rail or against ground. The same run now reads -86.65 ns at 0.951 us, from gp1's late rise to v1's fall, because edges are ordered by where they start and v1 begins to fall inside gp1's unfinished edge. At tt and at fast -20 C gp1 does not return to vout before CKA rises again, so the measure fails rather than read that kick as an edge. The same run still reads the overlap of design review R26 (gp1's late rise against gp2's fall, -45.46 ns, against -44.75 ns in the review) and that of R27 (gp1 starting to fall 0.33 to 0.43 ns after v1's rise ends in SOFT), so the new measure is not weaker than the old (`signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` at commit bd7898d, before the delay cells were mended).
 
+## Layout of lift_core
+
+**Plate groups shorted to v1.** In the first drawing of the soft-start core every row ended in met3 risers, and the met3 drops from the capacitor arrays crossed the tracks of the plate drivers. Where a driver's riser landed within a pad of a passing drop, the nets merged, and LVS found b1_1, b1_2, b1_3 and the small capacitors' bottom plates on v1. The lower row now rises in met4 and steps down to met3 only at its own track, and each of its devices is moved out along the row until its landings keep 0.9 um from every met3 line that passes their track. The top plates are joined by a met3 strap under the arrays and drop to v1 once, beyond the rows.
+
+**VDD shorted to VSS.** The VSS ties of the outer guard ring were drawn after the lower row, so they were missing from that row's keep-clear list, and a VDD landing of the lower row sat on one of them. The ties are now placed before the lower row and listed with the other VSS risers.
+
+**Met3 area at via3 landings.** A via3 pad of 0.45 um square (0.20 um2) under a met4 riser has no other met3 and fails the 0.24 um2 minimum area. Via3 pads are 0.5 um square.
+
+**Met4 beside the small capacitors.** The met4 of a MIM top plate is wider than 3 um and needs 0.4 um to other met4, which the riser of the next capacitor's bottom plate missed with a 0.57 um gap between the plates. The small capacitors are 1.5 um apart.
+
+**Met3 strap under the arrays.** The strap that joins the top plates was 1.3 um below the arrays, inside the 1.34 um from MIM to unrelated met3 and the 1.2 um from a bottom plate to met3. The arrays start 0.5 um higher.
+
 ## Model
 
 **Leakage read negative after a discharge.** A run that discharged a boosted rail and then measured OFF read -132 nA at tt, because the top plates had started near vout and returned their charge to VDD. With the plates started at VDD it still read -0.22 nA. The leakage now comes from a run of its own that starts in OFF (0.286 nA at tt) and the discharge time constant from a 3 us run.
