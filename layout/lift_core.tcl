@@ -70,10 +70,9 @@ proc bothvia {level x y} {
 }
 
 # channel tracks, one a net, from the device rows up to the capacitor arrays
-# Nets of the upper row sit low and the plate nets high, so that the met3
-# risers of the upper row and the met3 drops of the arrays never share a
-# stretch of the channel. Only the VSS risers of the upper row pass a track
-# of the lower row.
+# Nets of the upper row sit low, the supplies in the middle and the bottom
+# plates high. The met3 risers of the upper row then cross no track where the
+# lower row lands, except the VSS risers at the VDD track.
 set tracks {gp1 nr1 va vb nb1 nb2 vout v2 v1 VDD VSS
     cka_n kick1_n refill1_n bottom_a kb1 kr1
     up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3
@@ -223,14 +222,12 @@ proc mos {name type source drain gate} {
     riser $gate $xg [expr {$y + $yt + 0.75}] 1 $lift
 }
 
-# deep n-well from x1 to the axis or to x2, with its n-well ring tied to vout
-proc deep_well {x1 x2 y1 y2 mirrored} {
+# deep n-well from x1 to x2 and its mirror, with the n-well rings tied to vout
+proc deep_well {x1 x2 y1 y2} {
     box values [i $x1] [i $y1] [i $x2] [i $y2]
     sky130::deep_nwell_draw
-    if {$mirrored} {
-        box values [i [expr {-$x2}]] [i $y1] [i [expr {-$x1}]] [i $y2]
-        sky130::deep_nwell_draw
-    }
+    box values [i [expr {-$x2}]] [i $y1] [i [expr {-$x1}]] [i $y2]
+    sky130::deep_nwell_draw
     set tie_x [expr {$x1 + 0.9}]
     set tie_y [expr {$y2 + 0.03}]
     foreach level {mcon v1 v2} { bothvia $level $tie_x $tie_y }
@@ -238,12 +235,11 @@ proc deep_well {x1 x2 y1 y2 mirrored} {
 }
 
 # p-tap guard ring at VSS, tied at (tie_x, y2)
-proc guard {x1 y1 x2 y2 tie_x {lift m3}} {
+proc guard {x1 y1 x2 y2 tie_x} {
     box values [i $x1] [i $y1] [i $x2] [i $y2]
     sky130::subconn_guard_draw
     foreach level {mcon v1 v2} { bothvia $level $tie_x $y2 }
-    if {$lift eq "m4"} { bothvia v3 $tie_x $y2 }
-    riser VSS $tie_x $y2 1 $lift
+    riser VSS $tie_x $y2
 }
 
 # columns of the flying capacitor
@@ -257,11 +253,11 @@ set top_bar_x -0.73
 # The met3 drops from the arrays cross tracks of the lower row, so a met4
 # riser of that row, which steps down to met3 at its track, keeps 0.9 um
 # clear of every met3 line that passes that track.
-set top_drop [expr {$channel_top + 1.5}]
+set drop_y [expr {$channel_top + 1.5}]
 set drops {}
 foreach net {b1_3 b1 b1_1 b1_2} \
         x [list [expr {$outer_x + $unit_side / 2.0 + 0.67}] $bar_x [expr {$bar_x + 1.2}] [expr {$bar_x + 2.4}]] {
-    lappend drops [list $x [dict get $track_y $net] $top_drop]
+    lappend drops [list $x [dict get $track_y $net] $drop_y]
 }
 
 proc clear_of_drops {landings} {
@@ -296,12 +292,13 @@ riser vout [expr {$well_edge + 0.9}] 6.23
 guard [expr {$well_edge - 3.0}] -8.0 [expr {3.0 - $well_edge}] 8.0 [expr {$well_edge - 1.0}]
 
 # bypass in its own deep n-well, p-well at v1
-# DNW to DNW spacing is 6.3 um; the n-well of the transfer PMOS keeps 4.5 um
+# Two deep n-wells must be 6.3 um apart, and the n-well of MP1 keeps 4.5 um
+# from a deep n-well.
 set bypass_right [expr {$well_edge - 6.5}]
 set cursor [expr {$bypass_right - 0.7}]
 mos MB1 nfet_01v8_lvt v1 vout nb1
 set bypass_left [expr {$cursor - 1.7}]
-deep_well $bypass_left $bypass_right -6.2 6.2 1
+deep_well $bypass_left $bypass_right -6.2 6.2
 
 # n-well at vout
 set cursor [expr {$bypass_left - 4.5}]
@@ -352,10 +349,9 @@ riser VSS 0.0 9.5 0
 riser VSS [lindex $ring_ties 1] 9.5
 
 # MIM capacitors from Magic's generator, placed on the left and mirrored
-# In an array the generator joins each column's top plates with a met4 bar
-# through the unit centres and its bottom plates with a bar on the right edge;
-# both bars stop 0.6 um past the met3 plate. The met3 plate reaches 0.93 um
-# past the MIM layer on the side of the bottom plate bar and 0.2 um elsewhere.
+# In a column the generator joins the top plates with a met4 bar through the
+# unit centres, 0.73 um left of the met3 centre, and the bottom plates with a
+# bar on the right edge. Both bars stop 0.6 um past the met3 plate.
 proc mim {name side ny x y} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side nx 1 ny $ny
@@ -369,11 +365,9 @@ proc mim {name side ny x y} {
 # can step towards the axis and pass the groups below.
 set row_pitch [expr {$unit_side + 1.6}]
 set group_gap 3.0
-set drop_y $top_drop
 set array_bottom [expr {$drop_y + 3.0}]
 
 set group_x [list $inner_x $inner_x $inner_x $outer_x]
-set group_plates {b1 b1_1 b1_2 b1_3}
 set bottom $array_bottom
 set array_top $array_bottom
 set group_bottoms {}
