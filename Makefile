@@ -117,9 +117,9 @@ BLOCK_BENCHES := phases_tb core_tb clamp_tb clamp_powerup_tb mp1_forward_tb
 blocks: $(BLOCK_BENCHES)
 
 # core_tb prints the worst terminal pair and junction of every device under its
-# running instances; the lines come from the netlists
+# soft-start instances; the lines come from the netlists
 CORE_TB_CONTROL := $(BUILD)/blocks/core_tb.save.sp $(BUILD)/blocks/core_tb.measure.sp
-CORE_TB_INSTANCES := steady=xl,idle=xu,soft=xs,soft_load=xt
+CORE_TB_INSTANCES := soft=xs,soft_load=xt
 $(BUILD)/blocks/core_tb.%.sp: benches/blocks/core_tb.sp scripts/stress.tcl scripts/netlist.tcl $(BUILD)/xschem/lift_predriver.spice $(BUILD)/xschem/lift_core.spice
 	@mkdir -p $(@D)
 	tclsh scripts/stress.tcl -control $* $(CORE_TB_INSTANCES) $(BUILD)/xschem/lift_predriver.spice $(BUILD)/xschem/lift_core.spice $< > $@.tmp

@@ -18,9 +18,9 @@ iload vout 0 10u
 xphases vdd 0 clk vdd vdd vdd 0 ck1 ck2 cka ckb clkbuf lift_phases
 xpre vdd 0 ck1 ck2 cka ckb vdd vdd vdd vdd 0 b1 b2
 + up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3 up2_n0 up2_n1 up2_n2 up2_n3 down2_0 down2_1 down2_2 down2_3
-+ kick1_n kick2_n refill1_n refill2_n cka_n ckb_n lift_predriver
++ kick1_n kick2_n refill1_n refill2_n hold1_1 hold1_2 hold1_3 hold2_1 hold2_2 hold2_3 cka_n ckb_n lift_predriver
 xcore vdd 0 vout up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3 up2_n0 up2_n1 up2_n2 up2_n3 down2_0 down2_1 down2_2 down2_3
-+ cka_n ckb_n kick1_n kick2_n refill1_n refill2_n v1 v2 gp1 gp2 b1 b2 lift_core
++ cka_n ckb_n kick1_n kick2_n refill1_n refill2_n hold1_1 hold1_2 hold1_3 hold2_1 hold2_2 hold2_3 v1 v2 gp1 gp2 b1 b2 lift_core
 
 * wiring between the blocks, by the rule of the level above
 cwire_clkbuf clkbuf 0 11f
@@ -48,6 +48,12 @@ cwire_kick1_n kick1_n 0 11f
 cwire_kick2_n kick2_n 0 11f
 cwire_refill1_n refill1_n 0 11f
 cwire_refill2_n refill2_n 0 11f
+cwire_hold1_1 hold1_1 0 11f
+cwire_hold1_2 hold1_2 0 11f
+cwire_hold1_3 hold1_3 0 11f
+cwire_hold2_1 hold2_1 0 11f
+cwire_hold2_2 hold2_2 0 11f
+cwire_hold2_3 hold2_3 0 11f
 cwire_cka_n cka_n 0 11f
 cwire_ckb_n ckb_n 0 11f
 cwire_b1 b1 0 11f

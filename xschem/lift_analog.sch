@@ -97,74 +97,98 @@ N -60 410 100 410 {lab=refill1_n}
 C {lab_pin.sym} 100 410 0 1 {name=l40 sig_type=std_logic lab=refill1_n}
 N -60 430 100 430 {lab=refill2_n}
 C {lab_pin.sym} 100 430 0 1 {name=l41 sig_type=std_logic lab=refill2_n}
-N -60 450 100 450 {lab=cka_n}
-C {lab_pin.sym} 100 450 0 1 {name=l42 sig_type=std_logic lab=cka_n}
-N -60 470 100 470 {lab=ckb_n}
-C {lab_pin.sym} 100 470 0 1 {name=l43 sig_type=std_logic lab=ckb_n}
+N -60 450 100 450 {lab=hold1_1}
+C {lab_pin.sym} 100 450 0 1 {name=l42 sig_type=std_logic lab=hold1_1}
+N -60 470 100 470 {lab=hold1_2}
+C {lab_pin.sym} 100 470 0 1 {name=l43 sig_type=std_logic lab=hold1_2}
+N -60 490 100 490 {lab=hold1_3}
+C {lab_pin.sym} 100 490 0 1 {name=l44 sig_type=std_logic lab=hold1_3}
+N -60 510 100 510 {lab=hold2_1}
+C {lab_pin.sym} 100 510 0 1 {name=l45 sig_type=std_logic lab=hold2_1}
+N -60 530 100 530 {lab=hold2_2}
+C {lab_pin.sym} 100 530 0 1 {name=l46 sig_type=std_logic lab=hold2_2}
+N -60 550 100 550 {lab=hold2_3}
+C {lab_pin.sym} 100 550 0 1 {name=l47 sig_type=std_logic lab=hold2_3}
+N -60 570 100 570 {lab=cka_n}
+C {lab_pin.sym} 100 570 0 1 {name=l48 sig_type=std_logic lab=cka_n}
+N -60 590 100 590 {lab=ckb_n}
+C {lab_pin.sym} 100 590 0 1 {name=l49 sig_type=std_logic lab=ckb_n}
 
 T {power stage, drawn} 280 -30 0 0 0.35 0.35 {layer=4}
 C {lift_core.sym} 400 40 0 0 {name=xcore}
 N 200 50 260 50 {lab=up1_n0}
-C {lab_pin.sym} 200 50 0 0 {name=l44 sig_type=std_logic lab=up1_n0}
+C {lab_pin.sym} 200 50 0 0 {name=l50 sig_type=std_logic lab=up1_n0}
 N 200 70 260 70 {lab=up1_n1}
-C {lab_pin.sym} 200 70 0 0 {name=l45 sig_type=std_logic lab=up1_n1}
+C {lab_pin.sym} 200 70 0 0 {name=l51 sig_type=std_logic lab=up1_n1}
 N 200 90 260 90 {lab=up1_n2}
-C {lab_pin.sym} 200 90 0 0 {name=l46 sig_type=std_logic lab=up1_n2}
+C {lab_pin.sym} 200 90 0 0 {name=l52 sig_type=std_logic lab=up1_n2}
 N 200 110 260 110 {lab=up1_n3}
-C {lab_pin.sym} 200 110 0 0 {name=l47 sig_type=std_logic lab=up1_n3}
+C {lab_pin.sym} 200 110 0 0 {name=l53 sig_type=std_logic lab=up1_n3}
 N 200 130 260 130 {lab=down1_0}
-C {lab_pin.sym} 200 130 0 0 {name=l48 sig_type=std_logic lab=down1_0}
+C {lab_pin.sym} 200 130 0 0 {name=l54 sig_type=std_logic lab=down1_0}
 N 200 150 260 150 {lab=down1_1}
-C {lab_pin.sym} 200 150 0 0 {name=l49 sig_type=std_logic lab=down1_1}
+C {lab_pin.sym} 200 150 0 0 {name=l55 sig_type=std_logic lab=down1_1}
 N 200 170 260 170 {lab=down1_2}
-C {lab_pin.sym} 200 170 0 0 {name=l50 sig_type=std_logic lab=down1_2}
+C {lab_pin.sym} 200 170 0 0 {name=l56 sig_type=std_logic lab=down1_2}
 N 200 190 260 190 {lab=down1_3}
-C {lab_pin.sym} 200 190 0 0 {name=l51 sig_type=std_logic lab=down1_3}
+C {lab_pin.sym} 200 190 0 0 {name=l57 sig_type=std_logic lab=down1_3}
 N 200 210 260 210 {lab=up2_n0}
-C {lab_pin.sym} 200 210 0 0 {name=l52 sig_type=std_logic lab=up2_n0}
+C {lab_pin.sym} 200 210 0 0 {name=l58 sig_type=std_logic lab=up2_n0}
 N 200 230 260 230 {lab=up2_n1}
-C {lab_pin.sym} 200 230 0 0 {name=l53 sig_type=std_logic lab=up2_n1}
+C {lab_pin.sym} 200 230 0 0 {name=l59 sig_type=std_logic lab=up2_n1}
 N 200 250 260 250 {lab=up2_n2}
-C {lab_pin.sym} 200 250 0 0 {name=l54 sig_type=std_logic lab=up2_n2}
+C {lab_pin.sym} 200 250 0 0 {name=l60 sig_type=std_logic lab=up2_n2}
 N 200 270 260 270 {lab=up2_n3}
-C {lab_pin.sym} 200 270 0 0 {name=l55 sig_type=std_logic lab=up2_n3}
+C {lab_pin.sym} 200 270 0 0 {name=l61 sig_type=std_logic lab=up2_n3}
 N 200 290 260 290 {lab=down2_0}
-C {lab_pin.sym} 200 290 0 0 {name=l56 sig_type=std_logic lab=down2_0}
+C {lab_pin.sym} 200 290 0 0 {name=l62 sig_type=std_logic lab=down2_0}
 N 200 310 260 310 {lab=down2_1}
-C {lab_pin.sym} 200 310 0 0 {name=l57 sig_type=std_logic lab=down2_1}
+C {lab_pin.sym} 200 310 0 0 {name=l63 sig_type=std_logic lab=down2_1}
 N 200 330 260 330 {lab=down2_2}
-C {lab_pin.sym} 200 330 0 0 {name=l58 sig_type=std_logic lab=down2_2}
+C {lab_pin.sym} 200 330 0 0 {name=l64 sig_type=std_logic lab=down2_2}
 N 200 350 260 350 {lab=down2_3}
-C {lab_pin.sym} 200 350 0 0 {name=l59 sig_type=std_logic lab=down2_3}
+C {lab_pin.sym} 200 350 0 0 {name=l65 sig_type=std_logic lab=down2_3}
 N 200 370 260 370 {lab=cka_n}
-C {lab_pin.sym} 200 370 0 0 {name=l60 sig_type=std_logic lab=cka_n}
+C {lab_pin.sym} 200 370 0 0 {name=l66 sig_type=std_logic lab=cka_n}
 N 200 390 260 390 {lab=ckb_n}
-C {lab_pin.sym} 200 390 0 0 {name=l61 sig_type=std_logic lab=ckb_n}
+C {lab_pin.sym} 200 390 0 0 {name=l67 sig_type=std_logic lab=ckb_n}
 N 200 410 260 410 {lab=kick1_n}
-C {lab_pin.sym} 200 410 0 0 {name=l62 sig_type=std_logic lab=kick1_n}
+C {lab_pin.sym} 200 410 0 0 {name=l68 sig_type=std_logic lab=kick1_n}
 N 200 430 260 430 {lab=kick2_n}
-C {lab_pin.sym} 200 430 0 0 {name=l63 sig_type=std_logic lab=kick2_n}
+C {lab_pin.sym} 200 430 0 0 {name=l69 sig_type=std_logic lab=kick2_n}
 N 200 450 260 450 {lab=refill1_n}
-C {lab_pin.sym} 200 450 0 0 {name=l64 sig_type=std_logic lab=refill1_n}
+C {lab_pin.sym} 200 450 0 0 {name=l70 sig_type=std_logic lab=refill1_n}
 N 200 470 260 470 {lab=refill2_n}
-C {lab_pin.sym} 200 470 0 0 {name=l65 sig_type=std_logic lab=refill2_n}
-C {lab_pin.sym} 540 50 0 1 {name=l66 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 540 70 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 90 0 1 {name=l68 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 540 110 0 1 {name=l69 sig_type=std_logic lab=v1}
-C {lab_pin.sym} 540 130 0 1 {name=l70 sig_type=std_logic lab=v2}
-C {lab_pin.sym} 540 150 0 1 {name=l71 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 540 170 0 1 {name=l72 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 540 190 0 1 {name=l73 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 540 210 0 1 {name=l74 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 200 470 0 0 {name=l71 sig_type=std_logic lab=refill2_n}
+N 200 490 260 490 {lab=hold1_1}
+C {lab_pin.sym} 200 490 0 0 {name=l72 sig_type=std_logic lab=hold1_1}
+N 200 510 260 510 {lab=hold1_2}
+C {lab_pin.sym} 200 510 0 0 {name=l73 sig_type=std_logic lab=hold1_2}
+N 200 530 260 530 {lab=hold1_3}
+C {lab_pin.sym} 200 530 0 0 {name=l74 sig_type=std_logic lab=hold1_3}
+N 200 550 260 550 {lab=hold2_1}
+C {lab_pin.sym} 200 550 0 0 {name=l75 sig_type=std_logic lab=hold2_1}
+N 200 570 260 570 {lab=hold2_2}
+C {lab_pin.sym} 200 570 0 0 {name=l76 sig_type=std_logic lab=hold2_2}
+N 200 590 260 590 {lab=hold2_3}
+C {lab_pin.sym} 200 590 0 0 {name=l77 sig_type=std_logic lab=hold2_3}
+C {lab_pin.sym} 540 50 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 70 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 90 0 1 {name=l80 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 540 110 0 1 {name=l81 sig_type=std_logic lab=v1}
+C {lab_pin.sym} 540 130 0 1 {name=l82 sig_type=std_logic lab=v2}
+C {lab_pin.sym} 540 150 0 1 {name=l83 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 540 170 0 1 {name=l84 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 540 190 0 1 {name=l85 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 540 210 0 1 {name=l86 sig_type=std_logic lab=b2}
 
 T {output clamp} 800 -60 0 0 0.35 0.35 {layer=4}
 C {lift_clamp.sym} 900 100 0 0 {name=xclamp}
-C {lab_pin.sym} 900 0 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 900 200 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 60 0 1 {name=l77 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 780 30 0 0 {name=l78 sig_type=std_logic lab=gp2}
-C {lab_pin.sym} 780 60 0 0 {name=l79 sig_type=std_logic lab=gp1}
-C {lab_pin.sym} 780 90 0 0 {name=l80 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 780 120 0 0 {name=l81 sig_type=std_logic lab=release}
-C {lab_pin.sym} 780 150 0 0 {name=l82 sig_type=std_logic lab=discharge}
+C {lab_pin.sym} 900 0 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 200 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 60 0 1 {name=l89 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 780 30 0 0 {name=l90 sig_type=std_logic lab=gp2}
+C {lab_pin.sym} 780 60 0 0 {name=l91 sig_type=std_logic lab=gp1}
+C {lab_pin.sym} 780 90 0 0 {name=l92 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 780 120 0 0 {name=l93 sig_type=std_logic lab=release}
+C {lab_pin.sym} 780 150 0 0 {name=l94 sig_type=std_logic lab=discharge}

@@ -33,12 +33,18 @@ C {ipin.sym} -1440 -530 0 0 {name=p22 lab=kick1_n}
 C {ipin.sym} -1440 -500 0 0 {name=p23 lab=kick2_n}
 C {ipin.sym} -1440 -470 0 0 {name=p24 lab=refill1_n}
 C {ipin.sym} -1440 -440 0 0 {name=p25 lab=refill2_n}
-C {opin.sym} -1440 -410 0 0 {name=p26 lab=v1}
-C {opin.sym} -1440 -380 0 0 {name=p27 lab=v2}
-C {opin.sym} -1440 -350 0 0 {name=p28 lab=gp1}
-C {opin.sym} -1440 -320 0 0 {name=p29 lab=gp2}
-C {opin.sym} -1440 -290 0 0 {name=p30 lab=b1}
-C {opin.sym} -1440 -260 0 0 {name=p31 lab=b2}
+C {ipin.sym} -1440 -410 0 0 {name=p26 lab=hold1_1}
+C {ipin.sym} -1440 -380 0 0 {name=p27 lab=hold1_2}
+C {ipin.sym} -1440 -350 0 0 {name=p28 lab=hold1_3}
+C {ipin.sym} -1440 -320 0 0 {name=p29 lab=hold2_1}
+C {ipin.sym} -1440 -290 0 0 {name=p30 lab=hold2_2}
+C {ipin.sym} -1440 -260 0 0 {name=p31 lab=hold2_3}
+C {opin.sym} -1440 -230 0 0 {name=p32 lab=v1}
+C {opin.sym} -1440 -200 0 0 {name=p33 lab=v2}
+C {opin.sym} -1440 -170 0 0 {name=p34 lab=gp1}
+C {opin.sym} -1440 -140 0 0 {name=p35 lab=gp2}
+C {opin.sym} -1440 -110 0 0 {name=p36 lab=b1}
+C {opin.sym} -1440 -80 0 0 {name=p37 lab=b2}
 
 B 4 -380 -800 380 -540 {dash=5 fill=false}
 T {transfer pair} -370 -795 0 0 0.35 0.35 {layer=4}
@@ -1239,3 +1245,148 @@ C {lab_pin.sym} 2570 1300 0 1 {name=l252 sig_type=std_logic lab=VDD}
 T {deep n-well, restores nr2 while the plate is high.
 A cross-coupled pair would empty both kicked nodes,
 since both plates are down in every nonoverlap interval} 2590 1255 0 0 0.2 0.2 {}
+
+B 4 -3000 -60 -1560 260 {dash=5 fill=false}
+T {hold-down of the disabled groups of C1} -2990 -55 0 0 0.35 0.35 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} -2560 100 0 0 {name=MHD1_1
+L=0.15
+W=28
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -2540 70 -2540 50 {lab=b1_1}
+C {lab_pin.sym} -2540 50 0 1 {name=l401 sig_type=std_logic lab=b1_1}
+N -2580 100 -2600 100 {lab=hold1_1}
+C {lab_pin.sym} -2600 100 0 0 {name=l402 sig_type=std_logic lab=hold1_1}
+N -2540 130 -2540 150 {lab=VSS}
+C {lab_pin.sym} -2540 150 0 1 {name=l403 sig_type=std_logic lab=VSS}
+N -2540 100 -2510 100 {lab=VSS}
+C {lab_pin.sym} -2510 100 0 1 {name=l404 sig_type=std_logic lab=VSS}
+T {holds b1_1 within 0.3 V of VSS against the
+stroke of 21 units, about 3 times their pull-downs} -2490 55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -2220 100 0 0 {name=MHD1_2
+L=0.15
+W=22
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -2200 70 -2200 50 {lab=b1_2}
+C {lab_pin.sym} -2200 50 0 1 {name=l405 sig_type=std_logic lab=b1_2}
+N -2240 100 -2260 100 {lab=hold1_2}
+C {lab_pin.sym} -2260 100 0 0 {name=l406 sig_type=std_logic lab=hold1_2}
+N -2200 130 -2200 150 {lab=VSS}
+C {lab_pin.sym} -2200 150 0 1 {name=l407 sig_type=std_logic lab=VSS}
+N -2200 100 -2170 100 {lab=VSS}
+C {lab_pin.sym} -2170 100 0 1 {name=l408 sig_type=std_logic lab=VSS}
+T {holds b1_2 against the stroke of 18 units} -2150 55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1880 100 0 0 {name=MHD1_3
+L=0.15
+W=12
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -1860 70 -1860 50 {lab=b1_3}
+C {lab_pin.sym} -1860 50 0 1 {name=l409 sig_type=std_logic lab=b1_3}
+N -1900 100 -1920 100 {lab=hold1_3}
+C {lab_pin.sym} -1920 100 0 0 {name=l410 sig_type=std_logic lab=hold1_3}
+N -1860 130 -1860 150 {lab=VSS}
+C {lab_pin.sym} -1860 150 0 1 {name=l411 sig_type=std_logic lab=VSS}
+N -1860 100 -1830 100 {lab=VSS}
+C {lab_pin.sym} -1830 100 0 1 {name=l412 sig_type=std_logic lab=VSS}
+T {holds b1_3 against the stroke of 12 units} -1810 55 0 0 0.2 0.2 {}
+B 4 1400 -60 2840 260 {dash=5 fill=false}
+T {hold-down of the disabled groups of C2} 1410 -55 0 0 0.35 0.35 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 100 0 0 {name=MHD2_1
+L=0.15
+W=28
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1860 70 1860 50 {lab=b2_1}
+C {lab_pin.sym} 1860 50 0 1 {name=l413 sig_type=std_logic lab=b2_1}
+N 1820 100 1800 100 {lab=hold2_1}
+C {lab_pin.sym} 1800 100 0 0 {name=l414 sig_type=std_logic lab=hold2_1}
+N 1860 130 1860 150 {lab=VSS}
+C {lab_pin.sym} 1860 150 0 1 {name=l415 sig_type=std_logic lab=VSS}
+N 1860 100 1890 100 {lab=VSS}
+C {lab_pin.sym} 1890 100 0 1 {name=l416 sig_type=std_logic lab=VSS}
+T {holds b2_1 within 0.3 V of VSS against the
+stroke of 21 units, about 3 times their pull-downs} 1910 55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 100 0 0 {name=MHD2_2
+L=0.15
+W=22
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2200 70 2200 50 {lab=b2_2}
+C {lab_pin.sym} 2200 50 0 1 {name=l417 sig_type=std_logic lab=b2_2}
+N 2160 100 2140 100 {lab=hold2_2}
+C {lab_pin.sym} 2140 100 0 0 {name=l418 sig_type=std_logic lab=hold2_2}
+N 2200 130 2200 150 {lab=VSS}
+C {lab_pin.sym} 2200 150 0 1 {name=l419 sig_type=std_logic lab=VSS}
+N 2200 100 2230 100 {lab=VSS}
+C {lab_pin.sym} 2230 100 0 1 {name=l420 sig_type=std_logic lab=VSS}
+T {holds b2_2 against the stroke of 18 units} 2250 55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 100 0 0 {name=MHD2_3
+L=0.15
+W=12
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2540 70 2540 50 {lab=b2_3}
+C {lab_pin.sym} 2540 50 0 1 {name=l421 sig_type=std_logic lab=b2_3}
+N 2500 100 2480 100 {lab=hold2_3}
+C {lab_pin.sym} 2480 100 0 0 {name=l422 sig_type=std_logic lab=hold2_3}
+N 2540 130 2540 150 {lab=VSS}
+C {lab_pin.sym} 2540 150 0 1 {name=l423 sig_type=std_logic lab=VSS}
+N 2540 100 2570 100 {lab=VSS}
+C {lab_pin.sym} 2570 100 0 1 {name=l424 sig_type=std_logic lab=VSS}
+T {holds b2_3 against the stroke of 12 units} 2590 55 0 0 0.2 0.2 {}

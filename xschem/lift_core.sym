@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -120 -10 120 460 {}
-T {@symname} -60 465 0 0 0.3 0.3 {}
+B 4 -120 -10 120 580 {}
+T {@symname} -60 585 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.3 0.3 {}
 L 4 120 10 140 10 {}
 B 5 137.5 7.5 142.5 12.5 {name=VDD dir=inout}
@@ -85,6 +85,24 @@ T {refill1_n} -115 404 0 0 0.2 0.2 {}
 L 4 -140 430 -120 430 {}
 B 5 -142.5 427.5 -137.5 432.5 {name=refill2_n dir=in}
 T {refill2_n} -115 424 0 0 0.2 0.2 {}
+L 4 -140 450 -120 450 {}
+B 5 -142.5 447.5 -137.5 452.5 {name=hold1_1 dir=in}
+T {hold1_1} -115 444 0 0 0.2 0.2 {}
+L 4 -140 470 -120 470 {}
+B 5 -142.5 467.5 -137.5 472.5 {name=hold1_2 dir=in}
+T {hold1_2} -115 464 0 0 0.2 0.2 {}
+L 4 -140 490 -120 490 {}
+B 5 -142.5 487.5 -137.5 492.5 {name=hold1_3 dir=in}
+T {hold1_3} -115 484 0 0 0.2 0.2 {}
+L 4 -140 510 -120 510 {}
+B 5 -142.5 507.5 -137.5 512.5 {name=hold2_1 dir=in}
+T {hold2_1} -115 504 0 0 0.2 0.2 {}
+L 4 -140 530 -120 530 {}
+B 5 -142.5 527.5 -137.5 532.5 {name=hold2_2 dir=in}
+T {hold2_2} -115 524 0 0 0.2 0.2 {}
+L 4 -140 550 -120 550 {}
+B 5 -142.5 547.5 -137.5 552.5 {name=hold2_3 dir=in}
+T {hold2_3} -115 544 0 0 0.2 0.2 {}
 L 4 120 70 140 70 {}
 B 5 137.5 67.5 142.5 72.5 {name=v1 dir=out}
 T {v1} 115 64 0 1 0.2 0.2 {}

@@ -4,7 +4,11 @@ foreach k {1 2} {
     foreach i {0 1 2 3} { pin opin up${k}_n$i }
     foreach i {0 1 2 3} { pin opin down${k}_$i }
 }
-foreach p {kick1_n kick2_n refill1_n refill2_n cka_n ckb_n} { pin opin $p }
+foreach p {kick1_n kick2_n refill1_n refill2_n} { pin opin $p }
+foreach k {1 2} {
+    foreach i {1 2 3} { pin opin hold${k}_$i }
+}
+foreach p {cka_n ckb_n} { pin opin $p }
 
 note {every pmos is hvt, so the predriver stays within its leakage budget when the phases stop}
 
@@ -85,11 +89,16 @@ proc branch {k ck aux} {
         nand2 MGD${k}_$i down${k}_on_n enable${k}_$i down${k}_$i $w $w {pull-down gate of the group}
     }
 
+    # hold-down of a disabled group; it changes only while the plate is held down
+    foreach i {1 2 3} {
+        inv MHB${k}_$i enable${k}_$i hold${k}_$i 0.84 1.68 {drives the hold-down gate}
+    }
+
     # plate sense for the auxiliary phase
     inv MK${k} b${k} b${k}_low 0.42 1.68 {threshold near 0.6 VDD} 0.3 0.15
 
     # refill kick, once the plate is down and only while run is high
-    inv MT${k} b${k} b${k}_down 1.26 0.42 {threshold near 0.25 VDD} 0.15 1
+    inv MT${k} b${k} b${k}_down 2 0.5 {threshold 0.27 to 0.32 VDD} 0.15 4
     nand3 MRF${k} down${k}_on b${k}_down run refill${k}_n 0.84 0.42 {low while the plate is held down below the trip point}
 
     # auxiliary phase, held back while ck is high and the plate is still low

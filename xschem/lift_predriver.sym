@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -120 -10 120 500 {}
-T {@symname} -60 505 0 0 0.3 0.3 {}
+B 4 -120 -10 120 620 {}
+T {@symname} -60 625 0 0 0.3 0.3 {}
 T {@name} -60 -30 0 0 0.3 0.3 {}
 L 4 120 10 140 10 {}
 B 5 137.5 7.5 142.5 12.5 {name=VDD dir=inout}
@@ -110,8 +110,26 @@ L 4 120 430 140 430 {}
 B 5 137.5 427.5 142.5 432.5 {name=refill2_n dir=out}
 T {refill2_n} 115 424 0 1 0.2 0.2 {}
 L 4 120 450 140 450 {}
-B 5 137.5 447.5 142.5 452.5 {name=cka_n dir=out}
-T {cka_n} 115 444 0 1 0.2 0.2 {}
+B 5 137.5 447.5 142.5 452.5 {name=hold1_1 dir=out}
+T {hold1_1} 115 444 0 1 0.2 0.2 {}
 L 4 120 470 140 470 {}
-B 5 137.5 467.5 142.5 472.5 {name=ckb_n dir=out}
-T {ckb_n} 115 464 0 1 0.2 0.2 {}
+B 5 137.5 467.5 142.5 472.5 {name=hold1_2 dir=out}
+T {hold1_2} 115 464 0 1 0.2 0.2 {}
+L 4 120 490 140 490 {}
+B 5 137.5 487.5 142.5 492.5 {name=hold1_3 dir=out}
+T {hold1_3} 115 484 0 1 0.2 0.2 {}
+L 4 120 510 140 510 {}
+B 5 137.5 507.5 142.5 512.5 {name=hold2_1 dir=out}
+T {hold2_1} 115 504 0 1 0.2 0.2 {}
+L 4 120 530 140 530 {}
+B 5 137.5 527.5 142.5 532.5 {name=hold2_2 dir=out}
+T {hold2_2} 115 524 0 1 0.2 0.2 {}
+L 4 120 550 140 550 {}
+B 5 137.5 547.5 142.5 552.5 {name=hold2_3 dir=out}
+T {hold2_3} 115 544 0 1 0.2 0.2 {}
+L 4 120 570 140 570 {}
+B 5 137.5 567.5 142.5 572.5 {name=cka_n dir=out}
+T {cka_n} 115 564 0 1 0.2 0.2 {}
+L 4 120 590 140 590 {}
+B 5 137.5 587.5 142.5 592.5 {name=ckb_n dir=out}
+T {ckb_n} 115 584 0 1 0.2 0.2 {}

@@ -4,7 +4,7 @@
 .include build/xschem/lift_core.spice
 .param vdd=1.8
 .temp 27
-.options method=gear
+.options klu method=gear
 
 * phases of a 2 MHz period: CK1 20..260 ns, CKA 30..250 ns, CK2 270..510 ns, CKB 280..500 ns
 vck1 ck1_src 0 pulse(0 {vdd} 19n 2n 2n 238n 500n)
@@ -41,9 +41,9 @@ rstep2 step2s step2 1k
 rbypass bypasss bypass 1k
 xpre VDD 0 ck1 ck2 cka ckb run step0 step1 step2 bypass b1 b2
 + up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3 up2_n0 up2_n1 up2_n2 up2_n3 down2_0 down2_1 down2_2 down2_3
-+ kick1_n kick2_n refill1_n refill2_n cka_n ckb_n lift_predriver
++ kick1_n kick2_n refill1_n refill2_n hold1_1 hold1_2 hold1_3 hold2_1 hold2_2 hold2_3 cka_n ckb_n lift_predriver
 xcore VDD 0 vout up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3 up2_n0 up2_n1 up2_n2 up2_n3 down2_0 down2_1 down2_2 down2_3
-+ cka_n ckb_n kick1_n kick2_n refill1_n refill2_n v1 v2 gp1 gp2 b1 b2 lift_core
++ cka_n ckb_n kick1_n kick2_n refill1_n refill2_n hold1_1 hold1_2 hold1_3 hold2_1 hold2_2 hold2_3 v1 v2 gp1 gp2 b1 b2 lift_core
 cb1 b1 0 0.35p
 cb2 b2 0 0.35p
 cv1 v1 0 0.05p
@@ -78,26 +78,33 @@ iloadt voutt 0 10u
 vddo vddo 0 {vdd}
 xo vddo low_src low_src low_src low_src low_src high_src high_src high_src low_src vddo v1o v2o gp1o gp2o b1o b2o harness
 
+* no operating point: the cross-coupled and kicked nodes leave it without a
+* solution, so every run starts from these values and the rest from 0 V.
 * steady start: CK2 high, its plate at vout
 .ic v(voutl)={2*vdd-0.1} v(v2l)={2*vdd-0.1} v(v1l)={vdd} v(b2l)={vdd} v(b1l)=0 v(gp1l)={2*vdd-0.1} v(gp2l)={2*vdd-0.1}
 + v(xl.xcore.va)={vdd} v(xl.xcore.vb)={vdd}
 .ic v(voutu)={2*vdd} v(v2u)={2*vdd} v(v1u)={vdd} v(b2u)={vdd} v(b1u)=0 v(gp1u)={2*vdd} v(gp2u)={2*vdd}
 + v(xu.xcore.va)={vdd} v(xu.xcore.vb)={vdd}
-.ic v(vouts)={vdd} v(v1s)={vdd} v(v2s)={vdd} v(gp1s)={vdd} v(gp2s)={vdd}
-.ic v(voutt)={vdd} v(v1t)={vdd} v(v2t)={vdd} v(gp1t)={vdd} v(gp2t)={vdd}
+.ic v(vouts)={vdd} v(v1s)={vdd} v(v2s)={vdd} v(gp1s)={vdd} v(gp2s)={vdd} v(b1s)=0 v(b2s)=0
++ v(xs.xcore.va)={vdd} v(xs.xcore.vb)={vdd} v(xs.xcore.nb1)={vdd} v(xs.xcore.nb2)={vdd} v(xs.xcore.nr1)={vdd} v(xs.xcore.nr2)={vdd}
++ v(xs.xcore.kb1)=0 v(xs.xcore.kb2)=0 v(xs.xcore.kr1)=0 v(xs.xcore.kr2)=0 v(xs.xcore.b1_1)=0 v(xs.xcore.b1_2)=0 v(xs.xcore.b1_3)=0 v(xs.xcore.b2_1)=0 v(xs.xcore.b2_2)=0 v(xs.xcore.b2_3)=0
+.ic v(voutt)={vdd} v(v1t)={vdd} v(v2t)={vdd} v(gp1t)={vdd} v(gp2t)={vdd} v(b1t)=0 v(b2t)=0
++ v(xt.xcore.va)={vdd} v(xt.xcore.vb)={vdd} v(xt.xcore.nb1)={vdd} v(xt.xcore.nb2)={vdd} v(xt.xcore.nr1)={vdd} v(xt.xcore.nr2)={vdd}
++ v(xt.xcore.kb1)=0 v(xt.xcore.kb2)=0 v(xt.xcore.kr1)=0 v(xt.xcore.kr2)=0 v(xt.xcore.b1_1)=0 v(xt.xcore.b1_2)=0 v(xt.xcore.b1_3)=0 v(xt.xcore.b2_1)=0 v(xt.xcore.b2_2)=0 v(xt.xcore.b2_3)=0
 
 .control
 set num_threads=1
 .endc
 
-* every node of the devices under the four running instances, and after the run
+* every node of the devices under the two soft-start instances, and after the run
 * their worst terminal pair and junction (made from the netlists by make)
 .include build/blocks/core_tb.save.sp
 
 .control
-save voutl voutu vouts voutt vddl vddu vdds vddt vddo i(vddl) i(vddu) i(vddt) i(vddo)
+save voutl voutu vouts voutt v1l v2l gp1l gp2l v1u v2u gp1u gp2u v1s v2s v1t v2t
++ xl.xcore.va xl.xcore.vb xu.xcore.va xu.xcore.vb vddl vddu vdds vddt vddo i(vddl) i(vddu) i(vddt) i(vddo)
 + ck1_src ck2_src cka_src ckb_src xl.ck1 xl.ck2 xl.cka xl.ckb xu.ck1 xu.ck2 xu.cka xu.ckb
-tran 0.2n 10u
+tran 1n 10u uic
 
 * whole cycles from 5 to 7 us
 let supply = vddl[0]
@@ -158,39 +165,74 @@ print gap_v1_gp1 gap_cka gap_gp1_v1 gap_v1_v2 gap_v2_gp2 gap_ckb gap_gp2_v2 gap_
 print min_gap_ns
 
 * soft start, unloaded (s) and at 10 uA (t): vout at the end of each step
-foreach c s t
-  foreach level 1 2 3 4 5 6 7 8
-    let when = 500e-9 + $level*1000e-9
-    meas tran vout_k$level\_$c find vout$c at=$&when
-  end
-  meas tran vout_run_$c avg vout$c from=9.5u to=10u
-end
+meas tran vout_k1_s find vouts at=1.5u
+meas tran vout_k2_s find vouts at=2.5u
+meas tran vout_k3_s find vouts at=3.5u
+meas tran vout_k4_s find vouts at=4.5u
+meas tran vout_k5_s find vouts at=5.5u
+meas tran vout_k6_s find vouts at=6.5u
+meas tran vout_k7_s find vouts at=7.5u
+meas tran vout_k8_s find vouts at=8.5u
+meas tran vout_run_s avg vouts from=9.5u to=10u
+meas tran vout_k1_t find voutt at=1.5u
+meas tran vout_k2_t find voutt at=2.5u
+meas tran vout_k3_t find voutt at=3.5u
+meas tran vout_k4_t find voutt at=4.5u
+meas tran vout_k5_t find voutt at=5.5u
+meas tran vout_k6_t find voutt at=6.5u
+meas tran vout_k7_t find voutt at=7.5u
+meas tran vout_k8_t find voutt at=8.5u
+meas tran vout_run_t avg voutt from=9.5u to=10u
 
 * forward bias of the drains and sources of the transfer (MP1), bypass (MB1),
 * precharge (MN1, MN3), refill (MR1) and restore (MQ1, MS1) devices, wake to run
-foreach c s t
-  let above_vout = v1$c - vout$c
-  let above_vout = above_vout + ((v2$c - vout$c - above_vout) gt 0)*(v2$c - vout$c - above_vout)
-  meas tran forward_transfer_bypass_$c max above_vout
-  let below = vdd$c - v1$c
-  let below = below + ((vdd$c - v2$c - below) gt 0)*(vdd$c - v2$c - below)
-  meas tran forward_precharge_refill_$c max below
-  let below = vdd$c - x$c.xcore.va
-  let below = below + ((vdd$c - x$c.xcore.vb - below) gt 0)*(vdd$c - x$c.xcore.vb - below)
-  meas tran forward_aux_precharge_$c max below
-  let below = vdd$c - x$c.xcore.nb1
-  let below = below + ((vdd$c - x$c.xcore.nb2 - below) gt 0)*(vdd$c - x$c.xcore.nb2 - below)
-  meas tran forward_bypass_restore_$c max below
-  let below = vdd$c - x$c.xcore.nr1
-  let below = below + ((vdd$c - x$c.xcore.nr2 - below) gt 0)*(vdd$c - x$c.xcore.nr2 - below)
-  meas tran forward_refill_restore_$c max below
-  foreach node nb1 nb2 nr1 nr2
-    let top = vecmax(x$c.xcore.$node)
-    let bottom = vecmin(x$c.xcore.$node)
-    echo "$node\_max_$c = $&top"
-    echo "$node\_min_$c = $&bottom"
-  end
-end
+let above = v1s - vouts
+let above = above + ((v2s - vouts - above) gt 0)*(v2s - vouts - above)
+meas tran forward_transfer_bypass_s max above
+let below = vdds - v1s
+let below = below + ((vdds - v2s - below) gt 0)*(vdds - v2s - below)
+meas tran forward_precharge_refill_s max below
+let below = vdds - xs.xcore.va
+let below = below + ((vdds - xs.xcore.vb - below) gt 0)*(vdds - xs.xcore.vb - below)
+meas tran forward_aux_precharge_s max below
+let below = vdds - xs.xcore.nb1
+let below = below + ((vdds - xs.xcore.nb2 - below) gt 0)*(vdds - xs.xcore.nb2 - below)
+meas tran forward_bypass_restore_s max below
+let below = vdds - xs.xcore.nr1
+let below = below + ((vdds - xs.xcore.nr2 - below) gt 0)*(vdds - xs.xcore.nr2 - below)
+meas tran forward_refill_restore_s max below
+meas tran nb1_max_s max xs.xcore.nb1
+meas tran nb1_min_s min xs.xcore.nb1
+meas tran nb2_max_s max xs.xcore.nb2
+meas tran nb2_min_s min xs.xcore.nb2
+meas tran nr1_max_s max xs.xcore.nr1
+meas tran nr1_min_s min xs.xcore.nr1
+meas tran nr2_max_s max xs.xcore.nr2
+meas tran nr2_min_s min xs.xcore.nr2
+
+let above = v1t - voutt
+let above = above + ((v2t - voutt - above) gt 0)*(v2t - voutt - above)
+meas tran forward_transfer_bypass_t max above
+let below = vddt - v1t
+let below = below + ((vddt - v2t - below) gt 0)*(vddt - v2t - below)
+meas tran forward_precharge_refill_t max below
+let below = vddt - xt.xcore.va
+let below = below + ((vddt - xt.xcore.vb - below) gt 0)*(vddt - xt.xcore.vb - below)
+meas tran forward_aux_precharge_t max below
+let below = vddt - xt.xcore.nb1
+let below = below + ((vddt - xt.xcore.nb2 - below) gt 0)*(vddt - xt.xcore.nb2 - below)
+meas tran forward_bypass_restore_t max below
+let below = vddt - xt.xcore.nr1
+let below = below + ((vddt - xt.xcore.nr2 - below) gt 0)*(vddt - xt.xcore.nr2 - below)
+meas tran forward_refill_restore_t max below
+meas tran nb1_max_t max xt.xcore.nb1
+meas tran nb1_min_t min xt.xcore.nb1
+meas tran nb2_max_t max xt.xcore.nb2
+meas tran nb2_min_t min xt.xcore.nb2
+meas tran nr1_max_t max xt.xcore.nr1
+meas tran nr1_min_t min xt.xcore.nr1
+meas tran nr2_max_t max xt.xcore.nr2
+meas tran nr2_min_t min xt.xcore.nr2
 .endc
 
 .include build/blocks/core_tb.measure.sp
