@@ -79,7 +79,9 @@ vddo vddo 0 {vdd}
 xo vddo low_src low_src low_src low_src low_src high_src high_src high_src low_src vddo v1o v2o gp1o gp2o b1o b2o harness
 
 * no operating point: the cross-coupled and kicked nodes leave it without a
-* solution, so every run starts from these values and the rest from 0 V.
+* solution, so every run starts from these values and the rest from 0 V. The
+* kicked nodes start at VDD, where OFF leaves them, or their slow restore
+* through subthreshold current reads as leakage.
 * steady start: CK2 high, its plate at vout
 .ic v(voutl)={2*vdd-0.1} v(v2l)={2*vdd-0.1} v(v1l)={vdd} v(b2l)={vdd} v(b1l)=0 v(gp1l)={2*vdd-0.1} v(gp2l)={2*vdd-0.1}
 + v(xl.xcore.va)={vdd} v(xl.xcore.vb)={vdd}
@@ -88,6 +90,8 @@ xo vddo low_src low_src low_src low_src low_src high_src high_src high_src low_s
 .ic v(vouts)={vdd} v(v1s)={vdd} v(v2s)={vdd} v(gp1s)={vdd} v(gp2s)={vdd} v(b1s)=0 v(b2s)=0
 + v(xs.xcore.va)={vdd} v(xs.xcore.vb)={vdd} v(xs.xcore.nb1)={vdd} v(xs.xcore.nb2)={vdd} v(xs.xcore.nr1)={vdd} v(xs.xcore.nr2)={vdd}
 + v(xs.xcore.kb1)=0 v(xs.xcore.kb2)=0 v(xs.xcore.kr1)=0 v(xs.xcore.kr2)=0 v(xs.xcore.b1_1)=0 v(xs.xcore.b1_2)=0 v(xs.xcore.b1_3)=0 v(xs.xcore.b2_1)=0 v(xs.xcore.b2_2)=0 v(xs.xcore.b2_3)=0
+.ic v(v1o)={vdd} v(v2o)={vdd} v(gp1o)={vdd} v(gp2o)={vdd}
++ v(xo.xcore.va)={vdd} v(xo.xcore.vb)={vdd} v(xo.xcore.nb1)={vdd} v(xo.xcore.nb2)={vdd} v(xo.xcore.nr1)={vdd} v(xo.xcore.nr2)={vdd}
 .ic v(voutt)={vdd} v(v1t)={vdd} v(v2t)={vdd} v(gp1t)={vdd} v(gp2t)={vdd} v(b1t)=0 v(b2t)=0
 + v(xt.xcore.va)={vdd} v(xt.xcore.vb)={vdd} v(xt.xcore.nb1)={vdd} v(xt.xcore.nb2)={vdd} v(xt.xcore.nr1)={vdd} v(xt.xcore.nr2)={vdd}
 + v(xt.xcore.kb1)=0 v(xt.xcore.kb2)=0 v(xt.xcore.kr1)=0 v(xt.xcore.kr2)=0 v(xt.xcore.b1_1)=0 v(xt.xcore.b1_2)=0 v(xt.xcore.b1_3)=0 v(xt.xcore.b2_1)=0 v(xt.xcore.b2_2)=0 v(xt.xcore.b2_3)=0

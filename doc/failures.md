@@ -28,6 +28,12 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Model range.** A 0.42/32 um pfet_01v8_hvt stopped ngspice with a model error, because the kit's models end at L = 8 um. The timeout ramp uses a stack of four 0.42/8 um devices.
 
+**Disabled groups pulled below VSS.** In the first soft start of core_tb at tt, the bottom plates of disabled groups went to -1.29 V (b2_1 at k = 7), -1.03 V (b2_2 at k = 6) and -0.41 V (b2_3 at k = 4) as the enabled groups pulled the top plate down, which put 3.09 V on MND2_1 and 1.29 V of forward bias on its drain. The charge that the enabled pull-downs move through the top plate returns through the disabled groups, with the same current, and a disabled group's own pull-down is sized for its capacitance, not for that current. Static hold-down devices MHD1_1 to MHD2_3 (28, 22 and 12 um), gated by the inverse of the latched enable, now hold the disabled plates.
+
+**Operating point of core_tb.** With the bypass and refill nodes cross-coupled and kicked, ngspice found no operating point for core_tb, even with true gmin stepping. The runs start from initial values instead (`uic`). A kicked node started at 0 V was restored to VDD through subthreshold current over microseconds and read as 474 nA of leakage in the stopped instance, so every kicked node starts at VDD, where OFF leaves it.
+
+**Refill trip point.** The skewed inverter that senses the plate for the refill kick (NMOS 1.26/0.15, PMOS 0.42/1) tripped at 0.58 to 0.63 V (0.33 VDD) at ss, tt and ff. It is now NMOS 2/0.15 and PMOS 0.5/4, which trips at 0.49 to 0.58 V.
+
 **Parasitic diode spoils the supply current.** The kit's p-well to deep n-well diode (diode_pw2dn) gets a series resistance near 1e-11 Ohm at these areas, and the round-off showed up to 47 uA flowing into VDD. The junction is reverse biased by vout - VDD and is left out of the schematic, which says so.
 
 **False terminal stress at ff.** Trapezoidal integration rang on the 0.3 ns edges of the auxiliary bottom plates and va, and read as 2.03 to 2.10 V in the block bench. Gear integration gives 1.93 V there.
