@@ -89,9 +89,15 @@ proc branch {k ck aux} {
         nand2 MGD${k}_$i down${k}_on_n enable${k}_$i down${k}_$i $w $w {pull-down gate of the group}
     }
 
-    # hold-down of a disabled group; it changes only while the plate is held down
+    # hold-down of a disabled group. Its enable is latched again once the plate of
+    # group 0 is below the trip point, because the step latches open as the plate
+    # starts to fall, and a hold-down released then let a newly enabled plate go
+    # 0.98 V below VSS.
+    nand2 MPD${k} down${k}_on b${k}_down settled${k}_n 0.42 0.42 {plate down and held}
+    inv MPS${k} settled${k}_n settled${k} 0.42 0.84 {plate down and held}
     foreach i {1 2 3} {
-        inv MHB${k}_$i enable${k}_$i hold${k}_$i 0.84 1.68 {drives the hold-down gate}
+        latch MLH${k}_$i enable${k}_$i settled${k} settled${k}_n held${k}_$i held${k}_${i}_n
+        inv MHB${k}_$i held${k}_$i hold${k}_$i 0.84 1.68 {drives the hold-down gate}
     }
 
     # plate sense for the auxiliary phase

@@ -81,7 +81,7 @@ The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at 
 
 nr1 is restored by a device gated by v1 and not by a cross-coupled pair, because both plates are down together in every nonoverlap interval and a cross-coupled pair would then discharge both kicked nodes. The kick must therefore land only once v1 is near VDD, or MS1, still on, empties nr1 (222 uA at ff, 1.89 V, 85 C with v1 at 2VDD), and nr1 then falls to 0.25 VDD when the kick ends. refill1_n is low only while the pull-down of group 0 is on, b1 is below a low trip point and run is high. It rises with the pull-down's enable, several gates before the pull-up turns on, so MR1 is off before v1 rises. In OFF the kick is low, so nr1 rests at VDD and is not thrown below VDD at the next wake. The bypass nodes nb1 and nb2 are kicked only by CKA and CKB in SOFT, which are never high together, so a cross-coupled pair is used there.
 
-A disabled group's pull-down alone cannot hold its plate. The charge that the enabled groups move through the top plate flows through the disabled groups to VSS, with the same current as in the enabled pull-downs, so a disabled 1.4 um pull-down against 9.7 um of enabled ones let b2_1 fall to -1.29 V at tt (core_tb). The hold-down devices are about three times the enabled pull-down width that each group can face (21, 18 and 12 units at k = 7, 6 and 4). Their gates change only while the plate is held down, so they draw no switching power.
+A disabled group's pull-down alone cannot hold its plate. The charge that the enabled groups move through the top plate flows through the disabled groups to VSS, with the same current as in the enabled pull-downs, so a disabled 1.4 um pull-down against 9.7 um of enabled ones let b2_1 fall to -1.29 V at tt (core_tb). The hold-down devices are about three times the enabled pull-down width that each group can face (21, 18 and 12 units at k = 7, 6 and 4). Their gates change only while the plate of group 0 is held down below the refill trip point, so they draw no switching power in RUN. The step latches open as the plate starts to fall, and a hold-down released then let a newly enabled plate fall 0.98 V below VSS, which is why the enable of the hold-down is latched a second time.
 
 Ports of lift_core: VDD, VSS, vout, up1_n0 .. up1_n3, down1_0 .. down1_3, up2_n0 .. up2_n3, down2_0 .. down2_3, cka_n, ckb_n, kick1_n, kick2_n, refill1_n, refill2_n, hold1_1 .. hold1_3, hold2_1 .. hold2_3 (inputs), v1, v2, gp1, gp2, b1, b2 (outputs, b1 and b2 the bottom plates of group 0).
 
@@ -95,7 +95,7 @@ Ports of lift_core: VDD, VSS, vout, up1_n0 .. up1_n3, down1_0 .. down1_3, up2_n0
 | step and bypass latches | four D latches a branch, transparent while down_on of the branch is high, holding while ck is high |
 | auxiliary output | cka_n = NAND3(pass, cka, not bypass) as today with the third input, kick1_n = NAND3(pass, cka, bypass) |
 | refill output | refill1_n = NAND3(down_on, b1 below about 0.25 VDD, run), the trip point set by a skewed inverter on b1 |
-| hold-down output | hold1_1 .. hold1_3, the inverse of each group's latched enable |
+| hold-down output | hold1_1 .. hold1_3, the inverse of each group's enable, latched again while down_on is high and b1 is below the refill trip point |
 | interlock | the groups' NANDs are sized so that no group's gate switches later than group 0's, whose gates feed the interlock, since a disabled group's gates cannot |
 
 A latched enable changes only while its plate is held down, when both NANDs of every group give pull-up off and pull-down on whatever the enable is. A reset or en falling in SOFT therefore cannot move a plate mid-stroke, and the latches hold until the plate is down.

@@ -28,7 +28,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Model range.** A 0.42/32 um pfet_01v8_hvt stopped ngspice with a model error, because the kit's models end at L = 8 um. The timeout ramp uses a stack of four 0.42/8 um devices.
 
-**Disabled groups pulled below VSS.** In the first soft start of core_tb at tt, the bottom plates of disabled groups went to -1.29 V (b2_1 at k = 7), -1.03 V (b2_2 at k = 6) and -0.41 V (b2_3 at k = 4) as the enabled groups pulled the top plate down, which put 3.09 V on MND2_1 and 1.29 V of forward bias on its drain. The charge that the enabled pull-downs move through the top plate returns through the disabled groups, with the same current, and a disabled group's own pull-down is sized for its capacitance, not for that current. Static hold-down devices MHD1_1 to MHD2_3 (28, 22 and 12 um), gated by the inverse of the latched enable, now hold the disabled plates.
+**Disabled groups pulled below VSS.** In the first soft start of core_tb at tt, the bottom plates of disabled groups went to -1.29 V (b2_1 at k = 7), -1.03 V (b2_2 at k = 6) and -0.41 V (b2_3 at k = 4) as the enabled groups pulled the top plate down, which put 3.09 V on MND2_1 and 1.29 V of forward bias on its drain. The charge that the enabled pull-downs move through the top plate returns through the disabled groups, with the same current, and a disabled group's own pull-down is sized for its capacitance, not for that current. Static hold-down devices MHD1_1 to MHD2_3 (28, 22 and 12 um), gated by the inverse of the latched enable, brought them to -0.98 V, now at the level changes only: the step latches open as the plate starts to fall, so a newly enabled group lost its hold-down mid-stroke. The hold-down's enable is now latched a second time while the plate of group 0 is down and below the refill trip point, and no disabled plate goes below -0.14 V at tt (a copy of core_tb with the soft start alone, not committed).
 
 **Operating point of core_tb.** With the bypass and refill nodes cross-coupled and kicked, ngspice found no operating point for core_tb, even with true gmin stepping. The runs start from initial values instead (`uic`). A kicked node started at 0 V was restored to VDD through subthreshold current over microseconds and read as 474 nA of leakage in the stopped instance, so every kicked node starts at VDD, where OFF leaves it.
 
