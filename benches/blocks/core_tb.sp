@@ -96,15 +96,12 @@ xo vddo low_src low_src low_src low_src low_src high_src high_src high_src low_s
 + v(xt.xcore.va)={vdd} v(xt.xcore.vb)={vdd} v(xt.xcore.nb1)={vdd} v(xt.xcore.nb2)={vdd} v(xt.xcore.nr1)={vdd} v(xt.xcore.nr2)={vdd}
 + v(xt.xcore.kb1)=0 v(xt.xcore.kb2)=0 v(xt.xcore.kr1)=0 v(xt.xcore.kr2)=0 v(xt.xcore.b1_1)=0 v(xt.xcore.b1_2)=0 v(xt.xcore.b1_3)=0 v(xt.xcore.b2_1)=0 v(xt.xcore.b2_2)=0 v(xt.xcore.b2_3)=0
 
-.control
-set num_threads=1
-.endc
-
 * every node of the devices under the two soft-start instances, and after the run
 * their worst terminal pair and junction (made from the netlists by make)
 .include build/blocks/core_tb.save.sp
 
 .control
+set num_threads=1
 save voutl voutu vouts voutt v1l v2l gp1l gp2l v1u v2u gp1u gp2u v1s v2s v1t v2t
 + xl.xcore.va xl.xcore.vb xu.xcore.va xu.xcore.vb vddl vddu vdds vddt vddo i(vddl) i(vddu) i(vddt) i(vddo)
 + ck1_src ck2_src cka_src ckb_src xl.ck1 xl.ck2 xl.cka xl.ckb xu.ck1 xu.ck2 xu.cka xu.ckb
@@ -237,14 +234,11 @@ meas tran nr1_max_t max xt.xcore.nr1
 meas tran nr1_min_t min xt.xcore.nr1
 meas tran nr2_max_t max xt.xcore.nr2
 meas tran nr2_min_t min xt.xcore.nr2
-.endc
-
-.include build/blocks/core_tb.measure.sp
-
-.control
 * stopped phases
 meas tran idd_off avg i(vddo) from=6u to=7u
 let leakage_na = -1e9*idd_off
 print leakage_na
 .endc
+
+.include build/blocks/core_tb.measure.sp
 .end
