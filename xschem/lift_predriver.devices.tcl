@@ -104,7 +104,8 @@ proc branch {k ck aux} {
     inv MK${k} b${k} b${k}_low 0.42 1.68 {threshold near 0.6 VDD} 0.3 0.15
 
     # refill kick, once the plate is down and only while run is high
-    inv MT${k} b${k} b${k}_down 2 0.5 {threshold 0.27 to 0.32 VDD} 0.15 4
+    inv MT${k} b${k} b${k}_down 2 0.5 {threshold near 0.3 VDD} 0.15 2
+    nmos MT${k}C VSS b${k}_down VSS VSS 1 3 1 {gate capacitor of about 25 fF; the channel that the long pmos forms as the plate falls pulled b_down 0.44 V below VSS}
     nand3 MRF${k} down${k}_on b${k}_down run refill${k}_n 0.84 0.42 {low while the plate is held down below the trip point}
 
     # auxiliary phase, held back while ck is high and the plate is still low
