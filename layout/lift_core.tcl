@@ -28,6 +28,9 @@ set size(MND1_3) {5.5 0.15 2}
 set size(MNA) {1 0.15 1}
 set size(MKN1) {0.5 0.15 1}
 set size(MRKN1) {0.42 0.15 1}
+set size(MHD1_1) {28 0.15 6}
+set size(MHD1_2) {22 0.15 5}
+set size(MHD1_3) {12 0.15 3}
 
 # capacitors: square side (um), and units of each flying capacitor group
 set unit_side 30
@@ -72,8 +75,9 @@ proc bothvia {level x y} {
 # channel tracks, one a net, from the device rows up to the capacitor arrays
 # Nets of the upper row sit low, the supplies in the middle and the bottom
 # plates high. The met3 risers of the upper row then cross no track where the
-# lower row lands, except the VSS risers at the VDD track.
-set tracks {gp1 nr1 va vb nb1 nb2 vout v2 v1 VDD VSS
+# lower row lands, except the VSS risers at the VDD track and the hold-down
+# drains.
+set tracks {gp1 nr1 va vb nb1 nb2 vout v2 v1 hold1_1 hold1_2 hold1_3 VDD VSS
     cka_n kick1_n refill1_n bottom_a kb1 kr1
     up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3
     b1 b1_1 b1_2 b1_3}
@@ -82,6 +86,7 @@ set mirror_net {v1 v2 v2 v1 va vb vb va nb1 nb2 nb2 nb1 gp1 gp2 nr1 nr2 kb1 kb2 
     b1 b2 b1_1 b2_1 b1_2 b2_2 b1_3 b2_3
     up1_n0 up2_n0 up1_n1 up2_n1 up1_n2 up2_n2 up1_n3 up2_n3
     down1_0 down2_0 down1_1 down2_1 down1_2 down2_2 down1_3 down2_3
+    hold1_1 hold2_1 hold1_2 hold2_2 hold1_3 hold2_3
     VDD VDD VSS VSS vout vout}
 set supplies {VDD VSS vout}
 set track_y {}
@@ -304,13 +309,24 @@ deep_well $bypass_left $bypass_right -6.2 6.2
 set cursor [expr {$bypass_left - 4.5}]
 mos MP1 pfet_01v8 vout v1 gp1
 mos MP5 pfet_01v8 vout gp1 va
+
+# hold-downs on the substrate, beyond the transfer PMOS
+# Their drains rise in met3 to the bottom plate tracks, past tracks where the
+# lower row lands, so the lower row keeps clear of them as it does of the drops.
+set cursor [expr {$cursor - 1.0}]
+set hold_first [llength $risers]
+mos MHD1_1 nfet_01v8 VSS b1_1 hold1_1
+mos MHD1_2 nfet_01v8 VSS b1_2 hold1_2
+mos MHD1_3 nfet_01v8 VSS b1_3 hold1_3
 set upper_end $cursor
 
 # lower row: plate drivers and kick inverters, rising in met4
 set ring_ties [list 0.0 [expr {$bypass_right + 1.5}]]
+set index 0
 foreach r $risers {
     lassign $r net x y0
-    if {$net eq "VSS"} { lappend drops [list $x $y0 [dict get $track_y VSS]] }
+    if {$net eq "VSS" || $index >= $hold_first} { lappend drops [list $x $y0 [dict get $track_y $net]] }
+    incr index
 }
 foreach x $ring_ties { lappend drops [list $x 9.5 [dict get $track_y VSS]] }
 set row_y -19.0
@@ -473,9 +489,9 @@ foreach net [dict keys $track_y] {
     }
 }
 set left_ports {VDD VSS vout v1 gp1 b1 cka_n kick1_n refill1_n
-    up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3}
+    up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3 hold1_1 hold1_2 hold1_3}
 set right_ports {v2 gp2 b2 ckb_n kick2_n refill2_n
-    up2_n0 up2_n1 up2_n2 up2_n3 down2_0 down2_1 down2_2 down2_3}
+    up2_n0 up2_n1 up2_n2 up2_n3 down2_0 down2_1 down2_2 down2_3 hold2_1 hold2_2 hold2_3}
 foreach net [dict keys $track_y] {
     set yt [dict get $track_y $net]
     set xs {}
