@@ -116,6 +116,8 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Met3 strap under the arrays.** The strap that joins the top plates was 1.3 um below the arrays, inside the 1.34 um from MIM to unrelated met3 and the 1.2 um from a bottom plate to met3. The arrays start 0.5 um higher.
 
+**Hold ports without labels.** Once the hold-down devices were in the schematic, LVS stopped at the ports hold1_1 to hold2_3, which had no label in the layout. MHD1_1, MHD1_2 and MHD1_3 and their mirror are now drawn in the upper row beyond MP5, with their gates on tracks of their own that reach the cell edges. Their drains rise in met3 to the bottom plate tracks and are added to the lower row's keep-clear list, which moves the lower row out by 9.5 um.
+
 ## Model
 
 **Leakage read negative after a discharge.** A run that discharged a boosted rail and then measured OFF read -132 nA at tt, because the top plates had started near vout and returned their charge to VDD. With the plates started at VDD it still read -0.22 nA. The leakage now comes from a run of its own that starts in OFF (0.286 nA at tt) and the discharge time constant from a 3 us run.
