@@ -524,7 +524,7 @@ group 2, k + 2} -2200 -870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -2220 -560 0 0 {name=MPU1_2
 L=0.15
 W=7
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -741,7 +741,7 @@ group 2, k + 2} 2200 -870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 -560 0 0 {name=MPU2_2
 L=0.15
 W=7
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

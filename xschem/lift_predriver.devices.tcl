@@ -43,6 +43,8 @@ proc latch {name d g g_n q q_n} {
     nmos ${name}FND ${name}_fn $q_n VSS VSS 0.42 0.15 1 {clocked feedback}
     pmos_hvt ${name}FP ${name}_x $g ${name}_fp VDD 0.42 0.15 1 {clocked feedback}
     pmos_hvt ${name}FPD ${name}_fp $q_n VDD VDD 0.42 0.15 1 {clocked feedback}
+    pmos ${name}CN VDD ${name}_fn VDD VDD 0.84 2 1 {gate capacitor; the clocked device's channel charge took the stack node 0.37 V past VDD}
+    nmos ${name}CP VSS ${name}_fp VSS VSS 0.84 2 1 {gate capacitor, keeps the stack node within the rails}
 }
 proc nor2 {name a b out wn wp comment {cap {}}} {
     nmos ${name}NA $out $a VSS VSS $wn 0.15 1 $comment

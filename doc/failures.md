@@ -34,6 +34,12 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Refill trip point.** The skewed inverter that senses the plate for the refill kick (NMOS 1.26/0.15, PMOS 0.42/1) tripped at 0.58 to 0.63 V (0.33 VDD) at ss, tt and ff. It is now NMOS 2/0.15 and PMOS 0.5/4, which trips at 0.49 to 0.58 V.
 
+**Refill sense output below VSS.** With the 0.5/4 um PMOS, the refill sense output b1_down went 0.44 V below VSS at tt and 0.47 V at ss, 1.71 V, -20 C as the plate fell, because the long PMOS draws the charge of the channel it forms from its drain (core_tb at commit 2a068db). The PMOS is 0.5/2 um, with a 1/3 um NMOS gate capacitor on the output. The trip point is then 0.53 to 0.60 V.
+
+**Latch stack nodes past VDD.** The clocked feedback of the hold-down latches left its PMOS stack node 0.37 V above VDD at tt (2.17 V across MLH2_2FP, core_tb at commit 8814d67). Each stack node of the latches' feedback now carries a 0.84/2 um gate capacitor, as the NAND and NOR stacks do.
+
+**Model check at ff.** At ff, 85 C and at ff, -20 C the kit's pfet_01v8_hvt bin for 7 um in two fingers has a negative u0, which stopped core_tb at ff_hh_hot. MPU1_2 and MPU2_2 are drawn as one 7 um finger, which the check passes at every crossing.
+
 **Parasitic diode spoils the supply current.** The kit's p-well to deep n-well diode (diode_pw2dn) gets a series resistance near 1e-11 Ohm at these areas, and the round-off showed up to 47 uA flowing into VDD. The junction is reverse biased by vout - VDD and is left out of the schematic, which says so.
 
 **False terminal stress at ff.** Trapezoidal integration rang on the 0.3 ns edges of the auxiliary bottom plates and va, and read as 2.03 to 2.10 V in the block bench. Gear integration gives 1.93 V there.
