@@ -16,7 +16,7 @@ set size(MP1) {10 0.15 2}
 set size(MP5) {4 0.15 1}
 set size(MPU1_0) {3.5 0.15 1}
 set size(MPU1_1) {3.5 0.15 1}
-set size(MPU1_2) {7 0.15 2}
+set size(MPU1_2) {7 0.15 1}
 set size(MPU1_3) {14 0.15 4}
 set size(MPA) {2 0.15 1}
 set size(MKP1) {1 0.15 1}
@@ -24,7 +24,7 @@ set size(MRKP1) {0.5 0.15 1}
 set size(MND1_0) {1.4 0.15 1}
 set size(MND1_1) {1.4 0.15 1}
 set size(MND1_2) {2.8 0.15 1}
-set size(MND1_3) {5.5 0.15 2}
+set size(MND1_3) {5.5 0.15 1}
 set size(MNA) {1 0.15 1}
 set size(MKN1) {0.5 0.15 1}
 set size(MRKN1) {0.42 0.15 1}
