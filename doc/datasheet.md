@@ -147,11 +147,11 @@ The specified rows are held at 10 uA. The real-number model gives the mean outpu
 
 ## Layout
 
-lift_core is drawn in Magic by `layout/lift_core.tcl`, mirror-symmetric about the vertical axis between the two branches, to the device table of the soft start (design notes, section Soft start). It is 161.9 um wide and 489.0 um high (79 159 um2).
+lift_core is drawn in Magic by `layout/lift_core.tcl`, mirror-symmetric about the vertical axis between the two branches, to the device table of the soft start (design notes, section Soft start). It is 179.0 um wide and 492.3 um high (88 141 um2).
 
-Each flying capacitor fills two columns of 30 x 30 um units above a channel of met2 tracks. Group 3 (12 units) is the outer column, and groups 0, 1 and 2 (3, 3 and 6 units) are stacked from the bottom of the inner column. The transistors sit in two rows below the channel. The upper row holds the shared deep n-well (MN1, MR1, MN3, MQ1, MS1, MN5, p-well at VDD), the bypass MB1 in its own deep n-well (p-well at v1), and MP1 and MP5 in an n-well at vout. The lower row holds the plate drivers and the kick and auxiliary inverters. CA, CN1 and CR1 are placed under the rows.
+Each flying capacitor fills two columns of 30 x 30 um units above a channel of met2 tracks. Group 3 (12 units) is the outer column, and groups 0, 1 and 2 (3, 3 and 6 units) are stacked from the bottom of the inner column. The transistors sit in two rows below the channel. The upper row holds the shared deep n-well (MN1, MR1, MN3, MQ1, MS1, MN5, p-well at VDD), the bypass MB1 in its own deep n-well (p-well at v1), MP1 and MP5 in an n-well at vout, and the hold-down devices MHD1_1, MHD1_2 and MHD1_3 on the substrate. The lower row holds the plate drivers and the kick and auxiliary inverters. CA, CN1 and CR1 are placed under the rows. Every device has the width, length and finger count of the schematic.
 
-The layout is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches in LVS a SPICE netlist typed from that device table, both checked by `signoff run --only drc,lvs` with a copy of the configuration of lift_core whose schematic is that netlist. The planted layout fault (`tests/faults/layout_mn5_gate.patch`) applied to the script stays clean in DRC and fails LVS against the same netlist. The xschem schematic of lift_core has not yet been redrawn to the table, so `signoff run signoff/lift_core.toml` does not match at this revision, and the row of lift_core and the extraction for simulation were not run on this layout. The other blocks are not drawn.
+The layout is clean in DRC (the kit's KLayout deck and Magic's full rules) and matches the xschem schematic of lift_core in LVS (103 devices and 55 nets on each side), both checked by `make layout` and `signoff run signoff/lift_core.toml --only drc,lvs`. With the planted layout fault (`tests/faults/layout_mn5_gate.patch`) applied to the script, the same run stays clean in DRC and fails LVS on va and vb. The extraction for simulation, the row of lift_core and the whole sign-off were not run on this layout. The other blocks are not drawn.
 
 The pins are met2 labels on the left and right edges, at the distances below from the lower-left corner. VDD, VSS and vout reach both edges and are labelled on the left.
 
@@ -160,33 +160,39 @@ The pins are met2 labels on the left and right edges, at the distances below fro
 | gp1 | left | 0.50 | 69.75 |
 | vout | left | 0.50 | 76.60 |
 | v1 | left | 0.50 | 79.05 |
-| VDD | left | 0.50 | 80.40 |
-| VSS | left | 0.50 | 82.00 |
-| cka_n | left | 0.50 | 83.35 |
-| kick1_n | left | 0.50 | 84.45 |
-| refill1_n | left | 0.50 | 85.55 |
-| up1_n0 | left | 0.50 | 89.95 |
-| up1_n1 | left | 0.50 | 91.05 |
-| up1_n2 | left | 0.50 | 92.15 |
-| up1_n3 | left | 0.50 | 93.25 |
-| down1_0 | left | 0.50 | 94.35 |
-| down1_1 | left | 0.50 | 95.45 |
-| down1_2 | left | 0.50 | 96.55 |
-| down1_3 | left | 0.50 | 97.65 |
-| b1 | left | 0.50 | 98.75 |
-| gp2 | right | 161.38 | 69.75 |
-| v2 | right | 161.38 | 77.95 |
-| ckb_n | right | 161.38 | 83.35 |
-| kick2_n | right | 161.38 | 84.45 |
-| refill2_n | right | 161.38 | 85.55 |
-| up2_n0 | right | 161.38 | 89.95 |
-| up2_n1 | right | 161.38 | 91.05 |
-| up2_n2 | right | 161.38 | 92.15 |
-| up2_n3 | right | 161.38 | 93.25 |
-| down2_0 | right | 161.38 | 94.35 |
-| down2_1 | right | 161.38 | 95.45 |
-| down2_2 | right | 161.38 | 96.55 |
-| down2_3 | right | 161.38 | 97.65 |
-| b2 | right | 161.38 | 98.75 |
+| hold1_1 | left | 0.50 | 80.15 |
+| hold1_2 | left | 0.50 | 81.25 |
+| hold1_3 | left | 0.50 | 82.35 |
+| VDD | left | 0.50 | 83.70 |
+| VSS | left | 0.50 | 85.30 |
+| cka_n | left | 0.50 | 86.65 |
+| kick1_n | left | 0.50 | 87.75 |
+| refill1_n | left | 0.50 | 88.85 |
+| up1_n0 | left | 0.50 | 93.25 |
+| up1_n1 | left | 0.50 | 94.35 |
+| up1_n2 | left | 0.50 | 95.45 |
+| up1_n3 | left | 0.50 | 96.55 |
+| down1_0 | left | 0.50 | 97.65 |
+| down1_1 | left | 0.50 | 98.75 |
+| down1_2 | left | 0.50 | 99.85 |
+| down1_3 | left | 0.50 | 100.95 |
+| b1 | left | 0.50 | 102.05 |
+| gp2 | right | 178.54 | 69.75 |
+| v2 | right | 178.54 | 77.95 |
+| hold2_1 | right | 178.54 | 80.15 |
+| hold2_2 | right | 178.54 | 81.25 |
+| hold2_3 | right | 178.54 | 82.35 |
+| ckb_n | right | 178.54 | 86.65 |
+| kick2_n | right | 178.54 | 87.75 |
+| refill2_n | right | 178.54 | 88.85 |
+| up2_n0 | right | 178.54 | 93.25 |
+| up2_n1 | right | 178.54 | 94.35 |
+| up2_n2 | right | 178.54 | 95.45 |
+| up2_n3 | right | 178.54 | 96.55 |
+| down2_0 | right | 178.54 | 97.65 |
+| down2_1 | right | 178.54 | 98.75 |
+| down2_2 | right | 178.54 | 99.85 |
+| down2_3 | right | 178.54 | 100.95 |
+| b2 | right | 178.54 | 102.05 |
 
 ![lift_core layout](lift_core_layout.png)

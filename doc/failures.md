@@ -122,7 +122,9 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Met3 strap under the arrays.** The strap that joins the top plates was 1.3 um below the arrays, inside the 1.34 um from MIM to unrelated met3 and the 1.2 um from a bottom plate to met3. The arrays start 0.5 um higher.
 
-**Hold ports without labels.** Once the hold-down devices were in the schematic, LVS stopped at the ports hold1_1 to hold2_3, which had no label in the layout. MHD1_1, MHD1_2 and MHD1_3 and their mirror are now drawn in the upper row beyond MP5, with their gates on tracks of their own that reach the cell edges. Their drains rise in met3 to the bottom plate tracks and are added to the lower row's keep-clear list, which moves the lower row out by 9.5 um.
+**Hold ports without labels.** Once the hold-down devices were in the schematic, LVS stopped at the ports hold1_1 to hold2_3, which had no label in the layout. MHD1_1, MHD1_2 and MHD1_3 and their mirror are now drawn in the upper row beyond MP5, with their gates on tracks of their own that reach the cell edges. Their drains rise in met3 to the bottom plate tracks and are added to the lower row's keep-clear list. The upper row now sets the cell width, 179.0 um against 161.9 um before.
+
+**Finger counts that LVS does not see.** MPU1_2 was drawn in two fingers of 3.5 um and MND1_3 in two of 2.75 um, where the schematic has one finger each (MPU1_2 changed for the negative u0 of the two-finger pfet_01v8_hvt bin at ff). LVS matched both, because netgen adds parallel widths, but the extracted netlist would have simulated the other model bin. Both are now drawn in one finger, and the finger count of every device in the script was compared with the schematic by hand.
 
 ## Model
 
