@@ -4,7 +4,11 @@ foreach k {1 2} {
     foreach i {0 1 2 3} { pin opin up${k}_n$i }
     foreach i {0 1 2 3} { pin opin down${k}_$i }
 }
-foreach p {kick1_n kick2_n refill1_n refill2_n cka_n ckb_n} { pin opin $p }
+foreach p {kick1_n kick2_n refill1_n refill2_n} { pin opin $p }
+foreach k {1 2} {
+    foreach i {1 2 3} { pin opin hold${k}_$i }
+}
+foreach p {cka_n ckb_n} { pin opin $p }
 
 note {every pmos is hvt, so the predriver stays within its leakage budget when the phases stop}
 
@@ -39,6 +43,8 @@ proc latch {name d g g_n q q_n} {
     nmos ${name}FND ${name}_fn $q_n VSS VSS 0.42 0.15 1 {clocked feedback}
     pmos_hvt ${name}FP ${name}_x $g ${name}_fp VDD 0.42 0.15 1 {clocked feedback}
     pmos_hvt ${name}FPD ${name}_fp $q_n VDD VDD 0.42 0.15 1 {clocked feedback}
+    pmos ${name}CN VDD ${name}_fn VDD VDD 0.84 2 1 {gate capacitor; the clocked device's channel charge took the stack node 0.37 V past VDD}
+    nmos ${name}CP VSS ${name}_fp VSS VSS 0.84 2 1 {gate capacitor, keeps the stack node within the rails}
 }
 proc nor2 {name a b out wn wp comment {cap {}}} {
     nmos ${name}NA $out $a VSS VSS $wn 0.15 1 $comment
@@ -85,11 +91,23 @@ proc branch {k ck aux} {
         nand2 MGD${k}_$i down${k}_on_n enable${k}_$i down${k}_$i $w $w {pull-down gate of the group}
     }
 
+    # hold-down of a disabled group. Its enable is latched again once the plate of
+    # group 0 is below the trip point, because the step latches open as the plate
+    # starts to fall, and a hold-down released then let a newly enabled plate go
+    # 0.98 V below VSS.
+    nand2 MPD${k} down${k}_on b${k}_down settled${k}_n 0.42 0.42 {plate down and held}
+    inv MPS${k} settled${k}_n settled${k} 0.42 0.84 {plate down and held}
+    foreach i {1 2 3} {
+        latch MLH${k}_$i enable${k}_$i settled${k} settled${k}_n held${k}_$i held${k}_${i}_n
+        inv MHB${k}_$i held${k}_$i hold${k}_$i 0.84 1.68 {drives the hold-down gate}
+    }
+
     # plate sense for the auxiliary phase
     inv MK${k} b${k} b${k}_low 0.42 1.68 {threshold near 0.6 VDD} 0.3 0.15
 
     # refill kick, once the plate is down and only while run is high
-    inv MT${k} b${k} b${k}_down 1.26 0.42 {threshold near 0.25 VDD} 0.15 1
+    inv MT${k} b${k} b${k}_down 2 0.5 {threshold near 0.3 VDD} 0.15 2
+    nmos MT${k}C VSS b${k}_down VSS VSS 1 3 1 {gate capacitor of about 25 fF; the channel that the long pmos forms as the plate falls pulled b_down 0.44 V below VSS}
     nand3 MRF${k} down${k}_on b${k}_down run refill${k}_n 0.84 0.42 {low while the plate is held down below the trip point}
 
     # auxiliary phase, held back while ck is high and the plate is still low

@@ -28,6 +28,18 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Model range.** A 0.42/32 um pfet_01v8_hvt stopped ngspice with a model error, because the kit's models end at L = 8 um. The timeout ramp uses a stack of four 0.42/8 um devices.
 
+**Disabled groups pulled below VSS.** In the first soft start of core_tb at tt, the bottom plates of disabled groups went to -1.29 V (b2_1 at k = 7), -1.03 V (b2_2 at k = 6) and -0.41 V (b2_3 at k = 4) as the enabled groups pulled the top plate down, which put 3.09 V on MND2_1 and 1.29 V of forward bias on its drain. The charge that the enabled pull-downs move through the top plate returns through the disabled groups, with the same current, and a disabled group's own pull-down is sized for its capacitance, not for that current. Static hold-down devices MHD1_1 to MHD2_3 (28, 22 and 12 um), gated by the inverse of the latched enable, brought them to -0.98 V, now at the level changes only: the step latches open as the plate starts to fall, so a newly enabled group lost its hold-down mid-stroke. The hold-down's enable is now latched a second time while the plate of group 0 is down and below the refill trip point, and no disabled plate goes below -0.14 V at tt (a copy of core_tb with the soft start alone, not committed).
+
+**Operating point of core_tb.** With the bypass and refill nodes cross-coupled and kicked, ngspice found no operating point for core_tb, even with true gmin stepping. The runs start from initial values instead (`uic`). A kicked node started at 0 V was restored to VDD through subthreshold current over microseconds and read as 474 nA of leakage in the stopped instance, so every kicked node starts at VDD, where OFF leaves it.
+
+**Refill trip point.** The skewed inverter that senses the plate for the refill kick (NMOS 1.26/0.15, PMOS 0.42/1) tripped at 0.58 to 0.63 V (0.33 VDD) at ss, tt and ff. It is now NMOS 2/0.15 and PMOS 0.5/4, which trips at 0.49 to 0.58 V.
+
+**Refill sense output below VSS.** With the 0.5/4 um PMOS, the refill sense output b1_down went 0.44 V below VSS at tt and 0.47 V at ss, 1.71 V, -20 C as the plate fell, because the long PMOS draws the charge of the channel it forms from its drain (core_tb at commit 2a068db). The PMOS is 0.5/2 um, with a 1/3 um NMOS gate capacitor on the output. The trip point is then 0.53 to 0.60 V.
+
+**Latch stack nodes past VDD.** The clocked feedback of the hold-down latches left its PMOS stack node 0.37 V above VDD at tt (2.17 V across MLH2_2FP, core_tb at commit 8814d67). Each stack node of the latches' feedback now carries a 0.84/2 um gate capacitor, as the NAND and NOR stacks do.
+
+**Model check at ff.** At ff, 85 C and at ff, -20 C the kit's pfet_01v8_hvt bin for 7 um in two fingers has a negative u0, which stopped core_tb at ff_hh_hot. MPU1_2 and MPU2_2 are drawn as one 7 um finger, which the check passes at every crossing.
+
 **Parasitic diode spoils the supply current.** The kit's p-well to deep n-well diode (diode_pw2dn) gets a series resistance near 1e-11 Ohm at these areas, and the round-off showed up to 47 uA flowing into VDD. The junction is reverse biased by vout - VDD and is left out of the schematic, which says so.
 
 **False terminal stress at ff.** Trapezoidal integration rang on the 0.3 ns edges of the auxiliary bottom plates and va, and read as 2.03 to 2.10 V in the block bench. Gear integration gives 1.93 V there.
@@ -109,6 +121,10 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 **Met4 beside the small capacitors.** The met4 of a MIM top plate is wider than 3 um and needs 0.4 um to other met4, which the riser of the next capacitor's bottom plate missed with a 0.57 um gap between the plates. The small capacitors are 1.5 um apart.
 
 **Met3 strap under the arrays.** The strap that joins the top plates was 1.3 um below the arrays, inside the 1.34 um from MIM to unrelated met3 and the 1.2 um from a bottom plate to met3. The arrays start 0.5 um higher.
+
+**Hold ports without labels.** Once the hold-down devices were in the schematic, LVS stopped at the ports hold1_1 to hold2_3, which had no label in the layout. MHD1_1, MHD1_2 and MHD1_3 and their mirror are now drawn in the upper row beyond MP5, with their gates on tracks of their own that reach the cell edges. Their drains rise in met3 to the bottom plate tracks and are added to the lower row's keep-clear list. The upper row now sets the cell width, 179.0 um against 161.9 um before.
+
+**Finger counts that LVS does not see.** MPU1_2 was drawn in two fingers of 3.5 um and MND1_3 in two of 2.75 um, where the schematic has one finger each (MPU1_2 changed for the negative u0 of the two-finger pfet_01v8_hvt bin at ff). LVS matched both, because netgen adds parallel widths, but the extracted netlist would have simulated the other model bin. Both are now drawn in one finger, and the finger count of every device in the script was compared with the schematic by hand.
 
 ## Model
 
