@@ -39,10 +39,12 @@ proc latch {name d g g_n q q_n} {
     pmos_hvt ${name}TP ${name}_x $g_n $d VDD 0.42 0.15 1 {pass gate}
     inv ${name}I ${name}_x $q_n 0.42 0.84 {latch}
     inv ${name}O $q_n $q 0.42 0.84 {output}
-    nmos ${name}FN ${name}_x $g_n ${name}_fn VSS 0.42 0.15 1 {clocked feedback, on while g is low}
-    nmos ${name}FND ${name}_fn $q_n VSS VSS 0.42 0.15 1 {clocked feedback}
-    pmos_hvt ${name}FP ${name}_x $g ${name}_fp VDD 0.42 0.15 1 {clocked feedback}
-    pmos_hvt ${name}FPD ${name}_fp $q_n VDD VDD 0.42 0.15 1 {clocked feedback}
+    # The clocked devices sit at the rails. Beside x, a stack node with its gate
+    # capacitor would share its charge into x as the latch closes and could flip it.
+    nmos ${name}FN ${name}_x $q_n ${name}_fn VSS 0.42 0.15 1 {feedback}
+    nmos ${name}FNC ${name}_fn $g_n VSS VSS 0.42 0.15 1 {clocked feedback, on while g is low}
+    pmos_hvt ${name}FP ${name}_x $q_n ${name}_fp VDD 0.42 0.15 1 {feedback}
+    pmos_hvt ${name}FPC ${name}_fp $g VDD VDD 0.42 0.15 1 {clocked feedback}
     pmos ${name}CN VDD ${name}_fn VDD VDD 0.84 2 1 {gate capacitor; the clocked device's channel charge took the stack node 0.37 V past VDD}
     nmos ${name}CP VSS ${name}_fp VSS VSS 0.84 2 1 {gate capacitor, keeps the stack node within the rails}
 }

@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Refill sense output below VSS.** With the 0.5/4 um PMOS, the refill sense output b1_down went 0.44 V below VSS at tt and 0.47 V at ss, 1.71 V, -20 C as the plate fell, because the long PMOS draws the charge of the channel it forms from its drain (core_tb at commit 2a068db). The PMOS is 0.5/2 um, with a 1/3 um NMOS gate capacitor on the output. The trip point is then 0.53 to 0.60 V.
 
-**Latch stack nodes past VDD.** The clocked feedback of the hold-down latches left its PMOS stack node 0.37 V above VDD at tt (2.17 V across MLH2_2FP, core_tb at commit 8814d67). Each stack node of the latches' feedback now carries a 0.84/2 um gate capacitor, as the NAND and NOR stacks do.
+**Latch stack nodes past VDD.** The clocked feedback of the hold-down latches left its PMOS stack node 0.37 V above VDD at tt (2.17 V across MLH2_2FP, core_tb at commit 8814d67). Each stack node of the latches' feedback now carries a 0.84/2 um gate capacitor, as the NAND and NOR stacks do. With the clocked devices next to x, that capacitor shared its charge into x as a latch closed, and in the next tt run a group stayed disabled at some levels, so vout reached only 3.33 V at the end of SOFT (core_tb at commit 672fc01). The clocked devices are now at the rails and the data devices next to x, so the stack node meets x only when the data device already pulls x the same way.
 
 **Model check at ff.** At ff, 85 C and at ff, -20 C the kit's pfet_01v8_hvt bin for 7 um in two fingers has a negative u0, which stopped core_tb at ff_hh_hot. MPU1_2 and MPU2_2 are drawn as one 7 um finger, which the check passes at every crossing.
 
