@@ -70,7 +70,7 @@ The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at 
 | MP5 | pfet_01v8 4/0.15, n-well at vout | vout to gp1, gate va | pulls gp1 to vout within one delay at vout - VDD = 0.45 VDD, fast corner |
 | MB1 | nfet_01v8_lvt 8/0.15, own deep n-well at vout, body at v1 | v1 to vout, gate nb1 | bypass for k up to 4, body at the drain to remove the body effect |
 | CN1 | cap_mim_m3_1 15 x 15 um (about 0.45 pF) | nb1 to kb1 | kicks nb1 by 0.88 VDD against 60 fF on nb1, so the bypass still conducts at k = 4 with twice the estimated parasitic |
-| MKP1, MKN1 | pfet_01v8_hvt 1/0.15, nfet_01v8 0.5/0.15 | inverter, kick1_n to kb1 | drives CN1 |
+| MKP1, MKN1 | pfet_01v8_hvt 1/0.15, nfet_01v8 2/0.15 | inverter, kick1_n to kb1 | drives CN1; MKN1 holds kb1 while MQ1 pulls nb1 back to VDD through CN1 |
 | MQ1 | deep n-well nfet_01v8 0.42/0.15, p-well at VDD | VDD to nb1, gate nb2 | restores nb1 to VDD, cross-coupled with MQ2 as MN3 is with MN4 |
 | MR1 | deep n-well nfet_01v8 4/0.15, p-well at VDD | VDD to v1, gate nr1 | refill, kicked while plate 1 is pulled down |
 | CR1 | cap_mim_m3_1 6.5 x 6.5 um (about 85 fF) | nr1 to kr1 | kicks nr1 by 0.75 VDD |

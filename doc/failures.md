@@ -40,6 +40,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Model check at ff.** At ff, 85 C and at ff, -20 C the kit's pfet_01v8_hvt bin for 7 um in two fingers has a negative u0, which stopped core_tb at ff_hh_hot. MPU1_2 and MPU2_2 are drawn as one 7 um finger, which the check passes at every crossing.
 
+**Kick node below VSS.** When MQ1 pulls a kicked nb1 back to VDD, CN1 carries the fall into kb1, and the 0.5 um MKN1 let kb1 go 0.19 V below VSS, 1.990 V across MKP1 at tt and 1.8 V (core_tb at commit 00db12b). MKN1 and MKN2 are 2 um wide.
+
 **Parasitic diode spoils the supply current.** The kit's p-well to deep n-well diode (diode_pw2dn) gets a series resistance near 1e-11 Ohm at these areas, and the round-off showed up to 47 uA flowing into VDD. The junction is reverse biased by vout - VDD and is left out of the schematic, which says so.
 
 **False terminal stress at ff.** Trapezoidal integration rang on the 0.3 ns edges of the auxiliary bottom plates and va, and read as 2.03 to 2.10 V in the block bench. Gear integration gives 1.93 V there.
