@@ -205,10 +205,27 @@ proc gaps::edge {times node rail sign own relative phase supply from to} {
     set own_level [gaps::at $times $own $ip $switch]
     set far [lindex $relative $i1]
     set own_far [lindex $own $i1]
+
+    # A node that rests at its new level and is then brought back (a top plate
+    # refilled to VDD after a small soft-start stroke) still made its edge, so
+    # the move is taken to its extreme. Whether it rested there is checked once
+    # its edge has settled.
+    set returned [expr {$direction * ($far - $level) < $swing / 2}]
+    if {$returned} {
+        set extreme $ip
+        for {set i $ip} {$i <= $i1} {incr i} {
+            if {$direction * ([lindex $relative $i] - [lindex $relative $extreme]) > 0} {
+                set extreme $i
+            }
+        }
+        set far [lindex $relative $extreme]
+        set own_far [lindex $own $extreme]
+    }
     # the node follows its phase, so a move the other way is no edge
+    set no_edge [format "%s makes no edge: %s goes from %.3f to %.3f V by the end of its window at %s us" \
+        $where $quantity $level [lindex $relative $i1] [gaps::us $to]]
     if {$direction * ($far - $level) < $swing / 2} {
-        error [format "%s makes no edge: %s goes from %.3f to %.3f V by the end of its window at %s us" \
-            $where $quantity $level $far [gaps::us $to]]
+        error $no_edge
     }
     set own_direction [expr {$own_far > $own_level ? 1 : -1}]
     set own_moves [expr {abs($own_far - $own_level) >= $swing / 2}]
@@ -262,6 +279,10 @@ proc gaps::edge {times node rail sign own relative phase supply from to} {
     }
     if {$direction * ($end - $level) < $swing / 2} {
         error [format "%s makes no edge: %s moves %.3f V before it settles" $where $quantity [expr {$end - $level}]]
+    }
+    # a spike that falls back without resting at its extreme is no edge
+    if {$returned && abs([lindex $relative $settled] - $end) > 0.1 * abs($end - $level)} {
+        error $no_edge
     }
 
     set low [expr {$level + 0.1 * ($end - $level)}]

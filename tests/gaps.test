@@ -32,7 +32,7 @@ proc text_of {path} {
     return $text
 }
 
-foreach name {clean follow overlap slow_overlap order_first order_second moving_vdd twice missing_node no_edge stuck float} {
+foreach name {clean follow overlap slow_overlap order_first order_second moving_vdd twice missing_node no_edge stuck float refill} {
     set data($name) [simulated $name]
 }
 
@@ -154,6 +154,18 @@ test missing-node {a node missing from the data file fails} -body {
 test missing-edge {a phase switch whose node moves and falls back fails} -body {
     edges_of no_edge
 } -returnCodes error -match glob -result {1 of 3 edges not measured: v1 after the phase switch at 0.0100 us makes no edge*}
+
+test refill-fall {a top plate that rests after its fall and is then refilled to VDD makes a fall to its resting level} -body {
+    list [edge_time refill v1 fall t10] [edge_time refill v1 fall t90]
+} -match glob -result {112.2* 113.8*}
+
+test refill-gap {the gap after a refilled fall is read from the end of the fall} -body {
+    gap_of refill
+} -match within -result {7.4 0.005}
+
+test refill-count {a refilled fall is one edge, and the refill none} -body {
+    llength [edges_of refill]
+} -result 3
 
 test missing-rise {a gp node kicked away from vout that never rises fails, and is not read as a short fall} -body {
     edges_of stuck
