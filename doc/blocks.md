@@ -1,6 +1,6 @@
 # Block testbenches
 
-The block testbenches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`. Those of lift_phases are from commit ee1b9ff and those of lift_predriver with lift_core from commit c7af4ca, after the delay cell and the predriver were mended for terminal stress (core_tb drives the predrivers from ideal phase sources, so the delay cell does not enter it). The others are from the runs of 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same testbenches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
+The block testbenches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`. Those of lift_phases are from commit ee1b9ff and those of lift_predriver with lift_core from commit b670e48 (core_tb drives the predrivers from ideal phase sources, so the delay cell does not enter it). The others are from the runs of 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same testbenches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
 
 ## lift_phases (phases_tb)
 
@@ -23,22 +23,43 @@ The slow node mid of each delay cell rose about 0.13 V above VDD when the input 
 
 ## lift_predriver and lift_core (core_tb)
 
-The predrivers and the schematic power stage run from ideal-edged phase sources through a real source impedance, at 10 uA, unloaded, in soft start and stopped.
+The predrivers and the schematic power stage run from ideal-edged phase sources through a real source impedance, at 10 uA and unloaded in steady state, stopped, and through a soft start unloaded (suffix `_s`) and at 10 uA (suffix `_t`). The soft start drives run, step0 to step2 and bypass as the sequencer does, through 1 kOhm: SOFT lasts 16 cycles from 0.5 us, step is count[3:1] and bypass is high while the count is below 8, each changing 3 ns after a clock edge, and RUN follows from 8.5 us. `vout_kN` is vout at the end of level k = N, and every `forward_` figure is the largest forward bias of the named drains and sources over the whole soft start and RUN. The run has no operating point and starts from initial values (OFF for the soft-start instances).
+
+The last four figures cover every MOS device of lift_core and lift_predriver under each soft-start instance, with the device that sets them. Their control lines are made from the netlists by `scripts/stress.tcl -control` (`build/blocks/core_tb.save.sp` and `core_tb.measure.sp`).
+
+The figures are from `make core_tb` at commit b670e48, on the schematic.
 
 | Figure | Value | Must |
 |---|---|---|
-| `vout_mean` at 10 uA | 3.535 V | >= 3.10 V |
-| `efficiency_pct` at 10 uA | 76.72 | >= 45 |
-| `idle_power_uw`, no load | 10.13 | |
-| `min_gap_ns`, steady state | 8.06 | >= 1.0 |
-| `terminal_load_v`, `terminal_idle_v`, `terminal_soft_v` | 1.841, 1.837, 1.908 V | <= 1.98 V |
-| `junction_forward_max_v`, first strokes of soft start | 1.200 V | <= 0.4 V, not met |
-| `forward_mp1_max_v`, `forward_mp2_max_v`, drains of MP1 and MP2 above vout | 1.200, 1.078 V | <= 0.4 V, not met |
-| `forward_mn1_max_v`, `forward_mn2_max_v`, drains of MN1 and MN2 below VDD | 0.907, 0.836 V | <= 0.4 V, not met |
-| `vout_soft_1us`, `vout_soft_2us`, soft start unloaded | 3.080, 3.461 V | |
-| `junction_forward_steady_v` | 0.038 V | <= 0.4 V |
-| `stack_excursion_v`, predriver | 0.034 V | <= 0.09 V |
-| `leakage_na`, stopped | 0.12 | |
+| `vout_mean` at 10 uA (V) | 3.540 | >= 3.10 |
+| `efficiency_pct` at 10 uA | 71.45 | >= 45 |
+| `idle_power_uw` | 13.64 |  |
+| `min_gap_ns`, steady state | 9.24 | >= 1.0 |
+| `leakage_na`, stopped | 0.01 |  |
+| `vout_k1_s`, `vout_k1_t` (V) | 1.972, 1.916 |  |
+| `vout_k2_s`, `vout_k2_t` (V) | 2.184, 2.127 |  |
+| `vout_k3_s`, `vout_k3_t` (V) | 2.406, 2.348 |  |
+| `vout_k4_s`, `vout_k4_t` (V) | 2.630, 2.572 |  |
+| `vout_k5_s`, `vout_k5_t` (V) | 2.852, 2.788 |  |
+| `vout_k6_s`, `vout_k6_t` (V) | 3.077, 3.016 |  |
+| `vout_k7_s`, `vout_k7_t` (V) | 3.301, 3.242 |  |
+| `vout_k8_s`, `vout_k8_t` (V) | 3.525, 3.466 |  |
+| `vout_run_s`, `vout_run_t` (V) | 3.583, 3.530 |  |
+| `forward_transfer_bypass_s`, `_t` (V) | 0.298, 0.361 | <= 0.4 unloaded |
+| `forward_precharge_refill_s`, `_t` (V) | 0.206, 0.264 | <= 0.4 unloaded |
+| `forward_aux_precharge_s`, `_t` (V) | 0.019, 0.019 | <= 0.4 unloaded |
+| `forward_bypass_restore_s`, `_t` (V) | 0.040, 0.040 | <= 0.4 unloaded |
+| `forward_refill_restore_s`, `_t` (V) | 0.040, 0.040 | <= 0.4 unloaded |
+| `nb1_max_s`, `nb1_min_s` (V) | 3.586, 1.760 |  |
+| `nb2_max_s`, `nb2_min_s` (V) | 3.587, 1.775 |  |
+| `nr1_max_s`, `nr1_min_s` (V) | 3.591, 1.760 |  |
+| `nr2_max_s`, `nr2_min_s` (V) | 3.590, 1.760 |  |
+| `junction_forward_max_v_soft` (V) | 0.298 (MP1 d) | <= 0.4 |
+| `junction_forward_max_v_soft_load` (V) | 0.361 (MP1 d) |  |
+| `terminal_max_v_soft` (V) | 1.957 (MND2_1 gd) | <= 1.98 at 1.89 V |
+| `terminal_max_v_soft_load` (V) | 1.978 (MR1 gd) | <= 1.98 at 1.89 V |
+
+The bounds of the macro's rows hold at 1.89 V, so the terminal pairs at tt only show the trend. MR1's gate-drain pair at 10 uA is the refill gate kicked to about 2 VDD instead of 1.75 VDD, because nr1 carries less parasitic than CR1 was sized for. The steady state loses efficiency against the design before the soft start (76.72 % at tt), mostly to the refill kick, the hold-down junctions on the group plates and the wider predriver.
 
 ## lift_clamp (clamp_tb)
 

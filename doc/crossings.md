@@ -1,6 +1,6 @@
 # Block testbenches at the crossings
 
-Four of the block testbenches of `doc/blocks.md` are run once, outside CI, at the crossings of process, resistors and capacitors, supply and temperature that the specification's ranges allow (1.71 to 1.89 V, -20 to 85 C). `make crossings` writes a copy of each testbench for each case into `build/crossings/` with `scripts/crossing_deck.tcl`, runs it with `ngspice -b` on one thread, two runs at a time, and fails on any failed measure. A run that fails keeps its log as `build/crossings/BENCH.CASE.log.tmp`. The sixteen runs take about 4 minutes of wall time.
+Four of the block testbenches of `doc/blocks.md` are run once, outside CI, at the crossings of process, resistors and capacitors, supply and temperature that the specification's ranges allow (1.71 to 1.89 V, -20 to 85 C). `make crossings` writes a copy of each testbench for each case into `build/crossings/` with `scripts/crossing_deck.tcl`, runs it with `ngspice -b` on one thread, two runs at a time, and fails on any failed measure. A run that fails keeps its log as `build/crossings/BENCH.CASE.log.tmp`. The runs of core_tb take 6 to 9 minutes each on one thread.
 
 | Case | Transistors | Resistors and capacitors | VDD | Temperature |
 |---|---|---|---|---|
@@ -8,12 +8,14 @@ Four of the block testbenches of `doc/blocks.md` are run once, outside CI, at th
 | ff_ll_hot | ff | low | 1.71 V | 85 C |
 | ss_ll_cold | ss | low | 1.71 V | -20 C |
 | ff_hh_hot | ff | high | 1.89 V | 85 C |
+| ss_hh_hot | ss | high | 1.71 V | 85 C |
+| ff_hh_cold | ff | high | 1.89 V | -20 C |
 
 The kit's library has no section that pairs ss or ff transistors with high or low resistors and capacitors. Each copy therefore loads the ss or ff section with the four passive files of the hh or ll section (`parameters_res_*`, `parameters_cap_*` and the two `rescap` files) in place of its own. These are the same files that the slow corner of `signoff/makara_lift.toml` loads. Only the kit call, the supply parameter, `.temp` and the title line are changed, so every testbench keeps its own stimulus, loads and measures.
 
 ## Model check
 
-The testbenches run with ngspice's model parameter check on, as `make blocks` runs them. The check first stopped `core_tb` at both ss cases, because the kit's ss parameters give `sky130_fd_pr__pfet_01v8_hvt` at W 0.42 um and L 8 um a negative Pclm, which BSIM4 treats as fatal. These were the eight devices of the two soft-start timeout ramps in lift_predriver. They are 0.5 um wide now, and every run completes with the check on.
+The testbenches run with ngspice's model parameter check on, as `make blocks` runs them. The check first stopped `core_tb` at both ss cases, because the kit's ss parameters give `sky130_fd_pr__pfet_01v8_hvt` at W 0.42 um and L 8 um a negative Pclm, which BSIM4 treats as fatal. These were the eight devices of the two soft-start timeout ramps in lift_predriver. Those ramps are gone with the soft start by capacitor ratio. The check also stopped core_tb at ff_hh_hot, because the pfet_01v8_hvt bin of 7 um in two fingers has a negative u0 at ff, so MPU1_2 and MPU2_2 are one finger, and every run completes with the check on.
 
 ## lift_phases (phases_tb)
 
@@ -32,19 +34,37 @@ The testbenches run with ngspice's model parameter check on, as `make blocks` ru
 
 ## lift_predriver and lift_core (core_tb)
 
-| Figure | Must | tt | ss_hh_cold | ff_ll_hot | ss_ll_cold | ff_hh_hot |
-|---|---|---|---|---|---|---|
-| `vout_mean` at 10 uA (V) | >= 3.10 | 3.535 | 3.362 | 3.346 | 3.347 | 3.720 |
-| `efficiency_pct` at 10 uA | >= 45 | 76.72 | 77.85 | 76.44 | 77.90 | 74.06 |
-| `idle_power_uw` | | 10.13 | 9.03 | 9.69 | 8.83 | 12.55 |
-| `min_gap_ns` | >= 1.0 | 8.06 | 6.88 | 8.37 | 7.36 | 8.42 |
-| `terminal_load_v` | <= 1.98 | 1.841 | 1.750 | 1.753 | 1.753 | 1.930 |
-| `terminal_idle_v` | <= 1.98 | 1.837 | 1.740 | 1.745 | 1.750 | 1.931 |
-| `terminal_soft_v` | <= 1.98 | 1.908 | 1.738 | 1.845 | 1.836 | 1.952 |
-| `junction_forward_max_v` | <= 0.4 | **1.200** | **1.185** | **1.123** | **1.186** | **1.184** |
-| `junction_forward_steady_v` | <= 0.4 | 0.038 | 0.035 | 0.039 | 0.035 | 0.044 |
-| `stack_excursion_v`, predriver | <= 0.09 | 0.034 | 0.031 | 0.033 | 0.031 | 0.039 |
-| `leakage_na` | | 0.12 | 0.09 | 1.55 | 0.09 | 1.87 |
+core_tb is run at the five crossings that bound the soft start (ss at 1.71 V and both temperatures, ff at 1.89 V and both temperatures, ff at 1.71 V and 85 C). Its figures are explained in `doc/blocks.md`. Every column is on the schematic. The tt, ff_hh_hot and ff_hh_cold columns are from commit b670e48 (`make core_tb`, `make build/crossings/core_tb.ff_hh_hot.log` and `make build/crossings/core_tb.ff_hh_cold.log`). The ss_hh_cold, ss_hh_hot and ff_ll_hot columns are from commit 00db12b (`make build/crossings/core_tb.CASE.log`), which differs only in MKN1 and MKN2 (0.5 um wide there, 2 um at b670e48). ss_ll_cold was not run for core_tb.
+
+| Figure | Must | tt | ss_hh_cold | ss_hh_hot | ff_hh_hot | ff_hh_cold | ff_ll_hot |
+|---|---|---|---|---|---|---|---|
+| `vout_mean` at 10 uA (V) | >= 3.10 | 3.540 | 3.366 | 3.366 | 3.724 | 3.726 | 3.351 |
+| `efficiency_pct` at 10 uA | >= 45 | 71.45 | 74.36 | 74.70 | 70.75 | 73.06 | 73.27 |
+| `idle_power_uw` |  | 13.64 | 11.18 | 10.94 | 15.12 | 13.31 | 11.79 |
+| `min_gap_ns`, steady state | >= 1.0 | 9.24 | 9.06 | 9.07 | 9.26 | 9.32 | 9.25 |
+| `leakage_na`, stopped |  | 0.01 | 0.30 | 0.14 | 5.63 | 0.31 | 4.72 |
+| `vout_k1_s`, `vout_k1_t` (V) |  | 1.972, 1.916 | 1.873, 1.824 | 1.873, 1.824 | 2.071, 2.021 | 2.071, 2.021 | 1.873, 1.810 |
+| `vout_k2_s`, `vout_k2_t` (V) |  | 2.184, 2.127 | 2.075, 2.024 | 2.075, 2.024 | 2.293, 2.242 | 2.294, 2.243 | 2.075, 2.010 |
+| `vout_k3_s`, `vout_k3_t` (V) |  | 2.406, 2.348 | 2.286, 2.234 | 2.286, 2.234 | 2.526, 2.475 | 2.526, 2.475 | 2.285, 2.220 |
+| `vout_k4_s`, `vout_k4_t` (V) |  | 2.630, 2.572 | 2.498, 2.446 | 2.498, 2.446 | 2.761, 2.710 | 2.761, 2.710 | 2.498, 2.432 |
+| `vout_k5_s`, `vout_k5_t` (V) |  | 2.852, 2.788 | 2.674, 2.578 | 2.708, 2.650 | 2.996, 2.942 | 2.995, 2.937 | 2.710, 2.642 |
+| `vout_k6_s`, `vout_k6_t` (V) |  | 3.077, 3.016 | 2.913, 2.843 | 2.923, 2.867 | 3.231, 3.178 | 3.231, 3.177 | 2.922, 2.855 |
+| `vout_k7_s`, `vout_k7_t` (V) |  | 3.301, 3.242 | 3.134, 3.077 | 3.136, 3.083 | 3.466, 3.413 | 3.467, 3.414 | 3.135, 3.068 |
+| `vout_k8_s`, `vout_k8_t` (V) |  | 3.525, 3.466 | 3.349, 3.295 | 3.349, 3.296 | 3.700, 3.648 | 3.702, 3.650 | 3.347, 3.281 |
+| `vout_run_s`, `vout_run_t` (V) |  | 3.583, 3.530 | 3.405, 3.356 | 3.405, 3.356 | 3.761, 3.714 | 3.763, 3.716 | 3.401, 3.342 |
+| `forward_transfer_bypass_s`, `_t` (V) | <= 0.4 unloaded | 0.298, 0.361 | 0.285, 0.357 | 0.281, 0.337 | 0.311, 0.365 | 0.310, 0.367 | 0.282, 0.352 |
+| `forward_precharge_refill_s`, `_t` (V) | <= 0.4 unloaded | 0.206, 0.264 | 0.212, 0.271 | 0.195, 0.247 | 0.218, 0.269 | 0.216, 0.267 | 0.197, 0.262 |
+| `forward_aux_precharge_s`, `_t` (V) | <= 0.4 unloaded | 0.019, 0.019 | 0.076, 0.078 | 0.026, 0.026 | 0.018, 0.019 | 0.018, 0.018 | 0.020, 0.020 |
+| `forward_bypass_restore_s`, `_t` (V) | <= 0.4 unloaded | 0.040, 0.040 | 0.155, 0.153 | 0.172, 0.169 | 0.030, 0.029 | 0.027, 0.027 | 0.158, 0.156 |
+| `forward_refill_restore_s`, `_t` (V) | <= 0.4 unloaded | 0.040, 0.040 | 0.042, 0.041 | 0.044, 0.044 | 0.042, 0.043 | 0.040, 0.041 | 0.039, 0.040 |
+| `nb1_max_s`, `nb1_min_s` (V) |  | 3.586, 1.760 | 3.418, 1.555 | 3.414, 1.538 | 3.765, 1.860 | 3.771, 1.863 | 3.399, 1.552 |
+| `nb2_max_s`, `nb2_min_s` (V) |  | 3.587, 1.775 | 3.419, 1.556 | 3.415, 1.542 | 3.766, 1.861 | 3.773, 1.863 | 3.398, 1.552 |
+| `nr1_max_s`, `nr1_min_s` (V) |  | 3.591, 1.760 | 3.431, 1.668 | 3.420, 1.668 | 3.770, 1.848 | 3.770, 1.850 | 3.400, 1.671 |
+| `nr2_max_s`, `nr2_min_s` (V) |  | 3.590, 1.760 | 3.428, 1.672 | 3.422, 1.666 | 3.766, 1.848 | 3.776, 1.850 | 3.402, 1.672 |
+| `junction_forward_max_v_soft` (V) | <= 0.4 | 0.298 (MP1 d) | 0.285 (MP1 d) | 0.281 (MP1 d) | 0.311 (MP1 d) | 0.310 (MP1 d) | 0.282 (MP1 d) |
+| `junction_forward_max_v_soft_load` (V) |  | 0.361 (MP1 d) | 0.357 (MP1 d) | 0.337 (MP1 d) | 0.365 (MP1 d) | 0.367 (MP1 d) | 0.352 (MP1 d) |
+| `terminal_max_v_soft` (V) | <= 1.98 at 1.89 V | 1.957 (MND2_1 gd) | 1.877 (MKP1 ds) | 1.894 (MKP1 ds) | 2.082 (MPU2_1 gs) | 2.049 (MPU2_1 gs) | 1.886 (MKP2 ds) |
+| `terminal_max_v_soft_load` (V) | <= 1.98 at 1.89 V | 1.978 (MR1 gd) | 1.899 (MR1 gd) | 1.891 (MKP2 ds) | 2.082 (MPU2_1 gs) | 2.074 (MR1 gd) | 1.883 (MKP2 ds) |
 
 ## lift_clamp (clamp_tb)
 
@@ -75,14 +95,19 @@ The testbenches run with ngspice's model parameter check on, as `make blocks` ru
 
 `stack_excursion_v` of lift_phases was 0.096 V at ff_ll_hot before the delay cell was mended, on the stack node between MPS and MPL of a delay cell. With the shorter MPL and the larger capacitor on `mid` it is 0.052 V there, and no case passes 0.061 V.
 
-`junction_forward_max_v` misses at every case, as it does at tt. It is set by MP1's drain against its n-well in the first strokes of soft start and is already listed as unmet in `doc/blocks.md`.
+Every junction of the soft start stays under 0.4 V at every case, unloaded and at 10 uA, and the worst is MP1's drain against its n-well.
+
+`terminal_max_v_soft` misses at ff_hh_hot and ff_hh_cold. At ff_hh_hot it is 2.082 V on MPU2_1 (gate to source, with b2_1 about 0.19 V below VSS while group 1 is disabled) and at ff_hh_cold 2.074 V at 10 uA on MR1 (gate to drain, with nr1 kicked to 3.77 V, about 2 VDD). The disabled plate needs a stronger hold-down at the fast corner, and CR1 and CR2 are larger than the kick of 0.75 VDD needs.
 
 ## Runs
 
 | Command | Date | Figures |
 |---|---|---|
-| `make crossings` at commit ee1b9ff | 2026-12-25 | every crossing column, after the delay cell and the predriver were mended for terminal stress |
-| `make phases_tb` at commit ee1b9ff, `make core_tb` at commit c7af4ca | 2026-12-25 | tt column of lift_phases and of lift_predriver with lift_core, as in `doc/blocks.md` |
+| `make core_tb` at commit b670e48 | 2026-12-25 | tt column of lift_predriver with lift_core, as in `doc/blocks.md` |
+| `make build/crossings/core_tb.ff_hh_hot.log`, `core_tb.ff_hh_cold.log` at commit b670e48 | 2026-12-25 | ff_hh_hot and ff_hh_cold columns of lift_predriver with lift_core |
+| `make build/crossings/core_tb.ss_hh_cold.log`, `core_tb.ss_hh_hot.log`, `core_tb.ff_ll_hot.log` at commit 00db12b | 2026-12-25 | ss_hh_cold, ss_hh_hot and ff_ll_hot columns of lift_predriver with lift_core |
+| `make crossings` at commit ee1b9ff | 2026-12-25 | lift_phases crossing columns, after the delay cell was mended for terminal stress |
+| `make phases_tb` at commit ee1b9ff | 2026-12-25 | tt column of lift_phases, as in `doc/blocks.md` |
 | `make crossings` | 2026-12-24 | lift_clamp crossing columns, unchanged by the rerun of 2026-12-25 |
 | `make clamp_tb`, `make clamp_powerup_tb` | 2026-12-24 | tt column of lift_clamp, as in `doc/blocks.md` |
 | `make -j2 blocks` | 2026-12-24 | tt values that `doc/blocks.md` does not give (`ramp_100us_latch_min_late_ramp_v` and `clamp_idd_na` of clamp_powerup_tb) |
