@@ -916,7 +916,7 @@ N -2200 1030 -2200 1050 {lab=VSS}
 C {lab_pin.sym} -2200 1050 0 1 {name=l193 sig_type=std_logic lab=VSS}
 N -2200 1000 -2170 1000 {lab=VSS}
 C {lab_pin.sym} -2170 1000 0 1 {name=l194 sig_type=std_logic lab=VSS}
-T {kick driver; 2 um holds kb1 within 0.05 V of VSS
+T {kick driver; 2 um so that kb1 stays near VSS
 while MQ1 pulls nb1 back to VDD through CN1} -2150 955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1880 900 0 0 {name=MQ1
 L=0.15
@@ -1121,7 +1121,7 @@ N 2200 1030 2200 1050 {lab=VSS}
 C {lab_pin.sym} 2200 1050 0 1 {name=l229 sig_type=std_logic lab=VSS}
 N 2200 1000 2230 1000 {lab=VSS}
 C {lab_pin.sym} 2230 1000 0 1 {name=l230 sig_type=std_logic lab=VSS}
-T {kick driver; 2 um holds kb2 within 0.05 V of VSS
+T {kick driver; 2 um so that kb2 stays near VSS
 while MQ2 pulls nb2 back to VDD through CN2} 2250 955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 900 0 0 {name=MQ2
 L=0.15
