@@ -26,7 +26,7 @@ set size(MND1_1) {1.4 0.15 1}
 set size(MND1_2) {2.8 0.15 1}
 set size(MND1_3) {5.5 0.15 1}
 set size(MNA) {1 0.15 1}
-set size(MKN1) {0.5 0.15 1}
+set size(MKN1) {2 0.15 1}
 set size(MRKN1) {0.42 0.15 1}
 set size(MHD1_1) {28 0.15 6}
 set size(MHD1_2) {22 0.15 5}
