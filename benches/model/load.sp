@@ -8,10 +8,13 @@ rclk clk_src clk 1k
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 W=200 L=250 MF=1
 iload vout 0 {iload}
 
-* phases and predrivers running, soft start off
+* phases and predrivers running, soft start off (run high, every group enabled)
 xphases vdd 0 clk vdd vdd vdd 0 ck1 ck2 cka ckb clkbuf lift_phases
-xpre vdd 0 ck1 ck2 cka ckb 0 b1 b2 up1_n down1 weak1_n up2_n down2 weak2_n cka_n ckb_n lift_predriver
-xcore vdd 0 vout up1_n down1 weak1_n up2_n down2 weak2_n cka_n ckb_n v1 v2 gp1 gp2 b1 b2 lift_core
+xpre vdd 0 ck1 ck2 cka ckb vdd vdd vdd vdd 0 b1 b2
++ up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3 up2_n0 up2_n1 up2_n2 up2_n3 down2_0 down2_1 down2_2 down2_3
++ kick1_n kick2_n refill1_n refill2_n hold1_1 hold1_2 hold1_3 hold2_1 hold2_2 hold2_3 cka_n ckb_n lift_predriver
+xcore vdd 0 vout up1_n0 up1_n1 up1_n2 up1_n3 down1_0 down1_1 down1_2 down1_3 up2_n0 up2_n1 up2_n2 up2_n3 down2_0 down2_1 down2_2 down2_3
++ cka_n ckb_n kick1_n kick2_n refill1_n refill2_n hold1_1 hold1_2 hold1_3 hold2_1 hold2_2 hold2_3 v1 v2 gp1 gp2 b1 b2 lift_core
 
 * wiring between the blocks, by the rule of lift_analog
 cwire_clkbuf clkbuf 0 11f
@@ -19,12 +22,32 @@ cwire_ck1 ck1 0 11f
 cwire_ck2 ck2 0 11f
 cwire_cka cka 0 11f
 cwire_ckb ckb 0 11f
-cwire_up1_n up1_n 0 11f
-cwire_down1 down1 0 11f
-cwire_weak1_n weak1_n 0 11f
-cwire_up2_n up2_n 0 11f
-cwire_down2 down2 0 11f
-cwire_weak2_n weak2_n 0 11f
+cwire_up1_n0 up1_n0 0 11f
+cwire_up1_n1 up1_n1 0 11f
+cwire_up1_n2 up1_n2 0 11f
+cwire_up1_n3 up1_n3 0 11f
+cwire_up2_n0 up2_n0 0 11f
+cwire_up2_n1 up2_n1 0 11f
+cwire_up2_n2 up2_n2 0 11f
+cwire_up2_n3 up2_n3 0 11f
+cwire_down1_0 down1_0 0 11f
+cwire_down1_1 down1_1 0 11f
+cwire_down1_2 down1_2 0 11f
+cwire_down1_3 down1_3 0 11f
+cwire_down2_0 down2_0 0 11f
+cwire_down2_1 down2_1 0 11f
+cwire_down2_2 down2_2 0 11f
+cwire_down2_3 down2_3 0 11f
+cwire_kick1_n kick1_n 0 11f
+cwire_kick2_n kick2_n 0 11f
+cwire_refill1_n refill1_n 0 11f
+cwire_refill2_n refill2_n 0 11f
+cwire_hold1_1 hold1_1 0 11f
+cwire_hold1_2 hold1_2 0 11f
+cwire_hold1_3 hold1_3 0 11f
+cwire_hold2_1 hold2_1 0 11f
+cwire_hold2_2 hold2_2 0 11f
+cwire_hold2_3 hold2_3 0 11f
 cwire_cka_n cka_n 0 11f
 cwire_ckb_n ckb_n 0 11f
 cwire_b1 b1 0 11f
