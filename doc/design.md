@@ -2,9 +2,9 @@
 
 ## Power stage (lift_core)
 
-Each branch holds a 40 pF flying capacitor (C1, C2: 22 cap_mim_m3_1 units of 30 x 30 um) whose top plate (v1, v2) moves between VDD and 2VDD while its bottom plate (b1, b2) is driven between VSS and VDD. MN1 and MN2 (deep n-well nfet_01v8, 8/0.15 um, p-well at VDD) refill the low plate from VDD, each gated by the opposite top plate. MP1 and MP2 (pfet_01v8, 10/0.15 um, n-well at vout) hand the charge of the high plate to vout. Their gates gp1 and gp2 come from inverters between vout and VDD whose inputs are the top plates va and vb of the 1 pF auxiliary capacitors CA and CB. The deep n-well pair MN3/MN4 precharges va and vb to VDD. The transfer scheme follows "A Fully Integrated Multistage Cross-Coupled Voltage Multiplier With No Reversion Power Loss in a Standard CMOS Process", Section II.A.
+Each branch holds a flying capacitor of about 43.7 pF (C1, C2: 24 cap_mim_m3_1 units of 30 x 30 um) whose top plate (v1, v2) moves between VDD and 2VDD in RUN while its bottom plate is driven between VSS and VDD. The bottom plate is split into four groups of 3, 3, 6 and 12 units, each with its own pull-up and pull-down, so that soft start can drive a part of it (section Soft start). In RUN every group is driven. MN1 and MN2 (deep n-well nfet_01v8, 8/0.15 um, p-well at VDD) refill the low plate from VDD, each gated by the opposite top plate, and MR1 and MR2, whose gates are kicked once the plate is down, refill it before the opposite plate rises. MP1 and MP2 (pfet_01v8, 10/0.15 um, n-well at vout) hand the charge of the high plate to vout. Their gates gp1 and gp2 come from inverters between vout and VDD whose inputs are the top plates va and vb of the 1 pF auxiliary capacitors CA and CB. The deep n-well pair MN3/MN4 precharges va and vb to VDD. The transfer scheme follows "A Fully Integrated Multistage Cross-Coupled Voltage Multiplier With No Reversion Power Loss in a Standard CMOS Process", Section II.A.
 
-The bottom plates of C1 and C2 are driven by a 25 um pfet_01v8_hvt pull-up, a 10 um NMOS pull-down and a 0.42/2 um hvt weak pull-up used during soft start. The p-well to deep n-well junction is left out of the schematic because the kit's diode model gets a series resistance near 1e-11 Ohm at these areas, which spoils the supply current. The junction is reverse biased by vout - VDD.
+The p-well to deep n-well junction is left out of the schematic because the kit's diode model gets a series resistance near 1e-11 Ohm at these areas, which spoils the supply current. The junction is reverse biased by vout - VDD, except at the bypass devices MB1 and MB2, whose p-well is their drain and is forward biased by at most the gap of a soft-start stroke.
 
 ## Predrivers (lift_predriver)
 
