@@ -26,7 +26,7 @@ xsteps steps clock_steps start=0.5u
 * ngspice keeps the last evaluation of a device whose terminals have not moved
 .options bypass=1
 .tran 1n 16u
-.meas tran vout_unloaded avg v(vout) from=12u to=16u
-.meas tran input_power avg par('-v(vdd) * i(vvdd)') from=12u to=16u
+.meas tran vout_unloaded avg v(vout) from=14u to=16u
+.meas tran input_power avg par('-v(vdd) * i(vvdd)') from=14u to=16u
 .meas tran input_power_uw param='input_power * 1e6'
 .end
