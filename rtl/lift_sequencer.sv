@@ -28,30 +28,32 @@ module lift_sequencer (
     logic [4:0] count, count_next;
     logic       soft_done, run_done, discharge_done;
 
-    logic en_meta, en_sync, en_clear_n;
+    logic en_meta_n, en_sync, en_clear_n;
 
     // en synchroniser
-    // en low clears the first stage at once, so a pulse that falls between two
+    // en low sets the first stage at once, so a pulse that falls between two
     // clock edges still reaches en_sync and ends SOFT, RUN or READY through
-    // STOP. The second stage is left out of the clear so that no state
-    // flip-flop sees en_sync fall between edges. Both are reset because
+    // STOP. The second stage is left out of the set so that no state
+    // flip-flop sees en_sync fall between edges. reset_n acts on both because
     // DISCHARGE reads en_sync on the second edge after a reset.
     // always_comb runs once at time zero, so a simulation that holds en low
-    // from the start still clears the first stage
+    // from the start still sets the first stage
     always_comb en_clear_n = reset_n && en;
 
+    // The first stage holds en inverted and is set, not cleared. A clear while
+    // clk is high kicked a stack node of the flip-flop's slave 0.403 V above VDD.
     always_ff @(posedge clk or negedge en_clear_n) begin
         if (!en_clear_n)
-            en_meta <= 1'b0;
+            en_meta_n <= 1'b1;
         else
-            en_meta <= en;
+            en_meta_n <= !en;
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             en_sync <= 1'b0;
         else
-            en_sync <= en_meta;
+            en_sync <= !en_meta_n;
     end
 
     // state

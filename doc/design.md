@@ -146,7 +146,7 @@ en low or reset_n low stops the latch at once, without clk. CK1 and CK2 pass a s
 
 ## Sequencer (lift_sequencer)
 
-The sequencer is synthesised by Yosys to sky130_fd_sc_hd cells (18 flip-flops and 33 gates) and converted to SPICE by `scripts/verilog_to_spice.tcl`. Every output except ready comes straight from a flip-flop. `release` is a keyword of SystemVerilog and is an escaped name in the RTL.
+The sequencer is synthesised by Yosys to sky130_fd_sc_hd cells (18 flip-flops and 39 gates) and converted to SPICE by `scripts/verilog_to_spice.tcl`. abc may use only cells with at most two devices in series, for the reason given under Stack nodes of the sequencer below. Every output except ready comes straight from a flip-flop. `release` is a keyword of SystemVerilog and is an escaped name in the RTL.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -189,9 +189,15 @@ In SOFT the step and the bypass follow the count, and the drive level k of the s
 
 ready is the registered ready ANDed with en, so en low clears it at once. ready rises 32 cycles after SOFT begins. The state is held one flip-flop per state output (hold, release, run, ready, settle and an inner DISCHARGE bit), and STOP is the all-zero state. SOFT has no flip-flop of its own and is decoded as run with ready low and count[4] low. step and bypass are registered from the next state and the next count, so they change only at the rising clock edge and at reset, which sets step to 111 and clears bypass. discharge has a flip-flop of its own on the falling clock edge, which holds it high from half a cycle after DISCHARGE begins to half a cycle after SETTLE ends. The 5-bit counter has no reset, to save leakage, and is cleared in every state that does not count.
 
-en is synchronised by two flip-flops, which reset_n clears because DISCHARGE reads the synchronised en on the second edge after a reset. en low also clears the first stage asynchronously, through an AND with reset_n. An en low pulse that falls between two rising edges is therefore never missed, and SOFT, RUN, READY and RELEASE reach STOP at the second rising edge after en falls, whatever the pulse length. The phases stop at once on en low, so the count cannot run on without strokes, and every stop passes through STOP, DISCHARGE and SETTLE before SOFT restarts at count 0. The second stage has no asynchronous clear, so the state flip-flops never see the synchronised en change between clock edges. A rise of en acts on the state at the third rising edge after it, as before.
+en is synchronised by two flip-flops, which reset_n initialises because DISCHARGE reads the synchronised en on the second edge after a reset. The first stage holds en inverted, and en low also sets it asynchronously, through an AND with reset_n. An en low pulse that falls between two rising edges is therefore never missed, and SOFT, RUN, READY and RELEASE reach STOP at the second rising edge after en falls, whatever the pulse length. The phases stop at once on en low, so the count cannot run on without strokes, and every stop passes through STOP, DISCHARGE and SETTLE before SOFT restarts at count 0. The second stage has no asynchronous clear, so the state flip-flops never see the synchronised en change between clock edges. A rise of en acts on the state at the third rising edge after it, as before.
 
 Against the sequencer with an 8-cycle SOFT and an output soft, the step and bypass outputs and the asynchronous clear cost 10 cells (three flip-flops and seven gates net). SOFT lost its flip-flop, and step and bypass gained four.
+
+### Stack nodes of the sequencer
+
+In a cell with three devices in series, the middle device has no terminal on a rail or on the output when the devices on either side of it are off. Its gate then drives the two stack nodes through its whole swing, and the nodes, about 0.1 to 0.3 fF each, leave the rail by more than half a volt. The counter gives this pattern on most edges. In the stress run at tt and 1.89 V the OR3 cells of step0 and step1 had en_sync low and the SOFT term high on their outer PMOS, and count_next[1] or count_next[2] rising on the middle one, which put their stack nodes 0.57 V above VDD at 1.504 us and 0.61 V at 29.504 us (step0) and 0.56 V at 2.504 us (step1). The NAND3 of ready had count[4] and count[3:0] = 15 fall at the wrap of 27.0 us, and run falling at 30.0 us took its stack nodes to -0.55 V. The synthesis script therefore excludes every cell with three or more devices in series, and the stack nodes of the gates now stay within 0.34 V of the rails. The flip-flops keep their own two-device feedback stacks, which reach 0.37 V.
+
+The first synchroniser stage was a flip-flop with an asynchronous clear. When en fell while clk was high, the clear turned off the upper PMOS of the slave's feedback stack while the clocked one was already off, and the node between them rose 0.403 V above VDD at 29.103 us. The stage now holds en inverted in a flip-flop with an asynchronous set.
 
 ### Verification
 

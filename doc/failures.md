@@ -78,6 +78,10 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Model's sequencer never left reset.** A reset_n that is low from time zero gives Icarus no falling edge, so the asynchronous reset of the sequencer RTL inside the model never acted and its state stayed unknown. The model's testbenches take reset_n from x to 0 at 10 ns.
 
+**Sequencer stack nodes forward-biased.** The stress run at tt and 1.89 V of commit f4e97df gave junction_forward_max_v 0.6076 V, led by the OR3 cells of step0 and step1 (X_39_ 0.608 V, X_45_ 0.557 V) and the NAND3 of ready (X_52_ 0.545 V), with the counter's AND3 X_30_ (0.461 V), the A31OI X_41_ (0.456 V) and the first synchroniser flip-flop X_78_ (0.403 V) also over 0.4 V (`signoff sim signoff/makara_lift.toml stress --corner tt --at vdd=1.89`). A copy of that deck that wrote the sequencer's nodes (not committed) showed the cause. In the three leading cells the two outer devices of a three-device stack were already off, and the middle device switched. In X_30_ and X_41_ the lower count bits fell together while count[0] was already low. Its gate then couples its whole swing onto the two stack nodes, which have no other path. In X_39_ en_sync was low and the SOFT term off, and count_next[1] rising at 29.504 us took both PMOS stack nodes from 1.89 V to 2.50 V. X_52_'s stack nodes were left at 0 V when count[4] and count[3:0] = 15 fell at the wrap of 27.0 us, and run falling at 30.0 us took them to -0.55 V. A reset of the count would not have helped, because the first clock edge at 1.0 us had already cleared it, and the worst kick after start-up (0.57 V at 1.504 us, in DISCHARGE) came from the same pattern.
+
+The synthesis script now keeps abc to cells with at most two devices in series (commit 8fb973c, 55 cells against 51). The same run gave 0.403 V, with every gate within 0.335 V of its rails and only X_78_ over the limit (`--out build/signoff-seq2-twoinput`). X_78_ is the first synchroniser stage, cleared asynchronously by en low. When en fell at 29.1 us with clk high, the clear pulled the slave's inverted output up and turned off the upper PMOS of the slave's feedback stack while the clocked PMOS below it was off, and the node between them reached 2.293 V. That stage now holds en inverted in a flip-flop with an asynchronous set, which costs two inverters. The stress run at tt then gives 0.3702 V, led by the counter's flip-flops, whose feedback stacks are kicked on every clock edge, and the set flip-flop reaches 0.343 V (`signoff sim signoff/makara_lift.toml stress --corner tt --at vdd=1.89 --out build/signoff-seq2`). On the same commit `make sequencer-tb` gives failures = 0 on the RTL and the netlist, `make flow` gives 0 violations with 145.20 ns of setup slack and 0.254 ns of hold slack, `make test` passes, and the planted fault logic_ready_count, remade on its new line numbers, gives failures = 692. The stress runs at slow and fast and the power-down row were not run on the new netlist.
+
 ## Simulation
 
 **Power-down testbench never reached OFF.** The testbench stopped the clock 8 cycles after reset, but the eight-cycle DISCHARGE needs 10 edges to reach OFF. The clock now runs 16 cycles after reset and after en falls, as the port table requires.
