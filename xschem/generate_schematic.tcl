@@ -17,6 +17,7 @@ proc fet {kind name d g s b w l nf comment} {
 proc nmos {args} { fet nfet_01v8 {*}$args }
 proc pmos {args} { fet pfet_01v8 {*}$args }
 proc pmos_hvt {args} { fet pfet_01v8_hvt {*}$args }
+proc pmos_lvt {args} { fet pfet_01v8_lvt {*}$args }
 proc mim {name top bottom w l mf comment} {
     lappend ::devices [list cap cap_mim_m3_1 $name [list $top $bottom] [list $w $l $mf] $comment]
 }

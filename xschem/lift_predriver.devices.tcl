@@ -10,7 +10,7 @@ foreach k {1 2} {
 }
 foreach p {cka_n ckb_n} { pin opin $p }
 
-note {every pmos is hvt, so the predriver stays within its leakage budget when the phases stop}
+note {every pmos except MH1P and MH2P is hvt, so the predriver stays within its leakage budget when the phases stop}
 
 proc inv {name in out wn wp comment {ln 0.15} {lp 0.15}} {
     nmos ${name}N $out $in VSS VSS $wn $ln 1 $comment
@@ -63,6 +63,7 @@ proc nor2 {name a b out wn wp comment {cap {}}} {
 # one branch: ck, its plate groups, its auxiliary phase
 proc branch {k ck aux} {
     set n [string index $aux end]
+    set o [expr {3 - $k}]
     inv MI${k}A $ck ck${k}_n 0.42 0.84 {input, minimum load on the phase}
     inv MI${k}B ck${k}_n ck${k}_p 0.84 1.68 {input buffer}
 
@@ -73,7 +74,11 @@ proc branch {k ck aux} {
     inv MD${k}B down${k}_on_n down${k}_0 0.42 0.84 {drives the 1.4 um pull-down of group 0}
 
     # pull-up path, waits for the pull-down gate of group 0 to be low
-    nor2 MNU${k} ck${k}_n down${k}_0 up${k}_on_raw 0.42 1.26 {nonoverlap gate} {1.68 4 {gate capacitor of about 57 fF; when ck_n and down rise together, both PMOS channels empty into the stack node, which reached 0.17 V above VDD at tt with 11 fF}}
+    # It also waits for the other branch's plate to be down. In early SOFT that
+    # plate falls through group 0's small pull-down for about 10 ns, longer than
+    # the phases' nonoverlap, and this plate would otherwise rise into its fall.
+    nand2 MW${k} ck${k}_p b${o}_down ck${k}_go_n 0.84 0.84 {other plate down}
+    nor2 MNU${k} ck${k}_go_n down${k}_0 up${k}_on_raw 0.42 1.26 {nonoverlap gate} {1.68 4 {gate capacitor of about 57 fF; when ck_n and down rise together, both PMOS channels empty into the stack node, which reached 0.17 V above VDD at tt with 11 fF}}
     inv MS${k}A up${k}_on_raw strong${k}_a 0.84 1.68 {taper}
     inv MS${k}B strong${k}_a strong${k}_b 2 4 {drives the pull-up gates of four groups}
     inv MS${k}C strong${k}_b up${k}_n0 0.42 0.84 {drives the 3.5 um pull-up of group 0}
@@ -104,8 +109,16 @@ proc branch {k ck aux} {
         inv MHB${k}_$i held${k}_$i hold${k}_$i 0.84 1.68 {drives the hold-down gate}
     }
 
-    # plate sense for the auxiliary phase
+    # plate sense for the bypass kick
     inv MK${k} b${k} b${k}_low 0.42 1.68 {threshold near 0.6 VDD} 0.3 0.15
+
+    # plate sense for the auxiliary phase
+    # CKA and CKB wait for the end of a slow SOFT plate edge, so this trip point sits
+    # near 0.9 VDD. Only an lvt PMOS against a long NMOS reaches it, and it adds no
+    # leakage when the phases stop, since the plate then rests at VSS.
+    nmos MH${k}N b${k}_not_up b${k} VSS VSS 0.42 8 1 {weak, sets the high trip point}
+    pmos_lvt MH${k}P b${k}_not_up b${k} VDD VDD 4 0.35 1 {strong, sets the high trip point}
+    nmos MH${k}C VSS b${k}_not_up VSS VSS 1 2.5 1 {gate capacitor of about 22 fF; with the weak NMOS it delays the release by about 2 ns, which the trip point alone missed at -20 C}
 
     # refill kick, once the plate is down and only while run is high
     inv MT${k} b${k} b${k}_down 2 0.5 {threshold near 0.3 VDD} 0.15 2
@@ -118,7 +131,8 @@ proc branch {k ck aux} {
     inv MI${n}A $aux ck${n}_in_n 0.42 0.84 {input, minimum load on the phase}
     inv MI${n}C ck${n}_in_n ck${n}_p 0.42 0.84 {input buffer}
     nand2 MQ${n} ck${k}_p b${k}_low pass${n} 0.84 0.84 {low only while ck is high and the plate is low}
-    nand3 MG${n} pass${n} ck${n}_p bypass${k}_n ck${n}_n 2.52 1.68 {drives the auxiliary buffer, series stack three times the width}
+    nand2 MQH${n} ck${k}_p b${k}_not_up pass${n}_up 0.84 0.84 {low only while ck is high and the plate is not up}
+    nand3 MG${n} pass${n}_up ck${n}_p bypass${k}_n ck${n}_n 2.52 1.68 {drives the auxiliary buffer, series stack three times the width}
     nand3 MKK${k} pass${n} ck${n}_p bypass${k} kick${k}_n 1.26 0.84 {drives the bypass kick}
 }
 
