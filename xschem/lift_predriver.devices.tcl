@@ -114,18 +114,18 @@ proc branch {k ck aux} {
 
     # plate sense for the auxiliary phase
     # CKA and CKB wait for the end of a slow SOFT plate edge, so this trip point sits
-    # near 0.9 VDD. Only an lvt PMOS against a long NMOS reaches it, and it adds no
+    # near 0.85 VDD. Only an lvt PMOS against a long NMOS reaches it, and it adds no
     # leakage when the phases stop, since the plate then rests at VSS.
-    nmos MH${k}N b${k}_not_up b${k} VSS VSS 0.42 8 1 {weak, sets the high trip point}
-    pmos_lvt MH${k}P b${k}_not_up b${k} VDD VDD 4 0.35 1 {strong, sets the high trip point}
-    nmos MH${k}C VSS b${k}_not_up VSS VSS 1 2.5 1 {gate capacitor of about 22 fF; with the weak NMOS it delays the release by about 2 ns, which the trip point alone missed at -20 C}
+    nmos MH${k}N b${k}_not_up b${k} VSS VSS 0.42 4 1 {weak, sets the high trip point; at 8 um long its channel charge took b_not_up 0.34 V below VSS}
+    pmos_lvt MH${k}P b${k}_not_up b${k} VDD VDD 6 0.35 1 {strong, sets the high trip point}
+    nmos MH${k}C VSS b${k}_not_up VSS VSS 3 4 1 {gate capacitor of about 100 fF, holds b_not_up within about 0.07 V of the rails on a 0.3 ns plate edge and delays the release by about 2 ns}
 
     # refill kick, once the plate is down and only while run is high
     inv MT${k} b${k} b${k}_down 2 0.5 {threshold near 0.3 VDD} 0.15 2
     nmos MT${k}C VSS b${k}_down VSS VSS 1 3 1 {gate capacitor of about 25 fF; the channel that the long pmos forms as the plate falls pulled b_down 0.44 V below VSS}
     nand3 MRF${k} down${k}_on b${k}_down run refill${k}_n 0.84 0.42 {low while the plate is held down below the trip point}
 
-    # auxiliary phase, held back while ck is high and the plate is still low
+    # auxiliary phase, held back while ck is high and the plate is not yet up
     # With ck low it passes at once, so the settle pulses reach CA and CB.
     # In bypass the phase kicks the bypass gate instead of CA.
     inv MI${n}A $aux ck${n}_in_n 0.42 0.84 {input, minimum load on the phase}
