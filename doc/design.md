@@ -8,7 +8,7 @@ The bottom plates of C1 and C2 are driven by a 25 um pfet_01v8_hvt pull-up, a 10
 
 ## Predrivers (lift_predriver)
 
-One path a phase turns ck1, ck2, cka and ckb into the gate drives of the final buffers. For C1 and C2 the pull-up and pull-down gates are driven apart, and a NOR pair with feedback from the final gate nets turns the pull-up on only after the pull-down is off and the other way round, so the final buffers carry no crowbar current. While soft is high the bottom plate starts its rise through the weak pull-up. The strong pull-up waits until b1 is above about 0.6 VDD or a timeout ramp (a stack of five 0.5 um wide hvt PMOS, 2, 4, 8, 8 and 8 um long, charging a 55 fF MIM) has ended. The stack is graded so that its shortest device sits at the node that drops when the ramp switch closes. CKA and CKB are always gated by the level of the bottom plate of their branch.
+One path a phase turns ck1, ck2, cka and ckb into the gate drives of the final buffers. For C1 and C2 the pull-up and pull-down gates are driven apart, and a NOR pair with feedback from the final gate nets turns the pull-up on only after the pull-down is off and the other way round, so the final buffers carry no crowbar current. While soft is high the bottom plate starts its rise through the weak pull-up. The strong pull-up waits until b1 is above about 0.6 VDD or a timeout ramp (a stack of five 0.5 um wide hvt PMOS, 2, 4, 8, 8 and 8 um long, charging a 55 fF MIM) has ended. The stack is graded so that its shortest device sits at the node that drops when the ramp switch closes. CKA and CKB are always gated by the level of the bottom plate of their branch, and since the soft start by capacitor ratio they wait for that plate to be nearly up (see Soft start).
 
 Soft start does not keep MP1's drain junction under 0.4 V on the first strokes, and no drive of the bottom plate can. While vout is within about 0.3 V of VDD, gp1 can go no lower than VDD (MN5's drain sits in a p-well at VDD), and MP1 then carries current only with its drain about a threshold above vout. The table gives the current into v1 (channel and junction) with gp1 and vout at VDD, from `make mp1_forward_tb` (tt, 1.8 V, 27 C).
 
@@ -25,7 +25,7 @@ The high level of gp1 and gp2 is vout, so in soft start a gp node keeps moving a
 
 ## Soft start
 
-This section is the plan for a soft start whose stroke is set by capacitor ratio and clock count. It replaces the weak-first plate edge, the timeout ramp and the plate-level release of CKA described above, which do not keep the junctions, the gate drives or MN1 and MN2 within their limits while the rail wakes (design review R26, R27 and R29). It follows the scheme of R29 with the changes listed at its end.
+This section is the plan for a soft start whose stroke is set by capacitor ratio and clock count. It replaces the weak-first plate edge, the timeout ramp and the plate-level release of CKA at about 0.6 VDD described above, which do not keep the junctions, the gate drives or MN1 and MN2 within their limits while the rail wakes (design review R26, R27 and R29). It follows the scheme of R29 with the changes listed at its end.
 
 ### Principle
 
@@ -97,6 +97,30 @@ Ports of lift_core: VDD, VSS, vout, up1_n0 .. up1_n3, down1_0 .. down1_3, up2_n0
 | refill output | refill1_n = NAND3(down_on, b1 below about 0.25 VDD, run), the trip point set by a skewed inverter on b1 |
 | hold-down output | hold1_1 .. hold1_3, the inverse of each group's enable, latched again while down_on is high and b1 is below the refill trip point |
 | interlock | the groups' NANDs are sized so that no group's gate switches later than group 0's, whose gates feed the interlock, since a disabled group's gates cannot |
+| auxiliary release | cka_n and ckb_n pass only once a second plate sense (MH1, MH2) sees the plate of group 0 above about 0.8 to 0.9 VDD, through MQH, a NAND of ck_p and the sense; the bypass kick keeps the sense MK near 0.6 VDD |
+| pull-up wait | the pull-up NOR of a branch takes a NAND (MW1, MW2) of its ck_p and the other branch's refill sense in place of ck_n, so a plate rises only once the other plate is below about 0.3 VDD |
+
+The disabled groups, held at VSS, slow both plate edges in SOFT. From count 8 the top plate takes about 8 ns to rise, against about 6 ns from CK1 to CKA, and at k = 1 and 2 a plate takes about 10 ns to fall through group 0's pull-down alone, longer than the nonoverlap of the phases. Both read as negative drive gaps at fast (doc/failures.md), and the auxiliary release and the pull-up wait mend them. MH1 is an lvt PMOS of 6/0.35 um against an NMOS of 0.42/4 um and trips at 1.49 V at ff, -20 C and 1.67 V at ff, 85 C. A 100 fF gate capacitor on its output, discharged by the weak NMOS, holds CKA a few ns longer, which the cold end needs, and keeps the output within the rails when the plate falls in a fraction of a ns. The PMOS is lvt because no hvt or standard device reaches that trip point, and it adds no leakage when the phases stop, since the plate then rests at VSS. The kick stays on MK, because a late kick pulled the first stroke's plate back before it had settled. The pull-up wait reuses the refill sense, whose slow rise already gives the margin.
+
+The gaps testbench at fast without mismatch, on the schematic of lift_predriver, reads the figures below.
+
+| Temperature | min_gap_ns | Least pair | Plate rise to gp fall, SOFT | min_gap_run_ns |
+|---|---|---|---|---|
+| 85 C | 3.63 | v2 fall (4.6142 to 4.6209 us), then v1 rise from 4.6245 us | 9.02 to 9.40 ns | 8.63 |
+| -20 C | 3.43 | v2 fall (2.6128 to 2.6206 us), then v1 rise from 2.6241 us | 5.79 to 6.88 ns | 6.86 |
+
+Before the change the run at 85 C read -2.46 ns, and 5.09 ns in RUN. The runs are `signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` and `--at temp=-20` at commit cbc0ed8. The row's 20 mismatch samples at each temperature were not run. In RUN the release of the sense now comes after CKA, so a gp edge follows its plate by 9.36 to 9.42 ns at 85 C and 6.86 to 6.88 ns at -20 C instead of about 5 ns, which makes each CKA pulse in RUN up to about 4 ns shorter.
+
+core_tb at the same commit gives the figures below (`make core_tb` for tt, `make build/crossings/core_tb.ff_hh_hot.log` and `core_tb.ff_hh_cold.log`). Figures in brackets are from commit b670e48, as doc/crossings.md gives them.
+
+| Figure | tt | ff_hh_hot | ff_hh_cold |
+|---|---|---|---|
+| `efficiency_pct` at 10 uA | 71.28 (71.45 before) | 64.94 (70.75) | 70.35 (73.06) |
+| `idle_power_uw` | 13.76 (13.64) | 19.75 (15.12) | 15.27 (13.31) |
+| `terminal_max_v_soft`, `_soft_load` (V) | 1.958 (MND2_1 gd), 1.967 (MR1 gd) | 2.079 (MPU2_1 gs), 2.079 | 2.047 (MPU2_1 gs), 2.060 (MR1 gd) |
+| `junction_forward_max_v_soft`, `_soft_load` (V) | 0.297, 0.362 (MP1 d) | 0.311, 0.365 (MP1 d) | 0.310, 0.365 (MP1 d) |
+
+The worst terminal pairs at the fast crossings are in lift_core, as before. A copy of the ff_hh_hot deck that measures the predriver's devices alone (not committed) gives 2.009 V on MW2PB, gate to drain, with b1_down 0.119 V below VSS as the plate falls, and 0.119 V of forward bias on MT1N's drain. MPD1PB, gated by b1_down before this change, reaches the same 2.009 V. The sense output b_not_up is not the worst node. MH1P and MH2P leak about 1.2 uA each at ff, 85 C while their plate is up, which with the 100 fF capacitors and the current through each sense while its plate passes the trip point costs about 4.6 uW at ff_hh_hot (doc/failures.md).
 
 A latched enable changes only while its plate is held down, when both NANDs of every group give pull-up off and pull-down on whatever the enable is. A reset or en falling in SOFT therefore cannot move a plate mid-stroke, and the latches hold until the plate is down.
 
@@ -129,7 +153,7 @@ No change.
 | 8 segments of 3 units | 4 groups of 1, 1, 2 and 4 segments | the same ratio with half the drivers and wires |
 | bypass p-well at VDD | p-well at v1 | the body effect stops a VDD p-well bypass near 2.5 V at ss, 1.71 V, -20 C |
 | refill gate kicked 0.75 VDD | kicked once the bottom of group 0 is down, while run is high | the plate is refilled in the nonoverlap interval, before the opposite plate lifts MN1's gate |
-| weak-first plate edge through SOFT and the first RUN cycles | strong edge only | the stroke is bounded by ratio whatever the edge rate, and a short plate edge keeps CKA one delay after it (R27) |
+| weak-first plate edge through SOFT and the first RUN cycles | strong edge only, with CKA and CKB released by a plate sense near 0.9 VDD | the stroke is bounded by ratio whatever the edge rate, and the divider of the disabled groups slows the edge past the delay from CK1 to CKA (R27) |
 | soft latched per branch while ck is low | step and bypass latched per branch while the pull-down is on | the pull-down is on only once the pull-up is off |
 
 ### Cases to check

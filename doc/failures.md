@@ -46,6 +46,14 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **False terminal stress at ff.** Trapezoidal integration rang on the 0.3 ns edges of the auxiliary bottom plates and va, and read as 2.03 to 2.10 V in the block bench. Gear integration gives 1.93 V there.
 
+**Auxiliary phase ahead of the plate edge in SOFT.** From count 8 on, the gaps testbench at fast, 85 C, without mismatch read -2.46 ns, from v2's rise (5.3739 to 5.3821 us) to gp2's fall (from 5.3796 us), and -2.37 ns for v1 and gp1 at 5.13 us (`signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` at commit 5c4dcbd). The disabled groups, held at VSS, divide the stroke, so the top plate takes about 8 ns to rise, while CKB arrives about 6 ns after CK2 and the plate sense b2_low, tripping near half of VDD, had long let it through. CKA and CKB now wait for a second plate sense, MH1 and MH2, an lvt PMOS against a long NMOS. Its first sizes, 4/0.35 um against 0.42/8 um, trip at 1.52 V at ff, -20 C and 1.70 V at ff, 85 C (a DC sweep of the inverter alone, not committed), and with the trip point alone the least gap at fast, -20 C was 1.00 ns at k = 5 (a copy of the gaps deck cut at 6.7 us, not committed). A gate capacitor on the sense output, discharged by the weak NMOS, adds the delay that the cold end needs.
+
+**Plate rising into the other plate's fall in early SOFT.** At k = 1 and 2 a falling plate empties through group 0's 1.4 um pull-down alone and takes about 10 ns, longer than the nonoverlap of the phases. The gaps testbench at fast, 85 C read -1.43 ns from v2's fall (1.6161 to 1.6249 us) to v1's rise (from 1.6235 us) in the same run as above. Each branch's pull-up now also waits for the other branch's refill sense, b1_down or b2_down, through a NAND with ck_p (MW1 and MW2) ahead of the pull-up NOR. In RUN the other plate is down before the phase rises, so the wait costs nothing there.
+
+**Plate sense output below VSS.** With the 0.42/8 um NMOS and a 22 fF capacitor, b2_not_up went 0.33 V below VSS as the plate fell, which put 2.132 V across MH2P at tt (`make core_tb`) and 2.099 V across MH1P at ff_hh_hot (`make build/crossings/core_tb.ff_hh_hot.log`), both at commit cbde638. The long NMOS's channel empties into its drain faster than the PMOS can pull the node up. A testbench of the sense alone with 0.3 ns plate edges (not committed) gave -0.34 V at tt and -0.32 V at ff, 1.89 V, -20 C, and 0.30 V above VDD on the rising edge. The NMOS is now 0.42/4 um, which halves its channel charge, the PMOS 6/0.35 um, which keeps the trip point at 1.49 V at ff, -20 C and 1.67 V at ff, 85 C, and the capacitor 3/4 um, about 100 fF. The same testbench then gives -0.073 V and 0.091 V above VDD at ff, 1.89 V, -20 C, and 7.3 ns from the plate's 0.9 VDD point to the output's midpoint at ff, 85 C, against 4.0 ns before.
+
+**Bypass kick late with one plate sense.** The first attempt moved the trip point of the existing sense MK to about 0.9 VDD, for CKA and the bypass kick alike. At fast, -20 C the first stroke of C2 (k = 1) then rose 0.206 V above VDD and fell back to 0.05 V when the late kick turned the bypass on, before it had settled, so the gaps testbench found an edge that never rested at its extreme (a copy of the gaps deck cut at 6.7 us, not committed). The kick keeps MK, and only CKA and CKB wait for the new sense.
+
 ## Output clamp
 
 **gp1 and gp2 left high after a disable.** MP5 turns off as vout nears VDD and the SETTLE pulse was held back by the predriver's plate gating, so gp1 and gp2 floated about 0.5 V above VDD through power-down. MDP1 and MDP2, gated by the boosted gd during DISCHARGE, now pull both to VDD, and the predriver passes CKA and CKB at once while ck is low.
@@ -112,6 +120,8 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Gap measure taken against the wrong reference.** The gaps testbench took each edge's 10 and 90 % points from the whole swing of its 250 ns window, so gp2 following vout up by 0.3 V after a clean edge read as a late edge (-62.81 ns at fast and 85 C). The testbench now writes its waveforms, and `scripts/gaps.tcl` measures gp1 and gp2 against vout and v1 and v2 against VDD. Each edge runs from the level the node held when its phase switched to the level where it settles against its rail or against ground. The same run now reads -86.65 ns at 0.951 us, from gp1's late rise to v1's fall, because edges are ordered by where they start and v1 begins to fall inside gp1's unfinished edge. At tt and at fast -20 C gp1 does not return to vout before CKA rises again, so the measure fails rather than read that kick as an edge. The same run still reads the overlap of design review R26 (gp1's late rise against gp2's fall, -45.46 ns, against -44.75 ns in the review) and that of R27 (gp1 starting to fall 0.33 to 0.43 ns after v1's rise ends in SOFT), so the new measure is not weaker than the old (`signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` at commit bd7898d, before the delay cells were mended).
 
+**Control files built twice.** `make core_tb` and `make build/crossings/core_tb.ff_hh_hot.log` started together both rebuilt build/blocks/core_tb.save.sp, and the second mv found no temporary file. The crossing run was started again once `make core_tb` had built the control files.
+
 ## Layout of lift_core
 
 **Plate groups shorted to v1.** In the first drawing of the soft-start core every row ended in met3 risers, and the met3 drops from the capacitor arrays crossed the tracks of the plate drivers. Where a driver's riser landed within a pad of a passing drop, the nets merged, and LVS found b1_1, b1_2, b1_3 and the small capacitors' bottom plates on v1. The lower row now rises in met4 and steps down to met3 only at its own track, and each of its devices is moved out along the row until its landings keep 0.9 um from every met3 line that passes their track. The top plates are joined by a met3 strap under the arrays and drop to v1 once, beyond the rows.
@@ -147,6 +157,10 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 **Terminal stress over 1.98 V in the whole circuit.** The first stress run at VDD 1.89 V gave 2.748 V at slow, led by the clamp's refresh PMOS MR and hold PMOS MH (findings R13 and R14). With the clamp mended its devices stay under 1.98 V in its block testbench (1.852 V). With every transistor counted and the estimated cell parasitics, the CI run of 5cfa3ba gave 2.298 V at tt, 2.338 V at slow and 2.185 V at fast, led by a stacked NMOS in a NOR3 cell. With the extracted cells the sequencer's flip-flops and three-input stacks lead, as described above, and the figures of the latest CI run are in the README. The row is listed in signoff/pending after three attempts. The transistors outside the standard cells are held to 1.98 V by a row of their own, own_terminal_stress. Before the delay cells and the predriver were mended (entries above), they reached 2.05 to 2.13 V in the delay cells and 2.00 to 2.02 V in the predriver in the CI run of d8dff84. After the mends the stress runs at commit ee1b9ff (`signoff sim signoff/makara_lift.toml stress --corner tt --at vdd=1.89`, and at slow and fast) give own_terminal_max_v 2.0095 V at tt, 1.9779 V at slow and 1.9789 V at fast, led at every corner by MN1 and MN2 of the extracted lift_core (gate to source, in soft start), which are the only devices over the bound. The mends cost about 1.3 uW of supply power, and the steady testbench at slow gives 64.21 to 66.59 % against 65.96 to 68.12 % in the CI run of d8dff84.
 
 **Soft start against the drive gap and junction bias.** In SOFT, CKA is released when the bottom plate passes about 0.6 VDD, so gp1 falls while v1 is still rising through the weak pull-up, and the first stroke forward-biases MP1's drain against its n-well by 1.20 V (block testbench core_tb at tt). The same run shows MN1's drain 0.907 V below its p-well at VDD when the plate falls after a stroke, because each early stroke takes more than 0.35 V of C1's charge. A second attempt released CKA first and drove the plate with a mirrored current of about 60 uA until CKA fell, with the strong pull-up off and a timer holding the mode for about 5 us after soft. It brought the forward bias to 0.648 V in core_tb and 0.548 V in the stress run at fast, but at slow the mode did not end in time, and the steady testbench at 1.71 V gave 2.576 V and 19.8 %, so it was withdrawn. The gap stayed at -121 ns, set by gp2 following vout up through the hvt MP6. MP1 with its gate at VDD carries only 0.37 uA at 0.4 V of forward bias (`make mp1_forward_tb`). A third attempt (commit af0d9ba) added MT1 and MT2, deep n-well NMOS from v1 and v2 to vout gated by va and vb, released CKA at once in soft start, and made MP5 and MP6 standard-threshold and 4 um wide. In core_tb at tt MP1's drain fell to 0.731 V, but MN1's drain rose to 0.920 V, since a stroke now empties C1 into vout through MT1. The stress run at fast and 1.89 V, on the schematic of lift_core because its layout was not redrawn, gave 0.8905 V at MN1 and put 2.138 V across MPU1 and MPW1, and the gaps testbench at fast and 85 C without mismatch gave -64.77 ns against -62.81 ns for the circuit as built. It was withdrawn. Both rows are listed in signoff/pending after three attempts, with the analysis in doc/design.md.
+
+**Plate sense power at the fast corner.** MH1P and MH2P, lvt 6/0.35 um, leak about 1.2 uA each at ff, 85 C with the plate up and 1.89 V across them (an operating point of the device alone, not committed). With the 100 fF capacitors and the current through each sense while its plate passes the trip point, idle power at ff_hh_hot went from 15.12 to 19.75 uW and efficiency at 10 uA from 70.75 to 64.94 % (core_tb at commits b670e48 and cbc0ed8). An lvt PMOS 0.5 um long leaks a tenth as much but trips about 0.1 V lower and, pulling up more slowly, let b_not_up go 0.10 to 0.12 V below VSS in the testbench of the sense alone. Neither was taken further.
+
+**Refill sense below VSS at the fast corner.** In a copy of the ff_hh_hot core_tb deck that measures the predriver alone (not committed, commit cbc0ed8), b1_down goes 0.119 V below VSS as the plate falls, and the PMOS gated by it in MW2 sees 2.009 V from gate to drain. The settle NAND MPD1, which has taken that gate since before the pull-up wait, reaches 2.009 V as well (gate to source of MPD1PB) when MW1 and MW2 are left out of the measure, so the stress comes from the refill sense and not from the wait. A larger capacitor on b1_down and b2_down would bring it down but also delays the refill kick, and was not tried.
 
 **First synchroniser stage unknown in the model.** The asynchronous clear of en_meta was first a continuous assignment of reset_n AND en. In the model testbench en is low from time zero and the clock is stopped until en rises, so the clear went from x to 0 before the flip-flop's process waited on it, no edge was seen, and en_meta stayed unknown. The model never woke. The clear is now an always_comb, which runs once at time zero after every process has started.
 
