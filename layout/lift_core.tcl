@@ -37,7 +37,7 @@ set unit_side 30
 set group_units {3 3 6 12}
 set ca_side 22
 set cn_side 15
-set cr_side 6.5
+set cr_side 3.5
 
 proc i {x} { expr {round($x * 200.0)} }
 

@@ -965,12 +965,13 @@ C {lab_pin.sym} -2880 1350 0 1 {name=l201 sig_type=std_logic lab=VDD}
 N -2880 1300 -2850 1300 {lab=VDD}
 C {lab_pin.sym} -2850 1300 0 1 {name=l202 sig_type=std_logic lab=VDD}
 T {deep n-well refill, 13 ns on C1 at ss} -2830 1255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -2560 1300 0 0 {name=CR1 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -2560 1300 0 0 {name=CR1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 N -2560 1270 -2560 1250 {lab=nr1}
 C {lab_pin.sym} -2560 1250 0 1 {name=l203 sig_type=std_logic lab=nr1}
 N -2560 1330 -2560 1350 {lab=kr1}
 C {lab_pin.sym} -2560 1350 0 1 {name=l204 sig_type=std_logic lab=kr1}
-T {about 85 fF, kicks nr1 by 0.75 VDD} -2540 1290 0 0 0.2 0.2 {}
+T {about 27 fF, kicks nr1 by about 0.8 VDD
+against the 6 fF of MR1 and MS1} -2540 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -2220 1260 0 0 {name=MRKP1
 L=0.15
 W=0.5
@@ -1170,12 +1171,13 @@ C {lab_pin.sym} 1520 1350 0 1 {name=l237 sig_type=std_logic lab=VDD}
 N 1520 1300 1550 1300 {lab=VDD}
 C {lab_pin.sym} 1550 1300 0 1 {name=l238 sig_type=std_logic lab=VDD}
 T {deep n-well refill, 13 ns on C2 at ss} 1570 1255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1300 0 0 {name=CR2 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1300 0 0 {name=CR2 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 N 1840 1270 1840 1250 {lab=nr2}
 C {lab_pin.sym} 1840 1250 0 1 {name=l239 sig_type=std_logic lab=nr2}
 N 1840 1330 1840 1350 {lab=kr2}
 C {lab_pin.sym} 1840 1350 0 1 {name=l240 sig_type=std_logic lab=kr2}
-T {about 85 fF, kicks nr2 by 0.75 VDD} 1860 1290 0 0 0.2 0.2 {}
+T {about 27 fF, kicks nr2 by about 0.8 VDD
+against the 6 fF of MR2 and MS2} 1860 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 1260 0 0 {name=MRKP2
 L=0.15
 W=0.5

@@ -4,7 +4,9 @@
 .include build/xschem/lift_core.spice
 .param vdd=1.8
 .temp 27
-.options klu method=gear
+* a latch node of a few fF swings less charge than the default chgtol of 1e-14 C,
+* so the truncation error check let a step latch flip within one time step
+.options klu method=gear chgtol=1e-15
 
 * phases of a 2 MHz period: CK1 20..260 ns, CKA 30..250 ns, CK2 270..510 ns, CKB 280..500 ns
 vck1 ck1_src 0 pulse(0 {vdd} 19n 2n 2n 238n 500n)
