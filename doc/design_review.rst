@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work, by reading and hand calculation, with only the specification and the plan at hand. A second review added three cases on the sequencer and the clamp, a third, of the first whole circuit, added R13 to R25, and a fourth, of the drawn core and the soft start, added R26 to R31. Each finding below names the fix taken and the test or run that covers it. Figures quoted here come from the runs named in the README's results table.
+The architecture was reviewed before design work, by reading and hand calculation, with only the specification and the plan at hand. A second review added three cases on the sequencer and the clamp, a third, of the first whole circuit, added R13 to R25, a fourth, of the drawn core and the soft start, added R26 to R31, and a fifth, of the plan for the soft start by capacitor ratio, added S1 to S10. Each finding below names the fix taken and the test or run that covers it. Figures quoted here come from the runs named in the README's results table.
 
 First review
 ------------
@@ -197,13 +197,13 @@ The landing with the drawn core was reviewed from a clean-clone CI run, from run
    * - R26
      - serious
      - In soft start at fast, 85 C, CKA falls while vout is 2.28 V. MN5 and MP5 are both off, so gp1 floats, and the fall of v1 couples it 0.59 V below vout. MP1 then conducts back from vout into v1 while the stroke of C2 has begun, an overlap of 44.75 ns taken against vout.
-     - Not mended. A soft start with no gp edge while MP5 and MP6 cannot pull gp1 and gp2 to vout within one delay, and a channel path that carries the soft-start charge meanwhile.
-     - gaps testbench over soft start, row drive_gap (listed in signoff/pending): -45.46 ns from gp1's late rise to gp2's fall at fast and 85 C without mismatch, by the measure against each device's own rail. The soft start that mends it is not built yet, and its runs are to be named here.
+     - Mended by the soft start set by capacitor ratio and clock count (design notes, section Soft start). CKA and CKB are held low while k is 4 or less, the bypass MB1 and MB2 carries the charge then, and MP5 and MP6 are pfet_01v8 4/0.15.
+     - gaps testbench, row drive_gap: 3.63 ns at 85 C and 3.43 ns at -20 C at fast without mismatch (`signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` and `--at temp=-20` at commit cbc0ed8, schematic of the predriver and extracted lift_core), and 3.17 to 3.82 ns in the first 13 mismatch runs of the CI run of 86cfd42. The row stays listed in signoff/pending until a whole CI run records it.
    * - R27
      - serious
      - In every SOFT cycle at fast, CKA is released by the plate's level sense, so gp1 starts to fall 0.31 to 0.40 ns after v1's rising edge ends.
-     - Not mended. In SOFT the auxiliary phase must follow the plate edge by at least one delay, or there is no gp edge in SOFT.
-     - gaps testbench, row drive_gap (listed in signoff/pending): 0.33 to 0.43 ns from v1's rise to gp1's fall in SOFT at fast and 85 C without mismatch (the run named under R28)
+     - Mended. There is no gp edge in SOFT while k is 4 or less, and from count 8 on CKA and CKB pass only once the plate is near 0.9 VDD (MH1, MH2 and MQH of lift_predriver). The divider of the disabled groups slows the plate edge, which at first gave -2.49 ns (doc/failures.md).
+     - gaps testbench, row drive_gap: a plate's rise to its gp fall in SOFT reads 9.02 to 9.40 ns at 85 C and 5.79 to 6.88 ns at -20 C at fast without mismatch (the runs named under R26)
    * - R28
      - serious
      - The gaps testbench took each edge's 10 and 90 % points from the whole swing of its 250 ns window, so gp2 following vout up by 0.3 V after a clean edge read as a late edge (-62.83 ns at 1.18 us).
@@ -212,8 +212,8 @@ The landing with the drawn core was reviewed from a clean-clone CI run, from run
    * - R29
      - serious
      - Soft start does not limit the charge per stroke. vout reaches 2.27 V after the first stroke, v1 rises 0.89 V above vout and falls 0.86 to 0.92 V below VDD, and MN1 and MN2 reach 2.031 V at tt in the CI stress run. The three recorded attempts failed for reasons that hand calculation shows.
-     - Not mended. A soft start whose stroke is set by capacitor ratio and clock count (bottom plates split into segments driven by the count, a deep n-well bypass with its own auxiliary node, refill devices with a kicked gate, and a weak-first plate edge).
-     - stress testbench, rows junction_forward and terminal_stress; block testbench core_tb (forward bias of each junction); both listed in signoff/pending
+     - Mended in the power stage. Each bottom plate is split into groups of 3, 3, 6 and 12 units driven by the count, so a stroke moves the top plate by k VDD / 8, with a deep n-well bypass on its own kicked node, refill devices whose gates are kicked once the plate is down, and hold-downs for the disabled groups. The weak-first edge is left out, because the ratio bounds the stroke whatever the edge rate.
+     - block testbench core_tb at tt and the five crossings: largest junction forward bias 0.282 to 0.311 V unloaded at MP1's drain, refill and precharge within 0.27 V, vout after each soft step in doc/crossings.md (schematic, commit cbc0ed8); stress testbench at tt: junction_forward_max_v 0.3702 V, now led by the sequencer's flip-flops (commit dff11ac); MN1 and MN2 no longer lead own_terminal_stress. The rows junction_forward and own_terminal_stress stay listed in signoff/pending with their figures. The mode-change runs with en falling at each soft step and a reset in SOFT are written but were not run.
    * - R30
      - serious
      - Transistors outside the standard cells exceeded 1.98 V in the CI stress runs, and the open list named only some of them: the delay cells' MP2 and MN2 at 2.05 to 2.13 V, MN1 and MN2 at 2.031 V at tt, the predriver's MNU2 stack at 2.02 V, its timeout stack MR1PS1 and MR1PS2 at 2.00 V at fast, and MS1A's gate capacitor and MH1's NMOS at 1.983 to 1.985 V at slow.
@@ -243,49 +243,49 @@ The soft-start plan in doc/design.md was reviewed before any circuit work by one
      - serious
      - The refill capacitor CR1 was kicked from the pull-down gate of group 0, while v1 is still high, so MS1 (gate v1) is on and empties nr1. At ff, 1.89 V, 85 C with nr1 at 3.31 V, MS1 carries 222 uA with v1 at 2VDD. nr1 then falls to about 0.25 VDD when the kick ends, and MN1 sees up to 2.10 V at k = 8.
      - The kick comes from refill1_n, low only while the pull-down of group 0 is on and b1 is below a low trip point, so it lands once v1 is near VDD.
-     - core_tb (forward bias of the refill and restore devices, largest terminal pair)
+     - core_tb at tt and the crossings (commit cbc0ed8): refill within 0.27 V and restore within 0.18 V of forward bias, nr1 and nr2 within 1.67 to 3.78 V; MR1 still reaches 2.060 V at ff, -20 C at 10 uA, so CR1 and CR2 were cut to 3.5 um (commit 56cfefa, not yet run in core_tb)
    * - S2
      - serious
      - The pull-down of group 0 stays on through OFF, so nr1 stays kicked and falls to about 0.25 VDD at the next wake. MS1, gated by v1 at VDD + s, restores it only to v1 less a threshold (4.4 nA at nr1 = 1.40 V at ss, 1.71 V, -20 C).
      - The refill kick is enabled only while run is high.
-     - core_tb, stress testbench (wake-up and disable)
+     - core_tb (every kicked node starts at VDD, where OFF leaves it); stress testbench, wake-up and disable
    * - S3
      - serious
      - At the handover to MP1 (count 8) a stroke lifts vout by 10.8 % of vout - VDD unloaded and 15 % at 10 uA at ff, 1.89 V, and MP5 gives only 8.4 uA at ff, -20 C with Vsg 0.87 V, so gp1 may be late at the cold end of the fast corner.
      - The gap is measured against vout (design review R28), so gp1 and gp2 following vout after their edges are not read as late edges. MP5's return time is checked at ff, -20 C in core_tb, and MP5 and MP6 are widened if it takes more than half a delay.
-     - core_tb at ff, 1.89 V, -20 C; gaps testbench, row drive_gap
+     - gaps testbench at fast, -20 C without mismatch, 3.43 ns (commit cbc0ed8); MP5's return time alone was not added to core_tb
    * - S4
      - serious
      - An en low pulse shorter than the synchroniser's latency stops the phases at once but not SOFT, so the count runs on without strokes and the next stroke can be two levels high (a gap of up to 0.68 V at 1.71 V).
      - The sequencer sets a flag asynchronously when en falls, so every stop passes through STOP and SOFT restarts at count 0.
-     - sequencer testbench (short en pulses in every state)
+     - sequencer testbench: short en pulses of 100, 150, 700 and 900 ns in every state and at every SOFT count, failures = 0 on RTL and netlist (make sequencer-tb)
    * - S5
      - minor
      - The hand calculation was unloaded only. At 10 uA the gap at a stroke is 0.36 V at ss, 1.71 V and 0.39 V at ff, 1.89 V.
      - The table of the plan gives both loads. The junction row is unloaded, and core_tb prints the figure at 10 uA as well.
-     - core_tb (loaded and unloaded soft starts)
+     - core_tb: 0.282 to 0.311 V unloaded and 0.337 to 0.367 V at 10 uA over tt and the crossings
    * - S6
      - minor
      - With twice the estimated parasitic on nb1 the bypass carries 5.7 uA at ss, 1.71 V, -20 C (vout 2.50 V), a time constant of 530 ns against a 220 ns window.
      - CN1 is 0.45 pF, a kick of 0.88 VDD with 60 fF on nb1, and 1.83 V of Vgs at k = 1 with 15 fF.
-     - core_tb at ss, 1.71 V, -20 C
+     - core_tb at ss, 1.71 V, -20 C: vout reaches 3.35 V at the end of SOFT (doc/crossings.md)
    * - S7
      - note
      - With half and twice the parasitic on nr1, MR1's Vgs is 1.83 V and 1.35 V once S1 is mended.
      - None needed.
-     - core_tb
+     - core_tb (the figure under S1)
    * - S8
      - note
      - No new leakage path in OFF. The clamp's MR (pfet_01v8 0.42/0.15) leaks 3.4 nA at ff, 85 C, and MB1 29 nA in RUN.
      - None needed.
-     - powerdown testbench, row powerdown_current
+     - powerdown testbench, row powerdown_current: 17.25 nA at fast in the CI run of 86cfd42
    * - S9
      - note
      - With gp1 at VDD at ss, -20 C, MP1 returns 1.37 uA from vout, about 30 fC a stroke against 8.5 pC.
      - None needed.
-     - core_tb
+     - not run on its own; core_tb's junction figures include MP1
    * - S10
      - note
      - The step at RUN entry is zero. nb1 and nb2 float near VDD from count 8 on. The interlock of the pull-up and pull-down sees only group 0, so the group 3 buffers could conduct together.
-     - core_tb prints nb1 and nb2 and the supply current of each branch. The groups' NANDs are sized so that no group switches later than group 0.
-     - core_tb
+     - core_tb prints nb1 and nb2. The groups' NANDs are sized a quarter faster than group 0's inverters.
+     - core_tb: nb1 and nb2 within 1.54 to 3.77 V; the supply current of each branch was not added

@@ -6,7 +6,7 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
             clk ──► lift_phases ──ck1 ck2 cka ckb──► lift_predriver ──gate drives──► lift_core ──► vout
              │       (latch, 4 delay cells)            (tapered, soft start)         C1 C2 CA CB      │
              │ clkbuf                                                                MN1 MN2 MP1 MP2  │
-  en ───────►├──► lift_sequencer ──run soft──────────────────────────────────────────────────────────│
+  en ───────►├──► lift_sequencer ──run step bypass───────────────────────────────────────────────────│
   reset_n ──►│     (sky130_fd_sc_hd)  ──hold release discharge──► lift_clamp (MH, MD, hold latch) ◄──┘
              │                      ──settle──► lift_phases
   ready ◄────┘

@@ -8,7 +8,7 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a b
             clk ──► lift_phases ──ck1 ck2 cka ckb──► lift_predriver ──gate drives──► lift_core ──► vout
              │       (latch, 4 delay cells)            (tapered, soft start)         C1 C2 CA CB      │
              │ clkbuf                                                                MN1 MN2 MP1 MP2  │
-  en ───────►├──► lift_sequencer ──run soft──────────────────────────────────────────────────────────│
+  en ───────►├──► lift_sequencer ──run step bypass───────────────────────────────────────────────────│
   reset_n ──►│     (sky130_fd_sc_hd)  ──hold release discharge──► lift_clamp (MH, MD, hold latch) ◄──┘
              │                      ──settle──► lift_phases
   ready ◄────┘
@@ -111,16 +111,17 @@ Run: .ci/run on a clean clone of 318cad5 with an empty HOME.
 | Event | Timing |
 |---|---|
 | en rising to the sequencer leaving OFF | 2 to 3 clk cycles (two-stage synchroniser) |
-| soft start | 8 clk cycles, bottom plates rise through a weak pull-up |
+| soft start | 16 clk cycles, the top plates stroke by k VDD / 8, k = 1 to 8, two cycles a step |
 | ready rising | exactly 32 clk cycles after soft start begins, 35 to 37 cycles (17.5 to 18.5 us) after en rises |
 | en falling to ready falling | at once, without the clock (ready is the registered ready ANDed with en) |
+| short en low pulse | ends SOFT, RUN or READY through STOP, so the soft start restarts at its first step |
 | en falling to phases stopped | within a few delay cells, without the clock, CKA and CKB first |
 | en falling to the rail at VDD | 8 cycles of DISCHARGE, then SETTLE, then OFF, in which the hold device holds vout at VDD |
 | reset_n low | forces STOP at once, which goes on through DISCHARGE to OFF on the clock |
 
 ![Wake-up at tt](wake_up.png)
 
-The wake-up above comes from `make plots` at commit 1b5f993 (testbench plot_wake at tt, the whole macro with the extracted lift_core and the sequencer as its extracted cells). en rises at 2 us, the clamp is released, soft start runs for eight cycles, and ready rises 18.00 us after en.
+The wake-up above comes from `make plots` at commit 1b5f993 (testbench plot_wake at tt, the whole macro with the extracted lift_core and the sequencer as its extracted cells), before the soft start by capacitor ratio, when soft start ran for eight cycles. It was not remade for the present circuit. ready rose 18.00 us after en, as it does now (results table).
 
 clk must run while en is high, for 16 cycles after en falls and for 16 cycles after reset_n rises. A clock that stops while en is high leaves one phase high and its plate sags with the load, so the next stroke puts VDD plus the sag across a transfer device. en rising during DISCHARGE ends it at once and the sequencer goes through SETTLE to RELEASE, because only OFF needs a discharged rail.
 

@@ -8,32 +8,21 @@ The p-well to deep n-well junction is left out of the schematic because the kit'
 
 ## Predrivers (lift_predriver)
 
-One path a phase turns ck1, ck2, cka and ckb into the gate drives of the final buffers. For C1 and C2 the pull-up and pull-down gates are driven apart, and a NOR pair with feedback from the final gate nets turns the pull-up on only after the pull-down is off and the other way round, so the final buffers carry no crowbar current. While soft is high the bottom plate starts its rise through the weak pull-up. The strong pull-up waits until b1 is above about 0.6 VDD or a timeout ramp (a stack of five 0.5 um wide hvt PMOS, 2, 4, 8, 8 and 8 um long, charging a 55 fF MIM) has ended. The stack is graded so that its shortest device sits at the node that drops when the ramp switch closes. CKA and CKB are always gated by the level of the bottom plate of their branch, and since the soft start by capacitor ratio they wait for that plate to be nearly up (see Soft start).
+One path a phase turns ck1, ck2, cka and ckb into the gate drives of the final buffers. For C1 and C2 the pull-up and pull-down gates are driven apart, and a NOR pair with feedback from the final gate nets of group 0 turns the pull-up on only after the pull-down is off and the other way round, so the final buffers carry no crowbar current. The gates of groups 1 to 3 come from NANDs of the same nets and the group's latched enable. A plate rises only once the other branch's plate is below about 0.3 VDD, and CKA and CKB pass only once their plate is near 0.9 VDD, because the disabled groups slow both plate edges in soft start. The step and bypass inputs are latched per branch while the plate is held down. The section Soft start gives the parts and their reasons.
 
-Soft start does not keep MP1's drain junction under 0.4 V on the first strokes, and no drive of the bottom plate can. While vout is within about 0.3 V of VDD, gp1 can go no lower than VDD (MN5's drain sits in a p-well at VDD), and MP1 then carries current only with its drain about a threshold above vout. The table gives the current into v1 (channel and junction) with gp1 and vout at VDD, from `make mp1_forward_tb` (tt, 1.8 V, 27 C).
-
-| v1 - vout | Current into v1 |
-|---|---|
-| 0.35 V | 0.13 uA |
-| 0.40 V | 0.37 uA |
-| 0.50 V | 3.4 uA |
-| 0.60 V | 26 uA |
-
-Lifting the 100 pF load by its first 0.3 V within a few us needs tens of uA, which MP1 gives only at 0.5 to 0.7 V of forward bias. A deep n-well NMOS from v1 to vout gated by va, which reaches 2VDD while vout is still near VDD, carries that current through a channel. It was tried (doc/failures.md) and brought MP1's drain from 1.20 V to 0.73 V in core_tb at tt. The charge of each stroke must also stay under about 0.35 C1 (14 pC), or v1 falls more than 0.35 V below VDD, the p-well of MN1, when the plate is pulled down. The circuit as built already takes more than that on its first strokes (MN1's drain 0.907 V below VDD in core_tb at tt, with vout at 3.08 V 1 us into soft start), and the bypass made each stroke empty C1 further (0.920 V). A soft start that meets the row therefore needs both the bypass and a plate swing limited to about vout - VDD + 0.35 V on each stroke, which no drive of the present predriver gives.
-
-The high level of gp1 and gp2 is vout, so in soft start a gp node keeps moving after its own edge whenever a stroke lifts vout. The gaps testbench takes the 90% point of such an edge from the whole swing in its window, and at fast, 85 C, without mismatch, the least gap (-62.81 ns at 1.176 us, `signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0` at commit 34a2ec1) is gp2 following vout up by about 0.3 V while the next stroke of C1 runs. A soft start that meets the drive gap must therefore lift vout by much less than a tenth of vout - VDD per stroke, and must still pull gp1 and gp2 up quickly while vout - VDD is only 0.2 to 0.7 V, where MP5 and MP6 (hvt) are barely on. With C1 at 40 pF against the 100 pF load, a stroke lifts vout by about 0.29 times the amount by which the plate swing exceeds vout - VDD, so the plate swing must stay between 1.0 and 1.35 times vout - VDD for vout to grow by under a tenth a stroke. Standard-threshold MP5 and MP6 of twice the width did not help alone (-64.77 ns, doc/failures.md).
+The weak pull-up and the timeout ramp of the first soft start are removed. Their history, and the measurements that showed why no drive of an undivided bottom plate could keep the junctions within 0.4 V, are in doc/failures.md.
 
 ## Soft start
 
-This section is the plan for a soft start whose stroke is set by capacitor ratio and clock count. It replaces the weak-first plate edge, the timeout ramp and the plate-level release of CKA at about 0.6 VDD described above, which do not keep the junctions, the gate drives or MN1 and MN2 within their limits while the rail wakes (design review R26, R27 and R29). It follows the scheme of R29 with the changes listed at its end.
+The soft start sets the stroke by capacitor ratio and clock count. It replaces a weak-first plate edge, a timeout ramp and a plate-level release of CKA at about 0.6 VDD, which did not keep the junctions, the gate drives or MN1 and MN2 within their limits while the rail woke (design review R26, R27 and R29). It follows the scheme of R29 with the changes listed at its end. The plan below was reviewed before it was built (doc/design_review.rst, Review of the soft-start plan), and the tables give the circuit as built.
 
 ### Principle
 
-Each flying capacitor is split at its bottom plate into four groups of 3, 3, 6 and 12 units of 30 x 30 um (24 units, about 43.7 pF, against 22 today). Group 0 is driven on every stroke. Groups 1, 2 and 3 are driven only when their enable is high and are otherwise held at VSS. The top plate therefore moves by k VDD / 8 on a stroke, with k = 1 + e1 + 2 e2 + 4 e3, and the rest of the capacitor, held at VSS, is the divider. The sequencer sets the enables from its count, k = count[3:1] + 1, through a SOFT state that lasts 16 cycles, so k steps from 1 to 8 and holds each value for two cycles (four strokes). The last two SOFT cycles already run with k = 8, so the step at RUN entry is zero.
+Each flying capacitor is split at its bottom plate into four groups of 3, 3, 6 and 12 units of 30 x 30 um (24 units, about 43.7 pF, against 22 before). Group 0 is driven on every stroke. Groups 1, 2 and 3 are driven only when their enable is high and are otherwise held at VSS. The top plate therefore moves by k VDD / 8 on a stroke, with k = 1 + e1 + 2 e2 + 4 e3, and the rest of the capacitor, held at VSS, is the divider. The sequencer sets the enables from its count, k = count[3:1] + 1, through a SOFT state that lasts 16 cycles, so k steps from 1 to 8 and holds each value for two cycles (four strokes). The last two SOFT cycles already run with k = 8, so the step at RUN entry is zero.
 
 While k is 4 or less (count below 8) CKA and CKB are held low, so gp1 and gp2 have no edge, and the charge of each stroke reaches vout through a bypass device whose gate has its own auxiliary node. From count 8 on, CKA and CKB pulse as in RUN and MP1 and MP2 carry the charge. At that point vout is about 1.45 VDD, where MP5 and MP6 pull gp1 and gp2 back to vout within one delay at the fast corner.
 
-A refill device from VDD to each top plate has its gate kicked by 0.75 VDD once that plate's bottom is down, so the plate is back at VDD before the opposite plate rises. The kick is enabled only while run is high. Today only MN1 and MN2 refill, gated by the opposite top plate, which reaches only VDD + k VDD / 8 in soft start.
+A refill device from VDD to each top plate has its gate kicked by 0.75 VDD once that plate's bottom is down, so the plate is back at VDD before the opposite plate rises. The kick is enabled only while run is high. MN1 and MN2 alone, gated by the opposite top plate, could not refill in soft start, because that plate reaches only VDD + k VDD / 8.
 
 ### Hand calculation
 
@@ -64,9 +53,9 @@ The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at 
 | Device | Type and size | Connection | Reason |
 |---|---|---|---|
 | C1 groups 0, 1, 2, 3 | cap_mim_m3_1 30 x 30, 3, 3, 6 and 12 units | v1 to b1, b1_1, b1_2, b1_3 | k / 8 of the plate moves |
-| MPU1_0 .. MPU1_3 | pfet_01v8_hvt, 3.5, 3.5, 7 and 14 um, L 0.15 | VDD to the group's bottom plate, gate up1_n0 .. up1_n3 | today's 25 um over 22 units, scaled to each group |
-| MND1_0 .. MND1_3 | nfet_01v8, 1.4, 1.4, 2.8 and 5.5 um, L 0.15 | group's bottom plate to VSS, gate down1_0 .. down1_3 | today's 10 um scaled the same way |
-| MP1, MN1, MN3, MN5, CA, MPA, MNA | unchanged | unchanged | steady state as today |
+| MPU1_0 .. MPU1_3 | pfet_01v8_hvt, 3.5, 3.5, 7 and 14 um, L 0.15 | VDD to the group's bottom plate, gate up1_n0 .. up1_n3 | the former 25 um over 22 units, scaled to each group |
+| MND1_0 .. MND1_3 | nfet_01v8, 1.4, 1.4, 2.8 and 5.5 um, L 0.15 | group's bottom plate to VSS, gate down1_0 .. down1_3 | the former 10 um scaled the same way |
+| MP1, MN1, MN3, MN5, CA, MPA, MNA | unchanged | unchanged | steady state as before |
 | MP5 | pfet_01v8 4/0.15, n-well at vout | vout to gp1, gate va | pulls gp1 to vout within one delay at vout - VDD = 0.45 VDD, fast corner |
 | MB1 | nfet_01v8_lvt 8/0.15, own deep n-well at vout, body at v1 | v1 to vout, gate nb1 | bypass for k up to 4, body at the drain to remove the body effect |
 | CN1 | cap_mim_m3_1 15 x 15 um (about 0.45 pF) | nb1 to kb1 | kicks nb1 by 0.88 VDD against 60 fF on nb1, so the bypass still conducts at k = 4 with twice the estimated parasitic |
@@ -93,7 +82,7 @@ Ports of lift_core: VDD, VSS, vout, up1_n0 .. up1_n3, down1_0 .. down1_3, up2_n0
 | group 0 | final inverters sized for 3.5 um and 1.4 um |
 | groups 1 to 3 | up_n of the group = NAND(strong_b, enable), down of the group = NAND(down_on_n, enable), sized for the group's buffers |
 | step and bypass latches | four D latches a branch, transparent while down_on of the branch is high, holding while ck is high |
-| auxiliary output | cka_n = NAND3(pass, cka, not bypass) as today with the third input, kick1_n = NAND3(pass, cka, bypass) |
+| auxiliary output | cka_n = NAND3(pass, cka, not bypass) as before, with the third input, kick1_n = NAND3(pass, cka, bypass) |
 | refill output | refill1_n = NAND3(down_on, b1 below about 0.25 VDD, run), the trip point set by a skewed inverter on b1 |
 | hold-down output | hold1_1 .. hold1_3, the inverse of each group's enable, latched again while down_on is high and b1 is below the refill trip point |
 | interlock | the groups' NANDs are sized so that no group's gate switches later than group 0's, whose gates feed the interlock, since a disabled group's gates cannot |
@@ -148,7 +137,7 @@ No change.
 
 ### Differences from R29
 
-| R29 | Plan | Reason |
+| R29 | Built | Reason |
 |---|---|---|
 | 8 segments of 3 units | 4 groups of 1, 1, 2 and 4 segments | the same ratio with half the drivers and wires |
 | bypass p-well at VDD | p-well at v1 | the body effect stops a VDD p-well bypass near 2.5 V at ss, 1.71 V, -20 C |

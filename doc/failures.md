@@ -126,6 +126,10 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Control files built twice.** `make core_tb` and `make build/crossings/core_tb.ff_hh_hot.log` started together both rebuilt build/blocks/core_tb.save.sp, and the second mv found no temporary file. The crossing run was started again once `make core_tb` had built the control files.
 
+**Steady window inside SOFT.** After SOFT grew to 16 cycles, the steady testbench still averaged from 10 to 12 us, where the sequencer had just entered RUN and vout was still rising. It read 36.2 to 38.5 % at tt (`signoff sim signoff/makara_lift.toml steady --corner tt` on the integrated design, not committed). Both steady and idle now average from 14 to 16 us, about 3.5 us into RUN, and read 52.6 to 54.4 % and 29.0 uW at tt in the same kind of run.
+
+**Power of the drawn core.** With the same phases and predriver at 10 uA and tt, the extracted lift_core draws 27.8 uA from VDD and its schematic 21.0 uA (copies of benches/core.sp with the core on its own supply, not committed). The idle testbench at tt reads 29.0 uW with the extracted core and 15.9 uW with `--schematic`. The devices of the two netlists match, and the extracted capacitance on the switching nodes is small (v1 2.0 pF in all, almost all of it to the bottom plates of its own capacitor). Over one cycle the extra charge comes at the plate edges (4.2 against 2.7 pC at the rise of branch 1 and 5.7 against 4.1 pC at its fall), and va peaks 60 mV lower in the extraction, 30 mV under vout while CKA is high. The cause was not found in the time taken, and the efficiency and idle power stay below nine tenths of their former margins (signoff/pending).
+
 ## Layout of lift_core
 
 **Plate groups shorted to v1.** In the first drawing of the soft-start core every row ended in met3 risers, and the met3 drops from the capacitor arrays crossed the tracks of the plate drivers. Where a driver's riser landed within a pad of a passing drop, the nets merged, and LVS found b1_1, b1_2, b1_3 and the small capacitors' bottom plates on v1. The lower row now rises in met4 and steps down to met3 only at its own track, and each of its devices is moved out along the row until its landings keep 0.9 um from every met3 line that passes their track. The top plates are joined by a met3 strap under the arrays and drop to v1 once, beyond the rows.
