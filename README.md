@@ -28,6 +28,8 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
 
 The tables below are typed by `make results` from the spec tables of one `signoff run` of each configuration, and the datasheet's table of figures comes from the same run. Every row of makara_lift simulates the whole macro with the extracted layout of lift_core and the schematic netlists of every other block, with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. signoff's status says "on the schematic" for these rows because the other blocks are schematic. The model row compares the real-number model with the transistors at the same corner, and the sequencer rows come from Icarus and the stock OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Each cell gives the worst figure at that corner, or the range where a row is run at several supplies, temperatures or mismatch samples, and in brackets the margin of the worst to the limit (negative where the row is missed). A row that is not met is listed with its reason and best figure in `signoff/pending`, which CI prints.
 
+The tables were typed from the CI run of 318cad5, before the soft start by capacitor ratio, and were not remade for the present circuit, because its CI run (86cfd42) had not finished when this was written. Its finished parts gave ready at 18.00 us at every corner with ready_error within 0.025 mV, vout at 1.71 V of 3.353 V at worst, efficiency of 50.3 to 56.3 % (row met, former margin not kept), power-down current of 17.25 nA at fast, and 3.17 to 3.82 ns of drive gap in the first 23 mismatch runs at fast. signoff/pending gives the rest with its runs.
+
 <!-- results table makara_lift, made by make results: begin -->
 Run: .ci/run on a clean clone of 318cad5 with an empty HOME.
 
