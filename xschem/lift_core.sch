@@ -971,7 +971,7 @@ C {lab_pin.sym} -2560 1250 0 1 {name=l203 sig_type=std_logic lab=nr1}
 N -2560 1330 -2560 1350 {lab=kr1}
 C {lab_pin.sym} -2560 1350 0 1 {name=l204 sig_type=std_logic lab=kr1}
 T {about 27 fF, kicks nr1 by about 0.8 VDD
-against the 6 fF of MR1 and MS1} -2540 1290 0 0 0.2 0.2 {}
+against the 6 fF of MR1 and MS1 on nr1} -2540 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -2220 1260 0 0 {name=MRKP1
 L=0.15
 W=0.5
@@ -1177,7 +1177,7 @@ C {lab_pin.sym} 1840 1250 0 1 {name=l239 sig_type=std_logic lab=nr2}
 N 1840 1330 1840 1350 {lab=kr2}
 C {lab_pin.sym} 1840 1350 0 1 {name=l240 sig_type=std_logic lab=kr2}
 T {about 27 fF, kicks nr2 by about 0.8 VDD
-against the 6 fF of MR2 and MS2} 1860 1290 0 0 0.2 0.2 {}
+against the 6 fF of MR2 and MS2 on nr2} 1860 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 1260 0 0 {name=MRKP2
 L=0.15
 W=0.5

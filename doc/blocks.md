@@ -1,6 +1,6 @@
 # Block testbenches
 
-The block testbenches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`. Those of lift_phases are from commit ee1b9ff and those of lift_predriver with lift_core from commit b670e48 (core_tb drives the predrivers from ideal phase sources, so the delay cell does not enter it). The others are from the runs of 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same testbenches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
+The block testbenches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`. Those of lift_phases are from commit ee1b9ff and those of lift_predriver with lift_core from commit 56cfefa (core_tb drives the predrivers from ideal phase sources, so the delay cell does not enter it). The others are from the runs of 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same testbenches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
 
 ## lift_phases (phases_tb)
 
@@ -27,14 +27,14 @@ The predrivers and the schematic power stage run from ideal-edged phase sources 
 
 The last four figures cover every MOS device of lift_core and lift_predriver under each soft-start instance, with the device that sets them. Their control lines are made from the netlists by `scripts/stress.tcl -control` (`build/blocks/core_tb.save.sp` and `core_tb.measure.sp`).
 
-The figures are from `make core_tb` at commit b670e48, on the schematic.
+The figures are from `make core_tb` at commit 56cfefa, on the schematic.
 
 | Figure | Value | Must |
 |---|---|---|
 | `vout_mean` at 10 uA (V) | 3.540 | >= 3.10 |
-| `efficiency_pct` at 10 uA | 71.45 | >= 45 |
-| `idle_power_uw` | 13.64 |  |
-| `min_gap_ns`, steady state | 9.24 | >= 1.0 |
+| `efficiency_pct` at 10 uA | 73.81 | >= 45 |
+| `idle_power_uw` | 12.06 |  |
+| `min_gap_ns`, steady state | 9.29 | >= 1.0 |
 | `leakage_na`, stopped | 0.01 |  |
 | `vout_k1_s`, `vout_k1_t` (V) | 1.972, 1.916 |  |
 | `vout_k2_s`, `vout_k2_t` (V) | 2.184, 2.127 |  |
@@ -45,21 +45,38 @@ The figures are from `make core_tb` at commit b670e48, on the schematic.
 | `vout_k7_s`, `vout_k7_t` (V) | 3.301, 3.242 |  |
 | `vout_k8_s`, `vout_k8_t` (V) | 3.525, 3.466 |  |
 | `vout_run_s`, `vout_run_t` (V) | 3.583, 3.530 |  |
-| `forward_transfer_bypass_s`, `_t` (V) | 0.298, 0.361 | <= 0.4 unloaded |
+| `forward_transfer_bypass_s`, `_t` (V) | 0.297, 0.360 | <= 0.4 unloaded |
 | `forward_precharge_refill_s`, `_t` (V) | 0.206, 0.264 | <= 0.4 unloaded |
-| `forward_aux_precharge_s`, `_t` (V) | 0.019, 0.019 | <= 0.4 unloaded |
-| `forward_bypass_restore_s`, `_t` (V) | 0.040, 0.040 | <= 0.4 unloaded |
-| `forward_refill_restore_s`, `_t` (V) | 0.040, 0.040 | <= 0.4 unloaded |
-| `nb1_max_s`, `nb1_min_s` (V) | 3.586, 1.760 |  |
-| `nb2_max_s`, `nb2_min_s` (V) | 3.587, 1.775 |  |
-| `nr1_max_s`, `nr1_min_s` (V) | 3.591, 1.760 |  |
-| `nr2_max_s`, `nr2_min_s` (V) | 3.590, 1.760 |  |
-| `junction_forward_max_v_soft` (V) | 0.298 (MP1 d) | <= 0.4 |
-| `junction_forward_max_v_soft_load` (V) | 0.361 (MP1 d) |  |
-| `terminal_max_v_soft` (V) | 1.957 (MND2_1 gd) | <= 1.98 at 1.89 V |
-| `terminal_max_v_soft_load` (V) | 1.978 (MR1 gd) | <= 1.98 at 1.89 V |
+| `forward_aux_precharge_s`, `_t` (V) | 0.044, 0.045 | <= 0.4 unloaded |
+| `forward_bypass_restore_s`, `_t` (V) | 0.050, 0.050 | <= 0.4 unloaded |
+| `forward_refill_restore_s`, `_t` (V) | 0.066, 0.067 | <= 0.4 unloaded |
+| `nb1_max_s`, `nb1_min_s` (V) | 3.596, 1.752 |  |
+| `nb2_max_s`, `nb2_min_s` (V) | 3.597, 1.750 |  |
+| `nr1_max_s`, `nr1_min_s` (V) | 3.542, 1.734 |  |
+| `nr2_max_s`, `nr2_min_s` (V) | 3.542, 1.735 |  |
+| `junction_forward_max_v_soft` (V) | 0.297 (MP1 d) | <= 0.4 |
+| `junction_forward_max_v_soft_load` (V) | 0.360 (MP1 d) |  |
+| `terminal_max_v_soft` (V) | 1.958 (MND2_1 gd) | <= 1.98 at 1.89 V |
+| `terminal_max_v_soft_load` (V) | 1.958 (MND2_1 gd) | <= 1.98 at 1.89 V |
 
-The bounds of the macro's rows hold at 1.89 V, so the terminal pairs at tt only show the trend. MR1's gate-drain pair at 10 uA is the refill gate kicked to about 2 VDD instead of 1.75 VDD, because nr1 carries less parasitic than CR1 was sized for. The steady state loses efficiency against the design before the soft start (76.72 % at tt), mostly to the refill kick, the hold-down junctions on the group plates and the wider predriver.
+The bounds of the macro's rows hold at 1.89 V, so the terminal pairs at tt only show the trend.
+
+### Where the steady state loses power
+
+The design before the soft start gave 76.72 % at tt. The shares below come from a copy of core_tb's steady instance alone at tt and 10 uA, with the predriver on a supply of its own. Supply power is the charge integrated over three whole cycles from 5.5 to 7 us, and each device's dissipation is its channel and junction power averaged over 5 to 7 us. The design before the soft start (commit eeb70fc) ran in the same copy, and each removal below is one run of the soft-start design (commit 5c4dcbd) with one change. None of these copies is committed.
+
+| Share at tt, 10 uA | Power (uW) | Efficiency (points) |
+|---|---|---|
+| whole input, design before the soft start | 46.21 | 76.50 % |
+| whole input, soft-start design | 48.12 | 73.57 % |
+| predriver, 3.46 uW before | 4.38 | -1.4 |
+| lift_core, 42.71 uW before | 43.69 | -1.5 |
+| of lift_core, the hold-down devices loading the group plates (removed: 47.67 uW) | 0.45 | -0.7 |
+| of lift_core, the refill kick (kick drivers' inputs tied to VDD: 48.02 uW) | 0.10 | -0.15 |
+| of lift_core, MP5 and MP6 standard-threshold 4 um against hvt 2 um (48.07 uW) | 0.05 | -0.07 |
+| core_tb as run before chgtol, step latches flipped by the solver | 1.67 | -2.5 |
+
+In the predriver the group gates (MGU 0.49 uW, MGD 0.31 uW) and the strong and pull-down chains (0.42 and 0.34 uW) lead, and the refill sense inverter MT with its 25 fF gate capacitor takes 0.32 uW. MR1 and MR2 dissipate 0.05 uW each, MS1, MS2 and the bypass devices under 1 nW, and the hold-downs themselves nothing, since their gates stay low in RUN. No refill gate was found above VDD when its plate rose. The rest of lift_core's extra power is the wider plate drivers and the two units more of each flying capacitor. The largest share in core_tb as run was numerical, as described in `doc/failures.md` (step latch flipped by the solver), and core_tb now runs with chgtol at 1e-15. It then gives 73.81 % at tt, still 1.1 points below the 74.9 % that would keep nine tenths of the macro's margin.
 
 ## lift_clamp (clamp_tb)
 

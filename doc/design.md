@@ -57,7 +57,7 @@ Charge per stroke is at most C1 CL / (C1 + CL) (s + L) = 30.4 pF x 0.31 V = 9.4 
 
 MP5 in pfet_01v8 4/0.15, gate at VDD, Vsd 0.3 V, gives about 50 uA at ff, 85 C, 1.89 V with vout at 2.76 V, so gp1 (about 66 fF) returns to vout in 1 to 2 ns. At ss, -20 C, 1.71 V with vout at 2.5 V it gives 0.28 uA (1.7 uA at 2.6 V, 28 uA at 2.8 V), so at that corner gp1 takes far longer than one delay to return after the first CKA pulses. The drive-gap row is held at the fast corner only, and at slow the cost is charge that MP1 carries back from vout until gp1 is up. MP5 in pfet_01v8 4/0.15 with va 80 mV below vout leaks 0.32 uA at ff, 85 C. va rests above vout while CKA is high at 10 uA, so the leak is smaller in use, and the efficiency run shows it.
 
-The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at ss, -20 C (190 uA for 2 um at Vgs 1.39 V, Vds 0.11 V), a time constant of 13 ns on C1. At ff the device is stronger still, and the estimate puts the plate within about 50 mV of VDD one delay (9.5 ns) after its fall, when the opposite plate starts to rise, so MN1 would see about VDD + 0.05 V = 1.94 V. core_tb must confirm this figure.
+The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at ss, -20 C (190 uA for 2 um at Vgs 1.39 V, Vds 0.11 V), a time constant of 13 ns on C1. At ff the device is stronger still, and the estimate puts the plate within about 50 mV of VDD one delay (9.5 ns) after its fall, when the opposite plate starts to rise, so MN1 would see about VDD + 0.05 V = 1.94 V. core_tb must confirm this figure. The estimate of 28 fF on nr1 was too high. MR1 and MS1 put about 6 fF there in core_tb, so CR1 is 3.5 x 3.5 um and the kick is about 0.8 VDD, which puts the refill gate near 1.8 VDD.
 
 ### Devices of lift_core, per branch (branch 2 mirrors branch 1)
 
@@ -73,7 +73,7 @@ The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at 
 | MKP1, MKN1 | pfet_01v8_hvt 1/0.15, nfet_01v8 2/0.15 | inverter, kick1_n to kb1 | drives CN1; MKN1 holds kb1 while MQ1 pulls nb1 back to VDD through CN1 |
 | MQ1 | deep n-well nfet_01v8 0.42/0.15, p-well at VDD | VDD to nb1, gate nb2 | restores nb1 to VDD, cross-coupled with MQ2 as MN3 is with MN4 |
 | MR1 | deep n-well nfet_01v8 4/0.15, p-well at VDD | VDD to v1, gate nr1 | refill, kicked while plate 1 is pulled down |
-| CR1 | cap_mim_m3_1 6.5 x 6.5 um (about 85 fF) | nr1 to kr1 | kicks nr1 by 0.75 VDD |
+| CR1 | cap_mim_m3_1 3.5 x 3.5 um (about 27 fF) | nr1 to kr1 | kicks nr1 by about 0.8 VDD against the 6 fF that MR1 and MS1 put on nr1 |
 | MRKP1, MRKN1 | pfet_01v8_hvt 0.5/0.15, nfet_01v8 0.42/0.15 | inverter, refill1_n to kr1 | drives CR1 |
 | MS1 | deep n-well nfet_01v8 0.42/0.15, p-well at VDD | VDD to nr1, gate v1 | restores nr1 to VDD while plate 1 is high |
 | MHD1_1, MHD1_2, MHD1_3 | nfet_01v8, 28, 22 and 12 um, L 0.15 | group's bottom plate to VSS, gate hold1_1 .. hold1_3 | holds a disabled group's plate within about 0.3 V of VSS while the enabled groups stroke the top plate |

@@ -46,6 +46,12 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **False terminal stress at ff.** Trapezoidal integration rang on the 0.3 ns edges of the auxiliary bottom plates and va, and read as 2.03 to 2.10 V in the block bench. Gear integration gives 1.93 V there.
 
+**Refill gate kicked to 2 VDD.** CR1 and CR2 were sized at 6.5 x 6.5 um for a kick of 0.75 VDD against an estimated 28 fF on nr1, but MR1's gate and MS1's drain give only about 6 fF. nr1 rose by 0.93 VDD in the steady state of core_tb at tt and to about 2 VDD in soft start, which put 2.074 V between MR1's gate and drain at ff, 1.89 V, -20 C and 10 uA, with v1 0.27 V below VDD after a stroke. CR1 and CR2 are now 3.5 x 3.5 um (about 27 fF), which kicks nr1 by about 0.8 VDD at tt and 0.85 VDD at ff_hh_cold. MR1's gate-drain pair there fell to 1.998 V, still over 1.98 V. In early soft start v1 rises only to VDD + k VDD / 8, so MS1 cannot pull nr1 back to VDD between kicks, and nr1 rests about 0.2 V above VDD before the next kick (a copy of the ff_hh_cold deck that prints the pair, not committed).
+
+**Step latch flipped by the solver.** In the steady instance of core_tb at tt, the step latches of both branches fell from VDD to VSS within one time step as the plate began to fall, with no device pulling their inner node down, and the next transparent phase set them again. Each cycle the group gates glitched for about a nanosecond, which cost 1.67 uW and read as 71.45 % efficiency (the same instance alone gave 73.57 %). A latch node of a few fF swings less charge than ngspice's default chgtol of 1e-14 C, so the truncation error check passed the jump. core_tb now runs with chgtol at 1e-15, and a copy of its run to 7 us gives 73.80 % with no flip (instrumented copies of core_tb, not committed). `make core_tb` then took about 16 minutes on one thread, with another run beside it. The ff crossings read the same efficiency with either chgtol, so the flip was seen only at tt.
+
+**Narrower pull-downs against the disabled plates.** Halving every MND brought the dips of the disabled plates during a stroke from -0.17 V to -0.09 V at ff_hh_hot, but in soft start the plate of group 0 then took 20 ns to fall, so the hold-downs engaged while the plates of the newly disabled groups were still 0.25 V up. Their pull then drew v2 down by 0.12 V and took the newly enabled group 3 to -0.13 V (copies of the ff_hh_hot deck of core_tb, not committed). The pull-downs keep their widths.
+
 ## Output clamp
 
 **gp1 and gp2 left high after a disable.** MP5 turns off as vout nears VDD and the SETTLE pulse was held back by the predriver's plate gating, so gp1 and gp2 floated about 0.5 V above VDD through power-down. MDP1 and MDP2, gated by the boosted gd during DISCHARGE, now pull both to VDD, and the predriver passes CKA and CKB at once while ck is low.
@@ -151,3 +157,7 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 **First synchroniser stage unknown in the model.** The asynchronous clear of en_meta was first a continuous assignment of reset_n AND en. In the model testbench en is low from time zero and the clock is stopped until en rises, so the clear went from x to 0 before the flip-flop's process waited on it, no edge was seen, and en_meta stayed unknown. The model never woke. The clear is now an always_comb, which runs once at time zero after every process has started.
 
 **Three edges in one sensitivity list.** Writing the first stage with negedge reset_n and negedge en as separate asynchronous events stopped Yosys with "Multiple edge sensitive events found for this signal". The two are combined into one active-low clear.
+
+**Disabled plates below VSS at ff.** While the enabled groups stroke the top plate, every disabled plate dips 0.16 to 0.17 V below VSS at ff_hh_hot, which puts 2.080 V between MPU2_1's gate and source there and 2.047 V at ff_hh_cold (core_tb at commit 56cfefa). The dip is the enabled pull-downs' current through the hold-down, and it follows about half a volt times the ratio of the enabled pull-down width to the holding width (0.33 today, and 0.17 with the pull-downs halved, which gave 0.09 V). Holding within 1.98 V needs a ratio near 0.12, about three times today's hold-downs, and each doubling of the hold-downs costs 0.63 points of efficiency at tt (the steady copy of core_tb, 72.94 % against 73.57 %). Neither that nor narrower pull-downs (entry above) was taken. The stroke current is set by the predriver, and weaker pull-down drive while any group is disabled would cure the dip at its cause.
+
+**Efficiency after the soft start.** core_tb gives 73.81 % at tt and 70.82 % at ff_hh_hot at commit 56cfefa, against 76.72 % and 74.06 % before the soft start, so 2.9 and 3.2 points are lost where 1.8 would keep nine tenths of the macro's margin. At tt the wider predriver takes 0.92 uW more and the hold-down devices load the group plates with 0.45 uW (section "Where the steady state loses power" of `doc/blocks.md`). The loss at ff_hh_hot was not broken down.
