@@ -46,7 +46,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **False terminal stress at ff.** Trapezoidal integration rang on the 0.3 ns edges of the auxiliary bottom plates and va, and read as 2.03 to 2.10 V in the block bench. Gear integration gives 1.93 V there.
 
-**Refill gate kicked to 2 VDD.** CR1 and CR2 were sized at 6.5 x 6.5 um for a kick of 0.75 VDD against an estimated 28 fF on nr1, but MR1's gate and MS1's drain give only about 6 fF. nr1 rose by 0.93 VDD in the steady state of core_tb at tt and to about 2 VDD in soft start, which put 2.074 V between MR1's gate and drain at ff, 1.89 V, -20 C and 10 uA, with v1 0.27 V below VDD after a stroke. CR1 and CR2 are now 3.5 x 3.5 um (about 27 fF), which kicks nr1 by about 0.8 VDD at tt and 0.85 VDD at ff_hh_cold. MR1's gate-drain pair there fell to 1.998 V, still over 1.98 V. In early soft start v1 rises only to VDD + k VDD / 8, so MS1 cannot pull nr1 back to VDD between kicks, and nr1 rests about 0.2 V above VDD before the next kick (a copy of the ff_hh_cold deck that prints the pair, not committed).
+**Refill gate kicked to 2 VDD.** CR1 and CR2 were sized at 6.5 x 6.5 um for a kick of 0.75 VDD against an estimated 28 fF on nr1, but MR1's gate and MS1's drain give only about 6 fF. nr1 rose by 0.93 VDD in the steady state of core_tb at tt and to about 2 VDD in soft start, which put 2.074 V between MR1's gate and drain at ff, 1.89 V, -20 C and 10 uA, with v1 0.27 V below VDD after a stroke. CR1 and CR2 are now 3.5 x 3.5 um (about 27 fF), which kicks nr1 by about 0.8 VDD at tt and 0.85 VDD at ff_hh_cold. MR1's gate-drain pair there fell to 1.998 V, still over 1.98 V. In early soft start v1 rises only to VDD + k VDD / 8, so MS1 cannot pull nr1 back to VDD between kicks, and nr1 rests about 0.2 V above VDD before the next kick (a copy of the ff_hh_cold deck that prints the pair, not committed). With CR1 and CR2 at 3 x 3 um the same copy gives 1.972 V, with the same output and efficiency, but that size was not run at the other crossings and is not taken.
 
 **Step latch flipped by the solver.** In the steady instance of core_tb at tt, the step latches of both branches fell from VDD to VSS within one time step as the plate began to fall, with no device pulling their inner node down, and the next transparent phase set them again. Each cycle the group gates glitched for about a nanosecond, which cost 1.67 uW and read as 71.45 % efficiency (the same instance alone gave 73.57 %). A latch node of a few fF swings less charge than ngspice's default chgtol of 1e-14 C, so the truncation error check passed the jump. core_tb now runs with chgtol at 1e-15, and a copy of its run to 7 us gives 73.80 % with no flip (instrumented copies of core_tb, not committed). `make core_tb` then took about 16 minutes on one thread, with another run beside it. The ff crossings read the same efficiency with either chgtol, so the flip was seen only at tt.
 
