@@ -57,7 +57,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Step latch flipped by the solver.** In the steady instance of core_tb at tt, the step latches of both branches fell from VDD to VSS within one time step as the plate began to fall, with no device pulling their inner node down, and the next transparent phase set them again. Each cycle the group gates glitched for about a nanosecond, which cost 1.67 uW and read as 71.45 % efficiency (the same instance alone gave 73.57 %). A latch node of a few fF swings less charge than ngspice's default chgtol of 1e-14 C, so the truncation error check passed the jump. core_tb now runs with chgtol at 1e-15, and a copy of its run to 7 us gives 73.80 % with no flip (instrumented copies of core_tb, not committed). `make core_tb` then took about 16 minutes on one thread, with another run beside it. The ff crossings read the same efficiency with either chgtol, so the flip was seen only at tt.
 
-**Latches flipped by the solver in the macro testbenches.** The macro's testbenches still ran with the default chgtol. In the CI run of 86cfd42 the stress testbench at fast read 2.7002 V on MND2_1 and 0.8046 V of forward bias at b2_1, and the review runs of the same design with en falling after SOFT, with a short en pulse and with a reset in SOFT read 2.70 V and 0.80 to 0.81 V on the same node (`make review-runs`, mode runs only, on a clean clone of 86cfd42). A copy of the run with en falling at the last soft step that wrote the core's and the predriver's nodes (not committed) showed the cause. In one 0.33 ns step at 11.0122 us, while plate 2 was up and its latches were closed, the step latch and the hold latch of group 1 both went from VSS to VDD. Group 1 then lost its hold-down and its pull-up came on mid-stroke, so b2_1 had risen only to 0.24 V when the plate fell, and went to -0.81 V. The same copy with chgtol at 1e-15 loads both latches when down2_on rises, as designed, and b2_1 goes no lower than -0.13 V. Every simulation of both configurations now runs with chgtol at 1e-15, as core_tb does. A copy of the steady deck at tt, 1.8 V ran about a fifth longer with it and read 54.59 % against 54.81 % efficiency (not committed).
+**Latches flipped by the solver in the macro testbenches.** The macro's testbenches still ran with the default chgtol. In the CI run of 86cfd42 the stress testbench at fast read 2.7002 V on MND2_1 and 0.8046 V of forward bias at b2_1, and the review runs of the same design with en falling after SOFT, with a short en pulse and with a reset in SOFT read 2.70 V and 0.80 to 0.81 V on the same node (`make review-runs`, mode runs only, on a clean clone of 86cfd42). A copy of the run with en falling at the last soft step that wrote the core's and the predriver's nodes (not committed) showed the cause. In one 0.33 ns step at 11.0122 us, while plate 2 was up and its latches were closed, the step latch and the hold latch of group 1 both went from VSS to VDD. Group 1 then lost its hold-down and its pull-up came on mid-stroke, so b2_1 had risen only to 0.24 V when the plate fell, and went to -0.81 V. The same copy with chgtol at 1e-15 loads both latches when down2_on rises, as designed, and b2_1 goes no lower than -0.13 V. Every simulation of both configurations now runs with chgtol at 1e-15, as core_tb does. A copy of the steady deck at tt, 1.8 V took 715 s with it against 545 s without, with more runs beside it in the first case, and read 54.59 % against 54.81 % efficiency (not committed).
 
 **Narrower pull-downs against the disabled plates.** Halving every MND brought the dips of the disabled plates during a stroke from -0.17 V to -0.09 V at ff_hh_hot, but in soft start the plate of group 0 then took 20 ns to fall, so the hold-downs engaged while the plates of the newly disabled groups were still 0.25 V up. Their pull then drew v2 down by 0.12 V and took the newly enabled group 3 to -0.13 V (copies of the ff_hh_hot deck of core_tb, not committed). The pull-downs keep their widths.
 
