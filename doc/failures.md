@@ -61,6 +61,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Narrower pull-downs against the disabled plates.** Halving every MND brought the dips of the disabled plates during a stroke from -0.17 V to -0.09 V at ff_hh_hot, but in soft start the plate of group 0 then took 20 ns to fall, so the hold-downs engaged while the plates of the newly disabled groups were still 0.25 V up. Their pull then drew v2 down by 0.12 V and took the newly enabled group 3 to -0.13 V (copies of the ff_hh_hot deck of core_tb, not committed). The pull-downs keep their widths.
 
+**Gaps testbench slow after the soft start.** Each gaps run took 3 to 4 minutes in the CI run of 86cfd42, against about 0.6 before, because the predriver grew from 124 to 408 transistors, most of whose nodes switch in every cycle, and the record from 9.45 to 12.45 us. The 0.5 ns tstep had also set the largest step. A copy of the run of mismatch sample 1 at fast, 85 C with chgtol at 1e-15 took 153 s with that limit and 113 s with a 2 ns limit, and read 2.8674 ns and 2.8716 ns (both at 2.6246 us, with 112 of 112 edges), so the deck now limits the step to 2 ns. The same sample read 3.6334 ns in the CI run with the default chgtol.
+
 ## Output clamp
 
 **gp1 and gp2 left high after a disable.** MP5 turns off as vout nears VDD and the SETTLE pulse was held back by the predriver's plate gating, so gp1 and gp2 floated about 0.5 V above VDD through power-down. MDP1 and MDP2, gated by the boosted gd during DISCHARGE, now pull both to VDD, and the predriver passes CKA and CKB at once while ck is low.
