@@ -63,6 +63,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Gaps testbench slow after the soft start.** Each gaps run took 3 to 4 minutes in the CI run of 86cfd42, against about 0.6 before, because the predriver grew from 124 to 408 transistors, most of whose nodes switch in every cycle, and the record from 9.45 to 12.45 us. The 0.5 ns tstep had also set the largest step. A copy of the run of mismatch sample 1 at fast, 85 C with chgtol at 1e-15 took 153 s with that limit and 113 s with a 2 ns limit, and read 2.8674 ns and 2.8716 ns (both at 2.6246 us, with 112 of 112 edges), so the deck now limits the step to 2 ns. The same sample read 3.6334 ns in the CI run with the default chgtol.
 
+**Steady testbench slow after the soft start.** Each steady run took 12 minutes in the CI run of 86cfd42, against about 2.4 before. A copy of the run at tt, 1.8 V with ngspice's rusage report (not committed) took 542 s for 30932 time points, 4259 of them rejected, and 108620 iterations, of which device evaluation took 355 s. The same copy with the schematic of lift_core took 489 s for 30872 points, so the extraction is not the cause. The deck's 1 ns tstep limits every step to 1 ns, which sets about 16000 of the points, and the rest fall at the clock and phase edges. With a 5 ns limit and the default chgtol the run took 330 s but read 43.36 % efficiency against 54.81 %, because closed latches of the predriver flipped, and with chgtol at 1e-15 the 1 ns, 5 ns and 20 ns limits read 54.59 %, 54.79 % and 55.19 % in 715, 568 and 636 s, with a varying number of runs beside each. No step limit is both faster and as close as that, so the steady, idle and wake decks keep theirs, and the cost stays with the predriver, whose 408 transistors (124 before the soft start) mostly switch in every cycle.
+
 ## Output clamp
 
 **gp1 and gp2 left high after a disable.** MP5 turns off as vout nears VDD and the SETTLE pulse was held back by the predriver's plate gating, so gp1 and gp2 floated about 0.5 V above VDD through power-down. MDP1 and MDP2, gated by the boosted gd during DISCHARGE, now pull both to VDD, and the predriver passes CKA and CKB at once while ck is low.
