@@ -28,16 +28,16 @@ set size(MND1_3) {5.5 0.15 1}
 set size(MNA) {1 0.15 1}
 set size(MKN1) {2 0.15 1}
 set size(MRKN1) {0.42 0.15 1}
-set size(MHD1_1) {28 0.15 6}
-set size(MHD1_2) {22 0.15 5}
-set size(MHD1_3) {12 0.15 3}
+set size(MHD1_1) {72 0.15 12}
+set size(MHD1_2) {60 0.15 10}
+set size(MHD1_3) {38 0.15 6}
 
 # capacitors: square side (um), and units of each flying capacitor group
 set unit_side 30
 set group_units {3 3 6 12}
 set ca_side 22
 set cn_side 15
-set cr_side 3.5
+set cr_side 3
 
 proc i {x} { expr {round($x * 200.0)} }
 

@@ -965,13 +965,13 @@ C {lab_pin.sym} -2880 1350 0 1 {name=l201 sig_type=std_logic lab=VDD}
 N -2880 1300 -2850 1300 {lab=VDD}
 C {lab_pin.sym} -2850 1300 0 1 {name=l202 sig_type=std_logic lab=VDD}
 T {deep n-well refill, 13 ns on C1 at ss} -2830 1255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -2560 1300 0 0 {name=CR1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -2560 1300 0 0 {name=CR1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 N -2560 1270 -2560 1250 {lab=nr1}
 C {lab_pin.sym} -2560 1250 0 1 {name=l203 sig_type=std_logic lab=nr1}
 N -2560 1330 -2560 1350 {lab=kr1}
 C {lab_pin.sym} -2560 1350 0 1 {name=l204 sig_type=std_logic lab=kr1}
-T {about 27 fF, kicks nr1 by about 0.8 VDD
-against the 6 fF of MR1 and MS1 on nr1} -2540 1290 0 0 0.2 0.2 {}
+T {about 21 fF, kicks nr1 by about 0.75 VDD against
+the 6 fF of MR1 and MS1; at 3.5 um MR1 saw 2.0 V gate to drain} -2540 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -2220 1260 0 0 {name=MRKP1
 L=0.15
 W=0.5
@@ -1171,13 +1171,13 @@ C {lab_pin.sym} 1520 1350 0 1 {name=l237 sig_type=std_logic lab=VDD}
 N 1520 1300 1550 1300 {lab=VDD}
 C {lab_pin.sym} 1550 1300 0 1 {name=l238 sig_type=std_logic lab=VDD}
 T {deep n-well refill, 13 ns on C2 at ss} 1570 1255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1300 0 0 {name=CR2 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 1300 0 0 {name=CR2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 N 1840 1270 1840 1250 {lab=nr2}
 C {lab_pin.sym} 1840 1250 0 1 {name=l239 sig_type=std_logic lab=nr2}
 N 1840 1330 1840 1350 {lab=kr2}
 C {lab_pin.sym} 1840 1350 0 1 {name=l240 sig_type=std_logic lab=kr2}
-T {about 27 fF, kicks nr2 by about 0.8 VDD
-against the 6 fF of MR2 and MS2 on nr2} 1860 1290 0 0 0.2 0.2 {}
+T {about 21 fF, kicks nr2 by about 0.75 VDD against
+the 6 fF of MR2 and MS2; at 3.5 um MR2 saw 2.0 V gate to drain} 1860 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 1260 0 0 {name=MRKP2
 L=0.15
 W=0.5
@@ -1254,8 +1254,8 @@ B 4 -3000 -60 -1560 260 {dash=5 fill=false}
 T {hold-down of the disabled groups of C1} -2990 -55 0 0 0.35 0.35 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} -2560 100 0 0 {name=MHD1_1
 L=0.15
-W=28
-nf=6
+W=72
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1274,12 +1274,12 @@ N -2540 130 -2540 150 {lab=VSS}
 C {lab_pin.sym} -2540 150 0 1 {name=l403 sig_type=std_logic lab=VSS}
 N -2540 100 -2510 100 {lab=VSS}
 C {lab_pin.sym} -2510 100 0 1 {name=l404 sig_type=std_logic lab=VSS}
-T {holds b1_1 within 0.3 V of VSS against the
-stroke of 21 units, about 3 times their pull-downs} -2490 55 0 0 0.2 0.2 {}
+T {holds b1_1 within about 0.07 V of VSS against the
+9.7 um of pull-down that drive 21 units at k = 7} -2490 55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -2220 100 0 0 {name=MHD1_2
 L=0.15
-W=22
-nf=5
+W=60
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1298,11 +1298,11 @@ N -2200 130 -2200 150 {lab=VSS}
 C {lab_pin.sym} -2200 150 0 1 {name=l407 sig_type=std_logic lab=VSS}
 N -2200 100 -2170 100 {lab=VSS}
 C {lab_pin.sym} -2170 100 0 1 {name=l408 sig_type=std_logic lab=VSS}
-T {holds b1_2 against the stroke of 18 units} -2150 55 0 0 0.2 0.2 {}
+T {holds b1_2 against the 8.3 um of pull-down of 18 units} -2150 55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1880 100 0 0 {name=MHD1_3
 L=0.15
-W=12
-nf=3
+W=38
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1321,13 +1321,13 @@ N -1860 130 -1860 150 {lab=VSS}
 C {lab_pin.sym} -1860 150 0 1 {name=l411 sig_type=std_logic lab=VSS}
 N -1860 100 -1830 100 {lab=VSS}
 C {lab_pin.sym} -1830 100 0 1 {name=l412 sig_type=std_logic lab=VSS}
-T {holds b1_3 against the stroke of 12 units} -1810 55 0 0 0.2 0.2 {}
+T {holds b1_3 against the 5.6 um of pull-down of 12 units} -1810 55 0 0 0.2 0.2 {}
 B 4 1400 -60 2840 260 {dash=5 fill=false}
 T {hold-down of the disabled groups of C2} 1410 -55 0 0 0.35 0.35 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 100 0 0 {name=MHD2_1
 L=0.15
-W=28
-nf=6
+W=72
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1346,12 +1346,12 @@ N 1860 130 1860 150 {lab=VSS}
 C {lab_pin.sym} 1860 150 0 1 {name=l415 sig_type=std_logic lab=VSS}
 N 1860 100 1890 100 {lab=VSS}
 C {lab_pin.sym} 1890 100 0 1 {name=l416 sig_type=std_logic lab=VSS}
-T {holds b2_1 within 0.3 V of VSS against the
-stroke of 21 units, about 3 times their pull-downs} 1910 55 0 0 0.2 0.2 {}
+T {holds b2_1 within about 0.07 V of VSS against the
+9.7 um of pull-down that drive 21 units at k = 7} 1910 55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 100 0 0 {name=MHD2_2
 L=0.15
-W=22
-nf=5
+W=60
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1370,11 +1370,11 @@ N 2200 130 2200 150 {lab=VSS}
 C {lab_pin.sym} 2200 150 0 1 {name=l419 sig_type=std_logic lab=VSS}
 N 2200 100 2230 100 {lab=VSS}
 C {lab_pin.sym} 2230 100 0 1 {name=l420 sig_type=std_logic lab=VSS}
-T {holds b2_2 against the stroke of 18 units} 2250 55 0 0 0.2 0.2 {}
+T {holds b2_2 against the 8.3 um of pull-down of 18 units} 2250 55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 100 0 0 {name=MHD2_3
 L=0.15
-W=12
-nf=3
+W=38
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1393,4 +1393,4 @@ N 2540 130 2540 150 {lab=VSS}
 C {lab_pin.sym} 2540 150 0 1 {name=l423 sig_type=std_logic lab=VSS}
 N 2540 100 2570 100 {lab=VSS}
 C {lab_pin.sym} 2570 100 0 1 {name=l424 sig_type=std_logic lab=VSS}
-T {holds b2_3 against the stroke of 12 units} 2590 55 0 0 0.2 0.2 {}
+T {holds b2_3 against the 5.6 um of pull-down of 12 units} 2590 55 0 0 0.2 0.2 {}

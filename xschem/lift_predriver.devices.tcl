@@ -121,8 +121,12 @@ proc branch {k ck aux} {
     nmos MH${k}C VSS b${k}_not_up VSS VSS 3 4 1 {gate capacitor of about 100 fF, holds b_not_up within about 0.07 V of the rails on a 0.3 ns plate edge and delays the release by about 2 ns}
 
     # refill kick, once the plate is down and only while run is high
-    inv MT${k} b${k} b${k}_down 2 0.5 {threshold near 0.3 VDD} 0.15 2
-    nmos MT${k}C VSS b${k}_down VSS VSS 1 3 1 {gate capacitor of about 25 fF; the channel that the long pmos forms as the plate falls pulled b_down 0.44 V below VSS}
+    # The pmos draws the charge of the channel it forms from b_down as the plate
+    # falls. At 0.5/2 um against 25 fF that took b_down 0.19 V below VSS in the
+    # macro, so the pmos is shorter, with the nmos and the capacitor scaled to keep
+    # the trip point and the rise time.
+    inv MT${k} b${k} b${k}_down 2.8 0.42 {threshold near 0.3 VDD} 0.15 1.2
+    nmos MT${k}C VSS b${k}_down VSS VSS 1.4 3 1 {gate capacitor of about 35 fF}
     nand3 MRF${k} down${k}_on b${k}_down run refill${k}_n 0.84 0.42 {low while the plate is held down below the trip point}
 
     # auxiliary phase, held back while ck is high and the plate is not yet up
