@@ -104,9 +104,12 @@ proc branch {k ck aux} {
     # 0.98 V below VSS.
     nand2 MPD${k} down${k}_on b${k}_down settled${k}_n 0.42 0.42 {plate down and held}
     inv MPS${k} settled${k}_n settled${k} 0.42 0.84 {plate down and held}
-    foreach i {1 2 3} {
+    # The nmos of each driver is a thirtieth of its hold-down. The hold-down's
+    # gate-drain overlap couples the fall of an enabled plate onto hold, and with
+    # 0.84 um against 72 um hold went 0.17 V below VSS at ff.
+    foreach i {1 2 3} wn {2.4 2 1.3} {
         latch MLH${k}_$i enable${k}_$i settled${k} settled${k}_n held${k}_$i held${k}_${i}_n
-        inv MHB${k}_$i held${k}_$i hold${k}_$i 0.84 1.68 {drives the hold-down gate}
+        inv MHB${k}_$i held${k}_$i hold${k}_$i $wn 1.68 {drives the hold-down gate}
     }
 
     # plate sense for the bypass kick
