@@ -1,6 +1,6 @@
 # Block testbenches
 
-The block testbenches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`. Those of lift_phases are from commit ee1b9ff and those of lift_predriver with lift_core from commit 56cfefa (core_tb drives the predrivers from ideal phase sources, so the delay cell does not enter it). The others are from the runs of 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same testbenches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
+The block testbenches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`. Those of lift_phases are from commit ee1b9ff and those of lift_predriver with lift_core from commit ae577d2 (core_tb drives the predrivers from ideal phase sources, so the delay cell does not enter it). The others are from the runs of 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same testbenches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
 
 ## lift_phases (phases_tb)
 
@@ -27,37 +27,37 @@ The predrivers and the schematic power stage run from ideal-edged phase sources 
 
 The last four figures cover every MOS device of lift_core and lift_predriver under each soft-start instance, with the device that sets them. Their control lines are made from the netlists by `scripts/stress.tcl -control` (`build/blocks/core_tb.save.sp` and `core_tb.measure.sp`).
 
-The figures are from `make core_tb` at commit 56cfefa, on the schematic.
+The figures are from `make core_tb` at commit ae577d2, on the schematic.
 
 | Figure | Value | Must |
 |---|---|---|
 | `vout_mean` at 10 uA (V) | 3.540 | >= 3.10 |
-| `efficiency_pct` at 10 uA | 73.81 | >= 45 |
-| `idle_power_uw` | 12.06 |  |
-| `min_gap_ns`, steady state | 9.29 | >= 1.0 |
-| `leakage_na`, stopped | 0.01 |  |
+| `efficiency_pct` at 10 uA | 70.03 | >= 45 |
+| `idle_power_uw` | 14.63 |  |
+| `min_gap_ns`, steady state | 9.46 | >= 1.0 |
+| `leakage_na`, stopped | 0.02 |  |
 | `vout_k1_s`, `vout_k1_t` (V) | 1.972, 1.916 |  |
 | `vout_k2_s`, `vout_k2_t` (V) | 2.184, 2.127 |  |
 | `vout_k3_s`, `vout_k3_t` (V) | 2.406, 2.348 |  |
 | `vout_k4_s`, `vout_k4_t` (V) | 2.630, 2.572 |  |
-| `vout_k5_s`, `vout_k5_t` (V) | 2.852, 2.788 |  |
+| `vout_k5_s`, `vout_k5_t` (V) | 2.852, 2.787 |  |
 | `vout_k6_s`, `vout_k6_t` (V) | 3.077, 3.016 |  |
 | `vout_k7_s`, `vout_k7_t` (V) | 3.301, 3.242 |  |
 | `vout_k8_s`, `vout_k8_t` (V) | 3.525, 3.466 |  |
 | `vout_run_s`, `vout_run_t` (V) | 3.583, 3.530 |  |
-| `forward_transfer_bypass_s`, `_t` (V) | 0.297, 0.360 | <= 0.4 unloaded |
+| `forward_transfer_bypass_s`, `_t` (V) | 0.296, 0.363 | <= 0.4 unloaded |
 | `forward_precharge_refill_s`, `_t` (V) | 0.206, 0.264 | <= 0.4 unloaded |
-| `forward_aux_precharge_s`, `_t` (V) | 0.044, 0.045 | <= 0.4 unloaded |
-| `forward_bypass_restore_s`, `_t` (V) | 0.050, 0.050 | <= 0.4 unloaded |
-| `forward_refill_restore_s`, `_t` (V) | 0.066, 0.067 | <= 0.4 unloaded |
-| `nb1_max_s`, `nb1_min_s` (V) | 3.596, 1.752 |  |
-| `nb2_max_s`, `nb2_min_s` (V) | 3.597, 1.750 |  |
-| `nr1_max_s`, `nr1_min_s` (V) | 3.542, 1.734 |  |
-| `nr2_max_s`, `nr2_min_s` (V) | 3.542, 1.735 |  |
-| `junction_forward_max_v_soft` (V) | 0.297 (MP1 d) | <= 0.4 |
-| `junction_forward_max_v_soft_load` (V) | 0.360 (MP1 d) |  |
-| `terminal_max_v_soft` (V) | 1.958 (MND2_1 gd) | <= 1.98 at 1.89 V |
-| `terminal_max_v_soft_load` (V) | 1.958 (MND2_1 gd) | <= 1.98 at 1.89 V |
+| `forward_aux_precharge_s`, `_t` (V) | 0.016, 0.016 | <= 0.4 unloaded |
+| `forward_bypass_restore_s`, `_t` (V) | 0.044, 0.044 | <= 0.4 unloaded |
+| `forward_refill_restore_s`, `_t` (V) | 0.079, 0.081 | <= 0.4 unloaded |
+| `nb1_max_s`, `nb1_min_s` (V) | 3.596, 1.756 |  |
+| `nb2_max_s`, `nb2_min_s` (V) | 3.597, 1.758 |  |
+| `nr1_max_s`, `nr1_min_s` (V) | 3.517, 1.721 |  |
+| `nr2_max_s`, `nr2_min_s` (V) | 3.515, 1.724 |  |
+| `junction_forward_max_v_soft` (V) | 0.296 (MP1 d) | <= 0.4 |
+| `junction_forward_max_v_soft_load` (V) | 0.363 (MP1 d) |  |
+| `terminal_max_v_soft` (V) | 1.923 (MKN2 gs) | <= 1.98 at 1.89 V |
+| `terminal_max_v_soft_load` (V) | 1.923 (MKN2 gs) | <= 1.98 at 1.89 V |
 
 The bounds of the macro's rows hold at 1.89 V, so the terminal pairs at tt only show the trend.
 
@@ -76,7 +76,7 @@ The design before the soft start gave 76.72 % at tt. The shares below come from 
 | of lift_core, MP5 and MP6 standard-threshold 4 um against hvt 2 um (48.07 uW) | 0.05 | -0.07 |
 | core_tb as run before chgtol, step latches flipped by the solver | 1.67 | -2.5 |
 
-In the predriver the group gates (MGU 0.49 uW, MGD 0.31 uW) and the strong and pull-down chains (0.42 and 0.34 uW) lead, and the refill sense inverter MT with its 25 fF gate capacitor takes 0.32 uW. MR1 and MR2 dissipate 0.05 uW each, MS1, MS2 and the bypass devices under 1 nW, and the hold-downs themselves nothing, since their gates stay low in RUN. No refill gate was found above VDD when its plate rose. The rest of lift_core's extra power is the wider plate drivers and the two units more of each flying capacitor. The largest share in core_tb as run was numerical, as described in `doc/failures.md` (step latch flipped by the solver), and core_tb now runs with chgtol at 1e-15. It then gives 73.81 % at tt, still 1.1 points below the 74.9 % that would keep nine tenths of the macro's margin.
+In the predriver the group gates (MGU 0.49 uW, MGD 0.31 uW) and the strong and pull-down chains (0.42 and 0.34 uW) lead, and the refill sense inverter MT with its 25 fF gate capacitor takes 0.32 uW. MR1 and MR2 dissipate 0.05 uW each, MS1, MS2 and the bypass devices under 1 nW, and the hold-downs themselves nothing, since their gates stay low in RUN. No refill gate was found above VDD when its plate rose. The rest of lift_core's extra power is the wider plate drivers and the two units more of each flying capacitor. The largest share in core_tb as run was numerical, as described in `doc/failures.md` (step latch flipped by the solver), and core_tb now runs with chgtol at 1e-15. It then gave 73.81 % at tt (commit 56cfefa), still 1.1 points below the 74.9 % that would keep nine tenths of the macro's margin. The plate senses of the predriver brought it to 71.16 % (commit a924248), and the hold-downs, widened to 72, 60 and 38 um against the disabled plates' dip at ff, to 70.03 % (commit ae577d2), with idle power from 13.83 to 14.63 uW.
 
 ## lift_clamp (clamp_tb)
 

@@ -34,37 +34,37 @@ The testbenches run with ngspice's model parameter check on, as `make blocks` ru
 
 ## lift_predriver and lift_core (core_tb)
 
-core_tb is run at the five crossings that bound the soft start (ss at 1.71 V and both temperatures, ff at 1.89 V and both temperatures, ff at 1.71 V and 85 C). Its figures are explained in `doc/blocks.md`. Every column is on the schematic. The tt, ss_hh_cold, ff_hh_hot and ff_hh_cold columns are from commit 56cfefa (`make core_tb` and `make build/crossings/core_tb.CASE.log`), with CR1 and CR2 at 3.5 x 3.5 um and core_tb at chgtol 1e-15. The ss_hh_hot and ff_ll_hot columns are from commit 00db12b, which differs in MKN1 and MKN2 (0.5 um wide there, 2 um since b670e48), in CR1 and CR2 (6.5 x 6.5 um there) and in the default chgtol. Those two were not rerun, and ss_ll_cold was not run for core_tb.
+core_tb is run at the five crossings that bound the soft start (ss at 1.71 V and both temperatures, ff at 1.89 V and both temperatures, ff at 1.71 V and 85 C). Its figures are explained in `doc/blocks.md`. Every column is on the schematic. The tt, ff_hh_hot and ff_hh_cold columns are from commit ae577d2 (`make core_tb` and `make build/crossings/core_tb.CASE.log`), with the hold-downs at 72, 60 and 38 um and CR1 and CR2 at 3 x 3 um. The ss_hh_cold column is from commit 56cfefa, before the plate senses of the predriver, the wider hold-downs and the smaller CR1 and CR2, and was not rerun. Both use chgtol 1e-15. The ss_hh_hot and ff_ll_hot columns are from commit 00db12b, which differs in MKN1 and MKN2 (0.5 um wide there, 2 um since b670e48), in CR1 and CR2 (6.5 x 6.5 um there) and in the default chgtol. Those two were not rerun, and ss_ll_cold was not run for core_tb.
 
 | Figure | Must | tt | ss_hh_cold | ss_hh_hot | ff_hh_hot | ff_hh_cold | ff_ll_hot |
 |---|---|---|---|---|---|---|---|
 | `vout_mean` at 10 uA (V) | >= 3.10 | 3.540 | 3.366 | 3.366 | 3.724 | 3.726 | 3.351 |
-| `efficiency_pct` at 10 uA | >= 45 | 73.81 | 75.24 | 74.70 | 70.82 | 73.02 | 73.27 |
-| `idle_power_uw` |  | 12.06 | 10.61 | 10.94 | 15.05 | 13.33 | 11.79 |
-| `min_gap_ns`, steady state | >= 1.0 | 9.29 | 9.10 | 9.07 | 9.39 | 9.37 | 9.25 |
-| `leakage_na`, stopped |  | 0.01 | 0.30 | 0.14 | 5.62 | 0.31 | 4.72 |
+| `efficiency_pct` at 10 uA | >= 45 | 70.03 | 75.24 | 74.70 | 64.04 | 69.20 | 73.27 |
+| `idle_power_uw` |  | 14.63 | 10.61 | 10.94 | 20.55 | 16.13 | 11.79 |
+| `min_gap_ns`, steady state | >= 1.0 | 9.46 | 9.10 | 9.07 | 9.56 | 9.33 | 9.25 |
+| `leakage_na`, stopped |  | 0.02 | 0.30 | 0.14 | 5.88 | 0.31 | 4.72 |
 | `vout_k1_s`, `vout_k1_t` (V) |  | 1.972, 1.916 | 1.873, 1.824 | 1.873, 1.824 | 2.071, 2.021 | 2.071, 2.021 | 1.873, 1.810 |
 | `vout_k2_s`, `vout_k2_t` (V) |  | 2.184, 2.127 | 2.075, 2.024 | 2.075, 2.024 | 2.293, 2.242 | 2.294, 2.243 | 2.075, 2.010 |
 | `vout_k3_s`, `vout_k3_t` (V) |  | 2.406, 2.348 | 2.286, 2.234 | 2.286, 2.234 | 2.526, 2.475 | 2.526, 2.475 | 2.285, 2.220 |
 | `vout_k4_s`, `vout_k4_t` (V) |  | 2.630, 2.572 | 2.498, 2.446 | 2.498, 2.446 | 2.761, 2.710 | 2.761, 2.710 | 2.498, 2.432 |
-| `vout_k5_s`, `vout_k5_t` (V) |  | 2.852, 2.788 | 2.674, 2.578 | 2.708, 2.650 | 2.996, 2.942 | 2.995, 2.937 | 2.710, 2.642 |
+| `vout_k5_s`, `vout_k5_t` (V) |  | 2.852, 2.787 | 2.674, 2.578 | 2.708, 2.650 | 2.996, 2.942 | 2.994, 2.937 | 2.710, 2.642 |
 | `vout_k6_s`, `vout_k6_t` (V) |  | 3.077, 3.016 | 2.913, 2.843 | 2.923, 2.867 | 3.231, 3.178 | 3.231, 3.177 | 2.922, 2.855 |
 | `vout_k7_s`, `vout_k7_t` (V) |  | 3.301, 3.242 | 3.134, 3.077 | 3.136, 3.083 | 3.466, 3.413 | 3.467, 3.414 | 3.135, 3.068 |
 | `vout_k8_s`, `vout_k8_t` (V) |  | 3.525, 3.466 | 3.349, 3.295 | 3.349, 3.296 | 3.700, 3.648 | 3.702, 3.650 | 3.347, 3.281 |
 | `vout_run_s`, `vout_run_t` (V) |  | 3.583, 3.530 | 3.405, 3.356 | 3.405, 3.356 | 3.761, 3.714 | 3.763, 3.716 | 3.401, 3.342 |
-| `forward_transfer_bypass_s`, `_t` (V) | <= 0.4 unloaded | 0.297, 0.360 | 0.285, 0.358 | 0.281, 0.337 | 0.311, 0.365 | 0.310, 0.366 | 0.282, 0.352 |
+| `forward_transfer_bypass_s`, `_t` (V) | <= 0.4 unloaded | 0.296, 0.363 | 0.285, 0.358 | 0.281, 0.337 | 0.311, 0.365 | 0.310, 0.365 | 0.282, 0.352 |
 | `forward_precharge_refill_s`, `_t` (V) | <= 0.4 unloaded | 0.206, 0.264 | 0.212, 0.271 | 0.195, 0.247 | 0.217, 0.268 | 0.216, 0.267 | 0.197, 0.262 |
-| `forward_aux_precharge_s`, `_t` (V) | <= 0.4 unloaded | 0.044, 0.045 | 0.064, 0.066 | 0.026, 0.026 | 0.032, 0.032 | 0.041, 0.042 | 0.020, 0.020 |
-| `forward_bypass_restore_s`, `_t` (V) | <= 0.4 unloaded | 0.050, 0.050 | 0.074, 0.074 | 0.172, 0.169 | 0.030, 0.030 | 0.037, 0.037 | 0.158, 0.156 |
-| `forward_refill_restore_s`, `_t` (V) | <= 0.4 unloaded | 0.066, 0.067 | 0.057, 0.058 | 0.044, 0.044 | 0.068, 0.069 | 0.065, 0.066 | 0.039, 0.040 |
-| `nb1_max_s`, `nb1_min_s` (V) |  | 3.596, 1.752 | 3.425, 1.636 | 3.414, 1.538 | 3.774, 1.860 | 3.776, 1.854 | 3.399, 1.552 |
-| `nb2_max_s`, `nb2_min_s` (V) |  | 3.597, 1.750 | 3.425, 1.642 | 3.415, 1.542 | 3.774, 1.860 | 3.778, 1.853 | 3.398, 1.552 |
-| `nr1_max_s`, `nr1_min_s` (V) |  | 3.542, 1.734 | 3.390, 1.654 | 3.420, 1.668 | 3.719, 1.822 | 3.727, 1.825 | 3.400, 1.671 |
-| `nr2_max_s`, `nr2_min_s` (V) |  | 3.542, 1.735 | 3.390, 1.653 | 3.422, 1.666 | 3.719, 1.823 | 3.728, 1.827 | 3.402, 1.672 |
-| `junction_forward_max_v_soft` (V) | <= 0.4 | 0.297 (MP1 d) | 0.285 (MP1 d) | 0.281 (MP1 d) | 0.311 (MP1 d) | 0.310 (MP1 d) | 0.282 (MP1 d) |
-| `junction_forward_max_v_soft_load` (V) |  | 0.360 (MP1 d) | 0.358 (MP1 d) | 0.337 (MP1 d) | 0.365 (MP1 d) | 0.366 (MP1 d) | 0.352 (MP1 d) |
-| `terminal_max_v_soft` (V) | <= 1.98 at 1.89 V | 1.958 (MND2_1 gd) | 1.845 (MPD1PB gs) | 1.894 (MKP1 ds) | 2.080 (MPU2_1 gs) | 2.047 (MPU2_1 gs) | 1.886 (MKP2 ds) |
-| `terminal_max_v_soft_load` (V) | <= 1.98 at 1.89 V | 1.958 (MND2_1 gd) | 1.845 (MPD1PB gs) | 1.891 (MKP2 ds) | 2.080 (MPU2_1 gs) | 2.047 (MPU2_1 gs) | 1.883 (MKP2 ds) |
+| `forward_aux_precharge_s`, `_t` (V) | <= 0.4 unloaded | 0.016, 0.016 | 0.064, 0.066 | 0.026, 0.026 | 0.016, 0.016 | 0.038, 0.038 | 0.020, 0.020 |
+| `forward_bypass_restore_s`, `_t` (V) | <= 0.4 unloaded | 0.044, 0.044 | 0.074, 0.074 | 0.172, 0.169 | 0.024, 0.025 | 0.035, 0.035 | 0.158, 0.156 |
+| `forward_refill_restore_s`, `_t` (V) | <= 0.4 unloaded | 0.079, 0.081 | 0.057, 0.058 | 0.044, 0.044 | 0.076, 0.078 | 0.073, 0.075 | 0.039, 0.040 |
+| `nb1_max_s`, `nb1_min_s` (V) |  | 3.596, 1.756 | 3.425, 1.636 | 3.414, 1.538 | 3.774, 1.866 | 3.778, 1.855 | 3.399, 1.552 |
+| `nb2_max_s`, `nb2_min_s` (V) |  | 3.597, 1.758 | 3.425, 1.642 | 3.415, 1.542 | 3.774, 1.866 | 3.778, 1.857 | 3.398, 1.552 |
+| `nr1_max_s`, `nr1_min_s` (V) |  | 3.517, 1.721 | 3.390, 1.654 | 3.420, 1.668 | 3.696, 1.814 | 3.705, 1.817 | 3.400, 1.671 |
+| `nr2_max_s`, `nr2_min_s` (V) |  | 3.515, 1.724 | 3.390, 1.653 | 3.422, 1.666 | 3.699, 1.816 | 3.705, 1.818 | 3.402, 1.672 |
+| `junction_forward_max_v_soft` (V) | <= 0.4 | 0.296 (MP1 d) | 0.285 (MP1 d) | 0.281 (MP1 d) | 0.311 (MP1 d) | 0.310 (MP1 d) | 0.282 (MP1 d) |
+| `junction_forward_max_v_soft_load` (V) |  | 0.363 (MP1 d) | 0.358 (MP1 d) | 0.337 (MP1 d) | 0.365 (MP1 d) | 0.365 (MP1 d) | 0.352 (MP1 d) |
+| `terminal_max_v_soft` (V) | <= 1.98 at 1.89 V | 1.923 (MKN2 gs) | 1.845 (MPD1PB gs) | 1.894 (MKP1 ds) | 1.994 (MPU2_3 gs) | 2.013 (MKN1 gs) | 1.886 (MKP2 ds) |
+| `terminal_max_v_soft_load` (V) | <= 1.98 at 1.89 V | 1.923 (MKN2 gs) | 1.845 (MPD1PB gs) | 1.891 (MKP2 ds) | 1.994 (MPU2_3 gs) | 2.013 (MKN1 gs) | 1.883 (MKP2 ds) |
 
 ## lift_clamp (clamp_tb)
 
@@ -97,14 +97,15 @@ core_tb is run at the five crossings that bound the soft start (ss at 1.71 V and
 
 Every junction of the soft start stays under 0.4 V at every case, unloaded and at 10 uA, and the worst is MP1's drain against its n-well.
 
-`terminal_max_v_soft` misses at ff_hh_hot and ff_hh_cold. At both it is MPU2_1, gate to source, 2.080 V at ff_hh_hot and 2.047 V at ff_hh_cold, with every disabled plate 0.16 to 0.17 V below VSS while the enabled groups stroke the top plate. The hold-downs would need about three times their width to hold 1.98 V (`doc/failures.md`, section Open). With CR1 and CR2 at 3.5 x 3.5 um, MR1's gate-drain pair at ff_hh_cold and 10 uA fell from 2.074 V to 1.998 V (a copy of the ff_hh_cold deck that prints it, not committed). In early soft start nr1 rests about 0.2 V above VDD between kicks, because MS1, gated by v1 at VDD + k VDD / 8, cannot pull it down, and the kick adds to that. At ss_hh_cold the output at 10 uA is 3.366 V, as before the change.
+`terminal_max_v_soft` misses at ff_hh_hot and ff_hh_cold. At commit a924248 it was MPU2_1, gate to source, 2.080 V at ff_hh_hot and 2.046 V at ff_hh_cold, with every disabled plate up to 0.19 V below VSS while the enabled groups stroke the top plate. With the wider hold-downs the disabled plates stay within 0.067 V of VSS, and the misses are MPU2_3 at 1.994 V (ff_hh_hot) and MKN1 at 2.013 V (ff_hh_cold), both set by a predriver output that rises above VDD as its gate switches (Design failures, section Open). MR1's gate-drain pair, 1.998 V at ff_hh_cold and 10 uA with CR1 and CR2 at 3.5 um, no longer leads the figure. At ss_hh_cold the output at 10 uA is 3.366 V, as before the change.
 
 ## Runs
 
 | Command | Date | Figures |
 |---|---|---|
-| `make core_tb` at commit 56cfefa | 2026-12-25 | tt column of lift_predriver with lift_core, as in `doc/blocks.md` |
-| `make build/crossings/core_tb.ff_hh_hot.log`, `core_tb.ff_hh_cold.log`, `core_tb.ss_hh_cold.log` at commit 56cfefa | 2026-12-25 | ff_hh_hot, ff_hh_cold and ss_hh_cold columns of lift_predriver with lift_core |
+| `make core_tb` at commit ae577d2 | 2026-12-25 | tt column of lift_predriver with lift_core, as in `doc/blocks.md` |
+| `make build/crossings/core_tb.ff_hh_hot.log`, `core_tb.ff_hh_cold.log` at commit ae577d2 | 2026-12-25 | ff_hh_hot and ff_hh_cold columns of lift_predriver with lift_core |
+| `make build/crossings/core_tb.ss_hh_cold.log` at commit 56cfefa | 2026-12-25 | ss_hh_cold column of lift_predriver with lift_core |
 | `make build/crossings/core_tb.ss_hh_hot.log`, `core_tb.ff_ll_hot.log` at commit 00db12b | 2026-12-25 | ss_hh_hot and ff_ll_hot columns of lift_predriver with lift_core |
 | `make crossings` at commit ee1b9ff | 2026-12-25 | lift_phases crossing columns, after the delay cell was mended for terminal stress |
 | `make phases_tb` at commit ee1b9ff | 2026-12-25 | tt column of lift_phases, as in `doc/blocks.md` |

@@ -148,7 +148,7 @@ The specified rows are held at 10 uA. The real-number model gives the mean outpu
 
 ## Layout
 
-lift_core is drawn in Magic by `layout/lift_core.tcl`, mirror-symmetric about the vertical axis between the two branches, to the device table of the soft start (design notes, section Soft start). It is 179.0 um wide and 492.3 um high (88 141 um2).
+lift_core is drawn in Magic by `layout/lift_core.tcl`, mirror-symmetric about the vertical axis between the two branches, to the device table of the soft start (design notes, section Soft start). It is 192.5 um wide and 492.3 um high (94 758 um2).
 
 Each flying capacitor fills two columns of 30 x 30 um units above a channel of met2 tracks. Group 3 (12 units) is the outer column, and groups 0, 1 and 2 (3, 3 and 6 units) are stacked from the bottom of the inner column. The transistors sit in two rows below the channel. The upper row holds the shared deep n-well (MN1, MR1, MN3, MQ1, MS1, MN5, p-well at VDD), the bypass MB1 in its own deep n-well (p-well at v1), MP1 and MP5 in an n-well at vout, and the hold-down devices MHD1_1, MHD1_2 and MHD1_3 on the substrate. The lower row holds the plate drivers and the kick and auxiliary inverters. CA, CN1 and CR1 are placed under the rows. Every device has the width, length and finger count of the schematic.
 

@@ -46,7 +46,7 @@ Charge per stroke is at most C1 CL / (C1 + CL) (s + L) = 30.4 pF x 0.31 V = 9.4 
 
 MP5 in pfet_01v8 4/0.15, gate at VDD, Vsd 0.3 V, gives about 50 uA at ff, 85 C, 1.89 V with vout at 2.76 V, so gp1 (about 66 fF) returns to vout in 1 to 2 ns. At ss, -20 C, 1.71 V with vout at 2.5 V it gives 0.28 uA (1.7 uA at 2.6 V, 28 uA at 2.8 V), so at that corner gp1 takes far longer than one delay to return after the first CKA pulses. The drive-gap row is held at the fast corner only, and at slow the cost is charge that MP1 carries back from vout until gp1 is up. MP5 in pfet_01v8 4/0.15 with va 80 mV below vout leaks 0.32 uA at ff, 85 C. va rests above vout while CKA is high at 10 uA, so the leak is smaller in use, and the efficiency run shows it.
 
-The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at ss, -20 C (190 uA for 2 um at Vgs 1.39 V, Vds 0.11 V), a time constant of 13 ns on C1. At ff the device is stronger still, and the estimate puts the plate within about 50 mV of VDD one delay (9.5 ns) after its fall, when the opposite plate starts to rise, so MN1 would see about VDD + 0.05 V = 1.94 V. core_tb must confirm this figure. The estimate of 28 fF on nr1 was too high. MR1 and MS1 put about 6 fF there in core_tb, so CR1 is 3.5 x 3.5 um and the kick is about 0.8 VDD, which puts the refill gate near 1.8 VDD.
+The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at ss, -20 C (190 uA for 2 um at Vgs 1.39 V, Vds 0.11 V), a time constant of 13 ns on C1. At ff the device is stronger still, and the estimate puts the plate within about 50 mV of VDD one delay (9.5 ns) after its fall, when the opposite plate starts to rise, so MN1 would see about VDD + 0.05 V = 1.94 V. core_tb must confirm this figure. The estimate of 28 fF on nr1 was too high. MR1 and MS1 put about 6 fF there in core_tb, so CR1 is 3 x 3 um (about 21 fF) and the kick is about 0.75 VDD, which puts the refill gate near 1.75 VDD. At 3.5 x 3.5 um the kick reached 0.85 VDD at ff, 1.89 V, -20 C, and MR1 saw 1.998 V from gate to drain at 10 uA. In early soft start nr1 rests about 0.2 V above VDD between kicks, because MS1, gated by v1 at VDD + k VDD / 8, cannot pull it down, so the kick must stay small.
 
 ### Devices of lift_core, per branch (branch 2 mirrors branch 1)
 
@@ -62,15 +62,38 @@ The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at 
 | MKP1, MKN1 | pfet_01v8_hvt 1/0.15, nfet_01v8 2/0.15 | inverter, kick1_n to kb1 | drives CN1; MKN1 holds kb1 while MQ1 pulls nb1 back to VDD through CN1 |
 | MQ1 | deep n-well nfet_01v8 0.42/0.15, p-well at VDD | VDD to nb1, gate nb2 | restores nb1 to VDD, cross-coupled with MQ2 as MN3 is with MN4 |
 | MR1 | deep n-well nfet_01v8 4/0.15, p-well at VDD | VDD to v1, gate nr1 | refill, kicked while plate 1 is pulled down |
-| CR1 | cap_mim_m3_1 3.5 x 3.5 um (about 27 fF) | nr1 to kr1 | kicks nr1 by about 0.8 VDD against the 6 fF that MR1 and MS1 put on nr1 |
+| CR1 | cap_mim_m3_1 3 x 3 um (about 21 fF) | nr1 to kr1 | kicks nr1 by about 0.75 VDD against the 6 fF that MR1 and MS1 put on nr1, small enough to keep MR1's gate within 1.98 V of v1 |
 | MRKP1, MRKN1 | pfet_01v8_hvt 0.5/0.15, nfet_01v8 0.42/0.15 | inverter, refill1_n to kr1 | drives CR1 |
 | MS1 | deep n-well nfet_01v8 0.42/0.15, p-well at VDD | VDD to nr1, gate v1 | restores nr1 to VDD while plate 1 is high |
-| MHD1_1, MHD1_2, MHD1_3 | nfet_01v8, 28, 22 and 12 um, L 0.15 | group's bottom plate to VSS, gate hold1_1 .. hold1_3 | holds a disabled group's plate within about 0.3 V of VSS while the enabled groups stroke the top plate |
+| MHD1_1, MHD1_2, MHD1_3 | nfet_01v8, 72, 60 and 38 um in 6 um fingers, L 0.15 | group's bottom plate to VSS, gate hold1_1 .. hold1_3 | holds a disabled group's plate within about 0.075 V of VSS at ff while the enabled groups stroke the top plate |
 | MPW1 | removed | | the stroke is bounded by capacitor ratio, so no weak-first edge is needed |
 
 nr1 is restored by a device gated by v1 and not by a cross-coupled pair, because both plates are down together in every nonoverlap interval and a cross-coupled pair would then discharge both kicked nodes. The kick must therefore land only once v1 is near VDD, or MS1, still on, empties nr1 (222 uA at ff, 1.89 V, 85 C with v1 at 2VDD), and nr1 then falls to 0.25 VDD when the kick ends. refill1_n is low only while the pull-down of group 0 is on, b1 is below a low trip point and run is high. It rises with the pull-down's enable, several gates before the pull-up turns on, so MR1 is off before v1 rises. In OFF the kick is low, so nr1 rests at VDD and is not thrown below VDD at the next wake. The bypass nodes nb1 and nb2 are kicked only by CKA and CKB in SOFT, which are never high together, so a cross-coupled pair is used there.
 
-A disabled group's pull-down alone cannot hold its plate. The charge that the enabled groups move through the top plate flows through the disabled groups to VSS, with the same current as in the enabled pull-downs, so a disabled 1.4 um pull-down against 9.7 um of enabled ones let b2_1 fall to -1.29 V at tt (core_tb). The hold-down devices are about three times the enabled pull-down width that each group can face (21, 18 and 12 units at k = 7, 6 and 4). Their gates change only while the plate of group 0 is held down below the refill trip point, so they draw no switching power in RUN. The step latches open as the plate starts to fall, and a hold-down released then let a newly enabled plate fall 0.98 V below VSS, which is why the enable of the hold-down is latched a second time.
+A disabled group's pull-down alone cannot hold its plate. The charge that the enabled groups move through the top plate flows through the disabled groups to VSS, with the same current as in the enabled pull-downs, so a disabled 1.4 um pull-down against 9.7 um of enabled ones let b2_1 fall to -1.29 V at tt (core_tb). The dip is set by the enabled pull-downs, in saturation, against the hold-down and the group's own pull-down, in their linear region, so it follows the ratio of the enabled pull-down width to the holding width. At ff, 1.89 V, 85 C it is about 0.58 V times that ratio. A dip of 0.09 V puts 1.98 V on every device of the group whose gate is at VDD (its pull-up, its pull-down and the hold-down itself), so each group is held at a ratio near 0.13, in the case where it faces the most enabled units.
+
+| Group | Case | Enabled pull-down | Own pull-down | Hold-down | Ratio |
+|---|---|---|---|---|---|
+| 1 | k = 7, 21 units enabled | 9.7 um | 1.4 um | 72 um | 0.13 |
+| 2 | k = 6, 18 units enabled | 8.3 um | 2.8 um | 60 um | 0.13 |
+| 3 | k = 4, 12 units enabled | 5.6 um | 5.5 um | 38 um | 0.13 |
+
+The hold-downs were first 28, 22 and 12 um (a ratio of 0.33), which let b2_1 dip 0.19 V at ff, 1.89 V, 85 C. Their gates change only while the plate of group 0 is held down below the refill trip point, so they draw no gate power in RUN. Their drains still load the group plates, which swing every stroke. A weaker pull-down while any group is disabled would cure the dip without that load, but halved pull-downs let the plate of group 0 take 20 ns to fall in soft start, and the hold-downs then engaged on plates still 0.25 V up (Design failures, section Predrivers and power stage). The step latches open as the plate starts to fall, and a hold-down released then let a newly enabled plate fall 0.98 V below VSS, which is why the enable of the hold-down is latched a second time. The overlap capacitance of a wide hold-down couples each fall of its enabled plate onto its gate, so the NMOS of each hold-down driver (MHB1_1 .. MHB2_3 in lift_predriver) is a thirtieth of its hold-down (2.4, 2 and 1.3 um).
+
+The table gives core_tb before and after the wider hold-downs, CR1 and CR2 at 3 x 3 um and the shorter refill sense PMOS, on the schematic. Before is commit a924248, after is commit ae577d2 (`make core_tb`, `make build/crossings/core_tb.ff_hh_hot.log` and `core_tb.ff_hh_cold.log`).
+
+| Figure | tt | ff_hh_hot | ff_hh_cold |
+|---|---|---|---|
+| `efficiency_pct` at 10 uA, before | 71.16 | 64.95 | 70.28 |
+| `efficiency_pct` at 10 uA, after | 70.03 | 64.04 | 69.20 |
+| `idle_power_uw`, before | 13.83 | 19.73 | 15.31 |
+| `idle_power_uw`, after | 14.63 | 20.55 | 16.13 |
+| `terminal_max_v_soft`, `_soft_load` (V), before | 1.958, 1.958 (MND2_1 gd) | 2.080, 2.080 (MPU2_1 gs) | 2.046, 2.046 (MPU2_1 gs) |
+| `terminal_max_v_soft`, `_soft_load` (V), after | 1.923, 1.923 (MKN2 gs) | 1.994, 1.994 (MPU2_3 gs) | 2.013, 2.013 (MKN1 gs) |
+| `junction_forward_max_v_soft`, `_soft_load` (V), before | 0.296, 0.362 (MP1 d) | 0.311, 0.365 (MP1 d) | 0.310, 0.365 (MP1 d) |
+| `junction_forward_max_v_soft`, `_soft_load` (V), after | 0.296, 0.363 (MP1 d) | 0.311, 0.365 (MP1 d) | 0.310, 0.365 (MP1 d) |
+
+Copies of the two ff decks cut down to the unloaded soft-start instance, with measures of their own (not committed), show what is left. Every disabled plate now stays within 0.064 to 0.067 V of VSS at ff_hh_hot and 0.046 to 0.051 V at ff_hh_cold (0.117 to 0.135 V there before), the hold gates within 0.067 V, b1_down and b2_down within 0.062 V at ff_hh_hot and 0.076 V at ff_hh_cold (0.137 V before), and MR1's gate to drain reads 1.932 V at ff_hh_cold (1.955 V before). The pairs over 1.98 V are now set by the predriver's outputs rising above VDD as their gates switch. up1_n3 and up2_n3 rise 0.080 V above VDD when strong_b turns the pull-up on, which with the plate 0.02 V below VSS puts 1.994 V on MPU2_3 at ff_hh_hot and 2.002 V on MPU1_3 at ff_hh_cold. kick1_n rises 0.124 V above VDD at one bypass kick (3.530 us, the first stroke of k = 4) and puts 2.013 V on MKN1 at ff_hh_cold, where the same kick reached 0.018 V above VDD at commit a924248. The cause of that difference was not found.
 
 Ports of lift_core: VDD, VSS, vout, up1_n0 .. up1_n3, down1_0 .. down1_3, up2_n0 .. up2_n3, down2_0 .. down2_3, cka_n, ckb_n, kick1_n, kick2_n, refill1_n, refill2_n, hold1_1 .. hold1_3, hold2_1 .. hold2_3 (inputs), v1, v2, gp1, gp2, b1, b2 (outputs, b1 and b2 the bottom plates of group 0).
 
@@ -83,7 +106,7 @@ Ports of lift_core: VDD, VSS, vout, up1_n0 .. up1_n3, down1_0 .. down1_3, up2_n0
 | groups 1 to 3 | up_n of the group = NAND(strong_b, enable), down of the group = NAND(down_on_n, enable), sized for the group's buffers |
 | step and bypass latches | four D latches a branch, transparent while down_on of the branch is high, holding while ck is high |
 | auxiliary output | cka_n = NAND3(pass, cka, not bypass) as before, with the third input, kick1_n = NAND3(pass, cka, bypass) |
-| refill output | refill1_n = NAND3(down_on, b1 below about 0.25 VDD, run), the trip point set by a skewed inverter on b1 |
+| refill output | refill1_n = NAND3(down_on, b1 below about 0.25 VDD, run), the trip point set by a skewed inverter on b1 (MT1, NMOS 2.8/0.15 um, PMOS 0.42/1.2 um, 35 fF on b1_down) |
 | hold-down output | hold1_1 .. hold1_3, the inverse of each group's enable, latched again while down_on is high and b1 is below the refill trip point |
 | interlock | the groups' NANDs are sized so that no group's gate switches later than group 0's, whose gates feed the interlock, since a disabled group's gates cannot |
 | auxiliary release | cka_n and ckb_n pass only once a second plate sense (MH1, MH2) sees the plate of group 0 above about 0.8 to 0.9 VDD, through MQH, a NAND of ck_p and the sense; the bypass kick keeps the sense MK near 0.6 VDD |
@@ -109,7 +132,7 @@ core_tb at the same commit gives the figures below (`make core_tb` for tt, `make
 | `terminal_max_v_soft`, `_soft_load` (V) | 1.958 (MND2_1 gd), 1.967 (MR1 gd) | 2.079 (MPU2_1 gs), 2.079 | 2.047 (MPU2_1 gs), 2.060 (MR1 gd) |
 | `junction_forward_max_v_soft`, `_soft_load` (V) | 0.297, 0.362 (MP1 d) | 0.311, 0.365 (MP1 d) | 0.310, 0.365 (MP1 d) |
 
-The worst terminal pairs at the fast crossings are in lift_core, as before. A copy of the ff_hh_hot deck that measures the predriver's devices alone (not committed) gives 2.009 V on MW2PB, gate to drain, with b1_down 0.119 V below VSS as the plate falls, and 0.119 V of forward bias on MT1N's drain. MPD1PB, gated by b1_down before this change, reaches the same 2.009 V. The sense output b_not_up is not the worst node. MH1P and MH2P leak about 1.2 uA each at ff, 85 C while their plate is up, which with the 100 fF capacitors and the current through each sense while its plate passes the trip point costs about 4.6 uW at ff_hh_hot (doc/failures.md).
+At commit cbc0ed8 the worst terminal pairs at the fast crossings were in lift_core, as before. A copy of the ff_hh_hot deck that measures the predriver's devices alone (not committed) gives 2.009 V on MW2PB, gate to drain, with b1_down 0.119 V below VSS as the plate falls, and 0.119 V of forward bias on MT1N's drain. MPD1PB, gated by b1_down before this change, reaches the same 2.009 V. The shorter PMOS of MT1 and MT2 (devices of lift_core above) has since brought b1_down within 0.062 V of VSS there. The sense output b_not_up is not the worst node. MH1P and MH2P leak about 1.2 uA each at ff, 85 C while their plate is up, which with the 100 fF capacitors and the current through each sense while its plate passes the trip point costs about 4.6 uW at ff_hh_hot (doc/failures.md).
 
 A latched enable changes only while its plate is held down, when both NANDs of every group give pull-up off and pull-down on whatever the enable is. A reset or en falling in SOFT therefore cannot move a plate mid-stroke, and the latches hold until the plate is down.
 

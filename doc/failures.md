@@ -53,11 +53,15 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 **Plate sense output below VSS.** With the 0.42/8 um NMOS and a 22 fF capacitor, b2_not_up went 0.33 V below VSS as the plate fell, which put 2.132 V across MH2P at tt (`make core_tb`) and 2.099 V across MH1P at ff_hh_hot (`make build/crossings/core_tb.ff_hh_hot.log`), both at commit cbde638. The long NMOS's channel empties into its drain faster than the PMOS can pull the node up. A testbench of the sense alone with 0.3 ns plate edges (not committed) gave -0.34 V at tt and -0.32 V at ff, 1.89 V, -20 C, and 0.30 V above VDD on the rising edge. The NMOS is now 0.42/4 um, which halves its channel charge, the PMOS 6/0.35 um, which keeps the trip point at 1.49 V at ff, -20 C and 1.67 V at ff, 85 C, and the capacitor 3/4 um, about 100 fF. The same testbench then gives -0.073 V and 0.091 V above VDD at ff, 1.89 V, -20 C, and 7.3 ns from the plate's 0.9 VDD point to the output's midpoint at ff, 85 C, against 4.0 ns before.
 
 **Bypass kick late with one plate sense.** The first attempt moved the trip point of the existing sense MK to about 0.9 VDD, for CKA and the bypass kick alike. At fast, -20 C the first stroke of C2 (k = 1) then rose 0.206 V above VDD and fell back to 0.05 V when the late kick turned the bypass on, before it had settled, so the gaps testbench found an edge that never rested at its extreme (a copy of the gaps deck cut at 6.7 us, not committed). The kick keeps MK, and only CKA and CKB wait for the new sense.
-**Refill gate kicked to 2 VDD.** CR1 and CR2 were sized at 6.5 x 6.5 um for a kick of 0.75 VDD against an estimated 28 fF on nr1, but MR1's gate and MS1's drain give only about 6 fF. nr1 rose by 0.93 VDD in the steady state of core_tb at tt and to about 2 VDD in soft start, which put 2.074 V between MR1's gate and drain at ff, 1.89 V, -20 C and 10 uA, with v1 0.27 V below VDD after a stroke. CR1 and CR2 are now 3.5 x 3.5 um (about 27 fF), which kicks nr1 by about 0.8 VDD at tt and 0.85 VDD at ff_hh_cold. MR1's gate-drain pair there fell to 1.998 V, still over 1.98 V. In early soft start v1 rises only to VDD + k VDD / 8, so MS1 cannot pull nr1 back to VDD between kicks, and nr1 rests about 0.2 V above VDD before the next kick (a copy of the ff_hh_cold deck that prints the pair, not committed). With CR1 and CR2 at 3 x 3 um the same copy gives 1.972 V, with the same output and efficiency, but that size was not run at the other crossings and is not taken.
+**Refill gate kicked to 2 VDD.** CR1 and CR2 were sized at 6.5 x 6.5 um for a kick of 0.75 VDD against an estimated 28 fF on nr1, but MR1's gate and MS1's drain give only about 6 fF. nr1 rose by 0.93 VDD in the steady state of core_tb at tt and to about 2 VDD in soft start, which put 2.074 V between MR1's gate and drain at ff, 1.89 V, -20 C and 10 uA, with v1 0.27 V below VDD after a stroke. CR1 and CR2 are now 3.5 x 3.5 um (about 27 fF), which kicks nr1 by about 0.8 VDD at tt and 0.85 VDD at ff_hh_cold. MR1's gate-drain pair there fell to 1.998 V, still over 1.98 V. In early soft start v1 rises only to VDD + k VDD / 8, so MS1 cannot pull nr1 back to VDD between kicks, and nr1 rests about 0.2 V above VDD before the next kick (a copy of the ff_hh_cold deck that prints the pair, not committed). With CR1 and CR2 at 3 x 3 um the same copy gives 1.972 V, with the same output and efficiency, and CR1 and CR2 are now 3 x 3 um (about 21 fF).
 
 **Step latch flipped by the solver.** In the steady instance of core_tb at tt, the step latches of both branches fell from VDD to VSS within one time step as the plate began to fall, with no device pulling their inner node down, and the next transparent phase set them again. Each cycle the group gates glitched for about a nanosecond, which cost 1.67 uW and read as 71.45 % efficiency (the same instance alone gave 73.57 %). A latch node of a few fF swings less charge than ngspice's default chgtol of 1e-14 C, so the truncation error check passed the jump. core_tb now runs with chgtol at 1e-15, and a copy of its run to 7 us gives 73.80 % with no flip (instrumented copies of core_tb, not committed). `make core_tb` then took about 16 minutes on one thread, with another run beside it. The ff crossings read the same efficiency with either chgtol, so the flip was seen only at tt.
 
 **Narrower pull-downs against the disabled plates.** Halving every MND brought the dips of the disabled plates during a stroke from -0.17 V to -0.09 V at ff_hh_hot, but in soft start the plate of group 0 then took 20 ns to fall, so the hold-downs engaged while the plates of the newly disabled groups were still 0.25 V up. Their pull then drew v2 down by 0.12 V and took the newly enabled group 3 to -0.13 V (copies of the ff_hh_hot deck of core_tb, not committed). The pull-downs keep their widths.
+
+**Hold-down gate below VSS.** With the hold-downs widened to 72, 60 and 38 um, the overlap capacitance of MHD2_1 pulled hold2_1 0.17 V below VSS at each fall of the enabled plate b2_1, and MHB2_1P, whose drain is hold2_1, saw 2.057 V from drain to source at ff_hh_hot and 2.052 V at ff_hh_cold (core_tb crossing runs at commit ac33d5b). The NMOS of each hold-down driver was 0.84 um for every group. It is now a thirtieth of its hold-down (2.4, 2 and 1.3 um), and no hold gate goes more than 0.067 V below VSS at ff (commit ae577d2).
+
+**Refill sense output below VSS at ff.** The 0.5/2 um PMOS of MT1 and MT2 drew its channel charge from b1_down and b2_down as the plate fell, 0.119 V below VSS at ff_hh_hot in core_tb, 0.137 V at ff_hh_cold and about 0.19 V in the macro at tt, where MPD1PB read 2.0757 V from gate to source. The PMOS is now 0.42/1.2 um, which halves its gate area, with the NMOS at 2.8 um and the capacitor at 1.4/3 um (about 35 fF) to keep the trip point and the rise time. b1_down and b2_down stay within 0.062 V of VSS at ff_hh_hot and 0.076 V at ff_hh_cold (cut-down copies of the crossing decks, not committed). The macro was not rerun.
 
 ## Output clamp
 
@@ -147,7 +151,7 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Met3 strap under the arrays.** The strap that joins the top plates was 1.3 um below the arrays, inside the 1.34 um from MIM to unrelated met3 and the 1.2 um from a bottom plate to met3. The arrays start 0.5 um higher.
 
-**Hold ports without labels.** Once the hold-down devices were in the schematic, LVS stopped at the ports hold1_1 to hold2_3, which had no label in the layout. MHD1_1, MHD1_2 and MHD1_3 and their mirror are now drawn in the upper row beyond MP5, with their gates on tracks of their own that reach the cell edges. Their drains rise in met3 to the bottom plate tracks and are added to the lower row's keep-clear list. The upper row now sets the cell width, 179.0 um against 161.9 um before.
+**Hold ports without labels.** Once the hold-down devices were in the schematic, LVS stopped at the ports hold1_1 to hold2_3, which had no label in the layout. MHD1_1, MHD1_2 and MHD1_3 and their mirror are now drawn in the upper row beyond MP5, with their gates on tracks of their own that reach the cell edges. Their drains rise in met3 to the bottom plate tracks and are added to the lower row's keep-clear list. The upper row now sets the cell width, 179.0 um against 161.9 um before, and 192.5 um since the hold-downs were widened to 72, 60 and 38 um.
 
 **Finger counts that LVS does not see.** MPU1_2 was drawn in two fingers of 3.5 um and MND1_3 in two of 2.75 um, where the schematic has one finger each (MPU1_2 changed for the negative u0 of the two-finger pfet_01v8_hvt bin at ff). LVS matched both, because netgen adds parallel widths, but the extracted netlist would have simulated the other model bin. Both are now drawn in one finger, and the finger count of every device in the script was compared with the schematic by hand.
 
@@ -173,12 +177,12 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Plate sense power at the fast corner.** MH1P and MH2P, lvt 6/0.35 um, leak about 1.2 uA each at ff, 85 C with the plate up and 1.89 V across them (an operating point of the device alone, not committed). With the 100 fF capacitors and the current through each sense while its plate passes the trip point, idle power at ff_hh_hot went from 15.12 to 19.75 uW and efficiency at 10 uA from 70.75 to 64.94 % (core_tb at commits b670e48 and cbc0ed8). An lvt PMOS 0.5 um long leaks a tenth as much but trips about 0.1 V lower and, pulling up more slowly, let b_not_up go 0.10 to 0.12 V below VSS in the testbench of the sense alone. Neither was taken further.
 
-**Refill sense below VSS at the fast corner.** In a copy of the ff_hh_hot core_tb deck that measures the predriver alone (not committed, commit cbc0ed8), b1_down goes 0.119 V below VSS as the plate falls, and the PMOS gated by it in MW2 sees 2.009 V from gate to drain. The settle NAND MPD1, which has taken that gate since before the pull-up wait, reaches 2.009 V as well (gate to source of MPD1PB) when MW1 and MW2 are left out of the measure, so the stress comes from the refill sense and not from the wait. A larger capacitor on b1_down and b2_down would bring it down but also delays the refill kick, and was not tried.
-
 **First synchroniser stage unknown in the model.** The asynchronous clear of en_meta was first a continuous assignment of reset_n AND en. In the model testbench en is low from time zero and the clock is stopped until en rises, so the clear went from x to 0 before the flip-flop's process waited on it, no edge was seen, and en_meta stayed unknown. The model never woke. The clear is now an always_comb, which runs once at time zero after every process has started.
 
 **Three edges in one sensitivity list.** Writing the first stage with negedge reset_n and negedge en as separate asynchronous events stopped Yosys with "Multiple edge sensitive events found for this signal". The two are combined into one active-low clear.
 
-**Disabled plates below VSS at ff.** While the enabled groups stroke the top plate, every disabled plate dips 0.16 to 0.17 V below VSS at ff_hh_hot, which puts 2.080 V between MPU2_1's gate and source there and 2.047 V at ff_hh_cold (core_tb at commit 56cfefa). The dip is the enabled pull-downs' current through the hold-down, and it follows about half a volt times the ratio of the enabled pull-down width to the holding width (0.33 today, and 0.17 with the pull-downs halved, which gave 0.09 V). Holding within 1.98 V needs a ratio near 0.12, about three times today's hold-downs, and each doubling of the hold-downs costs 0.63 points of efficiency at tt (the steady copy of core_tb, 72.94 % against 73.57 %). Neither that nor narrower pull-downs (entry above) was taken. The stroke current is set by the predriver, and weaker pull-down drive while any group is disabled would cure the dip at its cause.
+**Disabled plates below VSS at ff.** While the enabled groups stroke the top plate, every disabled plate dipped 0.12 to 0.19 V below VSS at ff, which put 2.080 V between MPU2_1's gate and source at ff_hh_hot and 2.046 V at ff_hh_cold (core_tb at commit a924248). The dip is the enabled pull-downs' current through the hold-down and the group's own pull-down. Hold-downs of 72, 60 and 38 um, about 2.6 times the former widths, hold every disabled plate within 0.067 V of VSS at ff_hh_hot and 0.051 V at ff_hh_cold (commit ae577d2). They cost 1.13 points of efficiency at tt (70.03 % against 71.16 %), 0.91 at ff_hh_hot and 1.08 at ff_hh_cold, and 0.80 to 0.82 uW of idle power, with the refill sense and driver changes of the same commits. A weaker pull-down while any group is disabled would avoid that cost, but halved pull-downs made the plate of group 0 too slow (entry Narrower pull-downs against the disabled plates).
 
-**Efficiency after the soft start.** core_tb gives 73.81 % at tt and 70.82 % at ff_hh_hot at commit 56cfefa, against 76.72 % and 74.06 % before the soft start, so 2.9 and 3.2 points are lost where 1.8 would keep nine tenths of the macro's margin. At tt the wider predriver takes 0.92 uW more and the hold-down devices load the group plates with 0.45 uW (section "Where the steady state loses power" of `doc/blocks.md`). The loss at ff_hh_hot was not broken down.
+**Predriver outputs above VDD at ff.** With the disabled plates held, the terminal pairs over 1.98 V in core_tb come from predriver outputs that rise above VDD as their gates switch (commit ae577d2, cut-down copies of the crossing decks). up1_n3 and up2_n3 rise 0.080 V above VDD as strong_b turns the pull-up on, which with the plate 0.02 V below VSS gives 1.994 V on MPU2_3 at ff_hh_hot and 2.002 V on MPU1_3 at ff_hh_cold. kick1_n rises 0.124 V above VDD at the first bypass kick of k = 4 and gives 2.013 V on MKN1 at ff_hh_cold, where the same kick reached only 0.018 V above VDD at commit a924248. The cause of that difference was not found, and no cure was tried.
+
+**Efficiency after the soft start.** core_tb gives 73.81 % at tt and 70.82 % at ff_hh_hot at commit 56cfefa, against 76.72 % and 74.06 % before the soft start, so 2.9 and 3.2 points are lost where 1.8 would keep nine tenths of the macro's margin. At tt the wider predriver takes 0.92 uW more and the hold-down devices load the group plates with 0.45 uW (section "Where the steady state loses power" of `doc/blocks.md`). The loss at ff_hh_hot was not broken down. With the plate senses (commit a924248) core_tb reads 71.16 % at tt, and with the wider hold-downs (commit ae577d2) 70.03 %.
