@@ -65,12 +65,12 @@ The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at 
 | CR1 | cap_mim_m3_1 3 x 3 um (about 21 fF) | nr1 to kr1 | kicks nr1 by about 0.75 VDD against the 6 fF that MR1 and MS1 put on nr1, small enough to keep MR1's gate within 1.98 V of v1 |
 | MRKP1, MRKN1 | pfet_01v8_hvt 0.5/0.15, nfet_01v8 0.42/0.15 | inverter, refill1_n to kr1 | drives CR1 |
 | MS1 | deep n-well nfet_01v8 0.42/0.15, p-well at VDD | VDD to nr1, gate v1 | restores nr1 to VDD while plate 1 is high |
-| MHD1_1, MHD1_2, MHD1_3 | nfet_01v8, 72, 60 and 38 um in 6 um fingers, L 0.15 | group's bottom plate to VSS, gate hold1_1 .. hold1_3 | holds a disabled group's plate within about 0.075 V of VSS at ff while the enabled groups stroke the top plate |
+| MHD1_1, MHD1_2, MHD1_3 | nfet_01v8, 72, 60 and 38 um in 6 um fingers, L 0.15 | group's bottom plate to VSS, gate hold1_1 .. hold1_3 | holds a disabled group's plate within 0.067 V of VSS at ff while the enabled groups stroke the top plate |
 | MPW1 | removed | | the stroke is bounded by capacitor ratio, so no weak-first edge is needed |
 
 nr1 is restored by a device gated by v1 and not by a cross-coupled pair, because both plates are down together in every nonoverlap interval and a cross-coupled pair would then discharge both kicked nodes. The kick must therefore land only once v1 is near VDD, or MS1, still on, empties nr1 (222 uA at ff, 1.89 V, 85 C with v1 at 2VDD), and nr1 then falls to 0.25 VDD when the kick ends. refill1_n is low only while the pull-down of group 0 is on, b1 is below a low trip point and run is high. It rises with the pull-down's enable, several gates before the pull-up turns on, so MR1 is off before v1 rises. In OFF the kick is low, so nr1 rests at VDD and is not thrown below VDD at the next wake. The bypass nodes nb1 and nb2 are kicked only by CKA and CKB in SOFT, which are never high together, so a cross-coupled pair is used there.
 
-A disabled group's pull-down alone cannot hold its plate. The charge that the enabled groups move through the top plate flows through the disabled groups to VSS, with the same current as in the enabled pull-downs, so a disabled 1.4 um pull-down against 9.7 um of enabled ones let b2_1 fall to -1.29 V at tt (core_tb). The dip is set by the enabled pull-downs, in saturation, against the hold-down and the group's own pull-down, in their linear region, so it follows the ratio of the enabled pull-down width to the holding width. At ff, 1.89 V, 85 C it is about 0.58 V times that ratio. A dip of 0.09 V puts 1.98 V on every device of the group whose gate is at VDD (its pull-up, its pull-down and the hold-down itself), so each group is held at a ratio near 0.13, in the case where it faces the most enabled units.
+A disabled group's pull-down alone cannot hold its plate. The charge that the enabled groups move through the top plate flows through the disabled groups to VSS, with the same current as in the enabled pull-downs, so a disabled 1.4 um pull-down against 9.7 um of enabled ones let b2_1 fall to -1.29 V at tt (core_tb). The dip is set by the enabled pull-downs, in saturation, against the hold-down and the group's own pull-down, in their linear region, so it follows the ratio of the enabled pull-down width to the holding width. At ff, 1.89 V, 85 C it is about 0.5 to 0.6 V times that ratio (0.19 V at 0.33 and 0.067 V at 0.13 in core_tb). A dip of 0.09 V puts 1.98 V on every device of the group whose gate is at VDD (its pull-up, its pull-down and the hold-down itself), so each group is held at a ratio near 0.13, in the case where it faces the most enabled units.
 
 | Group | Case | Enabled pull-down | Own pull-down | Hold-down | Ratio |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The table gives core_tb before and after the wider hold-downs, CR1 and CR2 at 3 
 | `junction_forward_max_v_soft`, `_soft_load` (V), before | 0.296, 0.362 (MP1 d) | 0.311, 0.365 (MP1 d) | 0.310, 0.365 (MP1 d) |
 | `junction_forward_max_v_soft`, `_soft_load` (V), after | 0.296, 0.363 (MP1 d) | 0.311, 0.365 (MP1 d) | 0.310, 0.365 (MP1 d) |
 
-Copies of the two ff decks cut down to the unloaded soft-start instance, with measures of their own (not committed), show what is left. Every disabled plate now stays within 0.064 to 0.067 V of VSS at ff_hh_hot and 0.046 to 0.051 V at ff_hh_cold (0.117 to 0.135 V there before), the hold gates within 0.067 V, b1_down and b2_down within 0.062 V at ff_hh_hot and 0.076 V at ff_hh_cold (0.137 V before), and MR1's gate to drain reads 1.932 V at ff_hh_cold (1.955 V before). The pairs over 1.98 V are now set by the predriver's outputs rising above VDD as their gates switch. up1_n3 and up2_n3 rise 0.080 V above VDD when strong_b turns the pull-up on, which with the plate 0.02 V below VSS puts 1.994 V on MPU2_3 at ff_hh_hot and 2.002 V on MPU1_3 at ff_hh_cold. kick1_n rises 0.124 V above VDD at one bypass kick (3.530 us, the first stroke of k = 4) and puts 2.013 V on MKN1 at ff_hh_cold, where the same kick reached 0.018 V above VDD at commit a924248. The cause of that difference was not found.
+Copies of the two ff decks cut down to the unloaded soft-start instance, with measures of their own, show what is left (runs at commits a924248 and ae577d2, not committed). Every disabled plate now stays within 0.064 to 0.067 V of VSS at ff_hh_hot and 0.046 to 0.051 V at ff_hh_cold (0.117 to 0.135 V there before), the hold gates within 0.067 V, b1_down and b2_down within 0.062 V at ff_hh_hot and 0.076 V at ff_hh_cold (0.137 V before), and MR1's gate to drain reads 1.932 V unloaded at ff_hh_cold (1.955 V before). The loaded instance was not measured separately. The pairs over 1.98 V are now set by the predriver's outputs rising above VDD as their gates switch. up1_n3 and up2_n3 rise 0.080 V above VDD when strong_b turns the pull-up on, which with the plate 0.02 V below VSS puts 1.994 V on MPU2_3 at ff_hh_hot and 2.002 V on MPU1_3 at ff_hh_cold. kick1_n rises 0.124 V above VDD at one bypass kick (3.530 us, the first stroke of k = 4) and puts 2.013 V on MKN1 at ff_hh_cold, where the same kick reached 0.018 V above VDD at commit a924248. The cause of that difference was not found.
 
 Ports of lift_core: VDD, VSS, vout, up1_n0 .. up1_n3, down1_0 .. down1_3, up2_n0 .. up2_n3, down2_0 .. down2_3, cka_n, ckb_n, kick1_n, kick2_n, refill1_n, refill2_n, hold1_1 .. hold1_3, hold2_1 .. hold2_3 (inputs), v1, v2, gp1, gp2, b1, b2 (outputs, b1 and b2 the bottom plates of group 0).
 
