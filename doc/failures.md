@@ -183,6 +183,6 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Disabled plates below VSS at ff.** While the enabled groups stroke the top plate, every disabled plate dipped 0.12 to 0.19 V below VSS at ff, which put 2.080 V between MPU2_1's gate and source at ff_hh_hot and 2.046 V at ff_hh_cold (core_tb at commit a924248). The dip is the enabled pull-downs' current through the hold-down and the group's own pull-down. Hold-downs of 72, 60 and 38 um, about 2.6 times the former widths, hold every disabled plate within 0.067 V of VSS at ff_hh_hot and 0.051 V at ff_hh_cold (commit ae577d2). They cost 1.13 points of efficiency at tt (70.03 % against 71.16 %), 0.91 at ff_hh_hot and 1.08 at ff_hh_cold, and 0.80 to 0.82 uW of idle power, with the refill sense and driver changes of the same commits. A weaker pull-down while any group is disabled would avoid that cost, but halved pull-downs made the plate of group 0 too slow (entry Narrower pull-downs against the disabled plates).
 
-**Predriver outputs above VDD at ff.** With the disabled plates held, the terminal pairs over 1.98 V in core_tb come from predriver outputs that rise above VDD as their gates switch (commit ae577d2, cut-down copies of the crossing decks). up1_n3 and up2_n3 rise 0.080 V above VDD as strong_b turns the pull-up on, which with the plate 0.02 V below VSS gives 1.994 V on MPU2_3 at ff_hh_hot and 2.002 V on MPU1_3 at ff_hh_cold. kick1_n rises 0.124 V above VDD at the first bypass kick of k = 4 and gives 2.013 V on MKN1 at ff_hh_cold, where the same kick reached only 0.018 V above VDD at commit a924248. With reltol at 1e-4 the same copy at ff_hh_cold gives 2.006 V on MKN1 and 2.012 V on MPU1_3 and MPU2_3, so neither is an artefact of the solver. The cause of the larger kick was not found. Two cures were tried in the same cut-down copies only. With passa on the bottom NMOS of MKK1 and MKK2 instead of the one at the output, the late plate edge no longer couples onto kick1_n, which then stays within 0.055 V of VDD at ff_hh_cold (MKN1 1.945 V). With the PMOS of MS1B and MS2B halved to 2 um, so that strong_b rises more slowly, MPU2_3 reads 1.984 V at ff_hh_hot and 1.996 V at ff_hh_cold, which is not enough. Neither is taken, because core_tb was not rerun with them.
+**Predriver outputs above VDD at ff.** With the disabled plates held, the terminal pairs over 1.98 V in core_tb come from predriver outputs that rise above VDD as their gates switch (commit ae577d2, cut-down copies of the crossing decks). up1_n3 and up2_n3 rise 0.080 V above VDD as strong_b turns the pull-up on, which with the plate 0.02 V below VSS gives 1.994 V on MPU2_3 at ff_hh_hot and 2.002 V on MPU1_3 at ff_hh_cold. kick1_n rises 0.124 V above VDD at the first bypass kick of k = 4 and gives 2.013 V on MKN1 at ff_hh_cold, where the same kick reached only 0.018 V above VDD at commit a924248. With reltol at 1e-4 the same copy at ff_hh_cold gives 2.006 V on MKN1 and 2.012 V on MPU1_3 and MPU2_3, so neither is an artefact of the solver. The cause of the larger kick was not found. Three changes were tried in the same cut-down copies only. With passa on the bottom NMOS of MKK1 and MKK2 instead of the one at the output, the late plate edge no longer couples onto kick1_n, which then stays within 0.055 V of VDD at ff_hh_cold (MKN1 1.945 V). With the PMOS of MS1B and MS2B halved to 2 um, so that strong_b rises more slowly, MPU2_3 reads 1.984 V at ff_hh_hot and 1.996 V at ff_hh_cold, which is not enough (the last two changes were made together in one run). Moving strong_b as well to the bottom NMOS of the group NANDs MGU gave 1.994 V and 2.000 V, no better, so the overshoot of up_n does not come through the NMOS at the output. None is taken, because core_tb was not rerun with them.
 
 **Efficiency after the soft start.** core_tb gives 73.81 % at tt and 70.82 % at ff_hh_hot at commit 56cfefa, against 76.72 % and 74.06 % before the soft start, so 2.9 and 3.2 points are lost where 1.8 would keep nine tenths of the macro's margin. At tt the wider predriver takes 0.92 uW more and the hold-down devices load the group plates with 0.45 uW (section "Where the steady state loses power" of `doc/blocks.md`). The loss at ff_hh_hot was not broken down. With the plate senses (commit a924248) core_tb reads 71.16 % at tt, and with the wider hold-downs (commit ae577d2) 70.03 %.
