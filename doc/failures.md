@@ -141,6 +141,10 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Power of the drawn core.** With the same phases and predriver at 10 uA and tt, the extracted lift_core draws 27.8 uA from VDD and its schematic 21.0 uA (copies of benches/core.sp with the core on its own supply, not committed). The idle testbench at tt reads 29.0 uW with the extracted core and 15.9 uW with `--schematic`. The devices of the two netlists match, and the extracted capacitance on the switching nodes is small (v1 2.0 pF in all, almost all of it to the bottom plates of its own capacitor). Over one cycle the extra charge comes at the plate edges (4.2 against 2.7 pC at the rise of branch 1 and 5.7 against 4.1 pC at its fall), and va peaks 60 mV lower in the extraction, 30 mV under vout while CKA is high. The cause was not found in the time taken, and the efficiency and idle power stay below nine tenths of their former margins (signoff/pending).
 
+**Gaps testbench slow after the soft start.** Each gaps run took 3 to 4 minutes in the CI run of 86cfd42, against about 0.6 before, because the predriver grew from 124 to 408 transistors, most of whose nodes switch in every cycle, and the record from 9.45 to 12.45 us. The 0.5 ns tstep had also set the largest step. A copy of the run of mismatch sample 1 at fast, 85 C with chgtol at 1e-15 took 153 s with that limit and 113 s with a 2 ns limit, and read 2.8674 ns and 2.8716 ns (both at 2.6246 us, with 112 of 112 edges), so the deck now limits the step to 2 ns. The same sample read 3.6334 ns in the CI run with the default chgtol.
+
+**Steady testbench slow after the soft start.** Each steady run took 12 minutes in the CI run of 86cfd42, against about 2.4 before. A copy of the run at tt, 1.8 V with ngspice's rusage report (not committed) took 542 s for 30932 time points, 4259 of them rejected, and 108620 iterations, of which device evaluation took 355 s. The same copy with the schematic of lift_core took 489 s for 30872 points, so the extraction is not the cause. The deck's 1 ns tstep limits every step to 1 ns, which sets about 16000 of the points, and the rest fall at the clock and phase edges. With a 5 ns limit and the default chgtol the run took 330 s but read 43.36 % efficiency against 54.81 %, because closed latches of the predriver flipped, and with chgtol at 1e-15 the 1 ns, 5 ns and 20 ns limits read 54.59 %, 54.79 % and 55.19 % in 715, 568 and 636 s, with a varying number of runs beside each. No step limit is both faster and as close as that, so the steady, idle and wake decks keep theirs, and the cost stays with the predriver, whose 408 transistors (124 before the soft start) mostly switch in every cycle.
+
 ## Layout of lift_core
 
 **Plate groups shorted to v1.** In the first drawing of the soft-start core every row ended in met3 risers, and the met3 drops from the capacitor arrays crossed the tracks of the plate drivers. Where a driver's riser landed within a pad of a passing drop, the nets merged, and LVS found b1_1, b1_2, b1_3 and the small capacitors' bottom plates on v1. The lower row now rises in met4 and steps down to met3 only at its own track, and each of its devices is moved out along the row until its landings keep 0.9 um from every met3 line that passes their track. The top plates are joined by a met3 strap under the arrays and drop to v1 once, beyond the rows.
@@ -188,7 +192,3 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 **Predriver outputs above VDD at ff.** With the disabled plates held, the terminal pairs over 1.98 V in core_tb come from predriver outputs that rise above VDD as their gates switch (commit ae577d2, cut-down copies of the crossing decks). up1_n3 and up2_n3 rise 0.080 V above VDD as strong_b turns the pull-up on, which with the plate 0.02 V below VSS gives 1.994 V on MPU2_3 at ff_hh_hot and 2.002 V on MPU1_3 at ff_hh_cold. kick1_n rises 0.124 V above VDD at the first bypass kick of k = 4 and gives 2.013 V on MKN1 at ff_hh_cold, where the same kick reached only 0.018 V above VDD at commit a924248. With reltol at 1e-4 the same copy at ff_hh_cold gives 2.006 V on MKN1 and 2.012 V on MPU1_3 and MPU2_3, so neither is an artefact of the solver. The cause of the larger kick was not found. Three changes were tried in the same cut-down copies only. With passa on the bottom NMOS of MKK1 and MKK2 instead of the one at the output, the late plate edge no longer couples onto kick1_n, which then stays within 0.055 V of VDD at ff_hh_cold (MKN1 1.945 V). With the PMOS of MS1B and MS2B halved to 2 um, so that strong_b rises more slowly, MPU2_3 reads 1.984 V at ff_hh_hot and 1.996 V at ff_hh_cold, which is not enough (the last two changes were made together in one run). Moving strong_b as well to the bottom NMOS of the group NANDs MGU gave 1.994 V and 2.000 V, no better, so the overshoot of up_n does not come through the NMOS at the output. None is taken, because core_tb was not rerun with them.
 
 **Efficiency after the soft start.** core_tb gives 73.81 % at tt and 70.82 % at ff_hh_hot at commit 56cfefa, against 76.72 % and 74.06 % before the soft start, so 2.9 and 3.2 points are lost where 1.8 would keep nine tenths of the macro's margin. At tt the wider predriver takes 0.92 uW more and the hold-down devices load the group plates with 0.45 uW (section "Where the steady state loses power" of `doc/blocks.md`). The loss at ff_hh_hot was not broken down. With the plate senses (commit a924248) core_tb reads 71.16 % at tt, and with the wider hold-downs (commit ae577d2) 70.03 %.
-
-**Gaps testbench slow after the soft start.** Each gaps run took 3 to 4 minutes in the CI run of 86cfd42, against about 0.6 before, because the predriver grew from 124 to 408 transistors, most of whose nodes switch in every cycle, and the record from 9.45 to 12.45 us. The 0.5 ns tstep had also set the largest step. A copy of the run of mismatch sample 1 at fast, 85 C with chgtol at 1e-15 took 153 s with that limit and 113 s with a 2 ns limit, and read 2.8674 ns and 2.8716 ns (both at 2.6246 us, with 112 of 112 edges), so the deck now limits the step to 2 ns. The same sample read 3.6334 ns in the CI run with the default chgtol.
-
-**Steady testbench slow after the soft start.** Each steady run took 12 minutes in the CI run of 86cfd42, against about 2.4 before. A copy of the run at tt, 1.8 V with ngspice's rusage report (not committed) took 542 s for 30932 time points, 4259 of them rejected, and 108620 iterations, of which device evaluation took 355 s. The same copy with the schematic of lift_core took 489 s for 30872 points, so the extraction is not the cause. The deck's 1 ns tstep limits every step to 1 ns, which sets about 16000 of the points, and the rest fall at the clock and phase edges. With a 5 ns limit and the default chgtol the run took 330 s but read 43.36 % efficiency against 54.81 %, because closed latches of the predriver flipped, and with chgtol at 1e-15 the 1 ns, 5 ns and 20 ns limits read 54.59 %, 54.79 % and 55.19 % in 715, 568 and 636 s, with a varying number of runs beside each. No step limit is both faster and as close as that, so the steady, idle and wake decks keep theirs, and the cost stays with the predriver, whose 408 transistors (124 before the soft start) mostly switch in every cycle.
