@@ -27,7 +27,7 @@ set size(MND1_2) {2.8 0.15 1}
 set size(MND1_3) {5.5 0.15 1}
 set size(MNA) {1 0.15 1}
 set size(MKN1) {2 0.15 1}
-set size(MRKN1) {0.42 0.15 1}
+set size(MRKN1) {2 0.15 1}
 set size(MHD1_1) {72 0.15 12}
 set size(MHD1_2) {60 0.15 10}
 set size(MHD1_3) {38 0.15 6}

@@ -997,7 +997,7 @@ C {lab_pin.sym} -2170 1260 0 1 {name=l208 sig_type=std_logic lab=VDD}
 T {refill kick driver} -2150 1215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -2220 1400 0 0 {name=MRKN1
 L=0.15
-W=0.42
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1017,7 +1017,8 @@ N -2200 1430 -2200 1450 {lab=VSS}
 C {lab_pin.sym} -2200 1450 0 1 {name=l211 sig_type=std_logic lab=VSS}
 N -2200 1400 -2170 1400 {lab=VSS}
 C {lab_pin.sym} -2170 1400 0 1 {name=l212 sig_type=std_logic lab=VSS}
-T {refill kick driver} -2150 1355 0 0 0.2 0.2 {}
+T {refill kick driver; 2 um so that kr1 stays near VSS
+while MS1 pulls nr1 back to VDD through CR1} -2150 1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1880 1300 0 0 {name=MS1
 L=0.15
 W=0.42
@@ -1203,7 +1204,7 @@ C {lab_pin.sym} 2230 1260 0 1 {name=l244 sig_type=std_logic lab=VDD}
 T {refill kick driver} 2250 1215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 1400 0 0 {name=MRKN2
 L=0.15
-W=0.42
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1223,7 +1224,8 @@ N 2200 1430 2200 1450 {lab=VSS}
 C {lab_pin.sym} 2200 1450 0 1 {name=l247 sig_type=std_logic lab=VSS}
 N 2200 1400 2230 1400 {lab=VSS}
 C {lab_pin.sym} 2230 1400 0 1 {name=l248 sig_type=std_logic lab=VSS}
-T {refill kick driver} 2250 1355 0 0 0.2 0.2 {}
+T {refill kick driver; 2 um so that kr2 stays near VSS
+while MS2 pulls nr2 back to VDD through CR2} 2250 1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 1300 0 0 {name=MS2
 L=0.15
 W=0.42

@@ -63,7 +63,7 @@ The refill device, nfet_01v8 4/0.15 with gate at 1.75 VDD, has about 300 Ohm at 
 | MQ1 | deep n-well nfet_01v8 0.42/0.15, p-well at VDD | VDD to nb1, gate nb2 | restores nb1 to VDD, cross-coupled with MQ2 as MN3 is with MN4 |
 | MR1 | deep n-well nfet_01v8 4/0.15, p-well at VDD | VDD to v1, gate nr1 | refill, kicked while plate 1 is pulled down |
 | CR1 | cap_mim_m3_1 3 x 3 um (about 21 fF) | nr1 to kr1 | kicks nr1 by about 0.75 VDD against the 6 fF that MR1 and MS1 put on nr1, small enough to keep MR1's gate within 1.98 V of v1 |
-| MRKP1, MRKN1 | pfet_01v8_hvt 0.5/0.15, nfet_01v8 0.42/0.15 | inverter, refill1_n to kr1 | drives CR1 |
+| MRKP1, MRKN1 | pfet_01v8_hvt 0.5/0.15, nfet_01v8 2/0.15 | inverter, refill1_n to kr1 | drives CR1; MRKN1 holds kr1 while MS1 pulls nr1 back to VDD through CR1 |
 | MS1 | deep n-well nfet_01v8 0.42/0.15, p-well at VDD | VDD to nr1, gate v1 | restores nr1 to VDD while plate 1 is high |
 | MHD1_1, MHD1_2, MHD1_3 | nfet_01v8, 72, 60 and 38 um in 6 um fingers, L 0.15 | group's bottom plate to VSS, gate hold1_1 .. hold1_3 | holds a disabled group's plate within 0.067 V of VSS at ff while the enabled groups stroke the top plate |
 | MPW1 | removed | | the stroke is bounded by capacitor ratio, so no weak-first edge is needed |

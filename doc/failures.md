@@ -42,6 +42,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Kick node below VSS.** When MQ1 pulls a kicked nb1 back to VDD, CN1 carries the fall into kb1, and the 0.5 um MKN1 let kb1 go 0.19 V below VSS, 1.990 V across MKP1 at tt and 1.8 V (core_tb at commit 00db12b). MKN1 and MKN2 are 2 um wide.
 
+**Refill kick node below VSS.** In the CI run of 6a69135 the refill kick inverters led own_terminal_stress at every corner, 2.0342 V at tt, 2.0296 V at slow and 2.0353 V at fast, on MRKN1 and MRKN2 gate to source and MRKP1 and MRKP2 gate to drain. When MS1 pulls the kicked nr1 back to VDD, CR1 carries the fall into kr1, which the 0.42 um MRKN1 let go about 0.14 V below VSS, as kb1 went under the 0.5 um MKN1. MRKN1 and MRKN2 are now 2 um wide, as MKN1 and MKN2 are. The layout keeps its size and passes DRC and LVS (`signoff run signoff/lift_core.toml --only drc,lvs`), but the change was not simulated before the CI run that follows it.
+
 **Parasitic diode spoils the supply current.** The kit's p-well to deep n-well diode (diode_pw2dn) gets a series resistance near 1e-11 Ohm at these areas, and the round-off showed up to 47 uA flowing into VDD. The junction is reverse biased by vout - VDD and is left out of the schematic, which says so.
 
 **False terminal stress at ff.** Trapezoidal integration rang on the 0.3 ns edges of the auxiliary bottom plates and va, and read as 2.03 to 2.10 V in the block bench. Gear integration gives 1.93 V there.
@@ -141,7 +143,7 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Power of the drawn core.** With the same phases and predriver at 10 uA and tt, the extracted lift_core draws 27.8 uA from VDD and its schematic 21.0 uA (copies of benches/core.sp with the core on its own supply, not committed). The idle testbench at tt reads 29.0 uW with the extracted core and 15.9 uW with `--schematic`. The devices of the two netlists match, and the extracted capacitance on the switching nodes is small (v1 2.0 pF in all, almost all of it to the bottom plates of its own capacitor). Over one cycle the extra charge comes at the plate edges (4.2 against 2.7 pC at the rise of branch 1 and 5.7 against 4.1 pC at its fall), and va peaks 60 mV lower in the extraction, 30 mV under vout while CKA is high. The cause was not found in the time taken, and the efficiency and idle power stay below nine tenths of their former margins (signoff/pending).
 
-**Gaps testbench slow after the soft start.** Each gaps run took 3 to 4 minutes in the CI run of 86cfd42, against about 0.6 before, because the predriver grew from 124 to 408 transistors, most of whose nodes switch in every cycle, and the record from 9.45 to 12.45 us. The 0.5 ns tstep had also set the largest step. A copy of the run of mismatch sample 1 at fast, 85 C with chgtol at 1e-15 took 153 s with that limit and 113 s with a 2 ns limit, and read 2.8674 ns and 2.8716 ns (both at 2.6246 us, with 112 of 112 edges), so the deck now limits the step to 2 ns. The same sample read 3.6334 ns in the CI run with the default chgtol.
+**Gaps testbench slow after the soft start.** Each gaps run took 3 to 4 minutes in the CI run of 86cfd42, against about 0.6 before, because the predriver grew from 124 to 408 transistors, most of whose nodes switch in every cycle, and the record from 9.45 to 12.45 us. The 0.5 ns tstep had also set the largest step. A copy of the run of mismatch sample 1 at fast, 85 C with chgtol at 1e-15 took 153 s with that limit and 113 s with a 2 ns limit, and read 2.8674 ns and 2.8716 ns (both at 2.6246 us, with 112 of 112 edges), so the deck now limits the step to 2 ns. The same sample read 3.6334 ns in the CI run with the default chgtol. In the CI run of 6a69135 with that limit, mismatch sample 5 at fast, -20 C gave no figure: in one step of about 1 ns at 7.8600 us, with plate 1 up and its latches closed, the step latch of group 1 went from VDD to VSS, the groups' gates followed and plate 1 fell 1 ns before CK1 did, so the measure found no edge after that phase switch. A copy of that run with the 0.5 ns limit, and another with the 2 ns limit and chgtol at 1e-16 (neither committed), keep the latch and plate 1 falls after CK1. chgtol at 1e-15 does not bound a latch node whose charge is split over several device capacitances, so the 2 ns limit is withdrawn and the deck steps at most 0.5 ns again.
 
 **Steady testbench slow after the soft start.** Each steady run took 12 minutes in the CI run of 86cfd42, against about 2.4 before. A copy of the run at tt, 1.8 V with ngspice's rusage report (not committed) took 542 s for 30932 time points, 4259 of them rejected, and 108620 iterations, of which device evaluation took 355 s. The same copy with the schematic of lift_core took 489 s for 30872 points, so the extraction is not the cause. The deck's 1 ns tstep limits every step to 1 ns, which sets about 16000 of the points, and the rest fall at the clock and phase edges. With a 5 ns limit and the default chgtol the run took 330 s but read 43.36 % efficiency against 54.81 %, because closed latches of the predriver flipped, and with chgtol at 1e-15 the 1 ns, 5 ns and 20 ns limits read 54.59 %, 54.79 % and 55.19 % in 715, 568 and 636 s, with a varying number of runs beside each. No step limit is both faster and as close as that, so the steady, idle and wake decks keep theirs, and the cost stays with the predriver, whose 408 transistors (124 before the soft start) mostly switch in every cycle.
 
