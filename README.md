@@ -28,69 +28,69 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
 
 The tables below are typed by `make results` from the spec tables of one `signoff run` of each configuration, and the datasheet's table of figures comes from the same run. Every row of makara_lift simulates the whole macro with the extracted layout of lift_core and the schematic netlists of every other block, with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. signoff's status says "on the schematic" for these rows because the other blocks are schematic. The model row compares the real-number model with the transistors at the same corner, and the sequencer rows come from Icarus and the stock OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Each cell gives the worst figure at that corner, or the range where a row is run at several supplies, temperatures or mismatch samples, and in brackets the margin of the worst to the limit (negative where the row is missed). A row that is not met is listed with its reason and best figure in `signoff/pending`, which CI prints.
 
-The tables were typed from the CI run of 318cad5, before the soft start by capacitor ratio, and were not remade for the present circuit, because its CI run (86cfd42) had not finished when this was written. Its finished parts gave ready at 18.00 us at every corner with ready_error within 0.025 mV, vout at 1.71 V of 3.353 V at worst, efficiency of 50.3 to 56.3 % (row met, former margin not kept), power-down current of 17.25 nA at fast, and 3.17 to 3.82 ns of drive gap in the first 23 mismatch runs at fast. signoff/pending gives the rest with its runs.
+The tables were typed from the CI run of 6a69135. Two changes came after it and were not in that run: MRKN1 and MRKN2 of lift_core are 2 um wide instead of 0.42 um, against the refill kick node that led own_terminal_stress, and the gaps testbench limits its step to 0.5 ns again instead of 2 ns (doc/failures.md).
 
 <!-- results table makara_lift, made by make results: begin -->
-Run: .ci/run on a clean clone of 318cad5 with an empty HOME.
+Run: .ci/run on a clean clone of 6a69135 with an empty HOME.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 3.1 | V | 3.539 (+0.439) |  |  | met on the schematic |
-| function_corners | at least 3.1 | V | 3.539 (+0.439) | 3.364 (+0.264) | 3.71 (+0.6102) | met on the schematic |
-| vout_low_supply | at least 3.1 | V | 3.359 (+0.2587) | 3.364 (+0.2639) | 3.35 (+0.2504) | met on the schematic |
-| efficiency | at least 45 | % | 64.16 to 66.54 (+19.16) | 64.21 to 66.59 (+19.21) | 62.62 to 65.45 (+17.62) | met on the schematic |
-| terminal_stress | at most 1.98 | V | 2.243 (-0.2632) | 2.435 (-0.4551) | 2.202 (-0.2222) | missed on the schematic |
-| powerdown_current | at most 300 | nA |  |  | 8.304 (+291.7) | met on the schematic |
-| ready_time | at most 20 | us | 18 (+1.998) | 18 (+1.998) | 18 (+1.999) | met on the schematic |
-| ready_error | at most 100 | mV | 0.013 (+99.99) | 0.034 (+99.97) | 0.041 (+99.96) | met on the schematic |
+| function_typical | at least 3.1 | V | 3.541 (+0.4414) |  |  | met on the schematic |
+| function_corners | at least 3.1 | V | 3.541 (+0.4414) | 3.366 (+0.2661) | 3.712 (+0.6125) | met on the schematic |
+| vout_low_supply | at least 3.1 | V | 3.361 (+0.2612) | 3.366 (+0.266) | 3.353 (+0.2534) | met on the schematic |
+| efficiency | at least 45 | % | 52.38 to 55.18 (+7.38) | 52.54 to 55.22 (+7.542) | 49.37 to 52.52 (+4.367) | met on the schematic |
+| terminal_stress | at most 1.98 | V | 2.231 (-0.2507) | 2.267 (-0.2868) | 2.252 (-0.2718) | missed on the schematic |
+| powerdown_current | at most 300 | nA |  |  | 17.35 (+282.6) | met on the schematic |
+| ready_time | at most 20 | us | 18 (+1.998) | 18 (+1.997) | 18 (+1.999) | met on the schematic |
+| ready_error | at most 100 | mV | 0 (+100) | 0.007 (+99.99) | 0.001 (+100) | met on the schematic |
 | drive_gap | at least 1 | ns |  |  |  | not measured |
-| idle_power | at most 60 | uW | 18.23 (+41.77) |  |  | met on the schematic |
-| powerup_hold | at most 100 | mV | 0.0001905 (+100) | 0.003877 (+100) | 0.1175 (+99.88) | met on the schematic |
-| model_agreement | at most 30 | mV | 0.332 (+29.67) | 0.246 (+29.75) | 0.547 (+29.45) | met on the schematic |
+| idle_power | at most 60 | uW | 29.98 (+30.02) |  |  | met on the schematic |
+| powerup_hold | at most 100 | mV | 0.000626 (+100) | 0.000596 (+100) | 0.1535 (+99.85) | met on the schematic |
+| model_agreement | at most 30 | mV | 0.205 (+29.8) | 0.026 (+29.97) | 0.166 (+29.83) | met on the schematic |
 | sequencer_failures | at most 0 |  | 0 (+0) |  |  | met |
 | sequencer_route_violations | at most 0 |  | 0 (+0) |  |  | met |
 | sequencer_setup_slack | at least 0 | ns | 145.2 (+145.2) |  |  | met |
-| sequencer_hold_slack | at least 0 | ns | 0.2153 (+0.2153) |  |  | met |
-| efficiency_stretch | at least 65 | % | 65.24 (+0.2404) |  |  | met on the schematic (stretch) |
-| vout_stretch | at least 3.45 | V | 3.539 (+0.08901) |  |  | met on the schematic (stretch) |
-| junction_forward | at most 0.4 | V | 1.15 (-0.7502) | 1.167 (-0.7673) | 1.027 (-0.6273) | missed on the schematic |
-| own_terminal_stress | at most 1.98 | V | 2.01 (-0.0295) | 1.978 (+0.0021) | 1.979 (+0.0011) | missed on the schematic |
+| sequencer_hold_slack | at least 0 | ns | 0.2538 (+0.2538) |  |  | met |
+| efficiency_stretch | at least 65 | % | 53.77 (-11.23) |  |  | missed on the schematic (stretch) |
+| vout_stretch | at least 3.45 | V | 3.541 (+0.09126) |  |  | met on the schematic (stretch) |
+| junction_forward | at most 0.4 | V | 0.3411 (+0.0589) | 0.3768 (+0.0232) | 0.552 (-0.152) | missed on the schematic |
+| own_terminal_stress | at most 1.98 | V | 2.034 (-0.0542) | 2.03 (-0.0496) | 2.035 (-0.0553) | missed on the schematic |
 <!-- results table makara_lift, made by make results: end -->
 
-Four rows are missed and listed in `signoff/pending`. terminal_stress is led by the sequencer's standard cells (an NMOS of the XNOR2 cell X_48_ at tt, of X_33_ at slow and of X_51_ at fast, drain to source, from the stress runs' logs). The lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. own_terminal_stress holds every other transistor to 1.98 V and is missed at tt alone, on MN1 and MN2 of lift_core in soft start. junction_forward is missed at MP1's drain (device X19 of the extracted lift_core) on the first strokes of soft start. drive_gap has no figure in this run. At 85 C its 20 runs read -92.87 to -83.18 ns, from gp1's late rise in soft start to v1's fall, with 3.83 to 4.38 ns in RUN and 9.57 to 9.91 ns in the disable (from the post logs of the gaps testbench). At -20 C each of its 20 runs stopped with gp1's first soft-start rise unfinished at the end of its window, so the measure failed and the row is not measured. The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the same run (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core).
+Three rows and the stretch row efficiency_stretch are missed and listed in `signoff/pending`, and drive_gap has no figure. terminal_stress is led by the sequencer's standard cells (the first synchroniser flip-flop X_90_ at tt and fast and the cell X_37_ at slow, drain to source, from the stress runs' logs), and the lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. signoff also reports that row as an error, because it reads the lock's records of the three attempts as file names (signoff/pending, out_of_reach_records). junction_forward is met at tt (0.3411 V) and slow (0.3768 V) and missed at fast (0.552 V), on an inner node of X_90_, the dfstp_1 of the first synchroniser stage, when en falls. No junction of lift_core passes 0.311 V at any corner. own_terminal_stress is missed at every corner by 0.05 V, led by the refill kick inverters MRKN1 and MRKN2 of lift_core, which were widened after the run. drive_gap read 2.0144 to 2.9988 ns over the 20 samples at 85 C and 2.6784 to 3.2994 ns over 19 samples at -20 C, but sample 5 at -20 C gave no figure, because a latch of the predriver flipped within a 1 ns step of the solver and plate 1 fell before CK1, so the row has no figure in this run. efficiency and idle power meet their rows but have lost more than a tenth of their former margins, and efficiency_stretch is missed (signoff/pending, soft_start_power). The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the same run (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core). Every simulation of that run used chgtol at 1e-15, because with the default the closed latches of the predriver flipped within one time step (doc/failures.md).
 
 The drawn core's own configuration, `signoff/lift_core.toml` (kind analog), adds DRC, LVS against the schematic, extraction and the planted layout fault to its one row on the extracted core:
 
 <!-- results table lift_core, made by make results: begin -->
-Run: .ci/run on a clean clone of 318cad5 with an empty HOME.
+Run: .ci/run on a clean clone of 6a69135 with an empty HOME.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| core_output | at least 3.1 | V | 3.359 (+0.2593) | 3.364 (+0.2644) | 3.351 (+0.2511) | met |
+| core_output | at least 3.1 | V | 3.362 (+0.2618) | 3.367 (+0.2672) | 3.354 (+0.254) | met |
 <!-- results table lift_core, made by make results: end -->
 
 ### Limits of use
 
-No device is kept within 1.98 V at any load, because the terminal stress row is unmet at 10 uA already. The load-range runs at fast and 1.89 V (`make review-runs` at commit 6e1d3bd, testbench stress_load_range, extracted cells and extracted lift_core) gave 2.2003 V at 20 and at 40 uA, led by the sequencer's flip-flops, with vout at 3.648 V and 3.523 V. Of the project's own devices, the delay cells of lift_phases reach 2.126 V at both loads, and MN1 and MN2 reach 2.011 V at 40 uA, so at 40 uA the power stage itself leaves the 1.98 V bound. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V. Both are listed in signoff/pending (load_range_stress).
+No device is kept within 1.98 V at any load, because the terminal stress row is unmet at 10 uA already. The load-range runs at fast and 1.89 V (`make review-runs` at commit 6e1d3bd, testbench stress_load_range, extracted cells and extracted lift_core) gave 2.2003 V at 20 and at 40 uA, led by the sequencer's flip-flops, with vout at 3.648 V and 3.523 V. Of the project's own devices, the delay cells of lift_phases reach 2.126 V at both loads, and MN1 and MN2 reach 2.011 V at 40 uA, so at 40 uA the power stage itself leaves the 1.98 V bound. At 20 uA no transistor of lift_core or lift_clamp passes 1.971 V. Both are listed in signoff/pending (load_range_stress). These runs predate the soft start by capacitor ratio and were not rerun for it.
 
 ### Run time
 
-`.ci/run` took 19 min 20 s of wall time on 8 cores and 113.2 core-minutes of user time (6793.9 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of 318cad5 with an empty HOME and nothing else running. Both are within the budgets of 30 minutes and about 120 core-minutes. The spec check of the macro took 826 s, its faults check 282 s, and the checks of `signoff/lift_core.toml` about 60 s.
+`.ci/run` took 1 h 23 min 33 s of wall time on 8 cores and 437.2 core-minutes of user time (26234.1 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of 6a69135 with an empty HOME. Both are far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). Two of the project's own mode-change runs, at low priority, shared the machine for its first 55 minutes, and the next CI run started during its last 8. The spec check of the macro took 3346 s, its faults check 1441 s, and the checks of `signoff/lift_core.toml` about 260 s.
 
 | Testbench | Runs | Run-minutes |
 |---|---|---|
-| gaps | 40 | 24.8 |
-| stress | 3 | 23.8 |
-| steady | 9 | 21.7 |
-| wake | 3 | 14.2 |
-| model | 3 | 7.4 |
-| powerdown | 1 | 3.5 |
-| idle | 1 | 3.3 |
-| powerup | 3 | 1.7 |
-| flow | 1 | 1.1 |
+| steady | 9 | 100.2 |
+| gaps | 40 | 99.1 |
+| stress | 3 | 84.7 |
+| wake | 3 | 49.4 |
+| model | 3 | 34.8 |
+| powerdown | 1 | 12.9 |
+| idle | 1 | 11.3 |
+| powerup | 3 | 4.5 |
+| flow | 1 | 1.3 |
 | sequencer | 1 | under 0.1 |
 
-A run-minute is one run's wall time on one thread, taken from the times of the files in its folder of the CI run. The faults check reruns the model testbench at three corners, the powerdown testbench at fast and the sequencer testbench once. The CI run of d8dff84, before the gap measure and the delay-cell mend, took 127.2 core-minutes and 20 min 40 s. Its steady, wake and powerdown testbenches ran 12 to 46 % longer than here, although the mend between the two runs only added devices, so much of that difference is the machine. Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md), in place of the 0.2 ns step limit over the whole run, which had made the spec check take 2870 s.
+A run-minute is one run's wall time on one thread, taken from the times of the files in its folder of the CI run. The faults check reruns the model testbench at three corners, the powerdown testbench at fast and the sequencer testbench once. The CI run of 318cad5, before the soft start by capacitor ratio, took 113.2 core-minutes and 19 min 20 s. Since then the predriver has grown from 124 to 408 transistors, most of whose nodes switch in every cycle, the records have grown by a third to the 16-cycle SOFT, and every simulation runs with chgtol at 1e-15, which the latches of the predriver need. The gaps testbench ran with a 2 ns step limit in this run, which was withdrawn after it (doc/failures.md, Gaps testbench slow after the soft start and Steady testbench slow after the soft start). Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md).
 
 ## Sign-off
 

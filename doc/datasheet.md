@@ -52,40 +52,40 @@ The testbenches drive clk, en and reset_n through 1 kOhm with 5 ns edges and loa
 Every figure below comes from `signoff run` on the two configurations of the project. The rows of makara_lift simulate the whole macro in ngspice with the extracted layout of lift_core and the schematic netlists of every other block (the Netlist column says "schematic" because those blocks are schematic), with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. The model row compares the real-number model with the transistors, and the sequencer rows come from Icarus and the kit's OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply or temperature of their own in the limits are run at those values at each corner. Typical is the worst figure at tt. Least and Greatest are taken over every corner, supply, temperature and mismatch sample that the row is run at, and Margin is that of the worst of them. A row that is not met is listed with its reason in `signoff/pending`, and the README's results table gives each corner separately.
 
 <!-- results table makara_lift, made by make results: begin -->
-Run: .ci/run on a clean clone of 318cad5 with an empty HOME.
+Run: .ci/run on a clean clone of 6a69135 with an empty HOME.
 
 | Row | Limit | Unit | Typical | Least | Greatest | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | at least 3.1 | V | 3.539 | 3.539 | 3.539 | +0.439 | schematic | met on the schematic |
-| function_corners | at least 3.1 | V | 3.539 | 3.364 | 3.71 | +0.264 | schematic | met on the schematic |
-| vout_low_supply | at least 3.1 | V | 3.359 | 3.35 | 3.364 | +0.2504 | schematic | met on the schematic |
-| efficiency | at least 45 | % | 64.16 | 62.62 | 66.59 | +17.62 | schematic | met on the schematic |
-| terminal_stress | at most 1.98 | V | 2.243 | 2.202 | 2.435 | -0.4551 | schematic | missed on the schematic |
-| powerdown_current | at most 300 | nA |  | 8.304 | 8.304 | +291.7 | schematic | met on the schematic |
-| ready_time | at most 20 | us | 18 | 18 | 18 | +1.998 | schematic | met on the schematic |
-| ready_error | at most 100 | mV | 0.013 | 0.013 | 0.041 | +99.96 | schematic | met on the schematic |
+| function_typical | at least 3.1 | V | 3.541 | 3.541 | 3.541 | +0.4414 | schematic | met on the schematic |
+| function_corners | at least 3.1 | V | 3.541 | 3.366 | 3.712 | +0.2661 | schematic | met on the schematic |
+| vout_low_supply | at least 3.1 | V | 3.361 | 3.353 | 3.366 | +0.2534 | schematic | met on the schematic |
+| efficiency | at least 45 | % | 52.38 | 49.37 | 55.22 | +4.367 | schematic | met on the schematic |
+| terminal_stress | at most 1.98 | V | 2.231 | 2.231 | 2.267 | -0.2868 | schematic | missed on the schematic |
+| powerdown_current | at most 300 | nA |  | 17.35 | 17.35 | +282.6 | schematic | met on the schematic |
+| ready_time | at most 20 | us | 18 | 18 | 18 | +1.997 | schematic | met on the schematic |
+| ready_error | at most 100 | mV | 0 | 0 | 0.007 | +99.99 | schematic | met on the schematic |
 | drive_gap | at least 1 | ns | | | | | | not measured |
-| idle_power | at most 60 | uW | 18.23 | 18.23 | 18.23 | +41.77 | schematic | met on the schematic |
-| powerup_hold | at most 100 | mV | 0.0001905 | 0.0001905 | 0.1175 | +99.88 | schematic | met on the schematic |
-| model_agreement | at most 30 | mV | 0.332 | 0.246 | 0.547 | +29.45 | schematic | met on the schematic |
+| idle_power | at most 60 | uW | 29.98 | 29.98 | 29.98 | +30.02 | schematic | met on the schematic |
+| powerup_hold | at most 100 | mV | 0.000626 | 0.000596 | 0.1535 | +99.85 | schematic | met on the schematic |
+| model_agreement | at most 30 | mV | 0.205 | 0.026 | 0.205 | +29.8 | schematic | met on the schematic |
 | sequencer_failures | at most 0 |  | 0 | 0 | 0 | +0 | configured | met |
 | sequencer_route_violations | at most 0 |  | 0 | 0 | 0 | +0 | configured | met |
 | sequencer_setup_slack | at least 0 | ns | 145.2 | 145.2 | 145.2 | +145.2 | configured | met |
-| sequencer_hold_slack | at least 0 | ns | 0.2153 | 0.2153 | 0.2153 | +0.2153 | configured | met |
-| efficiency_stretch | at least 65 | % | 65.24 | 65.24 | 65.24 | +0.2404 | schematic | met on the schematic (stretch) |
-| vout_stretch | at least 3.45 | V | 3.539 | 3.539 | 3.539 | +0.08901 | schematic | met on the schematic (stretch) |
-| junction_forward | at most 0.4 | V | 1.15 | 1.027 | 1.167 | -0.7673 | schematic | missed on the schematic |
-| own_terminal_stress | at most 1.98 | V | 2.01 | 1.978 | 2.01 | -0.0295 | schematic | missed on the schematic |
+| sequencer_hold_slack | at least 0 | ns | 0.2538 | 0.2538 | 0.2538 | +0.2538 | configured | met |
+| efficiency_stretch | at least 65 | % | 53.77 | 53.77 | 53.77 | -11.23 | schematic | missed on the schematic (stretch) |
+| vout_stretch | at least 3.45 | V | 3.541 | 3.541 | 3.541 | +0.09126 | schematic | met on the schematic (stretch) |
+| junction_forward | at most 0.4 | V | 0.3411 | 0.3411 | 0.552 | -0.152 | schematic | missed on the schematic |
+| own_terminal_stress | at most 1.98 | V | 2.034 | 2.03 | 2.035 | -0.0553 | schematic | missed on the schematic |
 <!-- results table makara_lift, made by make results: end -->
 
 The drawn core alone, extracted, driven by the schematic clock generator and predrivers:
 
 <!-- results table lift_core, made by make results: begin -->
-Run: .ci/run on a clean clone of 318cad5 with an empty HOME.
+Run: .ci/run on a clean clone of 6a69135 with an empty HOME.
 
 | Row | Limit | Unit | Typical | Least | Greatest | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_output | at least 3.1 | V | 3.359 | 3.351 | 3.364 | +0.2511 | layout | met |
+| core_output | at least 3.1 | V | 3.362 | 3.354 | 3.367 | +0.254 | layout | met |
 <!-- results table lift_core, made by make results: end -->
 
 | Row | What it measures |
