@@ -18,7 +18,7 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a b
 |---|---|
 | lift_phases | clock input buffer, cross-coupled NAND latch, four capacitor-loaded delay cells, CK1, CK2, CKA and CKB logic, asynchronous stop |
 | lift_predriver | tapered inverters ahead of the final buffers, with the soft-start selection |
-| lift_core | flying capacitors C1 and C2 (40 pF each), auxiliary capacitors CA and CB (1 pF each), transfer devices MN1, MN2, MP1, MP2, precharge pair MN3, MN4, gate inverters MP5/MN5 and MP6/MN6, final buffers |
+| lift_core | flying capacitors C1 and C2 (about 43.7 pF each, in groups of 3, 3, 6 and 12 units driven by the soft-start count), auxiliary capacitors CA and CB (1 pF each), transfer devices MN1, MN2, MP1, MP2, precharge pair MN3, MN4, gate inverters MP5/MN5 and MP6/MN6, final buffers |
 | lift_clamp | hold device MH with its gate level shifter and hold latch, discharge device MD with its boosted gate |
 | lift_sequencer | en synchroniser, one flip-flop a state, 5-bit cycle counter |
 
@@ -131,7 +131,7 @@ The four gate-drive nodes of the power stage move in the order v1 rises, gp1 fal
 
 ![Gate drives at the fast corner](gate_drive.png)
 
-It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap in that run is 6.0 ns. The delay cells were shortened after it (commit ee1b9ff), and in the CI run of 318cad5 the gaps testbench at fast and 85 C read 3.83 to 4.38 ns in RUN over its 20 mismatch samples. The row drive_gap is missed in soft start, not in steady state (signoff/pending).
+It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap in that run is 6.0 ns. The delay cells were shortened after it (commit ee1b9ff), and in the CI run of 6a69135, after the soft start by capacitor ratio, the gaps testbench at fast read at least 6.30 ns in RUN and 2.01 ns over the whole record in its 39 measured mismatch samples. The row drive_gap has no figure in that run, because one sample at -20 C failed to measure after a latch of the predriver flipped in the solver (signoff/pending).
 
 ## Power-up and power-down
 
