@@ -198,7 +198,7 @@ The landing with the drawn core was reviewed from a clean-clone CI run, from run
      - serious
      - In soft start at fast, 85 C, CKA falls while vout is 2.28 V. MN5 and MP5 are both off, so gp1 floats, and the fall of v1 couples it 0.59 V below vout. MP1 then conducts back from vout into v1 while the stroke of C2 has begun, an overlap of 44.75 ns taken against vout.
      - Mended by the soft start set by capacitor ratio and clock count (design notes, section Soft start). CKA and CKB are held low while k is 4 or less, the bypass MB1 and MB2 carries the charge then, and MP5 and MP6 are pfet_01v8 4/0.15.
-     - gaps testbench, row drive_gap: 3.63 ns at 85 C and 3.43 ns at -20 C at fast without mismatch (`signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` and `--at temp=-20` at commit cbc0ed8, schematic of the predriver and extracted lift_core), and in the CI run of 6a69135 (chgtol 1e-15) 2.0144 to 2.9988 ns over the 20 mismatch samples at 85 C and 2.6784 to 3.2994 ns over 19 of the 20 at -20 C. In sample 5 at -20 C plate 1 fell about 1 ns before CK1, the measure found no edge after that phase switch and the row has no figure, so it stays listed in signoff/pending.
+     - gaps testbench, row drive_gap: 3.63 ns at 85 C and 3.43 ns at -20 C at fast without mismatch (`signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` and `--at temp=-20` at commit cbc0ed8, schematic of the predriver and extracted lift_core), and in the CI run of 7b22824 (chgtol 1e-15) 2.0082 to 3.0461 ns over the 20 mismatch samples at 85 C and 2.6865 to 3.2504 ns over the 20 at -20 C, with at least 6.56 ns in RUN, so the row is met. In the CI run of 6a69135, whose gaps deck stepped up to 2 ns, sample 5 at -20 C gave no figure after a latch of the predriver flipped in the solver (doc/failures.md).
    * - R27
      - serious
      - In every SOFT cycle at fast, CKA is released by the plate's level sense, so gp1 starts to fall 0.31 to 0.40 ns after v1's rising edge ends.
@@ -213,7 +213,7 @@ The landing with the drawn core was reviewed from a clean-clone CI run, from run
      - serious
      - Soft start does not limit the charge per stroke. vout reaches 2.27 V after the first stroke, v1 rises 0.89 V above vout and falls 0.86 to 0.92 V below VDD, and MN1 and MN2 reach 2.031 V at tt in the CI stress run. The three recorded attempts failed for reasons that hand calculation shows.
      - Mended in the power stage. Each bottom plate is split into groups of 3, 3, 6 and 12 units driven by the count, so a stroke moves the top plate by k VDD / 8, with a deep n-well bypass on its own kicked node, refill devices whose gates are kicked once the plate is down, and hold-downs for the disabled groups. The weak-first edge is left out, because the ratio bounds the stroke whatever the edge rate.
-     - block testbench core_tb at tt and the five crossings: largest junction forward bias 0.282 to 0.311 V unloaded at MP1's drain, refill and precharge within 0.27 V, vout after each soft step in doc/crossings.md (schematic, commit cbc0ed8); stress testbench at tt: junction_forward_max_v 0.3702 V, now led by the sequencer's flip-flops (commit dff11ac); MN1 and MN2 no longer lead own_terminal_stress. In the CI run of 6a69135 (extracted lift_core, chgtol 1e-15) no junction of lift_core passes 0.311 V and no disabled plate goes beyond the hold-downs, but junction_forward reads 0.552 V at fast on the first synchroniser flip-flop and own_terminal_stress 2.0296 to 2.0353 V on the refill kick inverters, so both rows stay listed in signoff/pending. make review-runs, mode testbenches at fast and 1.89 V with chgtol 1e-15 on the design of commit a924248: en falling at each of the eight soft steps, a short en pulse in SOFT, a reset in SOFT and the five earlier mode changes, 2.0254 to 2.0622 V own terminal pair and no predriver latch changing while its plate was up (signoff/pending, mode_change_stress).
+     - block testbench core_tb at tt and the five crossings: largest junction forward bias 0.282 to 0.311 V unloaded at MP1's drain, refill and precharge within 0.27 V, vout after each soft step in doc/crossings.md (schematic, commit cbc0ed8); stress testbench at tt: junction_forward_max_v 0.3702 V, now led by the sequencer's flip-flops (commit dff11ac); MN1 and MN2 no longer lead own_terminal_stress. In the CI run of 6a69135 (extracted lift_core, chgtol 1e-15) no junction of lift_core passes 0.311 V. In the CI run of 7b22824 junction_forward is met at tt (0.3411 V) and slow (0.3783 V) and reads 0.552 V at fast on the first synchroniser flip-flop, and own_terminal_stress reads 1.9911 to 2.0076 V on the pull-downs MND2_1 and MND2_3, so both rows stay listed in signoff/pending. make review-runs, mode testbenches at fast and 1.89 V with chgtol 1e-15 on the design of commit a924248: en falling at each of the eight soft steps, a short en pulse in SOFT, a reset in SOFT and the five earlier mode changes, 2.0254 to 2.0622 V own terminal pair and no predriver latch changing while its plate was up (signoff/pending, mode_change_stress).
    * - R30
      - serious
      - Transistors outside the standard cells exceeded 1.98 V in the CI stress runs, and the open list named only some of them: the delay cells' MP2 and MN2 at 2.05 to 2.13 V, MN1 and MN2 at 2.031 V at tt, the predriver's MNU2 stack at 2.02 V, its timeout stack MR1PS1 and MR1PS2 at 2.00 V at fast, and MS1A's gate capacitor and MH1's NMOS at 1.983 to 1.985 V at slow.
