@@ -31,30 +31,30 @@ The tables below are typed by `make results` from the spec tables of one `signof
 The tables were typed from the CI run of 7b22824, on the circuit as committed, with the soft start by capacitor ratio and clock count.
 
 <!-- results table makara_lift, made by make results: begin -->
-Run: .ci/run on a clean clone of 6a69135 with an empty HOME.
+Run: .ci/run on a clean clone of 7b22824 with an empty HOME.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 3.1 | V | 3.541 (+0.4414) |  |  | met on the schematic |
-| function_corners | at least 3.1 | V | 3.541 (+0.4414) | 3.366 (+0.2661) | 3.712 (+0.6125) | met on the schematic |
-| vout_low_supply | at least 3.1 | V | 3.361 (+0.2612) | 3.366 (+0.266) | 3.353 (+0.2534) | met on the schematic |
-| efficiency | at least 45 | % | 52.38 to 55.18 (+7.38) | 52.54 to 55.22 (+7.542) | 49.37 to 52.52 (+4.367) | met on the schematic |
-| terminal_stress | at most 1.98 | V | 2.231 (-0.2507) | 2.267 (-0.2868) | 2.252 (-0.2718) | missed on the schematic |
+| function_typical | at least 3.1 | V | 3.542 (+0.4418) |  |  | met on the schematic |
+| function_corners | at least 3.1 | V | 3.542 (+0.4418) | 3.366 (+0.2665) | 3.713 (+0.6127) | met on the schematic |
+| vout_low_supply | at least 3.1 | V | 3.362 (+0.2615) | 3.366 (+0.2664) | 3.354 (+0.2535) | met on the schematic |
+| efficiency | at least 45 | % | 52.5 to 55.23 (+7.496) | 49.37 to 54.73 (+4.373) | 49.38 to 52.11 (+4.376) | met on the schematic |
+| terminal_stress | at most 1.98 | V | 2.231 (-0.2507) | 2.268 (-0.2882) | 2.252 (-0.2718) | missed on the schematic |
 | powerdown_current | at most 300 | nA |  |  | 17.35 (+282.6) | met on the schematic |
 | ready_time | at most 20 | us | 18 (+1.998) | 18 (+1.997) | 18 (+1.999) | met on the schematic |
-| ready_error | at most 100 | mV | 0 (+100) | 0.007 (+99.99) | 0.001 (+100) | met on the schematic |
-| drive_gap | at least 1 | ns |  |  |  | not measured |
-| idle_power | at most 60 | uW | 29.98 (+30.02) |  |  | met on the schematic |
+| ready_error | at most 100 | mV | 0 (+100) | 0 (+100) | 0.001 (+100) | met on the schematic |
+| drive_gap | at least 1 | ns |  |  | 2.008 to 3.25 (+1.008) | met on the schematic |
+| idle_power | at most 60 | uW | 29.89 (+30.11) |  |  | met on the schematic |
 | powerup_hold | at most 100 | mV | 0.000626 (+100) | 0.000596 (+100) | 0.1535 (+99.85) | met on the schematic |
-| model_agreement | at most 30 | mV | 0.205 (+29.8) | 0.026 (+29.97) | 0.166 (+29.83) | met on the schematic |
+| model_agreement | at most 30 | mV | 0.195 (+29.8) | 0.026 (+29.97) | 0.166 (+29.83) | met on the schematic |
 | sequencer_failures | at most 0 |  | 0 (+0) |  |  | met |
 | sequencer_route_violations | at most 0 |  | 0 (+0) |  |  | met |
 | sequencer_setup_slack | at least 0 | ns | 145.2 (+145.2) |  |  | met |
 | sequencer_hold_slack | at least 0 | ns | 0.2538 (+0.2538) |  |  | met |
-| efficiency_stretch | at least 65 | % | 53.77 (-11.23) |  |  | missed on the schematic (stretch) |
-| vout_stretch | at least 3.45 | V | 3.541 (+0.09126) |  |  | met on the schematic (stretch) |
-| junction_forward | at most 0.4 | V | 0.3411 (+0.0589) | 0.3768 (+0.0232) | 0.552 (-0.152) | missed on the schematic |
-| own_terminal_stress | at most 1.98 | V | 2.034 (-0.0542) | 2.03 (-0.0496) | 2.035 (-0.0553) | missed on the schematic |
+| efficiency_stretch | at least 65 | % | 53.85 (-11.15) |  |  | missed on the schematic (stretch) |
+| vout_stretch | at least 3.45 | V | 3.542 (+0.09169) |  |  | met on the schematic (stretch) |
+| junction_forward | at most 0.4 | V | 0.3411 (+0.0589) | 0.3783 (+0.0217) | 0.552 (-0.152) | missed on the schematic |
+| own_terminal_stress | at most 1.98 | V | 1.993 (-0.0129) | 1.991 (-0.0111) | 2.008 (-0.0276) | missed on the schematic |
 <!-- results table makara_lift, made by make results: end -->
 
 Three rows and the stretch row efficiency_stretch are missed and listed in `signoff/pending`. terminal_stress is led by the sequencer's standard cells (the first synchroniser flip-flop X_90_ at tt and fast and the cell X_37_ at slow, drain to source, from the stress runs' logs), and the lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. signoff also reports that row as an error, because it reads the lock's records of the three attempts as file names (signoff/pending, out_of_reach_records). junction_forward is met at tt (0.3411 V) and slow (0.3783 V) and missed at fast (0.552 V), on an inner node of X_90_, the dfstp_1 of the first synchroniser stage, when en falls. own_terminal_stress is missed at every corner by 0.011 to 0.028 V, led by the plate pull-downs MND2_1 and MND2_3 of lift_core. drive_gap is met, with 2.0082 ns at least over the 40 mismatch samples at fast and at least 6.56 ns in RUN. efficiency and idle power meet their rows but have lost more than a tenth of their former margins, and efficiency_stretch is missed (signoff/pending, soft_start_power). The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the same run (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core). Every simulation of the run used chgtol at 1e-15, because with the default the closed latches of the predriver flipped within one time step (doc/failures.md).
@@ -62,11 +62,11 @@ Three rows and the stretch row efficiency_stretch are missed and listed in `sign
 The drawn core's own configuration, `signoff/lift_core.toml` (kind analog), adds DRC, LVS against the schematic, extraction and the planted layout fault to its one row on the extracted core:
 
 <!-- results table lift_core, made by make results: begin -->
-Run: .ci/run on a clean clone of 6a69135 with an empty HOME.
+Run: .ci/run on a clean clone of 7b22824 with an empty HOME.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| core_output | at least 3.1 | V | 3.362 (+0.2618) | 3.367 (+0.2672) | 3.354 (+0.254) | met |
+| core_output | at least 3.1 | V | 3.362 (+0.2621) | 3.368 (+0.2676) | 3.354 (+0.2541) | met |
 <!-- results table lift_core, made by make results: end -->
 
 ### Limits of use
@@ -75,22 +75,22 @@ No device is kept within 1.98 V at any load, because the terminal stress row is 
 
 ### Run time
 
-`.ci/run` took 1 h 23 min 33 s of wall time on 8 cores and 437.2 core-minutes of user time (26234.1 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of 6a69135 with an empty HOME. Both are far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). Two of the project's own mode-change runs, at low priority, shared the machine for its first 55 minutes, and the next CI run started during its last 8. The spec check of the macro took 3346 s, its faults check 1441 s, and the checks of `signoff/lift_core.toml` about 260 s.
+`.ci/run` took 1 h 25 min 54 s of wall time on 8 cores and 487.1 core-minutes of user time (29228.7 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of 7b22824 with an empty HOME. Both are far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The end of the previous CI run shared the machine for its first 8 minutes. The spec check of the macro took 3712 s, its faults check 1279 s, and the checks of `signoff/lift_core.toml` about 200 s.
 
 | Testbench | Runs | Run-minutes |
 |---|---|---|
-| steady | 9 | 100.2 |
-| gaps | 40 | 99.1 |
-| stress | 3 | 84.7 |
-| wake | 3 | 49.4 |
-| model | 3 | 34.8 |
+| gaps | 40 | 132.2 |
+| steady | 9 | 113.7 |
+| stress | 3 | 84.6 |
+| wake | 3 | 56.2 |
+| model | 3 | 33.7 |
 | powerdown | 1 | 12.9 |
-| idle | 1 | 11.3 |
-| powerup | 3 | 4.5 |
-| flow | 1 | 1.3 |
+| idle | 1 | 11.6 |
+| powerup | 3 | 4.6 |
+| flow | 1 | 1.1 |
 | sequencer | 1 | under 0.1 |
 
-A run-minute is one run's wall time on one thread, taken from the times of the files in its folder of the CI run. The faults check reruns the model testbench at three corners, the powerdown testbench at fast and the sequencer testbench once. The CI run of 318cad5, before the soft start by capacitor ratio, took 113.2 core-minutes and 19 min 20 s. Since then the predriver has grown from 124 to 408 transistors, most of whose nodes switch in every cycle, the records have grown by a third to the 16-cycle SOFT, and every simulation runs with chgtol at 1e-15, which the latches of the predriver need. The gaps testbench ran with a 2 ns step limit in this run, which was withdrawn after it (doc/failures.md, Gaps testbench slow after the soft start and Steady testbench slow after the soft start). Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md).
+A run-minute is one run's wall time on one thread, taken from the times of the files in its folder of the CI run. The faults check reruns the model testbench at three corners, the powerdown testbench at fast and the sequencer testbench once. The CI run of 318cad5, before the soft start by capacitor ratio, took 113.2 core-minutes and 19 min 20 s. Since then the predriver has grown from 124 to 408 transistors, most of whose nodes switch in every cycle, the records have grown by a third to the 16-cycle SOFT, and every simulation runs with chgtol at 1e-15, which the latches of the predriver need. A 2 ns step limit in the gaps testbench was tried in the CI run of 6a69135 and withdrawn (doc/failures.md, Gaps testbench slow after the soft start and Steady testbench slow after the soft start). Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md).
 
 ## Sign-off
 
