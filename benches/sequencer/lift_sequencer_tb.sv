@@ -11,6 +11,7 @@ module lift_sequencer_tb;
     localparam integer READY_CYCLES = 32;
     // a step or bypass change later than this after a rising edge is not from the edge
     localparam real EDGE_WINDOW = 5.0;
+    localparam real READY_FALL_TIME = 5.0;
 
     typedef enum logic [2:0] {STOP, DISCHARGE, SETTLE, OFF, RELEASE, SOFT, RUN, READY} state_t;
 
@@ -274,6 +275,44 @@ module lift_sequencer_tb;
     always @(negedge en)
         waiting_ready = 1'b0;
 
+    // ready barred from every fall of en until 32 cycles after the next SOFT
+    // entry, watched on every rise of the output and not only at the compare
+    // points, so a ready that comes back with en between two edges is seen
+    logic ready_barred = 1'b0;
+    integer barred_soft_edge = -1;
+
+    always @(negedge en) begin
+        ready_barred = 1'b1;
+        barred_soft_edge = -1;
+    end
+
+    always @(posedge run)
+        if (run === 1'b1)
+            barred_soft_edge = edges;
+
+    always @(negedge run)
+        barred_soft_edge = -1;
+
+    always @(posedge ready) begin
+        if (ready === 1'b1 && ready_barred) begin
+            checks = checks + 1;
+            if (barred_soft_edge < 0)
+                fail("ready rose after en fell, with no SOFT entry since");
+            else if (edges - barred_soft_edge < READY_CYCLES)
+                fail($sformatf("ready rose %0d cycles after the SOFT entry that followed a fall of en, expected %0d",
+                               edges - barred_soft_edge, READY_CYCLES));
+            else
+                ready_barred = 1'b0;
+        end
+    end
+
+    always @(negedge en) begin
+        #(READY_FALL_TIME);
+        checks = checks + 1;
+        if (ready === 1'b1)
+            fail($sformatf("ready still high %0.1f ns after en fell", READY_FALL_TIME));
+    end
+
     always @(negedge reset_n)
         waiting_ready = 1'b0;
 
@@ -430,13 +469,17 @@ module lift_sequencer_tb;
     endtask
 
     // en pulses: shorter than a half cycle after a rising and a falling edge,
-    // then spanning one and two rising edges but shorter than two cycles
+    // then spanning one and two rising edges but shorter than two cycles, and
+    // one whole cycle from just after a rising edge
+    localparam integer PULSE_VARIANTS = 5;
+
     function automatic real pulse_length(input integer variant);
         case (variant)
             0: return 100.0;
             1: return 150.0;
             2: return 700.0;
-            default: return 900.0;
+            3: return 900.0;
+            default: return 2.0 * HALF_PERIOD;
         endcase
     endfunction
 
@@ -551,7 +594,7 @@ module lift_sequencer_tb;
         // short en pulses in each state, each followed by a wake to READY
         for (index = 0; index < 8; index = index + 1) begin
             target = state_of(index);
-            for (variant = 0; variant < 4; variant = variant + 1) begin
+            for (variant = 0; variant < PULSE_VARIANTS; variant = variant + 1) begin
                 section = $sformatf("%0.0f ns en pulse in %s", pulse_length(variant), state_name(target));
                 reach_with_en(target, variant[0]);
                 short_pulse(pulse_length(variant));
@@ -573,6 +616,21 @@ module lift_sequencer_tb;
                 short_pulse(pulse_length(variant));
                 wait_state(READY);
             end
+        end
+
+        // short en pulses in the last RUN cycle, whose closing edge would raise ready
+        for (variant = 0; variant < PULSE_VARIANTS; variant = variant + 1) begin
+            section = $sformatf("%0.0f ns en pulse in the last RUN cycle", pulse_length(variant));
+            reach(RUN);
+            while (state == RUN && wake_age < READY_CYCLES - 1)
+                after_rise();
+            if (variant[0])
+                after_edge(1'b1);
+            if (state != RUN || wake_age != READY_CYCLES - 1)
+                fail($sformatf("model expected in the last RUN cycle, seen %s %0d cycles after SOFT entry",
+                               state_name(state), wake_age));
+            short_pulse(pulse_length(variant));
+            wait_state(READY);
         end
 
         // random en and reset_n, from a fixed seed
