@@ -55,6 +55,11 @@ review-runs: all
 	signoff sim signoff/makara_lift.toml $(REVIEW_RUNS) --corner fast --at vdd=1.89 --out $(BUILD)/review/modes
 	signoff sim signoff/makara_lift.toml stress_load_range --corner fast --at vdd=1.89 --at iload=20u,40u --out $(BUILD)/review/load
 
+# a 150 ns en low pulse in READY at tt; too long for CI
+.PHONY: ready-pulse
+ready-pulse: all
+	signoff sim signoff/makara_lift.toml ready_pulse --corner tt --out $(BUILD)/review/ready_pulse
+
 clean:
 	rm -rf $(BUILD)
 
