@@ -27,6 +27,7 @@ module lift_sequencer (
 
     logic [4:0] count, count_next;
     logic       soft_done, run_done, discharge_done;
+    logic       ready_due;
 
     logic en_meta_n, en_sync, en_clear_n;
 
@@ -42,11 +43,14 @@ module lift_sequencer (
 
     // The first stage holds en inverted and is set, not cleared. A clear while
     // clk is high kicked a stack node of the flip-flop's slave 0.403 V above VDD.
+    // Once set, it stays set while ready_q is high or about to rise, so that it
+    // can gate ready until ready_q has cleared. It then lets go at an edge that
+    // leaves ready_q low, and ready has no hazard.
     always_ff @(posedge clk or negedge en_clear_n) begin
         if (!en_clear_n)
             en_meta_n <= 1'b1;
         else
-            en_meta_n <= !en;
+            en_meta_n <= !en || en_meta_n && ready_due;
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -73,7 +77,7 @@ module lift_sequencer (
             off_q       <= (off_q || settle_q) && !en_sync;
             release_q   <= (off_q || settle_q) && en_sync;
             run_q       <= en_sync && (release_q || run_q);
-            ready_q     <= en_sync && (ready_q || run_q && run_done);
+            ready_q     <= en_sync && ready_due;
             discharge_q <= stop || discharge_q && !discharge_done && !en_sync;
             settle_q    <= discharge_q && (discharge_done || en_sync);
         end
@@ -106,6 +110,7 @@ module lift_sequencer (
     assign soft_done      = &count[3:0];
     assign run_done       = &count;
     assign discharge_done = &count[2:0];
+    assign ready_due      = ready_q || run_q && run_done;
 
     // soft-start steps, registered from the next state and count so that they
     // change only at the clock edge
@@ -130,7 +135,8 @@ module lift_sequencer (
     assign discharge = discharge_out_q;
     assign settle    = settle_q;
 
-    // en low drops ready at once, without waiting for the synchroniser
-    assign ready = ready_q && en;
+    // en low drops ready at once, without waiting for the synchroniser, and
+    // the set first stage keeps it low if en returns before ready_q clears
+    assign ready = ready_q && en && !en_meta_n;
 
 endmodule

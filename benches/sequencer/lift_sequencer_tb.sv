@@ -46,7 +46,8 @@ module lift_sequencer_tb;
     end
 
     // reference model of the state table
-    // en low clears the first synchroniser stage at once, as in the design
+    // en low clears the first synchroniser stage at once, as in the design, and
+    // the stage stays clear while READY holds or is due at the next edge
     state_t state = STOP;
     logic en_first = 1'b0;
     logic en_second = 1'b0;
@@ -112,7 +113,7 @@ module lift_sequencer_tb;
             upcoming = next_state(state, en_second, age + 1, wake_age + 1);
             if (coverage_on)
                 transition_seen[state][upcoming] = 1'b1;
-            en_first <= en;
+            en_first <= en && (en_first || !(state == READY || state == RUN && wake_age + 1 == READY_CYCLES));
             en_second <= en_first;
             if (upcoming == STOP)
                 stops = stops + 1;
@@ -185,7 +186,7 @@ module lift_sequencer_tb;
     task automatic compare;
         logic [2:0] step_expected;
         step_expected = (state == SOFT) ? age[3:1] : 3'b111;
-        expect_bit("ready", (state == READY) && en, ready);
+        expect_bit("ready", (state == READY) && en && en_first, ready);
         expect_bit("run", state == SOFT || state == RUN || state == READY, run);
         expect_bit("step0", step_expected[0], step0);
         expect_bit("step1", step_expected[1], step1);
