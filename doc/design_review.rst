@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work, by reading and hand calculation, with only the specification and the plan at hand. A second review added three cases on the sequencer and the clamp, a third, of the first whole circuit, added R13 to R25, a fourth, of the drawn core and the soft start, added R26 to R31, and a fifth, of the plan for the soft start by capacitor ratio, added S1 to S10. Each finding below names the fix taken and the test or run that covers it. Figures quoted here come from the runs named in the README's results table.
+The architecture was reviewed before design work, by reading and hand calculation, with only the specification and the plan at hand. A second review added three cases on the sequencer and the clamp, a third, of the first whole circuit, added R13 to R25, a fourth, of the drawn core and the soft start, added R26 to R31, a fifth, of the plan for the soft start by capacitor ratio, added S1 to S10, and faults found in the built circuit are listed as B1 onwards. Each finding below names the fix taken and the test or run that covers it. Figures quoted here come from the runs named in the README's results table.
 
 First review
 ------------
@@ -289,3 +289,21 @@ The soft-start plan in doc/design.md was reviewed before any circuit work by one
      - The step at RUN entry is zero. nb1 and nb2 float near VDD from count 8 on. The interlock of the pull-up and pull-down sees only group 0, so the group 3 buffers could conduct together.
      - core_tb prints nb1 and nb2. The groups' NANDs are sized a quarter faster than group 0's inverters.
      - core_tb: nb1 and nb2 within 1.54 to 3.77 V; the supply current of each branch was not added
+
+Findings on the built circuit
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - serious
+     - A 150 ns en low pulse in READY let ready return with en before STOP discharged the rail.
+     - The set first synchroniser stage gates ready until the registered ready has cleared.
+     - sequencer testbench; testbench ready_pulse at tt

@@ -127,6 +127,7 @@ To open a schematic, run `xschem --rcfile xschem/xschemrc xschem/lift_clamp.sch`
 | flow | makara_lift, no corners | the sequencer through the stock OpenROAD flow: `violations` (routing DRC, antenna nets, unrouted nets), `setup_slack_ns` and `hold_slack_ns`, the worst over its slow and fast corners |
 | model | makara_lift | `vout_error_mv`, the real-number model against lift_analog at 10 uA, and each parameter of the model from its block runs at the corner |
 | model_points | makara_lift | lift_analog at 2, 10 and 40 uA for `make load-sweep`; no row reads it |
+| ready_pulse | makara_lift | a 150 ns en low pulse in READY at 10 uA for `make ready-pulse`: `false_ready_max_v`, `ready_return_us` from en's return, `vout_drop_v`, `ready_error_mv`; no row reads it |
 
 The block testbenches under `benches/blocks/` are plain ngspice decks at tt that run from the project root with `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` (or `make blocks` for all five). Their figures and the values to expect are in `doc/blocks.md`. `make crossings` runs the first four at the crossings of process, passives, supply and temperature, recorded in `doc/crossings.md`.
 
@@ -147,6 +148,7 @@ The test command is `make check`. It builds everything, runs the tcltest cases (
 | `make flow` | the sequencer through the stock OpenROAD flow, to `build/flow/` |
 | `make signoff` | `signoff run` on both configurations |
 | `make review-runs` | the design review's mode-change runs and the load range at 20 and 40 uA, at the fast corner (too long for CI) |
+| `make ready-pulse` | testbench ready_pulse at tt, to `build/review/ready_pulse` (too long for CI) |
 | `make crossings` | the block testbenches at the crossings of the specification's ranges (outside CI) |
 | `make top` | `xschem/makara_lift.sch` and `xschem/lift_analog.sch` to `build/top/makara_lift.spice` |
 | `make top-check` | compares that netlist with `spice/makara_lift.spice` (lift_analog and makara_lift) in Netgen, and fails on a mismatch |

@@ -113,8 +113,8 @@ Run: .ci/run on a clean clone of 7b22824 with an empty HOME.
 | en rising to the sequencer leaving OFF | 2 to 3 clk cycles (two-stage synchroniser) |
 | soft start | 16 clk cycles, the top plates stroke by k VDD / 8, k = 1 to 8, two cycles a step |
 | ready rising | exactly 32 clk cycles after soft start begins, 35 to 37 cycles (17.5 to 18.5 us) after en rises |
-| en falling to ready falling | at once, without the clock (ready is the registered ready ANDed with en) |
-| short en low pulse | ends SOFT, RUN or READY through STOP, so the soft start restarts at its first step |
+| en falling to ready falling | at once, without the clock (ready = ready_q AND en AND NOT en_meta_n, the registered ready gated by en and by the first synchroniser stage, which en low sets at once) |
+| short en low pulse | ends SOFT, RUN or READY through STOP, so the soft start restarts at its first step. ready stays low from the fall of en until 32 cycles after the next soft start begins. After a 150 ns pulse in READY, the rail is discharged to VDD and ready rises again 19.32 us after en returns, with vout settled (testbench ready_pulse at tt, whole macro on transistors with the extracted lift_core) |
 | en falling to phases stopped | within a few delay cells, without the clock, CKA and CKB first |
 | en falling to the rail at VDD | 8 cycles of DISCHARGE, then SETTLE, then OFF, in which the hold device holds vout at VDD |
 | reset_n low | forces STOP at once, which goes on through DISCHARGE to OFF on the clock |

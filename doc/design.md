@@ -182,7 +182,7 @@ en low or reset_n low stops the latch at once, without clk. CK1 and CK2 pass a s
 
 ## Sequencer (lift_sequencer)
 
-The sequencer is synthesised by Yosys to sky130_fd_sc_hd cells (18 flip-flops and 39 gates) and converted to SPICE by `scripts/verilog_to_spice.tcl`. abc may use only cells with at most two devices in series, for the reason given under Stack nodes of the sequencer below. Every output except ready comes straight from a flip-flop. `release` is a keyword of SystemVerilog and is an escaped name in the RTL.
+The sequencer is synthesised by Yosys to sky130_fd_sc_hd cells (18 flip-flops and 40 gates) and converted to SPICE by `scripts/verilog_to_spice.tcl`. abc may use only cells with at most two devices in series, for the reason given under Stack nodes of the sequencer below. Every output except ready comes straight from a flip-flop. `release` is a keyword of SystemVerilog and is an escaped name in the RTL.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -223,9 +223,9 @@ In SOFT the step and the bypass follow the count, and the drive level k of the s
 | 12, 13 | 110 | 7 | 0 |
 | 14, 15 | 111 | 8 | 0 |
 
-ready is the registered ready ANDed with en, so en low clears it at once. ready rises 32 cycles after SOFT begins. The state is held one flip-flop per state output (hold, release, run, ready, settle and an inner DISCHARGE bit), and STOP is the all-zero state. SOFT has no flip-flop of its own and is decoded as run with ready low and count[4] low. step and bypass are registered from the next state and the next count, so they change only at the rising clock edge and at reset, which sets step to 111 and clears bypass. discharge has a flip-flop of its own on the falling clock edge, which holds it high from half a cycle after DISCHARGE begins to half a cycle after SETTLE ends. The 5-bit counter has no reset, to save leakage, and is cleared in every state that does not count.
+ready is the registered ready ANDed with en and with the inverse of the first synchroniser stage (ready = ready_q AND en AND NOT en_meta_n), so en low clears it at once and it stays low until the registered ready has cleared, however soon en returns. ready rises 32 cycles after SOFT begins. The state is held one flip-flop per state output (hold, release, run, ready, settle and an inner DISCHARGE bit), and STOP is the all-zero state. SOFT has no flip-flop of its own and is decoded as run with ready low and count[4] low. step and bypass are registered from the next state and the next count, so they change only at the rising clock edge and at reset, which sets step to 111 and clears bypass. discharge has a flip-flop of its own on the falling clock edge, which holds it high from half a cycle after DISCHARGE begins to half a cycle after SETTLE ends. The 5-bit counter has no reset, to save leakage, and is cleared in every state that does not count.
 
-en is synchronised by two flip-flops, which reset_n initialises because DISCHARGE reads the synchronised en on the second edge after a reset. The first stage holds en inverted, and en low also sets it asynchronously, through an AND with reset_n. An en low pulse that falls between two rising edges is therefore never missed, and SOFT, RUN, READY and RELEASE reach STOP at the second rising edge after en falls, whatever the pulse length. The phases stop at once on en low, so the count cannot run on without strokes, and every stop passes through STOP, DISCHARGE and SETTLE before SOFT restarts at count 0. The second stage has no asynchronous clear, so the state flip-flops never see the synchronised en change between clock edges. A rise of en acts on the state at the third rising edge after it, as before.
+en is synchronised by two flip-flops, which reset_n initialises because DISCHARGE reads the synchronised en on the second edge after a reset. The first stage holds en inverted, and en low also sets it asynchronously, through an AND with reset_n. An en low pulse that falls between two rising edges is therefore never missed, and SOFT, RUN, READY and RELEASE reach STOP at the second rising edge after en falls, whatever the pulse length. The phases stop at once on en low, so the count cannot run on without strokes, and every stop passes through STOP, DISCHARGE and SETTLE before SOFT restarts at count 0. The second stage has no asynchronous clear, so the state flip-flops never see the synchronised en change between clock edges. Once set, the first stage stays set while the registered ready is high or due to rise at the next edge, and lets go only at an edge that leaves the registered ready low, so the gate of ready has no hazard. A rise of en acts on the state at the third rising edge after it. After an en low pulse in READY or in the last RUN cycle the first stage holds for one cycle more, so the wake that follows takes one cycle longer.
 
 Against the sequencer with an 8-cycle SOFT and an output soft, the step and bypass outputs and the asynchronous clear cost 10 cells (three flip-flops and seven gates net). SOFT lost its flip-flop, and step and bypass gained four.
 
@@ -245,6 +245,7 @@ The testbench `benches/sequencer/lift_sequencer_tb.sv` holds a reference model o
 - en falling in each of the eight states, and a reset in each of the eight states,
 - short en low pulses in each of the eight states with en high around them, each followed by a wake to READY,
 - short en low pulses at each SOFT count, each followed by a wake to READY,
+- short en low pulses in the last RUN cycle, whose closing edge would raise ready, each followed by a wake to READY,
 - 400 random steps of en and reset_n, some of them short en low pulses, from a fixed seed (7).
 
 The short pulses are shorter than the synchroniser's two cycles.
@@ -255,8 +256,9 @@ The short pulses are shorter than the synchroniser's two cycles.
 | 150 ns | 50 ns after a falling edge | none |
 | 700 ns | 50 ns after a rising edge | one |
 | 900 ns | 50 ns after a falling edge | two |
+| 500 ns | 50 ns after a rising edge | one, and en returns 50 ns after it |
 
-Each state gets all four pulses and each SOFT count the first two. After a pulse that begins in RELEASE, SOFT, RUN or READY the reference model must pass STOP within two rising edges of the fall. step and bypass are checked against the count at every SOFT count, and each of them must change only within 5 ns after a rising clock edge or a fall of reset_n, and at most once after each rising edge. Every wake on which en stays high is timed on the outputs, and ready must rise exactly 32 clock cycles after run rises. At the end the testbench fails any state in which en never fell or no reset came, any transition of the table that was never taken, and any SOFT count at which step and bypass were never checked. Each failed check prints a FAIL line with the value expected and the value seen, and the run ends with `failures = N`.
+Each state and the last RUN cycle get all five pulses, and each SOFT count the first two. After a pulse that begins in RELEASE, SOFT, RUN or READY the reference model must pass STOP within two rising edges of the fall. step and bypass are checked against the count at every SOFT count, and each of them must change only within 5 ns after a rising clock edge or a fall of reset_n, and at most once after each rising edge. Every wake on which en stays high is timed on the outputs, and ready must rise exactly 32 clock cycles after run rises. From every fall of en, ready must be low within 5 ns and must not rise again until 32 clock cycles after the next rise of run, checked at each rise of ready and not only at the compare points. At the end the testbench fails any state in which en never fell or no reset came, any transition of the table that was never taken, and any SOFT count at which step and bypass were never checked. Each failed check prints a FAIL line with the value expected and the value seen, and the run ends with `failures = N`.
 
 The flow runs the sequencer through the stock OpenROAD flow with `flow/config.mk` and `flow/constraint.sdc`: a 500 ns clock, 100 ns input and output delays, a 5% derate and a 0.1 ns hold margin, repaired and timed at a slow corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C). The kit has no Liberty at the specification's corners, so files outside its ranges are taken. The fast Liberty at 100 C is not run. The flow's own synthesis reads the RTL, so its netlist is not the one that the testbench and the SPICE testbenches use. The discharge flip-flop on the falling edge gives a half-cycle path, which sets the worst setup slack. en reaches the asynchronous clear of the first synchroniser stage through the 100 ns input delay, so that path is timed as a recovery and removal check. After extraction, `flow/corner_report.tcl` writes the worst setup and hold slack of each corner and the count of unrouted nets.
 
@@ -269,12 +271,25 @@ The command testbenches sequencer and flow of `signoff/makara_lift.toml` run the
 
 | Run | Figures |
 |---|---|
-| `make sequencer-tb` and `signoff sim signoff/makara_lift.toml sequencer`, commit 083931d | failures = 0 (0 on the RTL, 0 on the netlist), 216195 checks and 76 timed wakes in each run |
-| `make flow`, commit 8cfc24b, whose RTL is that of 083931d | violations = 0, setup_slack_ns = 145.2353, hold_slack_ns = 0.2036 |
+| `make sequencer-tb`, commit ec67193 | failures = 0 (0 on the RTL, 0 on the netlist), 235113 checks and 84 timed wakes in each run |
+| `make flow`, commit ec67193 | violations = 0, setup_slack_ns = 145.2152, hold_slack_ns = 0.2527 |
 
-The README's results table gives 145.2 ns of setup slack and 0.2153 ns of hold slack for the sequencer of 41 cells that had an 8-cycle SOFT.
+The planted fault `tests/faults/logic_ready_count.patch` ends RUN at a count of 30. On a copy of commit ec67193 with the patch applied and `make synth` run, `tclsh scripts/sequencer_tb.tcl` printed failures = 1094 (547 on the RTL and 547 on the netlist).
 
-The planted fault `tests/faults/logic_ready_count.patch` ends RUN at a count of 30. On a copy of commit 083931d with the patch applied and `make synth` run, `signoff sim signoff/makara_lift.toml sequencer` printed failures = 692 (346 on the RTL and 346 on the netlist).
+### Short en pulse on the whole macro
+
+The testbench ready_pulse (`benches/ready_pulse.sp`, `make ready-pulse`) runs the whole macro on transistors at tt, 1.8 V, 27 C: the extracted lift_core, the other blocks as schematics and the sequencer as its extracted cells, with 10 uA and 100 pF on vout, 20 fF on ready, and clk, en and reset_n each through 1 kOhm with 5 ns edges. The macro wakes from reset, and in READY en falls 30 ns after the rising clock edge of 21.0 us and stays low for 150 ns. Both runs were made once with `signoff sim signoff/makara_lift.toml ready_pulse --corner tt`.
+
+| Figure | Commit b37838d (ready = ready_q AND en) | Commit ec67193 (as built) |
+|---|---|---|
+| ready_us, first wake | 18.002 us | 18.002 us |
+| ready_fall_ns, en's midpoint to ready's | 0.99 ns | 0.95 ns |
+| false_ready_max_v, ready between the pulse and 1 us before its last rise | 1.8184 V | 0.0087 V |
+| vout_drop_v, fall of vout through the stop | 1.7773 V | 1.7789 V |
+| ready_return_us, en's return to the last rise of ready | 18.822 us | 19.322 us |
+| ready_error_mv at that rise | 0.001 mV | 0 mV |
+
+With ready = ready_q AND en, ready came back to the full swing after the pulse, and the rail was then discharged to VDD. As built, ready stays low until the wake that follows has counted its 32 cycles, one cycle later than before because the first stage holds until the registered ready has cleared.
 
 ## Output clamp (lift_clamp)
 

@@ -103,6 +103,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 The synthesis script now keeps abc to cells with at most two devices in series (commit 8fb973c, 55 cells against 51). The same run gave 0.403 V, with every gate within 0.335 V of its rails and only X_78_ over the limit (`--out build/signoff-seq2-twoinput`). X_78_ is the first synchroniser stage, cleared asynchronously by en low. When en fell at 29.1 us with clk high, the clear pulled the slave's inverted output up and turned off the upper PMOS of the slave's feedback stack while the clocked PMOS below it was off, and the node between them reached 2.293 V. That stage now holds en inverted in a flip-flop with an asynchronous set, which costs two inverters. The stress run at tt then gives 0.3702 V, led by the counter's flip-flops, whose feedback stacks are kicked on every clock edge, and the set flip-flop reaches 0.343 V (`signoff sim signoff/makara_lift.toml stress --corner tt --at vdd=1.89 --out build/signoff-seq2`). On the same commit `make sequencer-tb` gives failures = 0 on the RTL and the netlist, `make flow` gives 0 violations with 145.20 ns of setup slack and 0.254 ns of hold slack, `make test` passes, and the planted fault logic_ready_count, remade on its new line numbers, gives failures = 692. The stress runs at slow and fast and the power-down row were not run on the new netlist.
 
+**ready back with en after a short pulse.** ready was the registered ready ANDed with en. en low sets the first synchroniser stage at once, but the registered ready cleared only at the second rising edge after en fell, so an en low pulse that ended before that edge let ready return with en while the sequencer was already bound for STOP. In testbench ready_pulse at tt (en low for 150 ns in READY, whole macro, commit b37838d) ready came back to 1.818 V after the pulse, vout then fell by 1.777 V in DISCHARGE, and ready rose a second time 18.822 us after en returned. The sequencer testbench missed it, because its reference model expected the same expression and compared outputs only 150 ns after each clock edge. A check that holds ready low from every fall of en until 32 cycles after the next SOFT entry, at every rise of ready, gave 36 failures on the RTL and 36 on the netlist (commit fc30ba1). ready now also takes the inverse of the first stage, which stays set while the registered ready is high or due to rise, and lets go only at an edge that leaves the registered ready low, so the gate has no hazard. Gating with the first stage and the synchronised en, without the hold, would hand over twice between two flip-flops switching the opposite way at one edge, and was not built. The same testbench then gives failures = 0 on both, and ready_pulse at tt (commit ec67193) keeps ready at 8.7 mV until the wake that follows, which raises it 19.322 us after en returned, one cycle later than before.
+
 ## Simulation
 
 **Power-down testbench never reached OFF.** The testbench stopped the clock 8 cycles after reset, but the eight-cycle DISCHARGE needs 10 edges to reach OFF. The clock now runs 16 cycles after reset and after en falls, as the port table requires.
@@ -146,6 +148,8 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 **Gaps testbench slow after the soft start.** Each gaps run took 3 to 4 minutes in the CI run of 86cfd42, against about 0.6 before, because the predriver grew from 124 to 408 transistors, most of whose nodes switch in every cycle, and the record from 9.45 to 12.45 us. The 0.5 ns tstep had also set the largest step. A copy of the run of mismatch sample 1 at fast, 85 C with chgtol at 1e-15 took 153 s with that limit and 113 s with a 2 ns limit, and read 2.8674 ns and 2.8716 ns (both at 2.6246 us, with 112 of 112 edges), so the deck now limits the step to 2 ns. The same sample read 3.6334 ns in the CI run with the default chgtol. In the CI run of 6a69135 with that limit, mismatch sample 5 at fast, -20 C gave no figure: in one step of about 1 ns at 7.8600 us, with plate 1 up and its latches closed, the step latch of group 1 went from VDD to VSS, the groups' gates followed and plate 1 fell 1 ns before CK1 did, so the measure found no edge after that phase switch. A copy of that run with the 0.5 ns limit, and another with the 2 ns limit and chgtol at 1e-16 (neither committed), keep the latch and plate 1 falls after CK1. chgtol at 1e-15 does not bound a latch node whose charge is split over several device capacitances, so the 2 ns limit is withdrawn and the deck steps at most 0.5 ns again.
 
 **Steady testbench slow after the soft start.** Each steady run took 12 minutes in the CI run of 86cfd42, against about 2.4 before. A copy of the run at tt, 1.8 V with ngspice's rusage report (not committed) took 542 s for 30932 time points, 4259 of them rejected, and 108620 iterations, of which device evaluation took 355 s. The same copy with the schematic of lift_core took 489 s for 30872 points, so the extraction is not the cause. The deck's 1 ns tstep limits every step to 1 ns, which sets about 16000 of the points, and the rest fall at the clock and phase edges. With a 5 ns limit and the default chgtol the run took 330 s but read 43.36 % efficiency against 54.81 %, because closed latches of the predriver flipped, and with chgtol at 1e-15 the 1 ns, 5 ns and 20 ns limits read 54.59 %, 54.79 % and 55.19 % in 715, 568 and 636 s, with a varying number of runs beside each. No step limit is both faster and as close as that, so the steady, idle and wake decks keep theirs, and the cost stays with the predriver, whose 408 transistors (124 before the soft start) mostly switch in every cycle.
+
+**First synchroniser stage flipped by the solver.** With the mend of ready above, the stress testbench at 1.89 V read junction_forward_max_v 0.5870 V at tt and 0.6156 V at slow, against 0.3411 V and 0.3783 V in the CI run of 7b22824, led by the first synchroniser stage X_92_ (`signoff sim signoff/makara_lift.toml stress --corner tt --at vdd=1.89`, and at slow). Copies of the tt stress deck that wrote the stage's inner nodes (not committed) showed why. When en falls at 29.1 us with clk high and the stage at 0, the asynchronous set turns off the bottom NMOS of the slave's feedback stack (X31) before the slave flips, and the fall of the inverted slave node then drives the stack node a_1296_47# to -0.587 V through the gate of X16. In the design before the mend (commit b37838d) the stage's master and slave flipped within one 0.26 ns time step at 29.1024 us, 0.9 ns before the set fell, with no device driving them, so the set found the stage already at 1 and the stack nodes went only to -0.315 V. The same two decks with chgtol at 1e-16 in place of 1e-15 give -0.5903 V for both designs at the same instant, and in both the stage flips only when the set falls. The kick is therefore the circuit's at every corner, and the figures of 0.3411 V and 0.3783 V at tt and slow came from a latch that the solver let flip, as the predriver's latches did before chgtol was lowered. The mend of ready changed the gate that drives the stage's D input, which changed the solver's steps there. The configuration keeps chgtol at 1e-15, and the row is listed in signoff/pending as missed at every corner.
 
 ## Layout of lift_core
 
