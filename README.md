@@ -28,21 +28,21 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
 
 The tables below are typed by `make results` from the spec tables of one `signoff run` of each configuration, and the datasheet's table of figures comes from the same run. Every row of makara_lift simulates the whole macro with the extracted layout of lift_core and the schematic netlists of every other block, with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. signoff's status says "on the schematic" for these rows because the other blocks are schematic. The model row compares the real-number model with the transistors at the same corner, and the sequencer rows come from Icarus and the stock OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Each cell gives the worst figure at that corner, or the range where a row is run at several supplies, temperatures or mismatch samples, and in brackets the margin of the worst to the limit (negative where the row is missed). A row that is not met is listed with its reason and best figure in `signoff/pending`, which CI prints.
 
-The tables were typed from the CI run of 7b22824, on the circuit as committed, with the soft start by capacitor ratio and clock count.
+The makara_lift table was typed from the spec check of the CI run of 667263d, on the circuit as committed, and the lift_core table from the CI run of 7b22824, whose lift_core is the same.
 
 <!-- results table makara_lift, made by make results: begin -->
-Run: .ci/run on a clean clone of 7b22824 with an empty HOME.
+Run: the spec check of .ci/run on a clean clone of 667263d with an empty HOME (its faults check and the lift_core configuration had not finished when this table was typed).
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
 | function_typical | at least 3.1 | V | 3.542 (+0.4418) |  |  | met on the schematic |
 | function_corners | at least 3.1 | V | 3.542 (+0.4418) | 3.366 (+0.2665) | 3.713 (+0.6127) | met on the schematic |
 | vout_low_supply | at least 3.1 | V | 3.362 (+0.2615) | 3.366 (+0.2664) | 3.354 (+0.2535) | met on the schematic |
-| efficiency | at least 45 | % | 52.5 to 55.23 (+7.496) | 49.37 to 54.73 (+4.373) | 49.38 to 52.11 (+4.376) | met on the schematic |
-| terminal_stress | at most 1.98 | V | 2.231 (-0.2507) | 2.268 (-0.2882) | 2.252 (-0.2718) | missed on the schematic |
-| powerdown_current | at most 300 | nA |  |  | 17.35 (+282.6) | met on the schematic |
+| efficiency | at least 45 | % | 52.5 to 55.23 (+7.497) | 51.57 to 53.99 (+6.571) | 49.38 to 52.09 (+4.379) | met on the schematic |
+| terminal_stress | at most 1.98 | V | 2.328 (-0.3478) | 2.393 (-0.4135) | 2.252 (-0.272) | missed on the schematic |
+| powerdown_current | at most 300 | nA |  |  | 17.09 (+282.9) | met on the schematic |
 | ready_time | at most 20 | us | 18 (+1.998) | 18 (+1.997) | 18 (+1.999) | met on the schematic |
-| ready_error | at most 100 | mV | 0 (+100) | 0 (+100) | 0.001 (+100) | met on the schematic |
+| ready_error | at most 100 | mV | 0.001 (+100) | 0.002 (+100) | 0.003 (+100) | met on the schematic |
 | drive_gap | at least 1 | ns |  |  | 2.008 to 3.25 (+1.008) | met on the schematic |
 | idle_power | at most 60 | uW | 29.89 (+30.11) |  |  | met on the schematic |
 | powerup_hold | at most 100 | mV | 0.000626 (+100) | 0.000596 (+100) | 0.1535 (+99.85) | met on the schematic |
@@ -50,14 +50,14 @@ Run: .ci/run on a clean clone of 7b22824 with an empty HOME.
 | sequencer_failures | at most 0 |  | 0 (+0) |  |  | met |
 | sequencer_route_violations | at most 0 |  | 0 (+0) |  |  | met |
 | sequencer_setup_slack | at least 0 | ns | 145.2 (+145.2) |  |  | met |
-| sequencer_hold_slack | at least 0 | ns | 0.2538 (+0.2538) |  |  | met |
+| sequencer_hold_slack | at least 0 | ns | 0.2527 (+0.2527) |  |  | met |
 | efficiency_stretch | at least 65 | % | 53.85 (-11.15) |  |  | missed on the schematic (stretch) |
 | vout_stretch | at least 3.45 | V | 3.542 (+0.09169) |  |  | met on the schematic (stretch) |
-| junction_forward | at most 0.4 | V | 0.3411 (+0.0589) | 0.3783 (+0.0217) | 0.552 (-0.152) | missed on the schematic |
-| own_terminal_stress | at most 1.98 | V | 1.993 (-0.0129) | 1.991 (-0.0111) | 2.008 (-0.0276) | missed on the schematic |
+| junction_forward | at most 0.4 | V | 0.587 (-0.187) | 0.6156 (-0.2156) | 0.5525 (-0.1525) | missed on the schematic |
+| own_terminal_stress | at most 1.98 | V | 1.993 (-0.0128) | 1.991 (-0.0109) | 2.008 (-0.0277) | missed on the schematic |
 <!-- results table makara_lift, made by make results: end -->
 
-Three rows and the stretch row efficiency_stretch are missed and listed in `signoff/pending`. terminal_stress is led by the sequencer's standard cells (the first synchroniser flip-flop X_90_ at tt and fast and the cell X_37_ at slow, drain to source, from the stress runs' logs), and the lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. signoff also reports that row as an error, because it reads the lock's records of the three attempts as file names (signoff/pending, out_of_reach_records). junction_forward is met at tt (0.3411 V) and slow (0.3783 V) and missed at fast (0.552 V), on an inner node of X_90_, the dfstp_1 of the first synchroniser stage, when en falls. own_terminal_stress is missed at every corner by 0.011 to 0.028 V, led by the plate pull-downs MND2_1 and MND2_3 of lift_core. drive_gap is met, with 2.0082 ns at least over the 40 mismatch samples at fast and at least 6.56 ns in RUN. efficiency and idle power meet their rows but have lost more than a tenth of their former margins, and efficiency_stretch is missed (signoff/pending, soft_start_power). The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the same run (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core). Every simulation of the run used chgtol at 1e-15, because with the default the closed latches of the predriver flipped within one time step (doc/failures.md).
+Three rows and the stretch row efficiency_stretch are missed and listed in `signoff/pending`. terminal_stress is led at every corner by the sequencer's first synchroniser flip-flop X_92_ (drain to source, from the stress runs' logs), and the lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. signoff also reports that row as an error, because it reads the lock's records of the three attempts as file names (signoff/pending, out_of_reach_records). junction_forward is missed at every corner (0.5525 to 0.6156 V), on an inner node of X_92_, the dfstp_1 of the first synchroniser stage, when en falls. The CI run of 7b22824 read 0.3411 V at tt and 0.3783 V at slow only because the solver let that stage's latches flip one time step before the set arrived (doc/failures.md, First synchroniser stage flipped by the solver). own_terminal_stress is missed at every corner by 0.011 to 0.028 V, led by the plate pull-downs MND2_1 and MND2_3 of lift_core. drive_gap is met, with 2.0082 ns at least over the 40 mismatch samples at fast and at least 6.56 ns in RUN. efficiency and idle power meet their rows but have lost more than a tenth of their former margins, and efficiency_stretch is missed (signoff/pending, soft_start_power). The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the CI run of 7b22824 (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core). The faults check of the CI run of 667263d had not finished when this was written. Every simulation of the run used chgtol at 1e-15, because with the default the closed latches of the predriver flipped within one time step (doc/failures.md).
 
 The drawn core's own configuration, `signoff/lift_core.toml` (kind analog), adds DRC, LVS against the schematic, extraction and the planted layout fault to its one row on the extracted core:
 
@@ -75,7 +75,7 @@ No device is kept within 1.98 V at any load, because the terminal stress row is 
 
 ### Run time
 
-`.ci/run` took 1 h 25 min 54 s of wall time on 8 cores and 487.1 core-minutes of user time (29228.7 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of 7b22824 with an empty HOME. Both are far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The end of the previous CI run shared the machine for its first 8 minutes. The spec check of the macro took 3712 s, its faults check 1279 s, and the checks of `signoff/lift_core.toml` about 200 s.
+`.ci/run` took 1 h 25 min 54 s of wall time on 8 cores and 487.1 core-minutes of user time (29228.7 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of 7b22824 with an empty HOME. Both are far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The end of the previous CI run shared the machine for its first 8 minutes. The spec check of the macro took 3712 s, its faults check 1279 s, and the checks of `signoff/lift_core.toml` about 200 s. In the CI run of 667263d, with the same testbenches at the same counts and no other run on the machine, the spec check of the macro took 6078 s, every testbench about 1.5 to 1.8 times slower than in the table below, and the rest of that run was not timed, because the working session ended first.
 
 | Testbench | Runs | Run-minutes |
 |---|---|---|

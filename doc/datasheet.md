@@ -52,18 +52,18 @@ The testbenches drive clk, en and reset_n through 1 kOhm with 5 ns edges and loa
 Every figure below comes from `signoff run` on the two configurations of the project. The rows of makara_lift simulate the whole macro in ngspice with the extracted layout of lift_core and the schematic netlists of every other block (the Netlist column says "schematic" because those blocks are schematic), with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. The model row compares the real-number model with the transistors, and the sequencer rows come from Icarus and the kit's OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply or temperature of their own in the limits are run at those values at each corner. Typical is the worst figure at tt. Least and Greatest are taken over every corner, supply, temperature and mismatch sample that the row is run at, and Margin is that of the worst of them. A row that is not met is listed with its reason in `signoff/pending`, and the README's results table gives each corner separately.
 
 <!-- results table makara_lift, made by make results: begin -->
-Run: .ci/run on a clean clone of 7b22824 with an empty HOME.
+Run: the spec check of .ci/run on a clean clone of 667263d with an empty HOME (its faults check and the lift_core configuration had not finished when this table was typed).
 
 | Row | Limit | Unit | Typical | Least | Greatest | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | at least 3.1 | V | 3.542 | 3.542 | 3.542 | +0.4418 | schematic | met on the schematic |
 | function_corners | at least 3.1 | V | 3.542 | 3.366 | 3.713 | +0.2665 | schematic | met on the schematic |
 | vout_low_supply | at least 3.1 | V | 3.362 | 3.354 | 3.366 | +0.2535 | schematic | met on the schematic |
-| efficiency | at least 45 | % | 52.5 | 49.37 | 55.23 | +4.373 | schematic | met on the schematic |
-| terminal_stress | at most 1.98 | V | 2.231 | 2.231 | 2.268 | -0.2882 | schematic | missed on the schematic |
-| powerdown_current | at most 300 | nA |  | 17.35 | 17.35 | +282.6 | schematic | met on the schematic |
+| efficiency | at least 45 | % | 52.5 | 49.38 | 55.23 | +4.379 | schematic | met on the schematic |
+| terminal_stress | at most 1.98 | V | 2.328 | 2.252 | 2.393 | -0.4135 | schematic | missed on the schematic |
+| powerdown_current | at most 300 | nA |  | 17.09 | 17.09 | +282.9 | schematic | met on the schematic |
 | ready_time | at most 20 | us | 18 | 18 | 18 | +1.997 | schematic | met on the schematic |
-| ready_error | at most 100 | mV | 0 | 0 | 0.001 | +100 | schematic | met on the schematic |
+| ready_error | at most 100 | mV | 0.001 | 0.001 | 0.003 | +100 | schematic | met on the schematic |
 | drive_gap | at least 1 | ns |  | 2.008 | 3.25 | +1.008 | schematic | met on the schematic |
 | idle_power | at most 60 | uW | 29.89 | 29.89 | 29.89 | +30.11 | schematic | met on the schematic |
 | powerup_hold | at most 100 | mV | 0.000626 | 0.000596 | 0.1535 | +99.85 | schematic | met on the schematic |
@@ -71,11 +71,11 @@ Run: .ci/run on a clean clone of 7b22824 with an empty HOME.
 | sequencer_failures | at most 0 |  | 0 | 0 | 0 | +0 | configured | met |
 | sequencer_route_violations | at most 0 |  | 0 | 0 | 0 | +0 | configured | met |
 | sequencer_setup_slack | at least 0 | ns | 145.2 | 145.2 | 145.2 | +145.2 | configured | met |
-| sequencer_hold_slack | at least 0 | ns | 0.2538 | 0.2538 | 0.2538 | +0.2538 | configured | met |
+| sequencer_hold_slack | at least 0 | ns | 0.2527 | 0.2527 | 0.2527 | +0.2527 | configured | met |
 | efficiency_stretch | at least 65 | % | 53.85 | 53.85 | 53.85 | -11.15 | schematic | missed on the schematic (stretch) |
 | vout_stretch | at least 3.45 | V | 3.542 | 3.542 | 3.542 | +0.09169 | schematic | met on the schematic (stretch) |
-| junction_forward | at most 0.4 | V | 0.3411 | 0.3411 | 0.552 | -0.152 | schematic | missed on the schematic |
-| own_terminal_stress | at most 1.98 | V | 1.993 | 1.991 | 2.008 | -0.0276 | schematic | missed on the schematic |
+| junction_forward | at most 0.4 | V | 0.587 | 0.5525 | 0.6156 | -0.2156 | schematic | missed on the schematic |
+| own_terminal_stress | at most 1.98 | V | 1.993 | 1.991 | 2.008 | -0.0277 | schematic | missed on the schematic |
 <!-- results table makara_lift, made by make results: end -->
 
 The drawn core alone, extracted, driven by the schematic clock generator and predrivers:
