@@ -307,3 +307,8 @@ Findings on the built circuit
      - A 150 ns en low pulse in READY let ready return with en before STOP discharged the rail.
      - The set first synchroniser stage gates ready until the registered ready has cleared.
      - sequencer testbench; testbench ready_pulse at tt
+   * - B2
+     - serious
+     - en or reset_n falling just after CKA or CKB rose cut the pulse, and gp1's or gp2's edges came 0.43 ns apart at fast.
+     - Stop windows of one and two delays hold started phase pulses.
+     - testbench stop_gaps, row stop_gap

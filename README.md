@@ -57,7 +57,7 @@ Run: the spec check of .ci/run on a clean clone of 667263d with an empty HOME (i
 | own_terminal_stress | at most 1.98 | V | 1.993 (-0.0128) | 1.991 (-0.0109) | 2.008 (-0.0277) | missed on the schematic |
 <!-- results table makara_lift, made by make results: end -->
 
-Three rows and the stretch row efficiency_stretch are missed and listed in `signoff/pending`. terminal_stress is led at every corner by the sequencer's first synchroniser flip-flop X_92_ (drain to source, from the stress runs' logs), and the lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. signoff also reports that row as an error, because it reads the lock's records of the three attempts as file names (signoff/pending, out_of_reach_records). junction_forward is missed at every corner (0.5525 to 0.6156 V), on an inner node of X_92_, the dfstp_1 of the first synchroniser stage, when en falls. The CI run of 7b22824 read 0.3411 V at tt and 0.3783 V at slow only because the solver let that stage's latches flip one time step before the set arrived (doc/failures.md, First synchroniser stage flipped by the solver). own_terminal_stress is missed at every corner by 0.011 to 0.028 V, led by the plate pull-downs MND2_1 and MND2_3 of lift_core. drive_gap reads 2.0082 ns at least over the 40 mismatch samples at fast and at least 6.56 ns in RUN, but the gaps testbench drops en only once, at 9.85 us on a falling clock edge, where CKA ends anyway. When en or reset_n falls just after CKA or CKB rises, the stop cuts the pulse and the gate drive's edges come under 1 ns apart (row stop_gap, 0.4345 ns at 85 C and 0.5544 ns at -20 C at fast), so drive_gap is not met for every timing of en. efficiency and idle power meet their rows but have lost more than a tenth of their former margins, and efficiency_stretch is missed (signoff/pending, soft_start_power). The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the CI run of 7b22824 (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core). The faults check of the CI run of 667263d had not finished when this was written. Every simulation of the run used chgtol at 1e-15, because with the default the closed latches of the predriver flipped within one time step (doc/failures.md).
+Three rows and the stretch row efficiency_stretch are missed and listed in `signoff/pending`. terminal_stress is led at every corner by the sequencer's first synchroniser flip-flop X_92_ (drain to source, from the stress runs' logs), and the lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. signoff also reports that row as an error, because it reads the lock's records of the three attempts as file names (signoff/pending, out_of_reach_records). junction_forward is missed at every corner (0.5525 to 0.6156 V), on an inner node of X_92_, the dfstp_1 of the first synchroniser stage, when en falls. The CI run of 7b22824 read 0.3411 V at tt and 0.3783 V at slow only because the solver let that stage's latches flip one time step before the set arrived (doc/failures.md, First synchroniser stage flipped by the solver). own_terminal_stress is missed at every corner by 0.011 to 0.028 V, led by the plate pull-downs MND2_1 and MND2_3 of lift_core. drive_gap reads 2.0082 ns at least over the 40 mismatch samples at fast and at least 6.56 ns in RUN, but the gaps testbench drops en only once, at 9.85 us on a falling clock edge, where CKA ends anyway. Before the stop windows of lift_phases, en or reset_n falling just after CKA or CKB rose cut the pulse, and the gate drive's edges came under 1 ns apart (row stop_gap, 0.4345 ns at 85 C and 0.5544 ns at -20 C at fast, commit 0252d97). As built, with en and reset_n falling over the first 6 ns after each rise, stop_gap reads 6.419 ns at 85 C and 6.887 ns at -20 C (`signoff sim` of stop_gaps at fast, nominal devices), and the CI run has not yet been made on it. efficiency and idle power meet their rows but have lost more than a tenth of their former margins, and efficiency_stretch is missed (signoff/pending, soft_start_power). The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the CI run of 7b22824 (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core). The faults check of the CI run of 667263d had not finished when this was written. Every simulation of the run used chgtol at 1e-15, because with the default the closed latches of the predriver flipped within one time step (doc/failures.md).
 
 The drawn core's own configuration, `signoff/lift_core.toml` (kind analog), adds DRC, LVS against the schematic, extraction and the planted layout fault to its one row on the extracted core:
 

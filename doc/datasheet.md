@@ -131,7 +131,7 @@ The four gate-drive nodes of the power stage move in the order v1 rises, gp1 fal
 
 ![Gate drives at the fast corner](gate_drive.png)
 
-It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap in that run is 6.0 ns. The delay cells were shortened after it (commit ee1b9ff), and in the CI run of 7b22824, after the soft start by capacitor ratio, the gaps testbench at fast read at least 6.56 ns in RUN and 2.01 ns over the whole record in its 40 mismatch samples. That testbench drops en only once, on a falling clock edge. When en or reset_n falls just after CKA or CKB rises, the stop cuts the pulse and the gate drive's edges come under 1 ns apart (row stop_gap), so the least gap of 1 ns is not met for every timing of en.
+It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap in that run is 6.0 ns. The delay cells were shortened after it (commit ee1b9ff), and in the CI run of 7b22824, after the soft start by capacitor ratio, the gaps testbench at fast read at least 6.56 ns in RUN and 2.01 ns over the whole record in its 40 mismatch samples. That testbench drops en only once, on a falling clock edge. A stop holds a CKA or CKB pulse that has started for one delay and CK1 or CK2 for two, so a fall of en or reset_n just after CKA or CKB rises no longer cuts the gate pulse. The row stop_gap drops en and reset_n over the first 6 ns after each rise and reads 6.419 ns at 85 C and 6.887 ns at -20 C at fast with nominal devices (`signoff sim` of stop_gaps), against 0.4345 and 0.5544 ns before the stop windows.
 
 ## Power-up and power-down
 

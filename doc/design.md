@@ -178,7 +178,23 @@ The testbench clock passes two inverters (clkbuf). A cross-coupled NAND latch gi
 
 The delay cell (lift_delay) is an inverter pair. The first inverter has minimum switches at the rails and always-on devices on its output (PMOS 0.8 um, NMOS 3.15 um long), loaded by a 5.6 x 5.6 um cap_mim_m3_1 of about 66 fF. When the input rises, the long NMOS draws part of its new channel charge from the output node, and at a given delay the rise this gives that node grows with the square of the device length, so the long devices are kept short and the capacitor large. The second inverter's MN2 (0.84/1 um) and a PMOS gate capacitor on the output hold the output at VSS against the Miller charge of the phase gates it drives. The delay in place is 10.6 ns at tt and 9.5 to 15.2 ns over the crossings of doc/crossings.md.
 
-en low or reset_n low stops the latch at once, without clk. CK1 and CK2 pass a self-holding gate that keeps them high after a stop until P1d or P2d falls and low while the phases are stopped, so CKA and CKB always fall first. settle bypasses the stop and gives one CKA pulse while clkbuf is high and one CKB pulse while it is low, with CK1 and CK2 low.
+en low or reset_n low stops the latch at once, without clk, through the NAND halt and the enable of the latch inputs. enable_n also passes two delay cells of the chains' kind (stop1 and stop2), and two NORs give window1, high from the fall of enable until stop1 rises, and window2, high until stop2 rises. The last gate of CKA is a NAND of cka_n and a keeper NAND of cka and window1, so a CKA pulse that has started when enable falls stays high until window1 ends, one delay later, wherever in the pulse the stop comes. A CKA pulse that has not started by then never starts, because P1 is already low. CK1 and CK2 pass a self-holding gate that keeps them high after a stop until P1d or P2d falls and low while the phases are stopped, and a keeper on window2 holds a started CK1 or CK2 high until two delays after the stop. CKA and CKB therefore fall first, one delay before CK1 and CK2, whatever the timing of en or reset_n, and no stop leaves a phase pulse shorter than one delay. The second branch is built the same way. settle bypasses the stop and gives one CKA pulse while clkbuf is high and one CKB pulse while it is low, with CK1 and CK2 low, and the windows hold the pulse that is running when settle falls.
+
+An en low pulse shorter than one delay ends the windows early, so the held pulse can still be cut when en returns before the latch has restarted. A stop that comes within a gate delay of a normal fall of CKA can find the keeper half set, and the outcome then rests on the keeper's own resolution. Neither case was simulated.
+
+### Stop timing
+
+The testbench stop_gaps (`benches/stop_gaps.sp`, row stop_gap) runs lift_analog at the fast corner with the extracted lift_core, 10 uA and 100 pF on vout, and clk, en and reset_n each through 1 kOhm with 5 ns edges. The sequencer's outputs are driven through a wake as in the gaps testbench and then held as in RUN. From 9.6 us en falls once after every clock edge, 0.22 ns later in its cycle each time, from 0.7 ns before CKA or CKB rises to about 6.5 ns after, and rises 70 ns later while the clock has not changed. reset_n then does the same at 0.9 ns steps. The rises of CKA and CKB are fitted to the temperature of the run, because they come about 3.5 ns later at 85 C than at -20 C. The post script `scripts/stop_gaps.tcl` takes every move of v1, gp1, v2 and gp2 that follows a switch of its own phase as an edge, including a runt, reads the least gap between any two edges after 9.5 us, and fails a run whose falls do not cover 0.25 to 6 ns after each phase's rise in steps of at most 0.25 ns (reset_n 1 to 6 ns in steps of 1 ns). Only nominal devices are run.
+
+The runs are `signoff sim signoff/makara_lift.toml stop_gaps --corner fast --at temp=85` and `--at temp=-20`, once each, at commit 0252d97 before the stop windows and on the circuit as built.
+
+| Figure | 85 C, before | 85 C, as built | -20 C, before | -20 C, as built |
+|---|---|---|---|---|
+| min_gap_ns, least gap after 9.5 us | 0.4345 ns | 6.419 ns | 0.5544 ns | 6.887 ns |
+| where | gp1's fall to its rise, reset_n 2.92 ns after CKA rose | gp2's fall to its rise, en 0.7 ns before CKB rose | gp1's fall to its rise, en 0.19 ns after CKA rose | v2's rise to gp2's fall in a normal period |
+| least gap for falls 0.15 to 6.6 ns after a rise | 0.4345 ns | 7.334 ns | 0.5544 ns | 6.894 ns |
+
+Before the windows a fall of en or reset_n up to about 3 ns after the rise at 85 C stopped the latch before gp1 or gp2 had moved, and a later one cut the gate pulse to its fall and rise less than 1 ns apart. As built every pulse that starts runs on for one delay, so the least gap comes from a fall just before the rise, whose pulse starts in the latency of the stop and is held for the whole window. The gaps testbench at fast without mismatch (`signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` and `--at temp=-20`, before and as built) reads 2.4665 and 2.4663 ns at 85 C and 3.0791 and 3.0269 ns at -20 C, least in SOFT in every run, and in its disable, where en falls on a falling clock edge, 10.023 and 9.097 ns at 85 C and 7.970 and 7.307 ns at -20 C.
 
 ## Sequencer (lift_sequencer)
 
@@ -346,7 +362,8 @@ The model testbench then runs the model at 10 uA (`benches/model/makara_lift_mod
 
 | Plan | Built | Reason |
 |---|---|---|
-| six delay cells | four | the four delayed copies P1d, P1dd, P2d and P2dd need one cell each |
+| four delay cells | six, four for the delayed copies P1d, P1dd, P2d and P2dd and two for the stop windows | a stop needs delays of its own, because the chains' copies fall early when a phase is cut |
+| a stop ends CKA and CKB at once and CK1 and CK2 one delay later | a started CKA or CKB runs on for one delay after the stop and CK1 or CK2 for two | a stop just after CKA or CKB rose cut the pulse, and its gate drive's edges came under 1 ns apart |
 | STOP waits for the phases to stop | STOP lasts up to one clock edge | en low and reset_n low stop the phases directly within a few delays |
 | DISCHARGE lasts 8 cycles | 8 cycles, left at once when en is high, and SETTLE goes to RELEASE when en is high | the first wake after a reset with the clock stopped must still give ready within 20 us |
 | SETTLE pulses bring gp1 and gp2 to VDD | MDP1 and MDP2 in the clamp do it in DISCHARGE and SETTLE, and the SETTLE pulses also reach CA and CB | gp1 and gp2 floated about 0.5 V above VDD after a disable |

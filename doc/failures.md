@@ -14,6 +14,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Delay cell's output below VSS.** With mid mended, the stress runs at 1.89 V (commit c7af4ca) still put 1.982 V at tt and 2.000 V at fast between the gate and drain of MP2 and MN2 in the first cell of each chain. Its output (p1d_n, p2d_n) drives a NAND and a NOR of the phase logic, and when the input rises the NOR's output falls and its 2 um PMOS, gated by p1d_n, pulls p1d_n down through its gate-drain charge. The 0.42/1 um MN2 let the node go 0.079 V below VSS at fast in the stress run and 0.085 V at ff, 1.89 V, 85 C in a copy of phases_tb with the node's minimum measured (not committed). MN2 at 0.84/1 um alone gave 0.060 V there, and at 0.42/0.5 um 0.064 V. MN2 at 0.84/1 um with a 1/2 um PMOS gate capacitor on the output gives 0.037 V, with the delay in place at 10.63 ns at tt (`make phases_tb` at commit ee1b9ff).
 
+**A stop cut CKA and CKB short.** en low and reset_n low stop the latch at once, and CKA, the AND of P1 and P1d, fell with P1 wherever in its pulse the stop came. A fall of en a few ns after CKA rose left gp1 or gp2 a pulse whose two edges were well under 1 ns apart at fast. The gaps testbench drops en only once, on a falling clock edge where CKA ends anyway, and its mismatch samples vary the devices, not the timing of en, so the row drive_gap never saw it. The testbench stop_gaps drops en and reset_n across the rises of CKA and CKB. At commit 0252d97 the row stop_gap read 0.4345 ns at 85 C, with reset_n falling 2.92 ns after CKA rose (en 3.28 ns after it gave 0.544 ns), and 0.5544 ns at -20 C with en 0.19 ns after CKA rose, each between the fall and the rise of gp1 (`signoff sim signoff/makara_lift.toml stop_gaps --corner fast --at temp=85` and `--at temp=-20`, nominal devices). A first stimulus, with en falling from 21.5 ns after each clock edge at 85 C as well, showed the same fault in CK1 and CK2: en falling about 4 ns before CKA rose cut a CK1 pulse, and v1's rise and fall came 2.8 ns apart. Holding a started CKA until P1d falls was weighed first and not built, because a stop soon after P1 rises finds P1d barely risen, and P1d then falls back early, so such a hold is little longer than the cut. Two delay cells on enable_n now give windows of one and two delays after a stop, in which a started CKA or CKB stays high and a started CK1 or CK2 stays high a delay longer (design notes, Clock generator). The same runs as built read 6.419 ns at 85 C and 6.887 ns at -20 C, and at least 7.334 and 6.894 ns for falls 0.15 to 6.6 ns after a rise.
+
 **Symbols not found.** The first netlists had no ports, because the schematics named `devices/ipin.sym` while the xschem set-up already puts the devices folder on the search path. The symbols are named without the folder.
 
 ## Predrivers and power stage
