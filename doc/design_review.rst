@@ -198,7 +198,7 @@ The landing with the drawn core was reviewed from a clean-clone CI run, from run
      - serious
      - In soft start at fast, 85 C, CKA falls while vout is 2.28 V. MN5 and MP5 are both off, so gp1 floats, and the fall of v1 couples it 0.59 V below vout. MP1 then conducts back from vout into v1 while the stroke of C2 has begun, an overlap of 44.75 ns taken against vout.
      - Mended by the soft start set by capacitor ratio and clock count (design notes, section Soft start). CKA and CKB are held low while k is 4 or less, the bypass MB1 and MB2 carries the charge then, and MP5 and MP6 are pfet_01v8 4/0.15.
-     - gaps testbench, row drive_gap: 3.63 ns at 85 C and 3.43 ns at -20 C at fast without mismatch (`signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` and `--at temp=-20` at commit cbc0ed8, schematic of the predriver and extracted lift_core), and in the CI run of 7b22824 (chgtol 1e-15) 2.0082 to 3.0461 ns over the 20 mismatch samples at 85 C and 2.6865 to 3.2504 ns over the 20 at -20 C, with at least 6.56 ns in RUN, so the row is met. In the CI run of 6a69135, whose gaps deck stepped up to 2 ns, sample 5 at -20 C gave no figure after a latch of the predriver flipped in the solver (doc/failures.md).
+     - gaps testbench, row drive_gap: 3.63 ns at 85 C and 3.43 ns at -20 C at fast without mismatch (`signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` and `--at temp=-20` at commit cbc0ed8, schematic of the predriver and extracted lift_core), and in the CI run of 83d6247 (chgtol 1e-15) 2.1569 to 3.0947 ns over the 20 mismatch samples at 85 C and 2.7570 to 3.3486 ns over the 20 at -20 C, with at least 6.47 ns in RUN, so the row is met for the one fall of en that the testbench makes. Other timings of en are covered by the row stop_gap (B2). In the CI run of 6a69135, whose gaps deck stepped up to 2 ns, sample 5 at -20 C gave no figure after a latch of the predriver flipped in the solver (doc/failures.md).
    * - R27
      - serious
      - In every SOFT cycle at fast, CKA is released by the plate's level sense, so gp1 starts to fall 0.31 to 0.40 ns after v1's rising edge ends.
@@ -309,6 +309,6 @@ Findings on the built circuit
      - sequencer testbench; testbench ready_pulse at tt
    * - B2
      - serious
-     - en or reset_n falling just after CKA or CKB rose cut the pulse, and gp1's or gp2's edges came 0.43 ns apart at fast.
-     - Stop windows of one and two delays hold started phase pulses.
+     - A stop just after CKA or CKB rose cut the pulse, so gp1's or gp2's edges came 0.43 ns apart at fast.
+     - Stop windows hold started phase pulses for one and two delays.
      - testbench stop_gaps, row stop_gap

@@ -28,45 +28,46 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
 
 The tables below are typed by `make results` from the spec tables of one `signoff run` of each configuration, and the datasheet's table of figures comes from the same run. Every row of makara_lift simulates the whole macro with the extracted layout of lift_core and the schematic netlists of every other block, with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. signoff's status says "on the schematic" for these rows because the other blocks are schematic. The model row compares the real-number model with the transistors at the same corner, and the sequencer rows come from Icarus and the stock OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Each cell gives the worst figure at that corner, or the range where a row is run at several supplies, temperatures or mismatch samples, and in brackets the margin of the worst to the limit (negative where the row is missed). A row that is not met is listed with its reason and best figure in `signoff/pending`, which CI prints.
 
-The makara_lift table was typed from the spec check of the CI run of 667263d, on the circuit as committed, and the lift_core table from the CI run of 7b22824, whose lift_core is the same.
+Both tables were typed from the CI run of 83d6247, on the circuit as committed.
 
 <!-- results table makara_lift, made by make results: begin -->
-Run: the spec check of .ci/run on a clean clone of 667263d with an empty HOME (its faults check and the lift_core configuration had not finished when this table was typed).
+Run: the spec check of .ci/run on a clean clone of 83d6247 with an empty HOME.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
 | function_typical | at least 3.1 | V | 3.542 (+0.4418) |  |  | met on the schematic |
 | function_corners | at least 3.1 | V | 3.542 (+0.4418) | 3.366 (+0.2665) | 3.713 (+0.6127) | met on the schematic |
 | vout_low_supply | at least 3.1 | V | 3.362 (+0.2615) | 3.366 (+0.2664) | 3.354 (+0.2535) | met on the schematic |
-| efficiency | at least 45 | % | 52.5 to 55.23 (+7.497) | 51.57 to 53.99 (+6.571) | 49.38 to 52.09 (+4.379) | met on the schematic |
-| terminal_stress | at most 1.98 | V | 2.328 (-0.3478) | 2.393 (-0.4135) | 2.252 (-0.272) | missed on the schematic |
-| powerdown_current | at most 300 | nA |  |  | 17.09 (+282.9) | met on the schematic |
+| efficiency | at least 45 | % | 52.45 to 55.19 (+7.453) | 52.69 to 55.28 (+7.686) | 49.34 to 52.46 (+4.335) | met on the schematic |
+| terminal_stress | at most 1.98 | V | 2.328 (-0.3476) | 2.393 (-0.4132) | 2.254 (-0.2738) | missed on the schematic |
+| powerdown_current | at most 300 | nA |  |  | 17.82 (+282.2) | met on the schematic |
 | ready_time | at most 20 | us | 18 (+1.998) | 18 (+1.997) | 18 (+1.999) | met on the schematic |
-| ready_error | at most 100 | mV | 0.001 (+100) | 0.002 (+100) | 0.003 (+100) | met on the schematic |
-| drive_gap | at least 1 | ns |  |  | 2.008 to 3.25 (+1.008) | met on the schematic |
-| idle_power | at most 60 | uW | 29.89 (+30.11) |  |  | met on the schematic |
+| ready_error | at most 100 | mV | 0.002 (+100) | 0 (+100) | 0.004 (+100) | met on the schematic |
+| drive_gap | at least 1 | ns |  |  | 2.157 to 3.349 (+1.157) | met on the schematic |
+| idle_power | at most 60 | uW | 29.94 (+30.06) |  |  | met on the schematic |
 | powerup_hold | at most 100 | mV | 0.000626 (+100) | 0.000596 (+100) | 0.1535 (+99.85) | met on the schematic |
-| model_agreement | at most 30 | mV | 0.195 (+29.8) | 0.026 (+29.97) | 0.166 (+29.83) | met on the schematic |
+| model_agreement | at most 30 | mV | 0.191 (+29.81) | 0.154 (+29.85) | 0.166 (+29.83) | met on the schematic |
 | sequencer_failures | at most 0 |  | 0 (+0) |  |  | met |
 | sequencer_route_violations | at most 0 |  | 0 (+0) |  |  | met |
 | sequencer_setup_slack | at least 0 | ns | 145.2 (+145.2) |  |  | met |
 | sequencer_hold_slack | at least 0 | ns | 0.2527 (+0.2527) |  |  | met |
-| efficiency_stretch | at least 65 | % | 53.85 (-11.15) |  |  | missed on the schematic (stretch) |
+| efficiency_stretch | at least 65 | % | 53.81 (-11.19) |  |  | missed on the schematic (stretch) |
 | vout_stretch | at least 3.45 | V | 3.542 (+0.09169) |  |  | met on the schematic (stretch) |
-| junction_forward | at most 0.4 | V | 0.587 (-0.187) | 0.6156 (-0.2156) | 0.5525 (-0.1525) | missed on the schematic |
-| own_terminal_stress | at most 1.98 | V | 1.993 (-0.0128) | 1.991 (-0.0109) | 2.008 (-0.0277) | missed on the schematic |
+| junction_forward | at most 0.4 | V | 0.587 (-0.187) | 0.6124 (-0.2124) | 0.5528 (-0.1528) | missed on the schematic |
+| own_terminal_stress | at most 1.98 | V | 1.983 (-0.0032) | 1.997 (-0.0173) | 2.008 (-0.0277) | missed on the schematic |
+| stop_gap | at least 1 | ns |  |  | 6.419 to 6.887 (+5.419) | met on the schematic |
 <!-- results table makara_lift, made by make results: end -->
 
-Three rows and the stretch row efficiency_stretch are missed and listed in `signoff/pending`. terminal_stress is led at every corner by the sequencer's first synchroniser flip-flop X_92_ (drain to source, from the stress runs' logs), and the lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. signoff also reports that row as an error, because it reads the lock's records of the three attempts as file names (signoff/pending, out_of_reach_records). junction_forward is missed at every corner (0.5525 to 0.6156 V), on an inner node of X_92_, the dfstp_1 of the first synchroniser stage, when en falls. The CI run of 7b22824 read 0.3411 V at tt and 0.3783 V at slow only because the solver let that stage's latches flip one time step before the set arrived (doc/failures.md, First synchroniser stage flipped by the solver). own_terminal_stress is missed at every corner by 0.011 to 0.028 V, led by the plate pull-downs MND2_1 and MND2_3 of lift_core. drive_gap reads 2.0082 ns at least over the 40 mismatch samples at fast and at least 6.56 ns in RUN, but the gaps testbench drops en only once, at 9.85 us on a falling clock edge, where CKA ends anyway. Before the stop windows of lift_phases, en or reset_n falling just after CKA or CKB rose cut the pulse, and the gate drive's edges came under 1 ns apart (row stop_gap, 0.4345 ns at 85 C and 0.5544 ns at -20 C at fast, commit 0252d97). As built, with en and reset_n falling over the first 6 ns after each rise, stop_gap reads 6.419 ns at 85 C and 6.887 ns at -20 C (`signoff sim` of stop_gaps at fast, nominal devices), and the CI run has not yet been made on it. efficiency and idle power meet their rows but have lost more than a tenth of their former margins, and efficiency_stretch is missed (signoff/pending, soft_start_power). The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the CI run of 7b22824 (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core). The faults check of the CI run of 667263d had not finished when this was written. Every simulation of the run used chgtol at 1e-15, because with the default the closed latches of the predriver flipped within one time step (doc/failures.md).
+Three rows and the stretch row efficiency_stretch are missed and listed in `signoff/pending`. terminal_stress is led at every corner by the sequencer's first synchroniser flip-flop X_92_ (drain to source, from the stress runs' logs), and the lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. signoff also reports that row as an error, because it reads the lock's records of the three attempts as file names (signoff/pending, out_of_reach_records). junction_forward is missed at every corner (0.5528 to 0.6124 V), on an inner node of X_92_, the dfstp_1 of the first synchroniser stage, when en falls. The CI run of 7b22824 read 0.3411 V at tt and 0.3783 V at slow only because the solver let that stage's latches flip one time step before the set arrived (doc/failures.md, First synchroniser stage flipped by the solver). own_terminal_stress is missed at every corner by 0.003 to 0.028 V, led by the predriver's MRF2NA at tt and by lift_core's X149 and X77 at slow and fast. drive_gap reads 2.1569 ns at least over the 40 mismatch samples at fast, in SOFT, with at least 6.47 ns in RUN and 6.95 ns in the disable. The gaps testbench drops en only once, at 9.85 us on a falling clock edge. The row stop_gap covers the other timings of a stop: en falls from 0.7 ns before to about 6.5 ns after each rise of CKA and CKB at 0.22 ns steps, and reset_n at 0.9 ns steps, and it reads 6.419 ns at 85 C and 6.887 ns at -20 C with nominal devices. Before the stop windows of lift_phases the same testbench read 0.4345 and 0.5544 ns (commit 0252d97, doc/failures.md, A stop cut CKA and CKB short). efficiency and idle power meet their rows but have lost more than a tenth of their former margins, and efficiency_stretch is missed (signoff/pending, soft_start_power). The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the CI run of 83d6247 (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core). Every simulation of the run used chgtol at 1e-15, because with the default the closed latches of the predriver flipped within one time step (doc/failures.md).
 
 The drawn core's own configuration, `signoff/lift_core.toml` (kind analog), adds DRC, LVS against the schematic, extraction and the planted layout fault to its one row on the extracted core:
 
 <!-- results table lift_core, made by make results: begin -->
-Run: .ci/run on a clean clone of 7b22824 with an empty HOME.
+Run: .ci/run on a clean clone of 83d6247 with an empty HOME.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| core_output | at least 3.1 | V | 3.362 (+0.2621) | 3.368 (+0.2676) | 3.354 (+0.2541) | met |
+| core_output | at least 3.1 | V | 3.362 (+0.2621) | 3.367 (+0.2669) | 3.354 (+0.2541) | met |
 <!-- results table lift_core, made by make results: end -->
 
 ### Limits of use
@@ -75,22 +76,23 @@ No device is kept within 1.98 V at any load, because the terminal stress row is 
 
 ### Run time
 
-`.ci/run` took 1 h 25 min 54 s of wall time on 8 cores and 487.1 core-minutes of user time (29228.7 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of 7b22824 with an empty HOME. Both are far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The end of the previous CI run shared the machine for its first 8 minutes. The spec check of the macro took 3712 s, its faults check 1279 s, and the checks of `signoff/lift_core.toml` about 200 s. In the CI run of 667263d, with the same testbenches at the same counts and no other run on the machine, the spec check of the macro took 6078 s, every testbench about 1.5 to 1.8 times slower than in the table below, and the rest of that run was not timed, because the working session ended first.
+`.ci/run` took 2 h 1 min 33 s of wall time on 8 cores and 690.6 core-minutes of user time (41435.3 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of 83d6247 with an empty HOME, with four short single-thread runs of the lift_phases block testbench beside it. That is over the CI limit of 120 minutes as well as far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The spec check of the macro took 5210 s, its faults check 1866 s, and the checks of `signoff/lift_core.toml` about 220 s. The same run of 7b22824 took 1 h 25 min 54 s and 487.1 core-minutes, with the spec check at 3712 s and the faults check at 1279 s.
 
 | Testbench | Runs | Run-minutes |
 |---|---|---|
-| gaps | 40 | 132.2 |
-| steady | 9 | 113.7 |
-| stress | 3 | 84.6 |
-| wake | 3 | 56.2 |
-| model | 3 | 33.7 |
-| powerdown | 1 | 12.9 |
-| idle | 1 | 11.6 |
-| powerup | 3 | 4.6 |
+| gaps | 40 | 186.1 |
+| steady | 9 | 138.8 |
+| stress | 3 | 106.2 |
+| wake | 3 | 67.5 |
+| model | 3 | 51.6 |
+| stop_gaps | 2 | 41.1 |
+| powerdown | 1 | 16.7 |
+| idle | 1 | 15.3 |
+| powerup | 3 | 5.5 |
 | flow | 1 | 1.1 |
 | sequencer | 1 | under 0.1 |
 
-A run-minute is one run's wall time on one thread, taken from the times of the files in its folder of the CI run. The faults check reruns the model testbench at three corners, the powerdown testbench at fast and the sequencer testbench once. The CI run of 318cad5, before the soft start by capacitor ratio, took 113.2 core-minutes and 19 min 20 s. Since then the predriver has grown from 124 to 408 transistors, most of whose nodes switch in every cycle, the records have grown by a third to the 16-cycle SOFT, and every simulation runs with chgtol at 1e-15, which the latches of the predriver need. A 2 ns step limit in the gaps testbench was tried in the CI run of 6a69135 and withdrawn (doc/failures.md, Gaps testbench slow after the soft start and Steady testbench slow after the soft start). Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md).
+A run-minute is one run's wall time on one thread, taken from the times of the files in its folder of the CI run. The spec check starts the testbenches in the order of the rows, so the two runs of stop_gaps, whose row comes last, began when the other runs were ending and kept the check going about 5 minutes after the model's runs had finished. The faults check reruns the model testbench at three corners, the powerdown testbench at fast and the sequencer testbench once, and the model's runs at a corner are one chain of simulations. The CI run of 318cad5, before the soft start by capacitor ratio, took 113.2 core-minutes and 19 min 20 s. Since then the predriver has grown from 124 to 408 transistors, most of whose nodes switch in every cycle, the records have grown by a third to the 16-cycle SOFT, and every simulation runs with chgtol at 1e-15, which the latches of the predriver need. A 2 ns step limit in the gaps testbench was tried in the CI run of 6a69135 and withdrawn (doc/failures.md, Gaps testbench slow after the soft start and Steady testbench slow after the soft start). Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md).
 
 ## Sign-off
 

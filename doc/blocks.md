@@ -1,6 +1,6 @@
 # Block testbenches
 
-The block testbenches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`. Those of lift_phases are from commit ee1b9ff and those of lift_predriver with lift_core from commit ae577d2 (core_tb drives the predrivers from ideal phase sources, so the delay cell does not enter it). The others are from the runs of 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same testbenches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
+The block testbenches under `benches/blocks/` simulate one block at tt, 1.8 V and 27 C, loaded as the level above loads it. Each has a make target that runs it from the project root on one thread and prints its figures (`make blocks` runs all five). The figures below are from `make phases_tb`, `make core_tb`, `make clamp_tb`, `make clamp_powerup_tb` and `make mp1_forward_tb` on the schematic, with the wire loads of `build/spice/`. Those of lift_phases are from commit 83d6247 and those of lift_predriver with lift_core from commit ae577d2 (core_tb drives the predrivers from ideal phase sources, so the delay cell does not enter it). The others are from the runs of 2026-12-24. The column "Must" gives the bound that the design holds the block to, where there is one. The same testbenches at the crossings of process, passives, supply and temperature are in `doc/crossings.md` (`make crossings`).
 
 ## lift_phases (phases_tb)
 
@@ -10,16 +10,18 @@ The clock generator runs from reset through wake-up, steady state, a stop with t
 |---|---|---|
 | `delay_ns`, one delay cell in place | 10.63 | |
 | `min_gap_ns`, least nonoverlap gap of CK1, CKA, CK2, CKB | 8.47 | >= 1.0 |
-| `stop_low_gap_ns` | 12.14 | >= 1.0 |
+| `stop_low_gap_ns` | 11.22 | >= 1.0 |
 | `order_violations` | 0 | 0 |
 | `settle_cka_pulses`, `settle_ckb_pulses` | 1, 1 | 1, 1 |
 | `settle_ck1_pulses`, `settle_ck2_pulses` | 0, 0 | 0, 0 |
 | `stack_excursion_v`, worst stack node beyond a rail | 0.061 | <= 0.09 |
 | `delay_mid_excursion_v`, slow node of a delay cell beyond a rail | 0.031 | <= 0.09 |
-| `phases_power_uw` | 5.00 | |
-| `rest_current_na`, stopped | 0.17 | |
+| `phases_power_uw` | 5.06 | |
+| `rest_current_na`, stopped | 0.22 | |
 
 The slow node mid of each delay cell rose about 0.13 V above VDD when the input rose, with MNL 6.3 um and MPL 1.6 um long and a 4 x 4 um capacitor. When nstack is pulled down, the long MNL draws part of its new channel charge from mid, and at a given delay that rise grows with the square of MNL's length. The mended cell has MNL 3.15 um, MPL 0.8 um and a 5.6 x 5.6 um capacitor, which gives 0.031 V. The output of the first cell of each chain (p1d_n, p2d_n) was also pulled 0.085 V below VSS at ff, 1.89 V, 85 C when the input rose, by the Miller charge of the NAND and NOR that it drives, against an MN2 of 0.42/1 um. MN2 is now 0.84 um wide and the output carries a 1/2 um PMOS gate capacitor, which is full while the output is low, and the dip is 0.037 V in the same crossing. The four cells take 0.94 uW more than before, and the delay in place went from 11.54 to 10.63 ns at tt.
+
+Since commit 83d6247 the gap from CKB to CK2 at a stop is set by the two delay cells of the stop windows instead of the chain, which gives 11.22 ns against 12.14 ns before.
 
 ## lift_predriver and lift_core (core_tb)
 

@@ -21,16 +21,16 @@ The testbenches run with ngspice's model parameter check on, as `make blocks` ru
 
 | Figure | Must | tt | ss_hh_cold | ff_ll_hot | ss_ll_cold | ff_hh_hot |
 |---|---|---|---|---|---|---|
-| `delay_ns` | | 10.63 | 15.20 | 9.68 | 12.73 | 9.48 |
-| `min_gap_ns` | >= 1.0 | 8.47 | 13.92 | 6.98 | 11.28 | 6.71 |
-| `stop_low_gap_ns` | >= 1.0 | 12.14 | 16.47 | 11.66 | 13.97 | 11.55 |
+| `delay_ns` | | 10.63 | 15.22 | 9.67 | 12.73 | 9.48 |
+| `min_gap_ns` | >= 1.0 | 8.47 | 13.70 | 6.93 | 11.11 | 6.53 |
+| `stop_low_gap_ns` | >= 1.0 | 11.22 | 15.13 | 10.52 | 12.64 | 10.44 |
 | `order_violations` | 0 | 0 | 0 | 0 | 0 | 0 |
 | `settle_cka_pulses`, `settle_ckb_pulses` | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | `settle_ck1_pulses`, `settle_ck2_pulses` | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| `stack_excursion_v` | <= 0.09 | 0.061 | 0.050 | 0.052 | 0.050 | 0.061 |
-| `delay_mid_excursion_v` | <= 0.09 | 0.031 | 0.021 | 0.036 | 0.027 | 0.030 |
-| `phases_power_uw` | | 5.00 | 4.58 | 4.58 | 4.13 | 6.56 |
-| `rest_current_na` | | 0.17 | 0.14 | 1.18 | 0.14 | 1.50 |
+| `stack_excursion_v` | <= 0.09 | 0.061 | 0.049 | 0.052 | 0.047 | 0.061 |
+| `delay_mid_excursion_v` | <= 0.09 | 0.031 | 0.023 | 0.036 | 0.029 | 0.030 |
+| `phases_power_uw` | | 5.06 | 4.63 | 4.62 | 4.18 | 6.60 |
+| `rest_current_na` | | 0.22 | 0.19 | 1.68 | 0.19 | 2.15 |
 
 ## lift_predriver and lift_core (core_tb)
 
@@ -107,8 +107,7 @@ Every junction of the soft start stays under 0.4 V at every case, unloaded and a
 | `make build/crossings/core_tb.ff_hh_hot.log`, `core_tb.ff_hh_cold.log` at commit ae577d2 | 2026-12-25 | ff_hh_hot and ff_hh_cold columns of lift_predriver with lift_core |
 | `make build/crossings/core_tb.ss_hh_cold.log` at commit 56cfefa | 2026-12-25 | ss_hh_cold column of lift_predriver with lift_core |
 | `make build/crossings/core_tb.ss_hh_hot.log`, `core_tb.ff_ll_hot.log` at commit 00db12b | 2026-12-25 | ss_hh_hot and ff_ll_hot columns of lift_predriver with lift_core |
-| `make crossings` at commit ee1b9ff | 2026-12-25 | lift_phases crossing columns, after the delay cell was mended for terminal stress |
-| `make phases_tb` at commit ee1b9ff | 2026-12-25 | tt column of lift_phases, as in `doc/blocks.md` |
+| `make phases_tb` and `make build/crossings/phases_tb.CASE.log` for the four cases at commit 83d6247 | 2026-12-26 | lift_phases columns, with the stop windows |
 | `make crossings` | 2026-12-24 | lift_clamp crossing columns, unchanged by the rerun of 2026-12-25 |
 | `make clamp_tb`, `make clamp_powerup_tb` | 2026-12-24 | tt column of lift_clamp, as in `doc/blocks.md` |
 | `make -j2 blocks` | 2026-12-24 | tt values that `doc/blocks.md` does not give (`ramp_100us_latch_min_late_ramp_v` and `clamp_idd_na` of clamp_powerup_tb) |

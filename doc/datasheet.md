@@ -16,7 +16,7 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a b
 
 | Block | Contents |
 |---|---|
-| lift_phases | clock input buffer, cross-coupled NAND latch, four capacitor-loaded delay cells, CK1, CK2, CKA and CKB logic, asynchronous stop |
+| lift_phases | clock input buffer, cross-coupled NAND latch, four capacitor-loaded delay cells for the phases and two for the stop windows, CK1, CK2, CKA and CKB logic, asynchronous stop |
 | lift_predriver | tapered inverters ahead of the final buffers, with the soft-start selection |
 | lift_core | flying capacitors C1 and C2 (about 43.7 pF each, in groups of 3, 3, 6 and 12 units driven by the soft-start count), auxiliary capacitors CA and CB (1 pF each), transfer devices MN1, MN2, MP1, MP2, precharge pair MN3, MN4, gate inverters MP5/MN5 and MP6/MN6, final buffers |
 | lift_clamp | hold device MH with its gate level shifter and hold latch, discharge device MD with its boosted gate |
@@ -52,40 +52,41 @@ The testbenches drive clk, en and reset_n through 1 kOhm with 5 ns edges and loa
 Every figure below comes from `signoff run` on the two configurations of the project. The rows of makara_lift simulate the whole macro in ngspice with the extracted layout of lift_core and the schematic netlists of every other block (the Netlist column says "schematic" because those blocks are schematic), with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. The model row compares the real-number model with the transistors, and the sequencer rows come from Icarus and the kit's OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply or temperature of their own in the limits are run at those values at each corner. Typical is the worst figure at tt. Least and Greatest are taken over every corner, supply, temperature and mismatch sample that the row is run at, and Margin is that of the worst of them. A row that is not met is listed with its reason in `signoff/pending`, and the README's results table gives each corner separately.
 
 <!-- results table makara_lift, made by make results: begin -->
-Run: the spec check of .ci/run on a clean clone of 667263d with an empty HOME (its faults check and the lift_core configuration had not finished when this table was typed).
+Run: the spec check of .ci/run on a clean clone of 83d6247 with an empty HOME.
 
 | Row | Limit | Unit | Typical | Least | Greatest | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | at least 3.1 | V | 3.542 | 3.542 | 3.542 | +0.4418 | schematic | met on the schematic |
 | function_corners | at least 3.1 | V | 3.542 | 3.366 | 3.713 | +0.2665 | schematic | met on the schematic |
 | vout_low_supply | at least 3.1 | V | 3.362 | 3.354 | 3.366 | +0.2535 | schematic | met on the schematic |
-| efficiency | at least 45 | % | 52.5 | 49.38 | 55.23 | +4.379 | schematic | met on the schematic |
-| terminal_stress | at most 1.98 | V | 2.328 | 2.252 | 2.393 | -0.4135 | schematic | missed on the schematic |
-| powerdown_current | at most 300 | nA |  | 17.09 | 17.09 | +282.9 | schematic | met on the schematic |
+| efficiency | at least 45 | % | 52.45 | 49.34 | 55.28 | +4.335 | schematic | met on the schematic |
+| terminal_stress | at most 1.98 | V | 2.328 | 2.254 | 2.393 | -0.4132 | schematic | missed on the schematic |
+| powerdown_current | at most 300 | nA |  | 17.82 | 17.82 | +282.2 | schematic | met on the schematic |
 | ready_time | at most 20 | us | 18 | 18 | 18 | +1.997 | schematic | met on the schematic |
-| ready_error | at most 100 | mV | 0.001 | 0.001 | 0.003 | +100 | schematic | met on the schematic |
-| drive_gap | at least 1 | ns |  | 2.008 | 3.25 | +1.008 | schematic | met on the schematic |
-| idle_power | at most 60 | uW | 29.89 | 29.89 | 29.89 | +30.11 | schematic | met on the schematic |
+| ready_error | at most 100 | mV | 0.002 | 0 | 0.004 | +100 | schematic | met on the schematic |
+| drive_gap | at least 1 | ns |  | 2.157 | 3.349 | +1.157 | schematic | met on the schematic |
+| idle_power | at most 60 | uW | 29.94 | 29.94 | 29.94 | +30.06 | schematic | met on the schematic |
 | powerup_hold | at most 100 | mV | 0.000626 | 0.000596 | 0.1535 | +99.85 | schematic | met on the schematic |
-| model_agreement | at most 30 | mV | 0.195 | 0.026 | 0.195 | +29.8 | schematic | met on the schematic |
+| model_agreement | at most 30 | mV | 0.191 | 0.154 | 0.191 | +29.81 | schematic | met on the schematic |
 | sequencer_failures | at most 0 |  | 0 | 0 | 0 | +0 | configured | met |
 | sequencer_route_violations | at most 0 |  | 0 | 0 | 0 | +0 | configured | met |
 | sequencer_setup_slack | at least 0 | ns | 145.2 | 145.2 | 145.2 | +145.2 | configured | met |
 | sequencer_hold_slack | at least 0 | ns | 0.2527 | 0.2527 | 0.2527 | +0.2527 | configured | met |
-| efficiency_stretch | at least 65 | % | 53.85 | 53.85 | 53.85 | -11.15 | schematic | missed on the schematic (stretch) |
+| efficiency_stretch | at least 65 | % | 53.81 | 53.81 | 53.81 | -11.19 | schematic | missed on the schematic (stretch) |
 | vout_stretch | at least 3.45 | V | 3.542 | 3.542 | 3.542 | +0.09169 | schematic | met on the schematic (stretch) |
-| junction_forward | at most 0.4 | V | 0.587 | 0.5525 | 0.6156 | -0.2156 | schematic | missed on the schematic |
-| own_terminal_stress | at most 1.98 | V | 1.993 | 1.991 | 2.008 | -0.0277 | schematic | missed on the schematic |
+| junction_forward | at most 0.4 | V | 0.587 | 0.5528 | 0.6124 | -0.2124 | schematic | missed on the schematic |
+| own_terminal_stress | at most 1.98 | V | 1.983 | 1.983 | 2.008 | -0.0277 | schematic | missed on the schematic |
+| stop_gap | at least 1 | ns |  | 6.419 | 6.887 | +5.419 | schematic | met on the schematic |
 <!-- results table makara_lift, made by make results: end -->
 
 The drawn core alone, extracted, driven by the schematic clock generator and predrivers:
 
 <!-- results table lift_core, made by make results: begin -->
-Run: .ci/run on a clean clone of 7b22824 with an empty HOME.
+Run: .ci/run on a clean clone of 83d6247 with an empty HOME.
 
 | Row | Limit | Unit | Typical | Least | Greatest | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_output | at least 3.1 | V | 3.362 | 3.354 | 3.368 | +0.2541 | layout | met |
+| core_output | at least 3.1 | V | 3.362 | 3.354 | 3.367 | +0.2541 | layout | met |
 <!-- results table lift_core, made by make results: end -->
 
 | Row | What it measures |
@@ -100,6 +101,7 @@ Run: .ci/run on a clean clone of 7b22824 with an empty HOME.
 | ready_time | en rising to ready rising, at 10 uA |
 | ready_error | cycle mean of vout when ready rises against its settled mean |
 | drive_gap | least gap between edges of v1, gp1, v2 and gp2 over a whole wake-up and disable, with gp1 and gp2 taken against vout and v1 and v2 against VDD, fast corner, -20 and 85 C, 20 mismatch samples each |
+| stop_gap | least gap between the same edges with en, then reset_n, falling over the first 6 ns after each rise of CKA and CKB, fast corner, -20 and 85 C, nominal devices |
 | idle_power | power from VDD with no load current, typical corner |
 | powerup_hold | \|vout - VDD\| 10 us after VDD has ramped from 0 with reset_n and en low and the clock stopped |
 | model_agreement | the model's mean vout at 10 uA against the transistors' |
@@ -115,7 +117,7 @@ Run: .ci/run on a clean clone of 7b22824 with an empty HOME.
 | ready rising | exactly 32 clk cycles after soft start begins, 35 to 37 cycles (17.5 to 18.5 us) after en rises |
 | en falling to ready falling | at once, without the clock (ready = ready_q AND en AND NOT en_meta_n, the registered ready gated by en and by the first synchroniser stage, which en low sets at once) |
 | short en low pulse | ends SOFT, RUN or READY through STOP, so the soft start restarts at its first step. ready stays low from the fall of en until 32 cycles after the next soft start begins. After a 150 ns pulse in READY, the rail is discharged to VDD and ready rises again 19.32 us after en returns, with vout settled (testbench ready_pulse at tt, whole macro on transistors with the extracted lift_core) |
-| en falling to phases stopped | within a few delay cells, without the clock, CKA and CKB first |
+| en falling to phases stopped | within about two delays, without the clock, CKA and CKB first. A CKA or CKB pulse that has started runs on for one delay after the stop and CK1 or CK2 for two |
 | en falling to the rail at VDD | 8 cycles of DISCHARGE, then SETTLE, then OFF, in which the hold device holds vout at VDD |
 | reset_n low | forces STOP at once, which goes on through DISCHARGE to OFF on the clock |
 
@@ -131,7 +133,7 @@ The four gate-drive nodes of the power stage move in the order v1 rises, gp1 fal
 
 ![Gate drives at the fast corner](gate_drive.png)
 
-It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap in that run is 6.0 ns. The delay cells were shortened after it (commit ee1b9ff), and in the CI run of 7b22824, after the soft start by capacitor ratio, the gaps testbench at fast read at least 6.56 ns in RUN and 2.01 ns over the whole record in its 40 mismatch samples. That testbench drops en only once, on a falling clock edge. A stop holds a CKA or CKB pulse that has started for one delay and CK1 or CK2 for two, so a fall of en or reset_n just after CKA or CKB rises no longer cuts the gate pulse. The row stop_gap drops en and reset_n over the first 6 ns after each rise and reads 6.419 ns at 85 C and 6.887 ns at -20 C at fast with nominal devices (`signoff sim` of stop_gaps), against 0.4345 and 0.5544 ns before the stop windows.
+It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap in that run is 6.0 ns. The delay cells were shortened after it (commit ee1b9ff). In the CI run of 83d6247 the gaps testbench at fast read at least 6.47 ns in RUN, 6.95 ns in the disable and 2.16 ns over the whole record in its 40 mismatch samples, least in SOFT. That testbench drops en only once, at 9.85 us on a falling clock edge. A stop holds a CKA or CKB pulse that has started for one delay and CK1 or CK2 for two, so a fall of en or reset_n just after CKA or CKB rises does not cut the gate pulse. The row stop_gap drops en from 0.7 ns before to about 6.5 ns after each rise of CKA and CKB at 0.22 ns steps, and reset_n at 0.9 ns steps, and reads 6.419 ns at 85 C and 6.887 ns at -20 C at fast with nominal devices in the same CI run, against 0.4345 and 0.5544 ns before the stop windows (commit 0252d97).
 
 ## Power-up and power-down
 

@@ -178,9 +178,9 @@ The testbench clock passes two inverters (clkbuf). A cross-coupled NAND latch gi
 
 The delay cell (lift_delay) is an inverter pair. The first inverter has minimum switches at the rails and always-on devices on its output (PMOS 0.8 um, NMOS 3.15 um long), loaded by a 5.6 x 5.6 um cap_mim_m3_1 of about 66 fF. When the input rises, the long NMOS draws part of its new channel charge from the output node, and at a given delay the rise this gives that node grows with the square of the device length, so the long devices are kept short and the capacitor large. The second inverter's MN2 (0.84/1 um) and a PMOS gate capacitor on the output hold the output at VSS against the Miller charge of the phase gates it drives. The delay in place is 10.6 ns at tt and 9.5 to 15.2 ns over the crossings of doc/crossings.md.
 
-en low or reset_n low stops the latch at once, without clk, through the NAND halt and the enable of the latch inputs. enable_n also passes two delay cells of the chains' kind (stop1 and stop2), and two NORs give window1, high from the fall of enable until stop1 rises, and window2, high until stop2 rises. The last gate of CKA is a NAND of cka_n and a keeper NAND of cka and window1, so a CKA pulse that has started when enable falls stays high until window1 ends, one delay later, wherever in the pulse the stop comes. A CKA pulse that has not started by then never starts, because P1 is already low. CK1 and CK2 pass a self-holding gate that keeps them high after a stop until P1d or P2d falls and low while the phases are stopped, and a keeper on window2 holds a started CK1 or CK2 high until two delays after the stop. CKA and CKB therefore fall first, one delay before CK1 and CK2, whatever the timing of en or reset_n, and no stop leaves a phase pulse shorter than one delay. The second branch is built the same way. settle bypasses the stop and gives one CKA pulse while clkbuf is high and one CKB pulse while it is low, with CK1 and CK2 low, and the windows hold the pulse that is running when settle falls.
+en low or reset_n low stops the latch at once, without clk, through the NAND halt and the enable of the latch inputs. enable_n also passes two delay cells of the chains' kind (stop1 and stop2), and two NORs give window1, high from the fall of enable until stop1 rises, and window2, high until stop2 rises. The last gate of CKA is a NAND of cka_n and a keeper NAND of cka and window1, so a CKA pulse that has started when enable falls stays high until window1 ends, one delay later, wherever in the pulse the stop comes. A CKA pulse that has not started by then never starts, because P1 is already low. CK1 and CK2 pass a self-holding gate that keeps them high after a stop until P1d or P2d falls and low while the phases are stopped, and a keeper on window2 holds a started CK1 or CK2 high until two delays after the stop. CKA and CKB therefore fall first, one delay before CK1 and CK2, whatever the timing of en or reset_n, and a stop leaves no phase pulse shorter than one delay, apart from the two cases below. The second branch is built the same way. settle bypasses the stop and gives one CKA pulse while clkbuf is high and one CKB pulse while it is low, with CK1 and CK2 low, and the windows hold the pulse that is running when settle falls.
 
-An en low pulse shorter than one delay ends the windows early, so the held pulse can still be cut when en returns before the latch has restarted. A stop that comes within a gate delay of a normal fall of CKA can find the keeper half set, and the outcome then rests on the keeper's own resolution. Neither case was simulated.
+An en low pulse shorter than one delay ends the windows early, so the held pulse can still be cut when en returns before the latch has restarted. A stop that comes within a gate delay of a normal fall of CKA can find the keeper half set, and the outcome then rests on the keeper's own resolution. In the gaps testbench en and clk fall together, and by the gate count of the two paths window1 rises ahead of the normal fall of CKA there, so CKA is held. Neither of the two cases was simulated.
 
 ### Stop timing
 
@@ -194,7 +194,7 @@ The runs are `signoff sim signoff/makara_lift.toml stop_gaps --corner fast --at 
 | where | gp1's fall to its rise, reset_n 2.92 ns after CKA rose | gp2's fall to its rise, en 0.7 ns before CKB rose | gp1's fall to its rise, en 0.19 ns after CKA rose | v2's rise to gp2's fall in a normal period |
 | least gap for falls 0.15 to 6.6 ns after a rise | 0.4345 ns | 7.334 ns | 0.5544 ns | 6.894 ns |
 
-Before the windows a fall of en or reset_n up to about 3 ns after the rise at 85 C stopped the latch before gp1 or gp2 had moved, and a later one cut the gate pulse to its fall and rise less than 1 ns apart. As built every pulse that starts runs on for one delay, so the least gap comes from a fall just before the rise, whose pulse starts in the latency of the stop and is held for the whole window. The gaps testbench at fast without mismatch (`signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` and `--at temp=-20`, before and as built) reads 2.4665 and 2.4663 ns at 85 C and 3.0791 and 3.0269 ns at -20 C, least in SOFT in every run, and in its disable, where en falls on a falling clock edge, 10.023 and 9.097 ns at 85 C and 7.970 and 7.307 ns at -20 C.
+Before the windows a fall of en up to 3.06 ns after the rise at 85 C stopped the latch before gp1 or gp2 had moved, and a later one cut the gate pulse to its fall and rise less than 1 ns apart. As built every pulse that starts runs on for one delay, so the least gap comes from a fall just before the rise, whose pulse starts in the latency of the stop and is held for the whole window. The gaps testbench at fast without mismatch (`signoff sim signoff/makara_lift.toml gaps --corner fast --samples 0 --at temp=85` and `--at temp=-20`, before and as built) reads 2.4665 and 2.4663 ns at 85 C and 3.0791 and 3.0269 ns at -20 C, least in SOFT in every run, and in its disable, where en falls on a falling clock edge, 10.023 and 9.097 ns at 85 C and 7.970 and 7.307 ns at -20 C.
 
 ## Sequencer (lift_sequencer)
 
