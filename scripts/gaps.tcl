@@ -82,6 +82,17 @@ proc gaps::read_data {text} {
     return $data
 }
 
+# columns of the wrdata file at path
+proc gaps::load {path} {
+    if {![file exists $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    gaps::read_data $text
+}
+
 proc gaps::column {data name} {
     if {![dict exists $data $name]} {
         error "the data file has no column for $name"
@@ -142,17 +153,18 @@ proc gaps::index {times t} {
     return $low
 }
 
-# true when values stay within band of their value at i for hold seconds
-proc gaps::still {times values i last} {
+# true when values stay within band of their value at i for hold seconds,
+# forward for step 1 and back for step -1
+proc gaps::still {times values i last {step 1}} {
     variable band
     variable hold
     set reference [lindex $values $i]
-    set until [expr {[lindex $times $i] + $hold}]
-    for {set j [expr {$i + 1}]} {$j <= $last} {incr j} {
+    set until [expr {[lindex $times $i] + $step * $hold}]
+    for {set j [expr {$i + $step}]} {$j >= 0 && $j <= $last} {incr j $step} {
         if {abs([lindex $values $j] - $reference) > $band} {
             return 0
         }
-        if {[lindex $times $j] >= $until} {
+        if {$step * ([lindex $times $j] - $until) >= 0} {
             return 1
         }
     }
@@ -455,14 +467,7 @@ proc gaps::main {arguments} {
         }
     }
 
-    set path [lindex $arguments 0]
-    if {![file exists $path]} {
-        error "no data file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set data [gaps::read_data $text]
+    set data [gaps::load [lindex $arguments 0]]
 
     lassign [gaps::measure $data $first $width] expected edges failures
     puts "edges_expected = $expected"

@@ -3,9 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] gaps.tcl]
 
 namespace eval stop_gaps {
-    variable swing 0.2
-    variable band 0.01
-    variable hold 2e-9
+    variable swing $::gaps::swing
+    variable hold $::gaps::hold
 
     # pairs and event windows
     variable reach 200e-9
@@ -56,25 +55,6 @@ proc stop_gaps::last_at {sorted t {strict 0}} {
     return [expr {$low - 1}]
 }
 
-# true when values stay within band of the value at i for hold, forward for
-# step 1 and back for step -1
-proc stop_gaps::steady {times values i step} {
-    variable band
-    variable hold
-    set reference [lindex $values $i]
-    set until [expr {[lindex $times $i] + $step * $hold}]
-    set last [expr {[llength $times] - 1}]
-    for {set j [expr {$i + $step}]} {$j >= 0 && $j <= $last} {incr j $step} {
-        if {abs([lindex $values $j] - $reference) > $band} {
-            return 0
-        }
-        if {$step * ([lindex $times $j] - $until) >= 0} {
-            return 1
-        }
-    }
-    return 0
-}
-
 # turning points by hysteresis of swing
 proc stop_gaps::turns {values first last} {
     variable swing
@@ -106,13 +86,14 @@ proc stop_gaps::turns {values first last} {
 # levels and times of one move of node from index a to index b
 proc stop_gaps::edge {times relative a b direction node} {
     variable hold
+    set last [expr {[llength $times] - 1}]
     set half [expr {([lindex $relative $a] + [lindex $relative $b]) / 2.0}]
     gaps::crossing $times $relative $a $b $half $direction beyond
 
     # start level
     set start $a
     for {set i [expr {$beyond - 1}]} {$i > $a} {incr i -1} {
-        if {[stop_gaps::steady $times $relative $i -1]} {
+        if {[gaps::still $times $relative $i $last -1]} {
             set start $i
             break
         }
@@ -122,7 +103,7 @@ proc stop_gaps::edge {times relative a b direction node} {
     # end level
     set settled ""
     for {set i $beyond} {$i <= $b} {incr i} {
-        if {[stop_gaps::steady $times $relative $i 1]} {
+        if {[gaps::still $times $relative $i $last]} {
             set settled $i
             break
         }
@@ -466,14 +447,7 @@ proc stop_gaps::main {arguments} {
     }
 
     # data
-    set path [lindex $arguments 0]
-    if {![file exists $path]} {
-        error "no data file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set data [gaps::read_data $text]
+    set data [gaps::load [lindex $arguments 0]]
     set measured [stop_gaps::measure $data $from]
     set edges [dict get $measured edges]
     set events [dict get $measured events]
