@@ -41,9 +41,17 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 test:
 	tclsh tests/all.tcl
 
+# lift_core's checks take a few minutes on one or two cores, so they run beside
+# the macro's, whose spec check keeps the other cores busy; their output is
+# printed after the macro's, and either run's failure fails the target
 signoff: all
-	signoff run signoff/makara_lift.toml
-	signoff run signoff/lift_core.toml
+	@mkdir -p $(BUILD)
+	signoff run signoff/lift_core.toml > $(BUILD)/lift_core.signoff.out 2>&1 & core=$$!; \
+	signoff run signoff/makara_lift.toml; macro=$$?; \
+	wait $$core; core_status=$$?; \
+	echo "signoff run signoff/lift_core.toml"; cat $(BUILD)/lift_core.signoff.out; \
+	echo "signoff exit status: makara_lift $$macro, lift_core $$core_status"; \
+	test $$macro -eq 0 && test $$core_status -eq 0
 
 # the test command that CI runs
 check: all test top-check signoff

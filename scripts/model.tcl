@@ -7,6 +7,8 @@ namespace eval model {
     variable compare_load 10e-6
     # a run whose rail still moves by more than this over its window is not settled
     variable drift_limit_mv 5.0
+    # the simulator's command, which the tests replace with a stand-in
+    variable ngspice ngspice
 }
 
 # figures
@@ -244,8 +246,8 @@ proc model::read_file {path} {
 }
 
 # one deck of benches/model in the run folder, with the corner's header, the
-# cells and levels in front; returns the log
-proc model::simulate {name template includes folder {parameters {}}} {
+# cells and levels in front
+proc model::write_deck {name template includes folder parameters} {
     variable root
     set body [split [model::read_file [file join $root benches model $template]] "\n"]
     set deck [list "* [lindex $body 0]"]
@@ -259,12 +261,19 @@ proc model::simulate {name template includes folder {parameters {}}} {
     set channel [open $folder/$name.sp w]
     puts $channel [join $deck "\n"]
     close $channel
+}
 
-    set status [catch {exec sh -c "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b $name.sp > $name.log 2> $name.err"} message]
+# the log of one finished deck, or an error when ngspice exited non-zero,
+# left no exit status, or wrote an error into its log or its notes
+proc model::finished {name folder} {
+    if {![file readable $folder/$name.status]} {
+        error "ngspice on $name left no exit status; see $folder/$name.log"
+    }
+    set status [string trim [model::read_file $folder/$name.status]]
     set log [model::read_file $folder/$name.log]
     set notes [model::read_file $folder/$name.err]
-    if {$status} {
-        error "ngspice failed on $name: $message; see $folder/$name.log"
+    if {$status ne "0"} {
+        error "ngspice failed on $name with exit status $status; see $folder/$name.log"
     }
     foreach pattern {{(?m)^\s*Error} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*doAnalyses:} {checkvalid}} {
         foreach text [list $log $notes] {
@@ -274,6 +283,31 @@ proc model::simulate {name template includes folder {parameters {}}} {
         }
     }
     return $log
+}
+
+# the decks of jobs, each a list of name, template and parameters, run side
+# by side as one single-thread ngspice process each, since none needs
+# another's figures; returns a dict of each name's log. They run at the
+# lowest priority, so that beside the other runs of a spec check they take
+# only the cores that those leave idle.
+proc model::simulate {jobs includes folder} {
+    variable ngspice
+    set commands {}
+    foreach job $jobs {
+        lassign $job name template parameters
+        if {[dict exists $commands $name]} {
+            error "deck $name is listed twice"
+        }
+        model::write_deck $name $template $includes $folder $parameters
+        file delete $folder/$name.status
+        dict set commands $name "( OMP_NUM_THREADS=1 nice -n 19 $ngspice -b $name.sp > $name.log 2> $name.err; echo \$? > $name.status ) &"
+    }
+    exec sh -c "cd '$folder' || exit 1; [join [dict values $commands] { }] wait"
+    set logs {}
+    foreach name [dict keys $commands] {
+        dict set logs $name [model::finished $name $folder]
+    }
+    return $logs
 }
 
 proc model::settled {name values} {
@@ -311,16 +345,31 @@ proc model::run_model {folder parameters supply load} {
 
 # the fit at one corner
 
-proc model::fit {includes folder supply} {
+# the decks that the fit needs, as jobs for model::simulate
+proc model::fit_jobs {} {
+    variable fit_loads
+    set jobs {}
+    foreach load $fit_loads {
+        lappend jobs [list [model::load_name load $load] load.sp [dict create iload $load]]
+    }
+    lappend jobs {wake wake.sp {}} {discharge discharge.sp {}} {leakage leakage.sp {}}
+    return $jobs
+}
+
+proc model::load_name {kind load} {
+    return ${kind}_[format %g [expr {$load * 1e6}]]ua
+}
+
+# the parameters from the logs of the fit's decks
+proc model::fit {logs folder supply} {
     variable fit_loads
 
     set level_points {}
     set supply_points {}
     set ripple_points {}
     foreach load $fit_loads {
-        set name load_[format %g [expr {$load * 1e6}]]ua
-        set log [model::simulate $name load.sp $includes $folder [dict create iload $load]]
-        set values [model::figures $log {vout_mean idd_ua drift_mv ripple_mv}]
+        set name [model::load_name load $load]
+        set values [model::figures [dict get $logs $name] {vout_mean idd_ua drift_mv ripple_mv}]
         model::settled $name $values
         lappend level_points [list $load [dict get $values vout_mean]]
         lappend supply_points [list $load [expr {[dict get $values idd_ua] * 1e-6}]]
@@ -332,8 +381,7 @@ proc model::fit {includes folder supply} {
 
     # wake from OFF at 10 uA: the held level before RELEASE, and the rise from
     # the last soft step, which the model repeats at every step
-    set log [model::simulate wake wake.sp $includes $folder]
-    set start [expr {[dict get [model::figures $log last_step_us] last_step_us] * 1e-6}]
+    set start [expr {[dict get [model::figures [dict get $logs wake] last_step_us] last_step_us] * 1e-6}]
     set samples [model::read_samples $folder/wake.data]
     set held [model::average $samples 1.0e-6 1.5e-6]
     set hold_resistance [model::hold_resistance $supply $held 10e-6]
@@ -341,14 +389,12 @@ proc model::fit {includes folder supply} {
     set wake_time_constant [model::time_constant $samples $start $wake_final]
 
     # discharge from a boosted rail
-    set log [model::simulate discharge discharge.sp $includes $folder]
-    set start [expr {[dict get [model::figures $log discharge_start_us] discharge_start_us] * 1e-6}]
+    set start [expr {[dict get [model::figures [dict get $logs discharge] discharge_start_us] discharge_start_us] * 1e-6}]
     set samples [model::read_samples $folder/discharge.data]
     set discharge_time_constant [model::time_constant $samples $start $supply]
 
     # OFF with the clock stopped
-    set log [model::simulate leakage leakage.sp $includes $folder]
-    set values [model::figures $log {idd_na idd_change_na vout_offset_mv}]
+    set values [model::figures [dict get $logs leakage] {idd_na idd_change_na vout_offset_mv}]
     set leakage [expr {[dict get $values idd_na] * 1e-9}]
     if {$leakage <= 0.0} {
         error "the powered-down supply current is [dict get $values idd_na] nA, not a leakage"
@@ -368,11 +414,15 @@ proc model::fit {includes folder supply} {
         RIPPLE_CAPACITANCE_F $ripple_capacitance]
 }
 
-# transistor point of lift_analog, released and running as in READY
-proc model::compare {includes folder load} {
-    set name compare_[format %g [expr {$load * 1e6}]]ua
-    set log [model::simulate $name compare.sp $includes $folder [dict create iload $load]]
-    set values [model::figures $log {vout_mean idd_ua drift_mv ripple_mv}]
+# transistor point of lift_analog, released and running as in READY: its job
+# for model::simulate, and its figures from the log
+proc model::compare_job {load} {
+    return [list [model::load_name compare $load] compare.sp [dict create iload $load]]
+}
+
+proc model::compare {logs load} {
+    set name [model::load_name compare $load]
+    set values [model::figures [dict get $logs $name] {vout_mean idd_ua drift_mv ripple_mv}]
     model::settled $name $values
     return $values
 }
@@ -410,11 +460,16 @@ proc model::main {arguments} {
     set includes [model::includes $arguments]
 
     if {[llength $points] > 0} {
+        set loads {}
         foreach point $points {
             if {![regexp {^([0-9.]+)u$} $point -> microamps]} {
                 error "a load current is written as 10u, not $point"
             }
-            set values [model::compare $includes $folder [expr {$microamps * 1e-6}]]
+            lappend loads $microamps
+        }
+        set logs [model::simulate [lmap microamps $loads {model::compare_job [expr {$microamps * 1e-6}]}] $includes $folder]
+        foreach microamps $loads {
+            set values [model::compare $logs [expr {$microamps * 1e-6}]]
             set tag [string map {. p} $microamps]ua
             set efficiency [expr {100.0 * [dict get $values vout_mean] * $microamps / ($supply * [dict get $values idd_ua])}]
             puts "vout_mean_$tag = [dict get $values vout_mean]"
@@ -425,9 +480,10 @@ proc model::main {arguments} {
         return
     }
 
-    set parameters [model::fit $includes $folder $supply]
+    set logs [model::simulate [linsert [model::fit_jobs] end [model::compare_job $compare_load]] $includes $folder]
+    set parameters [model::fit $logs $folder $supply]
     set model [model::run_model $folder $parameters $supply $compare_load]
-    set transistors [model::compare $includes $folder $compare_load]
+    set transistors [model::compare $logs $compare_load]
 
     model::print_parameters $parameters
     set model_vout [dict get $model vout_mean]

@@ -207,5 +207,73 @@ test model-soft-step-supply {the soft step scales with the supply} -constraints 
     near [dict get $values step_level_v] 3.33625 0.001
 } -result 1
 
+
+# decks run side by side, with a stand-in for ngspice that follows the
+# deck's "* standin" lines (tests/cases/model/ngspice_standin.tcl)
+
+set saved_root $model::root
+set saved_ngspice $model::ngspice
+set model::root [file join $here cases model root]
+set model::ngspice "[info nameofexecutable] [file join $here cases model ngspice_standin.tcl]"
+
+proc run_folder {name} {
+    file delete -force [file join [temporaryDirectory] $name]
+    makeDirectory $name
+}
+
+test simulate-side-by-side {two decks that each wait for the other both meet} -body {
+    set folder [run_folder side]
+    set logs [model::simulate {{meet_a meet_a.sp {}} {meet_b meet_b.sp {}}} {} $folder]
+    list [dict keys $logs] [model::figures [dict get $logs meet_a] {met figure}] [model::figures [dict get $logs meet_b] {met figure}]
+} -result {{meet_a meet_b} {met 1 figure 1.5} {met 1 figure 2.5}}
+
+test simulate-deck {the deck has its title, includes and parameters in front} -body {
+    set folder [run_folder deck]
+    model::simulate {{load_2ua plain.sp {iload 2e-06}}} {/kit/header.spice /build/cells.spice} $folder
+    lrange [split [model::read_file $folder/load_2ua.sp] "\n"] 0 4
+} -result {{* stand-in deck that prints its load} {.include "/kit/header.spice"} {.include "/build/cells.spice"} {.param iload=2e-06} {* standin print figure = 3.5}}
+
+test simulate-exit {a deck whose simulator exits non-zero fails, by name} -body {
+    set folder [run_folder exits]
+    model::simulate {{good plain.sp {}} {bad exits.sp {}}} {} $folder
+} -returnCodes error -match glob -result {ngspice failed on bad with exit status 3; see */bad.log}
+
+test simulate-exit-other-ran {the other deck of a failing batch still ran} -body {
+    set folder [run_folder exits_other]
+    catch {model::simulate {{bad exits.sp {}} {good plain.sp {}}} {} $folder}
+    model::figures [model::read_file $folder/good.log] figure
+} -result {figure 3.5}
+
+test simulate-error-line {an error line in the log fails} -body {
+    set folder [run_folder error_log]
+    model::simulate {{broken error_log.sp {}}} {} $folder
+} -returnCodes error -match glob -result {ngspice on broken: Error; see */broken.log}
+
+test simulate-step-note {a step failure in the notes fails} -body {
+    set folder [run_folder step_note]
+    model::simulate {{stepped step_note.sp {}}} {} $folder
+} -returnCodes error -match glob -result {ngspice on stepped: Timestep too small*}
+
+test simulate-twice {a deck listed twice fails before any run} -body {
+    set folder [run_folder twice]
+    model::simulate {{same plain.sp {}} {same plain.sp {}}} {} $folder
+} -returnCodes error -result {deck same is listed twice}
+
+test simulate-missing-template {a missing template fails} -body {
+    set folder [run_folder missing]
+    model::simulate {{lost no_such_deck.sp {}}} {} $folder
+} -returnCodes error -match glob -result {*no_such_deck.sp*}
+
+test fit-jobs {the fit runs both load points, the wake, the discharge and the leakage} -body {
+    lmap job [model::fit_jobs] {lrange $job 0 1}
+} -result {{load_2ua load.sp} {load_20ua load.sp} {wake wake.sp} {discharge discharge.sp} {leakage leakage.sp}}
+
+test compare-job {the compare deck's name and load} -body {
+    model::compare_job 10e-6
+} -result {compare_10ua compare.sp {iload 10e-6}}
+
+set model::root $saved_root
+set model::ngspice $saved_ngspice
+
 removeDirectory model_run
 cleanupTests

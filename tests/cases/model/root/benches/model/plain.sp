@@ -1,0 +1,2 @@
+stand-in deck that prints its load
+* standin print figure = 3.5
