@@ -44,7 +44,7 @@ First review
      - serious
      - A clock that stops or en that falls mid-period left a plate high and sagging, ready stayed high, and reset_n while boosted pulled GH to 0 V with vout at 3.74 V.
      - en low and reset_n low stop the phases through the latch at once, en low clears ready, and reset_n forces STOP, which goes on through DISCHARGE.
-     - make review-runs: testbenches stress_clk_stopped_high, stress_clk_stopped_low, stress_reset_in_ready and stress_clk_paused, each printing terminal_max_v. At the fast corner and 1.89 V (schematic, `signoff sim ... --corner fast --at vdd=1.89`) they gave 2.210, 2.210, 2.356 and 2.185 V, all over 1.98 V, against 2.204 V for the plain wake-up and disable run at the same corner. The reset in READY adds 0.15 V, on MSU of the clamp's release level shifter. These runs were made before the repairs of R13 to R25. Rerun on the mended circuit with the estimated cells they gave 2.1746, 2.1701, 2.1752 and 2.1700 V, and 2.1784 V for en falling in SOFT, each led by a sequencer flip-flop. Rerun with the extracted cells (commit 6e1d3bd) each gave 2.3399 V, led by the top NMOS of the counter's AND3 cell X_27_ at the first clock edge after power-up, as in the plain stress run, with the flip-flops next at 2.20 V. The project's own worst are the delay cells of lift_phases at 2.126 to 2.134 V. The transistors of lift_core and lift_clamp stay within 1.965 V, except MN1 and MN2 at 1.982 V when en falls in SOFT (listed in signoff/pending as mode_change_stress).
+     - make review-runs: testbenches stress_clk_stopped_high, stress_clk_stopped_low, stress_reset_in_ready and stress_clk_paused, each printing terminal_max_v. At the fast corner and 1.89 V (schematic, `signoff sim ... --corner fast --at vdd=1.89`) they gave 2.210, 2.210, 2.356 and 2.185 V, all over 1.98 V, against 2.204 V for the plain wake-up and disable run at the same corner. The reset in READY adds 0.15 V, on MSU of the clamp's release level shifter. These runs were made before the repairs of R13 to R25. Rerun on the mended circuit with the estimated cells they gave 2.1746, 2.1701, 2.1752 and 2.1700 V, and 2.1784 V for en falling in SOFT, each led by a sequencer flip-flop. Rerun with the extracted cells (commit 6e1d3bd) each gave 2.3399 V, led by the top NMOS of the counter's AND3 cell ``X_27_`` at the first clock edge after power-up, as in the plain stress run, with the flip-flops next at 2.20 V. The project's own worst are the delay cells of lift_phases at 2.126 to 2.134 V. The transistors of lift_core and lift_clamp stay within 1.965 V, except MN1 and MN2 at 1.982 V when en falls in SOFT (listed in signoff/pending as mode_change_stress).
    * - R7
      - minor
      - A plain NMOS precharge leaves MD's gate at VDD - Vt, so its Vgd exceeds 1.98 V with vout at 3.75 V.

@@ -28,10 +28,10 @@ Makara-Lift is a SKY130 hard macro that doubles a 1.71 to 1.89 V supply into a r
 
 The tables below are typed by `make results` from the spec tables of one `signoff run` of each configuration, and the datasheet's table of figures comes from the same run. Every row of makara_lift simulates the whole macro with the extracted layout of lift_core and the schematic netlists of every other block, with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. signoff's status says "on the schematic" for these rows because the other blocks are schematic. The model row compares the real-number model with the transistors at the same corner, and the sequencer rows come from Icarus and the stock OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Each cell gives the worst figure at that corner, or the range where a row is run at several supplies, temperatures or mismatch samples, and in brackets the margin of the worst to the limit (negative where the row is missed). A row that is not met is listed with its reason and best figure in `signoff/pending`, which CI prints.
 
-Both tables were typed from the CI run of 83d6247, on the circuit as committed.
+Both tables were typed from the CI run of d348955, on the circuit as committed.
 
 <!-- results table makara_lift, made by make results: begin -->
-Run: the spec check of .ci/run on a clean clone of 83d6247 with an empty HOME.
+Run: the spec check of .ci/run on a clean clone of d348955 with an empty HOME.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Three rows and the stretch row efficiency_stretch are missed and listed in `sign
 The drawn core's own configuration, `signoff/lift_core.toml` (kind analog), adds DRC, LVS against the schematic, extraction and the planted layout fault to its one row on the extracted core:
 
 <!-- results table lift_core, made by make results: begin -->
-Run: .ci/run on a clean clone of 83d6247 with an empty HOME.
+Run: the spec check of .ci/run on a clean clone of d348955 with an empty HOME.
 
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
@@ -76,23 +76,23 @@ No device is kept within 1.98 V at any load, because the terminal stress row is 
 
 ### Run time
 
-`.ci/run` took 2 h 1 min 33 s of wall time on 8 cores and 690.6 core-minutes of user time (41435.3 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of 83d6247 with an empty HOME, with four short single-thread runs of the lift_phases block testbench beside it. That is over the CI limit of 120 minutes as well as far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The spec check of the macro took 5210 s, its faults check 1866 s, and the checks of `signoff/lift_core.toml` about 220 s. The same run of 7b22824 took 1 h 25 min 54 s and 487.1 core-minutes, with the spec check at 3712 s and the faults check at 1279 s.
+`.ci/run` took 1 h 43 min 37 s of wall time on 8 cores and 732.2 core-minutes of user time (43931.3 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of d348955 with an empty HOME, with nothing beside it but commands of a few seconds. That is within the CI limit of 120 minutes, by 16 minutes, but far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The spec check of the macro took 5384 s and its faults check 805 s. The checks of `signoff/lift_core.toml` ran beside the macro's spec check and ended within its first 7 minutes (their spec check 343 s). The run of 83d6247, with the model's simulations one after another and the two configurations one after the other, took 2 h 1 min 33 s and 690.6 core-minutes, with the spec check at 5210 s and the faults check at 1866 s; its landing run was stopped at the CI limit. The same simulations took 41.6 core-minutes more in the run of d348955; the cause was not traced.
 
 | Testbench | Runs | Run-minutes |
 |---|---|---|
-| gaps | 40 | 186.1 |
-| steady | 9 | 138.8 |
-| stress | 3 | 106.2 |
-| wake | 3 | 67.5 |
-| model | 3 | 51.6 |
-| stop_gaps | 2 | 41.1 |
-| powerdown | 1 | 16.7 |
-| idle | 1 | 15.3 |
+| gaps | 40 | 204.4 |
+| steady | 9 | 153.1 |
+| stress | 3 | 110.6 |
+| wake | 3 | 77.0 |
+| model | 3 | 38.5, six simulations side by side in each run |
+| stop_gaps | 2 | 34.3 |
+| powerdown | 1 | 16.4 |
+| idle | 1 | 14.2 |
 | powerup | 3 | 5.5 |
-| flow | 1 | 1.1 |
+| flow | 1 | 1.2 |
 | sequencer | 1 | under 0.1 |
 
-A run-minute is one run's wall time on one thread, taken from the times of the files in its folder of the CI run. The spec check starts the testbenches in the order of the rows, so the two runs of stop_gaps, whose row comes last, began when the other runs were ending and kept the check going about 5 minutes after the model's runs had finished. The faults check reruns the model testbench at three corners, the powerdown testbench at fast and the sequencer testbench once, and the model's runs at a corner are one chain of simulations. The CI run of 318cad5, before the soft start by capacitor ratio, took 113.2 core-minutes and 19 min 20 s. Since then the predriver has grown from 124 to 408 transistors, most of whose nodes switch in every cycle, the records have grown by a third to the 16-cycle SOFT, and every simulation runs with chgtol at 1e-15, which the latches of the predriver need. A 2 ns step limit in the gaps testbench was tried in the CI run of 6a69135 and withdrawn (doc/failures.md, Gaps testbench slow after the soft start and Steady testbench slow after the soft start). Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md).
+A run-minute is one run's wall time, taken from the times of the files in its folder of the CI run; every run but the model's is one thread. The spec check starts the testbenches in the order of the rows, so the two runs of stop_gaps, whose row comes last, began 72 minutes into the check and kept it going about 6 minutes after the model's runs and the idle run had finished. The faults check plants its three faults side by side, and signoff runs each with 2 of the 8 cores (`-j 2` in each fault's command line in the run's folder). The model fault's three corners therefore run two and then one, and each corner's six simulations run side by side at nice 19 (design notes, Real-number model); in the run of 83d6247 they were one chain of about 17 minutes at each corner, which made that faults check 1866 s. The CI run of 318cad5, before the soft start by capacitor ratio, took 113.2 core-minutes and 19 min 20 s. Since then the predriver has grown from 124 to 408 transistors, most of whose nodes switch in every cycle, the records have grown by a third to the 16-cycle SOFT, and every simulation runs with chgtol at 1e-15, which the latches of the predriver need. A 2 ns step limit in the gaps testbench was tried in the CI run of 6a69135 and withdrawn (doc/failures.md, Gaps testbench slow after the soft start and Steady testbench slow after the soft start). Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md).
 
 ## Sign-off
 
@@ -136,7 +136,7 @@ The block testbenches under `benches/blocks/` are plain ngspice decks at tt that
 
 ## Building and testing
 
-The test command is `make check`. It builds everything, runs the tcltest cases (`make test`), and runs `signoff run` on both configurations. `.ci/run` installs the Debian packages it uses and calls `make check`.
+The test command is `make check`. It builds everything, runs the tcltest cases (`make test`), and runs `signoff run` on both configurations side by side; the output of `signoff/lift_core.toml` is printed after the macro's, and the target fails if either run exits non-zero. `.ci/run` installs the Debian packages it uses and calls `make check`.
 
 | Target | What it does |
 |---|---|

@@ -52,7 +52,7 @@ The testbenches drive clk, en and reset_n through 1 kOhm with 5 ns edges and loa
 Every figure below comes from `signoff run` on the two configurations of the project. The rows of makara_lift simulate the whole macro in ngspice with the extracted layout of lift_core and the schematic netlists of every other block (the Netlist column says "schematic" because those blocks are schematic), with the sequencer as its sky130_fd_sc_hd cells extracted by Magic from the kit's own layouts. The model row compares the real-number model with the transistors, and the sequencer rows come from Icarus and the kit's OpenROAD flow. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Rows with a supply or temperature of their own in the limits are run at those values at each corner. Typical is the worst figure at tt. Least and Greatest are taken over every corner, supply, temperature and mismatch sample that the row is run at, and Margin is that of the worst of them. A row that is not met is listed with its reason in `signoff/pending`, and the README's results table gives each corner separately.
 
 <!-- results table makara_lift, made by make results: begin -->
-Run: the spec check of .ci/run on a clean clone of 83d6247 with an empty HOME.
+Run: the spec check of .ci/run on a clean clone of d348955 with an empty HOME.
 
 | Row | Limit | Unit | Typical | Least | Greatest | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ Run: the spec check of .ci/run on a clean clone of 83d6247 with an empty HOME.
 The drawn core alone, extracted, driven by the schematic clock generator and predrivers:
 
 <!-- results table lift_core, made by make results: begin -->
-Run: .ci/run on a clean clone of 83d6247 with an empty HOME.
+Run: the spec check of .ci/run on a clean clone of d348955 with an empty HOME.
 
 | Row | Limit | Unit | Typical | Least | Greatest | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|

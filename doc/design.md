@@ -354,7 +354,7 @@ which leaves out the sequencer's own power.
 
 The leakage leaves out the sequencer, whose cells are counted by the powerdown testbench on transistors. Every run uses the corner's models and supply, the extracted lift_core and the schematic netlists of the other blocks, as the rows of the macro do.
 
-The model testbench then runs the model at 10 uA (`benches/model/makara_lift_model_tb.sv`, mean over 20.5 to 24.5 us after en rises at 2 us, and `step_level_v`, the mean over the last cycle before the last soft step) and lift_analog with its clamp at 10 uA, released and running as in READY without soft start (`benches/model/compare.sp`, mean over 7 to 9 us). It prints `vout_error_mv`, the distance between the two means, which the specification holds within 30 mV. The compared run contains the clamp, the ports of lift_phases and lift_predriver as lift_analog wires them, and the load current of 10 uA, none of which the straight-line fit sees. A run whose rail moves by more than 5 mV over its window, a failed measure or an ngspice error ends the testbench without a figure.
+The model testbench then runs the model at 10 uA (`benches/model/makara_lift_model_tb.sv`, mean over 20.5 to 24.5 us after en rises at 2 us, and `step_level_v`, the mean over the last cycle before the last soft step) and lift_analog with its clamp at 10 uA, released and running as in READY without soft start (`benches/model/compare.sp`, mean over 7 to 9 us). It prints `vout_error_mv`, the distance between the two means, which the specification holds within 30 mV. The compared run contains the clamp, the ports of lift_phases and lift_predriver as lift_analog wires them, and the load current of 10 uA, none of which the straight-line fit sees. A run whose rail moves by more than 5 mV over its window, a failed measure or an ngspice error ends the testbench without a figure. The six ngspice decks of a corner (the two load points, the wake, the discharge, the leakage and the compared run) need none of each other's figures, so the testbench runs them side by side, one single-thread process each at the lowest priority (nice 19), and fits the parameters once all six have ended. Beside the other runs of a spec check they then take only the cores that those leave idle.
 
 `make load-sweep` and `make wake-records` run the model testbench at every corner and then the model alone, and write `doc/load_sweep.md` (with `doc/load_sweep.png`) and `doc/wake_records.md`.
 
