@@ -58,7 +58,7 @@ Run: the spec check of .ci/run on a clean clone of d348955 with an empty HOME.
 | stop_gap | at least 1 | ns |  |  | 6.419 to 6.887 (+5.419) | met on the schematic |
 <!-- results table makara_lift, made by make results: end -->
 
-Three rows and the stretch row efficiency_stretch are missed and listed in `signoff/pending`. terminal_stress is led at every corner by the sequencer's first synchroniser flip-flop X_92_ (drain to source, from the stress runs' logs), and the lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. signoff also reports that row as an error, because it reads the lock's records of the three attempts as file names (signoff/pending, out_of_reach_records). junction_forward is missed at every corner (0.5528 to 0.6124 V), on an inner node of X_92_, the dfstp_1 of the first synchroniser stage, when en falls. The CI run of 7b22824 read 0.3411 V at tt and 0.3783 V at slow only because the solver let that stage's latches flip one time step before the set arrived (doc/failures.md, First synchroniser stage flipped by the solver). own_terminal_stress is missed at every corner by 0.003 to 0.028 V, led by the predriver's MRF2NA at tt and by lift_core's X149 and X77 at slow and fast. In the CI run of 83d6247, drive_gap reads 2.1569 ns at least over the 40 mismatch samples at fast, in SOFT, with at least 6.47 ns in RUN and 6.95 ns in the disable. The gaps testbench drops en only once, at 9.85 us on a falling clock edge. The row stop_gap covers the other timings of a stop: en falls from 0.7 ns before to about 6.5 ns after each rise of CKA and CKB at 0.22 ns steps, and reset_n at 0.9 ns steps, and it reads 6.419 ns at 85 C and 6.887 ns at -20 C with nominal devices. Before the stop windows of lift_phases the same testbench read 0.4345 and 0.5544 ns (`signoff sim signoff/makara_lift.toml stop_gaps --corner fast` at each temperature at commit 0252d97, doc/failures.md, A stop cut CKA and CKB short). efficiency and idle power meet their rows but have lost more than a tenth of their former margins, and efficiency_stretch is missed (signoff/pending, soft_start_power). The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the CI run of 83d6247 (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core). Every simulation of the run used chgtol at 1e-15, because with the default the closed latches of the predriver flipped within one time step (doc/failures.md).
+Three rows and the stretch row efficiency_stretch are missed and listed in `signoff/pending`. terminal_stress is led at every corner by the sequencer's first synchroniser flip-flop X_92_ (drain to source, from the stress runs' logs), and the lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. signoff also reports that row as an error, because it reads the lock's records of the three attempts as file names (signoff/pending, out_of_reach_records). junction_forward is missed at every corner (0.5528 to 0.6124 V), on an inner node of X_92_, the dfstp_1 of the first synchroniser stage, when en falls. The CI run of 7b22824 read 0.3411 V at tt and 0.3783 V at slow only because the solver let that stage's latches flip one time step before the set arrived (doc/failures.md, First synchroniser stage flipped by the solver). own_terminal_stress is missed at every corner by 0.003 to 0.028 V, led by the predriver's MRF2NA at tt and by lift_core's X149 and X77 at slow and fast. In the CI run of 83d6247, drive_gap reads 2.1569 ns at least over the 40 mismatch samples at fast, in SOFT, with at least 6.47 ns in RUN and 6.95 ns in the disable. The gaps testbench drops en only once, at 9.85 us on a falling clock edge. The row stop_gap covers the other timings of a stop: en falls from 0.7 ns before to about 6.5 ns after each rise of CKA and CKB at 0.22 ns steps, and reset_n at 0.9 ns steps, each fall held low for 70 ns, and it reads 6.419 ns at 85 C and 6.887 ns at -20 C with nominal devices. Before the stop windows of lift_phases the same testbench read 0.4345 and 0.5544 ns (`signoff sim signoff/makara_lift.toml stop_gaps --corner fast` at each temperature at commit 0252d97, doc/failures.md, A stop cut CKA and CKB short). efficiency and idle power meet their rows but have lost more than a tenth of their former margins, and efficiency_stretch is missed (signoff/pending, soft_start_power). The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the CI run of 83d6247 (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core). Every simulation of the run used chgtol at 1e-15, because with the default the closed latches of the predriver flipped within one time step (doc/failures.md).
 
 The drawn core's own configuration, `signoff/lift_core.toml` (kind analog), adds DRC, LVS against the schematic, extraction and the planted layout fault to its one row on the extracted core:
 

@@ -117,6 +117,7 @@ Run: the spec check of .ci/run on a clean clone of d348955 with an empty HOME.
 | ready rising | exactly 32 clk cycles after soft start begins, 35 to 37 cycles (17.5 to 18.5 us) after en rises |
 | en falling to ready falling | at once, without the clock (ready = ready_q AND en AND NOT en_meta_n, the registered ready gated by en and by the first synchroniser stage, which en low sets at once) |
 | short en low pulse | ends SOFT, RUN or READY through STOP, so the soft start restarts at its first step. ready stays low from the fall of en until 32 cycles after the next soft start begins. After a 150 ns pulse in READY, the rail is discharged to VDD and ready rises again 19.32 us after en returns, with vout settled (testbench ready_pulse at tt, whole macro on transistors with the extracted lift_core) |
+| least low time of en and of reset_n | 70 ns, the low time of every fall of en and of reset_n in the testbench stop_gaps, the shortest that the project's runs cover near a rise of CKA or CKB. A shorter low pulse can end the stop windows early and cut a CKA or CKB pulse. Its gate-drive edges then come under 1 ns apart, and drive_gap fails |
 | en falling to phases stopped | within about two delays, without the clock, CKA and CKB first. A CKA or CKB pulse that has started runs on for one delay after the stop and CK1 or CK2 for two |
 | en falling to the rail at VDD | 8 cycles of DISCHARGE, then SETTLE, then OFF, in which the hold device holds vout at VDD |
 | reset_n low | forces STOP at once, which goes on through DISCHARGE to OFF on the clock |
@@ -133,7 +134,7 @@ The four gate-drive nodes of the power stage move in the order v1 rises, gp1 fal
 
 ![Gate drives at the fast corner](gate_drive.png)
 
-It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap in that run is 6.0 ns. The delay cells were shortened after it (commit ee1b9ff). In the CI run of 83d6247 the gaps testbench at fast read at least 6.47 ns in RUN, 6.95 ns in the disable and 2.16 ns over the whole record in its 40 mismatch samples, least in SOFT. That testbench drops en only once, at 9.85 us on a falling clock edge. A stop holds a CKA or CKB pulse that has started for one delay and CK1 or CK2 for two, so a fall of en or reset_n just after CKA or CKB rises does not cut the gate pulse. The row stop_gap drops en from 0.7 ns before to about 6.5 ns after each rise of CKA and CKB at 0.22 ns steps, and reset_n at 0.9 ns steps, and reads 6.419 ns at 85 C and 6.887 ns at -20 C at fast with nominal devices in the same CI run, against 0.4345 and 0.5544 ns before the stop windows (commit 0252d97).
+It comes from `make plots` at commit 1b5f993 (testbench plot_gate_drive at fast, every analog block with the extracted lift_core, the sequencer's outputs driven as in RUN). In steady state the least gap in that run is 6.0 ns. The delay cells were shortened after it (commit ee1b9ff). In the CI run of 83d6247 the gaps testbench at fast read at least 6.47 ns in RUN, 6.95 ns in the disable and 2.16 ns over the whole record in its 40 mismatch samples, least in SOFT. That testbench drops en only once, at 9.85 us on a falling clock edge. A stop holds a CKA or CKB pulse that has started for one delay and CK1 or CK2 for two, so a fall of en or reset_n just after CKA or CKB rises does not cut the gate pulse when that pin then stays low for at least 70 ns, the least low time in the timing table. The row stop_gap drops en from 0.7 ns before to about 6.5 ns after each rise of CKA and CKB at 0.22 ns steps, and reset_n at 0.9 ns steps, and reads 6.419 ns at 85 C and 6.887 ns at -20 C at fast with nominal devices in the same CI run, against 0.4345 and 0.5544 ns before the stop windows (commit 0252d97).
 
 ## Power-up and power-down
 

@@ -16,6 +16,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **A stop cut CKA and CKB short.** en low and reset_n low stop the latch at once, and CKA, the AND of P1 and P1d, fell with P1 wherever in its pulse the stop came. A fall of en a few ns after CKA rose left gp1 or gp2 a pulse whose two edges were well under 1 ns apart at fast. The gaps testbench drops en only once, on a falling clock edge where CKA ends anyway, and its mismatch samples vary the devices, not the timing of en, so the row drive_gap never saw it. The testbench stop_gaps drops en and reset_n across the rises of CKA and CKB. At commit 0252d97 the row stop_gap read 0.4345 ns at 85 C, with reset_n falling 2.92 ns after CKA rose (en 3.28 ns after it gave 0.544 ns), and 0.5544 ns at -20 C with en 0.19 ns after CKA rose, each between the fall and the rise of gp1 (`signoff sim signoff/makara_lift.toml stop_gaps --corner fast --at temp=85` and `--at temp=-20`, nominal devices). A first stimulus, with en falling from 21.5 ns after each clock edge at 85 C as well, showed the same fault in CK1 and CK2: en falling about 4 ns before CKA rose cut a CK1 pulse, and v1's rise and fall came 2.8 ns apart. Holding a started CKA until P1d falls was weighed first and not built, because a stop soon after P1 rises finds P1d barely risen, and P1d then falls back early, so such a hold is little longer than the cut. Two delay cells on enable_n now give windows of one and two delays after a stop, in which a started CKA or CKB stays high and a started CK1 or CK2 stays high a delay longer (design notes, Clock generator). The same runs as built read 6.419 ns at 85 C and 6.887 ns at -20 C, and at least 7.334 and 6.894 ns for falls 0.15 to 6.6 ns after a rise.
 
+**An en low pulse of about one delay cut CKA.** A fall of en shortly after CKA rose, with en back high a few ns later, ended the stop windows before the latch had restarted, so the held CKA fell when en returned and rose again soon after. gp1 then had edges under 1 ns apart at fast. The stop_gaps testbench holds every fall of en and reset_n low for 70 ns, so it never ended a window early, and no testbench of the project runs such a pulse. The circuit was not changed: the datasheet's timing table gives 70 ns as the least low time of en and of reset_n, and says that a shorter pulse can fail drive_gap.
+
 **Symbols not found.** The first netlists had no ports, because the schematics named `devices/ipin.sym` while the xschem set-up already puts the devices folder on the search path. The symbols are named without the folder.
 
 ## Predrivers and power stage
