@@ -76,23 +76,23 @@ No device is kept within 1.98 V at any load, because the terminal stress row is 
 
 ### Run time
 
-`.ci/run` took 1 h 43 min 37 s of wall time on 8 cores and 732.2 core-minutes of user time (43931.3 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of d348955 with an empty HOME, with nothing beside it but commands of a few seconds. That is within the CI limit of 120 minutes, by 16 minutes, but far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The spec check of the macro took 5384 s and its faults check 805 s. The checks of `signoff/lift_core.toml` ran beside the macro's spec check and ended within its first 7 minutes (their spec check 343 s). The run of 83d6247, with the model's simulations one after another and the two configurations one after the other, took 2 h 1 min 33 s and 690.6 core-minutes, with the spec check at 5210 s and the faults check at 1866 s; its landing run was stopped at the CI limit. The same simulations took 41.6 core-minutes more in the run of d348955; the cause was not traced.
+`.ci/run` took 3 h 23 min 42 s of wall time on 8 cores and 1391.2 core-minutes of user time (83472.9 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of dd055fb with an empty HOME, with nothing beside it but commands of a few seconds. That is past the CI limit of 120 minutes and far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The spec check of the macro took 10569 s and its faults check 1614 s, and every figure of the results tables equals that of the run of d348955. dd055fb changes only documents against d348955, yet each testbench took 1.6 to 2.4 times as long, each run on one thread as before; the cause of the slower runs was not traced. The checks of `signoff/lift_core.toml` ran beside the macro's spec check and ended within its first 11 minutes (their spec check 658 s). The run of d348955 took 1 h 43 min 37 s and 732.2 core-minutes of user time (43931.3 s), within the CI limit by 16 minutes, with the spec check at 5384 s, the faults check at 805 s and the checks of lift_core ending within the spec check's first 7 minutes (their spec check 343 s). The run of 83d6247, with the model's simulations one after another and the two configurations one after the other, took 2 h 1 min 33 s and 690.6 core-minutes, with the spec check at 5210 s and the faults check at 1866 s; its landing run was stopped at the CI limit. The same simulations took 41.6 core-minutes more in the run of d348955; the cause was not traced.
 
-| Testbench | Runs | Run-minutes |
-|---|---|---|
-| gaps | 40 | 204.4 |
-| steady | 9 | 153.1 |
-| stress | 3 | 110.6 |
-| wake | 3 | 77.0 |
-| model | 3 | 38.5, six simulations side by side in each run |
-| stop_gaps | 2 | 34.3 |
-| powerdown | 1 | 16.4 |
-| idle | 1 | 14.2 |
-| powerup | 3 | 5.5 |
-| flow | 1 | 1.2 |
-| sequencer | 1 | under 0.1 |
+| Testbench | Runs | Run-minutes, run of d348955 | Run-minutes, run of dd055fb |
+|---|---|---|---|
+| gaps | 40 | 204.4 | 419.2 |
+| steady | 9 | 153.1 | 268.5 |
+| stress | 3 | 110.6 | 183.9 |
+| wake | 3 | 77.0 | 136.1 |
+| model | 3 | 38.5 | 79.7 |
+| stop_gaps | 2 | 34.3 | 81.8 |
+| powerdown | 1 | 16.4 | 28.0 |
+| idle | 1 | 14.2 | 27.6 |
+| powerup | 3 | 5.5 | 10.3 |
+| flow | 1 | 1.2 | 1.9 |
+| sequencer | 1 | under 0.1 | under 0.1 |
 
-A run-minute is one run's wall time, taken from the times of the files in its folder of the CI run; every run but the model's is one thread. The spec check starts the testbenches in the order of the rows, so the two runs of stop_gaps, whose row comes last, began 72 minutes into the check and kept it going about 6 minutes after the model's runs and the idle run had finished. The faults check plants its three faults side by side, and signoff runs each with 2 of the 8 cores (`-j 2` in each fault's command line in the run's folder). The model fault's three corners therefore run two and then one, and each corner's six simulations run side by side at nice 19 (design notes, Real-number model); in the run of 83d6247 they were one chain of about 17 minutes at each corner, which made that faults check 1866 s. The CI run of 318cad5, before the soft start by capacitor ratio, took 113.2 core-minutes and 19 min 20 s. Since then the predriver has grown from 124 to 408 transistors, most of whose nodes switch in every cycle, the records have grown by a third to the 16-cycle SOFT, and every simulation runs with chgtol at 1e-15, which the latches of the predriver need. A 2 ns step limit in the gaps testbench was tried in the CI run of 6a69135 and withdrawn (doc/failures.md, Gaps testbench slow after the soft start and Steady testbench slow after the soft start). Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md).
+A run-minute is one run's wall time, taken from the times of the files in its folder of the CI run; every run but the model's is one thread, and each run of the model runs its six simulations side by side. The spec check starts the testbenches in the order of the rows, so the two runs of stop_gaps, whose row comes last, began 72 minutes into the check and kept it going about 6 minutes after the model's runs and the idle run had finished in the run of d348955, and began 132 minutes in and ran about 15 minutes after them in the run of dd055fb. The faults check plants its three faults side by side, and signoff runs each with 2 of the 8 cores (`-j 2` in each fault's command line in the run's folder). The model fault's three corners therefore run two and then one, and each corner's six simulations run side by side at nice 19 (design notes, Real-number model); in the run of 83d6247 they were one chain of about 17 minutes at each corner, which made that faults check 1866 s. The CI run of 318cad5, before the soft start by capacitor ratio, took 113.2 core-minutes and 19 min 20 s. Since then the predriver has grown from 124 to 408 transistors, most of whose nodes switch in every cycle, the records have grown by a third to the 16-cycle SOFT, and every simulation runs with chgtol at 1e-15, which the latches of the predriver need. A 2 ns step limit in the gaps testbench was tried in the CI run of 6a69135 and withdrawn (doc/failures.md, Gaps testbench slow after the soft start and Steady testbench slow after the soft start). Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md).
 
 ## Sign-off
 

@@ -180,7 +180,7 @@ The delay cell (lift_delay) is an inverter pair. The first inverter has minimum 
 
 en low or reset_n low stops the latch at once, without clk, through the NAND halt and the enable of the latch inputs. enable_n also passes two delay cells of the chains' kind (stop1 and stop2), and two NORs give window1, high from the fall of enable until stop1 rises, and window2, high until stop2 rises. The last gate of CKA is a NAND of cka_n and a keeper NAND of cka and window1, so a CKA pulse that has started when enable falls stays high until window1 ends, one delay later, wherever in the pulse the stop comes. A CKA pulse that has not started by then never starts, because P1 is already low. CK1 and CK2 pass a self-holding gate that keeps them high after a stop until P1d or P2d falls and low while the phases are stopped, and a keeper on window2 holds a started CK1 or CK2 high until two delays after the stop. CKA and CKB therefore fall first, one delay before CK1 and CK2, whatever the timing of en or reset_n, and a stop leaves no phase pulse shorter than one delay, apart from the two cases below. The second branch is built the same way. settle bypasses the stop and gives one CKA pulse while clkbuf is high and one CKB pulse while it is low, with CK1 and CK2 low, and the windows hold the pulse that is running when settle falls.
 
-An en low pulse shorter than about one delay ends the windows early, so the held pulse can still be cut when en returns before the latch has restarted. That case fails drive_gap, because the gate-drive edges can then come under 1 ns apart. The circuit does not handle it, and the datasheet's timing table gives 70 ns, the low time of every fall in the stop_gaps testbench, as the least low time of en and of reset_n. A stop that comes within a gate delay of a normal fall of CKA can find the keeper half set, and the outcome then rests on the keeper's own resolution. In the gaps testbench en and clk fall together, and by the gate count of the two paths window1 rises ahead of the normal fall of CKA there, so CKA is held. No testbench of the project runs either case.
+An en low pulse shorter than about one delay ends the windows early, so the held pulse can still be cut when en returns before the latch has restarted. That case fails drive_gap, because the gate-drive edges can then come under 1 ns apart. The circuit does not handle it, and the datasheet's timing table gives a least low time of en and of reset_n instead. A stop that comes within a gate delay of a normal fall of CKA can find the keeper half set, and the outcome then rests on the keeper's own resolution. In the gaps testbench en and clk fall together, and by the gate count of the two paths window1 rises ahead of the normal fall of CKA there, so CKA is held. No testbench of the project runs either case.
 
 ### Stop timing
 
