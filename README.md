@@ -58,7 +58,7 @@ Run: the spec check of .ci/run on a clean clone of d348955 with an empty HOME.
 | stop_gap | at least 1 | ns |  |  | 6.419 to 6.887 (+5.419) | met on the schematic |
 <!-- results table makara_lift, made by make results: end -->
 
-Three rows and the stretch row efficiency_stretch are missed and listed in `signoff/pending`. terminal_stress is led at every corner by the sequencer's first synchroniser flip-flop X_92_ (drain to source, from the stress runs' logs), and the lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. signoff also reports that row as an error, because it reads the lock's records of the three attempts as file names (signoff/pending, out_of_reach_records). junction_forward is missed at every corner (0.5528 to 0.6124 V), on an inner node of X_92_, the dfstp_1 of the first synchroniser stage, when en falls. The CI run of 7b22824 read 0.3411 V at tt and 0.3783 V at slow only because the solver let that stage's latches flip one time step before the set arrived (doc/failures.md, First synchroniser stage flipped by the solver). own_terminal_stress is missed at every corner by 0.003 to 0.028 V, led by the predriver's MRF2NA at tt and by lift_core's X149 and X77 at slow and fast. In the CI run of 83d6247, drive_gap reads 2.1569 ns at least over the 40 mismatch samples at fast, in SOFT, with at least 6.47 ns in RUN and 6.95 ns in the disable. The gaps testbench drops en only once, at 9.85 us on a falling clock edge. The row stop_gap covers the other timings of a stop: en falls from 0.7 ns before to about 6.5 ns after each rise of CKA and CKB at 0.22 ns steps, and reset_n at 0.9 ns steps, each fall held low for 70 ns, and it reads 6.419 ns at 85 C and 6.887 ns at -20 C with nominal devices. Before the stop windows of lift_phases the same testbench read 0.4345 and 0.5544 ns (`signoff sim signoff/makara_lift.toml stop_gaps --corner fast` at each temperature at commit 0252d97, doc/failures.md, A stop cut CKA and CKB short). efficiency and idle power meet their rows but have lost more than a tenth of their former margins, and efficiency_stretch is missed (signoff/pending, soft_start_power). The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the CI run of 83d6247 (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core). Every simulation of the run used chgtol at 1e-15, because with the default the closed latches of the predriver flipped within one time step (doc/failures.md).
+Three rows and the stretch row efficiency_stretch are missed and listed in `signoff/pending`. terminal_stress is led at every corner by the sequencer's first synchroniser flip-flop X_92_ (drain to source, from the stress runs' logs), and the lock marks it out of reach, because every sky130_fd_sc_hd flip-flop reaches 2.09 to 2.21 V alone. signoff also reports that row as an error, because it reads the lock's records of the three attempts as file names (signoff/pending, out_of_reach_records). junction_forward is missed at every corner (0.5528 to 0.6124 V), on an inner node of X_92_, the dfstp_1 of the first synchroniser stage, when en falls. The CI run of 7b22824 read 0.3411 V at tt and 0.3783 V at slow only because the solver let that stage's latches flip one time step before the set arrived (doc/failures.md, First synchroniser stage flipped by the solver). own_terminal_stress is missed at every corner by 0.003 to 0.028 V, led by the predriver's MRF2NA at tt and by lift_core's X149 and X77 at slow and fast. In the CI run of 83d6247, drive_gap reads 2.1569 ns at least over the 40 mismatch samples at fast, in SOFT, with at least 6.47 ns in RUN and 6.95 ns in the disable. Copies of three gaps runs at fast, 85 C from the CI run of dd055fb, which gives the same figures, run with chgtol at 1e-16 (not committed) read 2.1877 ns for sample 8 and 2.2318 ns for sample 3, the two least, against 2.1569 and 2.1916 ns, both at the v2 fall and v1 rise near 2.625 us. Sample 1 read 2.7159 ns against 3.0638 ns, because its least gap moved to that same pair, and 2.7141 ns with chgtol at 1e-17. The other 37 samples were not rerun. The gaps testbench drops en only once, at 9.85 us on a falling clock edge. The row stop_gap covers the other timings of a stop: en falls from 0.7 ns before to about 6.5 ns after each rise of CKA and CKB at 0.22 ns steps, and reset_n at 0.9 ns steps, each fall held low for 70 ns, and it reads 6.419 ns at 85 C and 6.887 ns at -20 C with nominal devices. Before the stop windows of lift_phases the same testbench read 0.4345 and 0.5544 ns (`signoff sim signoff/makara_lift.toml stop_gaps --corner fast` at each temperature at commit 0252d97, doc/failures.md, A stop cut CKA and CKB short). efficiency and idle power meet their rows but have lost more than a tenth of their former margins, and efficiency_stretch is missed (signoff/pending, soft_start_power). The model, the sequencer's testbench and its flow meet their rows, and all four planted faults were caught in the CI run of 83d6247 (powerdown_current, model_agreement and sequencer_failures for the macro, LVS for the core). Every simulation of the run used chgtol at 1e-15, because with the default the closed latches of the predriver flipped within one time step (doc/failures.md).
 
 The drawn core's own configuration, `signoff/lift_core.toml` (kind analog), adds DRC, LVS against the schematic, extraction and the planted layout fault to its one row on the extracted core:
 
@@ -76,7 +76,7 @@ No device is kept within 1.98 V at any load, because the terminal stress row is 
 
 ### Run time
 
-`.ci/run` took 3 h 23 min 42 s of wall time on 8 cores and 1391.2 core-minutes of user time (83472.9 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of dd055fb with an empty HOME, with nothing beside it but commands of a few seconds. That is past the CI limit of 120 minutes and far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The spec check of the macro took 10569 s and its faults check 1614 s, and every figure of the results tables equals that of the run of d348955. dd055fb changes only documents against d348955, yet each testbench took 1.6 to 2.4 times as long, each run on one thread as before; the cause of the slower runs was not traced. The checks of `signoff/lift_core.toml` ran beside the macro's spec check and ended within its first 11 minutes (their spec check 658 s). The run of d348955 took 1 h 43 min 37 s and 732.2 core-minutes of user time (43931.3 s), within the CI limit by 16 minutes, with the spec check at 5384 s, the faults check at 805 s and the checks of lift_core ending within the spec check's first 7 minutes (their spec check 343 s). The run of 83d6247, with the model's simulations one after another and the two configurations one after the other, took 2 h 1 min 33 s and 690.6 core-minutes, with the spec check at 5210 s and the faults check at 1866 s; its landing run was stopped at the CI limit. The same simulations took 41.6 core-minutes more in the run of d348955; the cause was not traced.
+`.ci/run` took 3 h 23 min 42 s of wall time on 8 cores and 1391.2 core-minutes of user time (83472.9 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of dd055fb with an empty HOME, with nothing beside it but commands of a few seconds. That is past the CI limit of 120 minutes and far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The spec check of the macro took 10569 s and its faults check 1614 s, and every figure of the results tables equals that of the run of d348955. dd055fb changes only documents against d348955, yet each testbench took 1.6 to 2.4 times as long, each run on one thread as before. On the same machine afterwards, eight copies of the first 2.5 us of a gaps run took 96 to 122 s each side by side and 117 s alone, and a whole gaps run took 539 s beside three others, against 307 s on average in the run of d348955, so there each run was slow on its own, not from sharing the machine. The landing run of 1d89b68, with the same testbenches, was stopped at the CI limit. The checks of `signoff/lift_core.toml` ran beside the macro's spec check and ended within its first 11 minutes (their spec check 658 s). The run of d348955 took 1 h 43 min 37 s and 732.2 core-minutes of user time (43931.3 s), within the CI limit by 16 minutes, with the spec check at 5384 s, the faults check at 805 s and the checks of lift_core ending within the spec check's first 7 minutes (their spec check 343 s). The run of 83d6247, with the model's simulations one after another and the two configurations one after the other, took 2 h 1 min 33 s and 690.6 core-minutes, with the spec check at 5210 s and the faults check at 1866 s; its landing run was stopped at the CI limit. The same simulations took 41.6 core-minutes more in the run of d348955; the cause was not traced.
 
 | Testbench | Runs | Run-minutes, run of d348955 | Run-minutes, run of dd055fb |
 |---|---|---|---|

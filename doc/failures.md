@@ -153,7 +153,7 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **Steady testbench slow after the soft start.** Each steady run took 12 minutes in the CI run of 86cfd42, against about 2.4 before. A copy of the run at tt, 1.8 V with ngspice's rusage report (not committed) took 542 s for 30932 time points, 4259 of them rejected, and 108620 iterations, of which device evaluation took 355 s. The same copy with the schematic of lift_core took 489 s for 30872 points, so the extraction is not the cause. The deck's 1 ns tstep limits every step to 1 ns, which sets about 16000 of the points, and the rest fall at the clock and phase edges. With a 5 ns limit and the default chgtol the run took 330 s but read 43.36 % efficiency against 54.81 %, because closed latches of the predriver flipped, and with chgtol at 1e-15 the 1 ns, 5 ns and 20 ns limits read 54.59 %, 54.79 % and 55.19 % in 715, 568 and 636 s, with a varying number of runs beside each. No step limit is both faster and as close as that, so the steady, idle and wake decks keep theirs, and the cost stays with the predriver, whose 408 transistors (124 before the soft start) mostly switch in every cycle.
 
-**CI stopped at its time limit.** `.ci/run` on a clean clone of 83d6247 took 2 h 1 min 33 s here, and its landing run was stopped at the CI limit of 120 minutes, during the checks of lift_core. Its faults check took 1866 s. signoff runs each of the three planted faults with 2 of the 8 cores (`-j 2` in each fault's command line), so the model fault's three corners ran two and then one, and `scripts/model.tcl` ran the seven simulations of a corner one after another, about 17 minutes a corner. The model testbench now runs its six ngspice decks of a corner side by side at nice 19, since none needs another's figures, and `make signoff` runs the checks of lift_core beside the macro's. `signoff sim signoff/makara_lift.toml model --corner fast` gave the same figures to the last digit in 6 min 14 s against 17 min 47 s, and the planted clamp fault read 1135.476 mV both ways. The CI run of d348955 took 1 h 43 min 37 s, with the faults check at 805 s and the spec check at 5384 s. The two stop_gaps runs, whose row comes last, still end the spec check about 6 minutes after every other run; splitting them was not tried.
+**CI stopped at its time limit.** `.ci/run` on a clean clone of 83d6247 took 2 h 1 min 33 s here, and its landing run was stopped at the CI limit of 120 minutes, during the checks of lift_core. Its faults check took 1866 s. signoff runs each of the three planted faults with 2 of the 8 cores (`-j 2` in each fault's command line), so the model fault's three corners ran two and then one, and `scripts/model.tcl` ran the seven simulations of a corner one after another, about 17 minutes a corner. The model testbench now runs its six ngspice decks of a corner side by side at nice 19, since none needs another's figures, and `make signoff` runs the checks of lift_core beside the macro's. `signoff sim signoff/makara_lift.toml model --corner fast` gave the same figures to the last digit in 6 min 14 s against 17 min 47 s, and the planted clamp fault read 1135.476 mV both ways. The CI run of d348955 took 1 h 43 min 37 s, with the faults check at 805 s and the spec check at 5384 s. The two stop_gaps runs, whose row comes last, still end the spec check about 6 minutes after every other run. A split into three parts was later tried only in a scratch copy (signoff/pending, ci_run_time).
 
 **First synchroniser stage flipped by the solver.** With the mend of ready above, the stress testbench at 1.89 V read junction_forward_max_v 0.5870 V at tt and 0.6156 V at slow, against 0.3411 V and 0.3783 V in the CI run of 7b22824, led by the first synchroniser stage X_92_ (`signoff sim signoff/makara_lift.toml stress --corner tt --at vdd=1.89`, and at slow). Copies of the tt stress deck that wrote the stage's inner nodes (not committed) showed why. When en falls at 29.1 us with clk high and the stage at 0, the asynchronous set turns off the bottom NMOS of the slave's feedback stack (X31) before the slave flips, and the fall of the inverted slave node then drives the stack node a_1296_47# to -0.587 V through the gate of X16. In the design before the mend (commit b37838d) the stage's master and slave flipped within one 0.26 ns time step at 29.1024 us, 0.9 ns before the set fell, with no device driving them, so the set found the stage already at 1 and the stack nodes went only to -0.315 V. The same two decks with chgtol at 1e-16 in place of 1e-15 give -0.5903 V for both designs at the same instant, and in both the stage flips only when the set falls. The kick is therefore the circuit's at every corner, and the figures of 0.3411 V and 0.3783 V at tt and slow came from a latch that the solver let flip, as the predriver's latches did before chgtol was lowered. The mend of ready changed the gate that drives the stage's D input, which changed the solver's steps there. The configuration keeps chgtol at 1e-15, and the row is listed in signoff/pending as missed at every corner.
 
