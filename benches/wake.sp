@@ -26,7 +26,8 @@ xsteps steps clock_steps start=2u
 * most of the sequencer's transistors do not move from one step to the next, so
 * ngspice keeps the last evaluation of a device whose terminals have not moved
 .options bypass=1
-.tran 1n 24.5u
+* the step control sets the step at the edges; 5 ns bounds it between them
+.tran 1n 24.5u 0 5n
 .control
 save v(vout) v(ready) v(vdd)
 run

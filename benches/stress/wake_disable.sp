@@ -16,4 +16,5 @@ rclk clk_src clk 1k
 xsteps steps clock_steps start=1u
 
 * no device bypass here, because it lost a kick onto a stack node of the sequencer worth 0.14 V of terminal stress
-.tran 1n 37.5u
+* the step control sets the step at the edges; 5 ns bounds it between them
+.tran 1n 37.5u 0 5n
