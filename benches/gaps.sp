@@ -42,8 +42,7 @@ rsettle settle_src settle 1k
 * between the edges most transistors do not move from one step to the next, so
 * ngspice keeps the last evaluation of a device whose terminals have not moved
 .options bypass=1
-* the step control sets the step at the edges; 5 ns bounds it between them
-.tran 0.5n 12.45u 0 5n
+.tran 0.5n 12.45u
 .control
 set num_threads=1
 save v(vdd) v(vout) v(xdut.v1) v(xdut.gp1) v(xdut.v2) v(xdut.gp2) v(xdut.ck1) v(xdut.cka) v(xdut.ck2) v(xdut.ckb)

@@ -28,8 +28,7 @@ xsteps steps clock_steps start=0.5u
 * most of the sequencer's transistors do not move from one step to the next, so
 * ngspice keeps the last evaluation of a device whose terminals have not moved
 .options bypass=1
-* the step control sets the step at the edges; 5 ns bounds it between them
-.tran 1n 16u 0 5n
+.tran 1n 16u
 .meas tran vout_mean avg v(vout) from=14u to=16u
 .meas tran output_power avg par('v(vout) * 10u') from=14u to=16u
 .meas tran input_power avg par('-v(vdd) * i(vvdd)') from=14u to=16u

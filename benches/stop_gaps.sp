@@ -40,19 +40,14 @@ rsettle settle_src settle 1k
 * the first 6 ns of both phases. The rises are fitted to the fast corner, 22.39 ns after
 * the clock's midpoint at -20 C and 25.89 ns at 85 C for CKA, 23.29 and 26.56 ns for
 * CKB, and move linearly in between. reset_n then does the same in 9 cycles at
-* reset_step. The row runs the deck in three parts side by side, chosen by stop_part,
-* each after the same wake: the en falls of cycles 0 to 18, those of cycles 16 to 33,
-* and the reset_n falls.
-.param first=9602.5n lead=0.7n en_step=0.22n reset_step=0.9n
-.param en_start={stop_part == 2 ? 16 : 0}
-.param en_cycles={stop_part == 1 ? 19 : (stop_part == 2 ? 18 : 0)}
-.param reset_cycles={stop_part == 3 ? 9 : 0}
+* reset_step.
+.param first=9602.5n lead=0.7n en_cycles=34 en_step=0.22n reset_cycles=9 reset_step=0.9n
 .param reset_first={first + 500n * en_cycles}
 .func low(time_in_cycle, fall) {min(max((time_in_cycle - fall + 2.5n) / 5n, 0), 1) - min(max((time_in_cycle - fall - 67.5n) / 5n, 0), 1)}
 ben_cycle en_cycle 0 v = floor((time - first) / 500n)
 ben en_src 0 v = vdd * (1 - (v(en_cycle) >= 0 && v(en_cycle) < en_cycles ?
-+ low(time - first - 500n * v(en_cycle), 22.39n + (temper + 20) * 0.03333n - lead + en_step * (v(en_cycle) + en_start))
-+ + low(time - first - 500n * v(en_cycle) - 250n, 23.29n + (temper + 20) * 0.03114n - lead + en_step * (v(en_cycle) + en_start)) : 0))
++ low(time - first - 500n * v(en_cycle), 22.39n + (temper + 20) * 0.03333n - lead + en_step * v(en_cycle))
++ + low(time - first - 500n * v(en_cycle) - 250n, 23.29n + (temper + 20) * 0.03114n - lead + en_step * v(en_cycle)) : 0))
 ren en_src en 1k
 breset_cycle reset_cycle 0 v = floor((time - reset_first) / 500n)
 breset reset_src 0 v = vdd * (1 - (v(reset_cycle) >= 0 && v(reset_cycle) < reset_cycles ?
@@ -61,8 +56,7 @@ breset reset_src 0 v = vdd * (1 - (v(reset_cycle) >= 0 && v(reset_cycle) < reset
 rreset reset_src reset_n 1k
 
 .options bypass=1
-* the step control sets the step at the edges; 2 ns bounds it between them, as in the gaps testbench
-.tran 0.5n {first + 500n * (en_cycles + reset_cycles) + 197.5n} 0 2n
+.tran 0.5n 31.3u
 .control
 set num_threads=1
 save v(vdd) v(vout) v(xdut.v1) v(xdut.gp1) v(xdut.v2) v(xdut.gp2) v(xdut.ck1) v(xdut.cka) v(xdut.ck2) v(xdut.ckb) v(en) v(reset_n)

@@ -26,8 +26,7 @@ xsteps steps clock_steps start=2u
 * most of the sequencer's transistors do not move from one step to the next, so
 * ngspice keeps the last evaluation of a device whose terminals have not moved
 .options bypass=1
-* the step control sets the step at the edges; 5 ns bounds it between them
-.tran 1n 24.5u 0 5n
+.tran 1n 24.5u
 .control
 save v(vout) v(ready) v(vdd)
 run

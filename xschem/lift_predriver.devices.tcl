@@ -47,10 +47,6 @@ proc latch {name d g g_n q q_n} {
     pmos_hvt ${name}FPC ${name}_fp $g VDD VDD 0.42 0.15 1 {clocked feedback}
     pmos ${name}CN VDD ${name}_fn VDD VDD 0.84 2 1 {gate capacitor; the clocked device's channel charge took the stack node 0.37 V past VDD}
     nmos ${name}CP VSS ${name}_fp VSS VSS 0.84 2 1 {gate capacitor, keeps the stack node within the rails}
-    # about 7 fF on x: a flip of the closed latch then moves about 9 fC, which
-    # ngspice's step control sees at chgtol 1e-15, where the few fF of the
-    # devices' own capacitance, split over their charge states, let a step flip x
-    nmos ${name}CX VSS ${name}_x VSS VSS 0.42 2 1 {gate capacitor on the latch node}
 }
 proc nor2 {name a b out wn wp comment {cap {}}} {
     nmos ${name}NA $out $a VSS VSS $wn 0.15 1 $comment

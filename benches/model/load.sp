@@ -58,8 +58,6 @@ cwire_gp2 gp2 0 11f
 * start near the settled output so that a few cycles suffice
 .ic v(vout)={2*vdd-0.02-6.5k*iload}
 
-* ngspice keeps the last evaluation of a device whose terminals have not moved
-.options bypass=1
 .tran 1n 6u 0 0.5n
 .control
 set num_threads=1

@@ -49,10 +49,7 @@ cwire_release release 0 11f
 cwire_discharge discharge 0 11f
 cwire_settle settle 0 11f
 
-* ngspice keeps the last evaluation of a device whose terminals have not moved;
-* the step control sets the step at the edges, and 5 ns bounds it between them
-.options bypass=1
-.tran 1n 14u 0 5n
+.tran 1n 14u
 .control
 set num_threads=1
 save v(vout)

@@ -16,7 +16,4 @@ rclk clk_src clk 1k
 xsteps steps clock_steps start=1u
 
 * no device bypass here, because it lost a kick onto a stack node of the sequencer worth 0.14 V of terminal stress
-* The largest step stays at 1 ns. With 5 ns the first synchroniser stage flipped
-* before its asynchronous set arrived when en fell, and the kick that the set gives
-* its slave's stack node went unseen (0.3416 V in place of 0.5528 V at fast).
 .tran 1n 37.5u

@@ -92,6 +92,8 @@ No device is kept within 1.98 V at any load, because the terminal stress row is 
 | flow | 1 | 1.2 | 1.9 |
 | sequencer | 1 | under 0.1 | under 0.1 |
 
+A cure by longer time steps was tried and reverted. It put a gate capacitor on each latch node of the predriver and bounded the step at 5 ns between edges, with device bypass in the model's decks and stop_gaps in three parts. In the CI run of 7f062dd, on a machine between the speeds of the two runs above, the testbenches that ended took 197.7 run-minutes for steady, 139.7 for gaps, 130.3 for stress (which kept its 1 ns limit), 98.0 for wake and 31.3 for the model. But one gaps run, mismatch sample 11 at fast, -20 C, lost a v2 edge, with plate 2 falling 1.2 ns before CK2, and drive_gap had no figure (doc/failures.md, Gate capacitors on the predriver's latches did not make long steps safe).
+
 A run-minute is one run's wall time, taken from the times of the files in its folder of the CI run; every run but the model's is one thread, and each run of the model runs its six simulations side by side. The spec check starts the testbenches in the order of the rows, so the two runs of stop_gaps, whose row comes last, began 72 minutes into the check and kept it going about 6 minutes after the model's runs and the idle run had finished in the run of d348955, and began 132 minutes in and ran about 15 minutes after them in the run of dd055fb. The faults check plants its three faults side by side, and signoff runs each with 2 of the 8 cores (`-j 2` in each fault's command line in the run's folder). The model fault's three corners therefore run two and then one, and each corner's six simulations run side by side at nice 19 (design notes, Real-number model); in the run of 83d6247 they were one chain of about 17 minutes at each corner, which made that faults check 1866 s. The CI run of 318cad5, before the soft start by capacitor ratio, took 113.2 core-minutes and 19 min 20 s. Since then the predriver has grown from 124 to 408 transistors, most of whose nodes switch in every cycle, the records have grown by a third to the 16-cycle SOFT, and every simulation runs with chgtol at 1e-15, which the latches of the predriver need. A 2 ns step limit in the gaps testbench was tried in the CI run of 6a69135 and withdrawn (doc/failures.md, Gaps testbench slow after the soft start and Steady testbench slow after the soft start). Every testbench that runs the sequencer puts short steps at the edges of the testbench clock (`benches/clock_steps.spice`, doc/failures.md).
 
 ## Sign-off

@@ -104,7 +104,7 @@ Ports of lift_core: VDD, VSS, vout, up1_n0 .. up1_n3, down1_0 .. down1_3, up2_n0
 | weak pull-up, timeout ramp, plate-high sense (MW, MR stack, CR, MS A oai21, MH, MHC) | removed, and the strong path becomes an inverter chain from up_on_raw |
 | group 0 | final inverters sized for 3.5 um and 1.4 um |
 | groups 1 to 3 | up_n of the group = NAND(strong_b, enable), down of the group = NAND(down_on_n, enable), sized for the group's buffers |
-| step and bypass latches | four D latches a branch, transparent while down_on of the branch is high, holding while ck is high; each latch node carries a 0.42/2 um NMOS gate capacitor of about 7 fF, so that the simulator's step control sees a flip of a closed latch (Design failures, section Latches flipped within a long step) |
+| step and bypass latches | four D latches a branch, transparent while down_on of the branch is high, holding while ck is high |
 | auxiliary output | cka_n = NAND3(pass, cka, not bypass) as before, with the third input, kick1_n = NAND3(pass, cka, bypass) |
 | refill output | refill1_n = NAND3(down_on, b1 below about 0.25 VDD, run), the trip point set by a skewed inverter on b1 (MT1, NMOS 2.8/0.15 um, PMOS 0.42/1.2 um, 35 fF on b1_down) |
 | hold-down output | hold1_1 .. hold1_3, the inverse of each group's enable, latched again while down_on is high and b1 is below the refill trip point |
