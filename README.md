@@ -76,7 +76,7 @@ No device is kept within 1.98 V at any load, because the terminal stress row is 
 
 ### Run time
 
-`.ci/run` took 3 h 23 min 42 s of wall time on 8 cores and 1391.2 core-minutes of user time (83472.9 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of dd055fb with an empty HOME, with nothing beside it but commands of a few seconds. That is past the CI limit of 120 minutes and far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The spec check of the macro took 10569 s and its faults check 1614 s, and every figure of the results tables equals that of the run of d348955. dd055fb changes only documents against d348955, yet each testbench took 1.6 to 2.4 times as long, each run on one thread as before. On the same machine afterwards, eight copies of the first 2.5 us of a gaps run took 96 to 122 s each side by side and 117 s alone, and a whole gaps run took 539 s beside three others, against 307 s on average in the run of d348955, so there each run was slow on its own, not from sharing the machine. The landing run of 1d89b68, with the same testbenches, was stopped at the CI limit. The checks of `signoff/lift_core.toml` ran beside the macro's spec check and ended within its first 11 minutes (their spec check 658 s). The run of d348955 took 1 h 43 min 37 s and 732.2 core-minutes of user time (43931.3 s), within the CI limit by 16 minutes, with the spec check at 5384 s, the faults check at 805 s and the checks of lift_core ending within the spec check's first 7 minutes (their spec check 343 s). The run of 83d6247, with the model's simulations one after another and the two configurations one after the other, took 2 h 1 min 33 s and 690.6 core-minutes, with the spec check at 5210 s and the faults check at 1866 s; its landing run was stopped at the CI limit. The same simulations took 41.6 core-minutes more in the run of d348955; the cause was not traced.
+`.ci/run` took 3 h 23 min 42 s of wall time on 8 cores and 1391.2 core-minutes of user time (83472.9 s), measured with `/usr/bin/time -v` around `.ci/run` on a clean clone of dd055fb with an empty HOME, with nothing beside it but commands of a few seconds. That is past the CI limit of 120 minutes and far over the budgets of 30 minutes and about 120 core-minutes, and the item stays in signoff/pending (ci_run_time). The spec check of the macro took 10569 s and its faults check 1614 s, and every figure of the results tables equals that of the run of d348955. dd055fb changes only documents against d348955, yet each testbench took 1.6 to 2.4 times as long, each run on one thread as before. On the same machine afterwards, eight copies of the first 2.5 us of a gaps run took 96 to 122 s each side by side and 117 s alone, and a whole gaps run took 539 s beside three others, against 307 s on average in the run of d348955, so there each run was slow on its own, not from sharing the machine. The landing runs of 1d89b68 and e68b4d6, with the same testbenches, were stopped at the CI limit. The checks of `signoff/lift_core.toml` ran beside the macro's spec check and ended within its first 11 minutes (their spec check 658 s). The run of d348955 took 1 h 43 min 37 s and 732.2 core-minutes of user time (43931.3 s), within the CI limit by 16 minutes, with the spec check at 5384 s, the faults check at 805 s and the checks of lift_core ending within the spec check's first 7 minutes (their spec check 343 s). The run of 83d6247, with the model's simulations one after another and the two configurations one after the other, took 2 h 1 min 33 s and 690.6 core-minutes, with the spec check at 5210 s and the faults check at 1866 s; its landing run was stopped at the CI limit. The same simulations took 41.6 core-minutes more in the run of d348955; the cause was not traced.
 
 | Testbench | Runs | Run-minutes, run of d348955 | Run-minutes, run of dd055fb |
 |---|---|---|---|

@@ -155,7 +155,7 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 
 **CI stopped at its time limit.** `.ci/run` on a clean clone of 83d6247 took 2 h 1 min 33 s here, and its landing run was stopped at the CI limit of 120 minutes, during the checks of lift_core. Its faults check took 1866 s. signoff runs each of the three planted faults with 2 of the 8 cores (`-j 2` in each fault's command line), so the model fault's three corners ran two and then one, and `scripts/model.tcl` ran the seven simulations of a corner one after another, about 17 minutes a corner. The model testbench now runs its six ngspice decks of a corner side by side at nice 19, since none needs another's figures, and `make signoff` runs the checks of lift_core beside the macro's. `signoff sim signoff/makara_lift.toml model --corner fast` gave the same figures to the last digit in 6 min 14 s against 17 min 47 s, and the planted clamp fault read 1135.476 mV both ways. The CI run of d348955 took 1 h 43 min 37 s, with the faults check at 805 s and the spec check at 5384 s. The two stop_gaps runs, whose row comes last, still end the spec check about 6 minutes after every other run. A split into three parts was later tried only in a scratch copy (signoff/pending, ci_run_time).
 
-**Gate capacitors on the predriver's latches did not make long steps safe.** The CI run of dd055fb took 3 h 23 min 42 s here, and the landing runs of dd055fb and 1d89b68 were stopped at the CI limit, although the same testbenches had landed in 6533 s as d348955. Each deck's tstep also sets its largest step: 0.5 ns in gaps and stop_gaps, and 1 ns in steady, idle, wake, stress and the model's compare and wake decks. In a gaps run of dd055fb that fixed 22548 of its 36620 time points, in the quiet part of each half cycle. A longer step had let a closed latch of the predriver flip (Gaps testbench slow after the soft start, above), because the charge of the latch node, split over the charge states of the six small devices on it, stays below chgtol. Commits 07e40e7 and 7f062dd tried a cure. Each latch node of lift_predriver got a 0.42/2 um NMOS gate capacitor of about 7 fF, so that a flip would move about 9 fC, which the step control sees at chgtol 1e-15. The decks then bounded the step at 5 ns between edges, and stop_gaps at 2 ns. The model's compare, wake and load decks used device bypass, and stop_gaps ran in three parts side by side. Copies of CI decks on that predriver (not committed) read close to the CI run of dd055fb:
+**Gate capacitors on the predriver's latches did not make long steps safe.** The CI run of dd055fb took 3 h 23 min 42 s here, and the landing runs of 1d89b68 and e68b4d6, with the same code, were stopped at the CI limit, although the same testbenches had landed in 6533 s as d348955. Each deck's tstep also sets its largest step: 0.5 ns in gaps and stop_gaps, and 1 ns in steady, idle, wake, stress and the model's compare and wake decks. In a gaps run of dd055fb that fixed 22548 of its 36620 time points, in the quiet part of each half cycle. A longer step had let a closed latch of the predriver flip (Gaps testbench slow after the soft start, above), because the charge of the latch node, split over the charge states of the six small devices on it, stays below chgtol. Commits 07e40e7 and 7f062dd tried a cure. Each latch node of lift_predriver got a 0.42/2 um NMOS gate capacitor of about 7 fF, so that a flip would move about 9 fC, which the step control sees at chgtol 1e-15. The decks then bounded the step at 5 ns between edges, and stop_gaps at 2 ns. The model's compare, wake and load decks used device bypass, and stop_gaps ran in three parts side by side. Copies of CI decks on that predriver (not committed) read close to the CI run of dd055fb:
 - gaps, sample 5 at fast, -20 C (the sample whose latch flipped in the CI run of 6a69135): all 113 edges, and 2.8553 ns against 3.1027 ns;
 - gaps, sample 8 at 85 C, the least: 2.0580 ns against 2.1569 ns, or 2.1877 ns with chgtol 1e-16 on the old predriver;
 - steady at tt, 1.8 V: 54.005 % and 3.541694 V against 53.810 % and 3.541687 V, in 1132 s, where a copy of the old deck beside it took 1400 s;
