@@ -161,7 +161,7 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 - steady at tt, 1.8 V: 54.005 % and 3.541694 V against 53.810 % and 3.541687 V, in 1132 s, where a copy of the old deck beside it took 1400 s;
 - wake at tt: ready after 18.0017 us, as before.
 
-With 5 ns in the stress testbench, the first synchroniser stage flipped before its asynchronous set arrived when en fell, as in the CI run of 7b22824 (next entry). junction_forward_max_v read 0.3416 V at fast and 0.4347 V at tt, against 0.5528 V and 0.5870 V, so 7f062dd put that testbench back to 1 ns. The CI run of 7f062dd then lost one gaps run. In mismatch sample 11 at fast, -20 C, plate 2 fell at 9.1098 us in RUN, 1.2 ns before CK2 fell. The measure found no v2 edge after the phase switch at 9.1109 us, so drive_gap had no figure. This is the symptom of the latch flip in the run of 6a69135; the node that moved was not traced. The capacitors therefore did not make a 5 ns step safe in every sample, and the change was reverted. No CI run of a narrower change fitted in the time left. The run was stopped before its faults check and before three of the six stop_gaps parts had ended. The figures of the runs that had ended stayed close to those of dd055fb:
+With 5 ns in the stress testbench, the first synchroniser stage flipped before its asynchronous set arrived when en fell, as in the CI run of 7b22824 (next entry). junction_forward_max_v read 0.3416 V at fast and 0.4347 V at tt, against 0.5528 V and 0.5870 V, so 7f062dd put that testbench back to 1 ns. The CI run of 7f062dd then lost one gaps run. In mismatch sample 11 at fast, -20 C, plate 2 fell at 9.1098 us in RUN, 1.2 ns before CK2 fell. The measure found no v2 edge after the phase switch at 9.1109 us, so drive_gap had no figure. This is the symptom of the latch flip in the run of 6a69135; the node that moved was not traced. The capacitors therefore did not make a 5 ns step safe in every sample, and the change was reverted. No CI run of a narrower change fitted in the time left. A scratch copy of 7f062dd with the gaps testbench back at 0.5 ns (`signoff sim signoff/makara_lift.toml gaps stop_gaps --corner fast -j 8`, not committed) gave all 40 gaps samples, least 2.0572 ns and 2.9828 ns for sample 11 at -20 C. In the same run the post script of stop_gaps part 1 at -20 C failed its coverage check, with a step of 0.258 ns between en falls at 2.359 and 2.618 ns after CKA rose, wider than the 0.25 ns it checks. The cause was not traced. The run was stopped before its faults check and before three of the six stop_gaps parts had ended. The figures of the runs that had ended stayed close to those of dd055fb:
 - steady: efficiency 0.14 to 0.20 points higher and vout within 0.02 mV at the three points that were compared;
 - wake: ready after 18.00 us at every corner;
 - stress at 1 ns: terminal_max_v 2.3278, 2.3933 and 2.2538 V, junction_forward_max_v 0.5870, 0.6161 and 0.5528 V, and own_terminal_max_v 1.9830, 1.9973 and 1.9971 V at tt, slow and fast;
