@@ -161,14 +161,14 @@ The limit is now confined to where the flip-flops switch. benches/clock_steps.sp
 - steady at tt, 1.8 V: 54.005 % and 3.541694 V against 53.810 % and 3.541687 V, in 1132 s, where a copy of the old deck beside it took 1400 s;
 - wake at tt: ready after 18.0017 us, as before.
 
-With 5 ns in the stress testbench, the first synchroniser stage flipped before its asynchronous set arrived when en fell, as in the CI run of 7b22824 (next entry). junction_forward_max_v read 0.3416 V at fast and 0.4347 V at tt, against 0.5528 V and 0.5870 V, so 7f062dd put that testbench back to 1 ns. The CI run of 7f062dd then lost one gaps run. In mismatch sample 11 at fast, -20 C, plate 2 fell at 9.1098 us in RUN, 1.2 ns before CK2 fell. The measure found no v2 edge after the phase switch at 9.1109 us, so drive_gap had no figure. This is the symptom of the latch flip in the run of 6a69135; the node that moved was not traced. The capacitors therefore did not make a 5 ns step safe in every sample, and the change was reverted. No CI run of a narrower change fitted in the time left. A scratch copy of 7f062dd with the gaps testbench back at 0.5 ns (`signoff sim signoff/makara_lift.toml gaps stop_gaps --corner fast -j 8`, not committed) gave all 40 gaps samples, least 2.0572 ns and 2.9828 ns for sample 11 at -20 C. In the same run the post script of stop_gaps part 1 at -20 C failed its coverage check, with a step of 0.258 ns between en falls at 2.359 and 2.618 ns after CKA rose, wider than the 0.25 ns it checks. The cause was not traced. The run was stopped before its faults check and before three of the six stop_gaps parts had ended. The figures of the runs that had ended stayed close to those of dd055fb:
+In a CI run of 07e40e7, stopped before its end, the stress testbench with 5 ns let the first synchroniser stage flip before its asynchronous set arrived when en fell, as in the CI run of 7b22824 (next entry). junction_forward_max_v read 0.3416 V at fast and 0.4347 V at tt, against 0.5528 V and 0.5870 V, so 7f062dd put that testbench back to 1 ns. The CI run of 7f062dd then lost one gaps run. In mismatch sample 11 at fast, -20 C, plate 2 fell at 9.1098 us in RUN, 1.2 ns before CK2 fell. The measure found no v2 edge after the phase switch at 9.1109 us, so drive_gap had no figure. This is the symptom of the latch flip in the run of 6a69135; the node that moved was not traced. The capacitors therefore did not make a 5 ns step safe in every sample, and the change was reverted. No CI run of a narrower change fitted in the time left. The CI run of 7f062dd was stopped before its faults check and before three of the six stop_gaps parts had ended. The figures of the runs that had ended stayed close to those of dd055fb:
 - steady: efficiency 0.14 to 0.20 points higher and vout within 0.02 mV at the three points that were compared;
 - wake: ready after 18.00 us at every corner;
 - stress at 1 ns: terminal_max_v 2.3278, 2.3933 and 2.2538 V, junction_forward_max_v 0.5870, 0.6161 and 0.5528 V, and own_terminal_max_v 1.9830, 1.9973 and 1.9971 V at tt, slow and fast;
 - model: vout_error_mv 0.194, 0.455 and 0.164;
 - stop_gaps parts: 6.4617 ns and 6.6887 ns at 85 C, and 6.8892 ns at -20 C.
 
-Its runs took 197.7 run-minutes for steady, 139.7 for gaps, 130.3 for stress, 98.0 for wake and 31.3 for the model, on a machine between the speeds of the runs of d348955 and dd055fb, against 268.5, 419.2, 183.9, 136.1 and 79.7 in the run of dd055fb.
+Its runs took 197.7 run-minutes for steady, 139.7 for gaps, 130.3 for stress, 98.0 for wake and 31.3 for the model, on a machine between the speeds of the runs of d348955 and dd055fb, against 268.5, 419.2, 183.9, 136.1 and 79.7 in the run of dd055fb. A scratch copy of 7f062dd with the gaps testbench back at 0.5 ns (`signoff sim signoff/makara_lift.toml gaps stop_gaps --corner fast -j 8`, not committed) gave all 40 gaps samples, least 2.0572 ns and 2.9828 ns for sample 11 at -20 C. In the same run the post script of stop_gaps part 1 at -20 C failed its coverage check, with a step of 0.258 ns between en falls at 2.359 and 2.618 ns after CKA rose, wider than the 0.25 ns it checks. The cause was not traced.
 
 **First synchroniser stage flipped by the solver.** With the mend of ready above, the stress testbench at 1.89 V read junction_forward_max_v 0.5870 V at tt and 0.6156 V at slow, against 0.3411 V and 0.3783 V in the CI run of 7b22824, led by the first synchroniser stage X_92_ (`signoff sim signoff/makara_lift.toml stress --corner tt --at vdd=1.89`, and at slow). Copies of the tt stress deck that wrote the stage's inner nodes (not committed) showed why. When en falls at 29.1 us with clk high and the stage at 0, the asynchronous set turns off the bottom NMOS of the slave's feedback stack (X31) before the slave flips, and the fall of the inverted slave node then drives the stack node a_1296_47# to -0.587 V through the gate of X16. In the design before the mend (commit b37838d) the stage's master and slave flipped within one 0.26 ns time step at 29.1024 us, 0.9 ns before the set fell, with no device driving them, so the set found the stage already at 1 and the stack nodes went only to -0.315 V. The same two decks with chgtol at 1e-16 in place of 1e-15 give -0.5903 V for both designs at the same instant, and in both the stage flips only when the set falls. The kick is therefore the circuit's at every corner, and the figures of 0.3411 V and 0.3783 V at tt and slow came from a latch that the solver let flip, as the predriver's latches did before chgtol was lowered. The mend of ready changed the gate that drives the stage's D input, which changed the solver's steps there. The configuration keeps chgtol at 1e-15, and the row is listed in signoff/pending as missed at every corner.
 
